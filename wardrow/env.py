@@ -1,0 +1,50 @@
+"""Machine checks: the kit, its scripts and the EDA tools, each missing one named in one line."""
+import os
+import shutil
+from pathlib import Path
+
+from . import WardrowError
+
+KIT = "ihp-sg13g2"
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise WardrowError("PDK_ROOT is not set (expected the folder that holds ihp-sg13g2)")
+    kit = Path(root) / KIT
+    if not kit.is_dir():
+        raise WardrowError(f"kit {KIT} not found under PDK_ROOT={root}")
+    pdk = os.environ.get("PDK")
+    if pdk and pdk != KIT and os.environ.get("WARDROW_STRICT_PDK"):
+        raise WardrowError(f"PDK={pdk} but wardrow needs PDK={KIT}")
+    return kit
+
+
+def kit_path(*parts):
+    p = pdk_root().joinpath(*parts)
+    if not p.exists():
+        raise WardrowError(f"kit file missing: {p}")
+    return p
+
+
+def tool(name):
+    path = shutil.which(name)
+    if not path:
+        raise WardrowError(f"tool {name} not found on PATH")
+    return path
+
+
+def kit_python():
+    exe = os.environ.get("PYTHON_EXE")
+    if not exe or not Path(exe).exists():
+        raise WardrowError("PYTHON_EXE (the Python with klayout for the kit's run_drc.py/run_lvs.py) is not set")
+    return exe
+
+
+def kit_env():
+    """Environment for every kit script: PDK is forced to ihp-sg13g2 (the machine sets sky130A)."""
+    e = dict(os.environ)
+    e["PDK_ROOT"] = str(pdk_root().parent)
+    e["PDK"] = KIT
+    return e

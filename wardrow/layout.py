@@ -1,0 +1,331 @@
+"""Cell generator: a stick description (N row and P row of alternating diffusion and gate
+nets, one shared gate order) becomes device columns, contacts, poly, and Metal1 wiring routed
+on the template's track grid. Pins land where a Via1 fits at a Metal2-track x."""
+import heapq
+import itertools
+
+from . import WardrowError
+from .template import Rect, Template
+
+RAILS = ("VSS", "VDD")
+
+
+class Stick:
+    """One row of the stick description: 'VSS A Y' = diffusion, gate, diffusion, ...;
+    a diffusion token 'a|b' is a diffusion break (a ends, b starts)."""
+
+    def __init__(self, cell, row, text):
+        tok = text.split()
+        if len(tok) < 3 or len(tok) % 2 == 0:
+            raise WardrowError(f"{cell}: {row} row {text!r}: expected diffusion gate diffusion ... (odd count >= 3)")
+        self.gates = tok[1::2]
+        self.diffs = [t.split("|") for t in tok[0::2]]
+        for d in self.diffs:
+            if len(d) > 2 or not all(d):
+                raise WardrowError(f"{cell}: {row} row: bad diffusion token {'|'.join(d)!r}")
+        if len(self.diffs[0]) > 1 or len(self.diffs[-1]) > 1:
+            raise WardrowError(f"{cell}: {row} row: a diffusion break cannot be at the row end")
+
+
+class Router:
+    """Grid router on Metal1: nodes are (slot x, track y); a move is legal when its wire keeps
+    M1.b (M1.e next to wide shapes) from every other net's shapes. Same-net notches are left
+    to the kit DRC, which every generated cell passes through."""
+
+    def __init__(self, r, xs, ys, shapes):
+        self.r, self.xs, self.ys = r, xs, ys
+        self.shapes = shapes            # list of (Rect, net)
+        self.w = r["M1.a"]
+        self.space = r["M1.b"]
+
+    def legal(self, rect, net):
+        for s, n in self.shapes:
+            d = rect.dist(s)
+            if n != net:
+                wide = min(s.x1 - s.x0, s.y1 - s.y0) > self.r["M1.e_w"]
+                if d < (self.r["M1.e"] if wide else self.space) - self.r["grid"] / 2:
+                    return False
+        return True
+
+    def wire(self, a, b):
+        (i, k), (j, l) = a, b
+        hw = self.w / 2
+        x0, x1 = sorted((self.xs[i], self.xs[j]))
+        y0, y1 = sorted((self.ys[k], self.ys[l]))
+        return Rect(x0 - hw, y0 - hw, x1 + hw, y1 + hw)
+
+    def pad(self, node, size):
+        x, y = self.xs[node[0]], self.ys[node[1]]
+        return Rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def search(self, net, sources, targets):
+        """Dijkstra from any source node to any target node; returns the node path or None."""
+        dist = {s: 0 for s in sources}
+        prev = {}
+        heap = [(0, s) for s in sources]
+        heapq.heapify(heap)
+        while heap:
+            d, n = heapq.heappop(heap)
+            if d > dist.get(n, float("inf")):
+                continue
+            if n in targets:
+                path = [n]
+                while path[-1] in prev:
+                    path.append(prev[path[-1]])
+                return path[::-1]
+            i, k = n
+            for m in ((i - 1, k), (i + 1, k), (i, k - 1), (i, k + 1)):
+                if not (0 <= m[0] < len(self.xs) and 0 <= m[1] < len(self.ys)):
+                    continue
+                w = self.wire(n, m)
+                step = abs(self.xs[m[0]] - self.xs[i]) + abs(self.ys[m[1]] - self.ys[k])
+                nd = d + step
+                if nd < dist.get(m, float("inf")) and self.legal(w, net):
+                    dist[m] = nd
+                    prev[m] = n
+                    heapq.heappush(heap, (nd, m))
+        return None
+
+    def add_path(self, net, path):
+        for a, b in zip(path, path[1:]):
+            self.shapes.append((self.wire(a, b), net))
+
+
+class CellLayout:
+    """Geometry of one generated cell: shapes per layer, pins, labels and width."""
+
+    def __init__(self, name, width, shapes, labels, pins):
+        self.name, self.width, self.shapes, self.labels, self.pins = name, width, shapes, labels, pins
+
+
+def _rect(x0, y0, x1, y1):
+    return Rect(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def generate(cell, tpl: Template):
+    """Build the layout of a cell description (see wardrow.cells)."""
+    if cell.kind in ("fill", "tap"):
+        width = cell.sites * tpl.site
+        shapes = tpl.frame(width, taps=cell.kind == "tap")
+        labels = [("VSS", width / 2, 0), ("VDD", width / 2, tpl.height)]
+        return CellLayout(cell.name, width, shapes, labels, {})
+    return _logic(cell, tpl)
+
+
+def _logic(cell, tpl):
+    r = tpl.r
+    name = cell.name
+    n, p = Stick(name, "n", cell.n), Stick(name, "p", cell.p)
+    if n.gates != p.gates:
+        raise WardrowError(f"{name}: the n and p rows must share one gate order ({n.gates} vs {p.gates})")
+    ln = cell.ln or tpl.l_default
+    lp = cell.lp or tpl.l_default
+    if ln < r["Gat.a3"] or lp < r["Gat.a4"]:
+        raise WardrowError(f"{name}: channel length below Gat.a3/Gat.a4")
+    if cell.wn > tpl.wn_max or cell.wp > tpl.wp_max:
+        raise WardrowError(f"{name}: topology does not fit the row: wn {cell.wn} / wp {cell.wp} exceed the "
+                           f"template bands {tpl.wn_max} / {tpl.wp_max}")
+    lg = max(ln, lp)
+    ports = set(cell.outputs) | set(n.gates)
+    rows = {"n": n, "p": p}
+    count = {}
+    for row in rows.values():
+        for d in row.diffs:
+            for net in d:
+                count[net] = count.get(net, 0) + 1
+
+    def contacted(row, net):
+        other = p if row is n else n
+        return (net in RAILS or net in ports or count[net] > 1
+                or any(net in d for d in other.diffs))
+
+    # ---- x placement of columns -------------------------------------------------------
+    end_ext = r["Cnt.f"] + r["Cnt.a"] + r["Cnt.c"]            # gate edge to Activ end
+    cont_gap = r["Cnt.a"] + 2 * r["Cnt.f"]
+    brk_gap = 2 * end_ext + r["Act.b"]
+    G = len(n.gates)
+    gaps = []
+    for i in range(1, G):
+        need = r["Gat.b1"]
+        for row in rows.values():
+            d = row.diffs[i]
+            if len(d) == 2:
+                need = max(need, brk_gap)
+            elif contacted(row, d[0]):
+                need = max(need, cont_gap)
+        gaps.append(r.up(need))
+    margin = r.up(max(r["Act.b"], r["M1.b"]) / 2)
+    gx, x = [], margin + end_ext + lg / 2
+    for i in range(G):
+        gx.append(x)
+        if i < G - 1:
+            x += lg + gaps[i]
+    content = x + lg / 2 + end_ext + margin
+    width = r.ceil_to(content, tpl.site)
+    shift = r.snap((width - content) / 2)
+    gx = [r.snap(g + shift) for g in gx]
+
+    S = {k: [] for k in ("Activ", "Cont", "GatPoly", "Metal1", "pSD", "NWell", "ThickGateOx", "prBoundary")}
+    for k, v in tpl.frame(width).items():
+        S[k] += v
+    S["pSD"].append(tpl.pmos_psd(width))
+    m1 = []                                         # (Rect, net)
+    m1 += [(S["Metal1"][0], "VSS"), (S["Metal1"][1], "VDD")]
+    band = {"n": (tpl.yn0, tpl.yn0 + cell.wn), "p": (tpl.yp1 - cell.wp, tpl.yp1)}
+    ca = r["Cnt.a"]
+
+    def contacts_in(y0, y1):
+        h = y1 - y0 - 2 * r["Cnt.c"]
+        k = int((h + r["Cnt.b"] + r["grid"] / 2) // (ca + r["Cnt.b"]))
+        if k < 1:
+            raise WardrowError(f"{name}: device width {y1 - y0:.3f} um too narrow for a contact")
+        span = k * ca + (k - 1) * r["Cnt.b"]
+        c0 = r.snap((y0 + y1) / 2 - span / 2 + ca / 2)
+        return [r.snap(c0 + j * (ca + r["Cnt.b"])) for j in range(k)]
+
+    stripes = []                                    # (x, y0, y1, net, row)
+    for key, row in rows.items():
+        y0, y1 = band[key]
+        # Activ segments (split at diffusion breaks)
+        xa = gx[0] - lg / 2 - end_ext
+        for i, d in enumerate(row.diffs):
+            if len(d) == 2:
+                xe = gx[i - 1] + lg / 2 + end_ext
+                S["Activ"].append(_rect(xa, y0, xe, y1))
+                xa = gx[i] - lg / 2 - end_ext
+        S["Activ"].append(_rect(xa, y0, gx[-1] + lg / 2 + end_ext, y1))
+        # contacts
+        cys = contacts_in(y0, y1)
+        for i, d in enumerate(row.diffs):
+            if i == 0:
+                xs = [gx[0] - lg / 2 - r["Cnt.f"] - ca / 2]
+            elif i == G:
+                xs = [gx[-1] + lg / 2 + r["Cnt.f"] + ca / 2]
+            elif len(d) == 2:
+                xs = [gx[i - 1] + lg / 2 + r["Cnt.f"] + ca / 2, gx[i] - lg / 2 - r["Cnt.f"] - ca / 2]
+            else:
+                xs = [(gx[i - 1] + gx[i]) / 2]
+            for net, cx in zip(d, xs):
+                if not contacted(row, net):
+                    if i in (0, G):
+                        raise WardrowError(f"{name}: net {net} at the end of the {key} row connects to nothing")
+                    continue
+                cx = r.snap(cx)
+                for cy in cys:
+                    S["Cont"].append(Rect(cx - ca / 2, cy - ca / 2, cx + ca / 2, cy + ca / 2))
+                sy0, sy1 = cys[0] - ca / 2 - r["M1.c1"], cys[-1] + ca / 2 + r["M1.c1"]
+                if net == "VSS":
+                    sy0 = 0
+                elif net == "VDD":
+                    sy1 = tpl.height
+                elif net in RAILS:
+                    raise WardrowError(f"{name}: rail {net} on the wrong row")
+                stripes.append((cx, sy0, sy1, net, key))
+                m1.append((Rect(cx - ca / 2, sy0, cx + ca / 2, sy1), net))
+    # poly
+    mid = r.snap((band["n"][1] + band["p"][0]) / 2)
+    for g in gx:
+        S["GatPoly"].append(Rect(g - ln / 2, band["n"][0] - r["Gat.c"], g + ln / 2, mid))
+        S["GatPoly"].append(Rect(g - lp / 2, mid, g + lp / 2, band["p"][1] + r["Gat.c"]))
+
+    # ---- routing ---------------------------------------------------------------------
+    pad = r.up(max(ca + 2 * r["M1.c1"], r["V1.a"] + 2 * r["V1.c1"], r["M1.d"] ** (1 / 2)))
+    ys = tpl.track_ys()
+    tx = tpl.track_xs(width)
+    xs = sorted(set([s[0] for s in stripes] + gx + tx))
+    xi = {x: i for i, x in enumerate(xs)}
+    ylo = band["n"][1] + r["Cnt.e"] + ca / 2
+    yhi = band["p"][0] - r["Cnt.e"] - ca / 2
+    poly_k = [k for k, y in enumerate(ys) if ylo - r["grid"] / 2 <= y <= yhi + r["grid"] / 2]
+    if not poly_k:
+        raise WardrowError(f"{name}: topology does not fit the row: no track for a poly contact")
+
+    terms = {}                                      # net -> list of terminal groups (list of nodes)
+    for cx, sy0, sy1, net, key in stripes:
+        if net in RAILS:
+            continue
+        inside = [k for k, y in enumerate(ys) if sy0 <= y <= sy1]
+        if not inside:
+            raise WardrowError(f"{name}: stripe of {net} holds no track")
+        terms.setdefault(net, []).append(("diff", [(xi[cx], k) for k in inside]))
+    for g, net in zip(gx, n.gates):
+        terms.setdefault(net, []).append(("gate", [(xi[g], k) for k in poly_k]))
+    for net in cell.outputs:
+        if net not in terms:
+            raise WardrowError(f"{name}: output {net} is not on any diffusion")
+
+    nets = sorted(terms)
+    last_err = None
+    for order in itertools.islice(itertools.permutations(nets), 720):
+        try:
+            placed = _route(r, xs, ys, list(m1), order, terms, ports, pad, set(xi[x] for x in tx))
+            break
+        except _NoRoute as e:
+            last_err = e
+    else:
+        raise WardrowError(f"{name}: topology does not fit the row: cannot route net {last_err}")
+
+    shapes_m1, pads, pins = placed
+    S["Metal1"] += [s for s, net in shapes_m1[len(m1):]] + [s for s, net in m1[2:]]
+    labels = [("VSS", width / 2, 0), ("VDD", width / 2, tpl.height)]
+    for kind, net, (x, y) in pads:
+        S["Metal1"].append(Rect(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2))
+        if kind == "gate":
+            S["Cont"].append(Rect(x - ca / 2, y - ca / 2, x + ca / 2, y + ca / 2))
+            pp = ca / 2 + r["Cnt.d"]
+            S["GatPoly"].append(Rect(x - pp, y - pp, x + pp, y + pp))
+    for net, (x, y) in pins.items():
+        labels.append((net, x, y))
+    pin_shapes = {net: [s for s, nn in shapes_m1 if nn == net] for net in pins}
+    for kind, net, (x, y) in pads:
+        if net in pin_shapes:
+            pin_shapes[net].append(Rect(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2))
+    return CellLayout(name, width, S, labels, pin_shapes)
+
+
+class _NoRoute(Exception):
+    pass
+
+
+def _route(r, xs, ys, m1, order, terms, ports, pad, track_slots):
+    """Route nets in `order`; returns (all Metal1 shapes with nets, pads, pin points)."""
+    rt = Router(r, xs, ys, m1)
+    pads, pins = [], {}
+
+    def candidates(kind, nodes, net):
+        return [nd for nd in nodes if kind == "diff" or rt.legal(rt.pad(nd, pad), net)]
+
+    def place(kind, net, node):
+        pads.append((kind, net, (xs[node[0]], ys[node[1]])))
+        rt.shapes.append((rt.pad(node, pad), net))
+
+    for net in order:
+        (kind0, nodes0), rest = terms[net][0], list(terms[net][1:])
+        tree = candidates(kind0, nodes0, net)
+        floating = kind0 == "gate"                  # first gate contact not yet chosen
+        while rest or (net in ports and net not in pins):
+            if rest:
+                targets = {nd: gi for gi, (k, nodes) in enumerate(rest) for nd in candidates(k, nodes, net)}
+            else:
+                targets = {(i, k): None for i in track_slots for k in range(len(ys))
+                           if rt.legal(rt.pad((i, k), pad), net)}
+            path = rt.search(net, tree, targets) if tree else None
+            if path is None:
+                raise _NoRoute(net)
+            if floating:
+                place("gate", net, path[0])
+                tree, floating = [path[0]], False
+            rt.add_path(net, path)
+            tree = tree + path
+            if rest:
+                k, _ = rest.pop(targets[path[-1]])
+                if k == "gate":
+                    place("gate", net, path[-1])
+            else:
+                place("pin", net, path[-1])
+                pins[net] = (xs[path[-1][0]], ys[path[-1][1]])
+        if floating:
+            if not tree:
+                raise _NoRoute(net)
+            place("gate", net, tree[0])
+    return rt.shapes, pads, pins

@@ -1,0 +1,1 @@
+"""Checks: kit DRC, kit LVS, our tap check, abutment arrays."""

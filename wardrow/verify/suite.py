@@ -1,0 +1,57 @@
+"""The library checks as functions: build the check GDS, kit DRC, kit LVS, tap check."""
+import time
+from pathlib import Path
+
+import gdstk
+
+from ..gds import write_library
+from . import arrays, drc, lvs, taps
+
+DRC_TOP = "wr33_drc_all"
+
+
+def check_gds(path, tpl, gen, rules):
+    """Write a GDS holding the library cells, an abutment array and a top that holds both
+    (each cell alone, spaced, in a row below the array). Returns {cell: bbox of its lone copy}."""
+    cells = {n: g for n, (_, _, g) in gen.items()}
+    desc = {n: d for n, (d, _, _) in gen.items()}
+    logic = [cells[n] for n, d in desc.items() if d.kind != "fill"]
+    fills = [cells[n] for n, d in desc.items() if d.kind == "fill"]
+    tap = next((cells[n] for n, d in desc.items() if d.kind == "tap"), None)
+    arr = arrays.abutment_array("wr33_abut", logic + fills, tpl.height, fills=fills, tap=tap)
+    top = gdstk.Cell(DRC_TOP)
+    top.add(gdstk.Reference(arr, (0, 0)))
+    spacing = tpl.height * 2                  # far beyond every well/implant overhang
+    x, y, where = 0, -2 * tpl.height - spacing, {}
+    for n, c in cells.items():
+        w = arrays.cell_width(c)
+        top.add(gdstk.Reference(c, (x, y)))
+        where[n] = (x - spacing / 2, y - spacing / 2, x + w + spacing / 2, y + tpl.height + spacing / 2)
+        x += w + spacing
+    write_library(path, list(cells.values()) + [arr, top], rules)
+    return where
+
+
+def run_drc(gds, where, run_dir):
+    """Kit DRC of the check top; returns (violations [(category, place)], seconds)."""
+    found, dt = drc.run_drc(gds, DRC_TOP, run_dir)
+    out = []
+    for cat, pts in sorted(found.items()):
+        for x, y in pts:
+            place = next((n for n, (x0, y0, x1, y1) in where.items() if x0 <= x <= x1 and y0 <= y <= y1),
+                         "abutment array")
+            out.append((cat, place, x, y))
+    return out, dt
+
+
+def run_taps(gen, rules):
+    problems = []
+    for n, (d, _, g) in gen.items():
+        problems += taps.check_cell(g, rules, need_taps=d.kind != "fill")
+    return problems
+
+
+def run_lvs(gds, names, cdl_for, run_root, jobs=2, progress=print):
+    t0 = time.time()
+    res = lvs.run_many(gds, names, cdl_for, Path(run_root), jobs=jobs, progress=progress)
+    return res, time.time() - t0
