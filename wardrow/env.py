@@ -15,9 +15,6 @@ def pdk_root():
     kit = Path(root) / KIT
     if not kit.is_dir():
         raise WardrowError(f"kit {KIT} not found under PDK_ROOT={root}")
-    pdk = os.environ.get("PDK")
-    if pdk and pdk != KIT and os.environ.get("WARDROW_STRICT_PDK"):
-        raise WardrowError(f"PDK={pdk} but wardrow needs PDK={KIT}")
     return kit
 
 
@@ -48,3 +45,25 @@ def kit_env():
     e["PDK_ROOT"] = str(pdk_root().parent)
     e["PDK"] = KIT
     return e
+
+
+def preflight():
+    """Everything `make` needs from the machine; raises WardrowError naming the first gap."""
+    pdk_root()
+    for parts in (("libs.tech", "klayout", "tech", "drc", "run_drc.py"),
+                  ("libs.tech", "klayout", "tech", "lvs", "run_lvs.py"),
+                  ("libs.tech", "ngspice", "models", "cornerMOShv.lib"),
+                  ("libs.tech", "ngspice", ".spiceinit")):
+        kit_path(*parts)
+    for t in ("klayout", "magic", "ngspice"):
+        tool(t)
+    kit_python()
+
+
+if __name__ == "__main__":
+    import sys
+    try:
+        preflight()
+    except WardrowError as e:
+        print(f"wardrow: error: {e}", file=sys.stderr)
+        sys.exit(2)

@@ -25,7 +25,8 @@ def to_gds_cell(lay, rules):
 
 def write_library(path, cells, rules, name=None):
     """Write gdstk cells to `path` through a temporary file."""
-    lib = gdstk.Library(name or rules.param("lib_name"), unit=1e-6, precision=rules["grid"] * 1e-6 / 5)
+    lib = gdstk.Library(name or rules.param("lib_name"), unit=rules.param("gds_unit", float),
+                       precision=rules.param("gds_precision", float))
     seen = {}
     for c in cells:
         for d in [c, *c.dependencies(True)]:

@@ -16,7 +16,7 @@ class Stick:
 
     def __init__(self, cell, row, text):
         tok = text.split()
-        if len(tok) < 3 or len(tok) % 2 == 0:
+        if len(tok) % 2 == 0 or not tok[1:]:
             raise WardrowError(f"{cell}: {row} row {text!r}: expected diffusion gate diffusion ... (odd count >= 3)")
         self.gates = tok[1::2]
         self.diffs = [t.split("|") for t in tok[0::2]]
@@ -195,7 +195,16 @@ def _logic(cell, tpl):
                 xa = gx[i] - lg / 2 - end_ext
         S["Activ"].append(_rect(xa, y0, gx[-1] + lg / 2 + end_ext, y1))
         # contacts
-        cys = contacts_in(y0, y1)
+        all_cys = contacts_in(y0, y1)
+        # signal stripes keep the track next to the rail free (a lane over the devices):
+        # only the contacts that leave M1.b to a wire on that track
+        ys_all = tpl.track_ys()
+        if key == "p":
+            lim = ys_all[-1] - r["M1.a"] / 2 - r["M1.b"] - r["M1.c1"] - ca / 2
+            signal_cys = [c for c in all_cys if c <= lim + r["grid"] / 2] or all_cys[:1]
+        else:
+            lim = ys_all[0] + r["M1.a"] / 2 + r["M1.b"] + r["M1.c1"] + ca / 2
+            signal_cys = [c for c in all_cys if c >= lim - r["grid"] / 2] or all_cys[-1:]
         for i, d in enumerate(row.diffs):
             if i == 0:
                 xs = [gx[0] - lg / 2 - r["Cnt.f"] - ca / 2]
@@ -211,6 +220,7 @@ def _logic(cell, tpl):
                         raise WardrowError(f"{name}: net {net} at the end of the {key} row connects to nothing")
                     continue
                 cx = r.snap(cx)
+                cys = all_cys if net in RAILS else signal_cys
                 for cy in cys:
                     S["Cont"].append(Rect(cx - ca / 2, cy - ca / 2, cx + ca / 2, cy + ca / 2))
                 sy0, sy1 = cys[0] - ca / 2 - r["M1.c1"], cys[-1] + ca / 2 + r["M1.c1"]
@@ -256,7 +266,7 @@ def _logic(cell, tpl):
 
     nets = sorted(terms)
     last_err = None
-    for order in itertools.islice(itertools.permutations(nets), 720):
+    for order in itertools.islice(itertools.permutations(nets), r.param("router_orders", int)):
         try:
             placed = _route(r, xs, ys, list(m1), order, terms, ports, pad, set(xi[x] for x in tx))
             break

@@ -62,6 +62,13 @@ class Rules:
         tpl = _read(template_csv or TEMPLATE_CSV, ["param", "value", "unit"])
         self.template = {k: rec["value"] for k, (n, rec) in tpl.items()}
 
+    def with_template(self, **params):
+        """A copy with some template parameters replaced (row-height studies)."""
+        import copy
+        new = copy.copy(self)
+        new.template = dict(self.template, **{k: str(v) for k, v in params.items()})
+        return new
+
     def __getitem__(self, name):
         try:
             return self._v[name]

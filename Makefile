@@ -1,0 +1,52 @@
+# wardrow: 3.3 V thick-oxide standard cells for IHP SG13G2.
+#   make        build the library (GDS under build/)
+#   make test   all checks (pytest: rule table, generator, kit DRC, kit LVS, tap check, planted faults)
+#   make drc | lvs | taps | check | render CELL=wr33_inv_1 | lsweep | clean
+SHELL := /bin/bash
+PYTHON3 ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+JOBS ?= 2
+
+# Every kit script expands $PDK_ROOT/$PDK; the machine sets PDK=sky130A, so wardrow sets its own.
+ifeq ($(origin PDK),command line)
+  ifneq ($(PDK),ihp-sg13g2)
+    $(error PDK=$(PDK): wardrow is built for PDK=ihp-sg13g2 only)
+  endif
+endif
+override PDK := ihp-sg13g2
+export PDK
+export JOBS
+
+.PHONY: all lib test drc lvs taps check render lsweep preflight clean
+all: lib
+
+$(VENV)/.stamp: requirements.txt
+	@$(PYTHON3) -m venv $(VENV) || { echo "wardrow: error: cannot create $(VENV) with $(PYTHON3)"; exit 2; }
+	@$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt || { echo "wardrow: error: pip install -r requirements.txt failed"; exit 2; }
+	@touch $@
+
+preflight:
+	@$(PYTHON3) -m wardrow.env
+
+lib: preflight $(VENV)/.stamp
+	$(PY) -m wardrow build
+
+test: preflight $(VENV)/.stamp
+	$(PY) -m pytest -q tests
+
+drc: preflight $(VENV)/.stamp
+	$(PY) -m wardrow drc
+lvs: preflight $(VENV)/.stamp
+	$(PY) -m wardrow lvs --jobs $(JOBS)
+taps: preflight $(VENV)/.stamp
+	$(PY) -m wardrow taps
+check: preflight $(VENV)/.stamp
+	$(PY) -m wardrow check --jobs $(JOBS)
+render: preflight $(VENV)/.stamp
+	$(PY) -m wardrow render $(CELL) --png $(or $(PNG),build/$(CELL).png)
+lsweep: preflight $(VENV)/.stamp
+	$(PY) -m wardrow.char.lsweep build/lsweep docs/reports/l_sweep.md
+
+clean:
+	rm -rf build

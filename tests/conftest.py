@@ -1,0 +1,46 @@
+"""Shared fixtures: one generated library and one kit DRC/LVS run per session."""
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from wardrow.library import generate_all, select  # noqa: E402
+from wardrow.rules import Rules  # noqa: E402
+
+
+@pytest.fixture(scope="session")
+def rules():
+    return Rules()
+
+
+@pytest.fixture(scope="session")
+def library(rules):
+    return generate_all(select(), rules)
+
+
+@pytest.fixture(scope="session")
+def workdir(tmp_path_factory):
+    return tmp_path_factory.mktemp("wardrow")
+
+
+@pytest.fixture
+def table_copy(tmp_path):
+    """A writable copy of the rule table (planted faults never touch the committed one)."""
+    dst = tmp_path / "sg13g2.csv"
+    shutil.copy(ROOT / "rules" / "sg13g2.csv", dst)
+    return dst
+
+
+def set_rule(path, name, value):
+    lines = Path(path).read_text().splitlines()
+    out = []
+    for line in lines:
+        f = line.split(",")
+        if f[0] == name:
+            f[1] = str(value)
+        out.append(",".join(f))
+    Path(path).write_text("\n".join(out) + "\n")

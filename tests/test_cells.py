@@ -1,0 +1,82 @@
+"""Generated cells: template conformance, pins on the Metal2 track grid, bad input."""
+import dataclasses
+
+import gdstk
+import pytest
+
+from wardrow import WardrowError
+from wardrow.__main__ import main
+from wardrow.cells import CELLS, Cell, by_name
+from wardrow.layout import generate
+from wardrow.library import cdl_path
+from wardrow.template import Template
+
+
+def test_every_cell_has_hand_cdl():
+    for c in CELLS:
+        p = cdl_path(c.name)
+        assert p.is_file(), f"{c.name}: no {p}"
+        assert f".SUBCKT {c.name} " in p.read_text()
+
+
+def test_widths_and_height(library, rules):
+    tpl, gen = library
+    assert abs(tpl.height - rules.param("row_tracks", int) * rules["Metal1.PITCH"]) < 1e-9
+    assert abs(tpl.site / rules["Metal2.PITCH"] - round(tpl.site / rules["Metal2.PITCH"])) < 1e-9
+    for name, (_, lay, _) in gen.items():
+        n = lay.width / tpl.site
+        assert abs(n - round(n)) < 1e-9, f"{name}: width {lay.width} not a whole number of sites"
+
+
+def test_pins_on_m2_tracks_and_via_landable(library, rules):
+    """Each signal label sits at an interior Metal2-track x on Metal1 that holds a Via1 with
+    its V1.c1 enclosure on every side."""
+    tpl, gen = library
+    half = rules["V1.a"] / 2 + rules["V1.c1"]
+    for name, (desc, lay, cell) in gen.items():
+        m1 = gdstk.boolean([p for p in cell.polygons if (p.layer, p.datatype) == rules.layer("Metal1")], [], "or")
+        for text, x, y in lay.labels:
+            if text in ("VDD", "VSS"):
+                continue
+            k = x / tpl.m2_pitch
+            assert abs(k - round(k)) < 1e-6 and 0 < round(k) < round(lay.width / tpl.m2_pitch), \
+                f"{name}: pin {text} at x={x} is not on an interior Metal2 track"
+            box = [(x - half, y - half), (x + half, y - half), (x + half, y + half), (x - half, y + half)]
+            assert any(all(m.contain(pt) for pt in box) for m in m1), f"{name}: pin {text} cannot take a Via1"
+        pins = {t for t, _, _ in lay.labels} - {"VDD", "VSS"}
+        want = set(desc.outputs) | set(desc.n.split()[1::2]) if desc.kind == "logic" else set()
+        assert pins == want, f"{name}: pins {pins} != {want}"
+
+
+def test_unknown_cell_named():
+    with pytest.raises(WardrowError, match="unknown cell 'nand7_9'"):
+        by_name("nand7_9")
+
+
+def test_topology_too_wide_for_row(rules):
+    tpl = Template(rules)
+    big = dataclasses.replace(by_name("inv_1"), base="inv_x", wn=tpl.wn_max * 2)
+    with pytest.raises(WardrowError, match=r"wr33_inv_x: topology does not fit the row"):
+        generate(big, tpl)
+
+
+def test_rows_must_share_gate_order(rules):
+    bad = Cell("bad", n="VSS A Y", p="VDD B Y", wn=0.6, wp=1.0, outputs=("Y",))
+    with pytest.raises(WardrowError, match="wr33_bad: the n and p rows must share one gate order"):
+        generate(bad, Template(rules))
+
+
+def test_cli_unknown_cell_leaves_nothing(tmp_path, capsys):
+    rc = main(["build", "nand7_9", "--out", str(tmp_path / "b")])
+    assert rc == 2
+    assert "unknown cell 'nand7_9'" in capsys.readouterr().err
+    assert not (tmp_path / "b").exists()
+
+
+def test_cli_missing_rule_leaves_nothing(tmp_path, capsys, table_copy):
+    lines = [l for l in table_copy.read_text().splitlines() if not l.startswith("Cnt.f,")]
+    table_copy.write_text("\n".join(lines) + "\n")
+    rc = main(["build", "--rules", str(table_copy), "--out", str(tmp_path / "b")])
+    assert rc == 2
+    assert "rule Cnt.f missing" in capsys.readouterr().err
+    assert not (tmp_path / "b").exists()
