@@ -1,61 +1,163 @@
-"""Cell descriptions: topology (a stick diagram: N row and P row in one gate order) and sizing.
-Geometry comes from wardrow.layout; the LVS reference is the hand-written cells/<name>/<name>.cdl."""
+"""Cell descriptions: topology as a stick diagram (N row and P row of alternating diffusion
+and gate nets in one shared gate order; 'a|b' is a diffusion break) and sizing. Drives and
+multi-stage cells are composed from the base sticks (fingers, chains), never copied.
+Geometry comes from wardrow.layout; the LVS reference is cells/<name>/<name>.cdl, written by hand.
+
+Net naming in sticks: ports and rails are upper case, internal nets lower case.
+
+Sizing rules (measured in docs/reports/leakage.md):
+  L     every device at l_default (0.60 um), above the deck minimum 0.45 / 0.40 um;
+  unit  drive 1: every NMOS 0.60 um, every PMOS 1.00 um; series stacks are not widened, so the
+        stack's own leakage reduction is kept;
+  x2    drive k: k copies of the drive-1 stick in parallel (fingers, own internal nodes);
+  stack buffers: the first stage is a stacked inverter (2 N + 2 P in series) - it does not set
+        the output drive, so its stack is free leakage reduction;
+  tie   tie cells: L 1.0 um (no speed requirement).
+"""
 from dataclasses import dataclass
 
 from . import WardrowError
+
+WN, WP, L_TIE = 0.60, 1.00, 1.00
 
 
 @dataclass(frozen=True)
 class Cell:
     base: str
     kind: str = "logic"          # logic | tap | fill
-    n: str = ""                  # N row: diffusion gate diffusion ... ('a|b' = diffusion break)
+    n: str = ""                  # N row
     p: str = ""                  # P row, same gate order
-    wn: float = 0.0              # NMOS finger width (um)
-    wp: float = 0.0              # PMOS finger width (um)
-    ln: float = 0.0              # channel length (um); 0 = template default
+    wn: float = WN
+    wp: float = WP
+    ln: float = 0.0              # 0 = template default
     lp: float = 0.0
     outputs: tuple = ()
+    inputs: tuple = None         # default: every gate net that is upper case
     sites: int = 0               # width of tap/fill cells
     function: str = ""
+    rule: str = ""               # sizing rule (see module docstring)
     prefix: str = "wr33_"
 
     @property
     def name(self):
         return self.prefix + self.base
 
-
-CELLS = [
-    Cell("tap", kind="tap", sites=1),
-    Cell("fill_1", kind="fill", sites=1),
-    Cell("fill_2", kind="fill", sites=2),
-    Cell("fill_4", kind="fill", sites=4),
-    Cell("inv_1", n="VSS A Y", p="VDD A Y", wn=0.60, wp=1.00, outputs=("Y",), function="!A"),
-    Cell("nand2_1", n="VSS B n1 A Y", p="VDD B Y A VDD", wn=0.60, wp=1.00, outputs=("Y",),
-         function="!(A&B)"),
-]
-
-# Stick diagrams of the harder cells planned next (issue: core cell set). Not yet part of the
-# library (no hand CDL yet); the row-height study routes them to size the template.
-def _c(base, n, p, out="Y", fn=""):
-    return Cell(base, n=n, p=p, wn=0.60, wp=1.00, outputs=(out,), function=fn)
+    @property
+    def pins_in(self):
+        if self.inputs is not None:
+            return tuple(self.inputs)
+        gates = self.n.split()[1::2]
+        return tuple(sorted({g for g in gates if g.isupper() or not g.islower()} - set(self.outputs)))
 
 
-PLANNED = [
-    _c("nand3_1", "VSS C n2 B n1 A Y", "VDD C Y B VDD A Y"),
-    _c("nand4_1", "VSS D n3 C n2 B n1 A Y", "Y D VDD C Y B VDD A Y"),
-    _c("nor2_1", "VSS B Y A VSS", "VDD B p1 A Y"),
-    _c("nor3_1", "Y C VSS B Y A VSS", "VDD C p2 B p1 A Y"),
-    _c("nor4_1", "VSS D Y C VSS B Y A VSS", "VDD D p3 C p2 B p1 A Y"),
-    _c("a21oi_1", "Y A1 n1 A2 VSS B1 Y", "p1 A1 VDD A2 p1 B1 Y"),
-    _c("a22oi_1", "Y A1 n1 A2 VSS B2 n2 B1 Y", "p1 A1 VDD A2 p1 B2 Y B1 p1"),
-    _c("a211oi_1", "Y A1 n1 A2 VSS B1 Y C1 VSS", "p1 A1 VDD A2 p1 B1 p2 C1 Y"),
-    _c("a221oi_1", "VSS C1 Y B1 n2|Y A1 n1 A2 VSS B2 n2", "Y C1 pb B1 pa A1 VDD A2 pa B2 pb"),
-    _c("o21ai_1", "n1 A1 VSS A2 n1 B1 Y", "Y A1 p1 A2 VDD B1 Y"),
-    _c("o22ai_1", "n1 A1 VSS A2 n1 B2 Y B1 n1", "Y A1 p1 A2 VDD B2 p2 B1 Y"),
-    _c("o211ai_1", "n1 A1 VSS A2 n1 B1 n2 C1 Y", "Y A1 p1 A2 VDD B1 Y C1 VDD"),
-    _c("and3_1", "Y x VSS C n2 B n1 A x", "Y x VDD C x B VDD A x"),
-]
+# ---- stick algebra ---------------------------------------------------------------------------
+
+def _flip(row):
+    return list(reversed(row))
+
+
+def _rename(row, suffix, keep):
+    """Rename the internal (lower-case) diffusion nets of one copy; gates stay shared."""
+    def one(tok):
+        return "|".join(t + suffix if t.islower() and t not in keep else t for t in tok.split("|"))
+    return [one(t) if i % 2 == 0 else t for i, t in enumerate(row)]
+
+
+def _join(a, b):
+    """Concatenate two rows; equal end nets share a diffusion, others get a break."""
+    left, right = a[-1].split("|")[-1], b[0].split("|")[0]
+    mid = left if left == right else f"{left}|{right}"
+    return a[:-1] + [mid] + b[1:]
+
+
+def fingers(stick, k, keep=()):
+    """k copies side by side, every other one mirrored, internal diffusion nets renamed per
+    copy except those in `keep` (a stage output shared by all copies)."""
+    n, p = stick[0].split(), stick[1].split()
+    rn, rp = n, p
+    for i in range(1, k):
+        cn, cp = _rename(n, f"_{i}", keep), _rename(p, f"_{i}", keep)
+        if i % 2:
+            cn, cp = _flip(cn), _flip(cp)
+        rn, rp = _join(rn, cn), _join(rp, cp)
+    return " ".join(rn), " ".join(rp)
+
+
+def chain(first, second):
+    """Two sticks side by side, oriented so that they share diffusion where they can."""
+    best = None
+    for fa in (False, True):
+        for fb in (False, True):
+            a = [r.split() for r in first]
+            b = [r.split() for r in second]
+            a = [_flip(r) for r in a] if fa else a
+            b = [_flip(r) for r in b] if fb else b
+            shared = sum(x[-1] == y[0] for x, y in zip(a, b))
+            if best is None or shared > best[0]:
+                best = (shared, a, b)
+    _, a, b = best
+    return " ".join(_join(a[0], b[0])), " ".join(_join(a[1], b[1]))
+
+
+# ---- base sticks (drive 1) -------------------------------------------------------------------
+INV = ("VSS A Y", "VDD A Y")
+BASE = {
+    "nand2": (("VSS B n1 A Y", "VDD B Y A VDD"), "!(A&B)"),
+    "nand3": (("VSS C n2 B n1 A Y", "VDD C Y B VDD A Y"), "!(A&B&C)"),
+    "nand4": (("VSS D n3 C n2 B n1 A Y", "Y D VDD C Y B VDD A Y"), "!(A&B&C&D)"),
+    "nor2": (("VSS B Y A VSS", "VDD B p1 A Y"), "!(A|B)"),
+    "nor3": (("Y C VSS B Y A VSS", "VDD C p2 B p1 A Y"), "!(A|B|C)"),
+    "nor4": (("VSS D Y C VSS B Y A VSS", "VDD D p3 C p2 B p1 A Y"), "!(A|B|C|D)"),
+    "a21oi": (("Y A1 n1 A2 VSS B1 Y", "p1 A1 VDD A2 p1 B1 Y"), "!((A1&A2)|B1)"),
+    "a22oi": (("Y A1 n1 A2 VSS B2 n2 B1 Y", "p1 A1 VDD A2 p1 B2 Y B1 p1"), "!((A1&A2)|(B1&B2))"),
+    "a211oi": (("Y A1 n1 A2 VSS B1 Y C1 VSS", "p1 A1 VDD A2 p1 B1 p2 C1 Y"), "!((A1&A2)|B1|C1)"),
+    "a221oi": (("VSS C1 Y B1 n2|Y A1 n1 A2 VSS B2 n2", "Y C1 pb B1 pa A1 VDD A2 pa B2 pb"),
+               "!((A1&A2)|(B1&B2)|C1)"),
+    "o21ai": (("n1 A1 VSS A2 n1 B1 Y", "Y A1 p1 A2 VDD B1 Y"), "!((A1|A2)&B1)"),
+    "o22ai": (("n1 A1 VSS A2 n1 B2 Y B1 n1", "Y A1 p1 A2 VDD B2 p2 B1 Y"), "!((A1|A2)&(B1|B2))"),
+    "o211ai": (("n1 A1 VSS A2 n1 B1 n2 C1 Y", "Y A1 p1 A2 VDD B1 Y C1 VDD"), "!((A1|A2)&B1&C1)"),
+}
+
+
+def _inv_stage(a, y, k):
+    s = (INV[0].replace("A", a).replace("Y", y), INV[1].replace("A", a).replace("Y", y))
+    return fingers(s, k, keep=(y,))
+
+
+def _stacked_inv(a, y, k):
+    return fingers((f"VSS {a} s {a} {y}", f"VDD {a} t {a} {y}"), k, keep=(y,))
+
+
+def _logic(base, stick, fn, rule, **kw):
+    return Cell(base, n=stick[0], p=stick[1], outputs=("Y",), function=fn, rule=rule, **kw)
+
+
+def _library():
+    cells = [Cell("tap", kind="tap", sites=1, rule="taps only"),
+             Cell("fill_1", kind="fill", sites=1, rule="no devices"),
+             Cell("fill_2", kind="fill", sites=2, rule="no devices"),
+             Cell("fill_4", kind="fill", sites=4, rule="no devices")]
+    for k in (1, 2, 4, 8):
+        cells.append(_logic(f"inv_{k}", fingers(INV, k), "!A", f"L, unit, x{k}" if k > 1 else "L, unit"))
+    for k, first in ((2, 1), (8, 2)):
+        cells.append(_logic(f"buf_{k}", chain(_stacked_inv("A", "x", first), _inv_stage("x", "Y", k)), "A",
+                            f"L, unit, stack (first stage x{first}), x{k} output"))
+    cells.append(Cell("tiehi", n="VSS n n", p="VDD n Y", ln=L_TIE, lp=L_TIE, outputs=("Y",), inputs=(),
+                      function="1", rule="tie"))
+    cells.append(Cell("tielo", n="VSS n Y", p="VDD n n", ln=L_TIE, lp=L_TIE, outputs=("Y",), inputs=(),
+                      function="0", rule="tie"))
+    for name, (stick, fn) in BASE.items():
+        for k in (1, 2):
+            cells.append(_logic(f"{name}_{k}", fingers(stick, k), fn, "L, unit" + (", x2" if k > 1 else "")))
+    nand3 = BASE["nand3"][0]
+    for k in (1, 2):
+        x = (nand3[0].replace("Y", "x"), nand3[1].replace("Y", "x"))
+        cells.append(_logic(f"and3_{k}", chain(_inv_stage("x", "Y", k), x), "A&B&C",
+                            "L, unit" + (", x2 output" if k > 1 else "")))
+    return cells
+
+
+CELLS = _library()
 
 
 def by_name(name, cells=None):

@@ -1,10 +1,7 @@
 """Cell generator: a stick description (N row and P row of alternating diffusion and gate
 nets, one shared gate order) becomes device columns, contacts, poly, and Metal1 wiring routed
 on the template's track grid. Pins land where a Via1 fits at a Metal2-track x."""
-import heapq
-import itertools
-
-from . import WardrowError
+from . import WardrowError, route
 from .template import Rect, Template
 
 RAILS = ("VSS", "VDD")
@@ -25,70 +22,6 @@ class Stick:
                 raise WardrowError(f"{cell}: {row} row: bad diffusion token {'|'.join(d)!r}")
         if len(self.diffs[0]) > 1 or len(self.diffs[-1]) > 1:
             raise WardrowError(f"{cell}: {row} row: a diffusion break cannot be at the row end")
-
-
-class Router:
-    """Grid router on Metal1: nodes are (slot x, track y); a move is legal when its wire keeps
-    M1.b (M1.e next to wide shapes) from every other net's shapes. Same-net notches are left
-    to the kit DRC, which every generated cell passes through."""
-
-    def __init__(self, r, xs, ys, shapes):
-        self.r, self.xs, self.ys = r, xs, ys
-        self.shapes = shapes            # list of (Rect, net)
-        self.w = r["M1.a"]
-        self.space = r["M1.b"]
-
-    def legal(self, rect, net):
-        for s, n in self.shapes:
-            d = rect.dist(s)
-            if n != net:
-                wide = min(s.x1 - s.x0, s.y1 - s.y0) > self.r["M1.e_w"]
-                if d < (self.r["M1.e"] if wide else self.space) - self.r["grid"] / 2:
-                    return False
-        return True
-
-    def wire(self, a, b):
-        (i, k), (j, l) = a, b
-        hw = self.w / 2
-        x0, x1 = sorted((self.xs[i], self.xs[j]))
-        y0, y1 = sorted((self.ys[k], self.ys[l]))
-        return Rect(x0 - hw, y0 - hw, x1 + hw, y1 + hw)
-
-    def pad(self, node, size):
-        x, y = self.xs[node[0]], self.ys[node[1]]
-        return Rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def search(self, net, sources, targets):
-        """Dijkstra from any source node to any target node; returns the node path or None."""
-        dist = {s: 0 for s in sources}
-        prev = {}
-        heap = [(0, s) for s in sources]
-        heapq.heapify(heap)
-        while heap:
-            d, n = heapq.heappop(heap)
-            if d > dist.get(n, float("inf")):
-                continue
-            if n in targets:
-                path = [n]
-                while path[-1] in prev:
-                    path.append(prev[path[-1]])
-                return path[::-1]
-            i, k = n
-            for m in ((i - 1, k), (i + 1, k), (i, k - 1), (i, k + 1)):
-                if not (0 <= m[0] < len(self.xs) and 0 <= m[1] < len(self.ys)):
-                    continue
-                w = self.wire(n, m)
-                step = abs(self.xs[m[0]] - self.xs[i]) + abs(self.ys[m[1]] - self.ys[k])
-                nd = d + step
-                if nd < dist.get(m, float("inf")) and self.legal(w, net):
-                    dist[m] = nd
-                    prev[m] = n
-                    heapq.heappush(heap, (nd, m))
-        return None
-
-    def add_path(self, net, path):
-        for a, b in zip(path, path[1:]):
-            self.shapes.append((self.wire(a, b), net))
 
 
 class CellLayout:
@@ -126,7 +59,8 @@ def _logic(cell, tpl):
         raise WardrowError(f"{name}: topology does not fit the row: wn {cell.wn} / wp {cell.wp} exceed the "
                            f"template bands {tpl.wn_max} / {tpl.wp_max}")
     lg = max(ln, lp)
-    ports = set(cell.outputs) | set(n.gates)
+    ports = set(cell.outputs) | set(cell.pins_in)
+    gate_nets = set(n.gates)
     rows = {"n": n, "p": p}
     count = {}
     for row in rows.values():
@@ -136,7 +70,7 @@ def _logic(cell, tpl):
 
     def contacted(row, net):
         other = p if row is n else n
-        return (net in RAILS or net in ports or count[net] > 1
+        return (net in RAILS or net in ports or net in gate_nets or count[net] > 1
                 or any(net in d for d in other.diffs))
 
     # ---- x placement of columns -------------------------------------------------------
@@ -258,25 +192,34 @@ def _logic(cell, tpl):
         if not inside:
             raise WardrowError(f"{name}: stripe of {net} holds no track")
         terms.setdefault(net, []).append(("diff", [(xi[cx], k) for k in inside]))
-    for g, net in zip(gx, n.gates):
-        terms.setdefault(net, []).append(("gate", [(xi[g], k) for k in poly_k]))
+    # adjacent gates of one net are joined by a poly bar across the gap: one terminal, and
+    # Metal1 of other nets crosses the bar freely
+    runs = []
+    for i, net in enumerate(n.gates):
+        if runs and runs[-1][0] == net and runs[-1][2] == i - 1:
+            runs[-1][2] = i
+        else:
+            runs.append([net, i, i])
+    bar_y = ys[poly_k[len(poly_k) // 2]]
+    half = ca / 2 + r["Cnt.d"]
+    for net, i0, i1 in runs:
+        terms.setdefault(net, []).append(("gate", [(xi[gx[i]], k) for i in range(i0, i1 + 1) for k in poly_k]))
+        if i1 > i0:
+            S["GatPoly"].append(Rect(gx[i0], bar_y - half, gx[i1], bar_y + half))
     for net in cell.outputs:
         if net not in terms:
             raise WardrowError(f"{name}: output {net} is not on any diffusion")
 
-    nets = sorted(terms)
-    last_err = None
-    for order in itertools.islice(itertools.permutations(nets), r.param("router_orders", int)):
-        try:
-            placed = _route(r, xs, ys, list(m1), order, terms, ports, pad, set(xi[x] for x in tx))
-            break
-        except _NoRoute as e:
-            last_err = e
-    else:
-        raise WardrowError(f"{name}: topology does not fit the row: cannot route net {last_err}")
-
-    shapes_m1, pads, pins = placed
-    S["Metal1"] += [s for s, net in shapes_m1[len(m1):]] + [s for s, net in m1[2:]]
+    grid = route.Grid(r, xs, ys, m1, pad)
+    rt = route.Router(grid, terms, ports, {xi[x] for x in tx}, r.param("router_rounds", int))
+    try:
+        used = rt.run()
+    except route.NoRoute as e:
+        raise WardrowError(f"{name}: topology does not fit the row: cannot route net {e}") from None
+    shapes_m1 = [(grid.rects[e], net) for net, (elems, _, _) in used.items() for e in elems]
+    pads = [(kind, net, (xs[nd[0]], ys[nd[1]])) for net, (_, ps, _) in used.items() for kind, nd in ps]
+    pins = {net: (xs[pin[0]], ys[pin[1]]) for net, (_, _, pin) in used.items() if pin is not None}
+    S["Metal1"] += [s for s, net in shapes_m1] + [s for s, net in m1[2:]]
     labels = [("VSS", width / 2, 0), ("VDD", width / 2, tpl.height)]
     for kind, net, (x, y) in pads:
         S["Metal1"].append(Rect(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2))
@@ -291,51 +234,3 @@ def _logic(cell, tpl):
         if net in pin_shapes:
             pin_shapes[net].append(Rect(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2))
     return CellLayout(name, width, S, labels, pin_shapes)
-
-
-class _NoRoute(Exception):
-    pass
-
-
-def _route(r, xs, ys, m1, order, terms, ports, pad, track_slots):
-    """Route nets in `order`; returns (all Metal1 shapes with nets, pads, pin points)."""
-    rt = Router(r, xs, ys, m1)
-    pads, pins = [], {}
-
-    def candidates(kind, nodes, net):
-        return [nd for nd in nodes if kind == "diff" or rt.legal(rt.pad(nd, pad), net)]
-
-    def place(kind, net, node):
-        pads.append((kind, net, (xs[node[0]], ys[node[1]])))
-        rt.shapes.append((rt.pad(node, pad), net))
-
-    for net in order:
-        (kind0, nodes0), rest = terms[net][0], list(terms[net][1:])
-        tree = candidates(kind0, nodes0, net)
-        floating = kind0 == "gate"                  # first gate contact not yet chosen
-        while rest or (net in ports and net not in pins):
-            if rest:
-                targets = {nd: gi for gi, (k, nodes) in enumerate(rest) for nd in candidates(k, nodes, net)}
-            else:
-                targets = {(i, k): None for i in track_slots for k in range(len(ys))
-                           if rt.legal(rt.pad((i, k), pad), net)}
-            path = rt.search(net, tree, targets) if tree else None
-            if path is None:
-                raise _NoRoute(net)
-            if floating:
-                place("gate", net, path[0])
-                tree, floating = [path[0]], False
-            rt.add_path(net, path)
-            tree = tree + path
-            if rest:
-                k, _ = rest.pop(targets[path[-1]])
-                if k == "gate":
-                    place("gate", net, path[-1])
-            else:
-                place("pin", net, path[-1])
-                pins[net] = (xs[path[-1][0]], ys[path[-1][1]])
-        if floating:
-            if not tree:
-                raise _NoRoute(net)
-            place("gate", net, tree[0])
-    return rt.shapes, pads, pins

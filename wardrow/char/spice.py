@@ -1,0 +1,37 @@
+"""Run ngspice in batch on a deck with the kit's HV models; parse `name = value` prints."""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .. import WardrowError
+from ..env import kit_env, kit_path, tool
+
+VALUE = re.compile(r"^\s*([A-Za-z_][\w#.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def models(corner):
+    return f".lib {kit_path('libs.tech', 'ngspice', 'models', 'cornerMOShv.lib')} mos_{corner}"
+
+
+def run(deck, run_dir, timeout=600):
+    """Write deck.sp into run_dir (with the kit's .spiceinit), run ngspice -b, return
+    ({name: value}, log text)."""
+    ngspice = tool("ngspice")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_path("libs.tech", "ngspice", ".spiceinit"), run_dir / ".spiceinit")
+    (run_dir / "deck.sp").write_text(deck)
+    p = subprocess.run([ngspice, "-b", "deck.sp"], cwd=run_dir, env=kit_env(),
+                       capture_output=True, text=True, timeout=timeout)
+    log = p.stdout + p.stderr
+    (run_dir / "ngspice.log").write_text(log)
+    if p.returncode != 0 or "error" in log.lower() and "no error" not in log.lower():
+        bad = [l for l in log.splitlines() if "rror" in l][:3]
+        raise WardrowError(f"ngspice failed in {run_dir}: {' | '.join(bad) or 'exit ' + str(p.returncode)}")
+    vals = {}
+    for line in log.splitlines():
+        m = VALUE.match(line)
+        if m:
+            vals[m.group(1).lower()] = float(m.group(2))
+    return vals, log

@@ -1,0 +1,181 @@
+"""Metal1 router for one cell: a negotiated rip-up-and-reroute on the cell's track grid.
+
+Nodes are (slot, track): slots are the x of contact stripes, gates and Metal2 tracks, tracks
+the Metal1 rows. Elements are the wires between neighbouring nodes and the square pads at
+nodes (poly contacts, pin landings). Two elements of different nets conflict when their
+rectangles are closer than M1.b; fixed shapes (rails, contact stripes) can never be crossed,
+routed nets can, at a price that grows every time a net is ripped up, until no net is in
+conflict with another."""
+import heapq
+from collections import Counter, defaultdict
+
+from .template import Rect
+
+
+class NoRoute(Exception):
+    pass
+
+
+class Grid:
+    def __init__(self, r, xs, ys, fixed, pad):
+        self.r, self.xs, self.ys = r, xs, ys
+        self.space = r["M1.b"]
+        hw = r["M1.a"] / 2
+        self.rects, self.pad_of, self.edge_of = [], {}, {}
+        for i, x in enumerate(xs):
+            for k, y in enumerate(ys):
+                self.pad_of[(i, k)] = self._add(Rect(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2))
+                if i + 1 < len(xs):
+                    self.edge_of[((i, k), (i + 1, k))] = self._add(Rect(x - hw, y - hw, xs[i + 1] + hw, y + hw))
+                if k + 1 < len(ys):
+                    self.edge_of[((i, k), (i, k + 1))] = self._add(Rect(x - hw, y - hw, x + hw, ys[k + 1] + hw))
+        n = len(self.rects)
+        self.static = [set() for _ in range(n)]
+        for e, a in enumerate(self.rects):
+            for s, net in fixed:
+                wide = min(s.x1 - s.x0, s.y1 - s.y0) > r["M1.e_w"]
+                if a.dist(s) < (r["M1.e"] if wide else self.space) - r["grid"] / 2:
+                    self.static[e].add(net)
+        self.conf = [[] for _ in range(n)]
+        order = sorted(range(n), key=lambda e: self.rects[e].x0)
+        reach = max(x.x1 - x.x0 for x in self.rects) + self.space
+        for a_pos, a in enumerate(order):
+            ra = self.rects[a]
+            for b in order[a_pos + 1:]:
+                rb = self.rects[b]
+                if rb.x0 - ra.x0 > reach:
+                    break
+                if ra.dist(rb) < self.space - r["grid"] / 2:
+                    self.conf[a].append(b)
+                    self.conf[b].append(a)
+
+    def _add(self, rect):
+        self.rects.append(rect)
+        return len(self.rects) - 1
+
+    def edge(self, a, b):
+        return self.edge_of[(a, b) if a < b else (b, a)]
+
+    def neighbours(self, node):
+        i, k = node
+        for m in ((i - 1, k), (i + 1, k), (i, k - 1), (i, k + 1)):
+            if 0 <= m[0] < len(self.xs) and 0 <= m[1] < len(self.ys):
+                yield m
+
+
+class Router:
+    """Route every net of `terms` ({net: [(kind, [nodes])]}, kind 'diff' | 'gate'), then give
+    each port a pin pad on a Metal2-track slot."""
+
+    def __init__(self, grid, terms, ports, track_slots, rounds):
+        self.g, self.terms, self.ports = grid, terms, ports
+        self.track_slots, self.rounds = track_slots, rounds
+        self.users = [Counter() for _ in grid.rects]      # element -> nets in conflict with it
+        self.used = {}                                    # net -> (elements, pads, pin)
+        self.history = Counter()
+
+    def _occupy(self, net, elems, sign):
+        for u in elems:
+            for e in [u] + self.g.conf[u]:
+                self.users[e][net] += sign
+                if not self.users[e][net]:
+                    del self.users[e][net]
+
+    def _others(self, e, net):
+        return [n for n in self.users[e] if n != net]
+
+    def _ok(self, e, net):
+        return self.g.static[e] <= {net}
+
+    def _price(self, e, net):
+        return sum(1 + self.history[n] for n in self._others(e, net))
+
+    def _search(self, net, sources, targets):
+        """Cheapest path from any source to any target node (target cost includes its pad)."""
+        g, big = self.g, self.g.ys[-1] * len(self.g.xs)    # a conflict costs more than any detour
+        dist = {s: 0 for s in sources}
+        prev, heap = {}, [(0, s) for s in sources]
+        heapq.heapify(heap)
+        best = None
+        while heap:
+            d, n = heapq.heappop(heap)
+            if d > dist.get(n, float("inf")) or (best and d >= best[0]):
+                continue
+            if n in targets:
+                pad = targets[n]
+                total = d + (0 if pad is None else big * self._price(pad, net))
+                if best is None or total < best[0]:
+                    best = (total, n)
+            for m in g.neighbours(n):
+                e = g.edge(n, m)
+                if not self._ok(e, net):
+                    continue
+                step = abs(g.xs[m[0]] - g.xs[n[0]]) + abs(g.ys[m[1]] - g.ys[n[1]])
+                nd = d + step + big * self._price(e, net)
+                if nd < dist.get(m, float("inf")):
+                    dist[m], prev[m] = nd, n
+                    heapq.heappush(heap, (nd, m))
+        if best is None:
+            return None
+        path = [best[1]]
+        while path[-1] in prev and path[-1] not in sources:
+            path.append(prev[path[-1]])
+        return path[::-1]
+
+    def _route_net(self, net):
+        g = self.g
+        groups = [(k, [nd for nd in nodes if k == "diff" or self._ok(g.pad_of[nd], net)])
+                  for k, nodes in self.terms[net]]
+        if net in self.ports:
+            groups.append(("pin", [(i, k) for i in self.track_slots for k in range(len(g.ys))
+                                   if self._ok(g.pad_of[(i, k)], net)]))
+        if any(not nodes for _, nodes in groups):
+            raise NoRoute(net)
+        kind0, tree = groups[0]
+        floating = kind0 == "gate"
+        elems, pads, pin = [], [], None
+        rest = groups[1:]
+        while rest:
+            targets = {}
+            for gi, (k, nodes) in enumerate(rest):
+                for nd in nodes:
+                    targets.setdefault(nd, (gi, None if k == "diff" else g.pad_of[nd]))
+            path = self._search(net, tree, {nd: p for nd, (gi, p) in targets.items()})
+            if path is None:
+                raise NoRoute(net)
+            if floating:
+                pads.append(("gate", path[0]))
+                elems.append(g.pad_of[path[0]])
+                tree, floating = [path[0]], False
+            elems += [g.edge(a, b) for a, b in zip(path, path[1:])]
+            tree = tree + path[1:]
+            gi = targets[path[-1]][0]
+            k, _ = rest.pop(gi)
+            if k != "diff":
+                pads.append((k, path[-1]))
+                elems.append(g.pad_of[path[-1]])
+                if k == "pin":
+                    pin = path[-1]
+        if floating:
+            best = min(tree, key=lambda nd: self._price(g.pad_of[nd], net))
+            pads.append(("gate", best))
+            elems.append(g.pad_of[best])
+        return elems, pads, pin
+
+    def run(self):
+        queue = sorted(self.terms, key=lambda n: -len(self.terms[n]))
+        for _ in range(self.rounds):
+            if not queue:
+                return self.used
+            net = queue.pop(0)
+            if net in self.used:
+                self._occupy(net, self.used.pop(net)[0], -1)
+            elems, pads, pin = self._route_net(net)
+            victims = {v for e in elems for v in self._others(e, net)}
+            for v in victims:
+                self._occupy(v, self.used.pop(v)[0], -1)
+                self.history[v] += 1
+                queue.append(v)
+            self._occupy(net, elems, +1)
+            self.used[net] = (elems, pads, pin)
+        raise NoRoute(queue[0] if queue else "?")
