@@ -44,7 +44,7 @@ def test_pins_on_m2_tracks_and_via_landable(library, rules):
             box = [(x - half, y - half), (x + half, y - half), (x + half, y + half), (x - half, y + half)]
             assert any(all(m.contain(pt) for pt in box) for m in m1), f"{name}: pin {text} cannot take a Via1"
         pins = {t for t, _, _ in lay.labels} - {"VDD", "VSS"}
-        want = set(desc.outputs) | set(desc.n.split()[1::2]) if desc.kind == "logic" else set()
+        want = set(desc.outputs) | set(desc.pins_in) if desc.kind == "logic" else set()
         assert pins == want, f"{name}: pins {pins} != {want}"
 
 

@@ -78,3 +78,39 @@ def test_planted_wrong_cdl_fails_lvs(lib_gds, tmp_path):
     bad.write_text(cdl_path("wr33_inv_1").read_text().replace("w=0.6u", "w=0.8u"))
     ok, _, _ = run_lvs(lib_gds, "wr33_inv_1", bad, tmp_path / "lvs")
     assert not ok
+
+
+def _edited_copy(gen, name, tmp_path, edit, rules):
+    """Write one library cell, edited by `edit(cell)`, to a GDS of its own under tmp_path."""
+    cell = gen[name][2].copy(name)
+    edit(cell)
+    return write_library(tmp_path / f"{name}_fault.gds", [cell], rules)
+
+
+def test_planted_missing_poly_contact_fails_lvs(library, rules, tmp_path):
+    """The only contact of inv_1's input node (its poly contact) removed: A no longer reaches
+    the gate and LVS must mismatch."""
+    _, gen = library
+    poly = gdstk.boolean([p for p in gen["wr33_inv_1"][2].polygons if (p.layer, p.datatype) == rules.layer("GatPoly")], [], "or")
+
+    def edit(cell):
+        conts = [p for p in cell.polygons if (p.layer, p.datatype) == rules.layer("Cont")
+                 and any(all(q.contain(tuple(pt)) for pt in p.points) for q in poly)]
+        assert len(conts) == 1, "inv_1 should have exactly one poly contact"
+        cell.remove(conts[0])
+    gds = _edited_copy(gen, "wr33_inv_1", tmp_path, edit, rules)
+    ok, _, _ = run_lvs(gds, "wr33_inv_1", cdl_path("wr33_inv_1"), tmp_path / "lvs")
+    assert not ok
+
+
+def test_planted_swapped_inputs_fail_lvs(library, rules, tmp_path):
+    """A1 and B1 of a21oi_1 (asymmetric: A1 is in the AND pair) swapped in the layout."""
+    _, gen = library
+    ly, tt = rules.layer("Metal1.text")
+
+    def edit(cell):
+        labels = {lb.text: lb for lb in cell.labels if (lb.layer, lb.texttype) == (ly, tt)}
+        labels["A1"].text, labels["B1"].text = "B1", "A1"
+    gds = _edited_copy(gen, "wr33_a21oi_1", tmp_path, edit, rules)
+    ok, _, _ = run_lvs(gds, "wr33_a21oi_1", cdl_path("wr33_a21oi_1"), tmp_path / "lvs")
+    assert not ok

@@ -9,7 +9,8 @@ Sizing rules (measured in docs/reports/leakage.md):
   L     every device at l_default (0.60 um), above the deck minimum 0.45 / 0.40 um;
   unit  drive 1: every NMOS 0.60 um, every PMOS 1.00 um; series stacks are not widened, so the
         stack's own leakage reduction is kept;
-  x2    drive k: k copies of the drive-1 stick in parallel (fingers, own internal nodes);
+  x2    drive k: every device as k parallel fingers side by side (internal nodes shared, one
+        poly bar per input); inverters and buffer stages likewise;
   stack buffers: the first stage is a stacked inverter (2 N + 2 P in series) - it does not set
         the output drive, so its stack is free leakage reduction;
   tie   tie cells: L 1.0 um (no speed requirement).
@@ -33,6 +34,7 @@ class Cell:
     lp: float = 0.0
     outputs: tuple = ()
     inputs: tuple = None         # default: every gate net that is upper case
+    alts: tuple = ()             # further (n, p) sticks, tried in order when (n, p) does not route
     sites: int = 0               # width of tap/fill cells
     function: str = ""
     rule: str = ""               # sizing rule (see module docstring)
@@ -81,6 +83,44 @@ def fingers(stick, k, keep=()):
             cn, cp = _flip(cn), _flip(cp)
         rn, rp = _join(rn, cn), _join(rp, cp)
     return " ".join(rn), " ".join(rp)
+
+
+def _devices(row):
+    """[(left net, gate, right net)] of one stick row, diffusion breaks resolved."""
+    t = row.split()
+    return [(t[i - 1].split("|")[-1], t[i], t[i + 1].split("|")[0]) for i in range(1, len(t), 2)]
+
+
+def folds(stick, k):
+    """Every device as k adjacent parallel fingers (one poly bar, internal nodes shared), gate
+    columns in any order: all consistent N/P sticks, fewest diffusion breaks first."""
+    import itertools
+    cols = list(zip(_devices(stick[0]), _devices(stick[1])))
+    found = []
+    for order in itertools.permutations(range(len(cols))):
+        for flips in itertools.product((0, 1), repeat=2 * len(cols)):
+            rows, breaks = [[], []], 0
+            for j, c in enumerate(order):
+                for r in (0, 1):
+                    a, g, b = cols[c][r]
+                    s, o = (a, b) if not flips[2 * j + r] else (b, a)
+                    seq = [s]
+                    for f in range(k):
+                        seq += [g, o if f % 2 == 0 else s]
+                    if rows[r]:
+                        if rows[r][-1] != seq[0]:
+                            breaks += 1
+                        rows[r] = _join(rows[r], seq)
+                    else:
+                        rows[r] = seq
+            found.append((breaks, " ".join(rows[0]), " ".join(rows[1])))
+    found.sort(key=lambda f: f[0])
+    seen, out = set(), []
+    for _, n, p in found:
+        if (n, p) not in seen:
+            seen.add((n, p))
+            out.append((n, p))
+    return out
 
 
 def chain(first, second):
@@ -147,8 +187,9 @@ def _library():
     cells.append(Cell("tielo", n="VSS n Y", p="VDD n n", ln=L_TIE, lp=L_TIE, outputs=("Y",), inputs=(),
                       function="0", rule="tie"))
     for name, (stick, fn) in BASE.items():
-        for k in (1, 2):
-            cells.append(_logic(f"{name}_{k}", fingers(stick, k), fn, "L, unit" + (", x2" if k > 1 else "")))
+        cells.append(_logic(f"{name}_1", stick, fn, "L, unit"))
+        f = folds(stick, 2)
+        cells.append(_logic(f"{name}_2", f[0], fn, "L, unit, x2", alts=tuple(f[1:])))
     nand3 = BASE["nand3"][0]
     for k in (1, 2):
         x = (nand3[0].replace("Y", "x"), nand3[1].replace("Y", "x"))

@@ -11,16 +11,22 @@ def to_gds_cell(lay, rules):
     c = gdstk.Cell(lay.name)
     for layer, rects in lay.shapes.items():
         ly, dt = rules.layer(layer)
-        for s in rects:
-            c.add(gdstk.rectangle((s.x0, s.y0), (s.x1, s.y1), layer=ly, datatype=dt))
+        c.add(*_merged(rects, ly, dt, rules, keep=layer in ("Cont", "prBoundary")))
     ly, dt = rules.layer("Metal1.pin")
     for net, rects in lay.pins.items():
-        for s in rects:
-            c.add(gdstk.rectangle((s.x0, s.y0), (s.x1, s.y1), layer=ly, datatype=dt))
+        c.add(*_merged(rects, ly, dt, rules))
     ly, tt = rules.layer("Metal1.text")
     for text, x, y in lay.labels:
         c.add(gdstk.Label(text, (x, y), layer=ly, texttype=tt))
     return c
+
+
+def _merged(rects, layer, datatype, rules, keep=False):
+    """Rectangles of one layer as merged polygons (contacts and the boundary stay as drawn)."""
+    boxes = [gdstk.rectangle((s.x0, s.y0), (s.x1, s.y1), layer=layer, datatype=datatype) for s in rects]
+    if keep or not boxes:
+        return boxes
+    return gdstk.boolean(boxes, [], "or", precision=rules.param("gds_precision", float) / rules.param("gds_unit", float), layer=layer, datatype=datatype)
 
 
 def write_library(path, cells, rules, name=None):

@@ -42,13 +42,24 @@ def generate(cell, tpl: Template):
         shapes = tpl.frame(width, taps=cell.kind == "tap")
         labels = [("VSS", width / 2, 0), ("VDD", width / 2, tpl.height)]
         return CellLayout(cell.name, width, shapes, labels, {})
-    return _logic(cell, tpl)
+    sticks = [(cell.n, cell.p)] + list(cell.alts)[: tpl.r.param("stick_candidates", int)]
+    first = None
+    for n, p in sticks:
+        try:
+            return _logic(cell, tpl, n, p)
+        except _Unroutable as e:
+            first = first or e
+    raise WardrowError(f"{first} ({len(sticks)} stick variants tried)")
 
 
-def _logic(cell, tpl):
+class _Unroutable(WardrowError):
+    pass
+
+
+def _logic(cell, tpl, n_row, p_row):
     r = tpl.r
     name = cell.name
-    n, p = Stick(name, "n", cell.n), Stick(name, "p", cell.p)
+    n, p = Stick(name, "n", n_row), Stick(name, "p", p_row)
     if n.gates != p.gates:
         raise WardrowError(f"{name}: the n and p rows must share one gate order ({n.gates} vs {p.gates})")
     ln = cell.ln or tpl.l_default
@@ -215,10 +226,11 @@ def _logic(cell, tpl):
     try:
         used = rt.run()
     except route.NoRoute as e:
-        raise WardrowError(f"{name}: topology does not fit the row: cannot route net {e}") from None
+        raise _Unroutable(f"{name}: topology does not fit the row: cannot route net {e}") from None
     shapes_m1 = [(grid.rects[e], net) for net, (elems, _, _) in used.items() for e in elems]
     pads = [(kind, net, (xs[nd[0]], ys[nd[1]])) for net, (_, ps, _) in used.items() for kind, nd in ps]
     pins = {net: (xs[pin[0]], ys[pin[1]]) for net, (_, _, pin) in used.items() if pin is not None}
+    shapes_m1 += _fill_notches(r, name, m1 + shapes_m1)
     S["Metal1"] += [s for s, net in shapes_m1] + [s for s, net in m1[2:]]
     labels = [("VSS", width / 2, 0), ("VDD", width / 2, tpl.height)]
     for kind, net, (x, y) in pads:
@@ -234,3 +246,30 @@ def _logic(cell, tpl):
         if net in pin_shapes:
             pin_shapes[net].append(Rect(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2))
     return CellLayout(name, width, S, labels, pin_shapes)
+
+
+def _fill_notches(r, name, shapes):
+    """Close every same-net Metal1 gap narrower than M1.b (a notch the kit DRC flags) with
+    the hull of the two shapes, provided the fill keeps M1.b from every other net."""
+    space, eps = r["M1.b"], r["grid"] / 2
+    fills, work, done = [], list(shapes), set()
+    i = 0
+    while i < len(work):
+        a, na = work[i]
+        for j in range(i + 1, len(work)):
+            b, nb = work[j]
+            if na != nb or (i, j) in done or a.touches(b) or a.dist(b) >= space - eps:
+                continue
+            done.add((i, j))
+            hull = Rect(min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1))
+            if (a.x0 < b.x1 and b.x0 < a.x1) or (a.y0 < b.y1 and b.y0 < a.y1):
+                # facing edges: fill only the gap between them over their common run
+                x0, x1 = max(a.x0, b.x0), min(a.x1, b.x1)
+                y0, y1 = max(a.y0, b.y0), min(a.y1, b.y1)
+                hull = Rect(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+            if any(o != na and hull.dist(s) < space - eps for s, o in work):
+                raise _Unroutable(f"{name}: topology does not fit the row: notch in net {na} cannot be filled")
+            fills.append((hull, na))
+            work.append((hull, na))
+        i += 1
+    return fills

@@ -16,6 +16,21 @@ class NoRoute(Exception):
     pass
 
 
+def _notch(a, b):
+    """Would `a` beside same-net `b` (closer than M1.b, not touching) form a notch? A wire
+    that merely stops short of `b` along its own axis is a continuation the path closes."""
+    if a.touches(b):
+        return False
+    dx = max(b.x0 - a.x1, a.x0 - b.x1, 0)
+    dy = max(b.y0 - a.y1, a.y0 - b.y1, 0)
+    vertical, horizontal = a.y1 - a.y0 > a.x1 - a.x0, a.x1 - a.x0 > a.y1 - a.y0
+    if vertical and dx == 0:
+        return False
+    if horizontal and dy == 0:
+        return False
+    return True
+
+
 class Grid:
     def __init__(self, r, xs, ys, fixed, pad):
         self.r, self.xs, self.ys = r, xs, ys
@@ -30,13 +45,17 @@ class Grid:
                 if k + 1 < len(ys):
                     self.edge_of[((i, k), (i, k + 1))] = self._add(Rect(x - hw, y - hw, x + hw, ys[k + 1] + hw))
         n = len(self.rects)
-        self.static = [set() for _ in range(n)]
+        self.static = [set() for _ in range(n)]      # nets of fixed shapes too close
+        self.static_notch = [set() for _ in range(n)]  # ... of those, not touching (a notch)
         for e, a in enumerate(self.rects):
             for s, net in fixed:
                 wide = min(s.x1 - s.x0, s.y1 - s.y0) > r["M1.e_w"]
                 if a.dist(s) < (r["M1.e"] if wide else self.space) - r["grid"] / 2:
                     self.static[e].add(net)
+                    if _notch(a, s):
+                        self.static_notch[e].add(net)
         self.conf = [[] for _ in range(n)]
+        self.near = [[] for _ in range(n)]             # too close and not touching
         order = sorted(range(n), key=lambda e: self.rects[e].x0)
         reach = max(x.x1 - x.x0 for x in self.rects) + self.space
         for a_pos, a in enumerate(order):
@@ -48,6 +67,10 @@ class Grid:
                 if ra.dist(rb) < self.space - r["grid"] / 2:
                     self.conf[a].append(b)
                     self.conf[b].append(a)
+                    if _notch(ra, rb):
+                        self.near[a].append(b)
+                    if _notch(rb, ra):
+                        self.near[b].append(a)
 
     def _add(self, rect):
         self.rects.append(rect)
@@ -84,42 +107,49 @@ class Router:
     def _others(self, e, net):
         return [n for n in self.users[e] if n != net]
 
-    def _ok(self, e, net):
-        return self.g.static[e] <= {net}
+    def _ok(self, e, net, mine=()):
+        """Usable by `net`: no fixed shape of another net too close, no same-net notch."""
+        g = self.g
+        return (g.static[e] <= {net} and net not in g.static_notch[e]
+                and not any(u in mine for u in g.near[e]))
 
     def _price(self, e, net):
         return sum(1 + self.history[n] for n in self._others(e, net))
 
-    def _search(self, net, sources, targets):
-        """Cheapest path from any source to any target node (target cost includes its pad)."""
+    def _search(self, net, sources, targets, mine):
+        """Cheapest path from any source to any target node (target cost includes its pad);
+        a bend costs one Metal1 pitch, so straight wires win over staircases."""
         g, big = self.g, self.g.ys[-1] * len(self.g.xs)    # a conflict costs more than any detour
-        dist = {s: 0 for s in sources}
-        prev, heap = {}, [(0, s) for s in sources]
+        bend = g.ys[1] - g.ys[0]
+        dist = {(s, None): 0 for s in sources}
+        prev, heap = {}, [(0, s, None) for s in sources]
         heapq.heapify(heap)
         best = None
         while heap:
-            d, n = heapq.heappop(heap)
-            if d > dist.get(n, float("inf")) or (best and d >= best[0]):
+            d, n, way = heapq.heappop(heap)
+            if d > dist.get((n, way), float("inf")) or (best and d >= best[0]):
                 continue
-            if n in targets:
-                pad = targets[n]
+            pad = targets.get(n, -1)
+            if pad is None or (pad != -1 and self._ok(pad, net, mine)):
                 total = d + (0 if pad is None else big * self._price(pad, net))
                 if best is None or total < best[0]:
-                    best = (total, n)
+                    best = (total, (n, way))
             for m in g.neighbours(n):
                 e = g.edge(n, m)
-                if not self._ok(e, net):
+                if not self._ok(e, net, mine):
                     continue
+                w = m[1] != n[1]
                 step = abs(g.xs[m[0]] - g.xs[n[0]]) + abs(g.ys[m[1]] - g.ys[n[1]])
-                nd = d + step + big * self._price(e, net)
-                if nd < dist.get(m, float("inf")):
-                    dist[m], prev[m] = nd, n
-                    heapq.heappush(heap, (nd, m))
+                nd = d + step + big * self._price(e, net) + (bend if way is not None and w != way else 0)
+                if nd < dist.get((m, w), float("inf")):
+                    dist[(m, w)], prev[(m, w)] = nd, (n, way)
+                    heapq.heappush(heap, (nd, m, w))
         if best is None:
             return None
-        path = [best[1]]
-        while path[-1] in prev and path[-1] not in sources:
-            path.append(prev[path[-1]])
+        state, path = best[1], [best[1][0]]
+        while state in prev:
+            state = prev[state]
+            path.append(state[0])
         return path[::-1]
 
     def _route_net(self, net):
@@ -140,7 +170,7 @@ class Router:
             for gi, (k, nodes) in enumerate(rest):
                 for nd in nodes:
                     targets.setdefault(nd, (gi, None if k == "diff" else g.pad_of[nd]))
-            path = self._search(net, tree, {nd: p for nd, (gi, p) in targets.items()})
+            path = self._search(net, tree, {nd: p for nd, (gi, p) in targets.items()}, set(elems))
             if path is None:
                 raise NoRoute(net)
             if floating:

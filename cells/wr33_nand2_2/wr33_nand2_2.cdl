@@ -2,11 +2,11 @@
 .SUBCKT wr33_nand2_2 A B Y VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
 MN0 Y A n1 VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
+MN0b Y A n1 VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 MN1 n1 B VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
+MN1b n1 B VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 MP0 Y A VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
+MP0b Y A VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
 MP1 Y B VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MN2 Y A n1b VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MN3 n1b B VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MP2 Y A VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MP3 Y B VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
+MP1b Y B VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
 .ENDS

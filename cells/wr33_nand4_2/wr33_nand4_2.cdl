@@ -2,19 +2,19 @@
 .SUBCKT wr33_nand4_2 A B C D Y VDD VSS
 *.PININFO A:I B:I C:I D:I Y:O VDD:B VSS:B
 MN0 Y A n1 VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
+MN0b Y A n1 VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 MN1 n1 B n2 VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
+MN1b n1 B n2 VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 MN2 n2 C n3 VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
+MN2b n2 C n3 VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 MN3 n3 D VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
+MN3b n3 D VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 MP0 Y A VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
+MP0b Y A VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
 MP1 Y B VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
+MP1b Y B VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
 MP2 Y C VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
+MP2b Y C VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
 MP3 Y D VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MN4 Y A n1b VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MN5 n1b B n2b VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MN6 n2b C n3b VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MN7 n3b D VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MP4 Y A VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MP5 Y B VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MP6 Y C VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MP7 Y D VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
+MP3b Y D VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
 .ENDS

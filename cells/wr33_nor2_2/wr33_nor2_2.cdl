@@ -2,11 +2,11 @@
 .SUBCKT wr33_nor2_2 A B Y VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
+MN0b Y A VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 MN1 Y B VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
+MN1b Y B VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 MP0 Y A p1 VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
+MP0b Y A p1 VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
 MP1 p1 B VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MN2 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MN3 Y B VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MP2 Y A p1b VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MP3 p1b B VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
+MP1b p1 B VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
 .ENDS

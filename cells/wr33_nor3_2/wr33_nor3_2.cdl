@@ -2,15 +2,15 @@
 .SUBCKT wr33_nor3_2 A B C Y VDD VSS
 *.PININFO A:I B:I C:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
+MN0b Y A VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 MN1 Y B VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
+MN1b Y B VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 MN2 Y C VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
+MN2b Y C VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 MP0 Y A p1 VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
+MP0b Y A p1 VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
 MP1 p1 B p2 VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
+MP1b p1 B p2 VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
 MP2 p2 C VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MN3 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MN4 Y B VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MN5 Y C VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MP3 Y A p1b VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MP4 p1b B p2b VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MP5 p2b C VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
+MP2b p2 C VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
 .ENDS

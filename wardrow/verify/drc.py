@@ -11,7 +11,7 @@ from ..env import kit_env, kit_path, kit_python
 
 
 def run_drc(gds, topcell, run_dir, timeout=1800):
-    """Run the kit deck; return (violations {category: [(x, y)]}, seconds)."""
+    """Run the kit deck; return (violations {category: [(x, y, cell)]}, seconds)."""
     script = kit_path("libs.tech", "klayout", "tech", "drc", "run_drc.py")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -36,13 +36,15 @@ def run_drc(gds, topcell, run_dir, timeout=1800):
 
 
 def parse_lyrdb(path):
-    """{category: [(x, y)]} with one point (first vertex) per marker."""
+    """{category: [(x, y, cell)]}: one point (first vertex) per marker, in the coordinates of
+    the cell the deck reports it in."""
     root = ET.parse(path).getroot()
     out = {}
     for item in root.iter("item"):
         cat = (item.findtext("category") or "?").strip("'\"")
         val = " ".join(v.text or "" for v in item.iter("value"))
         m = re.search(r"(-?[0-9.]+),(-?[0-9.]+)", val)
-        pt = (float(m.group(1)), float(m.group(2))) if m else (0.0, 0.0)
+        cell = (item.findtext("cell") or "").split(":")[0]
+        pt = (float(m.group(1)), float(m.group(2)), cell) if m else (0.0, 0.0, cell)
         out.setdefault(cat, []).append(pt)
     return out

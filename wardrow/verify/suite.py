@@ -37,9 +37,12 @@ def run_drc(gds, where, run_dir):
     found, dt = drc.run_drc(gds, DRC_TOP, run_dir)
     out = []
     for cat, pts in sorted(found.items()):
-        for x, y in pts:
-            place = next((n for n, (x0, y0, x1, y1) in where.items() if x0 <= x <= x1 and y0 <= y <= y1),
-                         "abutment array")
+        for x, y, cell in pts:
+            if cell in where:
+                place = cell                         # reported inside a library cell
+            else:
+                place = next((n for n, (x0, y0, x1, y1) in where.items() if x0 <= x <= x1 and y0 <= y <= y1),
+                             "abutment array")
             out.append((cat, place, x, y))
     return out, dt
 

@@ -27,9 +27,11 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 | `make drc` | kit `run_drc.py --no_density` (extra thick-oxide rules on) on every cell alone plus the abutment array, one run |
 | `make lvs` | kit `run_lvs.py` per cell against `cells/<name>/<name>.cdl`, verdict read from the log, `JOBS` in parallel |
 | `make taps` | our tap check: every tap contacted to its rail |
-| `make check` | all three |
+| `make xor` | KLayout XOR of Activ, GatPoly, Metal1 against every kit stdcell and io cell: no cell of ours equals one |
+| `make check` | all four |
 | `make render CELL=wr33_inv_1` | PNG of a cell (KLayout) |
 | `make lsweep` | channel-length sweep, writes `docs/reports/l_sweep.md` |
+| `make leakage` | leakage-first sizing report, writes `docs/reports/leakage.md` |
 | `python -m wardrow.rowstudy` | row-height study, writes `docs/reports/row_height.md` (about 5 min) |
 
 Any command takes `--rules FILE` (a different rule table, e.g. for a planted fault) and cell names.
@@ -41,7 +43,8 @@ Any command takes `--rules FILE` (a different rule table, e.g. for a planted fau
   template choices (row tracks, bands, default L, names).
 - `wardrow/` `rules` (tables), `template` (row, rails, wells, taps), `layout` (columns, contacts,
   poly, Metal1 router, pins), `cells` (stick diagrams and sizes), `gds`, `library`,
-  `verify/` (kit DRC, kit LVS, tap check, abutment array), `char/lsweep` (ngspice L sweep).
+  `route` (Metal1 router), `verify/` (kit DRC, kit LVS, tap check, XOR, abutment array),
+  `char/` (ngspice benches: L sweep, leakage).
 - `cells/<name>/<name>.cdl` hand-written schematics (the LVS reference).
 - `docs/template.md` the row template, channel-length and height choices; `docs/reports/` short
   generated reports.
@@ -49,4 +52,13 @@ Any command takes `--rules FILE` (a different rule table, e.g. for a planted fau
 
 ## Cells
 
-`wr33_tap`, `wr33_fill_1`, `wr33_fill_2`, `wr33_fill_4`, `wr33_inv_1`, `wr33_nand2_1`.
+40 cells, one row height (5.04 um, 12 tracks), one site (`wr33site`, 0.48 um); sizes in
+[`docs/reports/cells.md`](docs/reports/cells.md), leakage and drive per cell in
+[`docs/reports/leakage.md`](docs/reports/leakage.md):
+
+- `tap`, `fill_1/2/4`, `tiehi`, `tielo`
+- `inv_1/2/4/8`, `buf_2/8`
+- `nand2/3/4`, `nor2/3/4`, `and3`, `a21oi`, `a22oi`, `a211oi`, `a221oi`, `o21ai`, `o22ai`, `o211ai`,
+  each at drive 1 and 2
+
+All prefixed `wr33_`. Each has a hand-written `cells/<name>/<name>.cdl`.

@@ -106,10 +106,20 @@ study is re-run with it and this choice revisited.
 
 A cell is a stick diagram (`wardrow/cells.py`): the N row and the P row as alternating diffusion
 and gate nets in one shared gate order (`'a|b'` marks a diffusion break), plus widths and
-lengths. The generator places gate columns at the contacted or uncontacted pitch the rules give,
-contacts every diffusion that connects anywhere (rails, outputs, nets shared between rows or
-columns), draws poly with contacts in the gap, and routes every net in Metal1 on the track grid
-(0.42 um rows, slots at contact, gate and Metal2-track x) keeping M1.b to other nets. Signal
-contact stripes stop short of the track next to each rail so that track stays a lane over the
-devices. Pins end on a pad at a Metal2-track x. A cell that does not route stops the build with
-its name and the net that failed.
+lengths. Drives and multi-stage cells are composed from the drive-1 sticks, never copied:
+`fingers` puts k mirrored copies side by side (inverters, buffer stages), `folds` turns every
+device of a drive-1 stick into k adjacent parallel fingers and enumerates the consistent N/P
+gate orders, fewest diffusion breaks first (drive-2 logic), and `chain` joins two stages so they
+share a diffusion (buffers, and3).
+
+The generator (`wardrow/layout.py`) places gate columns at the contacted or uncontacted pitch
+the rules give, contacts every diffusion that connects anywhere, draws poly with contacts in the
+gap, and joins adjacent gates of one net with a poly bar (so one input of a multi-finger device
+is a single terminal and Metal1 crosses the bar freely). `wardrow/route.py` routes every net in
+Metal1 on the track grid (0.42 um rows; slots at contact, gate and Metal2-track x) by negotiated
+rip-up and reroute: fixed shapes (rails, contact stripes) are never crossed, routed nets are
+ripped up at a rising price until no two nets are closer than M1.b, bends cost one pitch, and a
+wire that would run beside its own net closer than M1.b (a notch) is refused. Signal contact
+stripes stop short of the track next to each rail so that track stays a lane over the devices.
+Pins end on a pad at a Metal2-track x. When a stick does not route, the next variant is tried;
+when none does, the build stops naming the cell and the net.
