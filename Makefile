@@ -1,7 +1,7 @@
 # wardrow: 3.3 V thick-oxide standard cells for IHP SG13G2.
 #   make        build the library (GDS under build/)
 #   make test   all checks (pytest: rule table, generator, kit DRC, kit LVS, tap check, planted faults)
-#   make drc | lvs | taps | xor | check | render CELL=wr33_inv_1 | lsweep | leakage | clean
+#   make drc | lvs | taps | xor | logic | verilog | check | render CELL=wr33_inv_1 | lsweep | leakage | clean
 SHELL := /bin/bash
 PYTHON3 ?= python3
 VENV := .venv
@@ -18,7 +18,7 @@ override PDK := ihp-sg13g2
 export PDK
 export JOBS
 
-.PHONY: all lib test drc lvs taps xor check render lsweep leakage preflight clean
+.PHONY: all lib test drc lvs taps xor logic verilog check render lsweep leakage preflight clean
 all: lib
 
 $(VENV)/.stamp: requirements.txt
@@ -43,6 +43,10 @@ taps: preflight $(VENV)/.stamp
 	$(PY) -m wardrow taps
 xor: preflight $(VENV)/.stamp
 	$(PY) -m wardrow xor
+logic: preflight $(VENV)/.stamp
+	$(PY) -m wardrow logic --jobs $(JOBS)
+verilog: preflight $(VENV)/.stamp
+	$(PY) -m wardrow.views.verilog lib/wr33.v --jobs $(JOBS)
 check: preflight $(VENV)/.stamp
 	$(PY) -m wardrow check --jobs $(JOBS)
 render: preflight $(VENV)/.stamp

@@ -18,7 +18,7 @@ def say(msg):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="wardrow", description=__doc__)
-    ap.add_argument("command", choices=["build", "drc", "lvs", "taps", "xor", "check", "render"])
+    ap.add_argument("command", choices=["build", "drc", "lvs", "taps", "xor", "logic", "check", "render"])
     ap.add_argument("cells", nargs="*", help="cell names (default: all)")
     ap.add_argument("--rules", help="rule table to use instead of rules/sg13g2.csv")
     ap.add_argument("--out", default=str(BUILD), help="build folder (default build/)")
@@ -78,6 +78,15 @@ def run(a):
         say(f"kit XOR (Activ, GatPoly, Metal1): {len(gen)} cells against {res['kit_cells']} kit cells, "
             f"{len(equal)} equal" + (f": {equal}" if equal else ""))
         rc |= bool(equal)
+    if a.command in ("logic", "check"):
+        from .char.logic import run_all
+        from .library import ROOT
+        n, fails, dt = run_all([d for d, _, _ in gen.values()], lib_gds, ROOT / "lib" / "wr33.v",
+                               out / "logic", jobs=a.jobs, progress=say)
+        for f in fails[:30]:
+            say(f"logic: {f}")
+        say(f"logic (extracted, tt and ss) against lib/wr33.v: {n} vectors, {len(fails)} failures in {dt:.1f} s")
+        rc |= bool(fails)
     if a.command in ("lvs", "check"):
         t0 = time.time()
         res, dt = suite.run_lvs(lib_gds, list(gen), cdl_path, out / "lvs", jobs=a.jobs, progress=say)

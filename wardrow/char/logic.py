@@ -1,0 +1,191 @@
+"""Logic of extracted cells against the Verilog view.
+
+For every cell with inputs: the extracted netlist (Magic, with R and C) is driven through an
+Eulerian walk of the input hypercube, so that every input vector is visited and every
+single-input transition (from every vector, up and down) happens once; the output is sampled
+at the end of every step and must sit within 10 % of VDD from the rail that the Verilog view
+(evaluated by Icarus, not by a second truth table) gives for that vector.
+Tie cells: the output holds its rail within 10 % of VDD under a stated load current.
+Tap and fill cells: no path between the rails (supply current at the operating point)."""
+import itertools
+import subprocess
+from pathlib import Path
+
+from .. import WardrowError
+from ..env import tool
+from ..verify.extract import read_subckt
+from . import spice
+
+CORNERS = {"tt": (3.30, 27), "ss": (2.97, 125)}
+MARGIN = 0.10                 # of VDD, from the expected rail
+STEP = 6e-9                   # hold time per vector
+RAMP = 100e-12                # input 0-100 % ramp
+LOAD = 10e-15                 # output load
+TIE_LOAD = 1e-6               # tie cells: load current drawn from / pushed into Y
+RAIL_LEAK_MAX = 1e-9          # tap/fill: largest supply current that still means "no path"
+
+
+def hypercube_walk(n):
+    """Vectors (tuples of bits) of an Eulerian circuit over the directed n-cube: every vector
+    visited, every single-bit transition taken once in each direction."""
+    if n == 0:
+        return [()]
+    out = {v: [v ^ (1 << i) for i in range(n)] for v in range(2 ** n)}
+    stack, circuit = [0], []
+    while stack:
+        v = stack[-1]
+        if out[v]:
+            stack.append(out[v].pop())
+        else:
+            circuit.append(stack.pop())
+    return [tuple((v >> (n - 1 - i)) & 1 for i in range(n)) for v in reversed(circuit)]
+
+
+def verilog_truth(verilog, cells, run_dir):
+    """{cell: {vector: output bit}} from Icarus on the Verilog view (inputs in pins_in order)."""
+    iverilog, vvp = tool("iverilog"), tool("vvp")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    tb = ["`timescale 1ns/1ps", "module tb;"]
+    body = []
+    for c in cells:
+        k = len(c.pins_in)
+        y = c.outputs[0]
+        inst = c.name
+        if k:
+            tb.append(f"  reg [{k - 1}:0] v_{inst};")
+        tb.append(f"  wire y_{inst};")
+        conns = [f".{p}(v_{inst}[{k - 1 - i}])" for i, p in enumerate(c.pins_in)] + [f".{y}(y_{inst})"]
+        tb.append(f"  {inst} u_{inst} ({', '.join(conns)});")
+        if k:
+            body.append(f"    for (i = 0; i < {2 ** k}; i = i + 1) begin v_{inst} = i; #10 "
+                        f"$display(\"{inst} %0d %b\", i, y_{inst}); end")
+        else:
+            body.append(f"    #10 $display(\"{inst} 0 %b\", y_{inst});")
+    tb += ["  integer i;", "  initial begin"] + body + ["    $finish;", "  end", "endmodule"]
+    (run_dir / "tb.v").write_text("\n".join(tb) + "\n")
+    p = subprocess.run([iverilog, "-o", "tb.vvp", "tb.v", str(Path(verilog).resolve())], cwd=run_dir,
+                       capture_output=True, text=True)
+    if p.returncode:
+        raise WardrowError(f"iverilog failed on {verilog}: {p.stderr.strip().splitlines()[:2]}")
+    p = subprocess.run([vvp, "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True)
+    truth = {}
+    for line in p.stdout.splitlines():
+        t = line.split()
+        if len(t) == 3 and t[0].startswith("wr"):
+            if t[2] not in ("0", "1"):
+                raise WardrowError(f"{t[0]}: Verilog view gives {t[2]} for vector {t[1]}")
+            k = len(next(c for c in cells if c.name == t[0]).pins_in)
+            vec = tuple((int(t[1]) >> (k - 1 - i)) & 1 for i in range(k))
+            truth.setdefault(t[0], {})[vec] = int(t[2])
+    missing = [c.name for c in cells if c.name not in truth]
+    if missing:
+        raise WardrowError(f"Icarus gave no answer for {missing}")
+    return truth
+
+
+def _instance(name, ports, conn):
+    try:
+        return f"X1 {' '.join(conn[p] for p in ports)} {name}"
+    except KeyError as e:
+        raise WardrowError(f"{name}: extracted port {e} not known to the bench") from None
+
+
+def logic_bench(cell, netlist, truth, corner, run_dir):
+    """Simulate one cell at one corner; returns (vectors checked, list of failures)."""
+    vdd, temp = CORNERS[corner]
+    name, ports, text = read_subckt(netlist)
+    lo, hi = MARGIN * vdd, (1 - MARGIN) * vdd
+    deck = [f"* logic {name} {corner}", spice.models(corner), f".temp {temp}", text,
+            f"VDD vdd 0 {vdd}", "VSS vss 0 0"]
+    conn = {"VDD": "vdd", "VSS": "vss"}
+    y = cell.outputs[0]
+    conn[y] = "y"
+    if cell.pins_in:
+        walk = hypercube_walk(len(cell.pins_in))
+        for i, pin in enumerate(cell.pins_in):
+            pts, level = [], walk[0][i] * vdd
+            pts.append(f"0 {level}")
+            for s, vec in enumerate(walk[1:], start=1):
+                t = s * STEP
+                new = vec[i] * vdd
+                pts += [f"{t:.4e} {level}", f"{t + RAMP:.4e} {new}"]
+                level = new
+            deck.append(f"V{pin} in_{pin} 0 PWL({' '.join(pts)})")
+            conn[pin] = f"in_{pin}"
+        deck += [_instance(name, ports, conn), f"CL y 0 {LOAD}"]
+        end = len(walk) * STEP
+        ctl = [".control", f"tran {RAMP / 5:.3e} {end:.4e}"]
+        for s in range(len(walk)):
+            ctl += [f"meas tran s{s} find v(y) at={(s + 1) * STEP - RAMP:.4e}"]
+        ctl += ["quit", ".endc", ".end"]
+        vals, _ = spice.run("\n".join(deck + ctl) + "\n", run_dir)
+        fails = []
+        for s, vec in enumerate(walk):
+            v = vals.get(f"s{s}")
+            want = truth[vec]
+            if v is None:
+                fails.append(f"{cell.name} {corner}: no output sample for step {s} {vec}")
+            elif (want and v < hi) or (not want and v > lo):
+                fails.append(f"{cell.name} {corner}: inputs {dict(zip(cell.pins_in, vec))} gave Y={v:.3f} V, "
+                             f"Verilog says {want}")
+        return len(walk), fails
+    return 0, []
+
+
+def tie_bench(cell, netlist, want, corner, run_dir):
+    """Tie output under TIE_LOAD (drawn from a tie-high, pushed into a tie-low)."""
+    vdd, temp = CORNERS[corner]
+    name, ports, text = read_subckt(netlist)
+    src = f"IL y 0 {TIE_LOAD}" if want else f"IL vdd y {TIE_LOAD}"
+    deck = [f"* tie {name} {corner}", spice.models(corner), f".temp {temp}", text, f"VDD vdd 0 {vdd}",
+            "VSS vss 0 0", _instance(name, ports, {"VDD": "vdd", "VSS": "vss", cell.outputs[0]: "y"}), src,
+            ".control", "op", "let vy = v(y)", "print vy", "quit", ".endc", ".end"]
+    vals, _ = spice.run("\n".join(deck) + "\n", run_dir)
+    v = vals["vy"]
+    ok = v >= (1 - MARGIN) * vdd if want else v <= MARGIN * vdd
+    return 1, [] if ok else [f"{cell.name} {corner}: tie output {v:.3f} V under {TIE_LOAD * 1e6:g} uA"]
+
+
+def rail_bench(cell, netlist, corner, run_dir):
+    """Tap/fill: supply current at the operating point must stay below RAIL_LEAK_MAX."""
+    vdd, temp = CORNERS[corner]
+    name, ports, text = read_subckt(netlist)
+    extra = {p: f"n_{p}" for p in ports if p not in ("VDD", "VSS")}
+    deck = [f"* rails {name} {corner}", spice.models(corner), f".temp {temp}", text, f"VDD vdd 0 {vdd}",
+            "VSS vss 0 0", _instance(name, ports, {"VDD": "vdd", "VSS": "vss", **extra}),
+            ".control", "op", "let i = -vdd#branch", "print i", "quit", ".endc", ".end"]
+    vals, _ = spice.run("\n".join(deck) + "\n", run_dir)
+    i = vals["i"]
+    return 1, [] if abs(i) < RAIL_LEAK_MAX else [f"{cell.name} {corner}: {i:.3e} A between the rails"]
+
+
+def check_cell(cell, netlist, truth, corner, run_dir):
+    if cell.kind in ("tap", "fill"):
+        return rail_bench(cell, netlist, corner, run_dir)
+    if not cell.pins_in:
+        return tie_bench(cell, netlist, truth[()], corner, run_dir)
+    return logic_bench(cell, netlist, truth, corner, run_dir)
+
+
+def run_all(cells, gds, verilog, out, jobs=2, progress=print):
+    """Extract every cell of `gds`, then check each at every corner in parallel.
+    Returns (vectors simulated, failures, seconds)."""
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+    from ..verify.extract import extract_many
+    t0 = time.time()
+    out = Path(out)
+    nets = extract_many(gds, [c.name for c in cells], out / "extract", jobs=jobs, progress=lambda m: None)
+    truth = verilog_truth(verilog, [c for c in cells if c.kind == "logic"], out / "icarus")
+
+    def one(job):
+        c, corner = job
+        n, fails = check_cell(c, nets[c.name], truth.get(c.name), corner, out / "sim" / f"{c.name}_{corner}")
+        progress(f"logic {c.name} {corner}: {n} vectors, {'ok' if not fails else str(len(fails)) + ' FAIL'}")
+        return n, fails
+
+    jobs_list = [(c, k) for c in cells for k in CORNERS]
+    with ThreadPoolExecutor(jobs) as ex:
+        res = list(ex.map(one, jobs_list))
+    return sum(n for n, _ in res), [f for _, fs in res for f in fs], time.time() - t0

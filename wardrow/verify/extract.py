@@ -1,0 +1,93 @@
+"""Parasitic extraction of cells with Magic and the kit's tech (ihp-sg13g2.magicrc).
+
+Per cell, in its own run folder, Magic runs wardrow/magic/extract.tcl: `gds read`, every label
+made a port (`port makeall`), `extract do resistance` + `extract all`, `ext2sim` + `extresist all`
+(each net split into a resistor network), then `ext2spice` with `extresist on`, `cthresh 0`,
+`rthresh 0` (every ground and coupling capacitance kept). Devices come out as
+`X<n> d g s b sg13_hv_nmos|sg13_hv_pmos ad= pd= as= ps= w= l=`, i.e. calls of the kit's ngspice
+HV model subcircuits. Port order is Magic's: consumers read the .subckt header (read_subckt).
+"""
+import os
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import WardrowError
+from ..env import kit_env, kit_path, tool
+
+SCRIPT = Path(__file__).resolve().parent.parent / "magic" / "extract.tcl"
+
+
+def _tcl(s):
+    return "{" + str(s) + "}"
+
+
+def extract_cell(gds, cell, run_dir, timeout=300):
+    """Extract `cell` of `gds` in a fresh `run_dir`; return the path of <run_dir>/<cell>.spice
+    (with R and C). Raises WardrowError (one line: cell and reason) on any failure."""
+    magic = tool("magic")
+    rc = kit_path("libs.tech", "magic", "ihp-sg13g2.magicrc")
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise WardrowError(f"{cell}: extraction: GDS {gds} missing")
+    run_dir = Path(run_dir).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)                     # never pick up an older run's files
+    run_dir.mkdir(parents=True)
+    out, tmp = run_dir / f"{cell}.spice", run_dir / f"{cell}.spice.tmp"
+    (run_dir / "run.tcl").write_text(
+        f"set wr_gds {_tcl(gds)}\nset wr_cell {_tcl(cell)}\nset wr_out {_tcl(tmp)}\n"
+        f"source {_tcl(SCRIPT)}\n")
+    try:
+        p = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), "run.tcl"],
+                           cwd=run_dir, env=kit_env(), capture_output=True, text=True,
+                           timeout=timeout, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise WardrowError(f"{cell}: extraction: magic timed out after {timeout} s") from None
+    log = p.stdout + p.stderr
+    (run_dir / "magic.log").write_text(log)
+    err = [l.split(":", 1)[1].strip() for l in log.splitlines() if l.startswith("WARDROW-ERROR:")]
+    if err or p.returncode != 0:
+        raise WardrowError(f"{cell}: extraction: {err[0] if err else f'magic exit {p.returncode}'} (log {run_dir / 'magic.log'})")
+    try:
+        name, _, _ = read_subckt(tmp)
+    except WardrowError as e:
+        raise WardrowError(f"{cell}: extraction: {e}") from None
+    if name != cell:
+        raise WardrowError(f"{cell}: extraction: netlist holds subckt {name}")
+    os.replace(tmp, out)
+    return out
+
+
+def extract_many(gds, cells, run_root, jobs=2, progress=print):
+    """Extract many cells of one GDS in parallel; return {cell: spice path}."""
+    def one(c):
+        t0 = time.time()
+        path = extract_cell(gds, c, Path(run_root) / c)
+        if progress:
+            progress(f"extract {c}: {time.time() - t0:.1f} s")
+        return c, path
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        return dict(ex.map(one, cells))
+
+
+def read_subckt(path):
+    """Return (name, [ports], text) of the first .subckt of a SPICE file (continuation lines
+    joined); raises WardrowError when there is none."""
+    path = Path(path)
+    if not path.is_file():
+        raise WardrowError(f"no netlist written ({path.name})")
+    text = path.read_text()
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        if line.lower().startswith(".subckt"):
+            words = line.split()
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                words += more[1:].split()
+            ports = [w for w in words[2:] if "=" not in w]
+            return words[1], ports, text
+    raise WardrowError(f"no .subckt in {path.name}")

@@ -1,0 +1,1 @@
+"""Library views generated from the cell descriptions (Verilog models)."""

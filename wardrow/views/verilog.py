@@ -1,0 +1,94 @@
+"""Verilog view lib/wr33.v: one module per cell (inputs, then outputs; no power pins), a
+continuous-assign functional model and a specify block whose path delays come from
+wardrow.char.delay (ngspice on the hand CDL) at the conditions in COND.
+Usage: python -m wardrow.views.verilog [OUT] [--jobs N]"""
+import argparse
+import os
+import sys
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import jinja2
+
+from .. import ROOT, WardrowError
+from ..cells import CELLS
+from ..char.delay import arc_delays, arcs
+from ..library import BUILD
+
+COND = dict(corner="tt", vdd=3.3, temp=27, load=10e-15, slew=100e-12)
+OUT = ROOT / "lib" / "wr33.v"
+ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+                         keep_trailing_newline=True, undefined=jinja2.StrictUndefined)
+
+
+def conditions():
+    c = COND
+    return (f"{c['corner']} {c['vdd']:.2f} V {c['temp']} C, load {c['load'] * 1e15:g} fF, "
+            f"input slew {c['slew'] * 1e12:g} ps (0-100 % ramp time)")
+
+
+def expression(cell):
+    """Our function syntax (!, &, |) as a Verilog expression; tie cells as constants."""
+    if cell.function in ("0", "1"):
+        return f"1'b{cell.function}"
+    return cell.function.replace("!", "~")
+
+
+def module(cell, delays):
+    """Template context of one cell; `delays` {(input, output): (rise_s, fall_s)}."""
+    paths = [(i, o, f"{delays[i, o][0] * 1e9:.3f}", f"{delays[i, o][1] * 1e9:.3f}")
+             for i, o, _, _ in (arcs(cell) if cell.pins_in and cell.outputs else [])]
+    return dict(name=cell.name, inputs=cell.pins_in, outputs=cell.outputs,
+                ports=list(cell.pins_in) + list(cell.outputs),
+                assigns=[(o, expression(cell)) for o in cell.outputs] if cell.kind == "logic" else [],
+                paths=paths)
+
+
+def render(cells, delays):
+    """The file text; `delays` {cell name: arc delays}."""
+    mods = [module(c, delays.get(c.name, {})) for c in cells]
+    return ENV.get_template("wr33.v.j2").render(modules=mods, conditions=conditions())
+
+
+def measure(cells, out_dir, jobs=2, progress=None):
+    """{cell name: arc delays} at COND, `jobs` ngspice runs in parallel."""
+    def one(c):
+        d = arc_delays(c, out_dir, **COND)
+        if progress:
+            progress(f"{c.name}: {len(d)} arcs")
+        return c.name, d
+    with ThreadPoolExecutor(jobs) as ex:
+        return dict(ex.map(one, cells))
+
+
+def write_atomic(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    with os.fdopen(fd, "w") as f:
+        f.write(text)
+    os.chmod(tmp, 0o644)
+    os.replace(tmp, path)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("out", nargs="?", default=str(OUT))
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--work", default=str(BUILD / "delay"))
+    a = ap.parse_args(argv)
+    t = time.monotonic()
+    try:
+        delays = measure(CELLS, Path(a.work), a.jobs, progress=lambda m: print(m, flush=True))
+        write_atomic(a.out, render(CELLS, delays))
+    except WardrowError as e:
+        print(f"wardrow: error: {e}", file=sys.stderr)
+        return 2
+    print(f"wrote {a.out} ({len(CELLS)} cells, {time.monotonic() - t:.0f} s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
