@@ -13,6 +13,7 @@ from pathlib import Path
 
 from .. import WardrowError
 from ..env import tool
+from ..graph import euler_circuit
 from ..verify.extract import read_subckt
 from . import spice
 
@@ -30,15 +31,8 @@ def hypercube_walk(n):
     visited, every single-bit transition taken once in each direction."""
     if n == 0:
         return [()]
-    out = {v: [v ^ (1 << i) for i in range(n)] for v in range(2 ** n)}
-    stack, circuit = [0], []
-    while stack:
-        v = stack[-1]
-        if out[v]:
-            stack.append(out[v].pop())
-        else:
-            circuit.append(stack.pop())
-    return [tuple((v >> (n - 1 - i)) & 1 for i in range(n)) for v in reversed(circuit)]
+    circuit = euler_circuit({v: [v ^ (1 << i) for i in range(n)] for v in range(2 ** n)}, 0)
+    return [tuple((v >> (n - 1 - i)) & 1 for i in range(n)) for v in circuit]
 
 
 def verilog_truth(verilog, cells, run_dir):

@@ -5,21 +5,15 @@ import math
 
 import gdstk
 
+from ..graph import euler_circuit
+
 
 def pair_sequence(names):
     """A sequence in which every ordered pair (a, b), a == b included, is adjacent once."""
     n = len(names)
     if n == 0:
         return []
-    out_edges = {i: list(range(n)) for i in range(n)}
-    stack, circuit = [0], []
-    while stack:
-        v = stack[-1]
-        if out_edges[v]:
-            stack.append(out_edges[v].pop())
-        else:
-            circuit.append(stack.pop())
-    return [names[i] for i in reversed(circuit)]
+    return [names[i] for i in euler_circuit({i: list(range(n)) for i in range(n)}, 0)]
 
 
 def place(top, cell, x, y, height, flip_x=False, mirror_y=False):
