@@ -18,6 +18,10 @@ window 1 = [T0, T1), window 2 = [T1, T2). Measured (thresholds LO/HI for slews, 
   pin cap    C = -integral I(VIN<k>) over a window / VDD (charge the driver delivers, Miller and
              internal-node charge included), on the instance at slew index CAP_POINT[0] and
              load index CAP_POINT[1]; rise from window of input rise, fall from input fall
+  leakage    DC operating point of one instance per input state, current into its own VSS
+             source times VDD (the VDD-side branch current of extracted netlists reads 0 in
+             ngspice 45 with the PSP OSDI models when the cell leaks only a few fA - seen on
+             inv_1 with A=0 - while the VSS side agrees with the CDL bench)
   settling   v(out) at the end of each window within SETTLE * VDD of its rail, else an error.
 """
 import re
@@ -29,8 +33,8 @@ from .delay import arcs, evaluate
 from ..verify.extract import read_subckt
 
 LO, MID, HI = 0.2, 0.5, 0.8
-SLEWS_NS = (0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.0)              # 20-80 % input transition
-LOADS_PF_X1 = (0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.15)    # drive-1 loads, scaled by drive
+SLEWS_NS = (0.05, 0.1, 0.2, 0.4, 0.8, 1.5, 3.0)              # 20-80 % input transition
+LOADS_PF_X1 = (0.005, 0.01, 0.02, 0.035, 0.06, 0.1, 0.16)     # drive-1 loads, scaled by drive
 CAP_POINT = (3, 0)
 SETTLE = 0.02
 T0 = 1e-9
@@ -88,13 +92,13 @@ def characterize(cell, netlist, corner, section, vdd, temp, run_dir, timeout=360
     sts = states(cell)
     for s, st in enumerate(sts):
         conn = {p: ("hi" if v else "0") for p, v in zip(cell.pins_in, st)}
-        conn.update({"VDD": f"lv{s}", "VSS": "0"})
+        conn.update({"VDD": f"lv{s}", "VSS": f"ls{s}"})
         for o in cell.outputs:
             conn[o] = f"lo{s}_{o}"
         for p in ports:
             conn.setdefault(p, f"lx{s}_{p}")
-        deck += [f"VL{s} lv{s} 0 {vdd}", inst(f"L{s}", conn, f"VL{s}")]
-        op += [f"let l{s} = -vl{s}#branch", f"print l{s}"]
+        deck += [f"VL{s} lv{s} 0 {vdd}", f"VS{s} ls{s} 0 0", inst(f"L{s}", conn, f"VL{s}")]
+        op += [f"let l{s} = vs{s}#branch", f"print l{s}"]
     h, lo, hi = MID * vdd, LO * vdd, HI * vdd
     k = 0
     for a, (pin, out, side, pos) in enumerate(todo):
@@ -165,7 +169,7 @@ def characterize(cell, netlist, corner, section, vdd, temp, run_dir, timeout=360
                 en = -v * vdd - (loads[j] * 1e-12 * vdd * vdd if e == "r" else 0.0)
                 tab[f"{edge}_power"][i][j] = en * 1e12
             elif kind == "c" and (i, j) == CAP_POINT:
-                caps.setdefault(pin, {})[inedge] = -v / vdd * 1e12
+                caps.setdefault(pin, {})[inedge] = (-v if inedge == "rise" else v) / vdd * 1e12
             elif kind == "v":
                 rail = vdd if e == "r" else 0.0
                 if abs(v - rail) > SETTLE * vdd:

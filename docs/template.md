@@ -85,22 +85,22 @@ for a further 16-68 % delay and remains available per cell (`ln`/`lp` in a cell 
 
 ## Row height: 12 tracks
 
-[`reports/row_height.md`](reports/row_height.md) (`python -m wardrow.rowstudy`) routes the six
-library cells and the thirteen planned harder ones (up to a221oi) through the generator at
-candidate heights and band splits, and runs the kit DRC where everything routed:
+[`reports/row_height.md`](reports/row_height.md) (`python -m wardrow.rowstudy`) routes all 40
+library cells (up to a221oi_2) through the generator at candidate heights, and runs the kit DRC
+where everything routed:
 
 | tracks | height | result |
 |---|---|---|
-| 10 | 4.20 um | inverter, nand2-4 and nor2-4 fit; a21oi, a22oi, a211oi, a221oi, o21ai, o22ai, o211ai do not route |
-| 11 | 4.62 um | all but a221oi route |
-| 12 | 5.04 um | all 19 route; kit DRC 0 (alone and abutted) |
+| 10 | 4.20 um | 26/40 route: every AOI/OAI cell fails (a21oi ... o211ai, both drives) |
+| 11 | 4.62 um | 37/40 route: a22oi_2, a221oi_1, a221oi_2 fail |
+| 12 | 5.04 um | 40/40 route; kit DRC 0 (alone and abutted) |
 
-So 12 tracks (5.04 um) is the smallest row at which the planned combinational set routes with
-our generator, against 17 tracks (7.14 um) for the nearest public 3.3 V SG13G2 library, which
-shares its taps with the rails. The bands 0.80 / 1.20 um leave a 1.88 um gap (three routing lanes
-with poly contacts) for the resettable flip-flop still to come; all three band splits measured at
-12 tracks were DRC-clean. The flip-flop is not yet drawn: if it does not route at 12 tracks the
-study is re-run with it and this choice revisited.
+So 12 tracks (5.04 um) is the smallest row at which the whole combinational set routes with our
+generator, against 17 tracks (7.14 um) for the nearest public 3.3 V SG13G2 library, which shares
+its taps with the rails. The bands 0.80 / 1.20 um leave a 1.88 um gap between the device bands
+(four poly-contact lanes at drive-1 widths). The resettable flip-flop is not drawn yet: it
+needs split gates (different N and P gate nets in one column), which the generator does not
+have; when it does, the study is re-run with the flop and this choice revisited.
 
 ## How cells are generated
 
