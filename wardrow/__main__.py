@@ -102,7 +102,7 @@ def cell_table(path, tpl, gen):
              f"({tpl.tracks} Metal1 tracks), site {tpl.site_name} {tpl.site:.2f} um.", "",
              "| cell | function | sizing rule | width (sites) | width (um) | area (um2) |", "|---|---|---|---|---|---|"]
     for name, (d, lay, _) in gen.items():
-        fn = d.function or "-"
+        fn = (d.function or "-").replace("|", "\\|")       # '|' would split the table
         lines.append(f"| {name} | {fn} | {d.rule} | {round(lay.width / tpl.site)} | {lay.width:.2f} | "
                      f"{lay.width * tpl.height:.2f} |")
     Path(path).write_text("\n".join(lines) + "\n")
