@@ -18,7 +18,7 @@ override PDK := ihp-sg13g2
 export PDK
 export JOBS
 
-.PHONY: all lib test drc lvs taps xor logic verilog check render lsweep leakage preflight clean
+.PHONY: all lib test drc lvs taps xor logic verilog char check render lsweep leakage preflight clean
 all: lib
 
 $(VENV)/.stamp: requirements.txt
@@ -47,6 +47,9 @@ logic: preflight $(VENV)/.stamp
 	$(PY) -m wardrow logic --jobs $(JOBS)
 verilog: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.views.verilog lib/wr33.v --jobs $(JOBS)
+char: preflight $(VENV)/.stamp
+	@test -n "$(CORNER)" || { echo "wardrow: error: give CORNER=<name>, e.g. CORNER=tt_3p30v_27c"; exit 2; }
+	$(PY) -m wardrow.char.liberty $(CORNER) --out lib --jobs $(JOBS)
 check: preflight $(VENV)/.stamp
 	$(PY) -m wardrow check --jobs $(JOBS)
 render: preflight $(VENV)/.stamp
