@@ -1,7 +1,7 @@
 # wardrow: 3.3 V thick-oxide standard cells for IHP SG13G2.
 #   make        build the library (GDS under build/)
 #   make test   all checks (pytest: rule table, generator, kit DRC, kit LVS, tap check, planted faults)
-#   make drc | lvs | taps | xor | logic | verilog | check | render CELL=wr33_inv_1 | lsweep | leakage | clean
+#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. | check | render CELL=wr33_inv_1 | lsweep | leakage | clean
 SHELL := /bin/bash
 PYTHON3 ?= python3
 VENV := .venv
@@ -18,7 +18,7 @@ override PDK := ihp-sg13g2
 export PDK
 export JOBS
 
-.PHONY: all lib test drc lvs taps xor logic verilog char check render lsweep leakage preflight clean
+.PHONY: all lib test drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean
 all: lib
 
 $(VENV)/.stamp: requirements.txt
@@ -47,6 +47,8 @@ logic: preflight $(VENV)/.stamp
 	$(PY) -m wardrow logic --jobs $(JOBS)
 verilog: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.views.verilog lib/wr33.v --jobs $(JOBS)
+lef: preflight $(VENV)/.stamp
+	$(PY) -m wardrow.views.lef lib/wr33.lef
 char: preflight $(VENV)/.stamp
 	@test -n "$(CORNER)" || { echo "wardrow: error: give CORNER=<name>, e.g. CORNER=tt_3p30v_27c"; exit 2; }
 	$(PY) -m wardrow.char.liberty $(CORNER) --out lib --jobs $(JOBS)

@@ -27,8 +27,9 @@ class Stick:
 class CellLayout:
     """Geometry of one generated cell: shapes per layer, pins, labels and width."""
 
-    def __init__(self, name, width, shapes, labels, pins):
+    def __init__(self, name, width, shapes, labels, pins, m1_nets=None):
         self.name, self.width, self.shapes, self.labels, self.pins = name, width, shapes, labels, pins
+        self.m1_nets = m1_nets or {}        # every Metal1 rectangle by net (rails included)
 
 
 def _rect(x0, y0, x1, y1):
@@ -41,7 +42,8 @@ def generate(cell, tpl: Template):
         width = cell.sites * tpl.site
         shapes = tpl.frame(width, taps=cell.kind == "tap")
         labels = [("VSS", width / 2, 0), ("VDD", width / 2, tpl.height)]
-        return CellLayout(cell.name, width, shapes, labels, {})
+        m1 = shapes["Metal1"]
+        return CellLayout(cell.name, width, shapes, labels, {}, {"VSS": [m1[0]], "VDD": [m1[1]]})
     sticks = [(cell.n, cell.p)] + list(cell.alts)[: tpl.r.param("stick_candidates", int)]
     first = None
     for n, p in sticks:
@@ -241,11 +243,13 @@ def _logic(cell, tpl, n_row, p_row):
             S["GatPoly"].append(Rect(x - pp, y - pp, x + pp, y + pp))
     for net, (x, y) in pins.items():
         labels.append((net, x, y))
-    pin_shapes = {net: [s for s, nn in shapes_m1 if nn == net] for net in pins}
+    m1_nets = {}
+    for rect, net in m1 + shapes_m1:
+        m1_nets.setdefault(net, []).append(rect)
     for kind, net, (x, y) in pads:
-        if net in pin_shapes:
-            pin_shapes[net].append(Rect(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2))
-    return CellLayout(name, width, S, labels, pin_shapes)
+        m1_nets[net].append(Rect(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2))
+    pin_shapes = {net: m1_nets[net] for net in pins}
+    return CellLayout(name, width, S, labels, pin_shapes, m1_nets)
 
 
 def _fill_notches(r, name, shapes):

@@ -202,7 +202,7 @@ class Router:
                 self._occupy(net, self.used.pop(net)[0], -1)
             elems, pads, pin = self._route_net(net)
             victims = {v for e in elems for v in self._others(e, net)}
-            for v in victims:
+            for v in sorted(victims):
                 self._occupy(v, self.used.pop(v)[0], -1)
                 self.history[v] += 1
                 queue.append(v)

@@ -1,0 +1,112 @@
+"""Cell LEF from the generated geometry (the same layouts the GDS is written from), and the
+check that every LEF pin lies on the cell's Metal1 of that net in the GDS.
+Usage: python -m wardrow.views.lef [OUT]   (default lib/wr33.lef)"""
+import os
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+import jinja2
+
+from .. import ROOT, WardrowError
+from ..library import generate_all, select
+
+OUT = ROOT / "lib" / "wr33.lef"
+CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+
+
+def _rects(rects):
+    return sorted({(round(r.x0, 4), round(r.y0, 4), round(r.x1, 4), round(r.y1, 4)) for r in rects})
+
+
+def macro(desc, lay):
+    klass = CLASSES.get(desc.kind, "CORE")
+    if desc.kind == "logic" and not desc.pins_in:
+        klass = "CORE TIEHIGH" if desc.function == "1" else "CORE TIELOW"
+    pins = []
+    for net in list(desc.pins_in) + list(desc.outputs):
+        pins.append(dict(name=net, direction="INPUT" if net in desc.pins_in else "OUTPUT", use="SIGNAL",
+                         shape=None, rects=_rects(lay.pins[net])))
+    for net, use in (("VDD", "POWER"), ("VSS", "GROUND")):
+        pins.append(dict(name=net, direction="INOUT", use=use, shape="ABUTMENT", rects=_rects(lay.m1_nets[net][:1])))
+    pinned = set(desc.pins_in) | set(desc.outputs)
+    obs = [r for net, rs in lay.m1_nets.items() if net not in pinned for r in rs]
+    rails = {r for net in ("VDD", "VSS") for r in _rects(lay.m1_nets[net][:1])}
+    return dict(name=lay.name, klass=klass, width=lay.width, pins=pins,
+                obs=[r for r in _rects(obs) if r not in rails])
+
+
+def render(tpl, gen):
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+                             keep_trailing_newline=True, undefined=jinja2.StrictUndefined)
+    return env.get_template("wr33.lef.j2").render(
+        lib=tpl.r.param("lib_name"), site=tpl.site_name, site_w=tpl.site, height=tpl.height,
+        macros=[macro(d, lay) for d, lay, _ in gen.values()], f=lambda v: f"{v:.3f}")
+
+
+def write(path, text):
+    path = Path(path)
+    tmp = path.with_suffix(path.suffix + ".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+
+
+def read_pins(text):
+    """{macro: {pin: [(x0, y0, x1, y1)]}} from LEF text (our own format)."""
+    out, macro_name, pin = {}, None, None
+    for line in text.splitlines():
+        t = line.split()
+        if not t:
+            continue
+        if t[0] == "MACRO":
+            macro_name, pin = t[1], None
+            out[macro_name] = {}
+        elif t[0] == "PIN" and macro_name:
+            pin = t[1]
+            out[macro_name][pin] = []
+        elif t[0] == "END" and pin and len(t) > 1 and t[1] == pin:
+            pin = None
+        elif t[0] == "RECT" and pin:
+            out[macro_name][pin].append(tuple(float(v) for v in t[1:5]))
+    return out
+
+
+def check_pins(lef_text, gds_cells, rules):
+    """Problems (empty = pass): a LEF pin rectangle not inside the GDS Metal1 of that cell, or
+    on Metal1 that does not carry the pin's label."""
+    ly, tt = rules.layer("Metal1.text")
+    problems = []
+    for name, pins in read_pins(lef_text).items():
+        cell = gds_cells.get(name)
+        if cell is None:
+            problems.append(f"{name}: in LEF, not in GDS")
+            continue
+        m1 = gdstk.boolean([p for p in cell.polygons if (p.layer, p.datatype) == rules.layer("Metal1")], [], "or")
+        labels = [(lb.text, lb.origin) for lb in cell.labels if (lb.layer, lb.texttype) == (ly, tt)]
+        for pin, rects in pins.items():
+            for r in rects:
+                box = gdstk.rectangle(r[:2], r[2:])
+                home = [m for m in m1 if not gdstk.boolean(box, m, "not")]
+                if not home:
+                    problems.append(f"{name}: LEF pin {pin} rect {r} is not on the cell's Metal1")
+                elif not any(m.contain(o) for m in home for t, o in labels if t == pin):
+                    problems.append(f"{name}: LEF pin {pin} rect {r} is on Metal1 without label {pin}")
+    return problems
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    out = Path(argv[0]) if argv else OUT
+    try:
+        tpl, gen = generate_all(select())
+        write(out, render(tpl, gen))
+    except WardrowError as e:
+        print(f"wardrow: error: {e}", file=sys.stderr)
+        return 2
+    print(f"wrote {out} ({len(gen)} macros)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
