@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import WardrowError
 from .cells import CELLS
+from .cli import guarded
 from .gds import to_gds_cell
 from .layout import generate
 from .library import BUILD
@@ -70,13 +71,10 @@ def main(argv=None):
     ap.add_argument("report", nargs="?", default="docs/reports/row_height.md")
     ap.add_argument("--out", default=str(BUILD / "rowstudy"))
     a = ap.parse_args(argv)
-    try:
+    def body():
         report(study(a.out), a.report)
-    except WardrowError as e:
-        print(f"wardrow: error: {e}", file=sys.stderr)
-        return 2
-    print(f"wrote {a.report}")
-    return 0
+        return f"wrote {a.report}"
+    return guarded(body)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 """Cell LEF from the generated geometry (the same layouts the GDS is written from), and the
 check that every LEF pin lies on the cell's Metal1 of that net in the GDS.
 Usage: python -m wardrow.views.lef [OUT]   (default lib/wr33.lef)"""
-import os
 import re
 import sys
 from pathlib import Path
@@ -9,7 +8,8 @@ from pathlib import Path
 import gdstk
 import jinja2
 
-from .. import ROOT, WardrowError
+from .. import ROOT
+from ..cli import guarded, write_text_atomic
 from ..library import generate_all, select
 
 OUT = ROOT / "lib" / "wr33.lef"
@@ -43,13 +43,6 @@ def render(tpl, gen):
     return env.get_template("wr33.lef.j2").render(
         lib=tpl.r.param("lib_name"), site=tpl.site_name, site_w=tpl.site, height=tpl.height,
         macros=[macro(d, lay) for d, lay, _ in gen.values()], f=lambda v: f"{v:.3f}")
-
-
-def write(path, text):
-    path = Path(path)
-    tmp = path.with_suffix(path.suffix + ".tmp")
-    tmp.write_text(text)
-    os.replace(tmp, path)
 
 
 def read_pins(text):
@@ -98,14 +91,11 @@ def check_pins(lef_text, gds_cells, rules):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     out = Path(argv[0]) if argv else OUT
-    try:
+    def body():
         tpl, gen = generate_all(select())
-        write(out, render(tpl, gen))
-    except WardrowError as e:
-        print(f"wardrow: error: {e}", file=sys.stderr)
-        return 2
-    print(f"wrote {out} ({len(gen)} macros)")
-    return 0
+        write_text_atomic(out, render(tpl, gen))
+        return f"wrote {out} ({len(gen)} macros)"
+    return guarded(body)
 
 
 if __name__ == "__main__":

@@ -3,17 +3,16 @@ continuous-assign functional model and a specify block whose path delays come fr
 wardrow.char.delay (ngspice on the hand CDL) at the conditions in COND.
 Usage: python -m wardrow.views.verilog [OUT] [--jobs N]"""
 import argparse
-import os
 import sys
-import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
 
-from .. import ROOT, WardrowError
+from .. import ROOT
 from ..cells import CELLS
+from ..cli import guarded, write_text_atomic
 from ..char.delay import arc_delays, arcs
 from ..library import BUILD
 
@@ -63,16 +62,6 @@ def measure(cells, out_dir, jobs=2, progress=None):
         return dict(ex.map(one, cells))
 
 
-def write_atomic(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    with os.fdopen(fd, "w") as f:
-        f.write(text)
-    os.chmod(tmp, 0o644)
-    os.replace(tmp, path)
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("out", nargs="?", default=str(OUT))
@@ -80,14 +69,12 @@ def main(argv=None):
     ap.add_argument("--work", default=str(BUILD / "delay"))
     a = ap.parse_args(argv)
     t = time.monotonic()
-    try:
+
+    def body():
         delays = measure(CELLS, Path(a.work), a.jobs, progress=lambda m: print(m, flush=True))
-        write_atomic(a.out, render(CELLS, delays))
-    except WardrowError as e:
-        print(f"wardrow: error: {e}", file=sys.stderr)
-        return 2
-    print(f"wrote {a.out} ({len(CELLS)} cells, {time.monotonic() - t:.0f} s)")
-    return 0
+        write_text_atomic(a.out, render(CELLS, delays))
+        return f"wrote {a.out} ({len(CELLS)} cells, {time.monotonic() - t:.0f} s)"
+    return guarded(body)
 
 
 if __name__ == "__main__":
