@@ -41,6 +41,7 @@ def generate(cell, tpl: Template):
     if cell.kind in ("fill", "tap"):
         width = cell.sites * tpl.site
         shapes = tpl.frame(width, taps=cell.kind == "tap")
+        shapes["pSD"].append(tpl.pmos_psd(width))   # a gap of 3 sites would leave a pSD.b notch
         labels = [("VSS", width / 2, 0), ("VDD", width / 2, tpl.height)]
         m1 = shapes["Metal1"]
         return CellLayout(cell.name, width, shapes, labels, {}, {"VSS": [m1[0]], "VDD": [m1[1]]})
