@@ -1,7 +1,7 @@
 # wardrow: 3.3 V thick-oxide standard cells for IHP SG13G2.
 #   make        build the library (GDS under build/)
 #   make test   all checks (pytest: rule table, generator, kit DRC, kit LVS, tap check, planted faults)
-#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. | check | render CELL=wr33_inv_1 | lsweep | leakage | clean
+#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. | libs | charcheck | bench | check | render CELL=wr33_inv_1 | lsweep | leakage | clean
 SHELL := /bin/bash
 PYTHON3 ?= python3
 VENV := .venv
@@ -18,7 +18,7 @@ override PDK := ihp-sg13g2
 export PDK
 export JOBS
 
-.PHONY: all lib test drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean
+.PHONY: all lib test drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean demo libs charcheck bench
 all: lib
 
 $(VENV)/.stamp: requirements.txt
@@ -49,9 +49,18 @@ verilog: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.views.verilog lib/wr33.v --jobs $(JOBS)
 lef: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.views.lef lib/wr33.lef
+# Liberty: `make char CORNER=ff_3p63v_125c` (any corner by name, several allowed); `make libs`
+# regenerates the committed corners; `make charcheck` re-simulates them; `make bench` times one corner.
+LIB_CORNERS := tt_3p30v_27c tt_3p30v_125c ss_2p97v_125c ff_3p63v_m40c
 char: preflight $(VENV)/.stamp
 	@test -n "$(CORNER)" || { echo "wardrow: error: give CORNER=<name>, e.g. CORNER=tt_3p30v_27c"; exit 2; }
 	$(PY) -m wardrow.char.liberty $(CORNER) --out lib --jobs $(JOBS)
+libs: preflight $(VENV)/.stamp
+	$(PY) -m wardrow.char.liberty $(LIB_CORNERS) --out lib --jobs $(JOBS)
+charcheck: preflight $(VENV)/.stamp
+	$(PY) -m wardrow.char.recheck $(foreach c,$(LIB_CORNERS),lib/wr33_$(c).lib) --jobs $(JOBS)
+bench: preflight $(VENV)/.stamp
+	$(PY) -m wardrow.char.bench $(or $(CORNER),tt_3p30v_27c) --jobs 2 4
 check: preflight $(VENV)/.stamp
 	$(PY) -m wardrow check --jobs $(JOBS)
 render: preflight $(VENV)/.stamp
@@ -61,6 +70,9 @@ lsweep: preflight $(VENV)/.stamp
 
 leakage: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.char.leakreport docs/reports/leakage.md --jobs $(JOBS)
+
+demo: lib
+	$(PY) -m wardrow.flow ma_decode allcells --timing docs/reports/demo_timing.md
 
 clean:
 	rm -rf build

@@ -1,0 +1,54 @@
+// ma_decode with its state registers and a behavioural P = 8/9 prescaler around it: for every
+// setting (M 1..15, A 0..7, M >= A) prints the VCO cycles between successive reloads (tc).
+// The prescaler samples mc 7 VCO cycles into each of its cycles (time for clock-to-output
+// plus the decode), then counts 8 or 9 cycles in all.
+`timescale 1ns/1ps
+module tb_divider;
+  reg  [3:0] mprog, mcnt;
+  reg  [2:0] aprog, acnt;
+  wire [3:0] mcnt_nxt;
+  wire [2:0] acnt_nxt;
+  wire mc, tc;
+  reg  vco = 0, clk = 0, rst = 0;
+  integer vcount, last, k, m, a, tc_seen;
+  ma_decode dut (.mprog(mprog), .aprog(aprog), .mcnt(mcnt), .acnt(acnt),
+                 .mcnt_nxt(mcnt_nxt), .acnt_nxt(acnt_nxt), .mc(mc), .tc(tc));
+  always #2 vco = ~vco;                          // VCO model: 4 ns period
+  always @(posedge clk or posedge rst)           // register model
+    if (rst) begin mcnt <= 4'd0; acnt <= 3'd0; end
+    else begin mcnt <= mcnt_nxt; acnt <= acnt_nxt; end
+  always @(posedge vco) vcount = vcount + 1;
+
+  task prescaler_cycle;                          // one prescaler output cycle
+    begin
+      repeat (7) @(posedge vco);
+      tc_seen = tc;
+      if (mc) @(posedge vco);
+      @(posedge vco);
+      #0.1 clk = 1;
+      #1 clk = 0;
+    end
+  endtask
+
+  initial begin
+    for (m = 1; m < 16; m = m + 1)
+      for (a = 0; a < 8 && a <= m; a = a + 1) begin
+        mprog = m; aprog = a;
+        rst = 1; #5 rst = 0;
+        @(negedge vco);
+        vcount = 0; last = -1; k = 0;
+        $write("DIV %0d %0d", m, a);
+        while (k < 4) begin
+          prescaler_cycle;
+          if (tc_seen) begin
+            if (last >= 0) $write(" %0d", vcount - last);
+            last = vcount;
+            k = k + 1;
+          end
+        end
+        $write("\n");
+      end
+    $display("DONE");
+    $finish;
+  end
+endmodule

@@ -1,0 +1,76 @@
+"""python -m wardrow.flow [BLOCK ...] [--verilog FILE ... --top NAME] [--timing REPORT]
+Synthesise, place, route and merge each block (default: ma_decode allcells), then kit DRC and
+kit LVS; the demo block is also simulated against its reference model. Exit 1 on any failed
+check, 2 on an error."""
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from .. import WardrowError
+from ..cli import write_text_atomic
+from ..library import BUILD
+from . import blocks, run, sim, timing
+
+
+def say(msg):
+    print(f"wardrow-flow: {msg}", flush=True)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m wardrow.flow", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("blocks", nargs="*", help="ma_decode, allcells (default: both)")
+    ap.add_argument("--verilog", nargs="+", help="sources of another block (with --top)")
+    ap.add_argument("--top", help="top module of --verilog")
+    ap.add_argument("--out", default=str(BUILD / "flow"), help="output root (default build/flow)")
+    ap.add_argument("--lib-dir", default=str(run.LIB_DIR), help="folder of wr33_<corner>.lib (default lib/)")
+    ap.add_argument("--timing", help="write the decode's timing report (markdown) here")
+    a = ap.parse_args(argv)
+    try:
+        return flow(a)
+    except WardrowError as e:
+        print(f"wardrow: error: {e}", file=sys.stderr)
+        return 2
+
+
+def flow(a):
+    t0 = time.time()
+    if bool(a.verilog) != bool(a.top):
+        raise WardrowError("--verilog and --top go together")
+    todo = [blocks.get(n, a.out) for n in (a.blocks or ([] if a.verilog else ["ma_decode", "allcells"]))]
+    if a.verilog:
+        missing = [f for f in a.verilog if not Path(f).is_file()]
+        if missing:
+            raise WardrowError(f"Verilog source {missing[0]} not found")
+        todo.append(blocks.Block(a.top, a.top, [Path(f).resolve() for f in a.verilog]))
+    failed = []
+    for b in todo:
+        r = run.implement(b, a.out, a.lib_dir, say=say)
+        if run.drc(r, say=say):
+            failed.append(f"{b.name}: kit DRC")
+        if not run.lvs(r, say=say):
+            failed.append(f"{b.name}: kit LVS")
+        if b.name == "ma_decode":
+            for tag, netlist in (("synthesised", r.path(".synth.v")), ("routed", r.path(".routed.v"))):
+                vec_bad, ratios, div_bad = sim.run_all(netlist, r.out / "sim" / tag)
+                say(f"{b.name} {tag}: {1 << 14} vectors, {len(vec_bad)} wrong; {len(ratios)} settings, "
+                    f"{len(div_bad)} wrong (N=100: {ratios.get((12, 4))}, N=90: {ratios.get((11, 2))}, "
+                    f"N=110: {ratios.get((13, 6))})")
+                for line in (vec_bad + div_bad)[:5]:
+                    say(f"  {line}")
+                if vec_bad or div_bad:
+                    failed.append(f"{b.name}: {tag} simulation")
+            if a.timing:
+                res = timing.sta(r, lib_dir=a.lib_dir, say=say)
+                for c, p in res.items():
+                    say(f"{b.name} {c}: worst {p['start']} -> {p['end']} arrival {p['arrival']:.3f} ns, "
+                        f"slack {p['slack']:.3f} ns against {b.period} ns")
+                write_text_atomic(a.timing, timing.report(r, res))
+                say(f"wrote {a.timing}")
+    say(f"{len(todo)} blocks in {time.time() - t0:.0f} s: " + ("; ".join(failed) + " FAILED" if failed else "clean"))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,150 @@
+"""Run the flow scripts on one block: synthesis, place and route, GDS merge, kit DRC, kit LVS.
+Every step writes into the block's folder (build/flow/<block>/) and its own log; a failing
+tool stops with one line naming the step and its log."""
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import ROOT, WardrowError
+from ..cli import write_text_atomic
+from ..env import kit_env, kit_path, tool
+from ..library import BUILD, CDL_DIR
+from ..verify.drc import run_drc
+from ..verify.lvs import run_lvs
+
+FLOW = ROOT / "flow"
+LIB_DIR = Path(os.environ.get("WARDROW_LIB_DIR", ROOT / "lib"))   # Liberty folder (env: try a new one)
+LEF = ROOT / "lib" / "wr33.lef"
+LIB_GDS = BUILD / "gds" / "wardrow33.gds"
+CORNER = "tt_3p30v_27c"                      # the Liberty synthesis and repair map with
+FILLERS = "wr33_fill_4 wr33_fill_2 wr33_fill_1"
+FORBIDDEN = re.compile(r"creating black box|no table models|table template .*not found|"
+                       r"module .* not found|^Error", re.I | re.M)
+
+
+def liberty(corner, lib_dir=LIB_DIR):
+    path = Path(lib_dir) / f"wr33_{corner}.lib"
+    if not path.is_file():
+        raise WardrowError(f"Liberty {path} missing (make char CORNER={corner})")
+    return path
+
+
+def rail_width(lef=LEF):
+    """The Metal1 rail width of the cells, from the VDD/VSS pins of every MACRO in our LEF."""
+    widths = set()
+    for m in re.finditer(r"PIN (VDD|VSS)\n(.*?)END \1", Path(lef).read_text(), re.S):
+        for y0, y1 in re.findall(r"RECT [-\d.]+ ([-\d.]+) [-\d.]+ ([-\d.]+) ;", m.group(2)):
+            widths.add(round(float(y1) - float(y0), 4))
+    if len(widths) != 1:
+        raise WardrowError(f"{lef}: expected one rail width over all cells, found {sorted(widths) or 'none'}")
+    return widths.pop()
+
+
+def run_tool(cmd, log, what, env=None, timeout=3600):
+    """Run a tool with its output in `log`; a non-zero exit is an error naming the log."""
+    log = Path(log)
+    t0 = time.time()
+    p = subprocess.run([str(c) for c in cmd], env=env, capture_output=True, text=True, timeout=timeout)
+    log.write_text(p.stdout + p.stderr)
+    if p.returncode != 0:
+        tail = [ln for ln in (p.stdout + p.stderr).splitlines() if ln.strip()][-1:] or [""]
+        raise WardrowError(f"{what} failed (exit {p.returncode}): {tail[0][:200]}; see {log}")
+    return p.stdout + p.stderr, time.time() - t0
+
+
+@dataclass
+class Run:
+    """One block's results: its folder and the files the steps wrote."""
+    block: object
+    out: Path
+
+    def path(self, suffix):
+        return self.out / f"{self.block.top}{suffix}"
+
+
+def _env(block, out, lib, **extra):
+    e = dict(os.environ)
+    e.update(WR_LIB=str(lib), WR_TOP=block.top, WR_OUT=str(out), WR_PERIOD=str(block.period),
+             WR_INPUT_TRAN=str(block.input_tran), WR_LOAD=str(block.load))
+    e.update({k: str(v) for k, v in extra.items()})
+    return e
+
+
+def synth(run, lib, say=print):
+    """Yosys onto our Liberty only -> <top>.synth.v."""
+    out = run.path(".synth.v")
+    say(f"{run.block.name}: synthesis (yosys)")
+    env = _env(run.block, run.out, lib, WR_VERILOG=" ".join(str(s) for s in run.block.sources),
+               WR_OUT=out, WR_TIEHI="wr33_tiehi Y", WR_TIELO="wr33_tielo Y", WR_BUF="wr33_buf_2 A Y")
+    run_tool([tool("yosys"), "-q", "-c", FLOW / "synth.tcl"], run.out / "yosys.log", "yosys", env)
+    return out
+
+
+def pnr(run, lib, rail_w=None, say=print):
+    """OpenROAD: floorplan, tracks, taps, PDN, placement, routing, fillers -> DEF, ODB, Verilog,
+    CDL, SPEF (estimated from global routing)."""
+    say(f"{run.block.name}: place and route (openroad)")
+    b = run.block
+    cdl = " ".join(str(p) for p in sorted(CDL_DIR.glob("*/*.cdl")))
+    env = _env(b, run.out, lib, WR_TECH_LEF=kit_path("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef"),
+               WR_LEF=LEF, WR_NETLIST=run.path(".synth.v"), WR_SITE="wr33site",
+               WR_RAIL_W=rail_w if rail_w is not None else rail_width(), WR_UTIL=b.util, WR_CDL=cdl,
+               WR_TAP="wr33_tap", WR_FILL=FILLERS, WR_TAP_DIST=b.tap_dist, WR_STRAP_PITCH=b.strap_pitch,
+               WR_REPAIR=int(b.repair), WR_THREADS=os.cpu_count() or 1)
+    text, dt = run_tool([tool("openroad"), "-exit", "-no_init", "-no_splash", FLOW / "pnr.tcl"],
+                        run.out / "pnr.log", "openroad", env)
+    for line in text.splitlines():
+        if line.startswith("wardrow-flow:"):
+            say(f"{b.name}: {line.split(':', 1)[1].strip()}")
+    say(f"{b.name}: place and route done in {dt:.0f} s")
+    masters = [p.read_text() for p in sorted(CDL_DIR.glob("*/*.cdl"))]
+    write_text_atomic(run.path(".lvs.cdl"), "\n".join(masters + [run.path(".cdl").read_text()]))
+
+
+def merge(run, lib_gds=LIB_GDS, say=print):
+    """KLayout: the routed DEF with our cells' GDS -> <top>.gds."""
+    if not Path(lib_gds).is_file():
+        raise WardrowError(f"library GDS {lib_gds} missing: run `make` (python -m wardrow build)")
+    say(f"{run.block.name}: GDS merge (klayout)")
+    tech = kit_path("libs.tech", "klayout", "tech", "sg13g2.lyt")
+    lefs = f"{kit_path('libs.ref', 'sg13g2_stdcell', 'lef', 'sg13g2_tech.lef')} {LEF.resolve()}"
+    text, _ = run_tool([tool("klayout"), "-zz", "-r", FLOW / "merge_gds.py", "-rd", f"lyt={tech}",
+                        "-rd", f"lefs={lefs}", "-rd", f"defin={run.path('.def').resolve()}",
+                        "-rd", f"gds={Path(lib_gds).resolve()}", "-rd", f"top={run.block.top}",
+                        "-rd", f"out={run.path('.gds').resolve()}"], run.out / "merge.log", "GDS merge", kit_env())
+    if "Warning" in text:
+        raise WardrowError(f"GDS merge warned: {text.splitlines()[0]}; see {run.out / 'merge.log'}")
+    return run.path(".gds")
+
+
+def drc(run, say=print):
+    """Kit DRC (extra rules on, --no_density) -> {category: [(x, y, cell)]}."""
+    say(f"{run.block.name}: kit DRC")
+    v, dt = run_drc(run.path(".gds"), run.block.top, run.out / "drc")
+    say(f"{run.block.name}: kit DRC: {sum(map(len, v.values()))} violations "
+        f"{dict((k, len(p)) for k, p in v.items()) if v else ''} in {dt:.0f} s")
+    return v
+
+
+def lvs(run, cdl=None, run_dir=None, say=print):
+    """Kit LVS in deep mode against the routed CDL (our cell CDLs as masters) -> matched."""
+    say(f"{run.block.name}: kit LVS (deep)")
+    ok, dt, log = run_lvs(run.path(".gds"), run.block.top, cdl or run.path(".lvs.cdl"), run_dir or run.out / "lvs",
+                          mode="deep")
+    say(f"{run.block.name}: kit LVS: {'match' if ok else 'MISMATCH'} in {dt:.0f} s ({log})")
+    return ok
+
+
+def implement(block, out_root=BUILD / "flow", lib_dir=LIB_DIR, lib_gds=LIB_GDS, rail_w=None, say=print):
+    """Synthesis, place and route, merge of one block -> Run."""
+    out = Path(out_root) / block.name
+    out.mkdir(parents=True, exist_ok=True)
+    run = Run(block, out)
+    lib = liberty(CORNER, lib_dir)
+    synth(run, lib, say)
+    pnr(run, lib, rail_w, say)
+    merge(run, lib_gds, say)
+    return run
