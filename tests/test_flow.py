@@ -6,11 +6,12 @@ import shutil
 
 import pytest
 
-from wardrow import WardrowError
+from wardrow import ROOT, WardrowError
 from wardrow.cells import CELLS
 from wardrow.flow import blocks, run, sim, timing
 from wardrow.gds import write_library
 
+CASES = ROOT / "tests" / "cases"
 DIVIDE = {(12, 4): 100, (11, 2): 90, (13, 6): 110}
 
 
@@ -119,3 +120,24 @@ def test_allcells_drc_clean(allcells):
 
 def test_allcells_lvs_match(allcells):
     assert run.lvs(allcells)
+
+
+def synth_case(name, tmp_path):
+    b = blocks.Block(name, name, [CASES / f"{name}.v"])
+    r = run.Run(b, tmp_path)
+    return run.synth(r, run.liberty(run.CORNER))
+
+
+def test_ties_and_feedthrough_mapped(tmp_path):
+    used = masters(synth_case("flow_ties", tmp_path))
+    assert {"wr33_tiehi", "wr33_tielo", "wr33_buf_2"} <= used and all(m.startswith("wr33_") for m in used)
+
+
+def test_planted_flop_refused(tmp_path):
+    with pytest.raises(WardrowError, match="yosys failed"):
+        synth_case("flow_dff", tmp_path)
+
+
+def test_planted_foreign_cell_refused(tmp_path):
+    with pytest.raises(WardrowError, match="yosys failed.*[Aa]ssert"):
+        synth_case("flow_foreign", tmp_path)

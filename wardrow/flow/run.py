@@ -21,6 +21,7 @@ LEF = ROOT / "lib" / "wr33.lef"
 LIB_GDS = BUILD / "gds" / "wardrow33.gds"
 CORNER = "tt_3p30v_27c"                      # the Liberty synthesis and repair map with
 FILLERS = "wr33_fill_4 wr33_fill_2 wr33_fill_1"
+OUTPUTS = (".def", ".odb", ".routed.v", ".cdl", ".spef", ".lvs.cdl", ".gds")
 FORBIDDEN = re.compile(r"creating black box|no table models|table template .*not found|"
                        r"module .* not found|^Error", re.I | re.M)
 
@@ -50,8 +51,9 @@ def run_tool(cmd, log, what, env=None, timeout=3600):
     p = subprocess.run([str(c) for c in cmd], env=env, capture_output=True, text=True, timeout=timeout)
     log.write_text(p.stdout + p.stderr)
     if p.returncode != 0:
-        tail = [ln for ln in (p.stdout + p.stderr).splitlines() if ln.strip()][-1:] or [""]
-        raise WardrowError(f"{what} failed (exit {p.returncode}): {tail[0][:200]}; see {log}")
+        lines = [ln for ln in (p.stdout + p.stderr).splitlines() if ln.strip()] or [""]
+        first = next((ln for ln in lines if re.search(r"error", ln, re.I)), lines[-1])
+        raise WardrowError(f"{what} failed (exit {p.returncode}): {first.strip()[:200]}; see {log}")
     return p.stdout + p.stderr, time.time() - t0
 
 
@@ -76,6 +78,7 @@ def _env(block, out, lib, **extra):
 def synth(run, lib, say=print):
     """Yosys onto our Liberty only -> <top>.synth.v."""
     out = run.path(".synth.v")
+    out.unlink(missing_ok=True)
     say(f"{run.block.name}: synthesis (yosys)")
     env = _env(run.block, run.out, lib, WR_VERILOG=" ".join(str(s) for s in run.block.sources),
                WR_OUT=out, WR_TIEHI="wr33_tiehi Y", WR_TIELO="wr33_tielo Y", WR_BUF="wr33_buf_2 A Y")
@@ -93,7 +96,9 @@ def pnr(run, lib, rail_w=None, say=print):
                WR_LEF=LEF, WR_NETLIST=run.path(".synth.v"), WR_SITE="wr33site",
                WR_RAIL_W=rail_w if rail_w is not None else rail_width(), WR_UTIL=b.util, WR_CDL=cdl,
                WR_TAP="wr33_tap", WR_FILL=FILLERS, WR_TAP_DIST=b.tap_dist, WR_STRAP_PITCH=b.strap_pitch,
-               WR_REPAIR=int(b.repair), WR_THREADS=os.cpu_count() or 1)
+               WR_REPAIR=int(b.repair), WR_THREADS=len(os.sched_getaffinity(0)))
+    for suffix in OUTPUTS:                          # never read a result left by an older run
+        run.path(suffix).unlink(missing_ok=True)
     text, dt = run_tool([tool("openroad"), "-exit", "-no_init", "-no_splash", FLOW / "pnr.tcl"],
                         run.out / "pnr.log", "openroad", env)
     for line in text.splitlines():
@@ -124,8 +129,8 @@ def drc(run, say=print):
     """Kit DRC (extra rules on, --no_density) -> {category: [(x, y, cell)]}."""
     say(f"{run.block.name}: kit DRC")
     v, dt = run_drc(run.path(".gds"), run.block.top, run.out / "drc")
-    say(f"{run.block.name}: kit DRC: {sum(map(len, v.values()))} violations "
-        f"{dict((k, len(p)) for k, p in v.items()) if v else ''} in {dt:.0f} s")
+    counts = f" {dict((k, len(p)) for k, p in v.items())}" if v else ""
+    say(f"{run.block.name}: kit DRC: {sum(map(len, v.values()))} violations{counts} in {dt:.0f} s")
     return v
 
 

@@ -32,6 +32,7 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 | `make verilog` | regenerate `lib/wr33.v` (functional model + specify delays from simulation) |
 | `make lef` | regenerate `lib/wr33.lef` (SITE `wr33site`, one MACRO per cell, from the generator's geometry; use with the kit's `sg13g2_tech.lef`) |
 | `make char CORNER=tt_3p30v_27c` | Liberty characterization on the extracted cells (work in progress: about 40 min a corner) |
+| `make demo` | block flow (`flow/`, `wardrow/flow/`): the M/A counter decode (`demo/`) and a block of every cell, synthesised by Yosys onto `lib/wr33_tt_3p30v_27c.lib`, placed and routed by OpenROAD, merged with our GDS (KLayout), kit DRC and deep LVS, Icarus simulation against `demo/ma_reference.py`; writes `docs/reports/demo_timing.md` (OpenSTA, ss and tt). Any block: `python -m wardrow.flow --verilog F.v --top T`; output in `build/flow/<block>/` |
 | `make check` | all of the above checks |
 | `make render CELL=wr33_inv_1` | PNG of a cell (KLayout) |
 | `make lsweep` | channel-length sweep, writes `docs/reports/l_sweep.md` |
