@@ -1,13 +1,12 @@
 """Liberty view per corner from ngspice on the EXTRACTED netlists (wardrow.char.nldm).
 
-Usage: python -m wardrow.char.liberty CORNER [--out lib/] [--jobs N] [--cells ...] [--build DIR]
-writes <out>/wr33_<CORNER>.lib (atomically). Steps: generate the layouts, write one GDS, extract
+Usage: python -m wardrow.char.liberty CORNER... [--out lib/] [--jobs N] [--cells ...] [--build DIR]
+writes <out>/wr33_<CORNER>.lib (atomically) for each corner. Steps: generate the layouts, write one GDS, extract
 every cell with Magic (wardrow.verify.extract.extract_many), then one ngspice process per cell
 (jobs in parallel), then the jinja2 template wardrow/views/templates/liberty.lib.j2."""
 import argparse
 import os
 import sys
-import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,6 +14,7 @@ from pathlib import Path
 import jinja2
 
 from .. import ROOT, WardrowError
+from ..cli import write_text_atomic
 from . import nldm
 
 CORNERS = {                       # name -> (kit model section, VDD, temp C)
@@ -44,6 +44,25 @@ def when(pins, state):
     return "&".join(p if v else f"!{p}" for p, v in zip(pins, state))
 
 
+def max_capacitance(loads, arcs):
+    """Largest load at which every output transition of `arcs` (at every input transition of
+    the grid) stays within the largest input-transition index: a cell never hands the next stage a
+    slew beyond the tables (linear interpolation between load points)."""
+    limit, best = max(nldm.SLEWS_NS), loads[-1]
+    for a in arcs:
+        for t in ("rise_transition", "fall_transition"):
+            row = [max(a[t][i][j] for i in range(len(a[t]))) for j in range(len(loads))]
+            if row[-1] <= limit:
+                continue
+            j = next(j for j, v in enumerate(row) if v > limit)
+            if j == 0:
+                raise WardrowError(f"{a['pin']}->{a['out']}: {t} {row[0]:g} ns at the smallest load "
+                                   f"exceeds {limit:g} ns")
+            x = loads[j - 1] + (limit - row[j - 1]) * (loads[j] - loads[j - 1]) / (row[j] - row[j - 1])
+            best = min(best, x)
+    return best
+
+
 def cell_context(cell, area, res):
     d = nldm.drive(cell)
     loads = res["loads"]
@@ -67,7 +86,8 @@ def cell_context(cell, area, res):
                              delay_template=f"delay_7x7_x{d}", power_template=f"power_7x7_x{d}",
                              tables=tabs, power=pw))
         ctx["outputs"].append(dict(name=o, function=liberty_function(cell.function),
-                                   max_cap=num(max(loads)) if arcs else "", arcs=arcs))
+                                   max_cap=num(max_capacitance(loads, [a for a in res["arcs"] if a["out"] == o]))
+                                   if arcs else "", arcs=arcs))
     return ctx
 
 
@@ -87,29 +107,19 @@ def render(corner, cells, areas, results):
         templates=templates, cells=ctxs)
 
 
-def write_atomic(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(prefix=path.name + ".", suffix=".tmp", dir=path.parent)
-    try:
-        with os.fdopen(fd, "w") as f:
-            f.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
-        raise
-
-
-def characterize(corner, names=None, out="lib", build=None, jobs=2, progress=print):
-    """Write <out>/wr33_<corner>.lib for the cells `names` (default all); return (path, seconds)."""
+def characterize(corners, names=None, out="lib", build=None, jobs=2, progress=print):
+    """Write <out>/wr33_<corner>.lib for every corner of `corners` (a name or a list) over the
+    cells `names` (default all): one extraction, then one pool of (corner, cell) simulations,
+    largest first. Return ({corner: path}, seconds). Nothing is written unless every cell of a
+    corner succeeded."""
     from ..gds import write_library
     from ..library import BUILD, generate_all, select
     from ..rules import Rules
     from ..verify.extract import extract_many
-    if corner not in CORNERS:
-        raise WardrowError(f"unknown corner {corner!r}; known: {' '.join(CORNERS)}")
-    section, vdd, temp = CORNERS[corner]
+    corners = [corners] if isinstance(corners, str) else list(corners)
+    for corner in corners:
+        if corner not in CORNERS:
+            raise WardrowError(f"unknown corner {corner!r}; known: {' '.join(CORNERS)}")
     t0 = time.time()
     build = Path(build) if build else BUILD / "char"
     rules = Rules()
@@ -120,36 +130,45 @@ def characterize(corner, names=None, out="lib", build=None, jobs=2, progress=pri
     nets = extract_many(gds, [c.name for c in cells], build / "extract", jobs=jobs, progress=None)
     progress(f"extracted {len(nets)} cells in {time.time() - t0:.1f} s")
     areas = {n: lay.width * tpl.height for n, (_, lay, _) in gen.items()}
+    work = sorted(((corner, c) for corner in corners for c in cells),
+                  key=lambda t: (-len(nldm.arcs_of(t[1])) * areas[t[1].name], t[0], t[1].name))
+    done = {corner: 0 for corner in corners}
 
-    def one(c):
+    def one(task):
+        corner, c = task
+        section, vdd, temp = CORNERS[corner]
         t = time.time()
         r = nldm.characterize(c, nets[c.name], corner, section, vdd, temp, build / corner / c.name)
-        progress(f"{corner} {c.name}: {len(r['arcs'])} arcs, {len(r['leakage'])} states, {time.time() - t:.1f} s")
-        return c.name, r
+        done[corner] += 1
+        progress(f"[{corner} {done[corner]}/{len(cells)}] {c.name}: {len(r['arcs'])} arcs, "
+                 f"{len(r['leakage'])} states, {time.time() - t:.1f} s")
+        return (corner, c.name), r
 
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        results = dict(ex.map(one, cells))
-    path = Path(out) / f"{LIB_PREFIX}{corner}.lib"
-    write_atomic(path, render(corner, cells, areas, results))
-    return path, time.time() - t0
+        results = dict(ex.map(one, work))
+    paths = {}
+    for corner in corners:
+        paths[corner] = Path(out) / f"{LIB_PREFIX}{corner}.lib"
+        write_text_atomic(paths[corner], render(corner, cells, areas, {n: results[(corner, n)] for n in areas}))
+    return paths, time.time() - t0
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m wardrow.char.liberty", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("corner", choices=sorted(CORNERS))
+    ap.add_argument("corner", nargs="+", help=f"corner names: {' '.join(CORNERS)}")
     ap.add_argument("--out", default=str(ROOT / "lib"))
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
     ap.add_argument("--cells", nargs="*", help="cell names (default: all)")
     ap.add_argument("--build", help="work folder (default build/char)")
     a = ap.parse_args(argv)
     try:
-        path, dt = characterize(a.corner, a.cells or None, a.out, a.build, a.jobs,
-                                progress=lambda m: print(m, flush=True))
+        paths, dt = characterize(a.corner, a.cells or None, a.out, a.build, a.jobs,
+                                 progress=lambda m: print(m, flush=True))
     except WardrowError as e:
         print(f"wardrow: error: {e}", file=sys.stderr)
         return 2
-    print(f"wrote {path} in {dt:.1f} s", flush=True)
+    print(f"wrote {' '.join(str(p) for p in paths.values())} in {dt:.1f} s", flush=True)
     return 0
 
 

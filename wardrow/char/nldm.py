@@ -1,35 +1,47 @@
-"""NLDM characterization of one EXTRACTED cell at one corner in ONE ngspice process.
+"""NLDM characterization of one EXTRACTED cell at one corner.
 
-Deck: every (arc, input slew, output load) grid point is its own instance of the extracted
-subcircuit on its own supply source VDD<k>, its input on its own PWL source VIN<k>, its output on
-its own load capacitor; side inputs tied to the values that make the output follow the input
-(wardrow.char.delay.arcs / sensitize). Every input state also has its own DC instance (leakage).
-One `op` (leakage) then one `tran` (all grid points together) per process.
+Timing (one ngspice process per cell and corner, `timing`): the circuit holds one instance of the
+extracted subcircuit per timing arc, each on its own supply VDD<a>, its input on its own PWL source
+VIN<a>, its output on its own load CL<a>; side inputs tied to the values that make the output
+follow the input (wardrow.char.delay.arcs / sensitize). The control script then walks the
+(input transition, load) points: `alter` every VIN<a> ramp and CL<a>, one small `tran`, the
+measurements, `destroy all`. A point costs one small transient, not a share of one huge one.
 
-Waveform per grid instance: the input starts at 0, ramps 0 -> VDD at T0 and VDD -> 0 at T1
-(linear, 0-100 % ramp = slew / (HI - LO), so its 20-80 % time is exactly the table index);
-window 1 = [T0, T1), window 2 = [T1, T2). Measured (thresholds LO/HI for slews, MID for delay):
+Waveform per point: the input starts at 0, ramps 0 -> VDD at T0 and VDD -> 0 at T1 (linear,
+0-100 % ramp = slew / (HI - LO), so its 20-80 % time is exactly the table index); window 1 =
+[T0, T1), window 2 = [T1, T2); each ramp is followed by HOLD + HOLD_PER_PF x load / drive
+of steady input. Accuracy is set by OPTIONS (reltol, trtol), not by a small fixed step. Measured (thresholds LO/HI for slews, MID for delay):
   delay      v(in) MID -> v(out) MID (rise/fall named by the OUTPUT transition)
   transition v(out) LO -> HI (rise) or HI -> LO (fall), reported as is (slew derate 1.0)
-  energy     E = -VDD * integral I(VDD<k>) over the window of that output transition, minus
+  energy     E = -VDD * integral I(VDD<a>) over the window of that output transition, minus
              C_load * VDD^2 for the output rise (the energy the supply puts into the load's
              charge; a rise plus a fall then sums to the total minus C_load VDD^2, which is
              the switching energy the tools add themselves as 2 x C V^2 / 2)
-  pin cap    C = -integral I(VIN<k>) over a window / VDD (charge the driver delivers, Miller and
-             internal-node charge included), on the instance at slew index CAP_POINT[0] and
-             load index CAP_POINT[1]; rise from window of input rise, fall from input fall
-  leakage    DC operating point of one instance per input state, current into its own VSS
-             source times VDD (the VDD-side branch current of extracted netlists reads 0 in
-             ngspice 45 with the PSP OSDI models when the cell leaks only a few fA - seen on
-             inv_1 with A=0 - while the VSS side agrees with the CDL bench)
+  pin cap    C = -integral I(VIN<a>) over a window / VDD (charge the driver delivers, Miller and
+             internal-node charge included) at CAP_POINT; rise from the input-rise window
   settling   v(out) at the end of each window within SETTLE * VDD of its rail, else an error.
+
+Leakage (`leakage`, its own ngspice process): ONE instance, each input on its own source; per
+input state `reset`, `alter` the inputs, a DC operating point (abstol 1e-14 A). The current is read
+on the rail at the simulator's ground: VSS for the Liberty, VDD for the re-check. A branch current
+of a source at 3.3 V resolves no better than about 10 fA in double precision (seen: I(VDD) exactly 0
+with 16.8 fA into VSS, inv_1 A=0), the size of the leakage itself at 27 C; at 0 V it is exact.
+Without `reset` each point starts from the previous state's solution and ngspice 45 can settle on
+a wrong one (nor4_2 at tt 27 C: 1.5 fA where a fresh solve gives 93 fA). Cells whose extracted
+netlist holds no transistor (tap, fill) leak 0; tie cells, whose unloaded output leaves no DC path
+between the rails in the models, may read exactly 0; a cell with inputs reading 0 is an error.
+Gate leakage of the thick oxide into the inputs is not included.
+
+Any measurement that fails raises WardrowError naming cell, arc, corner and grid point: no zero
+or placeholder ever reaches a table.
 """
+import itertools
 import re
 from pathlib import Path
 
 from .. import WardrowError
 from . import spice
-from .delay import arcs, evaluate
+from .delay import arcs
 from ..verify.extract import read_subckt
 
 LO, MID, HI = 0.2, 0.5, 0.8
@@ -38,8 +50,12 @@ LOADS_PF_X1 = (0.005, 0.01, 0.02, 0.035, 0.06, 0.1, 0.16)     # drive-1 loads, s
 CAP_POINT = (3, 0)
 SETTLE = 0.02
 T0 = 1e-9
-HOLD = 40e-9                      # time after the slowest ramp ends before the next edge
-TMAX = 0.2e-9                     # largest transient step
+HOLD = 10e-9                      # time after a ramp ends before the next edge, at no load,
+HOLD_PER_PF = 400e-9              # plus this per pF of load per unit drive (the 4-high stacks at ss)
+TMAX = 1e-9                       # largest transient step
+LEAK_OPTIONS = ".options abstol=1e-14"   # currents of fA: the default abstol is 1 pA
+OPTIONS = ".options reltol=1e-4 trtol=1"   # error against 0.02 ns steps: delay < 0.5 %, slew < 1.1 %
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
 
 def drive(cell):
@@ -52,137 +68,192 @@ def loads_pf(cell):
     return tuple(round(l * drive(cell), 6) for l in LOADS_PF_X1)
 
 
+def arcs_of(cell):
+    """Timing arcs of a cell ([] for tap, fill and tie cells)."""
+    return arcs(cell) if cell.pins_in and cell.outputs else []
+
+
 def states(cell):
     """Every input state (tuples over pins_in, truth-table order)."""
-    import itertools
     return list(itertools.product((0, 1), repeat=len(cell.pins_in)))
 
 
-def _point(slew_ns, load_pf):
+def point_text(slew_ns, load_pf):
     return f"input transition {slew_ns:g} ns, load {load_pf:g} pF"
+
+
+def _netlist(cell, netlist, corner):
+    name, ports, text = read_subckt(netlist)
+    if name != cell.name:
+        raise WardrowError(f"{cell.name} at {corner}: netlist {netlist} holds {name}")
+    return name, ports, text
+
+
+def _inst(where, tag, name, ports, conn):
+    try:
+        return f"X{tag} {' '.join(conn[p] for p in ports)} {name}"
+    except KeyError as e:
+        raise WardrowError(f"{where}: extracted port {e} not known to the bench") from None
+
+
+def timing(cell, netlist, corner, section, vdd, temp, run_dir, points, arc_ids=None, timeout=3600):
+    """Simulate the arcs `arc_ids` (indices into delay.arcs(cell); default all) at every
+    (slew_ns, load_pf) of `points`. Return {(arc, point index): dict(delay {r,f} ns,
+    transition {r,f} ns, energy {r,f} pJ, cap {rise,fall} pF)}."""
+    name, ports, text = _netlist(cell, netlist, corner)
+    where = f"{cell.name} at {corner}"
+    todo = arcs(cell)
+    ids = list(range(len(todo))) if arc_ids is None else list(arc_ids)
+    h, lo, hi = MID * vdd, LO * vdd, HI * vdd
+    deck = [f"* nldm timing {name} {corner}: {section} {vdd:g} V {temp:g} C", spice.models(section),
+            f".temp {temp}", OPTIONS, text, f"VHI hi 0 {vdd}"]
+    for a in ids:
+        pin, out, side, _ = todo[a]
+        conn = {p: ("hi" if v else "0") for p, v in side.items()}
+        conn.update({pin: f"in{a}", out: f"out{a}", "VDD": f"vd{a}", "VSS": "0"})
+        for p in ports:
+            conn.setdefault(p, f"x{a}_{p}")
+        deck += [f"VDD{a} vd{a} 0 {vdd}", f"VIN{a} in{a} 0 PWL(0 0 1n 0)", f"CL{a} out{a} 0 1f",
+                 _inst(where, a, name, ports, conn)]
+    ctl = [".control"]
+    meas = {}                     # tag -> (kind, arc, point, output edge, input edge)
+    for n, (slew, load) in enumerate(points):
+        ramp = slew * 1e-9 / (HI - LO)
+        hold = HOLD + HOLD_PER_PF * load / drive(cell)
+        t1 = T0 + ramp + hold
+        t2 = t1 + ramp + hold
+        pwl = f"[ 0 0 {T0:.6g} 0 {T0 + ramp:.6g} {vdd} {t1:.6g} {vdd} {t1 + ramp:.6g} 0 ]"
+        ctl.append(f"echo WARDROW-POINT {n}")
+        for a in ids:
+            ctl += [f"alter @VIN{a}[pwl] = {pwl}", f"alter CL{a} = {load:.6g}p"]
+        ctl.append(f"tran {min(TMAX, ramp) / 20:.6g} {t2:.6g} 0 {TMAX:g}")
+        for a in ids:
+            pos = todo[a][3]
+            for w, (inedge, oedge, ta, tb) in enumerate((("rise", "rise" if pos else "fall", T0, t1),
+                                                         ("fall", "fall" if pos else "rise", t1, t2))):
+                tg = f"a{a}p{n}w{w}"
+                a0, a1 = (lo, hi) if oedge == "rise" else (hi, lo)
+                ctl += [f"meas tran d{tg} trig v(in{a}) val={h:g} {inedge}=1 targ v(out{a}) val={h:g} {oedge}=1",
+                        f"meas tran t{tg} trig v(out{a}) val={a0:g} {oedge}=1 targ v(out{a}) val={a1:g} {oedge}=1",
+                        f"meas tran q{tg} integ i(VDD{a}) from={ta:.6g} to={tb:.6g}",
+                        f"meas tran c{tg} integ i(VIN{a}) from={ta:.6g} to={tb:.6g}",
+                        f"meas tran v{tg} find v(out{a}) at={tb - 1e-12:.6g}"]
+                for kind in "dtqcv":
+                    meas[kind + tg] = (kind, a, n, oedge[0], inedge)
+        ctl += [f"print {' '.join(k for k in meas if k[1:].startswith(f'a{a}p{n}w'))}" for a in ids]
+        ctl.append("destroy all")
+    ctl += ["quit", ".endc", ".end"]
+    run_dir = Path(run_dir)
+
+    def fail(tag, why):
+        kind, a, n, e, _ = meas[tag]
+        pin, out = todo[a][0], todo[a][1]
+        raise WardrowError(f"{where}: arc {pin}->{out} (output {'rise' if e == 'r' else 'fall'}) at "
+                           f"{point_text(*points[n])}: {why} ({run_dir})")
+
+    vals, log = spice.run("\n".join(deck + ctl) + "\n", run_dir, timeout=timeout, check=False)
+    for line in log.splitlines():            # a measurement ngspice could not make
+        m = re.search(r"\b([dt]a\d+p\d+w\d)\b", line)
+        if m and m.group(1) in meas and re.search(r"fail|error", line, re.I):
+            fail(m.group(1), "output never crosses its threshold")
+    for tag in meas:
+        if tag not in vals:
+            n = meas[tag][2]
+            last = [int(m) for m in re.findall(r"^WARDROW-POINT (\d+)", log, re.M)]
+            why = spice.first_error(log) or f"ngspice gave no {tag}"
+            if last and last[-1] <= n:
+                why = f"simulation stopped ({why})"
+            fail(tag, why)
+    res = {}
+    for tag, (kind, a, n, e, inedge) in meas.items():
+        v = vals[tag]
+        r = res.setdefault((a, n), dict(delay={}, transition={}, energy={}, cap={}))
+        load = points[n][1]
+        if kind == "d":                      # may be negative: slow input, strong cell, light load
+            r["delay"][e] = v * 1e9
+        elif kind == "t":
+            if not v > 0:
+                fail(tag, f"transition {v:g} s")
+            r["transition"][e] = v * 1e9
+        elif kind == "q":
+            r["energy"][e] = (-v * vdd - (load * 1e-12 * vdd * vdd if e == "r" else 0.0)) * 1e12
+        elif kind == "c":
+            r["cap"][inedge] = (-v if inedge == "rise" else v) / vdd * 1e12
+        elif kind == "v":
+            rail = vdd if e == "r" else 0.0
+            if abs(v - rail) > SETTLE * vdd:
+                fail(tag, f"output at {v:.3f} V, not settled to {rail:g} V at the end of the window")
+    return res
+
+
+def leakage(cell, netlist, corner, section, vdd, temp, run_dir, reference="VSS", timeout=600):
+    """{state: W} for every input state: ONE instance, inputs on their own sources set state by
+    state with `alter` after a `reset` (each operating point solved from scratch: starting from
+    the previous state's solution, ngspice 45 can settle on a wrong one), one DC operating point each. `reference` is the rail at the simulator's
+    ground: the current is read on that rail, where its source sits at 0 V (see module doc)."""
+    name, ports, text = _netlist(cell, netlist, corner)
+    where = f"{cell.name} at {corner}"
+    sts = states(cell)
+    if not re.search(r"^\s*[XM]\S*\s.*sg13_hv_(nmos|pmos)", text, re.M | re.I):
+        if cell.pins_in or cell.outputs:
+            raise WardrowError(f"{where}: extracted netlist {netlist} holds no transistor")
+        return {st: 0.0 for st in sts}       # tap, fill: no device in the extracted netlist, nothing leaks
+    if reference not in ("VSS", "VDD"):
+        raise WardrowError(f"leakage reference {reference!r}: VSS or VDD")
+    lo, hi = (0.0, vdd) if reference == "VSS" else (-vdd, 0.0)
+    conn = {p: f"in_{p}" for p in cell.pins_in}
+    conn.update({"VDD": "vd", "VSS": "vs"})
+    for p in ports:
+        conn.setdefault(p, f"x_{p}")
+    deck = [f"* nldm leakage {name} {corner}: {section} {vdd:g} V {temp:g} C, {reference} at ground",
+            spice.models(section), f".temp {temp}", LEAK_OPTIONS, text, f"VD vd 0 {hi:g}", f"VS vs 0 {lo:g}",
+            *(f"VI{p} in_{p} 0 {lo:g}" for p in cell.pins_in), _inst(where, "0", name, ports, conn), ".control"]
+    probe = "vs#branch" if reference == "VSS" else "-vd#branch"
+    for s, st in enumerate(sts):
+        deck += ["reset"] + [f"alter VI{p} = {hi if v else lo:g}" for p, v in zip(cell.pins_in, st)]
+        deck += ["op", f"let r{s} = {probe}", f"print r{s}"]
+    deck += ["quit", ".endc", ".end"]
+    vals, log = spice.run("\n".join(deck) + "\n", Path(run_dir), timeout=timeout, check=False)
+    if re.search(r"source stepping failed|transient op", log, re.I):
+        raise WardrowError(f"{where}: leakage operating point does not converge "
+                           f"(gmin and source stepping failed; {run_dir})")
+    out = {}
+    for s, st in enumerate(sts):
+        v = vals.get(f"r{s}")
+        if v is None or v < 0 or (cell.pins_in and v == 0):
+            raise WardrowError(f"{where}: no leakage for input state {dict(zip(cell.pins_in, st))}: "
+                               f"{spice.first_error(log) or f'current {v}'} ({run_dir})")
+        out[st] = v * vdd
+    return out
 
 
 def characterize(cell, netlist, corner, section, vdd, temp, run_dir, timeout=3600):
     """Return dict(arcs=[...], leakage={state: W}, cap={pin: (rise_pF, fall_pF)}, slews, loads).
-    arcs: dict(pin, out, positive, side, cell_rise, cell_fall, rise_transition,
-    fall_transition (7x7 lists in ns), rise_power, fall_power (7x7 in pJ)).
-    Raises WardrowError naming cell, arc, corner and grid point on any bad measurement."""
-    name, ports, text = read_subckt(netlist)
-    where = f"{cell.name} at {corner}"
-    if name != cell.name:
-        raise WardrowError(f"{where}: netlist {netlist} holds {name}")
-    todo = arcs(cell) if cell.pins_in and cell.outputs else []
-    loads = loads_pf(cell)
-    ramps = [s * 1e-9 / (HI - LO) for s in SLEWS_NS]
-    t1 = T0 + max(ramps) + HOLD
-    t2 = t1 + max(ramps) + HOLD
-
-    def inst(k, conn, supply):
-        try:
-            return f"X{k} {' '.join(conn[p] for p in ports)} {name}"
-        except KeyError as e:
-            raise WardrowError(f"{where}: extracted port {e} not known to the bench") from None
-
-    deck = [f"* nldm {name} {corner}: {section} {vdd:g} V {temp:g} C", spice.models(section),
-            f".temp {temp}", text, f"VHI hi 0 {vdd}"]
-    op = [".control", "op"]
-    ctl = [f"tran {TMAX / 20:g} {t2:g} 0 {TMAX:g}"]
-    meas = {}                      # tag -> (kind, arc index, i, j, edge)
-    # leakage instances (DC)
-    sts = states(cell)
-    for s, st in enumerate(sts):
-        conn = {p: ("hi" if v else "0") for p, v in zip(cell.pins_in, st)}
-        conn.update({"VDD": f"lv{s}", "VSS": f"ls{s}"})
-        for o in cell.outputs:
-            conn[o] = f"lo{s}_{o}"
-        for p in ports:
-            conn.setdefault(p, f"lx{s}_{p}")
-        deck += [f"VL{s} lv{s} 0 {vdd}", f"VS{s} ls{s} 0 0", inst(f"L{s}", conn, f"VL{s}")]
-        op += [f"let l{s} = vs{s}#branch", f"print l{s}"]
-    h, lo, hi = MID * vdd, LO * vdd, HI * vdd
-    k = 0
-    for a, (pin, out, side, pos) in enumerate(todo):
-        for i, ramp in enumerate(ramps):
-            pwl = f"PWL(0 0 {T0:.6g} 0 {T0 + ramp:.6g} {vdd} {t1:.6g} {vdd} {t1 + ramp:.6g} 0)"
-            for j, load in enumerate(loads):
-                conn = {p: ("hi" if v else "0") for p, v in side.items()}
-                conn.update({pin: f"in{k}", out: f"out{k}", "VDD": f"vd{k}", "VSS": "0"})
-                for p in ports:
-                    conn.setdefault(p, f"x{k}_{p}")
-                deck += [f"VDD{k} vd{k} 0 {vdd}", f"VIN{k} in{k} 0 {pwl}", f"CL{k} out{k} 0 {load:g}p",
-                         inst(k, conn, f"VDD{k}")]
-                # window 1: input rises; output rises if positive unate
-                for w, (inedge, oedge, ta, tb) in enumerate((("rise", "rise" if pos else "fall", T0, t1),
-                                                             ("fall", "fall" if pos else "rise", t1, t2))):
-                    e = oedge[0]
-                    tg = f"k{k}w{w}"
-                    ctl.append(f"meas tran d{tg} trig v(in{k}) val={h:g} {inedge}=1 "
-                               f"targ v(out{k}) val={h:g} {oedge}=1")
-                    a0, a1 = (lo, hi) if e == "r" else (hi, lo)
-                    ctl.append(f"meas tran t{tg} trig v(out{k}) val={a0:g} {oedge}=1 "
-                               f"targ v(out{k}) val={a1:g} {oedge}=1")
-                    ctl.append(f"meas tran q{tg} integ i(VDD{k}) from={ta:.6g} to={tb:.6g}")
-                    ctl.append(f"meas tran c{tg} integ i(VIN{k}) from={ta:.6g} to={tb:.6g}")
-                    ctl.append(f"meas tran v{tg} find v(out{k}) at={tb - 1e-12:.6g}")
-                    for kind in "dtqcv":
-                        meas[kind + tg] = (kind, a, i, j, e, inedge)
-                k += 1
-    names = sorted(meas)
-    ctl += [f"print {n}" for n in names] + ["quit", ".endc", ".end"]
+    arcs: dict(pin, out, side, positive, cell_rise, cell_fall, rise_transition, fall_transition
+    (7x7 lists in ns), rise_power, fall_power (7x7 in pJ)); rows index the input transition."""
     run_dir = Path(run_dir)
-    try:
-        vals, _ = spice.run("\n".join(deck + op + ctl) + "\n", run_dir, timeout=timeout)
-    except WardrowError as e:
-        log = (run_dir / "ngspice.log").read_text() if (run_dir / "ngspice.log").exists() else ""
-        for line in log.splitlines():
-            m = re.search(r"\b([dt]k\d+w\d)\b.*fail|meas\w*\s+\w+\s+([dt]k\d+w\d)\s.*fail", line, re.I)
-            if m:
-                tag = m.group(1) or m.group(2)
-                _fail(cell, corner, todo, loads, meas[tag], "output never crosses its threshold", run_dir)
-        raise WardrowError(f"{where}: all grid points, every arc: {e}") from None
-    for tag in names:
-        if tag not in vals:
-            _fail(cell, corner, todo, loads, meas[tag], f"ngspice gave no {tag}", run_dir)
-    res = dict(slews=SLEWS_NS, loads=loads, arcs=[], leakage={}, cap={})
-    for s, st in enumerate(sts):
-        v = vals.get(f"l{s}")
-        if v is None:
-            raise WardrowError(f"{where}: no leakage for input state {dict(zip(cell.pins_in, st))} ({run_dir})")
-        res["leakage"][st] = v * vdd
-    caps = {}
+    loads = loads_pf(cell)
+    res = dict(slews=SLEWS_NS, loads=loads, arcs=[], cap={},
+               leakage=leakage(cell, netlist, corner, section, vdd, temp, run_dir / "leakage"))
+    todo = arcs_of(cell)
+    if not todo:
+        return res
+    grid = [(s, l) for s in SLEWS_NS for l in loads]
+    sim = timing(cell, netlist, corner, section, vdd, temp, run_dir / "timing", grid, timeout=timeout)
+    n_cap = CAP_POINT[0] * len(loads) + CAP_POINT[1]
     for a, (pin, out, side, pos) in enumerate(todo):
-        tab = {n: [[None] * 7 for _ in range(7)] for n in
-               ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
-        for tag in names:
-            kind, aa, i, j, e, inedge = meas[tag]
-            if aa != a:
-                continue
-            v = vals[tag]
-            edge = "rise" if e == "r" else "fall"
-            if kind == "d":
-                tab[f"cell_{edge}"][i][j] = v * 1e9
-            elif kind == "t":
-                if not v > 0:
-                    _fail(cell, corner, todo, loads, meas[tag], f"{edge} transition {v:g} s", run_dir)
-                tab[f"{edge}_transition"][i][j] = v * 1e9
-            elif kind == "q":
-                en = -v * vdd - (loads[j] * 1e-12 * vdd * vdd if e == "r" else 0.0)
-                tab[f"{edge}_power"][i][j] = en * 1e12
-            elif kind == "c" and (i, j) == CAP_POINT:
-                caps.setdefault(pin, {})[inedge] = (-v if inedge == "rise" else v) / vdd * 1e12
-            elif kind == "v":
-                rail = vdd if e == "r" else 0.0
-                if abs(v - rail) > SETTLE * vdd:
-                    _fail(cell, corner, todo, loads, meas[tag],
-                          f"output at {v:.3f} V, not settled to {rail:g} V at the end of the window", run_dir)
+        tab = {t: [[None] * len(loads) for _ in SLEWS_NS] for t in TABLES}
+        for n in range(len(grid)):
+            i, j = divmod(n, len(loads))
+            r = sim[(a, n)]
+            for e, edge in (("r", "rise"), ("f", "fall")):
+                tab[f"cell_{edge}"][i][j] = r["delay"][e]
+                tab[f"{edge}_transition"][i][j] = r["transition"][e]
+                tab[f"{edge}_power"][i][j] = r["energy"][e]
         res["arcs"].append(dict(pin=pin, out=out, side=side, positive=pos, **tab))
-    for pin, c in caps.items():
-        res["cap"][pin] = (c["rise"], c["fall"])
+        c = sim[(a, n_cap)]["cap"]
+        old = res["cap"].get(pin)
+        if old is None or sum(old) < c["rise"] + c["fall"]:      # largest over the pin's arcs
+            res["cap"][pin] = (c["rise"], c["fall"])
     return res
 
-
-def _fail(cell, corner, todo, loads, m, why, run_dir):
-    kind, a, i, j, e, inedge = m
-    pin, out = todo[a][0], todo[a][1]
-    raise WardrowError(f"{cell.name} at {corner}: arc {pin}->{out} (output {'rise' if e == 'r' else 'fall'}) "
-                       f"at {_point(SLEWS_NS[i], loads[j])}: {why} ({run_dir})")

@@ -14,19 +14,28 @@ def models(corner):
     return f".lib {kit_path('libs.tech', 'ngspice', 'models', 'cornerMOShv.lib')} mos_{corner}"
 
 
-def run(deck, run_dir, timeout=600):
+def first_error(log):
+    """The first line of an ngspice log that reports an error, or ''."""
+    return next((l.strip() for l in log.splitlines() if "rror" in l and "no error" not in l.lower()), "")
+
+
+def run(deck, run_dir, timeout=600, check=True):
     """Write deck.sp into run_dir (with the kit's .spiceinit), run ngspice -b, return
-    ({name: value}, log text)."""
+    ({name: value}, log text). With check, any error in the log raises WardrowError; without,
+    the caller reads the log and names what failed."""
     ngspice = tool("ngspice")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit_path("libs.tech", "ngspice", ".spiceinit"), run_dir / ".spiceinit")
     (run_dir / "deck.sp").write_text(deck)
-    p = subprocess.run([ngspice, "-b", "deck.sp"], cwd=run_dir, env=kit_env(),
-                       capture_output=True, text=True, timeout=timeout)
+    try:
+        p = subprocess.run([ngspice, "-b", "deck.sp"], cwd=run_dir, env=kit_env(),
+                           capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise WardrowError(f"ngspice timed out after {timeout} s in {run_dir}") from None
     log = p.stdout + p.stderr
     (run_dir / "ngspice.log").write_text(log)
-    if p.returncode != 0 or "error" in log.lower() and "no error" not in log.lower():
+    if check and p.returncode != 0 or check and "error" in log.lower() and "no error" not in log.lower():
         bad = [l for l in log.splitlines() if "rror" in l][:3]
         raise WardrowError(f"ngspice failed in {run_dir}: {' | '.join(bad) or 'exit ' + str(p.returncode)}")
     vals = {}

@@ -1,0 +1,148 @@
+"""Re-simulate a Liberty file against the extracted cells: for every cell one timing arc (its last)
+at an off-grid point (input transition and load 30 % of the way into a grid interval) must land
+within TOL of the table's bilinear interpolation (cell_rise, cell_fall, rise/fall_transition), and
+every leakage entry (`when`) must match a second bench within TOL: the same cell with VDD (not
+VSS) at the simulator's ground, the current read on VDD (where that bench does not converge, at
+ff -40 C for a few AOI cells, the characterization's VSS-ground bench is re-run and a note printed).
+
+Usage: python -m wardrow.char.recheck LIB... [--jobs N] [--cells ...] [--build DIR]
+Exit 1 and one line per problem when any entry is off."""
+import argparse
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import WardrowError
+from . import libread, nldm
+from .liberty import CORNERS, when
+
+TOL = 0.10
+NOTES = []                           # re-checks that fell back to the characterization's bench
+FRACTION = 0.3                       # position of the off-grid point inside its grid interval
+INTERVAL = (2, 3)                    # slew interval index, load interval index
+
+
+def off_grid(cell):
+    """(slew ns, load pF, grid point (i, j) with the largest interpolation weight)."""
+    s, l = nldm.SLEWS_NS, nldm.loads_pf(cell)
+    i, j = INTERVAL
+    return s[i] + FRACTION * (s[i + 1] - s[i]), l[j] + FRACTION * (l[j + 1] - l[j]), (i, j)
+
+
+WORST = {}                           # kind -> largest relative difference seen (for the summary)
+
+
+def _off(a, b, kind):
+    rel = abs(a - b) / max(abs(a), abs(b)) if a or b else 0.0
+    WORST[kind] = max(WORST.get(kind, 0.0), rel)
+    return rel > TOL
+
+
+def check_cell(cell, netlist, corner, entry, run_dir):
+    """Problems (strings) of one cell's Liberty `entry` (libread.read()[cell]) at `corner`."""
+    section, vdd, temp = CORNERS[corner]
+    bad = []
+    todo = nldm.arcs_of(cell)
+    if todo:
+        a = len(todo) - 1
+        pin, out = todo[a][0], todo[a][1]
+        slew, load, _ = off_grid(cell)
+        r = nldm.timing(cell, netlist, corner, section, vdd, temp, Path(run_dir) / "timing", [(slew, load)],
+                        arc_ids=[a])[(a, 0)]
+        tables = entry["arcs"].get((pin, out))
+        if tables is None:
+            bad.append(f"{cell.name} {corner}: no timing arc {pin}->{out} in the Liberty")
+        else:
+            sim = {"cell_rise": r["delay"]["r"], "cell_fall": r["delay"]["f"],
+                   "rise_transition": r["transition"]["r"], "fall_transition": r["transition"]["f"]}
+            for n, v in sim.items():
+                t = libread.interpolate(tables[n], slew, load)
+                if _off(v, t, "timing"):
+                    bad.append(f"{cell.name} {corner}: {pin}->{out} {n} at {nldm.point_text(slew, load)}: "
+                               f"table {t:.4g} ns, simulated {v:.4g} ns")
+    try:                 # the other rail at ground: an independent reading of the same current
+        leak = nldm.leakage(cell, netlist, corner, section, vdd, temp, Path(run_dir) / "leakage", reference="VDD")
+    except WardrowError as e:
+        if "does not converge" not in str(e):
+            raise
+        leak = nldm.leakage(cell, netlist, corner, section, vdd, temp, Path(run_dir) / "leakage-vss")
+        NOTES.append(f"{cell.name} {corner}: VDD-ground bench does not converge; re-simulated with VSS at ground")
+    for st, w in leak.items():
+        key = when(cell.pins_in, st) if cell.pins_in else ""
+        lib = entry["leakage"].get(key)
+        if lib is None:
+            bad.append(f"{cell.name} {corner}: no leakage_power for when \"{key}\"")
+        elif _off(w * 1e9, lib, "leakage"):
+            bad.append(f"{cell.name} {corner}: leakage when \"{key}\": Liberty {lib:.4g} nW, "
+                       f"simulated {w * 1e9:.4g} nW")
+    return bad
+
+
+def corner_of(path):
+    m = re.match(r"wr33_(.+)\.lib$", Path(path).name)
+    if not m or m.group(1) not in CORNERS:
+        raise WardrowError(f"{path}: not a wr33_<corner>.lib of a known corner ({' '.join(CORNERS)})")
+    return m.group(1)
+
+
+def recheck(libs, names=None, build=None, jobs=2, netlists=None, progress=print):
+    """Problems over the Liberty files `libs`; netlists {cell: extracted .spice} or None (extract)."""
+    from ..library import BUILD, select
+    cells = select(names)
+    build = Path(build) if build else BUILD / "recheck"
+    if netlists is None:
+        from ..gds import write_library
+        from ..library import generate_all
+        from ..rules import Rules
+        from ..verify.extract import extract_many
+        rules = Rules()
+        _, gen = generate_all(cells, rules)
+        gds = build / "gds" / "wardrow33_recheck.gds"
+        write_library(gds, [g for _, _, g in gen.values()], rules)
+        netlists = extract_many(gds, [c.name for c in cells], build / "extract", jobs=jobs, progress=None)
+    work = []
+    for path in libs:
+        corner = corner_of(path)
+        data = libread.read(path)
+        for c in cells:
+            if c.name not in data:
+                raise WardrowError(f"{path}: no cell {c.name}")
+            work.append((corner, c, data[c.name]))
+
+    def one(t):
+        corner, c, entry = t
+        return check_cell(c, netlists[c.name], corner, entry, build / corner / c.name)
+
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        bad = [b for r in ex.map(one, work) for b in r]
+    for n in NOTES:
+        progress(f"note: {n}")
+    NOTES.clear()
+    worst = ", ".join(f"{k} {v * 100:.2f} %" for k, v in sorted(WORST.items()))
+    WORST.clear()
+    progress(f"re-checked {len(work)} cell corners of {len(libs)} Liberty files: {len(bad)} problems "
+             f"(largest difference: {worst})")
+    return bad
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m wardrow.char.recheck", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("libs", nargs="+")
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--cells", nargs="*")
+    ap.add_argument("--build")
+    a = ap.parse_args(argv)
+    try:
+        bad = recheck(a.libs, a.cells or None, a.build, a.jobs)
+    except WardrowError as e:
+        print(f"wardrow: error: {e}", file=sys.stderr)
+        return 2
+    for b in bad:
+        print(b)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
