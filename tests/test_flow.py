@@ -94,11 +94,13 @@ def test_planted_rail_width_caught_by_drc(flow_root):
 
 
 def test_decode_timing_reported(decode):
-    res = timing.sta(decode, corners=(run.CORNER,))
-    r = res[run.CORNER]
-    assert r["arrival"] > 0 and r["required"] == pytest.approx(blocks.PERIOD, abs=1e-3)
-    assert r["slack"] == pytest.approx(r["required"] - r["arrival"], abs=2e-3)
-    assert "| worst path |" in timing.report(decode, res, corners=(run.CORNER,))
+    res = timing.sta(decode)
+    assert set(res) == set(timing.CORNERS)
+    for r in res.values():
+        assert r["arrival"] > 0 and r["required"] == pytest.approx(blocks.PERIOD, abs=1e-3)
+        assert r["slack"] == pytest.approx(r["required"] - r["arrival"], abs=2e-3)
+    assert res["ss_2p97v_125c"]["arrival"] > res["tt_3p30v_27c"]["arrival"]
+    assert "| worst path |" in timing.report(decode, res)
 
 
 def test_sta_guard_catches_black_box(decode, tmp_path):
