@@ -28,8 +28,10 @@ def run(deck, run_dir, timeout=600, check=True):
     run_dir.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit_path("libs.tech", "ngspice", ".spiceinit"), run_dir / ".spiceinit")
     (run_dir / "deck.sp").write_text(deck)
+    env = kit_env()
+    env["OMP_NUM_THREADS"] = "1"        # one thread: OpenMP device evaluation sums in varying order
     try:
-        p = subprocess.run([ngspice, "-b", "deck.sp"], cwd=run_dir, env=kit_env(),
+        p = subprocess.run([ngspice, "-b", "deck.sp"], cwd=run_dir, env=env,
                            capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise WardrowError(f"ngspice timed out after {timeout} s in {run_dir}") from None

@@ -57,8 +57,43 @@ def extract_cell(gds, cell, run_dir, timeout=300):
         raise WardrowError(f"{cell}: extraction: {e}") from None
     if name != cell:
         raise WardrowError(f"{cell}: extraction: netlist holds subckt {name}")
+    tmp.write_text(canonical(tmp.read_text()))
     os.replace(tmp, out)
     return out
+
+
+def canonical(text):
+    """The same netlist in a fixed order: Magic writes the R and C elements of one layout in an
+    order that changes from run to run, and the element order changes the simulator's last digits.
+    Element lines inside the .subckt are sorted (devices, then R, then C; two-terminal nodes in
+    name order) and renumbered; nothing else changes."""
+    lines = text.splitlines()
+    try:
+        a = next(i for i, l in enumerate(lines) if l.lower().startswith(".subckt"))
+        b = next(i for i, l in enumerate(lines) if i > a and l.lower().startswith(".ends"))
+    except StopIteration:
+        return text
+    body = lines[a + 1:b]
+    if any(l.startswith("+") for l in body):
+        return text                               # continuation lines: leave as written
+    elems, other = [], []
+    for l in body:
+        t = l.split()
+        if t and t[0][0].upper() in "XRC":
+            kind = t[0][0].upper()
+            if kind in "RC" and len(t) >= 4 and t[1] > t[2]:
+                t[1], t[2] = t[2], t[1]
+            elems.append((("XRC".index(kind)), t[1:], kind))
+        else:
+            other.append(l)
+    elems.sort(key=lambda e: (e[0], e[1]))
+    count = {}
+    out = []
+    for _, rest, kind in elems:
+        n = count.get(kind, 0)
+        count[kind] = n + 1
+        out.append(" ".join([f"{kind}{n}"] + rest))
+    return "\n".join(lines[:a + 1] + [l for l in other if l.strip()] + out + lines[b:]) + "\n"
 
 
 def extract_many(gds, cells, run_root, jobs=2, progress=print):

@@ -31,7 +31,10 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 | `make logic` | Magic extraction (R and C) of every cell, ngspice at tt 3.30 V 27 C and ss 2.97 V 125 C over every input vector and every single-input transition, against the Verilog view run in Icarus |
 | `make verilog` | regenerate `lib/wr33.v` (functional model + specify delays from simulation) |
 | `make lef` | regenerate `lib/wr33.lef` (SITE `wr33site`, one MACRO per cell, from the generator's geometry; use with the kit's `sg13g2_tech.lef`) |
-| `make char CORNER=tt_3p30v_27c` | Liberty characterization on the extracted cells (work in progress: about 40 min a corner) |
+| `make char CORNER=ff_3p63v_125c` | Liberty of any corner by name (`tt_3p30v_27c`, `tt_3p30v_125c`, `ss_2p97v_125c`, `ff_3p63v_m40c`, `ff_3p63v_125c`; several allowed) into `lib/wr33_<corner>.lib` |
+| `make libs` | regenerate the four committed Liberty corners (one extraction, one pool of `JOBS` ngspice processes) |
+| `make charcheck` | re-simulate the committed Liberty: one arc per cell at an off-grid point, every leakage entry |
+| `make bench` | characterization benchmark of one corner at 2 and 4 jobs, writes `docs/reports/char_bench.md` |
 | `make demo` | block flow (`flow/`, `wardrow/flow/`): the M/A counter decode (`demo/`) and a block of every cell, synthesised by Yosys onto `lib/wr33_tt_3p30v_27c.lib`, placed and routed by OpenROAD, merged with our GDS (KLayout), kit DRC and deep LVS, Icarus simulation against `demo/ma_reference.py`; writes `docs/reports/demo_timing.md` (OpenSTA, ss and tt). Any block: `python -m wardrow.flow --verilog F.v --top T`; output in `build/flow/<block>/` |
 | `make check` | all of the above checks |
 | `make render CELL=wr33_inv_1` | PNG of a cell (KLayout) |
@@ -51,6 +54,30 @@ about 0.5 s a cell. klayout-pex would need a separate Python 3.12 venv and carri
 of the LVS deck; it brings nothing we need here. Benches read the port order from each extracted
 `.subckt` header (Magic orders ports its own way).
 
+## Liberty
+
+`lib/wr33_<corner>.lib`, committed for tt 3.30 V 27 C, tt 3.30 V 125 C, ss 2.97 V 125 C and
+ff 3.63 V -40 C (`ff_3p63v_125c` on demand), by our own characterizer (`wardrow/char/nldm.py`,
+`liberty.py`, template `wardrow/views/templates/liberty.lib.j2`) on the Magic-extracted cells:
+
+- NLDM `cell_rise/fall`, `rise/fall_transition`, `internal_power` per arc over a 7 x 7 grid:
+  input transition 0.05 .. 3 ns (a fast driver up to the largest slew we allow anywhere),
+  load 5 .. 160 fF times the drive (about one inv_1 input up to some 25 fanouts or a long route);
+  `max_capacitance` is where the pin's slowest output transition reaches 3 ns, so a cell never
+  hands the next stage a slew outside the tables. 20/80 % slews, 50 % delay, derate 1.0.
+- Input capacitance from the charge the input source delivers (Miller included); `leakage_power`
+  for every input state (`when`) and `cell_leakage_power`; how leakage is read (VSS side, VSS at
+  the simulator's ground, no gmin across junctions) is written in each file's header.
+- One ngspice process per cell and corner: one instance per arc, the grid walked with `alter` and
+  one small transient per point (reltol 1e-4, trtol 1: within 0.5 % of delays at 0.02 ns steps).
+  A point that does not converge, never crosses 50 % or does not settle stops the run naming cell,
+  arc, corner and grid point; nothing is written.
+- `make test` regenerates the four corners and requires identical bytes, reads each file with
+  OpenSTA (any warning fails) and times `tests/cases/sta_chain.v`, and re-simulates
+  (`wardrow/char/recheck.py`) one arc per cell at an off-grid point (within 10 % of the table's
+  interpolation) and every leakage entry with VDD instead of VSS at ground (within 10 %); planted
+  faults (one leakage entry halved, one delay halved) are caught.
+
 ## Layout of the repository
 
 - `rules/sg13g2.csv` every SG13G2 value the generator uses, named as the kit deck spells it, with
@@ -59,7 +86,7 @@ of the LVS deck; it brings nothing we need here. Benches read the port order fro
 - `wardrow/` `rules` (tables), `template` (row, rails, wells, taps), `layout` (columns, contacts,
   poly, Metal1 router, pins), `cells` (stick diagrams and sizes), `gds`, `library`,
   `route` (Metal1 router), `verify/` (kit DRC, kit LVS, tap check, XOR, abutment array),
-  `char/` (ngspice benches: L sweep, leakage).
+  `char/` (ngspice benches: L sweep, leakage, NLDM characterization, Liberty re-check, bench).
 - `cells/<name>/<name>.cdl` hand-written schematics (the LVS reference).
 - `lib/wr33.v` Verilog view (functional model and `specify` delays) and `lib/wr33.lef`, generated
   by `wardrow/views`; tests fail when either is stale.
