@@ -1,6 +1,5 @@
 """Run ngspice in batch on a deck with the kit's HV models; parse `name = value` prints."""
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -20,16 +19,19 @@ def first_error(log):
 
 
 def run(deck, run_dir, timeout=600, check=True):
-    """Write deck.sp into run_dir (with the kit's .spiceinit), run ngspice -b, return
+    """Write deck.sp into run_dir (with a copy of the kit's .spiceinit), run ngspice -b, return
     ({name: value}, log text). With check, any error in the log raises WardrowError; without,
     the caller reads the log and names what failed."""
     ngspice = tool("ngspice")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_path("libs.tech", "ngspice", ".spiceinit"), run_dir / ".spiceinit")
+    init = kit_path("libs.tech", "ngspice", ".spiceinit").read_text()
+    # One thread per ngspice: its OpenMP device loop (num_threads from spinit, OMP_NUM_THREADS is
+    # not read) spins a second core for no speed-up on our small circuits, and with one job per
+    # core it halves everyone's speed; it also sums in a varying order.
+    (run_dir / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     (run_dir / "deck.sp").write_text(deck)
     env = kit_env()
-    env["OMP_NUM_THREADS"] = "1"        # one thread: OpenMP device evaluation sums in varying order
     try:
         p = subprocess.run([ngspice, "-b", "deck.sp"], cwd=run_dir, env=env,
                            capture_output=True, text=True, timeout=timeout)
