@@ -37,8 +37,8 @@ def bench(corner, jobs, report):
     text = [f"# Characterization benchmark: {corner}", "",
             f"`python -m wardrow.char.bench {corner}` (`make bench`): the whole library (Magic extraction "
             "included), one corner, wall time per number of parallel jobs.", "",
-            f"Machine: {os.cpu_count()} logical CPUs, {cpu_name()}; ngspice runs each process on up to 2 "
-            "threads, so 2 jobs already fill a 4-thread share.", "",
+            f"Machine: {len(os.sched_getaffinity(0))} logical CPUs available ({os.cpu_count()} in all), {cpu_name()}; "
+            "each ngspice process runs on one thread.", "",
             "| jobs | wall time |", "|---:|---:|"]
     text += [f"| {j} | {dt:.0f} s ({dt / 60:.1f} min) |" for j, dt in rows]
     text += ["", f"Liberty of every run byte-identical: {'yes' if same else 'NO'}.", ""]

@@ -21,7 +21,8 @@ of steady input. Accuracy is set by OPTIONS (reltol, trtol), not by a small fixe
              internal-node charge included) at CAP_POINT; rise from the input-rise window
   settling   v(out) at the end of each window within SETTLE * VDD of its rail, else an error.
 
-Leakage (`leakage`, its own ngspice process): ONE instance, each input on its own source; per
+Leakage (`leakage`, its own ngspice process) on the DC form of the extracted netlist (dc_netlist:
+R shorted, C open, devices with their extracted geometry): ONE instance, each input on its own source; per
 input state `reset`, `alter` the inputs, a DC operating point (abstol 1e-14 A). The current is read
 on the rail at the simulator's ground: VSS for the Liberty, VDD for the re-check. A branch current
 of a source at 3.3 V resolves no better than about 10 fA in double precision (seen: I(VDD) exactly 0
@@ -186,6 +187,40 @@ def timing(cell, netlist, corner, section, vdd, temp, run_dir, points, arc_ids=N
     return res
 
 
+def dc_netlist(text):
+    """The extracted subcircuit for a DC operating point: every R of the extracted network shorted
+    (its node merged into a port or its neighbour: at leakage currents the drop is below 1e-12 V),
+    every C dropped (open in DC), devices kept with their extracted geometry. The split nodes of
+    the full network leave ff -40 C operating points unsolvable in ngspice 45 (nand4_2 with all
+    inputs low: gmin and source stepping fail) where this one solves at once."""
+    lines = text.splitlines()
+    a = next(i for i, l in enumerate(lines) if l.lower().startswith(".subckt"))
+    b = next(i for i, l in enumerate(lines) if i > a and l.lower().startswith(".ends"))
+    ports = set(lines[a].split()[2:])
+    parent = {}
+
+    def find(x):
+        while parent.get(x, x) != x:
+            x = parent[x]
+        return x
+    for l in lines[a + 1:b]:
+        t = l.split()
+        if t and t[0][0].upper() == "R":
+            x, y = find(t[1]), find(t[2])
+            if x != y:
+                if x in ports and y in ports:
+                    raise WardrowError(f"ports {x} and {y} joined by a resistor in the extracted netlist")
+                keep, drop = (x, y) if x in ports or (y not in ports and x < y) else (y, x)
+                parent[drop] = keep
+    body = []
+    for l in lines[a + 1:b]:
+        t = l.split()
+        if t and t[0][0].upper() == "X":
+            n = next(i for i, w in enumerate(t) if w.startswith("sg13_"))
+            body.append(" ".join([t[0]] + [find(w) for w in t[1:n]] + t[n:]))
+    return "\n".join(lines[:a + 1] + body + lines[b:]) + "\n"
+
+
 def leakage(cell, netlist, corner, section, vdd, temp, run_dir, reference="VSS", timeout=600):
     """{state: W} for every input state: ONE instance, inputs on their own sources set state by
     state with `alter` after a `reset` (each operating point solved from scratch: starting from
@@ -206,7 +241,7 @@ def leakage(cell, netlist, corner, section, vdd, temp, run_dir, reference="VSS",
     for p in ports:
         conn.setdefault(p, f"x_{p}")
     deck = [f"* nldm leakage {name} {corner}: {section} {vdd:g} V {temp:g} C, {reference} at ground",
-            spice.models(section), f".temp {temp}", LEAK_OPTIONS, text, f"VD vd 0 {hi:g}", f"VS vs 0 {lo:g}",
+            spice.models(section), f".temp {temp}", LEAK_OPTIONS, dc_netlist(text), f"VD vd 0 {hi:g}", f"VS vs 0 {lo:g}",
             *(f"VI{p} in_{p} 0 {lo:g}" for p in cell.pins_in), _inst(where, "0", name, ports, conn), ".control"]
     probe = "vs#branch" if reference == "VSS" else "-vd#branch"
     for s, st in enumerate(sts):

@@ -2,8 +2,7 @@
 at an off-grid point (input transition and load 30 % of the way into a grid interval) must land
 within TOL of the table's bilinear interpolation (cell_rise, cell_fall, rise/fall_transition), and
 every leakage entry (`when`) must match a second bench within TOL: the same cell with VDD (not
-VSS) at the simulator's ground, the current read on VDD (where that bench does not converge, at
-ff -40 C for a few AOI cells, the characterization's VSS-ground bench is re-run and a note printed).
+VSS) at the simulator's ground, the current read on VDD.
 
 Usage: python -m wardrow.char.recheck LIB... [--jobs N] [--cells ...] [--build DIR]
 Exit 1 and one line per problem when any entry is off."""
@@ -18,7 +17,6 @@ from . import libread, nldm
 from .liberty import CORNERS, when
 
 TOL = 0.10
-NOTES = []                           # re-checks that fell back to the characterization's bench
 FRACTION = 0.3                       # position of the off-grid point inside its grid interval
 INTERVAL = (2, 3)                    # slew interval index, load interval index
 
@@ -61,13 +59,8 @@ def check_cell(cell, netlist, corner, entry, run_dir):
                 if _off(v, t, "timing"):
                     bad.append(f"{cell.name} {corner}: {pin}->{out} {n} at {nldm.point_text(slew, load)}: "
                                f"table {t:.4g} ns, simulated {v:.4g} ns")
-    try:                 # the other rail at ground: an independent reading of the same current
-        leak = nldm.leakage(cell, netlist, corner, section, vdd, temp, Path(run_dir) / "leakage", reference="VDD")
-    except WardrowError as e:
-        if "does not converge" not in str(e):
-            raise
-        leak = nldm.leakage(cell, netlist, corner, section, vdd, temp, Path(run_dir) / "leakage-vss")
-        NOTES.append(f"{cell.name} {corner}: VDD-ground bench does not converge; re-simulated with VSS at ground")
+    # the other rail at ground: an independent reading of the same current
+    leak = nldm.leakage(cell, netlist, corner, section, vdd, temp, Path(run_dir) / "leakage", reference="VDD")
     for st, w in leak.items():
         key = when(cell.pins_in, st) if cell.pins_in else ""
         lib = entry["leakage"].get(key)
@@ -116,9 +109,6 @@ def recheck(libs, names=None, build=None, jobs=2, netlists=None, progress=print)
 
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         bad = [b for r in ex.map(one, work) for b in r]
-    for n in NOTES:
-        progress(f"note: {n}")
-    NOTES.clear()
     worst = ", ".join(f"{k} {v * 100:.2f} %" for k, v in sorted(WORST.items()))
     WORST.clear()
     progress(f"re-checked {len(work)} cell corners of {len(libs)} Liberty files: {len(bad)} problems "

@@ -8,6 +8,7 @@ made a port (`port makeall`), `extract do resistance` + `extract all`, `ext2sim`
 HV model subcircuits. Port order is Magic's: consumers read the .subckt header (read_subckt).
 """
 import os
+import re
 import shutil
 import subprocess
 import time
@@ -62,11 +63,25 @@ def extract_cell(gds, cell, run_dir, timeout=300):
     return out
 
 
+def _round_value(v, digits=4):
+    """An R or C value to `digits` significant digits, its unit suffix kept: Magic's last digit
+    varies between runs (1.39134f / 1.39133f), far below what extraction can resolve."""
+    m = re.match(r"^([-+0-9.eE]+)([a-zA-Z]*)$", v)
+    if not m:
+        return v
+    try:
+        x = float(m.group(1))
+    except ValueError:
+        return v
+    return f"{x:.{digits}g}{m.group(2)}"
+
+
 def canonical(text):
     """The same netlist in a fixed order: Magic writes the R and C elements of one layout in an
-    order that changes from run to run, and the element order changes the simulator's last digits.
-    Element lines inside the .subckt are sorted (devices, then R, then C; two-terminal nodes in
-    name order) and renumbered; nothing else changes."""
+    order that changes from run to run, and the element order changes the simulator's last digits;
+    some values differ in their sixth digit. Element lines inside the .subckt are sorted (devices,
+    then R, then C; two-terminal nodes in name order), renumbered, and R/C values rounded to four
+    significant digits; nothing else changes."""
     lines = text.splitlines()
     try:
         a = next(i for i, l in enumerate(lines) if l.lower().startswith(".subckt"))
@@ -81,8 +96,10 @@ def canonical(text):
         t = l.split()
         if t and t[0][0].upper() in "XRC":
             kind = t[0][0].upper()
-            if kind in "RC" and len(t) >= 4 and t[1] > t[2]:
-                t[1], t[2] = t[2], t[1]
+            if kind in "RC" and len(t) >= 4:
+                if t[1] > t[2]:
+                    t[1], t[2] = t[2], t[1]
+                t[3] = _round_value(t[3])
             elems.append((("XRC".index(kind)), t[1:], kind))
         else:
             other.append(l)
