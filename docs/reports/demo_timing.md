@@ -4,7 +4,7 @@ OpenSTA (`flow/sta.tcl`) on the routed netlist of `ma_decode` with parasitics es
 
 | corner | worst path | arrival (ns) | required (ns) | slack (ns) |
 |---|---|---|---|---|
-| ss_2p97v_125c | mcnt[3] -> mcnt_nxt[0] | 3.106 | 1.454 | -1.652 (violated) |
+| ss_2p97v_125c | mcnt[3] -> mcnt_nxt[0] | 3.106 | 1.454 | -1.651 (violated) |
 | tt_3p30v_27c | mcnt[3] -> mcnt_nxt[0] | 1.905 | 1.454 | -0.450 (violated) |
 
 ## Worst path at ss_2p97v_125c
@@ -22,9 +22,9 @@ Corner: ss_2p97v_125c
                      0.000    0.000   clock network delay (ideal)
                      0.000    0.000 v input external delay
    0.033    0.200    0.000    0.000 v mcnt[3] (in)
-   0.034    2.606    2.160    2.160 ^ clone1/Y (wr33_nor3_1)
+   0.034    2.608    2.160    2.160 ^ clone1/Y (wr33_nor3_1)
    0.008    0.601    0.446    2.606 v _46_/Y (wr33_nand2_1)
-   0.012    0.791    0.499    3.106 ^ _47_/Y (wr33_o21ai_1)
+   0.012    0.791    0.499    3.105 ^ _47_/Y (wr33_o21ai_1)
             0.791    0.001    3.106 ^ mcnt_nxt[0] (out)
                               3.106   data arrival time
 
@@ -37,7 +37,7 @@ Corner: ss_2p97v_125c
                               1.454   data required time
                              -3.106   data arrival time
 ---------------------------------------------------------------------------
-                             -1.652   slack (VIOLATED)
+                             -1.651   slack (VIOLATED)
 ```
 
 ## Worst path at tt_3p30v_27c
