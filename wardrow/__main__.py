@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import WardrowError
+from .cli import exit_code
 from .gds import write_library
 from .library import BUILD, cdl_path, generate_all, select
 from .rules import Rules
@@ -26,11 +26,7 @@ def main(argv=None):
     ap.add_argument("--png", help="render: output PNG")
     ap.add_argument("--report", help="build: also write a markdown table of the cells (name, function, size)")
     a = ap.parse_args(argv)
-    try:
-        return run(a)
-    except WardrowError as e:
-        print(f"wardrow: error: {e}", file=sys.stderr)
-        return 2
+    return exit_code(lambda: run(a))
 
 
 def run(a):

@@ -6,6 +6,15 @@ from pathlib import Path
 from . import WardrowError
 
 
+def exit_code(body):
+    """Run body() -> exit code; a WardrowError becomes one error line and exit code 2."""
+    try:
+        return body()
+    except WardrowError as e:
+        print(f"wardrow: error: {e}", file=sys.stderr)
+        return 2
+
+
 def guarded(body):
     """Run body() -> message; print the message and return 0, or print one error line and return 2."""
     try:

@@ -14,7 +14,7 @@ from pathlib import Path
 import jinja2
 
 from .. import ROOT, WardrowError
-from ..cli import write_text_atomic
+from ..cli import exit_code, write_text_atomic
 from . import nldm
 
 CORNERS = {                       # name -> (kit model section, VDD, temp C)
@@ -162,14 +162,12 @@ def main(argv=None):
     ap.add_argument("--cells", nargs="*", help="cell names (default: all)")
     ap.add_argument("--build", help="work folder (default build/char)")
     a = ap.parse_args(argv)
-    try:
+    def body():
         paths, dt = characterize(a.corner, a.cells or None, a.out, a.build, a.jobs,
                                  progress=lambda m: print(m, flush=True))
-    except WardrowError as e:
-        print(f"wardrow: error: {e}", file=sys.stderr)
-        return 2
-    print(f"wrote {' '.join(str(p) for p in paths.values())} in {dt:.1f} s", flush=True)
-    return 0
+        print(f"wrote {' '.join(str(p) for p in paths.values())} in {dt:.1f} s", flush=True)
+        return 0
+    return exit_code(body)
 
 
 if __name__ == "__main__":

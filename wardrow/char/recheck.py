@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import WardrowError
+from ..cli import exit_code
 from . import libread, nldm
 from .liberty import CORNERS, when
 
@@ -124,14 +125,12 @@ def main(argv=None):
     ap.add_argument("--cells", nargs="*")
     ap.add_argument("--build")
     a = ap.parse_args(argv)
-    try:
+    def body():
         bad = recheck(a.libs, a.cells or None, a.build, a.jobs)
-    except WardrowError as e:
-        print(f"wardrow: error: {e}", file=sys.stderr)
-        return 2
-    for b in bad:
-        print(b)
-    return 1 if bad else 0
+        for b in bad:
+            print(b)
+        return 1 if bad else 0
+    return exit_code(body)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from .. import WardrowError
-from ..cli import write_text_atomic
+from ..cli import exit_code, write_text_atomic
 from ..library import BUILD
 from . import blocks, run, sim, timing
 
@@ -27,11 +27,7 @@ def main(argv=None):
     ap.add_argument("--lib-dir", default=str(run.LIB_DIR), help="folder of wr33_<corner>.lib (default lib/)")
     ap.add_argument("--timing", help="write the decode's timing report (markdown) here")
     a = ap.parse_args(argv)
-    try:
-        return flow(a)
-    except WardrowError as e:
-        print(f"wardrow: error: {e}", file=sys.stderr)
-        return 2
+    return exit_code(lambda: flow(a))
 
 
 def flow(a):
