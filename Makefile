@@ -1,7 +1,7 @@
 # wardrow: 3.3 V thick-oxide standard cells for IHP SG13G2.
 #   make        build the library (GDS under build/)
 #   make test   all checks (pytest: rule table, generator, kit DRC, kit LVS, tap check, planted faults)
-#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. | libs | charcheck | bench | check | render CELL=wr33_inv_1 | lsweep | leakage | clean
+#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. | libs | charcheck | bench | qor | peer-fixture | check | render CELL=wr33_inv_1 | lsweep | leakage | clean
 SHELL := /bin/bash
 PYTHON3 ?= python3
 VENV := .venv
@@ -18,7 +18,7 @@ override PDK := ihp-sg13g2
 export PDK
 export JOBS
 
-.PHONY: all lib test drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean demo libs charcheck bench
+.PHONY: all lib test drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean demo libs charcheck bench qor peer-fixture
 all: lib
 
 $(VENV)/.stamp: requirements.txt
@@ -70,6 +70,14 @@ lsweep: preflight $(VENV)/.stamp
 
 leakage: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.char.leakreport docs/reports/leakage.md --jobs $(JOBS)
+
+# QoR bench beside the peer (issue 10): the peer's figures are copied, never retyped.
+PEER_QOR ?= ../shared/peer_qor.csv
+peer-fixture:
+	@test -f $(PEER_QOR) || { echo "wardrow: error: $(PEER_QOR) missing"; exit 2; }
+	mkdir -p tests/fixtures && cp $(PEER_QOR) tests/fixtures/peer_qor.csv.tmp && mv tests/fixtures/peer_qor.csv.tmp tests/fixtures/peer_qor.csv
+qor: lib
+	$(PY) -m wardrow.char.qor --jobs $(JOBS)
 
 demo: lib
 	$(PY) -m wardrow.flow ma_decode allcells --timing docs/reports/demo_timing.md

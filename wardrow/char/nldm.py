@@ -97,9 +97,10 @@ def _inst(where, tag, name, ports, conn):
         raise WardrowError(f"{where}: extracted port {e} not known to the bench") from None
 
 
-def timing(cell, netlist, corner, section, vdd, temp, run_dir, points, arc_ids=None, timeout=3600):
+def timing(cell, netlist, corner, section, vdd, temp, run_dir, points, arc_ids=None, timeout=3600,
+           options=OPTIONS):
     """Simulate the arcs `arc_ids` (indices into delay.arcs(cell); default all) at every
-    (slew_ns, load_pf) of `points`. Return {(arc, point index): dict(delay {r,f} ns,
+    (slew_ns, load_pf) of `points` (simulator accuracy `options`). Return {(arc, point index): dict(delay {r,f} ns,
     transition {r,f} ns, energy {r,f} pJ, cap {rise,fall} pF)}."""
     name, ports, text = _netlist(cell, netlist, corner)
     where = f"{cell.name} at {corner}"
@@ -107,7 +108,7 @@ def timing(cell, netlist, corner, section, vdd, temp, run_dir, points, arc_ids=N
     ids = list(range(len(todo))) if arc_ids is None else list(arc_ids)
     h, lo, hi = MID * vdd, LO * vdd, HI * vdd
     deck = [f"* nldm timing {name} {corner}: {section} {vdd:g} V {temp:g} C", spice.models(section),
-            f".temp {temp}", OPTIONS, text, f"VHI hi 0 {vdd}"]
+            f".temp {temp}", options, text, f"VHI hi 0 {vdd}"]
     for a in ids:
         pin, out, side, _ = todo[a]
         conn = {p: ("hi" if v else "0") for p, v in side.items()}

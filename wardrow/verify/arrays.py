@@ -32,13 +32,18 @@ def place(top, cell, x, y, height, flip_x=False, mirror_y=False):
     return w
 
 
-def cell_width(cell):
-    """Width from the prBoundary rectangle (layer 189)."""
+def boundary(cell):
+    """((x0, y0), (x1, y1)) of the prBoundary rectangle (layer 189)."""
     for p in cell.polygons:
         if p.layer == 189:
-            (x0, _), (x1, _) = p.bounding_box()
-            return x1 - x0
+            return p.bounding_box()
     raise ValueError(f"{cell.name}: no prBoundary")
+
+
+def cell_width(cell):
+    """Width from the prBoundary rectangle (layer 189)."""
+    (x0, _), (x1, _) = boundary(cell)
+    return x1 - x0
 
 
 def abutment_array(name, cells, height, fills=(), tap=None, row_len=24):

@@ -35,6 +35,7 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 | `make libs` | regenerate the four committed Liberty corners (one extraction, one pool of `JOBS` ngspice processes) |
 | `make charcheck` | re-simulate the committed Liberty: one arc per cell at an off-grid point, every leakage entry |
 | `make bench` | characterization benchmark of one corner at 2 and 4 jobs, writes `docs/reports/char_bench.md` |
+| `make qor` | our 11 extracted cells under the peer's own bench (`tests/fixtures/peer_qor.csv`, copied by `make peer-fixture`, never retyped) at tt 27 C, tt 125 C, ss 125 C: per cell before (`docs/reports/qor_before.csv`, `python -m wardrow.char.qor --before`), after and peer, geo-mean targets; writes `docs/reports/qor.md` and `qor.csv` |
 | `make demo` | block flow (`flow/`, `wardrow/flow/`): the M/A counter decode (`demo/`) and a block of every cell, synthesised by Yosys onto `lib/wr33_tt_3p30v_27c.lib`, placed and routed by OpenROAD, merged with our GDS (KLayout), kit DRC and deep LVS, Icarus simulation against `demo/ma_reference.py`; writes `docs/reports/demo_timing.md` (OpenSTA, ss and tt). Any block: `python -m wardrow.flow --verilog F.v --top T`; output in `build/flow/<block>/` |
 | `make check` | all of the above checks |
 | `make render CELL=wr33_inv_1` | PNG of a cell (KLayout) |
