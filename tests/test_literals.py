@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 GENERATOR = [Path(__file__).resolve().parent.parent / "wardrow" / m
-             for m in ("template.py", "layout.py", "route.py", "gds.py", "library.py")]
+             for m in ("template.py", "layout.py", "route.py", "gds.py", "library.py", "sizing.py")]
 ALLOWED = {0, 1, 2}
 
 

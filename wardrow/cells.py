@@ -1,25 +1,24 @@
 """Cell descriptions: topology as a stick diagram (N row and P row of alternating diffusion
-and gate nets in one shared gate order; 'a|b' is a diffusion break) and sizing. Drives and
-multi-stage cells are composed from the base sticks (fingers, chains), never copied.
-Geometry comes from wardrow.layout; the LVS reference is cells/<name>/<name>.cdl, written by hand.
+and gate nets in one shared gate order; 'a|b' is a diffusion break). Drives and multi-stage
+cells are composed from the base sticks (fingers, folds, chains), never copied. Device widths
+and lengths come from the one sizing rule (wardrow.sizing, measured in docs/reports/sizing.md);
+a description sets none. Geometry comes from wardrow.layout; the LVS reference is
+cells/<name>/<name>.cdl, written by hand.
 
 Net naming in sticks: ports and rails are upper case, internal nets lower case.
 
-Sizing rules (measured in docs/reports/leakage.md):
-  L     every device at l_default (0.60 um), above the deck minimum 0.45 / 0.40 um;
-  unit  drive 1: every NMOS 0.60 um, every PMOS 1.00 um; series stacks are not widened, so the
-        stack's own leakage reduction is kept;
-  x2    drive k: every device as k parallel fingers side by side (internal nodes shared, one
-        poly bar per input); inverters and buffer stages likewise;
-  stack buffers: the first stage is a stacked inverter (2 N + 2 P in series) - it does not set
-        the output drive, so its stack is free leakage reduction;
-  tie   tie cells: L 1.0 um (no speed requirement).
+Drives and stages:
+  x k    drive k: every device as k parallel fingers side by side (internal nodes shared, one
+         poly bar per input); inverters and buffer stages likewise;
+  taper  two-stage cells: the output stage has k fingers, the first stage k/4 (buffers, a
+         fanout of 4 per stage) or k/2 (and3, whose nand3 first stage is slower), at least 1;
+  tie    tie cells: L 1.0 um (no speed requirement).
 """
 from dataclasses import dataclass
 
 from . import WardrowError
 
-WN, WP, L_TIE = 0.60, 1.00, 1.00
+L_TIE = 1.00
 
 
 @dataclass(frozen=True)
@@ -28,8 +27,8 @@ class Cell:
     kind: str = "logic"          # logic | tap | fill
     n: str = ""                  # N row
     p: str = ""                  # P row, same gate order
-    wn: float = WN
-    wp: float = WP
+    wn: float = 0.0              # 0 = the sizing rule (wardrow.sizing)
+    wp: float = 0.0
     ln: float = 0.0              # 0 = template default
     lp: float = 0.0
     outputs: tuple = ()
@@ -164,12 +163,17 @@ def _inv_stage(a, y, k):
     return fingers(s, k, keep=(y,))
 
 
-def _stacked_inv(a, y, k):
-    return fingers((f"VSS {a} s {a} {y}", f"VDD {a} t {a} {y}"), k, keep=(y,))
-
-
 def _logic(base, stick, fn, rule, **kw):
     return Cell(base, n=stick[0], p=stick[1], outputs=("Y",), function=fn, rule=rule, **kw)
+
+
+DRIVES = {"inv": (1, 2, 4, 8, 16), "buf": (2, 4, 8, 16), "and3": (1, 2, 4),
+          "nand2": (1, 2, 4), "nor2": (1, 2, 4), "a21oi": (1, 2, 4), "o21ai": (1, 2, 4)}
+OTHER_DRIVES = (1, 2)
+
+
+def _stage(k, ratio):
+    return max(1, k // ratio)
 
 
 def _library():
@@ -177,24 +181,31 @@ def _library():
              Cell("fill_1", kind="fill", sites=1, rule="no devices"),
              Cell("fill_2", kind="fill", sites=2, rule="no devices"),
              Cell("fill_4", kind="fill", sites=4, rule="no devices")]
-    for k in (1, 2, 4, 8):
-        cells.append(_logic(f"inv_{k}", fingers(INV, k), "!A", f"L, unit, x{k}" if k > 1 else "L, unit"))
-    for k, first in ((2, 1), (8, 2)):
-        cells.append(_logic(f"buf_{k}", chain(_stacked_inv("A", "x", first), _inv_stage("x", "Y", k)), "A",
-                            f"L, unit, stack (first stage x{first}), x{k} output"))
+    for k in DRIVES["inv"]:
+        cells.append(_logic(f"inv_{k}", fingers(INV, k), "!A", f"rule, x{k}"))
+    for k in DRIVES["buf"]:
+        first = _stage(k, 4)
+        cells.append(_logic(f"buf_{k}", chain(_inv_stage("A", "x", first), _inv_stage("x", "Y", k)), "A",
+                            f"rule, x{first} then x{k}"))
     cells.append(Cell("tiehi", n="VSS n n", p="VDD n Y", ln=L_TIE, lp=L_TIE, outputs=("Y",), inputs=(),
                       function="1", rule="tie"))
     cells.append(Cell("tielo", n="VSS n Y", p="VDD n n", ln=L_TIE, lp=L_TIE, outputs=("Y",), inputs=(),
                       function="0", rule="tie"))
     for name, (stick, fn) in BASE.items():
-        cells.append(_logic(f"{name}_1", stick, fn, "L, unit"))
-        f = folds(stick, 2)
-        cells.append(_logic(f"{name}_2", f[0], fn, "L, unit, x2", alts=tuple(f[1:])))
+        for k in DRIVES.get(name, OTHER_DRIVES):
+            if k == 1:                                  # other gate orders: alternatives
+                alts = tuple(v for v in folds(stick, 1) if v != tuple(stick))
+                cells.append(_logic(f"{name}_1", stick, fn, "rule, x1", alts=alts))
+                continue
+            f = folds(stick, k)
+            cells.append(_logic(f"{name}_{k}", f[0], fn, f"rule, x{k}", alts=tuple(f[1:])))
     nand3 = BASE["nand3"][0]
-    for k in (1, 2):
+    for k in DRIVES["and3"]:
+        first = _stage(k, 2)
         x = (nand3[0].replace("Y", "x"), nand3[1].replace("Y", "x"))
+        x = x if first == 1 else folds(x, first)[0]
         cells.append(_logic(f"and3_{k}", chain(_inv_stage("x", "Y", k), x), "A&B&C",
-                            "L, unit" + (", x2 output" if k > 1 else "")))
+                            f"rule, nand3 x{first} then x{k}"))
     return cells
 
 

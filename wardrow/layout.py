@@ -1,7 +1,7 @@
 """Cell generator: a stick description (N row and P row of alternating diffusion and gate
 nets, one shared gate order) becomes device columns, contacts, poly, and Metal1 wiring routed
 on the template's track grid. Pins land where a Via1 fits at a Metal2-track x."""
-from . import WardrowError, route
+from . import WardrowError, route, sizing
 from .template import Rect, Template
 
 RAILS = ("VSS", "VDD")
@@ -65,12 +65,13 @@ def _logic(cell, tpl, n_row, p_row):
     n, p = Stick(name, "n", n_row), Stick(name, "p", p_row)
     if n.gates != p.gates:
         raise WardrowError(f"{name}: the n and p rows must share one gate order ({n.gates} vs {p.gates})")
-    ln = cell.ln or tpl.l_default
-    lp = cell.lp or tpl.l_default
+    ln = cell.ln or tpl.ln_default
+    lp = cell.lp or tpl.lp_default
     if ln < r["Gat.a3"] or lp < r["Gat.a4"]:
         raise WardrowError(f"{name}: channel length below Gat.a3/Gat.a4")
-    if cell.wn > tpl.wn_max or cell.wp > tpl.wp_max:
-        raise WardrowError(f"{name}: topology does not fit the row: wn {cell.wn} / wp {cell.wp} exceed the "
+    wn, wp = sizing.widths(cell, tpl, n_row, p_row)
+    if wn > tpl.wn_max + r["grid"] / 2 or wp > tpl.wp_max + r["grid"] / 2:
+        raise WardrowError(f"{name}: topology does not fit the row: wn {wn} / wp {wp} exceed the "
                            f"template bands {tpl.wn_max} / {tpl.wp_max}")
     lg = max(ln, lp)
     ports = set(cell.outputs) | set(cell.pins_in)
@@ -119,7 +120,7 @@ def _logic(cell, tpl, n_row, p_row):
     S["pSD"].append(tpl.pmos_psd(width))
     m1 = []                                         # (Rect, net)
     m1 += [(S["Metal1"][0], "VSS"), (S["Metal1"][1], "VDD")]
-    band = {"n": (tpl.yn0, tpl.yn0 + cell.wn), "p": (tpl.yp1 - cell.wp, tpl.yp1)}
+    band = {"n": (tpl.yn0, tpl.yn0 + wn), "p": (tpl.yp1 - wp, tpl.yp1)}
     ca = r["Cnt.a"]
 
     def contacts_in(y0, y1):
@@ -181,10 +182,12 @@ def _logic(cell, tpl, n_row, p_row):
                 stripes.append((cx, sy0, sy1, net, key))
                 m1.append((Rect(cx - ca / 2, sy0, cx + ca / 2, sy1), net))
     # poly
-    mid = r.snap((band["n"][1] + band["p"][0]) / 2)
+    # the gate is ln wide up to Gat.d below the PMOS Activ, lp over the PMOS: a width step any lower
+    # would sit beside the poly bar that joins adjacent gates and make a Gat.b notch
+    jog = band["p"][0] - r["Gat.d"]
     for g in gx:
-        S["GatPoly"].append(Rect(g - ln / 2, band["n"][0] - r["Gat.c"], g + ln / 2, mid))
-        S["GatPoly"].append(Rect(g - lp / 2, mid, g + lp / 2, band["p"][1] + r["Gat.c"]))
+        S["GatPoly"].append(Rect(g - ln / 2, band["n"][0] - r["Gat.c"], g + ln / 2, jog))
+        S["GatPoly"].append(Rect(g - lp / 2, jog, g + lp / 2, band["p"][1] + r["Gat.c"]))
 
     # ---- routing ---------------------------------------------------------------------
     pad = r.up(max(ca + 2 * r["M1.c1"], r["V1.a"] + 2 * r["V1.c1"], r["M1.d"] ** (1 / 2)))
@@ -225,7 +228,8 @@ def _logic(cell, tpl, n_row, p_row):
             raise WardrowError(f"{name}: output {net} is not on any diffusion")
 
     grid = route.Grid(r, xs, ys, m1, pad)
-    rt = route.Router(grid, terms, ports, {xi[x] for x in tx}, r.param("router_rounds", int))
+    rt = route.Router(grid, terms, ports, {xi[x] for x in tx}, r.param("router_rounds", int),
+                      r.param("router_patience", int))
     try:
         used = rt.run()
     except route.NoRoute as e:
@@ -257,7 +261,11 @@ def _fill_notches(r, name, shapes):
     """Close every same-net Metal1 gap narrower than M1.b (a notch the kit DRC flags) with
     the hull of the two shapes, provided the fill keeps M1.b from every other net."""
     space, eps = r["M1.b"], r["grid"] / 2
+
+    def key(rect, net):                      # one fill per place: a repeated hull would pair anew
+        return net, tuple(round(v / r["grid"]) for v in (rect.x0, rect.y0, rect.x1, rect.y1))
     fills, work, done = [], list(shapes), set()
+    seen = {key(s, n) for s, n in shapes}
     i = 0
     while i < len(work):
         a, na = work[i]
@@ -272,8 +280,11 @@ def _fill_notches(r, name, shapes):
                 x0, x1 = max(a.x0, b.x0), min(a.x1, b.x1)
                 y0, y1 = max(a.y0, b.y0), min(a.y1, b.y1)
                 hull = Rect(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+            if key(hull, na) in seen:
+                continue
             if any(o != na and hull.dist(s) < space - eps for s, o in work):
                 raise _Unroutable(f"{name}: topology does not fit the row: notch in net {na} cannot be filled")
+            seen.add(key(hull, na))
             fills.append((hull, na))
             work.append((hull, na))
         i += 1

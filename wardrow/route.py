@@ -6,6 +6,7 @@ nodes (poly contacts, pin landings). Two elements of different nets conflict whe
 rectangles are closer than M1.b; fixed shapes (rails, contact stripes) can never be crossed,
 routed nets can, at a price that grows every time a net is ripped up, until no net is in
 conflict with another."""
+import bisect
 import heapq
 from collections import Counter, defaultdict
 
@@ -47,10 +48,17 @@ class Grid:
         n = len(self.rects)
         self.static = [set() for _ in range(n)]      # nets of fixed shapes too close
         self.static_notch = [set() for _ in range(n)]  # ... of those, not touching (a notch)
-        for e, a in enumerate(self.rects):
-            for s, net in fixed:
-                wide = min(s.x1 - s.x0, s.y1 - s.y0) > r["M1.e_w"]
-                if a.dist(s) < (r["M1.e"] if wide else self.space) - r["grid"] / 2:
+        eps = r["grid"] / 2
+        by_x = sorted(range(n), key=lambda e: self.rects[e].x0)
+        x0s = [self.rects[e].x0 for e in by_x]
+        widest = max(x.x1 - x.x0 for x in self.rects)
+        for s, net in fixed:
+            wide = min(s.x1 - s.x0, s.y1 - s.y0) > r["M1.e_w"]
+            clear = (r["M1.e"] if wide else self.space) - eps
+            lo = bisect.bisect_left(x0s, s.x0 - clear - widest)
+            for e in by_x[lo:bisect.bisect_right(x0s, s.x1 + clear)]:
+                a = self.rects[e]
+                if a.dist(s) < clear:
                     self.static[e].add(net)
                     if _notch(a, s):
                         self.static_notch[e].add(net)
@@ -58,19 +66,36 @@ class Grid:
         self.near = [[] for _ in range(n)]             # too close and not touching
         order = sorted(range(n), key=lambda e: self.rects[e].x0)
         reach = max(x.x1 - x.x0 for x in self.rects) + self.space
+        limit = self.space - eps
         for a_pos, a in enumerate(order):
             ra = self.rects[a]
             for b in order[a_pos + 1:]:
                 rb = self.rects[b]
                 if rb.x0 - ra.x0 > reach:
                     break
-                if ra.dist(rb) < self.space - r["grid"] / 2:
+                if rb.y0 - ra.y1 >= limit or ra.y0 - rb.y1 >= limit:   # cheap test first
+                    continue
+                if ra.dist(rb) < limit:
                     self.conf[a].append(b)
                     self.conf[b].append(a)
                     if _notch(ra, rb):
                         self.near[a].append(b)
                     if _notch(rb, ra):
                         self.near[b].append(a)
+
+        self.adj = {}                                  # node -> [(neighbour, edge, length, vertical)]
+        for node in self.pad_of:
+            i, k = node
+            self.adj[node] = [(m, self.edge(node, m), abs(xs[m[0]] - xs[i]) + abs(ys[m[1]] - ys[k]), m[1] != k)
+                              for m in self.neighbours(node)]
+        self._blocked = {}
+
+    def blocked(self, net):
+        """Elements `net` may never use: a fixed shape of another net too close, or a notch."""
+        if net not in self._blocked:
+            self._blocked[net] = {e for e in range(len(self.rects))
+                                  if not self.static[e] <= {net} or net in self.static_notch[e]}
+        return self._blocked[net]
 
     def _add(self, rect):
         self.rects.append(rect)
@@ -90,9 +115,9 @@ class Router:
     """Route every net of `terms` ({net: [(kind, [nodes])]}, kind 'diff' | 'gate'), then give
     each port a pin pad on a Metal2-track slot."""
 
-    def __init__(self, grid, terms, ports, track_slots, rounds):
+    def __init__(self, grid, terms, ports, track_slots, rounds, patience):
         self.g, self.terms, self.ports = grid, terms, ports
-        self.track_slots, self.rounds = track_slots, rounds
+        self.track_slots, self.rounds, self.patience = track_slots, rounds, patience
         self.users = [Counter() for _ in grid.rects]      # element -> nets in conflict with it
         self.used = {}                                    # net -> (elements, pads, pin)
         self.history = Counter()
@@ -109,9 +134,7 @@ class Router:
 
     def _ok(self, e, net, mine=()):
         """Usable by `net`: no fixed shape of another net too close, no same-net notch."""
-        g = self.g
-        return (g.static[e] <= {net} and net not in g.static_notch[e]
-                and not any(u in mine for u in g.near[e]))
+        return e not in self.g.blocked(net) and not any(u in mine for u in self.g.near[e])
 
     def _price(self, e, net):
         return sum(1 + self.history[n] for n in self._others(e, net))
@@ -121,6 +144,7 @@ class Router:
         a bend costs one Metal1 pitch, so straight wires win over staircases."""
         g, big = self.g, self.g.ys[-1] * len(self.g.xs)    # a conflict costs more than any detour
         bend = g.ys[1] - g.ys[0]
+        adj, near, blocked = g.adj, g.near, g.blocked(net)
         dist = {(s, None): 0 for s in sources}
         prev, heap = {}, [(0, s, None) for s in sources]
         heapq.heapify(heap)
@@ -134,13 +158,12 @@ class Router:
                 total = d + (0 if pad is None else big * self._price(pad, net))
                 if best is None or total < best[0]:
                     best = (total, (n, way))
-            for m in g.neighbours(n):
-                e = g.edge(n, m)
-                if not self._ok(e, net, mine):
+            for m, e, step, w in adj[n]:
+                if e in blocked or (mine and any(u in mine for u in near[e])):
                     continue
-                w = m[1] != n[1]
-                step = abs(g.xs[m[0]] - g.xs[n[0]]) + abs(g.ys[m[1]] - g.ys[n[1]])
-                nd = d + step + big * self._price(e, net) + (bend if way is not None and w != way else 0)
+                users = self.users[e]
+                price = sum(1 + self.history[u] for u in users if u != net) if users else 0
+                nd = d + step + big * price + (bend if way is not None and w != way else 0)
                 if nd < dist.get((m, w), float("inf")):
                     dist[(m, w)], prev[(m, w)] = nd, (n, way)
                     heapq.heappush(heap, (nd, m, w))
@@ -205,6 +228,8 @@ class Router:
             for v in sorted(victims):
                 self._occupy(v, self.used.pop(v)[0], -1)
                 self.history[v] += 1
+                if self.history[v] > self.patience:      # a net that keeps losing will not fit
+                    raise NoRoute(v)
                 queue.append(v)
             self._occupy(net, elems, +1)
             self.used[net] = (elems, pads, pin)

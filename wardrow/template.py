@@ -41,7 +41,10 @@ class Template:
         self.height = r.snap(self.tracks * self.m1_pitch)
         self.wn_max = r.param("wn_max", float)
         self.wp_max = r.param("wp_max", float)
-        self.l_default = r.param("l_default", float)
+        self.ln_default = r.param("ln_default", float)
+        self.lp_default = r.param("lp_default", float)
+        self.wp_unit = r.param("wp_unit", float)
+        self.pn_ratio = r.param("pn_ratio", float)
         # taps and rails
         self.tap_h = r["Cnt.a"] + 2 * r["Cnt.c"]                 # tap Activ height
         self.rail_w = r["Cnt.a"] + 2 * r["M1.c1"]                # rail covers the tap contacts

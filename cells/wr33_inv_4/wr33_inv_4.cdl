@@ -1,12 +1,12 @@
 * wr33_inv_4: Y = !A, thick-oxide 3.3 V inverter, drive 4
 .SUBCKT wr33_inv_4 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
-MN0 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MN1 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MN2 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MN3 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MP0 Y A VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MP1 Y A VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MP2 Y A VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MP3 Y A VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
+MN0 Y A VSS VSS sg13_hv_nmos w=0.84u l=0.6u ng=1
+MN1 Y A VSS VSS sg13_hv_nmos w=0.84u l=0.6u ng=1
+MN2 Y A VSS VSS sg13_hv_nmos w=0.84u l=0.6u ng=1
+MN3 Y A VSS VSS sg13_hv_nmos w=0.84u l=0.6u ng=1
+MP0 Y A VDD VDD sg13_hv_pmos w=1.8u l=0.5u ng=1
+MP1 Y A VDD VDD sg13_hv_pmos w=1.8u l=0.5u ng=1
+MP2 Y A VDD VDD sg13_hv_pmos w=1.8u l=0.5u ng=1
+MP3 Y A VDD VDD sg13_hv_pmos w=1.8u l=0.5u ng=1
 .ENDS

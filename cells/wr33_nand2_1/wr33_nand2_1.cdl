@@ -1,8 +1,8 @@
 * wr33_nand2_1: Y = !(A & B), drive 1; A is the input nearer the output
 .SUBCKT wr33_nand2_1 A B Y VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
-MN0 Y A n1 VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MN1 n1 B VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MP0 Y A VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MP1 Y B VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
+MN0 Y A n1 VSS sg13_hv_nmos w=0.84u l=0.6u ng=1
+MN1 n1 B VSS VSS sg13_hv_nmos w=0.84u l=0.6u ng=1
+MP0 Y A VDD VDD sg13_hv_pmos w=1.8u l=0.5u ng=1
+MP1 Y B VDD VDD sg13_hv_pmos w=1.8u l=0.5u ng=1
 .ENDS

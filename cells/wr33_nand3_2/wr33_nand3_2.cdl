@@ -1,16 +1,16 @@
 * wr33_nand3_2: Y = !(A & B & C), drive 2; A is the input nearest the output
 .SUBCKT wr33_nand3_2 A B C Y VDD VSS
 *.PININFO A:I B:I C:I Y:O VDD:B VSS:B
-MN0 Y A n1 VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MN0b Y A n1 VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MN1 n1 B n2 VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MN1b n1 B n2 VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MN2 n2 C VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MN2b n2 C VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MP0 Y A VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MP0b Y A VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MP1 Y B VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MP1b Y B VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MP2 Y C VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MP2b Y C VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
+MN0 Y A n1 VSS sg13_hv_nmos w=0.84u l=0.6u ng=1
+MN0b Y A n1 VSS sg13_hv_nmos w=0.84u l=0.6u ng=1
+MN1 n1 B n2 VSS sg13_hv_nmos w=0.84u l=0.6u ng=1
+MN1b n1 B n2 VSS sg13_hv_nmos w=0.84u l=0.6u ng=1
+MN2 n2 C VSS VSS sg13_hv_nmos w=0.84u l=0.6u ng=1
+MN2b n2 C VSS VSS sg13_hv_nmos w=0.84u l=0.6u ng=1
+MP0 Y A VDD VDD sg13_hv_pmos w=1.8u l=0.5u ng=1
+MP0b Y A VDD VDD sg13_hv_pmos w=1.8u l=0.5u ng=1
+MP1 Y B VDD VDD sg13_hv_pmos w=1.8u l=0.5u ng=1
+MP1b Y B VDD VDD sg13_hv_pmos w=1.8u l=0.5u ng=1
+MP2 Y C VDD VDD sg13_hv_pmos w=1.8u l=0.5u ng=1
+MP2b Y C VDD VDD sg13_hv_pmos w=1.8u l=0.5u ng=1
 .ENDS

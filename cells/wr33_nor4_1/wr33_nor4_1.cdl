@@ -1,12 +1,12 @@
 * wr33_nor4_1: Y = !(A | B | C | D), drive 1; A is the input nearest the output
 .SUBCKT wr33_nor4_1 A B C D Y VDD VSS
 *.PININFO A:I B:I C:I D:I Y:O VDD:B VSS:B
-MN0 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MN1 Y B VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MN2 Y C VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MN3 Y D VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-MP0 Y A p1 VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MP1 p1 B p2 VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MP2 p2 C p3 VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
-MP3 p3 D VDD VDD sg13_hv_pmos w=1.0u l=0.6u ng=1
+MN0 Y A VSS VSS sg13_hv_nmos w=0.84u l=0.6u ng=1
+MN1 Y B VSS VSS sg13_hv_nmos w=0.84u l=0.6u ng=1
+MN2 Y C VSS VSS sg13_hv_nmos w=0.84u l=0.6u ng=1
+MN3 Y D VSS VSS sg13_hv_nmos w=0.84u l=0.6u ng=1
+MP0 Y A p1 VDD sg13_hv_pmos w=2.3u l=0.5u ng=1
+MP1 p1 B p2 VDD sg13_hv_pmos w=2.3u l=0.5u ng=1
+MP2 p2 C p3 VDD sg13_hv_pmos w=2.3u l=0.5u ng=1
+MP3 p3 D VDD VDD sg13_hv_pmos w=2.3u l=0.5u ng=1
 .ENDS

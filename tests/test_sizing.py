@@ -1,0 +1,84 @@
+"""The one sizing rule (wardrow.sizing): stack depths read from sticks, widths from the template,
+the measured gains in rules/template.csv agree with docs/reports/sizing.md, and the hand CDLs
+carry the widths the rule gives."""
+import re
+from pathlib import Path
+
+import pytest
+
+from wardrow import WardrowError
+from wardrow.cells import CELLS, by_name
+from wardrow.library import cdl_path
+from wardrow.sizing import stack_depths, widths
+from wardrow.template import Template
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.mark.parametrize("row, rail, outs, want", [
+    ("VSS B n1 A Y", "VSS", {"Y"}, [2, 2]),                          # nand2 pull-down
+    ("VDD B Y A VDD", "VDD", {"Y"}, [1, 1]),                         # nand2 pull-up
+    ("Y A1 n1 A2 VSS B1 Y", "VSS", {"Y"}, [2, 2, 1]),                # a21oi pull-down
+    ("p1 A1 VDD A2 p1 B1 Y", "VDD", {"Y"}, [2, 2, 2]),               # a21oi pull-up
+    ("VDD C p2 B p1 A Y", "VDD", {"Y"}, [3, 3, 3]),                  # nor3 pull-up
+    ("Y x VSS C n2 B n1 A x", "VSS", {"Y", "x"}, [1, 3, 3, 3]),      # and3: inverter, then nand3
+])
+def test_stack_depths(row, rail, outs, want):
+    assert stack_depths(row, rail, outs) == want
+
+
+def test_device_off_every_path_is_an_error():
+    with pytest.raises(WardrowError, match="lies on no path"):
+        stack_depths("VSS A n1 B n2", "VSS", {"Y"})
+
+
+def test_rule_widths(rules):
+    tpl = Template(rules)
+    wn_unit = rules.snap(tpl.wp_unit / tpl.pn_ratio)
+    for c in CELLS:
+        if c.kind != "logic":
+            continue
+        wn, wp = widths(c, tpl)
+        assert wn <= tpl.wn_max + 1e-9 and wp <= tpl.wp_max + 1e-9, c.name
+        assert wn >= min(wn_unit, tpl.wn_max) - 1e-9 and wp >= min(tpl.wp_unit, tpl.wp_max) - 1e-9, c.name
+    # a PMOS stack is wider than a single PMOS whenever the band leaves room
+    assert widths(by_name("nor2_1"), tpl)[1] > widths(by_name("nand2_1"), tpl)[1]
+
+
+def test_gains_agree_with_report(rules):
+    """stack_gain_n/p in rules/template.csv are the report's measured gains rounded to 0.1."""
+    text = (ROOT / "docs" / "reports" / "sizing.md").read_text()
+    for kind in ("n", "p"):
+        measured = [float(g) for g in re.findall(rf"^\| {kind.upper()}MOS \| \d \|.*\*\*([\d.]+)\*\* \|$", text, re.M)]
+        table = [float(x) for x in rules.param(f"stack_gain_{kind}").split()]
+        assert len(measured) == len(table) - 1, f"report lists {len(measured)} {kind} gains"
+        assert table[0] == 1.0
+        for k, (m, t) in enumerate(zip(measured, table[1:]), start=2):
+            assert abs(m - t) <= 0.05 + 1e-9, f"stack_gain_{kind}[{k}] = {t}, measured {m:.2f}"
+
+
+def test_report_unit_is_balanced(rules):
+    """The wp_unit row of the P/N sweep has rise and fall within 20 % (tt, 50 fF)."""
+    text = (ROOT / "docs" / "reports" / "sizing.md").read_text()
+    m = re.search(r"^\| [\d.]+ \*\*\(wp_unit\)\*\* \| [\d.]+ \| \d+ \| \d+ \| (\d+) % \|", text, re.M)
+    assert m, "sizing report marks no wp_unit row"
+    assert int(m.group(1)) <= 20
+
+
+def test_hand_cdl_widths_follow_rule(rules):
+    """Every device of every hand CDL has the width and length the rule gives its cell (the CDL is
+    written by hand; this catches a CDL left at an old size)."""
+    tpl = Template(rules)
+    for c in CELLS:
+        if c.kind != "logic":
+            continue
+        wn, wp = widths(c, tpl)
+        ln, lp = c.ln or tpl.ln_default, c.lp or tpl.lp_default
+        for line in cdl_path(c.name).read_text().splitlines():
+            m = re.search(r"sg13_hv_(n|p)mos w=([\d.]+)u l=([\d.]+)u", line)
+            if not m:
+                continue
+            w, l = float(m.group(2)), float(m.group(3))
+            want = (wn, ln) if m.group(1) == "n" else (wp, lp)
+            assert (abs(w - want[0]) < 1e-9, abs(l - want[1]) < 1e-9) == (True, True), \
+                f"{c.name}: {line.strip()} (rule: w={want[0]} l={want[1]})"
