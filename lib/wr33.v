@@ -22,7 +22,7 @@ module wr33_inv_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.160, 0.108);
+    (A => Y) = (0.094, 0.088);
   endspecify
 endmodule
 
@@ -31,7 +31,7 @@ module wr33_inv_2 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.104, 0.073);
+    (A => Y) = (0.067, 0.063);
   endspecify
 endmodule
 
@@ -40,7 +40,7 @@ module wr33_inv_4 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.075, 0.055);
+    (A => Y) = (0.054, 0.051);
   endspecify
 endmodule
 
@@ -49,7 +49,16 @@ module wr33_inv_8 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.061, 0.045);
+    (A => Y) = (0.046, 0.043);
+  endspecify
+endmodule
+
+module wr33_inv_16 (A, Y);
+  input A;
+  output Y;
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.041, 0.038);
   endspecify
 endmodule
 
@@ -58,7 +67,16 @@ module wr33_buf_2 (A, Y);
   output Y;
   assign Y = A;
   specify
-    (A => Y) = (0.320, 0.438);
+    (A => Y) = (0.175, 0.186);
+  endspecify
+endmodule
+
+module wr33_buf_4 (A, Y);
+  input A;
+  output Y;
+  assign Y = A;
+  specify
+    (A => Y) = (0.232, 0.248);
   endspecify
 endmodule
 
@@ -67,7 +85,16 @@ module wr33_buf_8 (A, Y);
   output Y;
   assign Y = A;
   specify
-    (A => Y) = (0.386, 0.587);
+    (A => Y) = (0.220, 0.236);
+  endspecify
+endmodule
+
+module wr33_buf_16 (A, Y);
+  input A;
+  output Y;
+  assign Y = A;
+  specify
+    (A => Y) = (0.213, 0.229);
   endspecify
 endmodule
 
@@ -87,8 +114,8 @@ module wr33_nand2_1 (A, B, Y);
   output Y;
   assign Y = ~(A&B);
   specify
-    (A => Y) = (0.170, 0.168);
-    (B => Y) = (0.188, 0.180);
+    (A => Y) = (0.101, 0.137);
+    (B => Y) = (0.113, 0.149);
   endspecify
 endmodule
 
@@ -98,8 +125,19 @@ module wr33_nand2_2 (A, B, Y);
   output Y;
   assign Y = ~(A&B);
   specify
-    (A => Y) = (0.113, 0.111);
-    (B => Y) = (0.133, 0.123);
+    (A => Y) = (0.074, 0.096);
+    (B => Y) = (0.086, 0.107);
+  endspecify
+endmodule
+
+module wr33_nand2_4 (A, B, Y);
+  input A;
+  input B;
+  output Y;
+  assign Y = ~(A&B);
+  specify
+    (A => Y) = (0.060, 0.075);
+    (B => Y) = (0.073, 0.086);
   endspecify
 endmodule
 
@@ -110,9 +148,9 @@ module wr33_nand3_1 (A, B, C, Y);
   output Y;
   assign Y = ~(A&B&C);
   specify
-    (A => Y) = (0.176, 0.227);
-    (B => Y) = (0.197, 0.253);
-    (C => Y) = (0.213, 0.266);
+    (A => Y) = (0.106, 0.186);
+    (B => Y) = (0.120, 0.211);
+    (C => Y) = (0.128, 0.224);
   endspecify
 endmodule
 
@@ -123,9 +161,9 @@ module wr33_nand3_2 (A, B, C, Y);
   output Y;
   assign Y = ~(A&B&C);
   specify
-    (A => Y) = (0.120, 0.149);
-    (B => Y) = (0.142, 0.174);
-    (C => Y) = (0.156, 0.187);
+    (A => Y) = (0.079, 0.130);
+    (B => Y) = (0.093, 0.154);
+    (C => Y) = (0.100, 0.167);
   endspecify
 endmodule
 
@@ -137,10 +175,10 @@ module wr33_nand4_1 (A, B, C, D, Y);
   output Y;
   assign Y = ~(A&B&C&D);
   specify
-    (A => Y) = (0.182, 0.286);
-    (B => Y) = (0.204, 0.325);
-    (C => Y) = (0.222, 0.351);
-    (D => Y) = (0.233, 0.364);
+    (A => Y) = (0.110, 0.236);
+    (B => Y) = (0.125, 0.274);
+    (C => Y) = (0.135, 0.300);
+    (D => Y) = (0.139, 0.313);
   endspecify
 endmodule
 
@@ -152,10 +190,10 @@ module wr33_nand4_2 (A, B, C, D, Y);
   output Y;
   assign Y = ~(A&B&C&D);
   specify
-    (A => Y) = (0.126, 0.186);
-    (B => Y) = (0.149, 0.225);
-    (C => Y) = (0.165, 0.251);
-    (D => Y) = (0.174, 0.264);
+    (A => Y) = (0.084, 0.164);
+    (B => Y) = (0.099, 0.202);
+    (C => Y) = (0.107, 0.228);
+    (D => Y) = (0.109, 0.240);
   endspecify
 endmodule
 
@@ -165,8 +203,8 @@ module wr33_nor2_1 (A, B, Y);
   output Y;
   assign Y = ~(A|B);
   specify
-    (A => Y) = (0.297, 0.115);
-    (B => Y) = (0.334, 0.131);
+    (A => Y) = (0.139, 0.100);
+    (B => Y) = (0.166, 0.126);
   endspecify
 endmodule
 
@@ -176,8 +214,19 @@ module wr33_nor2_2 (A, B, Y);
   output Y;
   assign Y = ~(A|B);
   specify
-    (A => Y) = (0.188, 0.080);
-    (B => Y) = (0.225, 0.095);
+    (A => Y) = (0.097, 0.074);
+    (B => Y) = (0.124, 0.100);
+  endspecify
+endmodule
+
+module wr33_nor2_4 (A, B, Y);
+  input A;
+  input B;
+  output Y;
+  assign Y = ~(A|B);
+  specify
+    (A => Y) = (0.076, 0.060);
+    (B => Y) = (0.103, 0.086);
   endspecify
 endmodule
 
@@ -188,9 +237,9 @@ module wr33_nor3_1 (A, B, C, Y);
   output Y;
   assign Y = ~(A|B|C);
   specify
-    (A => Y) = (0.424, 0.118);
-    (B => Y) = (0.509, 0.138);
-    (C => Y) = (0.540, 0.141);
+    (A => Y) = (0.187, 0.104);
+    (B => Y) = (0.249, 0.134);
+    (C => Y) = (0.273, 0.143);
   endspecify
 endmodule
 
@@ -201,9 +250,9 @@ module wr33_nor3_2 (A, B, C, Y);
   output Y;
   assign Y = ~(A|B|C);
   specify
-    (A => Y) = (0.260, 0.083);
-    (B => Y) = (0.347, 0.102);
-    (C => Y) = (0.378, 0.101);
+    (A => Y) = (0.125, 0.078);
+    (B => Y) = (0.188, 0.108);
+    (C => Y) = (0.212, 0.114);
   endspecify
 endmodule
 
@@ -215,10 +264,10 @@ module wr33_nor4_1 (A, B, C, D, Y);
   output Y;
   assign Y = ~(A|B|C|D);
   specify
-    (A => Y) = (0.533, 0.120);
-    (B => Y) = (0.671, 0.141);
-    (C => Y) = (0.748, 0.147);
-    (D => Y) = (0.773, 0.143);
+    (A => Y) = (0.222, 0.106);
+    (B => Y) = (0.322, 0.138);
+    (C => Y) = (0.379, 0.151);
+    (D => Y) = (0.400, 0.150);
   endspecify
 endmodule
 
@@ -230,10 +279,10 @@ module wr33_nor4_2 (A, B, C, D, Y);
   output Y;
   assign Y = ~(A|B|C|D);
   specify
-    (A => Y) = (0.317, 0.086);
-    (B => Y) = (0.456, 0.106);
-    (C => Y) = (0.533, 0.107);
-    (D => Y) = (0.557, 0.101);
+    (A => Y) = (0.144, 0.081);
+    (B => Y) = (0.240, 0.112);
+    (C => Y) = (0.297, 0.122);
+    (D => Y) = (0.318, 0.118);
   endspecify
 endmodule
 
@@ -244,9 +293,9 @@ module wr33_a21oi_1 (A1, A2, B1, Y);
   output Y;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 => Y) = (0.347, 0.207);
-    (A2 => Y) = (0.385, 0.220);
-    (B1 => Y) = (0.230, 0.113);
+    (A1 => Y) = (0.174, 0.201);
+    (A2 => Y) = (0.194, 0.213);
+    (B1 => Y) = (0.111, 0.097);
   endspecify
 endmodule
 
@@ -257,9 +306,22 @@ module wr33_a21oi_2 (A1, A2, B1, Y);
   output Y;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 => Y) = (0.237, 0.150);
-    (A2 => Y) = (0.278, 0.162);
-    (B1 => Y) = (0.147, 0.078);
+    (A1 => Y) = (0.132, 0.159);
+    (A2 => Y) = (0.154, 0.171);
+    (B1 => Y) = (0.080, 0.072);
+  endspecify
+endmodule
+
+module wr33_a21oi_4 (A1, A2, B1, Y);
+  input A1;
+  input A2;
+  input B1;
+  output Y;
+  assign Y = ~((A1&A2)|B1);
+  specify
+    (A1 => Y) = (0.109, 0.137);
+    (A2 => Y) = (0.133, 0.149);
+    (B1 => Y) = (0.064, 0.058);
   endspecify
 endmodule
 
@@ -271,10 +333,10 @@ module wr33_a22oi_1 (A1, A2, B1, B2, Y);
   output Y;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 => Y) = (0.302, 0.254);
-    (A2 => Y) = (0.331, 0.266);
-    (B1 => Y) = (0.243, 0.176);
-    (B2 => Y) = (0.271, 0.188);
+    (A1 => Y) = (0.163, 0.267);
+    (A2 => Y) = (0.178, 0.279);
+    (B1 => Y) = (0.120, 0.153);
+    (B2 => Y) = (0.134, 0.164);
   endspecify
 endmodule
 
@@ -286,10 +348,10 @@ module wr33_a22oi_2 (A1, A2, B1, B2, Y);
   output Y;
   assign Y = ~((A1&A2)|(B1&B2));
   specify
-    (A1 => Y) = (0.218, 0.196);
-    (A2 => Y) = (0.249, 0.208);
-    (B1 => Y) = (0.160, 0.119);
-    (B2 => Y) = (0.191, 0.131);
+    (A1 => Y) = (0.130, 0.226);
+    (A2 => Y) = (0.147, 0.238);
+    (B1 => Y) = (0.088, 0.111);
+    (B2 => Y) = (0.104, 0.122);
   endspecify
 endmodule
 
@@ -301,10 +363,10 @@ module wr33_a211oi_1 (A1, A2, B1, C1, Y);
   output Y;
   assign Y = ~((A1&A2)|B1|C1);
   specify
-    (A1 => Y) = (0.558, 0.231);
-    (A2 => Y) = (0.614, 0.243);
-    (B1 => Y) = (0.426, 0.136);
-    (C1 => Y) = (0.366, 0.118);
+    (A1 => Y) = (0.284, 0.239);
+    (A2 => Y) = (0.314, 0.251);
+    (B1 => Y) = (0.210, 0.131);
+    (C1 => Y) = (0.166, 0.103);
   endspecify
 endmodule
 
@@ -316,10 +378,10 @@ module wr33_a211oi_2 (A1, A2, B1, C1, Y);
   output Y;
   assign Y = ~((A1&A2)|B1|C1);
   specify
-    (A1 => Y) = (0.394, 0.167);
-    (A2 => Y) = (0.456, 0.180);
-    (B1 => Y) = (0.291, 0.100);
-    (C1 => Y) = (0.230, 0.083);
+    (A1 => Y) = (0.222, 0.194);
+    (A2 => Y) = (0.255, 0.206);
+    (B1 => Y) = (0.159, 0.105);
+    (C1 => Y) = (0.115, 0.077);
   endspecify
 endmodule
 
@@ -332,11 +394,11 @@ module wr33_a221oi_1 (A1, A2, B1, B2, C1, Y);
   output Y;
   assign Y = ~((A1&A2)|(B1&B2)|C1);
   specify
-    (A1 => Y) = (0.516, 0.250);
-    (A2 => Y) = (0.563, 0.262);
-    (B1 => Y) = (0.443, 0.215);
-    (B2 => Y) = (0.490, 0.227);
-    (C1 => Y) = (0.290, 0.116);
+    (A1 => Y) = (0.276, 0.275);
+    (A2 => Y) = (0.301, 0.287);
+    (B1 => Y) = (0.220, 0.210);
+    (B2 => Y) = (0.246, 0.222);
+    (C1 => Y) = (0.133, 0.101);
   endspecify
 endmodule
 
@@ -349,11 +411,11 @@ module wr33_a221oi_2 (A1, A2, B1, B2, C1, Y);
   output Y;
   assign Y = ~((A1&A2)|(B1&B2)|C1);
   specify
-    (A1 => Y) = (0.379, 0.182);
-    (A2 => Y) = (0.431, 0.194);
-    (B1 => Y) = (0.306, 0.157);
-    (B2 => Y) = (0.357, 0.169);
-    (C1 => Y) = (0.182, 0.081);
+    (A1 => Y) = (0.222, 0.227);
+    (A2 => Y) = (0.250, 0.239);
+    (B1 => Y) = (0.168, 0.168);
+    (B2 => Y) = (0.195, 0.180);
+    (C1 => Y) = (0.093, 0.075);
   endspecify
 endmodule
 
@@ -364,9 +426,9 @@ module wr33_o21ai_1 (A1, A2, B1, Y);
   output Y;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 => Y) = (0.354, 0.190);
-    (A2 => Y) = (0.389, 0.221);
-    (B1 => Y) = (0.172, 0.208);
+    (A1 => Y) = (0.171, 0.167);
+    (A2 => Y) = (0.197, 0.215);
+    (B1 => Y) = (0.090, 0.203);
   endspecify
 endmodule
 
@@ -377,9 +439,22 @@ module wr33_o21ai_2 (A1, A2, B1, Y);
   output Y;
   assign Y = ~((A1|A2)&B1);
   specify
-    (A1 => Y) = (0.246, 0.133);
-    (A2 => Y) = (0.282, 0.164);
-    (B1 => Y) = (0.116, 0.150);
+    (A1 => Y) = (0.130, 0.124);
+    (A2 => Y) = (0.157, 0.174);
+    (B1 => Y) = (0.069, 0.160);
+  endspecify
+endmodule
+
+module wr33_o21ai_4 (A1, A2, B1, Y);
+  input A1;
+  input A2;
+  input B1;
+  output Y;
+  assign Y = ~((A1|A2)&B1);
+  specify
+    (A1 => Y) = (0.109, 0.101);
+    (A2 => Y) = (0.136, 0.152);
+    (B1 => Y) = (0.058, 0.138);
   endspecify
 endmodule
 
@@ -391,10 +466,10 @@ module wr33_o22ai_1 (A1, A2, B1, B2, Y);
   output Y;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 => Y) = (0.377, 0.239);
-    (A2 => Y) = (0.412, 0.271);
-    (B1 => Y) = (0.322, 0.219);
-    (B2 => Y) = (0.358, 0.250);
+    (A1 => Y) = (0.184, 0.235);
+    (A2 => Y) = (0.211, 0.283);
+    (B1 => Y) = (0.156, 0.216);
+    (B2 => Y) = (0.182, 0.263);
   endspecify
 endmodule
 
@@ -406,10 +481,10 @@ module wr33_o22ai_2 (A1, A2, B1, B2, Y);
   output Y;
   assign Y = ~((A1|A2)&(B1|B2));
   specify
-    (A1 => Y) = (0.269, 0.180);
-    (A2 => Y) = (0.305, 0.213);
-    (B1 => Y) = (0.211, 0.161);
-    (B2 => Y) = (0.247, 0.193);
+    (A1 => Y) = (0.143, 0.192);
+    (A2 => Y) = (0.170, 0.241);
+    (B1 => Y) = (0.114, 0.173);
+    (B2 => Y) = (0.140, 0.222);
   endspecify
 endmodule
 
@@ -421,10 +496,10 @@ module wr33_o211ai_1 (A1, A2, B1, C1, Y);
   output Y;
   assign Y = ~((A1|A2)&B1&C1);
   specify
-    (A1 => Y) = (0.406, 0.279);
-    (A2 => Y) = (0.440, 0.324);
-    (B1 => Y) = (0.200, 0.312);
-    (C1 => Y) = (0.179, 0.286);
+    (A1 => Y) = (0.198, 0.251);
+    (A2 => Y) = (0.224, 0.320);
+    (B1 => Y) = (0.106, 0.308);
+    (C1 => Y) = (0.095, 0.283);
   endspecify
 endmodule
 
@@ -436,10 +511,10 @@ module wr33_o211ai_2 (A1, A2, B1, C1, Y);
   output Y;
   assign Y = ~((A1|A2)&B1&C1);
   specify
-    (A1 => Y) = (0.297, 0.199);
-    (A2 => Y) = (0.332, 0.246);
-    (B1 => Y) = (0.145, 0.232);
-    (C1 => Y) = (0.123, 0.207);
+    (A1 => Y) = (0.156, 0.192);
+    (A2 => Y) = (0.182, 0.264);
+    (B1 => Y) = (0.085, 0.250);
+    (C1 => Y) = (0.074, 0.226);
   endspecify
 endmodule
 
@@ -450,9 +525,9 @@ module wr33_and3_1 (A, B, C, Y);
   output Y;
   assign Y = A&B&C;
   specify
-    (A => Y) = (0.342, 0.240);
-    (B => Y) = (0.367, 0.267);
-    (C => Y) = (0.380, 0.286);
+    (A => Y) = (0.272, 0.185);
+    (B => Y) = (0.297, 0.202);
+    (C => Y) = (0.309, 0.213);
   endspecify
 endmodule
 
@@ -463,9 +538,22 @@ module wr33_and3_2 (A, B, C, Y);
   output Y;
   assign Y = A&B&C;
   specify
-    (A => Y) = (0.368, 0.262);
-    (B => Y) = (0.393, 0.287);
-    (C => Y) = (0.406, 0.306);
+    (A => Y) = (0.320, 0.201);
+    (B => Y) = (0.345, 0.217);
+    (C => Y) = (0.358, 0.229);
+  endspecify
+endmodule
+
+module wr33_and3_4 (A, B, C, Y);
+  input A;
+  input B;
+  input C;
+  output Y;
+  assign Y = A&B&C;
+  specify
+    (A => Y) = (0.296, 0.182);
+    (B => Y) = (0.321, 0.198);
+    (C => Y) = (0.334, 0.209);
   endspecify
 endmodule
 
