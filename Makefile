@@ -1,7 +1,7 @@
 # wardrow: 3.3 V thick-oxide standard cells for IHP SG13G2.
 #   make        build the library (GDS under build/)
 #   make test   all checks (pytest: rule table, generator, kit DRC, kit LVS, tap check, planted faults)
-#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. | libs | charcheck | bench | check | render CELL=wr33_inv_1 | lsweep | leakage | clean
+#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. | libs | charcheck | bench | check | render CELL=wr33_inv_1 | lsweep | leakage | demo | flowutil | clean
 SHELL := /bin/bash
 PYTHON3 ?= python3
 VENV := .venv
@@ -18,7 +18,7 @@ override PDK := ihp-sg13g2
 export PDK
 export JOBS
 
-.PHONY: all lib test drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean demo libs charcheck bench
+.PHONY: all lib test drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean demo flowutil libs charcheck bench
 all: lib
 
 $(VENV)/.stamp: requirements.txt
@@ -73,6 +73,8 @@ leakage: preflight $(VENV)/.stamp
 
 demo: lib
 	$(PY) -m wardrow.flow ma_decode allcells --timing docs/reports/demo_timing.md
+flowutil: lib
+	$(PY) -m wardrow.flow.utilreport docs/reports/flow_util.md
 
 clean:
 	rm -rf build

@@ -9,14 +9,26 @@
 #   WR_TAP_DIST   tap cell distance in um      WR_STRAP_PITCH  Metal4 power strap pitch in um
 #   WR_PERIOD, WR_INPUT_TRAN, WR_LOAD          constraints (flow/block.sdc)
 #   WR_REPAIR     1: repair_design and repair_timing after global placement (0 keeps every cell)
-#   WR_THREADS    threads for the router
+#   WR_MAX_FANOUT fanout limit for repair_design (slew and capacitance limits: the Liberty's)
+#   WR_THREADS    threads for the router       WR_PAD        global placement padding in sites (each side)
+#   WR_DONT_USE   cells the resizer must not use (taps, fillers, ties)
+#   WR_RCX_RULES  the kit's OpenRCX rules: parasitics of the detailed routes -> <top>.spef
+#   WR_STAGE      trial: floorplan, place and repair, write the repaired netlist <top>.trial.v, stop;
+#                 final: the whole flow (on that netlist when repairing)
+# Timing is repaired and reported on the one Liberty given (the slow corner); the resizer may use
+# every cell of it but WR_DONT_USE. Core sizing: WR_UTIL is the utilisation global placement
+# sees (its uniform density: cells + padding over core less taps). With repair, a trial
+# floorplan and placement first lets the resizer add its buffers and upsize; then the core is
+# sized for the repaired netlist, the padding on every instance and the taps tapcell inserts.
 
 foreach v {WR_TECH_LEF WR_LEF WR_LIB WR_NETLIST WR_TOP WR_OUT WR_SITE WR_RAIL_W WR_UTIL WR_CDL
            WR_TAP WR_FILL WR_TAP_DIST WR_STRAP_PITCH WR_PERIOD WR_INPUT_TRAN WR_LOAD
-           WR_REPAIR WR_THREADS} {
+           WR_REPAIR WR_MAX_FANOUT WR_THREADS WR_PAD WR_DONT_USE WR_RCX_RULES
+           WR_STAGE} {
   if {![info exists ::env($v)]} { puts "wardrow: error: $v not set"; exit 2 }
   set $v $::env($v)
 }
+if {!($WR_UTIL > 0 && $WR_UTIL < 1)} { puts "wardrow: error: WR_UTIL $WR_UTIL outside (0, 1)"; exit 2 }
 set t0 [clock milliseconds]
 proc step {msg} {
   puts "wardrow-flow: $msg ([format %.0f [expr {([clock milliseconds] - $::t0) / 1000.0}]] s)"
@@ -31,6 +43,8 @@ read_verilog $WR_NETLIST
 link_design $WR_TOP
 source [file join [file dirname [info script]] block.sdc]
 source [file join [file dirname [info script]] rc.tcl]
+set_dont_use $WR_DONT_USE
+set_max_fanout $WR_MAX_FANOUT [current_design]
 
 # ---- floorplan: core on the site grid (0.48 x 5.04), margins of whole sites and rows -------
 set block [ord::get_db_block]
@@ -43,35 +57,95 @@ foreach lib [[ord::get_db] getLibs] {
 if {$site == "NULL"} { puts "wardrow: error: site $WR_SITE not in the LEF"; exit 2 }
 set sw [expr {double([$site getWidth]) / $dbu}]
 set sh [expr {double([$site getHeight]) / $dbu}]
-set area 0.0
-foreach inst [$block getInsts] {
-  set m [$inst getMaster]
-  set area [expr {$area + double([$m getWidth]) * [$m getHeight] / $dbu / $dbu}]
-}
-set side [expr {sqrt($area / $WR_UTIL)}]
-set nrows [expr {max(2, int(ceil($side / $sh)))}]
-set nsites [expr {max(40, int(ceil($area / $WR_UTIL / ($nrows * $sh) / $sw)))}]
-set mx [expr {10 * $sw}]
-set my [expr {2 * $sh}]
-set cw [expr {$nsites * $sw}]
-set ch [expr {$nrows * $sh}]
-step "floorplan: cell area [format %.1f $area] um2, $nrows rows x $nsites sites"
-initialize_floorplan -site $WR_SITE \
-  -die_area [list 0 0 [expr {$cw + 2 * $mx}] [expr {$ch + 2 * $my}]] \
-  -core_area [list $mx $my [expr {$mx + $cw}] [expr {$my + $ch}]]
 
-# tracks from the tech LEF: each routing layer at its own pitch, offset 0, both directions
-foreach layer [[ord::get_db_tech] getLayers] {
-  if {[$layer getType] != "ROUTING"} continue
-  set p [expr {double([$layer getPitch]) / $dbu}]
-  set o [expr {double([$layer getOffset]) / $dbu}]
-  make_tracks [$layer getName] -x_pitch $p -y_pitch $p -x_offset $o -y_offset $o
+# {area count} of the instances of masters other than the tap (um2)
+proc inst_area {{tap 0}} {
+  set area 0.0
+  set n 0
+  foreach inst [$::block getInsts] {
+    set m [$inst getMaster]
+    if {([$m getName] == $::WR_TAP) != $tap} continue
+    set area [expr {$area + double([$m getWidth]) * [$m getHeight] / $::dbu / $::dbu}]
+    incr n
+  }
+  return [list $area $n]
 }
 
-# ---- taps, pins, power ---------------------------------------------------------------------
-tapcell -tapcell_master $WR_TAP -distance $WR_TAP_DIST
-place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2 -min_distance_in_tracks
+proc remove_taps {} {
+  foreach inst [$::block getInsts] {
+    if {[[$inst getMaster] getName] == $::WR_TAP} { odb::dbInst_destroy $inst }
+  }
+}
 
+# One floorplan of a core of nrows x nsites, margins of whole sites and rows; tracks, taps.
+proc floorplan_core {nrows nsites} {
+  set mx [expr {10 * $::sw}]
+  set my [expr {2 * $::sh}]
+  set cw [expr {$nsites * $::sw}]
+  set ch [expr {$nrows * $::sh}]
+  initialize_floorplan -site $::WR_SITE \
+    -die_area [list 0 0 [expr {$cw + 2 * $mx}] [expr {$ch + 2 * $my}]] \
+    -core_area [list $mx $my [expr {$mx + $cw}] [expr {$my + $ch}]]
+  # tracks from the tech LEF: each routing layer at its own pitch, offset 0, both directions
+  foreach layer [[ord::get_db_tech] getLayers] {
+    if {[$layer getType] != "ROUTING"} continue
+    set p [expr {double([$layer getPitch]) / $::dbu}]
+    set o [expr {double([$layer getOffset]) / $::dbu}]
+    make_tracks [$layer getName] -x_pitch $p -y_pitch $p -x_offset $o -y_offset $o
+  }
+  tapcell -tapcell_master $::WR_TAP -distance $::WR_TAP_DIST
+  return [expr {$cw * $ch}]
+}
+
+# Size the core so that global placement sees a utilisation of at most WR_UTIL: its uniform
+# density, (cells + padding + its pin-density adjustment) / (core - taps), which OpenROAD gives
+# rounded up to 0.01. The taps depend on the core, so start from a near-square core for cells
+# + padding alone and widen it, a site column at a time near the end, until it holds.
+proc size_core {what} {
+  lassign [inst_area] area n
+  set padded [expr {$area + $n * 2 * $::WR_PAD * $::sw * $::sh}]
+  set nrows [expr {max(2, int(ceil(sqrt($padded / $::WR_UTIL) / $::sh)))}]
+  set nsites [expr {max(40, int(ceil($padded / $::WR_UTIL / ($nrows * $::sh) / $::sw)))}]
+  for {set round 0} {$round < 20} {incr round} {
+    if {$round > 0} { remove_taps }
+    set core [floorplan_core $nrows $nsites]
+    place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2 -min_distance_in_tracks
+    set seen [gpl::get_global_placement_uniform_density -pad_left $::WR_PAD -pad_right $::WR_PAD]
+    if {$seen <= $::WR_UTIL + 1e-6} break   ;# GPL rounds it up to 0.01, in single precision
+    incr nsites [expr {max(1, int($nsites * ($seen / $::WR_UTIL - 1)))}]
+  }
+  if {$seen > $::WR_UTIL + 1e-6} { puts "wardrow: error: core sizing did not reach utilisation $::WR_UTIL"; exit 3 }
+  lassign [inst_area 1] taps ntaps
+  step [format "%s: %d cells %.1f um2 + padding %.1f um2, %d taps %.1f um2; %d rows x %d sites,\
+ core %.1f um2, placement utilisation %.3f (asked %.3f, %d rounds)" $what $n $area [expr {$padded - $area}] \
+    $ntaps $taps $nrows $nsites $core $seen $::WR_UTIL [expr {$round + 1}]]
+}
+
+proc place_global {} {
+  set lb [gpl::get_global_placement_uniform_density -pad_left $::WR_PAD -pad_right $::WR_PAD]
+  set density [expr {min(1.0, $lb + 0.1 * (1.0 - $lb) + 0.01)}]
+  step [format "global placement: target density %.3f" $density]
+  global_placement -density $density -pad_left $::WR_PAD -pad_right $::WR_PAD
+}
+
+proc repair {} {
+  estimate_parasitics -placement
+  repair_design
+  repair_timing -setup
+}
+
+if {$WR_STAGE == "trial"} {
+  size_core "trial floorplan"
+  place_global
+  repair
+  remove_taps
+  write_verilog $WR_OUT/$WR_TOP.trial.v
+  step "trial: repaired netlist written"
+  exit 0
+}
+size_core "floorplan"
+
+# ---- pins, power ---------------------------------------------------------------------------
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
@@ -84,13 +158,8 @@ add_pdn_connect -grid core -layers {Metal1 Metal4}
 pdngen
 
 # ---- placement -----------------------------------------------------------------------------
-step "placement"
-global_placement -pad_left 1 -pad_right 1
-if {$WR_REPAIR} {
-  estimate_parasitics -placement
-  repair_design
-  repair_timing -setup
-}
+place_global
+if {$WR_REPAIR} { repair }
 detailed_placement
 check_placement -verbose
 
@@ -98,8 +167,8 @@ check_placement -verbose
 step "global routing"
 set_routing_layers -signal Metal2-Metal4
 global_route
-estimate_parasitics -global_routing -spef_file $WR_OUT/$WR_TOP.spef
-report_worst_slack -max
+estimate_parasitics -global_routing
+step "worst slack from global routing: [format %.3f [sta::worst_slack -max]] ns"
 step "detailed routing"
 detailed_route -output_drc $WR_OUT/route_drc.rpt -droute_end_iter 30 -verbose 0
 set ndrc [detailed_route_num_drvs]
@@ -114,4 +183,13 @@ write_def $WR_OUT/$WR_TOP.def
 write_db $WR_OUT/$WR_TOP.odb
 write_verilog $WR_OUT/$WR_TOP.routed.v
 write_cdl -include_fillers -masters $WR_CDL $WR_OUT/$WR_TOP.cdl
+
+# ---- parasitics of the routed wires (OpenRCX, the kit's rules) -------------------------------
+# Last, after every output is written: extract_parasitics rewrites the nets' wires and drops the
+# router's min-area patches, so a DEF written after it fails the kit DRC (M2.d).
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $WR_RCX_RULES
+write_spef $WR_OUT/$WR_TOP.spef
+read_spef $WR_OUT/$WR_TOP.spef
+step "worst slack from the routed wires: [format %.3f [sta::worst_slack -max]] ns"
 step "done"

@@ -1,6 +1,6 @@
 # wardrow timing: run as `sta -no_init -exit flow/sta.tcl` with, in the environment,
 #   WR_CORNERS  "name liberty name liberty ..."   WR_NETLIST  routed Verilog   WR_TOP  top module
-#   WR_SPEF     parasitics (estimated from global routing)   WR_PERIOD  clock period in ns
+#   WR_SPEF     parasitics (OpenRCX on the detailed routes)   WR_PERIOD  clock period in ns
 #   WR_REPORT   output file   WR_INPUT_TRAN  input transition in ns   WR_LOAD  output load in pF
 # Constraints: flow/block.sdc. Reports the worst max path of every corner into WR_REPORT.
 foreach v {WR_CORNERS WR_NETLIST WR_TOP WR_SPEF WR_PERIOD WR_REPORT WR_INPUT_TRAN WR_LOAD} {

@@ -1,5 +1,7 @@
-"""python -m wardrow.flow [BLOCK ...] [--verilog FILE ... --top NAME] [--timing REPORT]
-Synthesise, place, route and merge each block (default: ma_decode allcells), then kit DRC and
+"""python -m wardrow.flow [BLOCK ...] [--verilog FILE ... --top NAME] [--period NS] [--util U]
+                        [--timing REPORT]
+Synthesise (ABC delay target from the period, slow-corner Liberty), place, repair at the slow
+corner, route and merge each block (default: ma_decode allcells), then kit DRC and
 kit LVS; the demo block is also simulated against its reference model. Exit 1 on any failed
 check, 2 on an error."""
 import argparse
@@ -20,11 +22,14 @@ def say(msg):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m wardrow.flow", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("blocks", nargs="*", help="ma_decode, allcells (default: both)")
+    ap.add_argument("blocks", nargs="*", help="ma_decode, allcells, flow_util (default: ma_decode allcells)")
     ap.add_argument("--verilog", nargs="+", help="sources of another block (with --top)")
     ap.add_argument("--top", help="top module of --verilog")
     ap.add_argument("--out", default=str(BUILD / "flow"), help="output root (default build/flow)")
     ap.add_argument("--lib-dir", default=str(run.LIB_DIR), help="folder of wr33_<corner>.lib (default lib/)")
+    ap.add_argument("--period", help=f"clock period in ns (default {blocks.PERIOD})")
+    ap.add_argument("--util", help="core utilisation global placement sees, 0 < U < 1 "
+                    "(default: the block's, 0.5)")
     ap.add_argument("--timing", help="write the decode's timing report (markdown) here")
     a = ap.parse_args(argv)
     return exit_code(lambda: flow(a))
@@ -34,12 +39,16 @@ def flow(a):
     t0 = time.time()
     if bool(a.verilog) != bool(a.top):
         raise WardrowError("--verilog and --top go together")
+    period, util = blocks.check_options(a.period, a.util)
     todo = [blocks.get(n, a.out) for n in (a.blocks or ([] if a.verilog else ["ma_decode", "allcells"]))]
     if a.verilog:
         missing = [f for f in a.verilog if not Path(f).is_file()]
         if missing:
             raise WardrowError(f"Verilog source {missing[0]} not found")
         todo.append(blocks.Block(a.top, a.top, [Path(f).resolve() for f in a.verilog]))
+    for b in todo:
+        b.period = period if period is not None else b.period
+        b.util = util if util is not None else b.util
     failed = []
     for b in todo:
         r = run.implement(b, a.out, a.lib_dir, say=say)
@@ -62,7 +71,10 @@ def flow(a):
                 for c, p in res.items():
                     say(f"{b.name} {c}: worst {p['start']} -> {p['end']} arrival {p['arrival']:.3f} ns, "
                         f"slack {p['slack']:.3f} ns against {b.period} ns")
-                write_text_atomic(a.timing, timing.report(r, res))
+                leak = timing.leakage(r, lib_dir=a.lib_dir)
+                for c, (mean, worst) in leak.items():
+                    say(f"{b.name} {c}: leakage {mean:.3f} nW mean, {worst:.3f} nW worst state")
+                write_text_atomic(a.timing, timing.report(r, res, leak))
                 say(f"wrote {a.timing}")
     say(f"{len(todo)} blocks in {time.time() - t0:.0f} s: " + ("; ".join(failed) + " FAILED" if failed else "clean"))
     return 1 if failed else 0

@@ -1,5 +1,6 @@
 """The blocks the flow knows: the M/A counter decode (demo/) and a generated block that uses
 every cell of the library. Any other Verilog block is a Block built from its sources and top."""
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,13 +16,38 @@ class Block:
     name: str
     top: str
     sources: list = field(default_factory=list)   # Verilog files
-    util: float = 0.5                             # core utilisation
+    util: float = 0.5                             # core utilisation as global placement sees it
+    pad: int = 1                                  # global placement padding, sites each side
     tap_dist: float = 20.0                        # um between wr33_tap cells (tapcell)
     strap_pitch: float = 20.0                     # um between Metal4 power straps
     period: float = PERIOD
     input_tran: float = 0.2                       # ns
     load: float = 0.01                            # pF on every output
     repair: bool = True                           # OpenROAD repair_design / repair_timing
+    max_fanout: int = 16                          # repair_design's fanout limit
+
+
+def _number(opt, text, what):
+    try:
+        return float(text)
+    except ValueError:
+        raise WardrowError(f"{opt} {text}: {what}") from None
+
+
+def check_options(period=None, util=None):
+    """(period ns, util) from their command-line text, None when not given; one-line errors for
+    a period that is not a positive number of ns or a utilisation outside (0, 1)."""
+    p_msg = "the clock period must be a positive number of ns"
+    u_msg = "the utilisation must lie strictly between 0 and 1"
+    if period is not None:
+        period = _number("--period", period, p_msg)
+        if not (math.isfinite(period) and period > 0):
+            raise WardrowError(f"--period {period:g}: {p_msg}")
+    if util is not None:
+        util = _number("--util", util, u_msg)
+        if not 0 < util < 1:
+            raise WardrowError(f"--util {util:g}: {u_msg}")
+    return period, util
 
 
 def allcells_verilog(cells=CELLS):
@@ -57,9 +83,17 @@ def allcells(out_dir):
     return Block("allcells", "wr33_allcells", [path], repair=False)   # keep every cell as drawn
 
 
+def util_block(util=0.5):
+    """The core-sizing test block (tests/cases/flow_util.v): adder, comparator, decoder."""
+    return Block("flow_util", "flow_util_w18", [ROOT / "tests" / "cases" / "flow_util.v"], util=util)
+
+
 def get(name, out_root):
     if name == "ma_decode":
         return demo()
     if name == "allcells":
         return allcells(Path(out_root) / "allcells")
-    raise WardrowError(f"unknown block {name!r}; known: ma_decode allcells (or give --verilog and --top)")
+    if name == "flow_util":
+        return util_block()
+    raise WardrowError(f"unknown block {name!r}; known: ma_decode allcells flow_util "
+                       f"(or give --verilog and --top)")

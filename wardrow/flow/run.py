@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import ROOT, WardrowError
+from ..cells import CELLS
 from ..cli import write_text_atomic
 from ..env import kit_env, kit_path, tool
 from ..library import BUILD, CDL_DIR
@@ -19,9 +20,10 @@ FLOW = ROOT / "flow"
 LIB_DIR = Path(os.environ.get("WARDROW_LIB_DIR", ROOT / "lib"))   # Liberty folder (env: try a new one)
 LEF = ROOT / "lib" / "wr33.lef"
 LIB_GDS = BUILD / "gds" / "wardrow33.gds"
-CORNER = "tt_3p30v_27c"                      # the Liberty synthesis and repair map with
+CORNER = "ss_2p97v_125c"                     # the slow corner: synthesis and repair map with it
 FILLERS = "wr33_fill_4 wr33_fill_2 wr33_fill_1"
-OUTPUTS = (".def", ".odb", ".routed.v", ".cdl", ".spef", ".lvs.cdl", ".gds")
+RCX_RULES = ("libs.tech", "librelane", "openrcx", "IHP_rcx_patterns.rules")   # the kit's OpenRCX rules
+OUTPUTS = (".trial.v", ".def", ".odb", ".routed.v", ".cdl", ".spef", ".lvs.cdl", ".gds")
 FORBIDDEN = re.compile(r"creating black box|no table models|table template .*not found|"
                        r"module .* not found|^Error", re.I | re.M)
 
@@ -31,6 +33,12 @@ def liberty(corner, lib_dir=LIB_DIR):
     if not path.is_file():
         raise WardrowError(f"Liberty {path} missing (make char CORNER={corner})")
     return path
+
+
+def dont_use(cells=CELLS):
+    """Cells neither ABC nor the resizer may pick: taps, fillers and ties (every other cell,
+    whatever its drive, is free to use)."""
+    return " ".join(c.name for c in cells if c.kind != "logic" or not c.pins_in)
 
 
 def rail_width(lef=LEF):
@@ -70,7 +78,7 @@ class Run:
 def _env(block, out, lib, **extra):
     e = dict(os.environ)
     e.update(WR_LIB=str(lib), WR_TOP=block.top, WR_OUT=str(out), WR_PERIOD=str(block.period),
-             WR_INPUT_TRAN=str(block.input_tran), WR_LOAD=str(block.load))
+             WR_INPUT_TRAN=str(block.input_tran), WR_LOAD=str(block.load), WR_DONT_USE=dont_use())
     e.update({k: str(v) for k, v in extra.items()})
     return e
 
@@ -82,13 +90,25 @@ def synth(run, lib, say=print):
     say(f"{run.block.name}: synthesis (yosys)")
     env = _env(run.block, run.out, lib, WR_VERILOG=" ".join(str(s) for s in run.block.sources),
                WR_OUT=out, WR_TIEHI="wr33_tiehi Y", WR_TIELO="wr33_tielo Y", WR_BUF="wr33_buf_2 A Y")
-    run_tool([tool("yosys"), "-q", "-c", FLOW / "synth.tcl"], run.out / "yosys.log", "yosys", env)
+    run_tool([tool("yosys"), "-c", FLOW / "synth.tcl"], run.out / "yosys.log", "yosys", env)
     return out
 
 
+def _openroad(run, env, stage, log, say):
+    """One flow/pnr.tcl process at `stage` (trial or final); its progress lines through `say`."""
+    env = dict(env, WR_STAGE=stage)
+    text, dt = run_tool([tool("openroad"), "-exit", "-no_init", "-no_splash", FLOW / "pnr.tcl"],
+                        run.out / log, "openroad", env)
+    for line in text.splitlines():
+        if line.startswith("wardrow-flow:"):
+            say(f"{run.block.name}: {line.split(':', 1)[1].strip()}")
+    return dt
+
+
 def pnr(run, lib, rail_w=None, say=print):
-    """OpenROAD: floorplan, tracks, taps, PDN, placement, routing, fillers -> DEF, ODB, Verilog,
-    CDL, SPEF (estimated from global routing)."""
+    """OpenROAD: with repair a trial placement and repair first (its own process, pnr_trial.log)
+    whose netlist the core is sized for; floorplan, tracks, taps, PDN, placement, repair, routing,
+    fillers -> DEF, ODB, Verilog, CDL, SPEF (OpenRCX on the detailed routes)."""
     say(f"{run.block.name}: place and route (openroad)")
     b = run.block
     cdl = " ".join(str(p) for p in sorted(CDL_DIR.glob("*/*.cdl")))
@@ -96,14 +116,15 @@ def pnr(run, lib, rail_w=None, say=print):
                WR_LEF=LEF, WR_NETLIST=run.path(".synth.v"), WR_SITE="wr33site",
                WR_RAIL_W=rail_w if rail_w is not None else rail_width(), WR_UTIL=b.util, WR_CDL=cdl,
                WR_TAP="wr33_tap", WR_FILL=FILLERS, WR_TAP_DIST=b.tap_dist, WR_STRAP_PITCH=b.strap_pitch,
-               WR_REPAIR=int(b.repair), WR_THREADS=len(os.sched_getaffinity(0)))
+               WR_REPAIR=int(b.repair), WR_MAX_FANOUT=b.max_fanout, WR_PAD=b.pad,
+               WR_THREADS=len(os.sched_getaffinity(0)), WR_RCX_RULES=kit_path(*RCX_RULES))
     for suffix in OUTPUTS:                          # never read a result left by an older run
         run.path(suffix).unlink(missing_ok=True)
-    text, dt = run_tool([tool("openroad"), "-exit", "-no_init", "-no_splash", FLOW / "pnr.tcl"],
-                        run.out / "pnr.log", "openroad", env)
-    for line in text.splitlines():
-        if line.startswith("wardrow-flow:"):
-            say(f"{b.name}: {line.split(':', 1)[1].strip()}")
+    dt = 0.0
+    if b.repair:
+        dt += _openroad(run, env, "trial", "pnr_trial.log", say)
+        env["WR_NETLIST"] = str(run.path(".trial.v"))
+    dt += _openroad(run, env, "final", "pnr.log", say)
     say(f"{b.name}: place and route done in {dt:.0f} s")
     masters = [p.read_text() for p in sorted(CDL_DIR.glob("*/*.cdl"))]
     write_text_atomic(run.path(".lvs.cdl"), "\n".join(masters + [run.path(".cdl").read_text()]))

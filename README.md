@@ -35,12 +35,17 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 | `make libs` | regenerate the four committed Liberty corners (one extraction, one pool of `JOBS` ngspice processes) |
 | `make charcheck` | re-simulate the committed Liberty: one arc per cell at an off-grid point, every leakage entry |
 | `make bench` | characterization benchmark of one corner at 2 and 4 jobs, writes `docs/reports/char_bench.md` |
-| `make demo` | block flow (`flow/`, `wardrow/flow/`): the M/A counter decode (`demo/`) and a block of every cell, synthesised by Yosys onto `lib/wr33_tt_3p30v_27c.lib`, placed and routed by OpenROAD, merged with our GDS (KLayout), kit DRC and deep LVS, Icarus simulation against `demo/ma_reference.py`; writes `docs/reports/demo_timing.md` (OpenSTA, ss and tt). Any block: `python -m wardrow.flow --verilog F.v --top T`; output in `build/flow/<block>/` |
+| `make demo` | block flow (`flow/`, `wardrow/flow/`): the M/A counter decode (`demo/`) and a block of every cell, synthesised by Yosys onto the slow corner `lib/wr33_ss_2p97v_125c.lib` (`abc -D` at the period), placed, repaired at ss (slew, capacitance, fanout, setup; any of our drives) and routed by OpenROAD, merged with our GDS (KLayout), kit DRC and deep LVS, Icarus simulation against `demo/ma_reference.py`; writes `docs/reports/demo_timing.md` (OpenSTA at ss and tt on OpenRCX parasitics of the routed wires, leakage at ss and tt 125 C). Output in `build/flow/<block>/` |
+| `make flowutil` | core sizing proof: the ~4000 um2 `tests/cases/flow_util.v` block at utilisation 0.78 and 0.85 through the flow, DRC and LVS; writes `docs/reports/flow_util.md` (about 6 min) |
 | `make check` | all of the above checks |
 | `make render CELL=wr33_inv_1` | PNG of a cell (KLayout) |
 | `make lsweep` | channel-length sweep, writes `docs/reports/l_sweep.md` |
 | `make leakage` | leakage-first sizing report, writes `docs/reports/leakage.md` |
 | `python -m wardrow.rowstudy` | row-height study, writes `docs/reports/row_height.md` (about 5 min) |
+
+Any block: `python -m wardrow.flow --verilog F.v [F2.v ...] --top T --period NS --util U` (period in ns,
+default 1.4545; utilisation 0 < U < 1 as global placement sees it, padding and taps counted, default 0.5);
+the named blocks (`ma_decode`, `allcells`, `flow_util`) take `--period` / `--util` too.
 
 Any command takes `--rules FILE` (a different rule table, e.g. for a planted fault) and cell names.
 
