@@ -1,7 +1,7 @@
 # wardrow: 3.3 V thick-oxide standard cells for IHP SG13G2.
 #   make        build the library (GDS under build/)
 #   make test   all checks (pytest: rule table, generator, kit DRC, kit LVS, tap check, planted faults)
-#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. | libs | charcheck | bench | qor | peer-fixture | check | render CELL=wr33_inv_1 | lsweep | leakage | clean
+#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. | libs | charcheck | bench | qor | peer-fixture | sizing | check | render CELL=wr33_inv_1 | lsweep | leakage | demo | flowutil | clean
 SHELL := /bin/bash
 PYTHON3 ?= python3
 VENV := .venv
@@ -18,7 +18,7 @@ override PDK := ihp-sg13g2
 export PDK
 export JOBS
 
-.PHONY: all lib test drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean demo libs charcheck bench qor peer-fixture
+.PHONY: all lib test drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean demo flowutil libs charcheck bench qor peer-fixture sizing
 all: lib
 
 $(VENV)/.stamp: requirements.txt
@@ -68,6 +68,8 @@ render: preflight $(VENV)/.stamp
 lsweep: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.char.lsweep build/lsweep docs/reports/l_sweep.md
 
+sizing: preflight $(VENV)/.stamp
+	$(PY) -m wardrow.char.sizing docs/reports/sizing.md --jobs $(JOBS)
 leakage: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.char.leakreport docs/reports/leakage.md --jobs $(JOBS)
 
@@ -81,6 +83,8 @@ qor: lib
 
 demo: lib
 	$(PY) -m wardrow.flow ma_decode allcells --timing docs/reports/demo_timing.md
+flowutil: lib
+	$(PY) -m wardrow.flow.utilreport docs/reports/flow_util.md
 
 clean:
 	rm -rf build
