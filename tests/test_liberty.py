@@ -1,10 +1,15 @@
 """Liberty per corner from the extracted cells (wardrow.char.liberty), issue 5:
 - every committed corner is regenerated here and must equal the committed file byte for byte;
-- OpenSTA reads every committed Liberty without a warning and times a small netlist;
-- liberty-parser reads it back: 7 x 7 tables, a leakage entry per input state, sane capacitances;
-- re-simulation (wardrow.char.recheck): one arc per cell at an off-grid point within 10 % of the
-  table interpolation, every leakage entry within 10 % of an independent bench;
-- planted faults (one leakage entry halved, one delay halved) are caught by that re-check;
+- OpenSTA reads every committed Liberty without a warning and times a small netlist; through a
+  multi-state arc (a21oi B1) its max delay is the default (worst-state) group's and its min
+  delay the best state's;
+- liberty-parser reads it back: 7 x 7 tables, a leakage entry per input state, sane capacitances,
+  one timing group per sensitizing side state (when, sdf_cond) plus the worst-state default;
+- re-simulation (wardrow.char.recheck): every side state of one arc per cell at an off-grid point
+  within 10 % of its group's interpolation, the default within 10 % of the worst state, every
+  leakage entry within 10 % of an independent bench;
+- planted faults (one leakage entry halved, one delay halved, one per-state entry above its
+  default) are caught by that re-check;
 - a point that cannot be measured stops the run naming cell, arc, corner and grid point, and no
   Liberty is written."""
 import os
@@ -79,6 +84,37 @@ def test_opensta_reads_and_times(corner, tmp_path):
         assert u in log, f"path does not run through {u}"
 
 
+def _stage(report, pin):
+    """(cap or None, slew, delay, edge ^/v) of `pin`'s line in a report_checks -fields {slew cap}."""
+    m = re.search(rf"^\s*([\d.]+)?\s+([\d.]+)\s+(-?[\d.]+)\s+-?[\d.]+ ([v^]) {re.escape(pin)} \(", report, re.M)
+    assert m, f"no line for {pin} in\n{report}"
+    return (float(m.group(1)) if m.group(1) else None), float(m.group(2)), float(m.group(3)), m.group(4)
+
+
+@pytest.mark.parametrize("corner", COMMITTED)
+def test_opensta_takes_worst_state(corner, tmp_path):
+    """Through a21oi B1 (three side states, the first the fastest): OpenSTA's max delay is the
+    default group's (the worst state), its min delay the best state's, at STA's own slew and load."""
+    lib = LIB / f"wr33_{corner}.lib"
+    rc, log = run_sta(tmp_path, lib, f"read_verilog {CASES / 'sta_chain.v'}\nlink_design sta_chain\n"
+                                     f"read_sdc {CASES / 'sta_chain.sdc'}\n" + "".join(
+                                         f"puts WR-{m.upper()}\nreport_checks -through u3/B1 -path_delay {m} "
+                                         "-fields {slew cap input_pin} -digits 6\n" for m in ("max", "min")))
+    assert rc == 0 and not [l for l in log.splitlines() if STA_BAD.search(l)], log
+    groups = libread.read(lib)["wr33_a21oi_1"]["arcs"][("B1", "Y")]
+    assert len(groups) == 4, sorted(groups)
+    for mode in ("MAX", "MIN"):
+        part = log[log.index(f"WR-{mode}"):]
+        slew = _stage(part, "u3/B1")[1]
+        cap, _, delay, edge = _stage(part, "u3/Y")
+        at = {w: libread.interpolate(g["cell_rise" if edge == "^" else "cell_fall"], slew, cap, extrapolate=True)
+              for w, g in groups.items()}
+        states = [v for w, v in at.items() if w]
+        assert at[""] >= max(states) - 2e-5 and at[""] - min(states) > 1e-3, (mode, at)
+        want = at[""] if mode == "MAX" else min(states)
+        assert delay == pytest.approx(want, abs=2e-5), (mode, delay, at, part)
+
+
 @pytest.mark.parametrize("corner", COMMITTED)
 def test_parser_tables(corner):
     data = libread.read(LIB / f"wr33_{corner}.lib")
@@ -91,15 +127,26 @@ def test_parser_tables(corner):
             assert all(v > 0 for v in d["leakage"].values()), cell.name
         assert sorted(d["caps"]) == sorted(cell.pins_in)
         assert all(0.0005 < v < 0.1 for v in d["caps"].values()), (cell.name, d["caps"])
-        arcs = nldm.arcs_of(cell)
-        assert sorted(d["arcs"]) == sorted((p, o) for p, o, _, _ in arcs), cell.name
-        for (p, o), tabs in d["arcs"].items():
-            for n, (_, _, v) in tabs.items():
-                assert v.shape == (7, 7), (cell.name, p, n)
-                if "transition" in n:
-                    assert (v > 0).all(), (cell.name, p, n)
-                else:          # delay grows with load along every row
-                    assert (v[:, 1:] > v[:, :-1]).all(), (cell.name, p, n, v)
+        assert sorted(d["arcs"]) == sorted({(p, o) for p, o, _, _ in nldm.arcs_of(cell)}), cell.name
+        assert recheck.table_problems(cell, corner, d) == []
+        for (p, o), groups in d["arcs"].items():
+            for w, tabs in groups.items():
+                for n, (_, _, v) in tabs.items():
+                    assert v.shape == (7, 7), (cell.name, p, w, n)
+                    if "transition" in n:
+                        assert (v > 0).all(), (cell.name, p, w, n)
+                    else:          # delay grows with load along every row
+                        assert (v[:, 1:] > v[:, :-1]).all(), (cell.name, p, w, n, v)
+
+
+def test_side_states_counted():
+    """Every sensitizing side state is an arc: a22oi A1 three, a221oi C1 nine, nand/nor one."""
+    def count(name, pin):
+        return sum(1 for a in nldm.arcs_of(by_name(name)) if a[0] == pin)
+    assert [a[2] for a in nldm.arcs_of(by_name("wr33_a22oi_1")) if a[0] == "A1"] == \
+        [dict(A2=1, B1=b1, B2=b2) for b1, b2 in ((0, 0), (0, 1), (1, 0))]
+    assert (count("wr33_a221oi_1", "C1"), count("wr33_a21oi_1", "A1"), count("wr33_a21oi_1", "B1")) == (9, 1, 3)
+    assert count("wr33_nand4_1", "C") == count("wr33_nor2_1", "A") == 1
 
 
 def test_recheck_committed(netlists, tmp_path):
@@ -117,19 +164,19 @@ def _cell_block(text, name):
     return a, b
 
 
-def plant(text, cell, anchor, row, col):
-    """Halve entry [row][col] of the first `values` table after `anchor` inside `cell`'s block
-    (row None: the `value : x` line after the anchor)."""
+def plant(text, cell, anchor, row, col, factor=0.5):
+    """Scale by `factor` entry [row][col] of the first `values` table after `anchor` inside
+    `cell`'s block (row None: the `value : x` line after the anchor)."""
     a, b = _cell_block(text, cell)
     k = text.index(anchor, a, b)
     if row is None:
         m = re.compile(r"value : ([-\d.e]+) ;").search(text, k, b)
-        return text[:m.start(1)] + repr(float(m.group(1)) / 2) + text[m.end(1):]
+        return text[:m.start(1)] + repr(float(m.group(1)) * factor) + text[m.end(1):]
     v = text.index("values (", k, b)
     rows = list(re.finditer(r'"([^"]+)"', text[v:b]))
     m = rows[row]
     vals = [x.strip() for x in m.group(1).split(",")]
-    vals[col] = repr(float(vals[col]) / 2)
+    vals[col] = repr(float(vals[col]) * factor)
     s, e = v + m.start(1), v + m.end(1)
     return text[:s] + ", ".join(vals) + text[e:]
 
@@ -139,7 +186,7 @@ def test_planted_fault_caught(fault, netlists, tmp_path):
     corner = COMMITTED[0]
     text = (LIB / f"wr33_{corner}.lib").read_text()
     cell = by_name(CELL)
-    pin = nldm.arcs_of(cell)[-1][0]                       # the arc the re-check simulates
+    pin = recheck.checked_arc(cell)[0]                    # the arc the re-check simulates
     if fault == "leakage":
         bad_text = plant(text, CELL, 'when : "A&B"', None, None)
     else:
@@ -183,3 +230,16 @@ def test_failed_point_writes_no_liberty(monkeypatch, tmp_path):
 def test_unknown_corner_is_one_line_error():
     with pytest.raises(WardrowError, match="unknown corner 'tt_9v'"):
         liberty.characterize("tt_9v", ["wr33_inv_1"])
+
+
+def test_planted_state_above_default_caught(netlists, tmp_path):
+    """One entry of a non-first state's cell_rise doubled (a grid corner far from the re-check's
+    off-grid point): the default group is no longer the worst, and the re-check says so."""
+    corner, cell = COMMITTED[0], "wr33_a21oi_1"
+    text = (LIB / f"wr33_{corner}.lib").read_text()
+    bad_text = plant(text, cell, 'when : "A1&!A2" ;', 0, 0, factor=2.0)     # B1->Y, third state
+    assert bad_text != text
+    path = tmp_path / f"wr33_{corner}.lib"
+    path.write_text(bad_text)
+    bad = recheck.recheck([path], [cell], build=tmp_path / "b", jobs=1, netlists=netlists, progress=print)
+    assert len(bad) == 1 and "B1->Y cell_rise: the default group is not the worst state at point [0][0]" in bad[0], bad

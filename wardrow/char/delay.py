@@ -23,28 +23,48 @@ def evaluate(function, values):
     return int(bool(eval(expr, {"__builtins__": {}}, {"_v": values})))
 
 
-def sensitize(cell, pin):
-    """(side values {pin: 0/1}, positive-unate?) for the first side-input state (truth-table
-    order) in which the output follows `pin`; None if the output never depends on it."""
+def side_states(cell, pin):
+    """[(side values {pin: 0/1}, positive-unate?)] for every side-input state (truth-table order)
+    in which the output follows `pin`; [] if the output never depends on it."""
     others = [p for p in cell.pins_in if p != pin]
+    out = []
     for state in itertools.product((0, 1), repeat=len(others)):
         side = dict(zip(others, state))
         lo, hi = evaluate(cell.function, {**side, pin: 0}), evaluate(cell.function, {**side, pin: 1})
         if lo != hi:
-            return side, bool(hi)
-    return None
+            out.append((side, bool(hi)))
+    return out
 
 
-def arcs(cell):
-    """[(input, output, side values, positive-unate?)] in pins_in then outputs order."""
+def sensitize(cell, pin):
+    """(side values, positive-unate?) of the first sensitizing side state; None if there is none."""
+    s = side_states(cell, pin)
+    return s[0] if s else None
+
+
+def state_arcs(cell):
+    """[(input, output, side values, positive-unate?)] for every sensitizing side state of every
+    arc, in outputs, then pins_in, then truth-table order. An arc whose sense differs between
+    states (not unate) is an error: its Liberty would need a non_unate default group."""
     out = []
     for o in cell.outputs:
         for p in cell.pins_in:
-            s = sensitize(cell, p)
-            if s is None:
+            s = side_states(cell, p)
+            if not s:
                 raise WardrowError(f"{cell.name}: output {o} does not depend on input {p}")
-            out.append((p, o, *s))
+            if len({pos for _, pos in s}) > 1:
+                raise WardrowError(f"{cell.name}: arc {p}->{o} is not unate; not supported")
+            out += [(p, o, side, pos) for side, pos in s]
     return out
+
+
+def arcs(cell):
+    """[(input, output, side values, positive-unate?)] at the first sensitizing state of every
+    arc, in pins_in then outputs order (the Verilog view's specify delays)."""
+    first = {}
+    for a in state_arcs(cell):
+        first.setdefault(a[:2], a)
+    return list(first.values())
 
 
 def arc_delays(cell, out_dir, corner="tt", vdd=3.3, temp=27, load=10e-15, slew=100e-12):

@@ -2,11 +2,12 @@
 
 Usage: python -m wardrow.char.liberty CORNER... [--out lib/] [--jobs N] [--cells ...] [--build DIR]
 writes <out>/wr33_<CORNER>.lib (atomically) for each corner. Steps: generate the layouts, write one GDS, extract
-every cell with Magic (wardrow.verify.extract.extract_many), then one ngspice process per cell
-(jobs in parallel), then the jinja2 template wardrow/views/templates/liberty.lib.j2."""
+every cell with Magic (wardrow.verify.extract.extract_many), then per cell one ngspice process for
+leakage and one per timing arc and side state (jobs in parallel), then the jinja2 template wardrow/views/templates/liberty.lib.j2."""
 import argparse
 import os
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -63,6 +64,45 @@ def max_capacitance(loads, arcs):
     return best
 
 
+def sdf_cond(pins, state):
+    """The SDF condition of a `when` state: "A2==1'b1 && B1==1'b0"."""
+    return " && ".join(f"{p}==1'b{v}" for p, v in zip(pins, state))
+
+
+def rows(table):
+    return [", ".join(num(v) for v in row) for row in table]
+
+
+def worst(states, name):
+    """Point by point the largest value of table `name` over the arcs `states`."""
+    return [[max(a[name][i][j] for a in states) for j in range(len(row))]
+            for i, row in enumerate(states[0][name])]
+
+
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def arc_groups(states, d):
+    """(timing groups, internal_power groups) of one arc from its per-state results `states`:
+    one state: one unconditional group each; several: an unconditional timing group holding the
+    worst over the states point by point, then one timing and one power group per state (when,
+    sdf_cond); no unconditional power group (see the header)."""
+    base = dict(pin=states[0]["pin"], sense="positive_unate" if states[0]["positive"] else "negative_unate",
+                delay_template=f"delay_7x7_x{d}", power_template=f"power_7x7_x{d}")
+
+    def group(a, names, conditional):
+        pins, vals = list(a["side"]), list(a["side"].values())
+        return dict(base, when=when(pins, vals) if conditional else "",
+                    sdf_cond=sdf_cond(pins, vals) if conditional else "",
+                    tables=[dict(name=n, rows=rows(a[n])) for n in names])
+    many = len(states) > 1
+    timings = [group(a, DELAY_TABLES, many) for a in states]
+    if many:
+        timings.insert(0, group(dict(side={}, **{n: worst(states, n) for n in DELAY_TABLES}),
+                                DELAY_TABLES, False))
+    return timings, [group(a, ("rise_power", "fall_power"), many) for a in states]
+
+
 def cell_context(cell, area, res):
     d = nldm.drive(cell)
     loads = res["loads"]
@@ -76,18 +116,15 @@ def cell_context(cell, area, res):
         r, f = res["cap"][p]
         ctx["inputs"].append(dict(name=p, cap=num((r + f) / 2), rise=num(r), fall=num(f)))
     for o in cell.outputs:
-        arcs = []
-        for a in sorted((a for a in res["arcs"] if a["out"] == o), key=lambda a: a["pin"]):
-            tabs = [dict(name=n, rows=[", ".join(num(v) for v in row) for row in a[n]])
-                    for n in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
-            pw = [dict(name=n, rows=[", ".join(num(v) for v in row) for row in a[n]])
-                  for n in ("rise_power", "fall_power")]
-            arcs.append(dict(pin=a["pin"], sense="positive_unate" if a["positive"] else "negative_unate",
-                             delay_template=f"delay_7x7_x{d}", power_template=f"power_7x7_x{d}",
-                             tables=tabs, power=pw))
+        arcs = [a for a in res["arcs"] if a["out"] == o]
+        timings, powers = [], []
+        for p in sorted({a["pin"] for a in arcs}):
+            t, w = arc_groups([a for a in arcs if a["pin"] == p], d)
+            timings += t
+            powers += w
         ctx["outputs"].append(dict(name=o, function=liberty_function(cell.function),
-                                   max_cap=num(max_capacitance(loads, [a for a in res["arcs"] if a["out"] == o]))
-                                   if arcs else "", arcs=arcs))
+                                   max_cap=num(max_capacitance(loads, arcs)) if arcs else "",
+                                   timings=timings, powers=powers))
     return ctx
 
 
@@ -107,10 +144,49 @@ def render(corner, cells, areas, results):
         templates=templates, cells=ctxs)
 
 
+def simulate(corners, cells, nets, areas, build, jobs, progress):
+    """{(corner, cell name): nldm result}: one pool of `jobs` ngspice processes over every
+    (corner, cell) leakage run and every (corner, cell, arc and side state) timing run, the
+    largest cells first."""
+    tasks = sorted(((corner, c, a) for corner in corners for c in cells
+                    for a in [None] + list(range(len(nldm.arcs_of(c))))),
+                   key=lambda t: (-areas[t[1].name], t[0], t[1].name, -1 if t[2] is None else t[2]))
+    left = {(corner, c.name): len(nldm.arcs_of(c)) + 1 for corner in corners for c in cells}
+    done = {corner: 0 for corner in corners}
+    spent, lock = {}, threading.Lock()
+
+    def one(task):
+        corner, c, a = task
+        section, vdd, temp = CORNERS[corner]
+        t, where = time.time(), build / corner / c.name
+        r = (nldm.leakage(c, nets[c.name], corner, section, vdd, temp, where / "leakage") if a is None
+             else nldm.arc_timing(c, nets[c.name], corner, section, vdd, temp, where, a))
+        key = (corner, c.name)
+        with lock:
+            spent[key] = spent.get(key, 0.0) + time.time() - t
+            left[key] -= 1
+            if left[key]:
+                return task, r
+            done[corner] += 1
+            progress(f"[{corner} {done[corner]}/{len(cells)}] {c.name}: {len(nldm.arcs_of(c))} arcs and "
+                     f"side states, {2 ** len(c.pins_in)} input states, {spent[key]:.1f} s")
+        return task, r
+
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        runs = list(ex.map(one, tasks))
+    leak = {(corner, c.name): r for (corner, c, a), r in runs if a is None}
+    sims = {}
+    for (corner, c, a), r in runs:
+        if a is not None:
+            sims.setdefault((corner, c.name), {}).update(r)
+    return {(corner, c.name): nldm.assemble(c, leak[(corner, c.name)], sims.get((corner, c.name), {}))
+            for corner in corners for c in cells}
+
+
 def characterize(corners, names=None, out="lib", build=None, jobs=2, progress=print):
     """Write <out>/wr33_<corner>.lib for every corner of `corners` (a name or a list) over the
-    cells `names` (default all): one extraction, then one pool of (corner, cell) simulations,
-    largest first. Return ({corner: path}, seconds). Nothing is written unless every cell of a
+    cells `names` (default all): one extraction, then one pool of ngspice runs (simulate),
+    largest cells first. Return ({corner: path}, seconds). Nothing is written unless every cell of a
     corner succeeded."""
     from ..gds import write_library
     from ..library import BUILD, generate_all, select
@@ -130,22 +206,7 @@ def characterize(corners, names=None, out="lib", build=None, jobs=2, progress=pr
     nets = extract_many(gds, [c.name for c in cells], build / "extract", jobs=jobs, progress=None)
     progress(f"extracted {len(nets)} cells in {time.time() - t0:.1f} s")
     areas = {n: lay.width * tpl.height for n, (_, lay, _) in gen.items()}
-    work = sorted(((corner, c) for corner in corners for c in cells),
-                  key=lambda t: (-len(nldm.arcs_of(t[1])) * areas[t[1].name], t[0], t[1].name))
-    done = {corner: 0 for corner in corners}
-
-    def one(task):
-        corner, c = task
-        section, vdd, temp = CORNERS[corner]
-        t = time.time()
-        r = nldm.characterize(c, nets[c.name], corner, section, vdd, temp, build / corner / c.name)
-        done[corner] += 1
-        progress(f"[{corner} {done[corner]}/{len(cells)}] {c.name}: {len(r['arcs'])} arcs, "
-                 f"{len(r['leakage'])} states, {time.time() - t:.1f} s")
-        return (corner, c.name), r
-
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        results = dict(ex.map(one, work))
+    results = simulate(corners, cells, nets, areas, build, jobs, progress)
     paths = {}
     for corner in corners:
         paths[corner] = Path(out) / f"{LIB_PREFIX}{corner}.lib"

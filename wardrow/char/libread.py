@@ -14,9 +14,15 @@ def _name(v):
     return str(v).strip('"')
 
 
+def _when(group):
+    return _name(group["when"]) if group["when"] is not None else ""
+
+
 def read(path):
     """{cell: dict(leakage={when: nW}, cell_leakage=nW, caps={pin: pF},
-    arcs={(pin, out): {table: (index_1, index_2, values 2-D array)}})}."""
+    arcs={(pin, out): {when: {table: (index_1, index_2, values 2-D array)}}} ("" for the
+    unconditional group), sdf_cond={(pin, out): {when: sdf_cond}},
+    power={(pin, out): [when of every internal_power group]})}."""
     from liberty.parser import parse_liberty
     path = Path(path)
     if not path.is_file():
@@ -29,30 +35,39 @@ def read(path):
                  for t in lib.get_groups("lu_table_template")}
     cells = {}
     for c in lib.get_groups("cell"):
-        d = dict(leakage={}, cell_leakage=float(c["cell_leakage_power"]), caps={}, arcs={})
+        d = dict(leakage={}, cell_leakage=float(c["cell_leakage_power"]), caps={}, arcs={}, sdf_cond={}, power={})
         for lk in c.get_groups("leakage_power"):
-            d["leakage"][_name(lk["when"]) if lk["when"] is not None else ""] = float(lk["value"])
+            d["leakage"][_when(lk)] = float(lk["value"])
         for p in c.get_groups("pin"):
             pin = _name(p.args[0])
             if str(p["direction"]) == "input":
                 d["caps"][pin] = float(p["capacitance"])
             for t in p.get_groups("timing"):
-                arc = d["arcs"].setdefault((_name(t["related_pin"]), pin), {})
-                for n in TABLES:
-                    g = t.get_group(n)
-                    i1, i2 = templates[_name(g.args[0])]
-                    arc[n] = (np.array(i1), np.array(i2), np.array(g.get_array("values")))
+                key, w = (_name(t["related_pin"]), pin), _when(t)
+                if w in d["arcs"].setdefault(key, {}):
+                    raise WardrowError(f"{path}: {_name(c.args[0])} {key[0]}->{pin}: two timing groups "
+                                       f"with when \"{w}\"")
+                d["arcs"][key][w] = {n: _table(t.get_group(n), templates) for n in TABLES}
+                d["sdf_cond"].setdefault(key, {})[w] = _name(t["sdf_cond"]) if t["sdf_cond"] is not None else ""
+            for g in p.get_groups("internal_power"):
+                d["power"].setdefault((_name(g["related_pin"]), pin), []).append(_when(g))
         cells[_name(c.args[0])] = d
     return cells
 
 
-def interpolate(table, x1, x2):
-    """Bilinear interpolation of (index_1, index_2, values) at (x1, x2) inside the grid."""
+def _table(g, templates):
+    i1, i2 = templates[_name(g.args[0])]
+    return np.array(i1), np.array(i2), np.array(g.get_array("values"))
+
+
+def interpolate(table, x1, x2, extrapolate=False):
+    """Bilinear interpolation of (index_1, index_2, values) at (x1, x2) inside the grid; with
+    `extrapolate`, outside it linearly from the edge interval (as OpenSTA does)."""
     i1, i2, v = table
-    if not (i1[0] <= x1 <= i1[-1] and i2[0] <= x2 <= i2[-1]):
+    if not extrapolate and not (i1[0] <= x1 <= i1[-1] and i2[0] <= x2 <= i2[-1]):
         raise WardrowError(f"point ({x1:g}, {x2:g}) outside the table")
-    i = min(np.searchsorted(i1, x1, side="right") - 1, len(i1) - 2)
-    j = min(np.searchsorted(i2, x2, side="right") - 1, len(i2) - 2)
+    i = min(max(np.searchsorted(i1, x1, side="right") - 1, 0), len(i1) - 2)
+    j = min(max(np.searchsorted(i2, x2, side="right") - 1, 0), len(i2) - 2)
     u = (x1 - i1[i]) / (i1[i + 1] - i1[i])
     w = (x2 - i2[j]) / (i2[j + 1] - i2[j])
     return ((1 - u) * (1 - w) * v[i, j] + u * (1 - w) * v[i + 1, j]

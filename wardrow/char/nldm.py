@@ -1,11 +1,13 @@
 """NLDM characterization of one EXTRACTED cell at one corner.
 
-Timing (one ngspice process per cell and corner, `timing`): the circuit holds one instance of the
-extracted subcircuit per timing arc, each on its own supply VDD<a>, its input on its own PWL source
-VIN<a>, its output on its own load CL<a>; side inputs tied to the values that make the output
-follow the input (wardrow.char.delay.arcs / sensitize). The control script then walks the
-(input transition, load) points: `alter` every VIN<a> ramp and CL<a>, one small `tran`, the
-measurements, `destroy all`. A point costs one small transient, not a share of one huge one.
+Timing (`timing`): the circuit holds one instance of the extracted subcircuit per arc it is given
+(indices into arcs_of: one per sensitizing side state of every arc, wardrow.char.delay.state_arcs;
+an a22oi A1 arc has three, (B1, B2) in 00, 01, 10), each on its own supply VDD<a>, its input on its
+own PWL source VIN<a>, its output on its own load CL<a>, side inputs tied to that state. The control
+script walks the (input transition, load) points: `alter` every VIN<a> ramp and CL<a>, one small
+`tran`, the measurements, `destroy all`. A point costs one small transient, not a share of one huge
+one. The characterization gives every arc and state its own process (`arc_timing`): a transient's
+cost grows faster than its instance count (the time step serves every instance at once).
 
 Waveform per point: the input starts at 0, ramps 0 -> VDD at T0 and VDD -> 0 at T1 (linear,
 0-100 % ramp = slew / (HI - LO), so its 20-80 % time is exactly the table index); window 1 =
@@ -42,7 +44,7 @@ from pathlib import Path
 
 from .. import WardrowError
 from . import spice
-from .delay import arcs
+from .delay import state_arcs
 from ..verify.extract import read_subckt
 
 LO, MID, HI = 0.2, 0.5, 0.8
@@ -70,8 +72,16 @@ def loads_pf(cell):
 
 
 def arcs_of(cell):
-    """Timing arcs of a cell ([] for tap, fill and tie cells)."""
-    return arcs(cell) if cell.pins_in and cell.outputs else []
+    """Timing arcs of a cell, one per sensitizing side state (delay.state_arcs; [] for tap, fill
+    and tie cells)."""
+    return state_arcs(cell) if cell.pins_in and cell.outputs else []
+
+
+def arc_text(cell, arc):
+    """'A1->Y' for an arc with one sensitizing state, 'A1->Y (B1=0 B2=1)' for one of several."""
+    pin, out, side = arc[:3]
+    one = sum(1 for a in arcs_of(cell) if a[:2] == (pin, out)) == 1
+    return f"{pin}->{out}" + ("" if one else " (" + " ".join(f"{p}={v}" for p, v in side.items()) + ")")
 
 
 def states(cell):
@@ -98,12 +108,12 @@ def _inst(where, tag, name, ports, conn):
 
 
 def timing(cell, netlist, corner, section, vdd, temp, run_dir, points, arc_ids=None, timeout=3600):
-    """Simulate the arcs `arc_ids` (indices into delay.arcs(cell); default all) at every
+    """Simulate the arcs `arc_ids` (indices into arcs_of(cell); default all) at every
     (slew_ns, load_pf) of `points`. Return {(arc, point index): dict(delay {r,f} ns,
     transition {r,f} ns, energy {r,f} pJ, cap {rise,fall} pF)}."""
     name, ports, text = _netlist(cell, netlist, corner)
     where = f"{cell.name} at {corner}"
-    todo = arcs(cell)
+    todo = arcs_of(cell)
     ids = list(range(len(todo))) if arc_ids is None else list(arc_ids)
     h, lo, hi = MID * vdd, LO * vdd, HI * vdd
     deck = [f"* nldm timing {name} {corner}: {section} {vdd:g} V {temp:g} C", spice.models(section),
@@ -148,8 +158,7 @@ def timing(cell, netlist, corner, section, vdd, temp, run_dir, points, arc_ids=N
 
     def fail(tag, why):
         kind, a, n, e, _ = meas[tag]
-        pin, out = todo[a][0], todo[a][1]
-        raise WardrowError(f"{where}: arc {pin}->{out} (output {'rise' if e == 'r' else 'fall'}) at "
+        raise WardrowError(f"{where}: arc {arc_text(cell, todo[a])} (output {'rise' if e == 'r' else 'fall'}) at "
                            f"{point_text(*points[n])}: {why} ({run_dir})")
 
     vals, log = spice.run("\n".join(deck + ctl) + "\n", run_dir, timeout=timeout, check=False)
@@ -262,23 +271,27 @@ def leakage(cell, netlist, corner, section, vdd, temp, run_dir, reference="VSS",
     return out
 
 
-def characterize(cell, netlist, corner, section, vdd, temp, run_dir, timeout=3600):
-    """Return dict(arcs=[...], leakage={state: W}, cap={pin: (rise_pF, fall_pF)}, slews, loads).
-    arcs: dict(pin, out, side, positive, cell_rise, cell_fall, rise_transition, fall_transition
-    (7x7 lists in ns), rise_power, fall_power (7x7 in pJ)); rows index the input transition."""
-    run_dir = Path(run_dir)
+def grid(cell):
+    """Every (input transition ns, load pF) point, rows (input transition) first."""
+    return [(s, l) for s in SLEWS_NS for l in loads_pf(cell)]
+
+
+def arc_timing(cell, netlist, corner, section, vdd, temp, run_dir, arc, timeout=3600):
+    """timing() of the one arc `arc` over the whole grid, in its own ngspice process: the cost of
+    a transient grows faster than the number of instances in it (a221oi_2 at tt 27 C: its 21 arc
+    states in one process 630 s, one process each 159 s in all), so every arc and state runs alone."""
+    return timing(cell, netlist, corner, section, vdd, temp, Path(run_dir) / f"timing{arc}", grid(cell),
+                  arc_ids=[arc], timeout=timeout)
+
+
+def assemble(cell, leak, sim):
+    """The characterize() result from the leakage {state: W} and the merged timing() results."""
     loads = loads_pf(cell)
-    res = dict(slews=SLEWS_NS, loads=loads, arcs=[], cap={},
-               leakage=leakage(cell, netlist, corner, section, vdd, temp, run_dir / "leakage"))
-    todo = arcs_of(cell)
-    if not todo:
-        return res
-    grid = [(s, l) for s in SLEWS_NS for l in loads]
-    sim = timing(cell, netlist, corner, section, vdd, temp, run_dir / "timing", grid, timeout=timeout)
+    res = dict(slews=SLEWS_NS, loads=loads, arcs=[], cap={}, leakage=leak)
     n_cap = CAP_POINT[0] * len(loads) + CAP_POINT[1]
-    for a, (pin, out, side, pos) in enumerate(todo):
+    for a, (pin, out, side, pos) in enumerate(arcs_of(cell)):
         tab = {t: [[None] * len(loads) for _ in SLEWS_NS] for t in TABLES}
-        for n in range(len(grid)):
+        for n in range(len(SLEWS_NS) * len(loads)):
             i, j = divmod(n, len(loads))
             r = sim[(a, n)]
             for e, edge in (("r", "rise"), ("f", "fall")):
@@ -288,7 +301,20 @@ def characterize(cell, netlist, corner, section, vdd, temp, run_dir, timeout=360
         res["arcs"].append(dict(pin=pin, out=out, side=side, positive=pos, **tab))
         c = sim[(a, n_cap)]["cap"]
         old = res["cap"].get(pin)
-        if old is None or sum(old) < c["rise"] + c["fall"]:      # largest over the pin's arcs
+        if old is None or sum(old) < c["rise"] + c["fall"]:      # largest over the pin's arcs and states
             res["cap"][pin] = (c["rise"], c["fall"])
     return res
 
+
+def characterize(cell, netlist, corner, section, vdd, temp, run_dir, timeout=3600):
+    """Return dict(arcs=[...], leakage={state: W}, cap={pin: (rise_pF, fall_pF)}, slews, loads).
+    arcs (one per arc and side state, arcs_of order): dict(pin, out, side, positive, cell_rise,
+    cell_fall, rise_transition, fall_transition (7x7 lists in ns), rise_power, fall_power (7x7 in
+    pJ)); rows index the input transition. Runs the ngspice processes one after the other
+    (wardrow.char.liberty runs them in a pool)."""
+    run_dir = Path(run_dir)
+    leak = leakage(cell, netlist, corner, section, vdd, temp, run_dir / "leakage")
+    sim = {}
+    for a in range(len(arcs_of(cell))):
+        sim.update(arc_timing(cell, netlist, corner, section, vdd, temp, run_dir, a, timeout))
+    return assemble(cell, leak, sim)

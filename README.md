@@ -33,7 +33,7 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 | `make lef` | regenerate `lib/wr33.lef` (SITE `wr33site`, one MACRO per cell, from the generator's geometry; use with the kit's `sg13g2_tech.lef`) |
 | `make char CORNER=ff_3p63v_125c` | Liberty of any corner by name (`tt_3p30v_27c`, `tt_3p30v_125c`, `ss_2p97v_125c`, `ff_3p63v_m40c`, `ff_3p63v_125c`; several allowed) into `lib/wr33_<corner>.lib` |
 | `make libs` | regenerate the four committed Liberty corners (one extraction, one pool of `JOBS` ngspice processes) |
-| `make charcheck` | re-simulate the committed Liberty: one arc per cell at an off-grid point, every leakage entry |
+| `make charcheck` | re-simulate the committed Liberty: every side state of one arc per cell at an off-grid point, the per-state groups and worst-state defaults, every leakage entry |
 | `make bench` | characterization benchmark of one corner at 2 and 4 jobs, writes `docs/reports/char_bench.md` |
 | `make demo` | block flow (`flow/`, `wardrow/flow/`): the M/A counter decode (`demo/`) and a block of every cell, synthesised by Yosys onto `lib/wr33_tt_3p30v_27c.lib`, placed and routed by OpenROAD, merged with our GDS (KLayout), kit DRC and deep LVS, Icarus simulation against `demo/ma_reference.py`; writes `docs/reports/demo_timing.md` (OpenSTA, ss and tt). Any block: `python -m wardrow.flow --verilog F.v --top T`; output in `build/flow/<block>/` |
 | `make check` | all of the above checks |
@@ -68,15 +68,33 @@ ff 3.63 V -40 C (`ff_3p63v_125c` on demand), by our own characterizer (`wardrow/
 - Input capacitance from the charge the input source delivers (Miller included); `leakage_power`
   for every input state (`when`) and `cell_leakage_power`; how leakage is read (VSS side, VSS at
   the simulator's ground, no gmin across junctions) is written in each file's header.
-- One ngspice process per cell and corner: one instance per arc, the grid walked with `alter` and
-  one small transient per point (reltol 1e-4, trtol 1: within 0.5 % of delays at 0.02 ns steps).
-  A point that does not converge, never crosses 50 % or does not settle stops the run naming cell,
-  arc, corner and grid point; nothing is written.
+- Side states (issue 10, honest arcs): every arc is characterised in every side-input state in
+  which the output follows the input (a22oi A1: (B1,B2) in 00, 01, 10; a221oi C1: nine; inv, buf,
+  nand, nor, and3: one). An arc with one state is one unconditional `timing` group. An arc with
+  several is an unconditional (default) group holding, point by point, the worst (largest) delay
+  and transition over its states, then one group per state with `when` and `sdf_cond`
+  (`when : "A2&!B1"; sdf_cond : "A2==1'b1 && B1==1'b0";`): STA without state information times
+  max paths on the worst state and min paths on the best; case analysis or SDF COND picks a
+  state. `internal_power` has one group per state with `when` and no unconditional group (energy
+  is averaged, not bounded). OpenSTA 3.1 ignores `when` on output internal power and weights each
+  group by its pin's sensitization, so it over-weights a pin with several state groups. Each
+  file's header says all this. The first-state tables published before were optimistic: at tt 27 C
+  a21oi B1->Y rise at A1 A2 = 00 (both PMOS on) is 15-36 % below the worst state over the grid,
+  a221oi C1->Y rise at all-zero sides 24-56 % below.
+- One ngspice process per arc and side state (one instance; a transient's cost grows faster than
+  the instances it holds) and one per cell for leakage, all corners in one pool of `JOBS`; the
+  grid walked with `alter` and one small transient per point (reltol 1e-4, trtol 1: within 0.5 %
+  of delays at 0.02 ns steps). A point that does not converge, never crosses 50 % or does not
+  settle stops the run naming cell, arc (and state), corner and grid point; nothing is written.
 - `make test` regenerates the four corners and requires identical bytes, reads each file with
-  OpenSTA (any warning fails) and times `tests/cases/sta_chain.v`, and re-simulates
-  (`wardrow/char/recheck.py`) one arc per cell at an off-grid point (within 10 % of the table's
-  interpolation) and every leakage entry with VDD instead of VSS at ground (within 10 %); planted
-  faults (one leakage entry halved, one delay halved) are caught.
+  OpenSTA (any warning fails) and times `tests/cases/sta_chain.v` (through a21oi B1 the max delay
+  must be the default group's and the min delay the best state's), and re-simulates
+  (`wardrow/char/recheck.py`) every side state of one arc per cell (the last with several states)
+  at an off-grid point (each within 10 % of its own group's interpolation, the default within 10 %
+  of the worst simulated state), checks that every arc's groups are exactly its sensitizing states
+  and that each default equals the point-by-point worst of its states, and every leakage entry with
+  VDD instead of VSS at ground (within 10 %); planted faults (one leakage entry halved, one delay
+  halved, one per-state entry raised above its default) are caught.
 
 ## Layout of the repository
 

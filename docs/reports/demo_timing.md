@@ -4,14 +4,14 @@ OpenSTA (`flow/sta.tcl`) on the routed netlist of `ma_decode` with parasitics es
 
 | corner | worst path | arrival (ns) | required (ns) | slack (ns) |
 |---|---|---|---|---|
-| ss_2p97v_125c | mcnt[3] -> mcnt_nxt[0] | 3.106 | 1.454 | -1.651 (violated) |
-| tt_3p30v_27c | mcnt[3] -> mcnt_nxt[0] | 1.905 | 1.454 | -0.450 (violated) |
+| ss_2p97v_125c | mcnt[3] -> acnt_nxt[0] | 3.253 | 1.454 | -1.798 (violated) |
+| tt_3p30v_27c | mcnt[3] -> acnt_nxt[0] | 1.996 | 1.454 | -0.542 (violated) |
 
 ## Worst path at ss_2p97v_125c
 
 ```
 Startpoint: mcnt[3] (input port clocked by vclk)
-Endpoint: mcnt_nxt[0] (output port clocked by vclk)
+Endpoint: acnt_nxt[0] (output port clocked by vclk)
 Path Group: vclk
 Path Type: max
 Corner: ss_2p97v_125c
@@ -21,12 +21,13 @@ Corner: ss_2p97v_125c
             0.000    0.000    0.000   clock vclk (rise edge)
                      0.000    0.000   clock network delay (ideal)
                      0.000    0.000 v input external delay
-   0.033    0.200    0.000    0.000 v mcnt[3] (in)
-   0.034    2.608    2.160    2.160 ^ clone1/Y (wr33_nor3_1)
-   0.008    0.601    0.446    2.606 v _46_/Y (wr33_nand2_1)
-   0.012    0.791    0.499    3.105 ^ _47_/Y (wr33_o21ai_1)
-            0.791    0.001    3.106 ^ mcnt_nxt[0] (out)
-                              3.106   data arrival time
+   0.032    0.200    0.000    0.000 v mcnt[3] (in)
+   0.058    2.267    1.928    1.928 ^ _26_/Y (wr33_nor3_2)
+   0.014    0.483    0.272    2.200 v _31_/Y (wr33_nor2_2)
+   0.007    0.680    0.715    2.914 ^ _36_/Y (wr33_a22oi_1)
+   0.012    0.291    0.338    3.252 v _37_/Y (wr33_inv_1)
+            0.291    0.001    3.253 v acnt_nxt[0] (out)
+                              3.253   data arrival time
 
             0.000    1.454    1.454   clock vclk (rise edge)
                      0.000    1.454   clock network delay (ideal)
@@ -35,16 +36,16 @@ Corner: ss_2p97v_125c
                               1.454   data required time
 ---------------------------------------------------------------------------
                               1.454   data required time
-                             -3.106   data arrival time
+                             -3.253   data arrival time
 ---------------------------------------------------------------------------
-                             -1.651   slack (VIOLATED)
+                             -1.798   slack (VIOLATED)
 ```
 
 ## Worst path at tt_3p30v_27c
 
 ```
 Startpoint: mcnt[3] (input port clocked by vclk)
-Endpoint: mcnt_nxt[0] (output port clocked by vclk)
+Endpoint: acnt_nxt[0] (output port clocked by vclk)
 Path Group: vclk
 Path Type: max
 Corner: tt_3p30v_27c
@@ -54,12 +55,13 @@ Corner: tt_3p30v_27c
             0.000    0.000    0.000   clock vclk (rise edge)
                      0.000    0.000   clock network delay (ideal)
                      0.000    0.000 v input external delay
-   0.033    0.200    0.000    0.000 v mcnt[3] (in)
-   0.034    1.631    1.361    1.361 ^ clone1/Y (wr33_nor3_1)
-   0.008    0.379    0.224    1.585 v _46_/Y (wr33_nand2_1)
-   0.012    0.498    0.319    1.904 ^ _47_/Y (wr33_o21ai_1)
-            0.498    0.001    1.905 ^ mcnt_nxt[0] (out)
-                              1.905   data arrival time
+   0.032    0.200    0.000    0.000 v mcnt[3] (in)
+   0.058    1.421    1.217    1.217 ^ _26_/Y (wr33_nor3_2)
+   0.014    0.307    0.124    1.342 v _31_/Y (wr33_nor2_2)
+   0.007    0.434    0.453    1.795 ^ _36_/Y (wr33_a22oi_1)
+   0.012    0.187    0.201    1.996 v _37_/Y (wr33_inv_1)
+            0.187    0.001    1.996 v acnt_nxt[0] (out)
+                              1.996   data arrival time
 
             0.000    1.454    1.454   clock vclk (rise edge)
                      0.000    1.454   clock network delay (ideal)
@@ -68,7 +70,7 @@ Corner: tt_3p30v_27c
                               1.454   data required time
 ---------------------------------------------------------------------------
                               1.454   data required time
-                             -1.905   data arrival time
+                             -1.996   data arrival time
 ---------------------------------------------------------------------------
-                             -0.450   slack (VIOLATED)
+                             -0.542   slack (VIOLATED)
 ```
