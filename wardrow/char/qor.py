@@ -89,7 +89,8 @@ def measure(cell, netlist, label, area, run_dir, loads_ff=LOADS_FF):
     leak = nldm.leakage(cell, netlist, label, section, vdd, temp, run_dir / "leakage", reference="VDD")
     amps = [w / vdd * 1e12 for w in leak.values()]
     points = [(SLEW_NS, load * 1e-3) for load in loads_ff]
-    sim = nldm.timing(cell, netlist, label, section, vdd, temp, run_dir / "timing", points, options=OPTIONS)
+    sim = nldm.timing(cell, netlist, label, section, vdd, temp, run_dir / "timing", points,
+                      arc_ids=first_states(cell), options=OPTIONS)
     res = dict(area_um2=area, leak_mean_pA=sum(amps) / len(amps), leak_max_pA=max(amps))
     for n, load in enumerate(LOADS_FF):
         here = [r for (_, p), r in sim.items() if p == n]
@@ -97,6 +98,17 @@ def measure(cell, netlist, label, area, run_dir, loads_ff=LOADS_FF):
         res[f"trans_worst_ps_{load}fF"] = max(t * 1e3 for r in here for t in r["transition"].values())
     res["cin_mean_fF"] = cin_mean(cell, sim)
     return res
+
+
+def first_states(cell):
+    """Indices (into nldm.arcs_of) of each arc at its first sensitizing side state: the peer's
+    bench does not walk the other states."""
+    seen, ids = set(), []
+    for i, arc in enumerate(nldm.arcs_of(cell)):
+        if arc[:2] not in seen:
+            seen.add(arc[:2])
+            ids.append(i)
+    return ids
 
 
 def cin_mean(cell, sim):
