@@ -14,9 +14,9 @@ prBoundary).*
 
 | item | value | from |
 |---|---|---|
-| row height | **12 Metal1 tracks = 12 x 0.42 = 5.04 um** | `row_tracks`; Metal1.PITCH of `sg13g2_tech.lef` |
-| site | **`wr33site`, 0.48 x 5.04 um** (one Metal2 pitch) | Metal2.PITCH |
-| rails | Metal1 0.26 um, centred on y = 0 (VSS) and y = 5.04 (VDD), full cell width | Cnt.a + 2 M1.c1 (covers the tap contacts) |
+| row height | **14 Metal1 tracks = 14 x 0.42 = 5.88 um** | `row_tracks`; Metal1.PITCH of `sg13g2_tech.lef` |
+| site | **`wr33site`, 0.48 x 5.88 um** (one Metal2 pitch) | Metal2.PITCH |
+| rails | Metal1 0.26 um, centred on y = 0 (VSS) and y = 5.88 (VDD), full cell width | Cnt.a + 2 M1.c1 (covers the tap contacts) |
 | signal pins | Metal1, each with a 0.30 x 0.30 pad centred on a Metal2 track x (k x 0.48, interior) and a Metal1 track y | pad = max(Cnt.a + 2 M1.c1, V1.a + 2 V1.c1, sqrt(M1.d)) |
 | cell width | a whole number of sites; the device columns are centred in it | |
 
@@ -30,14 +30,14 @@ so the plain M1.b spacing applies next to the rails.
 |---|---|---|
 | pSD substrate tap (Activ 0.30 high, one Cont per site at the site centre) | -0.15 .. 0.15 | Cnt.a + 2 Cnt.c |
 | its pSD | -0.18 .. 0.18 | pSD.c1 (0.03) over Activ, Cnt.g2 (0.09) over Cont |
-| NMOS band (Activ bottom fixed, up to `wn_max` 0.80) | 0.58 .. 1.38 | pSD.j1 (0.40) from the tap pSD to the NFET gate |
-| gap: poly contacts, routing lanes | 1.38 .. 3.26 (1.88) | >= NW.d1 + NW.c1 = 1.24 |
-| NWell lower edge | 2.32 | midway between NW.d1 above NMOS and NW.c1 below PMOS |
-| PMOS pSD | 2.86 .. 4.86 | pSD.i1 (0.40) around the PFET gate |
-| PMOS band (Activ top fixed, up to `wp_max` 1.20) | 3.26 .. 4.46 | pSD.i1 + pSD.d1 below the n-tap |
-| n-well tap (Activ 0.30, no pSD) | 4.89 .. 5.19 | pSD.d1 (0.03) from the PMOS pSD |
-| NWell upper edge | 5.81 (0.77 past the VDD axis) | NW.e1 (0.62) around the n-tap |
-| ThickGateOx | -0.42 .. 5.46 | TGO.a (0.27) around the taps; TGO.c |
+| NMOS band (Activ bottom fixed, up to `wn_max` 0.84) | 0.58 .. 1.42 | pSD.j1 (0.40) from the tap pSD to the NFET gate |
+| gap: poly contacts, routing lanes | 1.42 .. 3.00 (1.58; three poly-contact tracks) | >= NW.d1 + NW.c1 = 1.24 |
+| NWell lower edge | 2.21 | midway between NW.d1 above NMOS and NW.c1 below PMOS |
+| PMOS pSD | 2.60 .. 5.70 | pSD.i1 (0.40) around the PFET gate |
+| PMOS band (Activ top fixed, up to `wp_max` 2.30) | 3.00 .. 5.30 | pSD.i1 + pSD.d1 below the n-tap |
+| n-well tap (Activ 0.30, no pSD) | 5.73 .. 6.03 | pSD.d1 (0.03) from the PMOS pSD |
+| NWell upper edge | 6.65 (0.77 past the VDD axis) | NW.e1 (0.62) around the n-tap |
+| ThickGateOx | -0.42 .. 6.30 | TGO.a (0.27) around the taps; TGO.c |
 
 Horizontally NWell and pSD extend 0.62 um (NW.e1) and ThickGateOx 0.34 um (max(TGO.a, TGO.c))
 past both cell edges; device Activ stays Act.b / 2 (0.105 um) inside the edge and signal Metal1
@@ -64,43 +64,60 @@ The kit DRC proves it on an abutment array (`wardrow/verify/arrays.py`): an Eule
 which every ordered pair of cells is adjacent once, in normal and flipped rows, once as drawn and
 once mirrored in x, plus a row of tapless fill between tap cells.
 
-## Channel length: 0.60 um for both devices
+## Channel length: NMOS 0.60 um, PMOS 0.50 um
 
 The deck allows 0.45 um (NFET, Gat.a3) and 0.40 um (PFET, Gat.a4). The kit's process spec grades
 HV-NMOS at VGS up to 3.3 V only for L >= 0.6 um and HV-PMOS for L >= 0.5 um, and our rail reaches
-3.63 V. The sweep in [`reports/l_sweep.md`](reports/l_sweep.md) (`make lsweep`, kit HV models,
-inverter Wn 0.6 / Wp 1.0) measured:
+3.63 V.
 
-- NMOS-off leakage at tt 3.30 V 125 C: 29.7 pA at Ln 0.45, 7.54 pA at 0.60 (3.9x lower);
-  at ff 3.63 V 125 C: 159 pA vs 26.2 pA.
-- PMOS-off leakage (the worst state at every L): 68 pA at Lp 0.40, 44.2 pA at 0.50, 34.2 pA at 0.60.
-- Cost: inverter delay (10 fF) +40 % at tt 27 C (95.5 -> 134.1 ps), +47 % at ss 125 C.
+- **NMOS 0.60 um.** [`reports/l_sweep.md`](reports/l_sweep.md) (`make lsweep`): NMOS-off leakage at
+  tt 125 C is 29.7 pA at Ln 0.45 and 7.54 pA at 0.60 (3.9x lower; ff 3.63 V 125 C: 159 vs 26.2 pA),
+  and the NMOS is inside its graded range only from 0.60.
+- **PMOS 0.50 um.** [`reports/sizing.md`](reports/sizing.md) (`make sizing`): at Wp 1.80 um the
+  PMOS-off leakage x rise delay is 17.8, 18.0, 18.2, 19.1 pA ns at Lp 0.40, 0.50, 0.60, 0.80. A
+  longer PMOS buys no leakage that a narrower one would not buy for the same delay, and costs input
+  capacitance; 0.50 is the shortest graded length.
 
-We choose **Ln = Lp = 0.60 um**: it is the first length at which the NMOS is inside its graded
-range, it removes three quarters of the NMOS-off leakage and a further quarter of the PMOS-off
-leakage over Lp 0.50, and it costs no area beyond the NFET's 0.60 because both devices share one
-poly column (the contacted gate pitch is set by the longer gate). The delay cost is acceptable for
-a divider whose fastest path is 687.5 MHz. Longer L (0.7-1.0) buys little more leakage (x0.75-0.6)
-for a further 16-68 % delay and remains available per cell (`ln`/`lp` in a cell description).
+The gate poly is 0.60 wide over the NMOS and up to Gat.d below the PMOS Activ, 0.50 over the PMOS;
+the contacted gate pitch is set by the longer gate.
 
-## Row height: 12 tracks
+## Sizing rule (`wardrow/sizing.py`)
 
-[`reports/row_height.md`](reports/row_height.md) (`python -m wardrow.rowstudy`) routes all 40
-library cells (up to a221oi_2) through the generator at candidate heights, and runs the kit DRC
-where everything routed:
+One rule for every cell, no per-cell numbers; its parameters are in `rules/template.csv`:
 
-| tracks | height | result |
-|---|---|---|
-| 10 | 4.20 um | 26/40 route: every AOI/OAI cell fails (a21oi ... o211ai, both drives) |
-| 11 | 4.62 um | 37/40 route: a22oi_2, a221oi_1, a221oi_2 fail |
-| 12 | 5.04 um | 40/40 route; kit DRC 0 (alone and abutted) |
+- a single PMOS is `wp_unit` = **1.80 um**, a single NMOS `wp_unit / pn_ratio` = **0.84 um**
+  (`pn_ratio` 2.14: an inverter's rise and fall at 50 fF differ by 11 % at tt in the sweep);
+- a device in a series stack of k is widened by the measured gain at which the stack drives
+  like the unit device (`stack_gain_n` 1.5 / 2.0 / 2.5, `stack_gain_p` 1.9 / 2.7 / 3.3 for
+  k = 2 / 3 / 4, [`reports/sizing.md`](reports/sizing.md)), up to the device band; each stick row
+  takes the width of its deepest stack. With the bands below, every NMOS is 0.84 um (the band: a
+  wider NMOS stack would need a second finger, which the row study found not worth its area)
+  and a PMOS stack 2.30 um (the band);
+- drive k is k parallel fingers of every device; two-stage cells taper (buffers x k/4 then x k,
+  and3 nand3 x k/2 then x k).
 
-So 12 tracks (5.04 um) is the smallest row at which the whole combinational set routes with our
-generator, against 17 tracks (7.14 um) for the nearest public 3.3 V SG13G2 library, which shares
-its taps with the rails. The bands 0.80 / 1.20 um leave a 1.88 um gap between the device bands
-(four poly-contact lanes at drive-1 widths). The resettable flip-flop is not drawn yet: it
-needs split gates (different N and P gate nets in one column), which the generator does not
-have; when it does, the study is re-run with the flop and this choice revisited.
+## Row height: 14 tracks, bands 0.84 / 2.30 um
+
+[`reports/row_height.md`](reports/row_height.md) (`python -m wardrow.rowstudy`) routes all 48
+cells at candidate rows (height, device bands, unit width and P/N ratio, all sized by the rule
+above), extracts the eleven QoR cells and measures them with the QoR bench beside the other
+3.3 V library for this kit. It keeps the candidates that meet every target (geo-mean area
+<= 0.9, ss delay at 50 and 10 fF <= 1.3, worst-state leakage at ss 125 C <= 0.75 of the peer,
+no drive-1 transition above 1.5 ns at 50 fF ss) and ranks them by area x delay:
+
+| tracks | bands N / P | area | delay 50 / 10 fF | leakage | worst transition | |
+|---|---|---|---|---|---|---|
+| 13 (5.46 um) | 0.80 / 1.80 | 0.79 | 1.31 / 1.23 | 0.65 | 1806 ps | delay and transition missed |
+| 14 (5.88 um) | 0.84 / 2.00 | 0.85 | 1.26 / 1.21 | 0.68 | 1646 ps | transition missed (nor3_1) |
+| **14 (5.88 um)** | **0.84 / 2.30** | **0.85** | **1.24 / 1.21** | **0.73** | **1453 ps** | **chosen** |
+| 15 (6.30 um) | 1.06 / 2.20 | 0.91 | 1.15 / 1.14 | 0.75 | 1520 ps | area, leakage, transition missed |
+
+So the row is **14 tracks (5.88 um)**. The gap between the bands (1.58 um) holds three
+poly-contact tracks; a PMOS band above 2.30 um at this height leaves a221oi/a211oi unroutable
+by our generator. The earlier 12-track row (0.80 / 1.20 um bands) cannot hold a 1.80 um PMOS
+without folding it in two, which doubles every drive-1 cell's width. The resettable flip-flop is
+not drawn yet: it needs split gates, which the generator does not have; when it does, the study
+is re-run with the flop and this choice revisited.
 
 ## How cells are generated
 
