@@ -10,6 +10,8 @@
 #   WR_PERIOD, WR_INPUT_TRAN, WR_LOAD          constraints (flow/block.sdc)
 #   WR_REPAIR     1: repair_design and repair_timing after global placement (0 keeps every cell)
 #   WR_MAX_FANOUT fanout limit for repair_design (slew and capacitance limits: the Liberty's)
+#   WR_SETUP_MARGIN  ns of setup slack repair_timing aims beyond zero: the estimated wires of a
+#                 placement or a global route are lighter than the detailed routes OpenRCX reads
 #   WR_THREADS    threads for the router       WR_PAD        global placement padding in sites (each side)
 #   WR_DONT_USE   cells the resizer must not use (taps, fillers, ties)
 #   WR_RCX_RULES  the kit's OpenRCX rules: parasitics of the detailed routes -> <top>.spef
@@ -23,7 +25,7 @@
 
 foreach v {WR_TECH_LEF WR_LEF WR_LIB WR_NETLIST WR_TOP WR_OUT WR_SITE WR_RAIL_W WR_UTIL WR_CDL
            WR_TAP WR_FILL WR_TAP_DIST WR_STRAP_PITCH WR_PERIOD WR_INPUT_TRAN WR_LOAD
-           WR_REPAIR WR_MAX_FANOUT WR_THREADS WR_PAD WR_DONT_USE WR_RCX_RULES
+           WR_REPAIR WR_MAX_FANOUT WR_SETUP_MARGIN WR_THREADS WR_PAD WR_DONT_USE WR_RCX_RULES
            WR_STAGE} {
   if {![info exists ::env($v)]} { puts "wardrow: error: $v not set"; exit 2 }
   set $v $::env($v)
@@ -131,7 +133,7 @@ proc place_global {} {
 proc repair {} {
   estimate_parasitics -placement
   repair_design
-  repair_timing -setup
+  repair_timing -setup -setup_margin $::WR_SETUP_MARGIN
 }
 
 if {$WR_STAGE == "trial"} {
@@ -168,6 +170,15 @@ step "global routing"
 set_routing_layers -signal Metal2-Metal4
 global_route
 estimate_parasitics -global_routing
+if {$WR_REPAIR} {
+  # timing repair on the global routes' parasitics, then the legalised cells routed again
+  # (incremental global routing overflowed an edge counter, GRT-0229 usage 65535, on flow_util)
+  step "repair on the global routes: worst slack [format %.3f [sta::worst_slack -max]] ns"
+  repair_timing -setup -setup_margin $WR_SETUP_MARGIN
+  detailed_placement
+  global_route
+  estimate_parasitics -global_routing
+}
 step "worst slack from global routing: [format %.3f [sta::worst_slack -max]] ns"
 step "detailed routing"
 detailed_route -output_drc $WR_OUT/route_drc.rpt -droute_end_iter 30 -verbose 0

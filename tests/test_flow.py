@@ -143,6 +143,13 @@ def test_decode_timing_reported(decode):
     assert "| worst path |" in timing.report(decode, res)
 
 
+def test_decode_meets_687p5MHz_at_ss(decode):
+    """Issue 10: the routed decode closes 1.4545 ns at ss_2p97v_125c on the routed wires' parasitics."""
+    res = timing.sta(decode)["ss_2p97v_125c"]
+    assert res["required"] == pytest.approx(1.4545, abs=1e-3)
+    assert res["slack"] >= 0, f"ss slack {res['slack']:.3f} ns ({res['start']} -> {res['end']})"
+
+
 def test_decode_timing_from_routed_wires(decode):
     """The SPEF OpenSTA reads is OpenRCX's on the detailed routes: every extracted net, with
     coupling capacitances (estimate_parasitics writes none)."""

@@ -25,6 +25,7 @@ class Block:
     load: float = 0.01                            # pF on every output
     repair: bool = True                           # OpenROAD repair_design / repair_timing
     max_fanout: int = 16                          # repair_design's fanout limit
+    setup_margin: float = 0.1                     # ns repair_timing aims past zero (estimated wires)
 
 
 def _number(opt, text, what):

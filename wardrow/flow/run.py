@@ -116,7 +116,7 @@ def pnr(run, lib, rail_w=None, say=print):
                WR_LEF=LEF, WR_NETLIST=run.path(".synth.v"), WR_SITE="wr33site",
                WR_RAIL_W=rail_w if rail_w is not None else rail_width(), WR_UTIL=b.util, WR_CDL=cdl,
                WR_TAP="wr33_tap", WR_FILL=FILLERS, WR_TAP_DIST=b.tap_dist, WR_STRAP_PITCH=b.strap_pitch,
-               WR_REPAIR=int(b.repair), WR_MAX_FANOUT=b.max_fanout, WR_PAD=b.pad,
+               WR_REPAIR=int(b.repair), WR_MAX_FANOUT=b.max_fanout, WR_SETUP_MARGIN=b.setup_margin, WR_PAD=b.pad,
                WR_THREADS=len(os.sched_getaffinity(0)), WR_RCX_RULES=kit_path(*RCX_RULES))
     for suffix in OUTPUTS:                          # never read a result left by an older run
         run.path(suffix).unlink(missing_ok=True)

@@ -3,8 +3,12 @@
 An open 3.3 V standard-cell library for the IHP SG13G2 130 nm BiCMOS kit, on the thick-oxide
 `sg13_hv_nmos` / `sg13_hv_pmos`: the digital logic around an LC-VCO PLL (divider, swallow counter,
 lock-detect decode). Every cell carries its own pSD substrate tap under VSS and n-well tap under
-VDD; sizing is leakage-first (L = 0.60 um, stacks). Layout is generated with gdstk from a rule
-table and checked with the kit's own KLayout DRC and LVS decks.
+VDD. One measured sizing rule sizes every cell (NMOS L 0.60 um for leakage, PMOS L 0.50 um,
+balanced unit devices, stacks widened up to the device band; `docs/template.md`,
+`docs/reports/sizing.md`): within 1.3x of the other 3.3 V library's delay at under 0.75x its
+leakage and 0.9x its area (`docs/reports/qor.md`). Layout is generated with gdstk from a rule
+table and checked with the kit's own KLayout DRC and LVS decks. Figures not yet met are listed in
+`docs/unmet.md`.
 
 ## Two commands on a fresh machine
 
@@ -41,8 +45,9 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 | `make check` | all of the above checks |
 | `make render CELL=wr33_inv_1` | PNG of a cell (KLayout) |
 | `make lsweep` | channel-length sweep, writes `docs/reports/l_sweep.md` |
-| `make leakage` | leakage-first sizing report, writes `docs/reports/leakage.md` |
-| `python -m wardrow.rowstudy` | row-height study, writes `docs/reports/row_height.md` (about 5 min) |
+| `make sizing` | the sizing study behind the rule (P/N ratio, PMOS length, stack gains; kit models), writes `docs/reports/sizing.md` |
+| `make leakage` | leakage and drive per cell (hand CDL, kit models), writes `docs/reports/leakage.md` |
+| `python -m wardrow.rowstudy` | row-height study: candidate rows sized by the rule, routed, QoR-measured on extracted cells, ranked by area x delay at the leakage budget; writes `docs/reports/row_height.md` (`--jobs 6`: about 5 min) |
 
 Any block: `python -m wardrow.flow --verilog F.v [F2.v ...] --top T --period NS --util U` (period in ns,
 default 1.4545; utilisation 0 < U < 1 as global placement sees it, padding and taps counted, default 0.5);
@@ -106,11 +111,14 @@ ff 3.63 V -40 C (`ff_3p63v_125c` on demand), by our own characterizer (`wardrow/
 
 - `rules/sg13g2.csv` every SG13G2 value the generator uses, named as the kit deck spells it, with
   the kit key and file it comes from; `rules/layers.csv` layer numbers; `rules/template.csv` our
-  template choices (row tracks, bands, default L, names).
+  template choices (row tracks, bands, lengths, the sizing rule's unit width, P/N ratio and
+  measured stack gains, names).
 - `wardrow/` `rules` (tables), `template` (row, rails, wells, taps), `layout` (columns, contacts,
-  poly, Metal1 router, pins), `cells` (stick diagrams and sizes), `gds`, `library`,
+  poly, Metal1 router, pins), `sizing` (the one sizing rule), `cells` (stick diagrams, drives),
+  `gds`, `library`,
   `route` (Metal1 router), `verify/` (kit DRC, kit LVS, tap check, XOR, abutment array),
-  `char/` (ngspice benches: L sweep, leakage, NLDM characterization, Liberty re-check, bench).
+  `char/` (ngspice benches: L sweep, sizing study, leakage, NLDM characterization, Liberty
+  re-check, bench, QoR beside the peer), `flow/` (block flow drivers), `rowstudy` (row height).
 - `cells/<name>/<name>.cdl` hand-written schematics (the LVS reference).
 - `lib/wr33.v` Verilog view (functional model and `specify` delays) and `lib/wr33.lef`, generated
   by `wardrow/views`; tests fail when either is stale.
@@ -120,13 +128,13 @@ ff 3.63 V -40 C (`ff_3p63v_125c` on demand), by our own characterizer (`wardrow/
 
 ## Cells
 
-40 cells, one row height (5.04 um, 12 tracks), one site (`wr33site`, 0.48 um); sizes in
+48 cells, one row height (5.88 um, 14 tracks), one site (`wr33site`, 0.48 um); sizes in
 [`docs/reports/cells.md`](docs/reports/cells.md), leakage and drive per cell in
 [`docs/reports/leakage.md`](docs/reports/leakage.md):
 
 - `tap`, `fill_1/2/4`, `tiehi`, `tielo`
-- `inv_1/2/4/8`, `buf_2/8`
+- `inv_1/2/4/8/16`, `buf_2/4/8/16`
 - `nand2/3/4`, `nor2/3/4`, `and3`, `a21oi`, `a22oi`, `a211oi`, `a221oi`, `o21ai`, `o22ai`, `o211ai`,
-  each at drive 1 and 2
+  each at drive 1 and 2; `nand2`, `nor2`, `a21oi`, `o21ai`, `and3` also at drive 4
 
 All prefixed `wr33_`. Each has a hand-written `cells/<name>/<name>.cdl`.

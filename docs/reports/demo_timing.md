@@ -4,8 +4,8 @@ Yosys mapped `ma_decode` onto the ss_2p97v_125c Liberty with ABC's delay target 
 
 | corner | worst path | arrival (ns) | required (ns) | slack (ns) |
 |---|---|---|---|---|
-| ss_2p97v_125c | mcnt[3] -> acnt_nxt[1] | 3.139 | 1.454 | -1.685 (violated) |
-| tt_3p30v_27c | mcnt[3] -> acnt_nxt[1] | 1.945 | 1.454 | -0.490 (violated) |
+| ss_2p97v_125c | mcnt[1] -> acnt_nxt[2] | 1.322 | 1.454 | 0.133 |
+| tt_3p30v_27c | mcnt[1] -> mcnt_nxt[2] | 0.843 | 1.454 | 0.612 |
 
 ## Leakage
 
@@ -13,14 +13,14 @@ Sum over the routed block's cells (taps and fillers included; they leak 0 in the
 
 | corner | mean (nW) | worst state (nW) |
 |---|---|---|
-| ss_2p97v_125c | 1.422 | 3.269 |
-| tt_3p30v_125c | 3.414 | 6.994 |
+| ss_2p97v_125c | 3.899 | 9.979 |
+| tt_3p30v_125c | 9.761 | 23.860 |
 
 ## Worst path at ss_2p97v_125c
 
 ```
-Startpoint: mcnt[3] (input port clocked by vclk)
-Endpoint: acnt_nxt[1] (output port clocked by vclk)
+Startpoint: mcnt[1] (input port clocked by vclk)
+Endpoint: acnt_nxt[2] (output port clocked by vclk)
 Path Group: vclk
 Path Type: max
 Corner: ss_2p97v_125c
@@ -30,14 +30,13 @@ Corner: ss_2p97v_125c
             0.000    0.000    0.000   clock vclk (rise edge)
                      0.000    0.000   clock network delay (ideal)
                      0.000    0.000 v input external delay
-   0.031    0.200    0.000    0.000 v mcnt[3] (in)
-   0.022    1.011    0.995    0.995 ^ _26_/Y (wr33_nor3_2)
-   0.044    0.581    1.120    2.116 ^ rebuffer2/Y (wr33_buf_2)
-   0.013    0.314    0.246    2.361 v _31_/Y (wr33_nor2_2)
-   0.008    0.603    0.333    2.694 ^ _34_/Y (wr33_o21ai_1)
-   0.013    0.419    0.444    3.139 v _35_/Y (wr33_nand2_1)
-            0.419    0.001    3.139 v acnt_nxt[1] (out)
-                              3.139   data arrival time
+   0.128    0.200    0.000    0.000 v mcnt[1] (in)
+   0.016    0.218    0.253    0.253 ^ u_n1/Y (wr33_inv_1)
+   0.027    0.459    0.473    0.726 v u_ld_a/Y (wr33_nand3_2)
+   0.012    0.228    0.289    1.015 ^ a[2].u_k/Y (wr33_nand2_1)
+   0.012    0.277    0.306    1.321 v a[2].u_o/Y (wr33_nand2_1)
+            0.277    0.001    1.322 v acnt_nxt[2] (out)
+                              1.322   data arrival time
 
             0.000    1.454    1.454   clock vclk (rise edge)
                      0.000    1.454   clock network delay (ideal)
@@ -46,16 +45,16 @@ Corner: ss_2p97v_125c
                               1.454   data required time
 ---------------------------------------------------------------------------
                               1.454   data required time
-                             -3.139   data arrival time
+                             -1.322   data arrival time
 ---------------------------------------------------------------------------
-                             -1.685   slack (VIOLATED)
+                              0.133   slack (MET)
 ```
 
 ## Worst path at tt_3p30v_27c
 
 ```
-Startpoint: mcnt[3] (input port clocked by vclk)
-Endpoint: acnt_nxt[1] (output port clocked by vclk)
+Startpoint: mcnt[1] (input port clocked by vclk)
+Endpoint: mcnt_nxt[2] (output port clocked by vclk)
 Path Group: vclk
 Path Type: max
 Corner: tt_3p30v_27c
@@ -65,14 +64,13 @@ Corner: tt_3p30v_27c
             0.000    0.000    0.000   clock vclk (rise edge)
                      0.000    0.000   clock network delay (ideal)
                      0.000    0.000 v input external delay
-   0.031    0.200    0.000    0.000 v mcnt[3] (in)
-   0.022    0.658    0.636    0.636 ^ _26_/Y (wr33_nor3_2)
-   0.044    0.369    0.687    1.323 ^ rebuffer2/Y (wr33_buf_2)
-   0.013    0.202    0.146    1.469 v _31_/Y (wr33_nor2_2)
-   0.008    0.382    0.212    1.681 ^ _34_/Y (wr33_o21ai_1)
-   0.013    0.256    0.263    1.944 v _35_/Y (wr33_nand2_1)
-            0.256    0.001    1.945 v acnt_nxt[1] (out)
-                              1.945   data arrival time
+   0.128    0.200    0.000    0.000 v mcnt[1] (in)
+   0.037    0.157    0.201    0.201 ^ _16_/Y (wr33_nor2_4)
+   0.009    0.116    0.328    0.529 ^ _19_/Y (wr33_and3_1)
+   0.011    0.117    0.149    0.678 v _20_/Y (wr33_nor2_1)
+   0.015    0.147    0.163    0.842 ^ m[2].u_o/Y (wr33_nand2_1)
+            0.147    0.001    0.843 ^ mcnt_nxt[2] (out)
+                              0.843   data arrival time
 
             0.000    1.454    1.454   clock vclk (rise edge)
                      0.000    1.454   clock network delay (ideal)
@@ -81,7 +79,7 @@ Corner: tt_3p30v_27c
                               1.454   data required time
 ---------------------------------------------------------------------------
                               1.454   data required time
-                             -1.945   data arrival time
+                             -0.843   data arrival time
 ---------------------------------------------------------------------------
-                             -0.490   slack (VIOLATED)
+                              0.612   slack (MET)
 ```

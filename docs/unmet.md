@@ -1,0 +1,11 @@
+# Figures not yet met
+
+Every target of an issue or timing goal that is not reached yet, with the figure measured and
+the command that measures it. CI prints this list (`.ci/run`); no release is cut while it holds
+a row. `tests/test_unmet.py` keeps it in step with the generated reports: each NOT MET verdict
+of `docs/reports/qor.md` and a negative decode slack in `docs/reports/demo_timing.md` must have
+a row, and a row that names one of those figures must still be missed there.
+
+| issue | figure | target | measured | command |
+|---|---|---|---|---|
+| 10 | decode leakage at ss 125 C (Liberty mean, summed over the routed `ma_decode`) | <= 1.91 nW (half the 3.81 nW of the decode on the peer's cells) | 3.90 nW (timing met, ss slack +0.133 ns) | `make demo` (docs/reports/demo_timing.md) |
