@@ -82,3 +82,12 @@ def test_hand_cdl_widths_follow_rule(rules):
             want = (wn, ln) if m.group(1) == "n" else (wp, lp)
             assert (abs(w - want[0]) < 1e-9, abs(l - want[1]) < 1e-9) == (True, True), \
                 f"{c.name}: {line.strip()} (rule: w={want[0]} l={want[1]})"
+
+
+def test_extracted_inverter_balanced():
+    """The rule's aim on the extracted cell: inv_1's rise and fall delays at 50 fF (0.5 ns input
+    transition, tt 3.30 V 27 C, from the committed Liberty) differ by at most 20 %."""
+    from wardrow.char import libread
+    arc = libread.read(ROOT / "lib" / "wr33_tt_3p30v_27c.lib")["wr33_inv_1"]["arcs"][("A", "Y")][""]
+    rise, fall = (libread.interpolate(arc[t], 0.5, 0.05) for t in ("cell_rise", "cell_fall"))
+    assert abs(rise - fall) / min(rise, fall) <= 0.20, f"inv_1 rise {rise:.3f} ns, fall {fall:.3f} ns"
