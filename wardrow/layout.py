@@ -59,160 +59,176 @@ class _Unroutable(WardrowError):
     pass
 
 
-def _logic(cell, tpl, n_row, p_row):
-    r = tpl.r
-    name = cell.name
-    n, p = Stick(name, "n", n_row), Stick(name, "p", p_row)
-    if n.gates != p.gates:
-        raise WardrowError(f"{name}: the n and p rows must share one gate order ({n.gates} vs {p.gates})")
-    ln = cell.ln or tpl.ln_default
-    lp = cell.lp or tpl.lp_default
-    if ln < r["Gat.a3"] or lp < r["Gat.a4"]:
-        raise WardrowError(f"{name}: channel length below Gat.a3/Gat.a4")
-    wn, wp = sizing.widths(cell, tpl, n_row, p_row)
-    if wn > tpl.wn_max + r["grid"] / 2 or wp > tpl.wp_max + r["grid"] / 2:
-        raise WardrowError(f"{name}: topology does not fit the row: wn {wn} / wp {wp} exceed the "
-                           f"template bands {tpl.wn_max} / {tpl.wp_max}")
-    lg = max(ln, lp)
-    ports = set(cell.outputs) | set(cell.pins_in)
-    gate_nets = set(n.gates)
-    rows = {"n": n, "p": p}
-    count = {}
-    for row in rows.values():
-        for d in row.diffs:
-            for net in d:
-                count[net] = count.get(net, 0) + 1
+class _Draft:
+    """One stick variant of a cell on its way to a layout: the rows, sizes, columns and the
+    shapes drawn so far. Each step below adds to it."""
 
-    def contacted(row, net):
-        other = p if row is n else n
-        return (net in RAILS or net in ports or net in gate_nets or count[net] > 1
+    def __init__(self, cell, tpl, n_row, p_row):
+        r = self.r = tpl.r
+        self.cell, self.tpl, self.name = cell, tpl, cell.name
+        n, p = Stick(self.name, "n", n_row), Stick(self.name, "p", p_row)
+        if n.gates != p.gates:
+            raise WardrowError(f"{self.name}: the n and p rows must share one gate order ({n.gates} vs {p.gates})")
+        self.n, self.p, self.rows = n, p, {"n": n, "p": p}
+        self.ln, self.lp = cell.ln or tpl.ln_default, cell.lp or tpl.lp_default
+        if self.ln < r["Gat.a3"] or self.lp < r["Gat.a4"]:
+            raise WardrowError(f"{self.name}: channel length below Gat.a3/Gat.a4")
+        wn, wp = sizing.widths(cell, tpl, n_row, p_row)
+        if wn > tpl.wn_max + r["grid"] / 2 or wp > tpl.wp_max + r["grid"] / 2:
+            raise WardrowError(f"{self.name}: topology does not fit the row: wn {wn} / wp {wp} exceed the "
+                               f"template bands {tpl.wn_max} / {tpl.wp_max}")
+        self.band = {"n": (tpl.yn0, tpl.yn0 + wn), "p": (tpl.yp1 - wp, tpl.yp1)}
+        self.lg = max(self.ln, self.lp)
+        self.ports = set(cell.outputs) | set(cell.pins_in)
+        self.count = {}
+        for row in self.rows.values():
+            for d in row.diffs:
+                for net in d:
+                    self.count[net] = self.count.get(net, 0) + 1
+        self.end_ext = r["Cnt.f"] + r["Cnt.a"] + r["Cnt.c"]       # gate edge to Activ end
+
+    def contacted(self, row, net):
+        """Does this diffusion net need a contact (it connects to anything else)?"""
+        other = self.p if row is self.n else self.n
+        return (net in RAILS or net in self.ports or net in set(self.n.gates) or self.count[net] > 1
                 or any(net in d for d in other.diffs))
 
-    # ---- x placement of columns -------------------------------------------------------
-    end_ext = r["Cnt.f"] + r["Cnt.a"] + r["Cnt.c"]            # gate edge to Activ end
+
+def _columns(d):
+    """Gate x positions (contacted or uncontacted pitch, wider at diffusion breaks) centred in a
+    whole number of sites: sets d.gx and d.width."""
+    r, lg = d.r, d.lg
     cont_gap = r["Cnt.a"] + 2 * r["Cnt.f"]
-    brk_gap = 2 * end_ext + r["Act.b"]
-    G = len(n.gates)
+    brk_gap = 2 * d.end_ext + r["Act.b"]
+    G = len(d.n.gates)
     gaps = []
     for i in range(1, G):
         need = r["Gat.b1"]
-        for row in rows.values():
-            d = row.diffs[i]
-            if len(d) == 2:
+        for row in d.rows.values():
+            diff = row.diffs[i]
+            if len(diff) == 2:
                 need = max(need, brk_gap)
-            elif contacted(row, d[0]):
+            elif d.contacted(row, diff[0]):
                 need = max(need, cont_gap)
         gaps.append(r.up(need))
     margin = r.up(max(r["Act.b"], r["M1.b"]) / 2)
-    gx, x = [], margin + end_ext + lg / 2
+    gx, x = [], margin + d.end_ext + lg / 2
     for i in range(G):
         gx.append(x)
         if i < G - 1:
             x += lg + gaps[i]
-    content = x + lg / 2 + end_ext + margin
-    width = r.ceil_to(content, tpl.site)
-    shift = r.snap((width - content) / 2)
-    gx = [r.snap(g + shift) for g in gx]
+    content = x + lg / 2 + d.end_ext + margin
+    d.width = r.ceil_to(content, d.tpl.site)
+    shift = r.snap((d.width - content) / 2)
+    d.gx = [r.snap(g + shift) for g in gx]
 
+
+def _contacts_in(d, y0, y1):
+    """Contact centres (y) that fit a device of y0..y1."""
+    r, ca = d.r, d.r["Cnt.a"]
+    h = y1 - y0 - 2 * r["Cnt.c"]
+    k = int((h + r["Cnt.b"] + r["grid"] / 2) // (ca + r["Cnt.b"]))
+    if k < 1:
+        raise WardrowError(f"{d.name}: device width {y1 - y0:.3f} um too narrow for a contact")
+    span = k * ca + (k - 1) * r["Cnt.b"]
+    c0 = r.snap((y0 + y1) / 2 - span / 2 + ca / 2)
+    return [r.snap(c0 + j * (ca + r["Cnt.b"])) for j in range(k)]
+
+
+def _signal_contacts(d, key, all_cys):
+    """The contacts of a signal stripe: those that keep the track next to the rail free (a lane
+    over the devices), at least one."""
+    r, ca, ys = d.r, d.r["Cnt.a"], d.tpl.track_ys()
+    if key == "p":
+        lim = ys[-1] - r["M1.a"] / 2 - r["M1.b"] - r["M1.c1"] - ca / 2
+        return [c for c in all_cys if c <= lim + r["grid"] / 2] or all_cys[:1]
+    lim = ys[0] + r["M1.a"] / 2 + r["M1.b"] + r["M1.c1"] + ca / 2
+    return [c for c in all_cys if c >= lim - r["grid"] / 2] or all_cys[-1:]
+
+
+def _diffusion(d):
+    """Frame, Activ segments (split at diffusion breaks), contacts and their Metal1 stripes:
+    sets d.S, d.m1 ((Rect, net), rails first) and d.stripes ((x, y0, y1, net, row))."""
+    r, tpl, gx, lg, ca = d.r, d.tpl, d.gx, d.lg, d.r["Cnt.a"]
     S = {k: [] for k in ("Activ", "Cont", "GatPoly", "Metal1", "pSD", "NWell", "ThickGateOx", "prBoundary")}
-    for k, v in tpl.frame(width).items():
+    for k, v in tpl.frame(d.width).items():
         S[k] += v
-    S["pSD"].append(tpl.pmos_psd(width))
-    m1 = []                                         # (Rect, net)
-    m1 += [(S["Metal1"][0], "VSS"), (S["Metal1"][1], "VDD")]
-    band = {"n": (tpl.yn0, tpl.yn0 + wn), "p": (tpl.yp1 - wp, tpl.yp1)}
-    ca = r["Cnt.a"]
-
-    def contacts_in(y0, y1):
-        h = y1 - y0 - 2 * r["Cnt.c"]
-        k = int((h + r["Cnt.b"] + r["grid"] / 2) // (ca + r["Cnt.b"]))
-        if k < 1:
-            raise WardrowError(f"{name}: device width {y1 - y0:.3f} um too narrow for a contact")
-        span = k * ca + (k - 1) * r["Cnt.b"]
-        c0 = r.snap((y0 + y1) / 2 - span / 2 + ca / 2)
-        return [r.snap(c0 + j * (ca + r["Cnt.b"])) for j in range(k)]
-
-    stripes = []                                    # (x, y0, y1, net, row)
-    for key, row in rows.items():
-        y0, y1 = band[key]
-        # Activ segments (split at diffusion breaks)
-        xa = gx[0] - lg / 2 - end_ext
-        for i, d in enumerate(row.diffs):
-            if len(d) == 2:
-                xe = gx[i - 1] + lg / 2 + end_ext
-                S["Activ"].append(_rect(xa, y0, xe, y1))
-                xa = gx[i] - lg / 2 - end_ext
-        S["Activ"].append(_rect(xa, y0, gx[-1] + lg / 2 + end_ext, y1))
-        # contacts
-        all_cys = contacts_in(y0, y1)
-        # signal stripes keep the track next to the rail free (a lane over the devices):
-        # only the contacts that leave M1.b to a wire on that track
-        ys_all = tpl.track_ys()
-        if key == "p":
-            lim = ys_all[-1] - r["M1.a"] / 2 - r["M1.b"] - r["M1.c1"] - ca / 2
-            signal_cys = [c for c in all_cys if c <= lim + r["grid"] / 2] or all_cys[:1]
-        else:
-            lim = ys_all[0] + r["M1.a"] / 2 + r["M1.b"] + r["M1.c1"] + ca / 2
-            signal_cys = [c for c in all_cys if c >= lim - r["grid"] / 2] or all_cys[-1:]
-        for i, d in enumerate(row.diffs):
+    S["pSD"].append(tpl.pmos_psd(d.width))
+    d.S, d.m1, d.stripes = S, [(S["Metal1"][0], "VSS"), (S["Metal1"][1], "VDD")], []
+    G = len(gx)
+    for key, row in d.rows.items():
+        y0, y1 = d.band[key]
+        xa = gx[0] - lg / 2 - d.end_ext
+        for i, diff in enumerate(row.diffs):
+            if len(diff) == 2:
+                S["Activ"].append(_rect(xa, y0, gx[i - 1] + lg / 2 + d.end_ext, y1))
+                xa = gx[i] - lg / 2 - d.end_ext
+        S["Activ"].append(_rect(xa, y0, gx[-1] + lg / 2 + d.end_ext, y1))
+        all_cys = _contacts_in(d, y0, y1)
+        signal_cys = _signal_contacts(d, key, all_cys)
+        for i, diff in enumerate(row.diffs):
             if i == 0:
                 xs = [gx[0] - lg / 2 - r["Cnt.f"] - ca / 2]
             elif i == G:
                 xs = [gx[-1] + lg / 2 + r["Cnt.f"] + ca / 2]
-            elif len(d) == 2:
+            elif len(diff) == 2:
                 xs = [gx[i - 1] + lg / 2 + r["Cnt.f"] + ca / 2, gx[i] - lg / 2 - r["Cnt.f"] - ca / 2]
             else:
                 xs = [(gx[i - 1] + gx[i]) / 2]
-            for net, cx in zip(d, xs):
-                if not contacted(row, net):
+            for net, cx in zip(diff, xs):
+                if not d.contacted(row, net):
                     if i in (0, G):
-                        raise WardrowError(f"{name}: net {net} at the end of the {key} row connects to nothing")
+                        raise WardrowError(f"{d.name}: net {net} at the end of the {key} row connects to nothing")
                     continue
-                cx = r.snap(cx)
-                cys = all_cys if net in RAILS else signal_cys
-                for cy in cys:
-                    S["Cont"].append(Rect(cx - ca / 2, cy - ca / 2, cx + ca / 2, cy + ca / 2))
-                sy0, sy1 = cys[0] - ca / 2 - r["M1.c1"], cys[-1] + ca / 2 + r["M1.c1"]
-                if net == "VSS":
-                    sy0 = 0
-                elif net == "VDD":
-                    sy1 = tpl.height
-                elif net in RAILS:
-                    raise WardrowError(f"{name}: rail {net} on the wrong row")
-                stripes.append((cx, sy0, sy1, net, key))
-                m1.append((Rect(cx - ca / 2, sy0, cx + ca / 2, sy1), net))
-    # poly
-    # the gate is ln wide up to Gat.d below the PMOS Activ, lp over the PMOS: a width step any lower
-    # would sit beside the poly bar that joins adjacent gates and make a Gat.b notch
-    jog = band["p"][0] - r["Gat.d"]
-    for g in gx:
-        S["GatPoly"].append(Rect(g - ln / 2, band["n"][0] - r["Gat.c"], g + ln / 2, jog))
-        S["GatPoly"].append(Rect(g - lp / 2, jog, g + lp / 2, band["p"][1] + r["Gat.c"]))
+                _stripe(d, key, net, r.snap(cx), all_cys if net in RAILS else signal_cys)
 
-    # ---- routing ---------------------------------------------------------------------
-    pad = r.up(max(ca + 2 * r["M1.c1"], r["V1.a"] + 2 * r["V1.c1"], r["M1.d"] ** (1 / 2)))
-    ys = tpl.track_ys()
-    tx = tpl.track_xs(width)
-    xs = sorted(set([s[0] for s in stripes] + gx + tx))
+
+def _stripe(d, key, net, cx, cys):
+    """Contacts at (cx, cys) and the Metal1 stripe over them (down or up to its rail)."""
+    r, ca = d.r, d.r["Cnt.a"]
+    for cy in cys:
+        d.S["Cont"].append(Rect(cx - ca / 2, cy - ca / 2, cx + ca / 2, cy + ca / 2))
+    sy0, sy1 = cys[0] - ca / 2 - r["M1.c1"], cys[-1] + ca / 2 + r["M1.c1"]
+    if net == "VSS":
+        sy0 = 0
+    elif net == "VDD":
+        sy1 = d.tpl.height
+    elif net in RAILS:
+        raise WardrowError(f"{d.name}: rail {net} on the wrong row")
+    d.stripes.append((cx, sy0, sy1, net, key))
+    d.m1.append((Rect(cx - ca / 2, sy0, cx + ca / 2, sy1), net))
+
+
+def _poly(d):
+    """Gate poly: ln wide up to Gat.d below the PMOS Activ, lp over the PMOS (a width step any
+    lower would sit beside the poly bar that joins adjacent gates and make a Gat.b notch)."""
+    jog = d.band["p"][0] - d.r["Gat.d"]
+    for g in d.gx:
+        d.S["GatPoly"].append(Rect(g - d.ln / 2, d.band["n"][0] - d.r["Gat.c"], g + d.ln / 2, jog))
+        d.S["GatPoly"].append(Rect(g - d.lp / 2, jog, g + d.lp / 2, d.band["p"][1] + d.r["Gat.c"]))
+
+
+def _terminals(d, xs, ys):
+    """{net: [(kind, [grid nodes])]}: every signal stripe ('diff') and every run of adjacent
+    gates of one net ('gate', its poly-contact tracks in the gap; a run is joined by a poly bar,
+    one terminal that Metal1 of other nets crosses freely)."""
+    r, ca = d.r, d.r["Cnt.a"]
     xi = {x: i for i, x in enumerate(xs)}
-    ylo = band["n"][1] + r["Cnt.e"] + ca / 2
-    yhi = band["p"][0] - r["Cnt.e"] - ca / 2
+    ylo = d.band["n"][1] + r["Cnt.e"] + ca / 2
+    yhi = d.band["p"][0] - r["Cnt.e"] - ca / 2
     poly_k = [k for k, y in enumerate(ys) if ylo - r["grid"] / 2 <= y <= yhi + r["grid"] / 2]
     if not poly_k:
-        raise WardrowError(f"{name}: topology does not fit the row: no track for a poly contact")
-
-    terms = {}                                      # net -> list of terminal groups (list of nodes)
-    for cx, sy0, sy1, net, key in stripes:
+        raise WardrowError(f"{d.name}: topology does not fit the row: no track for a poly contact")
+    terms = {}
+    for cx, sy0, sy1, net, key in d.stripes:
         if net in RAILS:
             continue
         inside = [k for k, y in enumerate(ys) if sy0 <= y <= sy1]
         if not inside:
-            raise WardrowError(f"{name}: stripe of {net} holds no track")
+            raise WardrowError(f"{d.name}: stripe of {net} holds no track")
         terms.setdefault(net, []).append(("diff", [(xi[cx], k) for k in inside]))
-    # adjacent gates of one net are joined by a poly bar across the gap: one terminal, and
-    # Metal1 of other nets crosses the bar freely
     runs = []
-    for i, net in enumerate(n.gates):
+    for i, net in enumerate(d.n.gates):
         if runs and runs[-1][0] == net and runs[-1][2] == i - 1:
             runs[-1][2] = i
         else:
@@ -220,41 +236,59 @@ def _logic(cell, tpl, n_row, p_row):
     bar_y = ys[poly_k[len(poly_k) // 2]]
     half = ca / 2 + r["Cnt.d"]
     for net, i0, i1 in runs:
-        terms.setdefault(net, []).append(("gate", [(xi[gx[i]], k) for i in range(i0, i1 + 1) for k in poly_k]))
+        terms.setdefault(net, []).append(("gate", [(xi[d.gx[i]], k) for i in range(i0, i1 + 1) for k in poly_k]))
         if i1 > i0:
-            S["GatPoly"].append(Rect(gx[i0], bar_y - half, gx[i1], bar_y + half))
-    for net in cell.outputs:
+            d.S["GatPoly"].append(Rect(d.gx[i0], bar_y - half, d.gx[i1], bar_y + half))
+    for net in d.cell.outputs:
         if net not in terms:
-            raise WardrowError(f"{name}: output {net} is not on any diffusion")
+            raise WardrowError(f"{d.name}: output {net} is not on any diffusion")
+    return terms
 
-    grid = route.Grid(r, xs, ys, m1, pad)
-    rt = route.Router(grid, terms, ports, {xi[x] for x in tx}, r.param("router_rounds", int),
-                      r.param("router_patience", int))
+
+def _logic(cell, tpl, n_row, p_row):
+    d = _Draft(cell, tpl, n_row, p_row)
+    _columns(d)
+    _diffusion(d)
+    _poly(d)
+    r = d.r
+    pad = r.up(max(r["Cnt.a"] + 2 * r["M1.c1"], r["V1.a"] + 2 * r["V1.c1"], r["M1.d"] ** (1 / 2)))
+    ys, tx = tpl.track_ys(), tpl.track_xs(d.width)
+    xs = sorted(set([s[0] for s in d.stripes] + d.gx + tx))
+    terms = _terminals(d, xs, ys)
+    grid = route.Grid(r, xs, ys, d.m1, pad)
+    slots = {xs.index(x) for x in tx}
+    rt = route.Router(grid, terms, d.ports, slots, r.param("router_rounds", int), r.param("router_patience", int))
     try:
         used = rt.run()
     except route.NoRoute as e:
-        raise _Unroutable(f"{name}: topology does not fit the row: cannot route net {e}") from None
+        raise _Unroutable(f"{d.name}: topology does not fit the row: cannot route net {e}") from None
+    return _assemble(d, grid, used, pad)
+
+
+def _assemble(d, grid, used, pad):
+    """The routed wires, notch fills, pads (poly contacts, pin landings), labels and per-net
+    Metal1 of a routed draft -> CellLayout."""
+    r, S, xs, ys, ca = d.r, d.S, grid.xs, grid.ys, d.r["Cnt.a"]
     shapes_m1 = [(grid.rects[e], net) for net, (elems, _, _) in used.items() for e in elems]
     pads = [(kind, net, (xs[nd[0]], ys[nd[1]])) for net, (_, ps, _) in used.items() for kind, nd in ps]
     pins = {net: (xs[pin[0]], ys[pin[1]]) for net, (_, _, pin) in used.items() if pin is not None}
-    shapes_m1 += _fill_notches(r, name, m1 + shapes_m1)
-    S["Metal1"] += [s for s, net in shapes_m1] + [s for s, net in m1[2:]]
-    labels = [("VSS", width / 2, 0), ("VDD", width / 2, tpl.height)]
+    shapes_m1 += _fill_notches(r, d.name, d.m1 + shapes_m1)
+    S["Metal1"] += [s for s, net in shapes_m1] + [s for s, net in d.m1[2:]]
+    labels = [("VSS", d.width / 2, 0), ("VDD", d.width / 2, d.tpl.height)]
     for kind, net, (x, y) in pads:
         S["Metal1"].append(Rect(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2))
         if kind == "gate":
             S["Cont"].append(Rect(x - ca / 2, y - ca / 2, x + ca / 2, y + ca / 2))
             pp = ca / 2 + r["Cnt.d"]
             S["GatPoly"].append(Rect(x - pp, y - pp, x + pp, y + pp))
-    for net, (x, y) in pins.items():
-        labels.append((net, x, y))
+    labels += [(net, x, y) for net, (x, y) in pins.items()]
     m1_nets = {}
-    for rect, net in m1 + shapes_m1:
+    for rect, net in d.m1 + shapes_m1:
         m1_nets.setdefault(net, []).append(rect)
     for kind, net, (x, y) in pads:
         m1_nets[net].append(Rect(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2))
     pin_shapes = {net: m1_nets[net] for net in pins}
-    return CellLayout(name, width, S, labels, pin_shapes, m1_nets)
+    return CellLayout(d.name, d.width, S, labels, pin_shapes, m1_nets)
 
 
 def _fill_notches(r, name, shapes):
