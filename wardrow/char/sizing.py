@@ -79,14 +79,20 @@ def _run(out, name, deck):
     return vals
 
 
-def pn_sweep(tpl, out):
-    wn, ln, lp = tpl.r.snap(tpl.wp_unit / tpl.pn_ratio), tpl.ln_default, tpl.lp_default
+def _inverter_sweep(sizes):
+    """(transient body, leakage instances) for inverters of `sizes` [(wn, wp, ln, lp)]: instance
+    i<k> switches on the input ramp into 50 fF; h<k> / l<k> hold the input high / low."""
     body, leak = [], []
-    for i, wp in enumerate(WP_SWEEP):
+    for i, (wn, wp, ln, lp) in enumerate(sizes):
         body += _inverter(f"i{i}", "a", wn, wp, ln, lp)
         leak += [(f"h{i}", _inverter(f"h{i}", "vdd", wn, wp, ln, lp, 0)),
                  (f"l{i}", _inverter(f"l{i}", "0", wn, wp, ln, lp, 0))]
-    tags = [f"i{i}" for i in range(len(WP_SWEEP))]
+    return body, leak, [f"i{i}" for i in range(len(sizes))]
+
+
+def pn_sweep(tpl, out):
+    wn, ln, lp = tpl.r.snap(tpl.wp_unit / tpl.pn_ratio), tpl.ln_default, tpl.lp_default
+    body, leak, tags = _inverter_sweep([(wn, wp, ln, lp) for wp in WP_SWEEP])
     tt = _run(out, "pn_tt", _deck("tt", body, tags))
     ss = _run(out, "pn_ss", _deck("ss", [], [], leak))
     rows = []
@@ -98,12 +104,10 @@ def pn_sweep(tpl, out):
 
 
 def lp_sweep(tpl, out):
+    """[(Lp, PMOS-off leakage, rise)] at ss: the leakage of the input-high instance."""
     wn, wp, ln = tpl.r.snap(tpl.wp_unit / tpl.pn_ratio), tpl.wp_unit, tpl.ln_default
-    body, leak = [], []
-    for i, lp in enumerate(LP_SWEEP):
-        body += _inverter(f"i{i}", "a", wn, wp, ln, lp)
-        leak.append((f"h{i}", _inverter(f"h{i}", "vdd", wn, wp, ln, lp, 0)))
-    ss = _run(out, "lp_ss", _deck("ss", body, [f"i{i}" for i in range(len(LP_SWEEP))], leak))
+    body, leak, tags = _inverter_sweep([(wn, wp, ln, lp) for lp in LP_SWEEP])
+    ss = _run(out, "lp_ss", _deck("ss", body, tags, leak))
     return [(lp, abs(ss[f"vh{i}#branch"]), ss[f"ri{i}"]) for i, lp in enumerate(LP_SWEEP)]
 
 
