@@ -199,7 +199,7 @@ def test_sta_guard_catches_black_box(decode, tmp_path):
 
 def test_allcells_uses_every_cell(allcells):
     placed = set(re.findall(r"^\s*- \S+ (wr33_\w+)", allcells.path(".def").read_text(), re.M))
-    assert placed == {c.name for c in CELLS} and len(placed) == 40
+    assert placed == {c.name for c in CELLS} and len(placed) == len(CELLS)
 
 
 def test_allcells_drc_clean(allcells):

@@ -1,5 +1,7 @@
 """Kit DRC (extra rules on, --no_density), kit LVS against the hand CDL, our tap check, and
 the planted faults that each must catch. Every GDS here is built into a temporary folder."""
+import re
+
 import gdstk
 import pytest
 
@@ -48,9 +50,10 @@ def test_tap_check_clean(library, rules):
 # ---- planted faults ------------------------------------------------------------------------
 
 def test_planted_lowered_rule_fails_drc(table_copy, workdir):
-    """pSD.j1 lowered below the kit value: the regenerated cells move their NMOS gates too
-    close to the substrate-tap pSD and the kit DRC must say so."""
-    set_rule(table_copy, "pSD.j1", 0.30)
+    """pSD.j1 lowered below the kit value (0.40): the regenerated cells move their NMOS gates too
+    close to the substrate-tap pSD and the kit DRC must say so. (Lowered further, to 0.35, the
+    NMOS contacts no longer reach a routing track and the generator itself refuses the cell.)"""
+    set_rule(table_copy, "pSD.j1", 0.38)
     r = Rules(table_copy)
     tpl, gen = generate_all(select(["inv_1", "nand2_1"]), r)
     gds = workdir / "fault_rule.gds"
@@ -75,7 +78,10 @@ def test_planted_uncontacted_tap_fails_tap_check(library, rules):
 def test_planted_wrong_cdl_fails_lvs(lib_gds, tmp_path):
     """LVS reads the verdict, not the exit code: a CDL with a wrong width must mismatch."""
     bad = tmp_path / "inv.cdl"
-    bad.write_text(cdl_path("wr33_inv_1").read_text().replace("w=0.6u", "w=0.8u"))
+    text = cdl_path("wr33_inv_1").read_text()
+    wrong = re.sub(r"(sg13_hv_nmos w=)([\d.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) + 0.2:g}u", text)
+    assert wrong != text, "the planted fault changed nothing"
+    bad.write_text(wrong)
     ok, _, _ = run_lvs(lib_gds, "wr33_inv_1", bad, tmp_path / "lvs")
     assert not ok
 

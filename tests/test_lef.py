@@ -3,6 +3,7 @@ GDS (a moved pin is caught), read by OpenROAD with the kit's tech LEF without wa
 import re
 import subprocess
 
+from wardrow.cells import CELLS
 from wardrow.env import kit_path, tool
 from wardrow.views.lef import OUT, check_pins, render
 
@@ -40,5 +41,5 @@ def test_openroad_reads_lef(tmp_path):
                        timeout=300)
     log = p.stdout + p.stderr
     assert p.returncode == 0, log
-    assert "created 40 library cells" in log, log
+    assert f"created {len(CELLS)} library cells" in log, log
     assert not re.search(r"\[(WARNING|ERROR)", log), log
