@@ -126,7 +126,8 @@ def test_parser_tables(corner):
         if cell.pins_in:
             assert all(v > 0 for v in d["leakage"].values()), cell.name
         assert sorted(d["caps"]) == sorted(cell.pins_in)
-        assert all(0.0005 < v < 0.1 for v in d["caps"].values()), (cell.name, d["caps"])
+        # plausible pin capacitance per unit of drive (inv_16's A is sixteen unit gates)
+        assert all(0.0005 < v / nldm.drive(cell) < 0.1 for v in d["caps"].values()), (cell.name, d["caps"])
         assert sorted(d["arcs"]) == sorted({(p, o) for p, o, _, _ in nldm.arcs_of(cell)}), cell.name
         assert recheck.table_problems(cell, corner, d) == []
         for (p, o), groups in d["arcs"].items():
