@@ -35,7 +35,7 @@ def test_rows_are_complete():
     for r in rows():
         assert all(r.values()), f"docs/unmet.md row lacks a field: {r}"
         assert re.search(r"\d", r["measured"]), f"no measured figure: {r}"
-        assert "make" in r["command"] or "python" in r["command"], f"no command: {r}"
+        assert re.search(r"`[^`]+`", r["command"]), f"no command (in backquotes): {r}"
 
 
 def test_every_qor_miss_is_listed():
