@@ -60,8 +60,8 @@ def main(argv=None):
              "deck minimum L (0.45 um NFET, 0.40 um PFET). *After*: the cell as drawn. Drive: magnitude of the "
              "output current with the output held at 1.65 V and all inputs high, then all inputs low "
              "(tt 27 C): the pull-down and pull-up of inverting cells, the reverse for buf/and3; for drive-2 and larger cells, the ratio to the drive-1 cell of the family. "
-             "Rules: see `wardrow/cells.py` (L = 0.60 um; unit widths Wn 0.60 / Wp 1.00 um, stacks not "
-             "widened; xk = k parallel fingers; buffers: stacked first stage; tie cells L 1.0 um).", "",
+             "Sizing: the one rule of `wardrow/sizing.py` (docs/template.md, docs/reports/sizing.md); "
+             "drives and stages: `wardrow/cells.py`.", "",
              "| cell | sizing rule | worst state | before (pA) | after (pA) | after/before | inputs 1: I(Y) (uA) | inputs 0: I(Y) (uA) | x drive 1 |",
              "|---|---|---|---|---|---|---|---|---|"]
     for c, b, af, st, d in rows:
