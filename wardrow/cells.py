@@ -90,36 +90,49 @@ def _devices(row):
     return [(t[i - 1].split("|")[-1], t[i], t[i + 1].split("|")[0]) for i in range(1, len(t), 2)]
 
 
-def folds(stick, k):
+def folds(stick, k, limit=128):
     """Every device as k adjacent parallel fingers (one poly bar, internal nodes shared), gate
-    columns in any order: all consistent N/P sticks, fewest diffusion breaks first."""
+    columns in any order: consistent N/P sticks, fewest diffusion breaks first (ties in
+    enumeration order), at most `limit` distinct ones. Breaks are counted from each column's end
+    nets before any stick is written out, so a 5-input cell's 122880 orders cost little."""
     import itertools
     cols = list(zip(_devices(stick[0]), _devices(stick[1])))
-    found = []
+    ends = []                                       # per column, row, flip: (first net, last net)
+    for c in cols:
+        ends.append([[(a, b if k % 2 else a), (b, a if k % 2 else b)] for a, _, b in c])
+    scored = []
     for order in itertools.permutations(range(len(cols))):
         for flips in itertools.product((0, 1), repeat=2 * len(cols)):
-            rows, breaks = [[], []], 0
-            for j, c in enumerate(order):
-                for r in (0, 1):
-                    a, g, b = cols[c][r]
-                    s, o = (a, b) if not flips[2 * j + r] else (b, a)
-                    seq = [s]
-                    for f in range(k):
-                        seq += [g, o if f % 2 == 0 else s]
-                    if rows[r]:
-                        if rows[r][-1] != seq[0]:
-                            breaks += 1
-                        rows[r] = _join(rows[r], seq)
-                    else:
-                        rows[r] = seq
-            found.append((breaks, " ".join(rows[0]), " ".join(rows[1])))
-    found.sort(key=lambda f: f[0])
+            breaks = 0
+            for r in (0, 1):
+                for j in range(1, len(order)):
+                    prev = ends[order[j - 1]][r][flips[2 * (j - 1) + r]][1]
+                    breaks += prev != ends[order[j]][r][flips[2 * j + r]][0]
+            scored.append((breaks, order, flips))
+    scored.sort(key=lambda f: f[0])
     seen, out = set(), []
-    for _, n, p in found:
-        if (n, p) not in seen:
-            seen.add((n, p))
-            out.append((n, p))
+    for _, order, flips in scored:
+        rows = _folded_rows(cols, order, flips, k)
+        if rows not in seen:
+            seen.add(rows)
+            out.append(rows)
+            if len(out) == limit:
+                break
     return out
+
+
+def _folded_rows(cols, order, flips, k):
+    """(n, p) stick text of the columns in `order`, each row of column j flipped by flips[2j + row]."""
+    rows = [[], []]
+    for j, c in enumerate(order):
+        for r in (0, 1):
+            a, g, b = cols[c][r]
+            s, o = (a, b) if not flips[2 * j + r] else (b, a)
+            seq = [s]
+            for f in range(k):
+                seq += [g, o if f % 2 == 0 else s]
+            rows[r] = _join(rows[r], seq) if rows[r] else seq
+    return " ".join(rows[0]), " ".join(rows[1])
 
 
 def chain(first, second):
