@@ -1,7 +1,7 @@
 # wardrow: 3.3 V thick-oxide standard cells for IHP SG13G2.
 #   make        build the library (GDS under build/)
 #   make test   all checks (pytest: rule table, generator, kit DRC, kit LVS, tap check, planted faults)
-#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. | libs | charcheck | bench | qor | peer-fixture | sizing | check | render CELL=wr33_inv_1 | lsweep | leakage | demo | flowutil | clean
+#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. | libs | charcheck | bench | qor | peer-fixture | sizing | release VERSION=.. | check | render CELL=wr33_inv_1 | lsweep | leakage | demo | flowutil | clean
 SHELL := /bin/bash
 PYTHON3 ?= python3
 VENV := .venv
@@ -18,7 +18,7 @@ override PDK := ihp-sg13g2
 export PDK
 export JOBS
 
-.PHONY: all lib test drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean demo flowutil libs charcheck bench qor peer-fixture sizing
+.PHONY: all lib test release drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean demo flowutil libs charcheck bench qor peer-fixture sizing
 all: lib
 
 $(VENV)/.stamp: requirements.txt
@@ -34,6 +34,12 @@ lib: preflight $(VENV)/.stamp
 
 test: preflight $(VENV)/.stamp
 	$(PY) -m pytest -q tests
+	$(PY) -m wardrow.unmet check
+
+# release: a tag v$(VERSION) and build/release/wardrow-$(VERSION).tar.gz of the views; refused
+# while docs/unmet.md holds a row
+release: preflight $(VENV)/.stamp
+	$(PY) -m wardrow.unmet release $(VERSION)
 
 drc: preflight $(VENV)/.stamp
 	$(PY) -m wardrow drc

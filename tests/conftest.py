@@ -44,3 +44,15 @@ def set_rule(path, name, value):
             f[1] = str(value)
         out.append(",".join(f))
     Path(path).write_text("\n".join(out) + "\n")
+
+
+def pytest_sessionfinish(session, exitstatus):
+    """Nothing may be skipped: a skipped, xfailed or xpassed test fails the run (figures not yet
+    met belong in docs/unmet.md, not in a skip)."""
+    reporter = session.config.pluginmanager.get_plugin("terminalreporter")
+    if reporter is None:
+        return
+    dodged = {k: len(reporter.stats.get(k, [])) for k in ("skipped", "xfailed", "xpassed")}
+    if any(dodged.values()) and session.exitstatus == 0:
+        reporter.write_line(f"wardrow: a test was skipped or xfailed ({dodged}): that fails the run", red=True)
+        session.exitstatus = 1

@@ -2,21 +2,15 @@
 import re
 from pathlib import Path
 
+import pytest
+
+from wardrow import WardrowError, unmet
+from wardrow.unmet import rows
+
 ROOT = Path(__file__).resolve().parent.parent
 UNMET = ROOT / "docs" / "unmet.md"
 QOR = ROOT / "docs" / "reports" / "qor.md"
 DEMO = ROOT / "docs" / "reports" / "demo_timing.md"
-
-
-def rows(text=None):
-    """[{issue, figure, target, measured, command}] of the table in docs/unmet.md."""
-    text = UNMET.read_text() if text is None else text
-    out = []
-    for line in text.splitlines():
-        cells = [c.strip() for c in line.strip().strip("|").split("|")]
-        if line.startswith("|") and len(cells) == 5 and cells[0] not in ("issue", "---"):
-            out.append(dict(zip(("issue", "figure", "target", "measured", "command"), cells)))
-    return out
 
 
 def qor_misses(text):
@@ -31,11 +25,35 @@ def decode_slack(text):
     return float(m.group(1))
 
 
-def test_rows_are_complete():
-    for r in rows():
-        assert all(r.values()), f"docs/unmet.md row lacks a field: {r}"
-        assert re.search(r"\d", r["measured"]), f"no measured figure: {r}"
-        assert re.search(r"`[^`]+`", r["command"]), f"no command (in backquotes): {r}"
+def test_rows_are_complete_and_commands_exist():
+    assert unmet.problems() == []
+
+
+@pytest.mark.parametrize("row, why", [
+    ("| 10 | x | <= 1 | 2 | `make no_such_target` |", "make target 'no_such_target'"),
+    ("| 10 | x | <= 1 | 2 | `python -m wardrow.nothing` |", "python module 'wardrow.nothing'"),
+    ("| 10 | x | <= 1 | 2 | `nosuchprogram --x` |", "not on PATH"),
+    ("| 10 | x | <= 1 |  | `make qor` |", "no measured"),
+    ("| 10 | x | <= 1 | none | `make qor` |", "no measured figure"),
+    ("| 10 | x | <= 1 | 2 | make qor |", "no command in backquotes"),
+])
+def test_planted_bad_rows_caught(row, why):
+    table = "| issue | figure | target | measured | command |\n|---|---|---|---|---|\n" + row + "\n"
+    found = unmet.problems(table)
+    assert len(found) == 1 and why in found[0], found
+
+
+def test_good_commands_pass():
+    for cmd in ("`make demo`", "`python -m wardrow.char.qor`", "`time taskset -c 0,1 .ci/run`"):
+        assert unmet.command_exists(cmd) == "", cmd
+
+
+def test_release_refused_while_a_row_stands(tmp_path):
+    if not rows():
+        pytest.fail("docs/unmet.md holds no row: replace this test by one that plants a row")
+    with pytest.raises(WardrowError, match="release refused: docs/unmet.md holds"):
+        unmet.release("9.9", out=tmp_path)
+    assert not list(tmp_path.iterdir())
 
 
 def test_every_qor_miss_is_listed():
@@ -65,3 +83,19 @@ def test_checks_catch_a_stale_list():
     assert rows(table) == []
     stale = table + "| 10 | qor: area | <= 0.9 | 0.85 | make qor |\n"
     assert rows(stale)[0]["figure"][5:] not in qor_misses("After:\n| area | 0.85 | 0.9 | met |\nBefore:\n")
+
+
+def test_a_skip_fails_the_run(tmp_path):
+    """conftest.py turns a skipped or xfailed test into a failed run (planted: one of each)."""
+    import os
+    import shutil
+    import subprocess
+    import sys
+    root = Path(__file__).resolve().parent.parent
+    shutil.copy(root / "tests" / "conftest.py", tmp_path / "conftest.py")
+    for kind in ("skip", "xfail"):
+        (tmp_path / "test_probe.py").write_text(f"import pytest\n\ndef test_probe():\n    pytest.{kind}('planted')\n")
+        p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(tmp_path)],
+                           cwd=tmp_path, capture_output=True, text=True,
+                           env=dict(os.environ, PYTHONPATH=str(root)))
+        assert p.returncode == 1 and "that fails the run" in p.stdout, (kind, p.stdout[-400:])
