@@ -29,8 +29,12 @@ def guarded(body):
 
 def write_text_atomic(path, text):
     """Write through a temporary file, so a failed run leaves no half-written view."""
+    write_bytes_atomic(path, text.encode())
+
+
+def write_bytes_atomic(path, data):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(path.suffix + ".tmp")
-    tmp.write_text(text)
+    tmp.write_bytes(data)
     os.replace(tmp, path)

@@ -18,11 +18,13 @@ def _when(group):
     return _name(group["when"]) if group["when"] is not None else ""
 
 
-def read(path):
-    """{cell: dict(leakage={when: nW}, cell_leakage=nW, caps={pin: pF},
+def read(path, cells=None):
+    """{cell: dict(leakage={when: value}, cell_leakage=value, area=um2, caps={pin: pF},
     arcs={(pin, out): {when: {table: (index_1, index_2, values 2-D array)}}} ("" for the
     unconditional group), sdf_cond={(pin, out): {when: sdf_cond}},
-    power={(pin, out): [when of every internal_power group]})}."""
+    power={(pin, out): [when of every internal_power group]},
+    energy={(pin, out): {when: {"rise_power" | "fall_power": table}}})}, in the file's own
+    units; `cells` (names) restricts it to those cells (another library's sequential cells)."""
     from liberty.parser import parse_liberty
     path = Path(path)
     if not path.is_file():
@@ -32,31 +34,43 @@ def read(path):
     except Exception as e:                          # the parser raises its own types
         raise WardrowError(f"{path}: not readable as Liberty: {e}") from None
     templates = {_name(t.args[0]): (t.get_array("index_1")[0], t.get_array("index_2")[0])
-                 for t in lib.get_groups("lu_table_template")}
-    cells = {}
-    for c in lib.get_groups("cell"):
-        d = dict(leakage={}, cell_leakage=float(c["cell_leakage_power"]), caps={}, arcs={}, sdf_cond={}, power={})
-        for lk in c.get_groups("leakage_power"):
-            d["leakage"][_when(lk)] = float(lk["value"])
-        for p in c.get_groups("pin"):
-            pin = _name(p.args[0])
-            if str(p["direction"]) == "input":
-                d["caps"][pin] = float(p["capacitance"])
-            for t in p.get_groups("timing"):
-                key, w = (_name(t["related_pin"]), pin), _when(t)
-                if w in d["arcs"].setdefault(key, {}):
-                    raise WardrowError(f"{path}: {_name(c.args[0])} {key[0]}->{pin}: two timing groups "
-                                       f"with when \"{w}\"")
-                d["arcs"][key][w] = {n: _table(t.get_group(n), templates) for n in TABLES}
-                d["sdf_cond"].setdefault(key, {})[w] = _name(t["sdf_cond"]) if t["sdf_cond"] is not None else ""
-            for g in p.get_groups("internal_power"):
-                d["power"].setdefault((_name(g["related_pin"]), pin), []).append(_when(g))
-        cells[_name(c.args[0])] = d
-    return cells
+                 for t in lib.get_groups("lu_table_template") + lib.get_groups("power_lut_template")
+                 if t["index_2"] is not None}
+    return {_name(c.args[0]): _cell(c, templates, path) for c in lib.get_groups("cell")
+            if cells is None or _name(c.args[0]) in cells}
+
+
+def _cell(c, templates, path):
+    d = dict(leakage={}, cell_leakage=float(c["cell_leakage_power"]), area=float(c["area"]), caps={},
+             arcs={}, sdf_cond={}, power={}, energy={})
+    for lk in c.get_groups("leakage_power"):
+        d["leakage"][_when(lk)] = float(lk["value"])
+    for p in c.get_groups("pin"):
+        pin = _name(p.args[0])
+        if _name(p["direction"]) == "input":
+            d["caps"][pin] = float(p["capacitance"])
+        for t in p.get_groups("timing"):
+            key, w = (_name(t["related_pin"]), pin), _when(t)
+            if w in d["arcs"].setdefault(key, {}):
+                raise WardrowError(f"{path}: {_name(c.args[0])} {key[0]}->{pin}: two timing groups "
+                                   f"with when \"{w}\"")
+            d["arcs"][key][w] = {n: _table(t.get_group(n), templates) for n in TABLES}
+            d["sdf_cond"].setdefault(key, {})[w] = _name(t["sdf_cond"]) if t["sdf_cond"] is not None else ""
+        for g in p.get_groups("internal_power"):
+            key = (_name(g["related_pin"]), pin)
+            d["power"].setdefault(key, []).append(_when(g))
+            d["energy"].setdefault(key, {})[_when(g)] = {n: _table(g.get_group(n), templates)
+                                                         for n in ("rise_power", "fall_power")}
+    return d
 
 
 def _table(g, templates):
+    """(index_1, index_2, values) of a table group; its own indices override the template's."""
     i1, i2 = templates[_name(g.args[0])]
+    if g["index_1"] is not None:
+        i1 = g.get_array("index_1")[0]
+    if g["index_2"] is not None:
+        i2 = g.get_array("index_2")[0]
     return np.array(i1), np.array(i2), np.array(g.get_array("values"))
 
 
