@@ -1,7 +1,7 @@
 # wardrow: 3.3 V thick-oxide standard cells for IHP SG13G2.
 #   make        build the library (GDS under build/)
 #   make test   all checks (pytest: rule table, generator, kit DRC, kit LVS, tap check, planted faults)
-#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. | libs | charcheck | bench | qor | peer-fixture | sizing | check | render CELL=wr33_inv_1 | lsweep | leakage | demo | flowutil | clean
+#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. | libs | charcheck | bench | qor | peer-fixture | sizing | check | render CELL=wr33_inv_1 | lsweep | leakage | datasheets [FF125=lib/wr33_ff_3p63v_125c.lib] | demo | flowutil | clean
 SHELL := /bin/bash
 PYTHON3 ?= python3
 VENV := .venv
@@ -18,6 +18,7 @@ override PDK := ihp-sg13g2
 export PDK
 export JOBS
 
+.PHONY: datasheets
 .PHONY: all lib test drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean demo flowutil libs charcheck bench qor peer-fixture sizing
 all: lib
 
@@ -67,6 +68,12 @@ render: preflight $(VENV)/.stamp
 	$(PY) -m wardrow render $(CELL) --png $(or $(PNG),build/$(CELL).png)
 lsweep: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.char.lsweep build/lsweep docs/reports/l_sweep.md
+
+# Datasheets (issue 11): pages, pictures, docs/comparison.md and docs/library.md from the committed
+# Liberty, LEF and CDL and the GDS just built; one-page PDFs into build/datasheets/. FF125=<Liberty>
+# adds the fast-hot corner and writes everything under build/datasheets/ instead (docs/library.md).
+datasheets: lib
+	$(PY) -m wardrow.datasheet --gds build/gds/wardrow33.gds $(if $(FF125),--ff125 $(FF125) --out build/datasheets/docs)
 
 sizing: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.char.sizing docs/reports/sizing.md --jobs $(JOBS)

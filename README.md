@@ -44,6 +44,7 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 | `make flowutil` | core sizing proof: the ~4000 um2 `tests/cases/flow_util.v` block at utilisation 0.78 and 0.85 through the flow, DRC and LVS; writes `docs/reports/flow_util.md` (about 6 min) |
 | `make check` | all of the above checks |
 | `make render CELL=wr33_inv_1` | PNG of a cell (KLayout) |
+| `make datasheets` | one page per cell `docs/datasheets/<cell>.md` (function, truth table with leakage per state, CDL transistors, KLayout picture in the kit's colours, size, pin C, delay/transition/energy at tt 27 C and ss 125 C, worst-state leakage at 125 C on top; all from the committed Liberty, LEF and CDL), `docs/comparison.md` (beside the kit's 1.2 V `sg13g2_stdcell`), `docs/library.md`, and a one-page PDF per cell in `build/datasheets/`; `FF125=lib/wr33_ff_3p63v_125c.lib` adds the fast-hot corner and writes under `build/datasheets/` only (`docs/library.md` says why) |
 | `make lsweep` | channel-length sweep, writes `docs/reports/l_sweep.md` |
 | `make sizing` | the sizing study behind the rule (P/N ratio, PMOS length, stack gains; kit models), writes `docs/reports/sizing.md` |
 | `make leakage` | leakage and drive per cell (hand CDL, kit models), writes `docs/reports/leakage.md` |
