@@ -46,6 +46,27 @@ def set_rule(path, name, value):
     Path(path).write_text("\n".join(out) + "\n")
 
 
+PLANTED = []                     # (fault, check, caught) of every planted-fault test run
+
+
+@pytest.fixture
+def planted():
+    """planted(fault, check, caught) records one planted fault for the CI log (printed at the
+    end of the run, one line each) and returns `caught`, for the test to assert."""
+    def record(fault, check, caught):
+        PLANTED.append((fault, check, bool(caught)))
+        return bool(caught)
+    return record
+
+
+def pytest_terminal_summary(terminalreporter):
+    if PLANTED:
+        terminalreporter.write_sep("=", f"planted faults: {len(PLANTED)}")
+        for fault, check, caught in PLANTED:
+            terminalreporter.write_line(f"planted fault: {fault} | check: {check} | "
+                                        f"{'caught' if caught else 'NOT CAUGHT'}")
+
+
 def pytest_sessionfinish(session, exitstatus):
     """Nothing may be skipped: a skipped, xfailed or xpassed test fails the run (figures not yet
     met belong in docs/unmet.md, not in a skip)."""
