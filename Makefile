@@ -56,7 +56,7 @@ verilog: preflight $(VENV)/.stamp
 lef: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.views.lef lib/wr33.lef
 # Liberty: `make char CORNER=ff_3p63v_125c` (any corner by name, several allowed); `make libs`
-# regenerates the committed corners; `make charcheck` re-simulates them; `make bench` times one corner.
+# regenerates the committed corners; `make charcheck` re-simulates every arc and checks their integrity; `make bench` times one corner.
 LIB_CORNERS := tt_3p30v_27c tt_3p30v_125c ss_2p97v_125c ff_3p63v_m40c
 char: preflight $(VENV)/.stamp
 	@test -n "$(CORNER)" || { echo "wardrow: error: give CORNER=<name>, e.g. CORNER=tt_3p30v_27c"; exit 2; }
@@ -64,7 +64,8 @@ char: preflight $(VENV)/.stamp
 libs: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.char.liberty $(LIB_CORNERS) --out lib --jobs $(JOBS)
 charcheck: preflight $(VENV)/.stamp
-	$(PY) -m wardrow.char.recheck $(foreach c,$(LIB_CORNERS),lib/wr33_$(c).lib) --jobs $(JOBS)
+	$(PY) -m wardrow.char.recheck $(foreach c,$(LIB_CORNERS),lib/wr33_$(c).lib) --jobs $(JOBS) --build build/recheck
+	$(PY) -m wardrow.char.integrity $(foreach c,$(LIB_CORNERS),lib/wr33_$(c).lib) --netlists build/recheck/extract
 bench: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.char.bench $(or $(CORNER),tt_3p30v_27c) --jobs 2 4
 check: preflight $(VENV)/.stamp

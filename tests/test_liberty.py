@@ -1,15 +1,20 @@
-"""Liberty per corner from the extracted cells (wardrow.char.liberty), issue 5:
-- every committed corner is regenerated here and must equal the committed file byte for byte;
+"""Liberty per corner from the extracted cells (wardrow.char.liberty), issues 5 and 13:
+- integrity (wardrow.char.integrity) of every committed corner: functions against the description
+  and the Verilog model, area against the LEF, pins, arcs and their groups, monotonic tables,
+  and its provenance: unedited since characterization, characterized by today's characterizer,
+  models and ngspice on today's extracted netlists (extracted here). Characterization is
+  deterministic, so this proves what regenerating all four corners (45 min on 2 cores) proved;
+- a sample of cells is characterized afresh and must equal its committed text byte for byte;
 - OpenSTA reads every committed Liberty without a warning and times a small netlist; through a
   multi-state arc (a21oi B1) its max delay is the default (worst-state) group's and its min
   delay the best state's;
-- liberty-parser reads it back: 7 x 7 tables, a leakage entry per input state, sane capacitances,
-  one timing group per sensitizing side state (when, sdf_cond) plus the worst-state default;
-- re-simulation (wardrow.char.recheck): every side state of one arc per cell at an off-grid point
-  within 10 % of its group's interpolation, the default within 10 % of the worst state, every
-  leakage entry within 10 % of an independent bench;
-- planted faults (one leakage entry halved, one delay halved, one per-state entry above its
-  default) are caught by that re-check;
+- liberty-parser reads it back: 7 x 7 tables, a leakage entry per input state, sane capacitances;
+- re-simulation (wardrow.char.recheck): every arc of every cell in every side state at an
+  off-grid point and at a table edge within 10 % of its group, the default within 10 % of the
+  worst state, every leakage entry within 10 % of an independent bench;
+- planted faults, each caught by the check that should catch it: a leakage entry halved
+  (re-simulation), a delay halved at a point the re-simulation does not read, a wrong function,
+  a wrong area, a per-state entry above its default (integrity);
 - a point that cannot be measured stops the run naming cell, arc, corner and grid point, and no
   Liberty is written."""
 import os
@@ -21,38 +26,50 @@ import pytest
 
 from wardrow import ROOT, WardrowError
 from wardrow.cells import CELLS, by_name
-from wardrow.char import libread, liberty, nldm, recheck
+from wardrow.char import integrity, libread, liberty, nldm, recheck
+from wardrow.gds import write_library
+from wardrow.verify.extract import extract_many
 
 COMMITTED = ("tt_3p30v_27c", "tt_3p30v_125c", "ss_2p97v_125c", "ff_3p63v_m40c")
 LIB = ROOT / "lib"
 CASES = ROOT / "tests" / "cases"
 JOBS = int(os.environ.get("JOBS", "2"))
 STA_BAD = re.compile(r"warning|error|not found|black box|no table models|table template", re.I)
+SAMPLE = ("wr33_inv_1", "wr33_a21oi_1", "wr33_nor3_1")     # one, several and a stack of side states
 
 
 @pytest.fixture(scope="session")
-def regenerated(tmp_path_factory):
-    """All committed corners characterized afresh: (build folder, {corner: path})."""
-    root = tmp_path_factory.mktemp("liberty")
-    paths, dt = liberty.characterize(COMMITTED, None, root / "lib", root / "build", jobs=JOBS,
-                                     progress=lambda m: print(m, flush=True))
-    print(f"characterized {len(COMMITTED)} corners in {dt:.1f} s")
-    return root / "build", paths
-
-
-@pytest.fixture(scope="session")
-def netlists(regenerated):
-    build, _ = regenerated
-    return {c.name: build / "extract" / c.name / f"{c.name}.spice" for c in CELLS}
+def netlists(library, rules, workdir):
+    """{cell: extracted .spice} of every cell, extracted here."""
+    _, gen = library
+    gds = write_library(workdir / "liberty_extract.gds", [g for _, _, g in gen.values()], rules)
+    return extract_many(gds, [c.name for c in CELLS], workdir / "liberty_extract", jobs=JOBS, progress=None)
 
 
 @pytest.mark.parametrize("corner", COMMITTED)
-def test_committed_equals_regenerated(regenerated, corner):
-    _, paths = regenerated
-    new, old = paths[corner].read_text().splitlines(), (LIB / f"wr33_{corner}.lib").read_text().splitlines()
-    diff = [(k + 1, a, b) for k, (a, b) in enumerate(zip(old, new)) if a != b]
-    assert len(old) == len(new) and not diff, \
-        f"lib/wr33_{corner}.lib is stale (run make char CORNER={corner}); first differences: {diff[:3]}"
+def test_integrity_committed(corner, netlists):
+    texts = {c: p.read_text() for c, p in netlists.items()}
+    bad = integrity.check(LIB / f"wr33_{corner}.lib", netlists=texts)
+    assert not bad, "\n".join(bad[:20])
+
+
+def _cell_text(text, name):
+    a, b = _cell_block(text, name)
+    return text[a:b]
+
+
+def test_sample_regenerates_identically(tmp_path):
+    """Characterization is deterministic and today's run gives the committed bytes: the sample
+    cells at the typical corner, afresh, equal their committed blocks and netlist digests."""
+    corner = COMMITTED[0]
+    paths, dt = liberty.characterize(corner, list(SAMPLE), tmp_path / "lib", tmp_path / "build", jobs=JOBS,
+                                     progress=lambda m: print(m, flush=True))
+    print(f"characterized {len(SAMPLE)} cells in {dt:.1f} s")
+    new, old = paths[corner].read_text(), (LIB / f"wr33_{corner}.lib").read_text()
+    for c in SAMPLE:
+        assert _cell_text(new, c) == _cell_text(old, c), f"{c}: lib/wr33_{corner}.lib is stale (make libs)"
+        line = re.search(rf"^/\* wardrow netlist {c} \w+ \*/$", new, re.M).group(0)
+        assert line in old, f"{c}: netlist digest {line} not in the committed Liberty"
 
 
 def run_sta(tmp_path, lib, body):
@@ -129,7 +146,6 @@ def test_parser_tables(corner):
         # plausible pin capacitance per unit of drive (inv_16's A is sixteen unit gates)
         assert all(0.0005 < v / nldm.drive(cell) < 0.1 for v in d["caps"].values()), (cell.name, d["caps"])
         assert sorted(d["arcs"]) == sorted({(p, o) for p, o, _, _ in nldm.arcs_of(cell)}), cell.name
-        assert recheck.table_problems(cell, corner, d) == []
         for (p, o), groups in d["arcs"].items():
             for w, tabs in groups.items():
                 for n, (_, _, v) in tabs.items():
@@ -182,24 +198,63 @@ def plant(text, cell, anchor, row, col, factor=0.5):
     return text[:s] + ", ".join(vals) + text[e:]
 
 
-@pytest.mark.parametrize("fault", ["leakage", "delay"])
-def test_planted_fault_caught(fault, netlists, tmp_path):
-    corner = COMMITTED[0]
-    text = (LIB / f"wr33_{corner}.lib").read_text()
-    cell = by_name(CELL)
-    pin = recheck.checked_arc(cell)[0]                    # the arc the re-check simulates
-    if fault == "leakage":
-        bad_text = plant(text, CELL, 'when : "A&B"', None, None)
-    else:
-        _, _, (i, j) = recheck.off_grid(cell)
-        bad_text = plant(text, CELL, f'related_pin : "{pin}"', i, j)   # cell_rise, largest weight
-    assert bad_text != text
-    path = tmp_path / f"wr33_{corner}.lib"
+def _planted_copy(tmp_path, bad_text, text):
+    assert bad_text != text, "the planted fault changed nothing"
+    path = tmp_path / f"wr33_{COMMITTED[0]}.lib"
     path.write_text(bad_text)
+    return path
+
+
+def test_planted_leakage_halved_caught_by_recheck(netlists, tmp_path, planted):
+    text = (LIB / f"wr33_{COMMITTED[0]}.lib").read_text()
+    path = _planted_copy(tmp_path, plant(text, CELL, 'when : "A&B"', None, None), text)
     bad = recheck.recheck([path], [CELL], build=tmp_path / "b", jobs=1, netlists=netlists, progress=print)
-    want = "leakage when \"A&B\"" if fault == "leakage" else f"{pin}->Y cell_rise"
-    assert any(want in b for b in bad), bad
-    assert len(bad) == 1, bad
+    assert planted(f"{CELL} leakage when A&B halved", "re-simulation (make charcheck)",
+                   len(bad) == 1 and 'leakage when "A&B"' in bad[0]), bad
+
+
+def _integrity(tmp_path, bad_text, text, cell):
+    return integrity.check(_planted_copy(tmp_path, bad_text, text), cells=[cell])
+
+
+def test_planted_delay_halved_off_the_resimulated_points(tmp_path, planted):
+    """cell_rise of nand2_1 A->Y halved at a grid point neither re-simulated point reads (the
+    off-grid point's four neighbours, the edge point): integrity's monotonic check catches it."""
+    text = (LIB / f"wr33_{COMMITTED[0]}.lib").read_text()
+    cell = by_name(CELL)
+    i, j = 5, 2
+    _, _, (oi, oj) = recheck.off_grid(cell)
+    assert (i, j) not in [(oi + a, oj + b) for a in (0, 1) for b in (0, 1)] + [(0, len(nldm.LOADS_PF_X1) - 1)]
+    bad = _integrity(tmp_path, plant(text, CELL, 'related_pin : "A"', i, j), text, CELL)
+    assert planted(f"{CELL} A->Y cell_rise[{i}][{j}] halved", "Liberty integrity (monotonic)",
+                   any("A->Y cell_rise" in b and "never faster" in b for b in bad)), bad
+
+
+def test_planted_wrong_function_caught(tmp_path, planted):
+    text = (LIB / f"wr33_{COMMITTED[0]}.lib").read_text()
+    a, b = _cell_block(text, CELL)
+    bad_text = text[:a] + text[a:b].replace('function : "!(A&B)"', 'function : "!(A|B)"') + text[b:]
+    bad = _integrity(tmp_path, bad_text, text, CELL)
+    assert planted(f"{CELL} function !(A&B) written as !(A|B)", "Liberty integrity (function)",
+                   any("Liberty function of Y" in x for x in bad)), bad
+
+
+def test_planted_wrong_area_caught(tmp_path, planted):
+    text = (LIB / f"wr33_{COMMITTED[0]}.lib").read_text()
+    a, b = _cell_block(text, CELL)
+    bad_text = text[:a] + re.sub(r"area : ([\d.]+) ;", lambda m: f"area : {float(m.group(1)) * 1.1:g} ;",
+                                 text[a:b], count=1) + text[b:]
+    bad = _integrity(tmp_path, bad_text, text, CELL)
+    assert planted(f"{CELL} area x 1.1", "Liberty integrity (area = LEF SIZE)",
+                   any("LEF SIZE" in x for x in bad)), bad
+
+
+def test_wrong_verilog_function_caught():
+    verilog = integrity.verilog_functions((LIB / "wr33.v").read_text())
+    verilog["wr33_a21oi_1"]["Y"] = "!((A1&B1)|A2)"
+    entry = libread.read(LIB / f"wr33_{COMMITTED[0]}.lib", cells=["wr33_a21oi_1"])["wr33_a21oi_1"]
+    bad = integrity.function_problems(by_name("wr33_a21oi_1"), COMMITTED[0], entry, verilog)
+    assert len(bad) == 1 and "Verilog function of Y" in bad[0], bad
 
 
 def test_stuck_output_names_cell_arc_corner_point(netlists, tmp_path):
@@ -233,14 +288,19 @@ def test_unknown_corner_is_one_line_error():
         liberty.characterize("tt_9v", ["wr33_inv_1"])
 
 
-def test_planted_state_above_default_caught(netlists, tmp_path):
-    """One entry of a non-first state's cell_rise doubled (a grid corner far from the re-check's
-    off-grid point): the default group is no longer the worst, and the re-check says so."""
-    corner, cell = COMMITTED[0], "wr33_a21oi_1"
-    text = (LIB / f"wr33_{corner}.lib").read_text()
-    bad_text = plant(text, cell, 'when : "A1&!A2" ;', 0, 0, factor=2.0)     # B1->Y, third state
-    assert bad_text != text
-    path = tmp_path / f"wr33_{corner}.lib"
-    path.write_text(bad_text)
-    bad = recheck.recheck([path], [cell], build=tmp_path / "b", jobs=1, netlists=netlists, progress=print)
-    assert len(bad) == 1 and "B1->Y cell_rise: the default group is not the worst state at point [0][0]" in bad[0], bad
+def test_planted_state_above_default_caught(tmp_path, planted):
+    """One entry of a non-first state's cell_rise doubled: the default group is no longer the
+    worst, and the integrity check says so."""
+    cell = "wr33_a21oi_1"
+    text = (LIB / f"wr33_{COMMITTED[0]}.lib").read_text()
+    bad = _integrity(tmp_path, plant(text, cell, 'when : "A1&!A2" ;', 0, 0, factor=2.0), text, cell)
+    assert planted(f"{cell} B1->Y when A1&!A2 cell_rise[0][0] doubled", "Liberty integrity (default = worst)",
+                   any("B1->Y cell_rise: the default group is not the worst state at point [0][0]" in b
+                       for b in bad)), bad
+
+
+def test_planted_edit_caught_by_provenance(tmp_path):
+    """Any edit after characterization, even one no physics check sees, breaks the content digest."""
+    text = (LIB / f"wr33_{COMMITTED[0]}.lib").read_text()
+    bad = _integrity(tmp_path, plant(text, CELL, 'related_pin : "A"', 3, 3, factor=1.01), text, CELL)
+    assert bad == [f"wr33_{COMMITTED[0]}.lib: edited after characterization (content digest does not match)"], bad

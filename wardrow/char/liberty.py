@@ -3,7 +3,8 @@
 Usage: python -m wardrow.char.liberty CORNER... [--out lib/] [--jobs N] [--cells ...] [--build DIR]
 writes <out>/wr33_<CORNER>.lib (atomically) for each corner. Steps: generate the layouts, write one GDS, extract
 every cell with Magic (wardrow.verify.extract.extract_many), then per cell one ngspice process for
-leakage and one per timing arc and side state (jobs in parallel), then the jinja2 template wardrow/views/templates/liberty.lib.j2."""
+leakage and one per timing arc and side state (jobs in parallel), then the jinja2 template
+wardrow/views/templates/liberty.lib.j2, and at the end the provenance trailer (wardrow.char.provenance: digests of the characterizer, the models, every netlist)."""
 import argparse
 import os
 import sys
@@ -16,7 +17,7 @@ import jinja2
 
 from .. import ROOT, WardrowError
 from ..cli import exit_code, write_text_atomic
-from . import nldm
+from . import nldm, provenance
 
 CORNERS = {                       # name -> (kit model section, VDD, temp C)
     "tt_3p30v_27c": ("tt", 3.30, 27),
@@ -210,7 +211,8 @@ def characterize(corners, names=None, out="lib", build=None, jobs=2, progress=pr
     paths = {}
     for corner in corners:
         paths[corner] = Path(out) / f"{LIB_PREFIX}{corner}.lib"
-        write_text_atomic(paths[corner], render(corner, cells, areas, {n: results[(corner, n)] for n in areas}))
+        body = render(corner, cells, areas, {n: results[(corner, n)] for n in areas})
+        write_text_atomic(paths[corner], provenance.trailer(body, {n: Path(p).read_text() for n, p in nets.items()}))
     return paths, time.time() - t0
 
 

@@ -22,7 +22,8 @@ def read(path, cells=None):
     """{cell: dict(leakage={when: value}, cell_leakage=value, area=um2, caps={pin: pF},
     arcs={(pin, out): {when: {table: (index_1, index_2, values 2-D array)}}} ("" for the
     unconditional group), sdf_cond={(pin, out): {when: sdf_cond}},
-    power={(pin, out): [when of every internal_power group]},
+    power={(pin, out): [when of every internal_power group]}, pins={pin: direction},
+    functions={output: function}, sense={(pin, out): {when: timing_sense}},
     energy={(pin, out): {when: {"rise_power" | "fall_power": table}}})}, in the file's own
     units; `cells` (names) restricts it to those cells (another library's sequential cells)."""
     from liberty.parser import parse_liberty
@@ -42,11 +43,14 @@ def read(path, cells=None):
 
 def _cell(c, templates, path):
     d = dict(leakage={}, cell_leakage=float(c["cell_leakage_power"]), area=float(c["area"]), caps={},
-             arcs={}, sdf_cond={}, power={}, energy={})
+             arcs={}, sdf_cond={}, power={}, energy={}, pins={}, functions={}, sense={})
     for lk in c.get_groups("leakage_power"):
         d["leakage"][_when(lk)] = float(lk["value"])
     for p in c.get_groups("pin"):
         pin = _name(p.args[0])
+        d["pins"][pin] = _name(p["direction"])
+        if p["function"] is not None:
+            d["functions"][pin] = _name(p["function"])
         if _name(p["direction"]) == "input":
             d["caps"][pin] = float(p["capacitance"])
         for t in p.get_groups("timing"):
@@ -56,6 +60,7 @@ def _cell(c, templates, path):
                                    f"with when \"{w}\"")
             d["arcs"][key][w] = {n: _table(t.get_group(n), templates) for n in TABLES}
             d["sdf_cond"].setdefault(key, {})[w] = _name(t["sdf_cond"]) if t["sdf_cond"] is not None else ""
+            d["sense"].setdefault(key, {})[w] = _name(t["timing_sense"])
         for g in p.get_groups("internal_power"):
             key = (_name(g["related_pin"]), pin)
             d["power"].setdefault(key, []).append(_when(g))

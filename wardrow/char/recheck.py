@@ -1,17 +1,15 @@
-"""Re-simulate a Liberty file against the extracted cells, and check its per-state arcs.
+"""Re-simulate a Liberty file against the extracted cells.
 
-Timing: for every cell one arc (the last with several sensitizing side states, else the last) in
-EVERY side state, at an off-grid point (input transition and load 30 % of the way into a grid
-interval): each state's simulated cell_rise, cell_fall, rise/fall_transition must land within TOL
-of its own timing group's bilinear interpolation (the `when` group; the unconditional one for an
-arc with one state), and the default (unconditional) group of a multi-state arc within TOL of the
-worst simulated state.
-Tables: every arc has exactly one timing group per sensitizing state (`when`, `sdf_cond` the same
-condition) plus, when it has several, an unconditional group equal point by point to the largest
-value over its states in every table (the default is the worst); internal_power one group per
-state (`when`), one unconditional group for a single-state arc.
+Timing: EVERY arc of every cell in EVERY sensitizing side state, at two points: one off the grid
+(input transition and load 30 % of the way into a grid interval, read by bilinear interpolation)
+and one at the table's edge (the smallest input transition at the largest load, a grid point):
+each state's simulated cell_rise, cell_fall, rise/fall_transition must land within TOL of its own
+timing group (the `when` group; the unconditional one for an arc with one state), and the
+default (unconditional) group of a multi-state arc within TOL of the worst simulated state.
 Leakage: every entry (`when`) within TOL of a second bench: the same cell with VDD (not VSS) at
 the simulator's ground, the current read on VDD.
+What needs no simulation (functions, area, pins, arcs and groups, monotonic tables, provenance)
+is wardrow.char.integrity.
 
 Usage: python -m wardrow.char.recheck LIB... [--jobs N] [--cells ...] [--build DIR]
 Exit 1 and one line per problem when any entry is off."""
@@ -21,16 +19,17 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
 
 from .. import WardrowError
 from ..cli import exit_code
 from . import libread, nldm
-from .liberty import CORNERS, sdf_cond, when
+from .integrity import state_groups
+from .liberty import CORNERS, when
 
 TOL = 0.10
 FRACTION = 0.3                       # position of the off-grid point inside its grid interval
 INTERVAL = (2, 3)                    # slew interval index, load interval index
+EDGE = (0, -1)                       # the table-edge point: smallest input transition, largest load
 
 
 def off_grid(cell):
@@ -49,93 +48,50 @@ def _off(a, b, kind):
     return rel > TOL
 
 
-def state_groups(cell):
-    """{(pin, out): [(arc index into nldm.arcs_of, when)]}: "" when the arc has one state."""
-    todo = nldm.arcs_of(cell)
-    out = {}
-    for k, (pin, out_pin, side, _) in enumerate(todo):
-        out.setdefault((pin, out_pin), []).append((k, when(list(side), list(side.values()))))
-    return {key: [(k, w if len(g) > 1 else "") for k, w in g] for key, g in out.items()}
+def points(cell):
+    """[(slew ns, load pF)]: the off-grid point, then the table-edge point."""
+    slew, load, _ = off_grid(cell)
+    return [(slew, load), (nldm.SLEWS_NS[EDGE[0]], nldm.loads_pf(cell)[EDGE[1]])]
 
 
-def checked_arc(cell):
-    """The (pin, out) the re-check simulates: the last with several states, else the last arc."""
-    groups = state_groups(cell)
-    multi = [key for key, g in groups.items() if len(g) > 1]
-    return (multi or list(groups))[-1] if groups else None
-
-
-def table_problems(cell, corner, entry):
-    """Groups of every arc against its sensitizing states; the default is the worst state."""
+def arc_problems(cell, netlist, corner, key, states, groups, run_dir):
+    """Every state of the arc `key` simulated (one ngspice process) at points(cell) against its
+    own group; the default group against the worst simulated state."""
+    section, vdd, temp = CORNERS[corner]
+    pts = points(cell)
+    r = nldm.timing(cell, netlist, corner, section, vdd, temp, run_dir, pts, arc_ids=[k for k, _ in states])
     bad = []
-    for (pin, out), g in state_groups(cell).items():
-        at = f"{cell.name} {corner}: {pin}->{out}"
-        groups, whens = entry["arcs"].get((pin, out), {}), [w for _, w in g]
-        want = sorted(set(whens) | ({""} if len(g) > 1 else set()))
-        if sorted(groups) != want:
-            bad.append(f"{at}: timing groups when {sorted(groups)}, sensitizing states {want}")
-            continue
-        for k, w in g:
-            side, got = nldm.arcs_of(cell)[k][2], entry["sdf_cond"][(pin, out)][w]
-            if got != (sdf_cond(list(side), list(side.values())) if w else ""):
-                bad.append(f"{at}: sdf_cond \"{got}\" does not match when \"{w}\"")
-        if sorted(entry["power"].get((pin, out), [])) != sorted(whens):
-            bad.append(f"{at}: internal_power groups when {entry['power'].get((pin, out))}, states {whens}")
-        if len(g) > 1:
-            bad += worst_problems(at, groups)
-    return bad
-
-
-def worst_problems(at, groups):
-    """The default group must equal, point by point, the largest value over the state groups."""
-    bad = []
-    for n in libread.TABLES:
-        worst = np.max([t[n][2] for w, t in groups.items() if w], axis=0)
-        default = groups[""][n][2]
-        off = np.argwhere(default != worst)
-        if len(off):
-            i, j = off[0]
-            bad.append(f"{at} {n}: the default group is not the worst state at point [{i}][{j}]: "
-                       f"default {default[i, j]:.6g} ns, worst state {worst[i, j]:.6g} ns")
+    for n, (slew, load) in enumerate(pts):
+        sims = {w: {"cell_rise": r[(k, n)]["delay"]["r"], "cell_fall": r[(k, n)]["delay"]["f"],
+                    "rise_transition": r[(k, n)]["transition"]["r"],
+                    "fall_transition": r[(k, n)]["transition"]["f"]} for k, w in states}
+        named = {w: f"{key[0]}->{key[1]}" + (f" when \"{w}\"" if w else "") for w in sims}
+        if len(states) > 1:
+            sims[""] = {t: max(s[t] for s in sims.values()) for t in libread.TABLES}
+            named[""] = f"{key[0]}->{key[1]} default"
+        for w, sim in sims.items():
+            if w not in groups:
+                bad.append(f"{cell.name} {corner}: no timing group {named[w]} in the Liberty")
+                continue
+            for t, v in sim.items():
+                lib = libread.interpolate(groups[w][t], slew, load)
+                if _off(v, lib, "timing"):
+                    bad.append(f"{cell.name} {corner}: {named[w]} {t} at {nldm.point_text(slew, load)}: "
+                               f"table {lib:.4g} ns, simulated {v:.4g} ns")
     return bad
 
 
 def timing_problems(cell, netlist, corner, entry, run_dir):
-    """Every state of checked_arc(cell) simulated at the off-grid point against its own group;
-    the default group against the worst simulated state."""
-    key = checked_arc(cell)
-    if key is None:
-        return []
-    section, vdd, temp = CORNERS[corner]
-    slew, load, _ = off_grid(cell)
-    g = state_groups(cell)[key]
-    groups = entry["arcs"].get(key, {})
-    r = nldm.timing(cell, netlist, corner, section, vdd, temp, Path(run_dir) / "timing", [(slew, load)],
-                    arc_ids=[k for k, _ in g])
-    sims = {w: {"cell_rise": r[(k, 0)]["delay"]["r"], "cell_fall": r[(k, 0)]["delay"]["f"],
-                "rise_transition": r[(k, 0)]["transition"]["r"], "fall_transition": r[(k, 0)]["transition"]["f"]}
-            for k, w in g}
-    named = {w: f"{key[0]}->{key[1]}" + (f" when \"{w}\"" if w else "") for w in sims}
-    if len(g) > 1:                           # the default group against the worst state
-        sims[""] = {n: max(s[n] for s in sims.values()) for n in libread.TABLES}
-        named[""] = f"{key[0]}->{key[1]} default"
-    bad = []
-    for w, sim in sims.items():
-        if w not in groups:
-            bad.append(f"{cell.name} {corner}: no timing group {named[w]} in the Liberty")
-            continue
-        for n, v in sim.items():
-            t = libread.interpolate(groups[w][n], slew, load)
-            if _off(v, t, "timing"):
-                bad.append(f"{cell.name} {corner}: {named[w]} {n} at {nldm.point_text(slew, load)}: "
-                           f"table {t:.4g} ns, simulated {v:.4g} ns")
-    return bad
+    """arc_problems of every arc of the cell."""
+    return [b for k, (key, states) in enumerate(state_groups(cell).items())
+            for b in arc_problems(cell, netlist, corner, key, states, entry["arcs"].get(key, {}),
+                                  Path(run_dir) / f"timing{k}")]
 
 
 def check_cell(cell, netlist, corner, entry, run_dir):
     """Problems (strings) of one cell's Liberty `entry` (libread.read()[cell]) at `corner`."""
     section, vdd, temp = CORNERS[corner]
-    bad = table_problems(cell, corner, entry) + timing_problems(cell, netlist, corner, entry, run_dir)
+    bad = timing_problems(cell, netlist, corner, entry, run_dir)
     # the other rail at ground: an independent reading of the same current
     leak = nldm.leakage(cell, netlist, corner, section, vdd, temp, Path(run_dir) / "leakage", reference="VDD")
     for st, w in leak.items():
