@@ -59,7 +59,19 @@ def planted():
     return record
 
 
+STAGE_SECONDS = {}               # test file -> seconds (setup, call and teardown of its tests)
+
+
+def pytest_runtest_logreport(report):
+    stage = report.nodeid.split("::")[0]
+    STAGE_SECONDS[stage] = STAGE_SECONDS.get(stage, 0.0) + report.duration
+
+
 def pytest_terminal_summary(terminalreporter):
+    if STAGE_SECONDS:
+        terminalreporter.write_sep("=", f"stage times: {sum(STAGE_SECONDS.values()):.0f} s in all")
+        for stage, sec in sorted(STAGE_SECONDS.items(), key=lambda kv: -kv[1]):
+            terminalreporter.write_line(f"stage time: {stage} {sec:.0f} s")
     if PLANTED:
         terminalreporter.write_sep("=", f"planted faults: {len(PLANTED)}")
         for fault, check, caught in PLANTED:
