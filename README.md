@@ -37,7 +37,7 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 | `make lef` | regenerate `lib/wr33.lef` (SITE `wr33site`, one MACRO per cell, from the generator's geometry; use with the kit's `sg13g2_tech.lef`) |
 | `make char CORNER=ff_3p63v_125c` | Liberty of any corner by name (`tt_3p30v_27c`, `tt_3p30v_125c`, `ss_2p97v_125c`, `ff_3p63v_m40c`, `ff_3p63v_125c`; several allowed) into `lib/wr33_<corner>.lib` |
 | `make libs` | regenerate the four committed Liberty corners (one extraction, one pool of `JOBS` ngspice processes) |
-| `make charcheck` | re-simulate the committed Liberty: every side state of one arc per cell at an off-grid point, the per-state groups and worst-state defaults, every leakage entry |
+| `make charcheck` | re-simulate the committed Liberty (every arc and side state at an off-grid and a table-edge point, every leakage entry), then its integrity (functions, area, pins, arcs, monotonic tables, provenance) |
 | `make bench` | characterization benchmark of one corner at 2 and 4 jobs, writes `docs/reports/char_bench.md` |
 | `make qor` | our 11 extracted cells under the peer's own bench (`tests/fixtures/peer_qor.csv`, copied by `make peer-fixture`, never retyped) at tt 27 C, tt 125 C, ss 125 C: per cell before (`docs/reports/qor_before.csv`, `python -m wardrow.char.qor --before`), after and peer, geo-mean targets; writes `docs/reports/qor.md` and `qor.csv` |
 | `make demo` | block flow (`flow/`, `wardrow/flow/`): the M/A counter decode (`demo/`) and a block of every cell, synthesised by Yosys onto the slow corner `lib/wr33_ss_2p97v_125c.lib` (`abc -D` at the period), placed, repaired at ss (slew, capacitance, fanout, setup; any of our drives) and routed by OpenROAD, merged with our GDS (KLayout), kit DRC and deep LVS, Icarus simulation against `demo/ma_reference.py`; writes `docs/reports/demo_timing.md` (OpenSTA at ss and tt on OpenRCX parasitics of the routed wires, leakage at ss and tt 125 C). Output in `build/flow/<block>/` |
@@ -98,15 +98,26 @@ ff 3.63 V -40 C (`ff_3p63v_125c` on demand), by our own characterizer (`wardrow/
   grid walked with `alter` and one small transient per point (reltol 1e-4, trtol 1: within 0.5 %
   of delays at 0.02 ns steps). A point that does not converge, never crosses 50 % or does not
   settle stops the run naming cell, arc (and state), corner and grid point; nothing is written.
-- `make test` regenerates the four corners and requires identical bytes, reads each file with
+- Every Liberty ends with a provenance trailer (`wardrow/char/provenance.py`): digests of the
+  characterizer's code (comments and docstrings left out), the kit's ngspice models and OSDI
+  devices, the ngspice version, every cell's extracted netlist, and of every byte above the last
+  line. Characterization is deterministic (`docs/reports/char_bench.md`: identical bytes at 2 and
+  4 jobs), so matching digests prove what regenerating all four corners (45 min on 2 cores) proved.
+- `make test` and `make charcheck` check each file's integrity (`wardrow/char/integrity.py`, no
+  simulation): every output `function` equals the description's and the Verilog model's over all
+  input states, `area` equals the LEF SIZE, the pins and arcs are exactly those the description
+  implies (one group per sensitizing state, the default the point-by-point worst, the timing sense
+  the function's), delay and transition grow with load along every row, a leakage entry per state,
+  and the provenance against today's code, models and extraction. `make test` also characterizes
+  a sample (inv_1, a21oi_1, nor3_1) afresh and requires its committed bytes, reads each file with
   OpenSTA (any warning fails) and times `tests/cases/sta_chain.v` (through a21oi B1 the max delay
   must be the default group's and the min delay the best state's), and re-simulates
-  (`wardrow/char/recheck.py`) every side state of one arc per cell (the last with several states)
-  at an off-grid point (each within 10 % of its own group's interpolation, the default within 10 %
-  of the worst simulated state), checks that every arc's groups are exactly its sensitizing states
-  and that each default equals the point-by-point worst of its states, and every leakage entry with
-  VDD instead of VSS at ground (within 10 %); planted faults (one leakage entry halved, one delay
-  halved, one per-state entry raised above its default) are caught.
+  (`wardrow/char/recheck.py`) every arc of every cell in every side state at an off-grid point and
+  at a table edge (each within 10 % of its own group, the default within 10 % of the worst
+  simulated state) and every leakage entry with VDD instead of VSS at ground (within 10 %).
+  Planted faults (a leakage entry halved, a delay halved where the re-simulation does not look, a
+  wrong function, a wrong area, a per-state entry above its default) are each caught by the check
+  that should catch them.
 
 ## Layout of the repository
 
