@@ -13,24 +13,40 @@ def test_committed_lef_is_current(library):
     assert OUT.read_text() == render(tpl, gen), "lib/wr33.lef is stale: run `make lef`"
 
 
+def _gds_cells(gen):
+    return {n: g for n, (_, _, g) in gen.items()}
+
+
 def test_every_pin_on_its_metal1(library, rules):
     tpl, gen = library
-    cells = {n: g for n, (_, _, g) in gen.items()}
-    assert check_pins(render(tpl, gen), cells, rules) == []
+    assert check_pins(render(tpl, gen), _gds_cells(gen), rules) == []
 
 
-def test_planted_moved_pin_is_caught(library, rules):
-    tpl, gen = library
-    text = render(tpl, gen)
-    start = text.index("MACRO wr33_nand2_1")
-    pin = text.index("PIN A", start)
-    m = re.compile(r"RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;").search(text, pin)
+def test_committed_lef_pins_on_metal1(library, rules):
+    """The committed lib/wr33.lef itself (what users read), not only a fresh render: a pin moved
+    in the file is reported as a pin off its shape, not merely as a stale file."""
+    _, gen = library
+    assert check_pins(OUT.read_text(), _gds_cells(gen), rules) == []
+
+
+def move_first_rect(text, macro, pin, dx):
+    """LEF text with the first RECT of `pin` in `macro` moved by dx."""
+    start = text.index(f"MACRO {macro}\n")
+    at = text.index(f"PIN {pin}\n", start)
+    m = re.compile(r"RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;").search(text, at)
     x0, y0, x1, y1 = (float(v) for v in m.groups())
-    moved = f"RECT {x0 + 0.5:.3f} {y0:.3f} {x1 + 0.5:.3f} {y1:.3f} ;"
-    bad = text[:m.start()] + moved + text[m.end():]
-    cells = {n: g for n, (_, _, g) in gen.items()}
-    problems = check_pins(bad, cells, rules)
-    assert any("wr33_nand2_1" in p and "pin A" in p for p in problems), problems
+    return text[:m.start()] + f"RECT {x0 + dx:.3f} {y0:.3f} {x1 + dx:.3f} {y1:.3f} ;" + text[m.end():]
+
+
+def test_planted_moved_pin_is_caught(library, rules, planted):
+    """Pin A of nand2_1 moved 0.5 um right in a copy of the committed LEF text."""
+    _, gen = library
+    committed = OUT.read_text()
+    bad = move_first_rect(committed, "wr33_nand2_1", "A", 0.5)
+    assert bad != committed, "the planted fault changed nothing"
+    problems = check_pins(bad, _gds_cells(gen), rules)
+    assert planted("pin A of wr33_nand2_1 moved 0.5 um in a copy of lib/wr33.lef", "LEF pin check",
+                   any(p.startswith("pin A of wr33_nand2_1 is off its Metal1 shape") for p in problems)), problems
 
 
 def test_openroad_reads_lef(tmp_path):

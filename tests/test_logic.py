@@ -35,7 +35,7 @@ def _faulty(library, rules, tmp_path, name, edit):
     return logic_bench(by_name(name), net, truth, "tt", tmp_path / "sim")
 
 
-def test_planted_swapped_inputs_fail_logic(library, rules, tmp_path):
+def test_planted_swapped_inputs_fail_logic(library, rules, tmp_path, planted):
     """A1 and B1 of a21oi_1 swapped in the layout: the extracted cell computes !(B1&A2|A1)."""
     ly, tt = rules.layer("Metal1.text")
 
@@ -43,11 +43,13 @@ def test_planted_swapped_inputs_fail_logic(library, rules, tmp_path):
         lab = {lb.text: lb for lb in cell.labels if (lb.layer, lb.texttype) == (ly, tt)}
         lab["A1"].text, lab["B1"].text = "B1", "A1"
     n, fails = _faulty(library, rules, tmp_path, "wr33_a21oi_1", edit)
-    assert fails, "swapped A1/B1 not caught"
+    assert planted("a21oi_1 A1/B1 labels swapped", "logic (extracted cell vs Verilog)", fails), \
+        "swapped A1/B1 not caught"
 
 
-def test_planted_cut_stack_fails_logic(library, rules, tmp_path):
-    """The diffusion link between nand2_1's two series NMOS removed: Y can no longer fall."""
+def test_planted_cut_stack_fails_logic(library, rules, tmp_path, planted):
+    """The inner node of nand2_1's series NMOS stack (the diffusion between its two gates, which
+    has no contact) cut: Y can no longer fall."""
     act, poly = rules.layer("Activ"), rules.layer("GatPoly")
 
     def edit(cell):
@@ -62,4 +64,5 @@ def test_planted_cut_stack_fails_logic(library, rules, tmp_path):
         cell.remove(nact[0])
         cell.add(*gdstk.boolean(nact[0], slot, "not", layer=act[0], datatype=act[1]))
     n, fails = _faulty(library, rules, tmp_path, "wr33_nand2_1", edit)
-    assert fails, "cut series stack not caught"
+    assert planted("nand2_1 inner NMOS stack node cut", "logic (extracted cell vs Verilog)", fails), \
+        "cut series stack not caught"

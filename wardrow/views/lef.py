@@ -82,9 +82,11 @@ def check_pins(lef_text, gds_cells, rules):
                 box = gdstk.rectangle(r[:2], r[2:])
                 home = [m for m in m1 if not gdstk.boolean(box, m, "not")]
                 if not home:
-                    problems.append(f"{name}: LEF pin {pin} rect {r} is not on the cell's Metal1")
+                    problems.append(f"pin {pin} of {name} is off its Metal1 shape: LEF rect {r} is not inside "
+                                    "the cell's Metal1")
                 elif not any(m.contain(o) for m in home for t, o in labels if t == pin):
-                    problems.append(f"{name}: LEF pin {pin} rect {r} is on Metal1 without label {pin}")
+                    problems.append(f"pin {pin} of {name} is off its Metal1 shape: LEF rect {r} lies on Metal1 "
+                                    f"without label {pin}")
     return problems
 
 
