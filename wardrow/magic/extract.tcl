@@ -9,7 +9,7 @@ if {[catch {
     load $wr_cell
     select top cell
     port makeall                   ;# every label (A, Y, VDD, VSS ...) becomes a subckt port
-    extract path [pwd]
+    extract path .                 ;# relative: the folder path is no input of the result
     extract do resistance
     extract all
     ext2sim labels on

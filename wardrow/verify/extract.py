@@ -7,28 +7,58 @@ made a port (`port makeall`), `extract do resistance` + `extract all`, `ext2sim`
 `X<n> d g s b sg13_hv_nmos|sg13_hv_pmos ad= pd= as= ps= w= l=`, i.e. calls of the kit's ngspice
 HV model subcircuits. Port order is Magic's: consumers read the .subckt header (read_subckt).
 """
+import datetime
 import os
 import re
 import shutil
 import subprocess
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import gdstk
 
 from .. import WardrowError
 from ..env import kit_env, kit_path, tool
 
 SCRIPT = Path(__file__).resolve().parent.parent / "magic" / "extract.tcl"
+GDS_TIME = datetime.datetime(2026, 1, 1)
 
 
 def _tcl(s):
     return "{" + str(s) + "}"
 
 
+def _single_cell_gds(gds, cell, path):
+    """`cell` (and what it instances) alone from `gds` into `path`, with a fixed timestamp: Magic
+    then reads the same bytes whatever library the cell came from."""
+    lib = gdstk.read_gds(str(gds))
+    top = {c.name: c for c in lib.cells}.get(cell)
+    if top is None:
+        raise WardrowError(f"{cell}: extraction: cell not in {gds}")
+    one = gdstk.Library(lib.name, unit=lib.unit, precision=lib.precision)
+    one.add(top, *top.dependencies(True))
+    one.write_gds(str(path), timestamp=GDS_TIME)
+
+
+def _magic_env(home):
+    """The fixed environment Magic runs in (see extract_cell)."""
+    return {"PATH": os.pathsep.join([str(Path(tool("magic")).parent), "/usr/bin", "/bin"]),
+            "PDK_ROOT": kit_env()["PDK_ROOT"], "PDK": kit_env()["PDK"], "HOME": str(home)}
+
+
 def extract_cell(gds, cell, run_dir, timeout=300):
     """Extract `cell` of `gds` in a fresh `run_dir`; return the path of <run_dir>/<cell>.spice
-    (with R and C). Raises WardrowError (one line: cell and reason) on any failure."""
-    magic = tool("magic")
+    (with R and C). Raises WardrowError (one line: cell and reason) on any failure.
+
+    Magic's parasitic values depend on the order in which it sums them, and that order on where
+    its memory lies: some values sit on a rounding tie of their last printed digit (0.06161f or
+    0.06162f, run after run on one GDS). So Magic runs with address randomization off (setarch
+    -R), in a folder whose path has always the same length, on a GDS of the one cell with a fixed
+    timestamp, with relative file names and a fixed environment: the same layout then gives the
+    same bytes from any checkout (the Liberty provenance relies on it)."""
+    magic, setarch = tool("magic"), tool("setarch")
     rc = kit_path("libs.tech", "magic", "ihp-sg13g2.magicrc")
     gds = Path(gds).resolve()
     if not gds.is_file():
@@ -38,15 +68,23 @@ def extract_cell(gds, cell, run_dir, timeout=300):
         shutil.rmtree(run_dir)                     # never pick up an older run's files
     run_dir.mkdir(parents=True)
     out, tmp = run_dir / f"{cell}.spice", run_dir / f"{cell}.spice.tmp"
-    (run_dir / "run.tcl").write_text(
-        f"set wr_gds {_tcl(gds)}\nset wr_cell {_tcl(cell)}\nset wr_out {_tcl(tmp)}\n"
-        f"source {_tcl(SCRIPT)}\n")
-    try:
-        p = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), "run.tcl"],
-                           cwd=run_dir, env=kit_env(), capture_output=True, text=True,
-                           timeout=timeout, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise WardrowError(f"{cell}: extraction: magic timed out after {timeout} s") from None
+    with tempfile.TemporaryDirectory(prefix="wardrow-magic-", dir="/tmp") as work:
+        work = Path(work)
+        _single_cell_gds(gds, cell, work / "cell.gds")
+        shutil.copy(SCRIPT, work / "extract.tcl")
+        (work / "run.tcl").write_text(f"set wr_gds cell.gds\nset wr_cell {_tcl(cell)}\nset wr_out out.spice\n"
+                                      "source extract.tcl\n")
+        try:
+            p = subprocess.run([setarch, "-R", magic, "-dnull", "-noconsole", "-rcfile", str(rc), "run.tcl"],
+                               cwd=work, env=_magic_env(work), capture_output=True, text=True,
+                               timeout=timeout, stdin=subprocess.DEVNULL)
+        except subprocess.TimeoutExpired:
+            raise WardrowError(f"{cell}: extraction: magic timed out after {timeout} s") from None
+        for f in work.iterdir():                   # .ext, .sim, .nodes and the log, for reading
+            if f.name != "out.spice":
+                shutil.copy(f, run_dir / f.name)
+        if (work / "out.spice").is_file():
+            shutil.copy(work / "out.spice", tmp)
     log = p.stdout + p.stderr
     (run_dir / "magic.log").write_text(log)
     err = [l.split(":", 1)[1].strip() for l in log.splitlines() if l.startswith("WARDROW-ERROR:")]
