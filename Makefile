@@ -1,12 +1,22 @@
 # wardrow: 3.3 V thick-oxide standard cells for IHP SG13G2.
 #   make        build the library (GDS under build/)
 #   make test   all checks (pytest: rule table, generator, kit DRC, kit LVS, tap check, planted faults)
-#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. | libs | charcheck | bench | qor | peer-fixture | sizing | release VERSION=.. | check | render CELL=wr33_inv_1 | lsweep | leakage | datasheets [FF125=lib/wr33_ff_3p63v_125c.lib] | demo | flowutil | clean
+#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. [OUT=dir CELLS=".." BUILD=dir] | libs | charcheck | bench | qor | peer-fixture | sizing | release VERSION=.. | check | render CELL=wr33_inv_1 | lsweep | leakage | datasheets [FF125=lib/wr33_ff_3p63v_125c.lib] | demo | flowutil | clean
 SHELL := /bin/bash
 PYTHON3 ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
+# WARDROW_PARENT names this make ($(shell)'s parent): wardrow.proc makes every wardrow process that
+# make starts die with make, even on SIGKILL, and take its tools with it. bash -c execs a simple
+# command, so make is the parent; a recipe line that runs Python must stay a simple command.
+export WARDROW_PARENT := $(shell echo $$PPID)
 JOBS ?= 2
+# char: OUT=<folder> for the Liberty (default lib), CELLS="a b" to characterize a subset,
+# BUILD=<folder> for the work files (default build). Plain '=': a variable of the same name in the
+# environment never redirects a committed view.
+OUT = lib
+CELLS =
+BUILD = build
 
 # Every kit script expands $PDK_ROOT/$PDK; the machine sets PDK=sky130A, so wardrow sets its own.
 ifeq ($(origin PDK),command line)
@@ -18,7 +28,7 @@ override PDK := ihp-sg13g2
 export PDK
 export JOBS
 
-.PHONY: all lib test release drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean demo flowutil libs charcheck bench qor peer-fixture sizing datasheets
+.PHONY: ff125-given all lib test release drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean demo flowutil libs charcheck bench qor peer-fixture sizing datasheets
 all: lib
 
 $(VENV)/.stamp: requirements.txt
@@ -27,6 +37,7 @@ $(VENV)/.stamp: requirements.txt
 	@touch $@
 
 preflight:
+	@[[ "$(JOBS)" =~ ^[1-9][0-9]*$$ ]] || { echo "wardrow: error: JOBS=$(JOBS) is not a positive whole number" >&2; exit 2; }
 	@$(PYTHON3) -m wardrow.env
 
 lib: preflight $(VENV)/.stamp
@@ -39,6 +50,7 @@ test: preflight $(VENV)/.stamp
 # release: a tag v$(VERSION) and build/release/wardrow-$(VERSION).tar.gz of the views; refused
 # while docs/unmet.md holds a row
 release: preflight $(VENV)/.stamp
+	@test -n "$(VERSION)" || { echo "wardrow: error: make release needs VERSION=<number>, e.g. VERSION=1.0" >&2; exit 2; }
 	$(PY) -m wardrow.unmet release $(VERSION)
 
 drc: preflight $(VENV)/.stamp
@@ -59,8 +71,8 @@ lef: preflight $(VENV)/.stamp
 # regenerates the committed corners; `make charcheck` re-simulates them; `make bench` times one corner.
 LIB_CORNERS := tt_3p30v_27c tt_3p30v_125c ss_2p97v_125c ff_3p63v_m40c
 char: preflight $(VENV)/.stamp
-	@test -n "$(CORNER)" || { echo "wardrow: error: give CORNER=<name>, e.g. CORNER=tt_3p30v_27c"; exit 2; }
-	$(PY) -m wardrow.char.liberty $(CORNER) --out lib --jobs $(JOBS)
+	@test -n "$(CORNER)" || { echo "wardrow: error: make char needs CORNER=<name>, e.g. CORNER=tt_3p30v_27c" >&2; exit 2; }
+	$(PY) -m wardrow.char.liberty $(CORNER) --out $(OUT) --build $(BUILD)/char $(if $(CELLS),--cells $(CELLS)) --jobs $(JOBS)
 libs: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.char.liberty $(LIB_CORNERS) --out lib --jobs $(JOBS)
 charcheck: preflight $(VENV)/.stamp
@@ -70,6 +82,7 @@ bench: preflight $(VENV)/.stamp
 check: preflight $(VENV)/.stamp
 	$(PY) -m wardrow check --jobs $(JOBS)
 render: preflight $(VENV)/.stamp
+	@test -n "$(CELL)" || { echo "wardrow: error: make render needs CELL=<cell>, e.g. CELL=wr33_inv_1" >&2; exit 2; }
 	$(PY) -m wardrow render $(CELL) --png $(or $(PNG),build/$(CELL).png)
 lsweep: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.char.lsweep build/lsweep docs/reports/l_sweep.md
@@ -77,8 +90,12 @@ lsweep: preflight $(VENV)/.stamp
 # Datasheets (issue 11): pages, pictures, docs/comparison.md and docs/library.md from the committed
 # Liberty, LEF and CDL and the GDS just built; one-page PDFs into build/datasheets/. FF125=<Liberty>
 # adds the fast-hot corner and writes everything under build/datasheets/ instead (docs/library.md).
-datasheets: lib
+datasheets: ff125-given lib
 	$(PY) -m wardrow.datasheet --gds build/gds/wardrow33.gds $(if $(FF125),--ff125 $(FF125) --out build/datasheets/docs)
+
+# before the library build, so a wrong FF125 costs no minutes
+ff125-given:
+	@test -z "$(FF125)" -o -f "$(FF125)" || { echo "wardrow: error: FF125=$(FF125): Liberty not found" >&2; exit 2; }
 
 sizing: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.char.sizing docs/reports/sizing.md --jobs $(JOBS)

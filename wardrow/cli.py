@@ -1,13 +1,15 @@
-"""Shared command-line plumbing: one-line errors, atomic text output."""
+"""Shared command-line plumbing: one-line errors, stop signals, atomic text output."""
 import os
 import sys
+import threading
 from pathlib import Path
 
-from . import WardrowError
+from . import WardrowError, proc
 
 
 def exit_code(body):
     """Run body() -> exit code; a WardrowError becomes one error line and exit code 2."""
+    proc.install()
     try:
         return body()
     except WardrowError as e:
@@ -17,6 +19,7 @@ def exit_code(body):
 
 def guarded(body):
     """Run body() -> message; print the message and return 0, or print one error line and return 2."""
+    proc.install()
     try:
         msg = body()
     except WardrowError as e:
@@ -33,8 +36,16 @@ def write_text_atomic(path, text):
 
 
 def write_bytes_atomic(path, data):
+    """A unique temporary beside `path` (threads and runs never share one), removed on any exit
+    short of SIGKILL; nothing is published once a stop signal came (wardrow.proc)."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(path.suffix + ".tmp")
-    tmp.write_bytes(data)
-    os.replace(tmp, path)
+    tmp = path.parent / f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp"
+    try:
+        fd = os.open(tmp, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)   # umask applies, as before
+        with os.fdopen(fd, "wb") as f:
+            f.write(data)
+        proc.check_stop()
+        os.replace(tmp, path)
+    finally:
+        tmp.unlink(missing_ok=True)

@@ -6,11 +6,10 @@ Usage: python -m wardrow.unmet check            (exit 1 if a row is incomplete)
 import importlib.util
 import re
 import shutil
-import subprocess
 import sys
 import tarfile
 
-from . import ROOT, WardrowError
+from . import ROOT, WardrowError, proc
 from .cli import exit_code
 
 UNMET = ROOT / "docs" / "unmet.md"
@@ -87,7 +86,7 @@ def release(version, out=ROOT / "build" / "release"):
         for p in files:
             t.add(p, arcname=f"wardrow-{version}/{p.relative_to(ROOT)}")
     tmp.replace(tar)
-    subprocess.run(["git", "tag", f"v{version}"], cwd=ROOT, check=True)
+    proc.run(["git", "tag", f"v{version}"], cwd=ROOT, check=True)
     return tar
 
 

@@ -7,9 +7,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import WardrowError
+from .. import WardrowError, proc
 from ..cells import CELLS
-from ..library import BUILD, cdl_path
+from ..cli import write_text_atomic
+from ..library import BUILD, cdl_path, check_cdls
 from . import spice
 from .leakage import leakage, subckt
 
@@ -44,8 +45,10 @@ def main(argv=None):
     ap.add_argument("--out", default=str(BUILD / "leakage"))
     ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args(argv)
+    proc.install()
     cells = [c for c in CELLS if c.kind == "logic"]
     try:
+        check_cdls(cells)
         with ThreadPoolExecutor(a.jobs) as ex:
             rows = list(ex.map(lambda c: measure(c, Path(a.out)), cells))
     except WardrowError as e:
@@ -75,7 +78,7 @@ def main(argv=None):
         rel = f"{af / b:.2f}" if b > floor else "-"
         lines.append(f"| {c.name} | {c.rule} | {state} | {b * 1e12:.2f} | {af * 1e12:.2f} | {rel} | "
                      f"{down} | {up} | {ratio} |")
-    Path(a.report).write_text("\n".join(lines) + "\n")
+    write_text_atomic(a.report, "\n".join(lines) + "\n")
     print(f"wrote {a.report} ({len(rows)} cells)")
     return 0
 

@@ -8,10 +8,9 @@ at the end of every step and must sit within 10 % of VDD from the rail that the 
 Tie cells: the output holds its rail within 10 % of VDD under a stated load current.
 Tap and fill cells: no path between the rails (supply current at the operating point)."""
 import itertools
-import subprocess
 from pathlib import Path
 
-from .. import WardrowError
+from .. import WardrowError, proc
 from ..env import tool
 from ..graph import euler_circuit
 from ..verify.extract import read_subckt
@@ -58,11 +57,11 @@ def verilog_truth(verilog, cells, run_dir):
             body.append(f"    #10 $display(\"{inst} 0 %b\", y_{inst});")
     tb += ["  integer i;", "  initial begin"] + body + ["    $finish;", "  end", "endmodule"]
     (run_dir / "tb.v").write_text("\n".join(tb) + "\n")
-    p = subprocess.run([iverilog, "-o", "tb.vvp", "tb.v", str(Path(verilog).resolve())], cwd=run_dir,
-                       capture_output=True, text=True)
+    p = proc.run([iverilog, "-o", "tb.vvp", "tb.v", str(Path(verilog).resolve())], cwd=run_dir,
+                 capture_output=True, text=True)
     if p.returncode:
         raise WardrowError(f"iverilog failed on {verilog}: {p.stderr.strip().splitlines()[:2]}")
-    p = subprocess.run([vvp, "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True)
+    p = proc.run([vvp, "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True)
     truth = {}
     for line in p.stdout.splitlines():
         t = line.split()

@@ -13,9 +13,11 @@ The markdown report is written to OUTDIR/l_sweep.md (or REPORT.md if given).
 import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+
+from .. import proc
+from ..cli import write_text_atomic
 
 WN, WP, CLOAD, TRAMP = 0.6, 1.0, 10e-15, 100e-12
 LN = [0.45, 0.50, 0.55, 0.60, 0.70, 0.80, 1.0]
@@ -67,8 +69,8 @@ def run(outdir, kit, corner, vdd, temp, leak, delay):
     with open(os.path.join(rd, "deck.sp"), "w") as f:
         f.write(deck(kit, corner, vdd, temp, leak, delay))
     env = dict(os.environ, PDK="ihp-sg13g2")
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rd, env=env,
-                       capture_output=True, text=True)
+    p = proc.run(["ngspice", "-b", "deck.sp"], cwd=rd, env=env,
+                 capture_output=True, text=True)
     with open(os.path.join(rd, "ngspice.log"), "w") as f:
         f.write(p.stdout + p.stderr)
     vals = {m[0].lower(): float(m[1]) for m in
@@ -131,6 +133,7 @@ def report(res):
 
 
 def main(argv):
+    proc.install()
     if len(argv) < 2:
         sys.exit("usage: python -m wardrow.char.lsweep OUTDIR [REPORT.md]")
     root = os.environ.get("PDK_ROOT")
@@ -150,8 +153,7 @@ def main(argv):
     except KeyError as e:
         sys.exit(f"error: ngspice result {e} missing; see logs under {outdir}")
     dest = argv[2] if len(argv) > 2 else os.path.join(outdir, "l_sweep.md")
-    with open(dest, "w") as f:
-        f.write(text)
+    write_text_atomic(dest, text)
     print(f"wrote {dest}")
 
 

@@ -16,7 +16,6 @@ import argparse
 import csv
 import math
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -24,7 +23,7 @@ from pathlib import Path
 
 import gdstk
 
-from .. import ROOT, WardrowError
+from .. import ROOT, WardrowError, proc
 from ..cells import by_name
 from ..cli import exit_code, write_text_atomic
 from ..library import BUILD
@@ -192,7 +191,7 @@ def differences(a, b, rel=1e-3):
 def library_commit():
     """Short HEAD commit; an error when the library sources differ from it."""
     def git(*args):
-        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+        return proc.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     head = git("rev-parse", "--short=7", "HEAD")
     if not head:
         raise WardrowError("--before needs a git checkout")

@@ -3,7 +3,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from .. import WardrowError
+from .. import WardrowError, proc
 from ..env import kit_env, kit_path, tool
 
 VALUE = re.compile(r"^\s*([A-Za-z_][\w#.]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -33,8 +33,8 @@ def run(deck, run_dir, timeout=600, check=True):
     (run_dir / "deck.sp").write_text(deck)
     env = kit_env()
     try:
-        p = subprocess.run([ngspice, "-b", "deck.sp"], cwd=run_dir, env=env,
-                           capture_output=True, text=True, timeout=timeout)
+        p = proc.run([ngspice, "-b", "deck.sp"], cwd=run_dir, env=env,
+                     capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise WardrowError(f"ngspice timed out after {timeout} s in {run_dir}") from None
     log = p.stdout + p.stderr

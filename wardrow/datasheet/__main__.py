@@ -12,7 +12,7 @@ from pathlib import Path
 from .. import ROOT, WardrowError
 from ..cells import CELLS
 from ..cli import exit_code, write_bytes_atomic
-from ..library import BUILD, select
+from ..library import BUILD, check_cdls, select
 from . import compare, facts, pages, pdf, summary
 from .pictures import pictures
 from .plot import delay_svg
@@ -78,6 +78,7 @@ def run(a):
     if a.ff125 and Path(a.out).resolve().is_relative_to(DOCS.resolve()):
         raise WardrowError("--ff125 pages are not reproducible on a clean clone: give --out under build/")
     cells = select(a.cells)
+    check_cdls(cells)                        # pages list the devices of the hand CDL
     files, sheets = generate(cells, facts.read_corners(a.ff125), a.gds, not a.cells, a.out)
     for rel, content in files.items():
         write_bytes_atomic(Path(a.out) / rel, content)

@@ -2,13 +2,12 @@
 kit's own layer properties ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp): one per
 cell and one abutted row. Byte-for-byte reproducible with KLayout 0.30.8 here (rendered twice,
 compared): the pages' test renders them again and compares the bytes."""
-import subprocess
 import tempfile
 from pathlib import Path
 
 import gdstk
 
-from .. import WardrowError
+from .. import WardrowError, proc
 from ..env import kit_path, tool
 from ..verify.arrays import place
 
@@ -34,9 +33,9 @@ def row_cell(lib, prefix="wr33_"):
 def render(gds, names, size, out_dir):
     """Render cells of `gds` to out_dir/<cell>.png."""
     lyp = kit_path("libs.tech", "klayout", "tech", "sg13g2.lyp")
-    p = subprocess.run([tool("klayout"), "-zz", "-r", str(RENDER), "-rd", f"gds={gds}", "-rd",
-                        f"cell={','.join(names)}", "-rd", f"outdir={out_dir}", "-rd", f"lyp={lyp}",
-                        "-rd", f"size={size}"], capture_output=True, text=True)
+    p = proc.run([tool("klayout"), "-zz", "-r", str(RENDER), "-rd", f"gds={gds}", "-rd",
+                  f"cell={','.join(names)}", "-rd", f"outdir={out_dir}", "-rd", f"lyp={lyp}",
+                  "-rd", f"size={size}"], capture_output=True, text=True)
     missing = [n for n in names if not (Path(out_dir) / f"{n}.png").is_file()]
     if p.returncode or missing:
         raise WardrowError(f"KLayout render of {gds} failed ({p.returncode}): {(p.stderr or p.stdout).strip()[-200:]}")

@@ -3,16 +3,15 @@ Every step writes into the block's folder (build/flow/<block>/) and its own log;
 tool stops with one line naming the step and its log."""
 import os
 import re
-import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import ROOT, WardrowError
+from .. import ROOT, WardrowError, proc
 from ..cells import CELLS
 from ..cli import write_text_atomic
 from ..env import kit_env, kit_path, tool
-from ..library import BUILD, CDL_DIR
+from ..library import BUILD, cdl_path
 from ..verify.drc import run_drc
 from ..verify.lvs import run_lvs
 
@@ -56,7 +55,7 @@ def run_tool(cmd, log, what, env=None, timeout=3600):
     """Run a tool with its output in `log`; a non-zero exit is an error naming the log."""
     log = Path(log)
     t0 = time.time()
-    p = subprocess.run([str(c) for c in cmd], env=env, capture_output=True, text=True, timeout=timeout)
+    p = proc.run([str(c) for c in cmd], env=env, capture_output=True, text=True, timeout=timeout)
     log.write_text(p.stdout + p.stderr)
     if p.returncode != 0:
         lines = [ln for ln in (p.stdout + p.stderr).splitlines() if ln.strip()] or [""]
@@ -105,13 +104,18 @@ def _openroad(run, env, stage, log, say):
     return dt
 
 
+def master_cdls():
+    """Every cell's hand CDL, checked (library.cdl_path), in path order as before."""
+    return sorted(cdl_path(c.name) for c in CELLS)
+
+
 def pnr(run, lib, rail_w=None, say=print):
     """OpenROAD: with repair a trial placement and repair first (its own process, pnr_trial.log)
     whose netlist the core is sized for; floorplan, tracks, taps, PDN, placement, repair, routing,
     fillers -> DEF, ODB, Verilog, CDL, SPEF (OpenRCX on the detailed routes)."""
     say(f"{run.block.name}: place and route (openroad)")
     b = run.block
-    cdl = " ".join(str(p) for p in sorted(CDL_DIR.glob("*/*.cdl")))
+    cdl = " ".join(str(p) for p in master_cdls())
     env = _env(b, run.out, lib, WR_TECH_LEF=kit_path("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef"),
                WR_LEF=LEF, WR_NETLIST=run.path(".synth.v"), WR_SITE="wr33site",
                WR_RAIL_W=rail_w if rail_w is not None else rail_width(), WR_UTIL=b.util, WR_CDL=cdl,
@@ -126,7 +130,7 @@ def pnr(run, lib, rail_w=None, say=print):
         env["WR_NETLIST"] = str(run.path(".trial.v"))
     dt += _openroad(run, env, "final", "pnr.log", say)
     say(f"{b.name}: place and route done in {dt:.0f} s")
-    masters = [p.read_text() for p in sorted(CDL_DIR.glob("*/*.cdl"))]
+    masters = [p.read_text() for p in master_cdls()]
     write_text_atomic(run.path(".lvs.cdl"), "\n".join(masters + [run.path(".cdl").read_text()]))
 
 

@@ -1,12 +1,11 @@
 """Kit DRC (run_drc.py, extra rules on, --no_density) on one GDS, with results per category
 and per cell instance."""
 import re
-import subprocess
 import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-from .. import WardrowError
+from .. import WardrowError, proc
 from ..env import kit_env, kit_path, kit_python
 
 
@@ -20,7 +19,7 @@ def run_drc(gds, topcell, run_dir, timeout=1800):
     cmd = [kit_python(), str(script), f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
            "--no_density", f"--run_dir={run_dir.resolve()}"]
     t0 = time.time()
-    p = subprocess.run(cmd, env=kit_env(), capture_output=True, text=True, timeout=timeout)
+    p = proc.run(cmd, env=kit_env(), capture_output=True, text=True, timeout=timeout)
     dt = time.time() - t0
     (run_dir / "run_drc.log").write_text(p.stdout + p.stderr)
     dbs = sorted(run_dir.glob("*.lyrdb"))

@@ -15,7 +15,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import WardrowError
+from .. import WardrowError, proc
 from ..env import kit_env, kit_path, tool
 
 SCRIPT = Path(__file__).resolve().parent.parent / "magic" / "extract.tcl"
@@ -42,9 +42,9 @@ def extract_cell(gds, cell, run_dir, timeout=300):
         f"set wr_gds {_tcl(gds)}\nset wr_cell {_tcl(cell)}\nset wr_out {_tcl(tmp)}\n"
         f"source {_tcl(SCRIPT)}\n")
     try:
-        p = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), "run.tcl"],
-                           cwd=run_dir, env=kit_env(), capture_output=True, text=True,
-                           timeout=timeout, stdin=subprocess.DEVNULL)
+        p = proc.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), "run.tcl"],
+                     cwd=run_dir, env=kit_env(), capture_output=True, text=True,
+                     timeout=timeout, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
         raise WardrowError(f"{cell}: extraction: magic timed out after {timeout} s") from None
     log = p.stdout + p.stderr

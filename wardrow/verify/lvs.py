@@ -1,12 +1,11 @@
 """Kit LVS (run_lvs.py) per cell against the hand-written CDL. run_lvs.py exits 0 on a
 mismatch, so the verdict is read from its log."""
 import shutil
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import WardrowError
+from .. import WardrowError, proc
 from ..env import kit_env, kit_path, kit_python
 
 MATCH = "Congratulations! Netlists match."
@@ -39,7 +38,7 @@ def run_lvs(gds, cell, cdl, run_dir, mode="flat", timeout=900):
     if empty:
         cmd.append("--net_only")
     t0 = time.time()
-    p = subprocess.run(cmd, env=kit_env(), capture_output=True, text=True, timeout=timeout)
+    p = proc.run(cmd, env=kit_env(), capture_output=True, text=True, timeout=timeout)
     dt = time.time() - t0
     log = run_dir / "run_lvs.log"
     text = p.stdout + p.stderr

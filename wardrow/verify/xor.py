@@ -2,11 +2,10 @@
 of our GDS against every cell of the kit's sg13g2_stdcell and sg13g2_io libraries (as drawn and
 mirrored), run through $PYTHON_EXE with wardrow/klayout/xor_cells.py."""
 import json
-import subprocess
 import time
 from pathlib import Path
 
-from .. import WardrowError
+from .. import WardrowError, proc
 from ..env import kit_env, kit_path, kit_python
 from ..rules import Rules
 
@@ -37,7 +36,7 @@ def xor_against_kit(gds_path, run_dir, rules=None, timeout=1800):
     for name in LAYERS:
         cmd += ["--layer", "%d/%d" % rules.layer(name)]
     t0 = time.time()
-    p = subprocess.run(cmd, env=kit_env(), capture_output=True, text=True, timeout=timeout)
+    p = proc.run(cmd, env=kit_env(), capture_output=True, text=True, timeout=timeout)
     (run_dir / "xor.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or not out.is_file():
         raise WardrowError(f"kit XOR failed (exit {p.returncode}); see {run_dir}/xor.log")

@@ -14,7 +14,7 @@ from .. import ROOT
 from ..cells import CELLS
 from ..cli import guarded, write_text_atomic
 from ..char.delay import arc_delays, arcs
-from ..library import BUILD
+from ..library import BUILD, check_cdls
 
 COND = dict(corner="tt", vdd=3.3, temp=27, load=10e-15, slew=100e-12)
 OUT = ROOT / "lib" / "wr33.v"
@@ -71,6 +71,7 @@ def main(argv=None):
     t = time.monotonic()
 
     def body():
+        check_cdls(CELLS)                    # the delays are simulated on the hand CDL
         delays = measure(CELLS, Path(a.work), a.jobs, progress=lambda m: print(m, flush=True))
         write_text_atomic(a.out, render(CELLS, delays))
         return f"wrote {a.out} ({len(CELLS)} cells, {time.monotonic() - t:.0f} s)"

@@ -1,0 +1,1 @@
+* an emptied hand CDL: comments only, no .subckt
