@@ -16,9 +16,8 @@ import ast
 import functools
 import hashlib
 import re
-import subprocess
 
-from .. import ROOT, WardrowError
+from .. import ROOT, WardrowError, proc
 from ..env import kit_path, tool
 
 # The modules whose code decides a Liberty's content.
@@ -64,7 +63,7 @@ def models():
 
 @functools.lru_cache(maxsize=None)
 def ngspice():
-    out = subprocess.run([tool("ngspice"), "-v"], capture_output=True, text=True, timeout=60).stdout
+    out = proc.run([tool("ngspice"), "-v"], capture_output=True, text=True, timeout=60).stdout
     m = re.search(r"ngspice-(\S+)", out)
     if not m:
         raise WardrowError("ngspice -v names no version")

@@ -19,7 +19,7 @@ from pathlib import Path
 
 import gdstk
 
-from .. import WardrowError
+from .. import WardrowError, proc
 from ..env import kit_env, kit_path, tool
 
 SCRIPT = Path(__file__).resolve().parent.parent / "magic" / "extract.tcl"
@@ -75,9 +75,9 @@ def extract_cell(gds, cell, run_dir, timeout=300):
         (work / "run.tcl").write_text(f"set wr_gds cell.gds\nset wr_cell {_tcl(cell)}\nset wr_out out.spice\n"
                                       "source extract.tcl\n")
         try:
-            p = subprocess.run([setarch, "-R", magic, "-dnull", "-noconsole", "-rcfile", str(rc), "run.tcl"],
-                               cwd=work, env=_magic_env(work), capture_output=True, text=True,
-                               timeout=timeout, stdin=subprocess.DEVNULL)
+            p = proc.run([setarch, "-R", magic, "-dnull", "-noconsole", "-rcfile", str(rc), "run.tcl"],
+                         cwd=work, env=_magic_env(work), capture_output=True, text=True,
+                         timeout=timeout, stdin=subprocess.DEVNULL)
         except subprocess.TimeoutExpired:
             raise WardrowError(f"{cell}: extraction: magic timed out after {timeout} s") from None
         for f in work.iterdir():                   # .ext, .sim, .nodes and the log, for reading
