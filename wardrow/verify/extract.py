@@ -43,9 +43,13 @@ def _single_cell_gds(gds, cell, path):
 
 
 def _magic_env(home):
-    """The fixed environment Magic runs in (see extract_cell)."""
-    return {"PATH": os.pathsep.join([str(Path(tool("magic")).parent), "/usr/bin", "/bin"]),
-            "PDK_ROOT": kit_env()["PDK_ROOT"], "PDK": kit_env()["PDK"], "HOME": str(home)}
+    """The fixed environment Magic runs in (see extract_cell); a test's process marker
+    (WARDROW_TEST_MARK, tests/test_badinput.py) is passed on so the test can find Magic."""
+    env = {"PATH": os.pathsep.join([str(Path(tool("magic")).parent), "/usr/bin", "/bin"]),
+           "PDK_ROOT": kit_env()["PDK_ROOT"], "PDK": kit_env()["PDK"], "HOME": str(home)}
+    if "WARDROW_TEST_MARK" in os.environ:
+        env["WARDROW_TEST_MARK"] = os.environ["WARDROW_TEST_MARK"]
+    return env
 
 
 def extract_cell(gds, cell, run_dir, timeout=300):
