@@ -1,4 +1,5 @@
 """Shared fixtures: one generated library and one kit DRC/LVS run per session."""
+import os
 import shutil
 import sys
 from pathlib import Path
@@ -25,6 +26,17 @@ def library(rules):
 @pytest.fixture(scope="session")
 def workdir(tmp_path_factory):
     return tmp_path_factory.mktemp("wardrow")
+
+
+@pytest.fixture(scope="session")
+def extracted(library, rules, workdir):
+    """{cell: extracted .spice} of every cell of the library, extracted once per session (Magic
+    gives the same bytes every time: wardrow.verify.extract)."""
+    from wardrow.gds import write_library
+    from wardrow.verify.extract import extract_many
+    _, gen = library
+    gds = write_library(workdir / "extracted.gds", [g for _, _, g in gen.values()], rules)
+    return extract_many(gds, list(gen), workdir / "extracted", jobs=int(os.environ.get("JOBS", "2")), progress=None)
 
 
 @pytest.fixture

@@ -27,8 +27,6 @@ import pytest
 from wardrow import ROOT, WardrowError
 from wardrow.cells import CELLS, by_name
 from wardrow.char import integrity, libread, liberty, nldm, recheck
-from wardrow.gds import write_library
-from wardrow.verify.extract import extract_many
 
 COMMITTED = ("tt_3p30v_27c", "tt_3p30v_125c", "ss_2p97v_125c", "ff_3p63v_m40c")
 LIB = ROOT / "lib"
@@ -39,11 +37,9 @@ SAMPLE = ("wr33_inv_1", "wr33_a21oi_1", "wr33_nor3_1")     # one, several and a 
 
 
 @pytest.fixture(scope="session")
-def netlists(library, rules, workdir):
-    """{cell: extracted .spice} of every cell, extracted here."""
-    _, gen = library
-    gds = write_library(workdir / "liberty_extract.gds", [g for _, _, g in gen.values()], rules)
-    return extract_many(gds, [c.name for c in CELLS], workdir / "liberty_extract", jobs=JOBS, progress=None)
+def netlists(extracted):
+    """{cell: extracted .spice} of every cell (conftest: extracted once per session)."""
+    return extracted
 
 
 @pytest.mark.parametrize("corner", COMMITTED)

@@ -18,9 +18,10 @@ def lib_gds_logic(library, rules, workdir):
     return write_library(workdir / "logic_lib.gds", [g for _, _, g in gen.values()], rules)
 
 
-def test_every_cell_against_verilog(library, lib_gds_logic, workdir):
+def test_every_cell_against_verilog(library, lib_gds_logic, extracted, workdir):
     _, gen = library
-    n, fails, dt = run_all([d for d, _, _ in gen.values()], lib_gds_logic, VERILOG, workdir / "logic")
+    n, fails, dt = run_all([d for d, _, _ in gen.values()], lib_gds_logic, VERILOG, workdir / "logic",
+                           nets=extracted)
     print(f"logic: {len(gen)} cells x 2 corners, {n} vectors, {dt:.1f} s")
     assert not fails, fails[:10]
 

@@ -161,15 +161,16 @@ def check_cell(cell, netlist, truth, corner, run_dir):
     return logic_bench(cell, netlist, truth, corner, run_dir)
 
 
-def run_all(cells, gds, verilog, out, jobs=2, progress=print):
-    """Extract every cell of `gds`, then check each at every corner in parallel.
-    Returns (vectors simulated, failures, seconds)."""
+def run_all(cells, gds, verilog, out, jobs=2, progress=print, nets=None):
+    """Extract every cell of `gds` (unless `nets` {cell: extracted .spice} is given), then check
+    each at every corner in parallel. Returns (vectors simulated, failures, seconds)."""
     import time
     from concurrent.futures import ThreadPoolExecutor
     from ..verify.extract import extract_many
     t0 = time.time()
     out = Path(out)
-    nets = extract_many(gds, [c.name for c in cells], out / "extract", jobs=jobs, progress=lambda m: None)
+    if nets is None:
+        nets = extract_many(gds, [c.name for c in cells], out / "extract", jobs=jobs, progress=lambda m: None)
     truth = verilog_truth(verilog, [c for c in cells if c.kind == "logic"], out / "icarus")
 
     def one(job):
