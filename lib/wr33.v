@@ -518,6 +518,76 @@ module wr33_o211ai_2 (A1, A2, B1, C1, Y);
   endspecify
 endmodule
 
+module wr33_xor2_1 (A, B, X);
+  input A;
+  input B;
+  output X;
+  assign X = (A&~B)|(~A&B);
+  specify
+    (A => X) = (0.240, 0.239);
+    (B => X) = (0.251, 0.267);
+  endspecify
+endmodule
+
+module wr33_xor2_2 (A, B, X);
+  input A;
+  input B;
+  output X;
+  assign X = (A&~B)|(~A&B);
+  specify
+    (A => X) = (0.246, 0.284);
+    (B => X) = (0.253, 0.311);
+  endspecify
+endmodule
+
+module wr33_xnor2_1 (A, B, Y);
+  input A;
+  input B;
+  output Y;
+  assign Y = (A&B)|(~A&~B);
+  specify
+    (A => Y) = (0.224, 0.249);
+    (B => Y) = (0.235, 0.238);
+  endspecify
+endmodule
+
+module wr33_xnor2_2 (A, B, Y);
+  input A;
+  input B;
+  output Y;
+  assign Y = (A&B)|(~A&~B);
+  specify
+    (A => Y) = (0.266, 0.267);
+    (B => Y) = (0.277, 0.237);
+  endspecify
+endmodule
+
+module wr33_mux2_1 (A0, A1, S, X);
+  input A0;
+  input A1;
+  input S;
+  output X;
+  assign X = (A0&~S)|(A1&S);
+  specify
+    (A0 => X) = (0.361, 0.269);
+    (A1 => X) = (0.230, 0.215);
+    (S => X) = (0.414, 0.388);
+  endspecify
+endmodule
+
+module wr33_mux2_2 (A0, A1, S, X);
+  input A0;
+  input A1;
+  input S;
+  output X;
+  assign X = (A0&~S)|(A1&S);
+  specify
+    (A0 => X) = (0.400, 0.294);
+    (A1 => X) = (0.270, 0.244);
+    (S => X) = (0.450, 0.430);
+  endspecify
+endmodule
+
 module wr33_and3_1 (A, B, C, Y);
   input A;
   input B;

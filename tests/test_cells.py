@@ -6,7 +6,9 @@ import pytest
 
 from wardrow import WardrowError
 from wardrow.__main__ import main
-from wardrow.cells import CELLS, Cell, by_name
+from collections import Counter
+
+from wardrow.cells import BASE, CELLS, INV, OTHER_DRIVES, STAGED, Cell, _bind, _devices, _flip, _stage, by_name
 from wardrow.layout import generate
 from wardrow.library import cdl_path
 from wardrow.template import Template
@@ -80,3 +82,53 @@ def test_cli_missing_rule_leaves_nothing(tmp_path, capsys, table_copy):
     assert rc == 2
     assert "rule Cnt.f missing" in capsys.readouterr().err
     assert not (tmp_path / "b").exists()
+
+
+def _device_counts(stick):
+    """Devices of a stick as a multiset of (row, gate, {diffusion nets})."""
+    return Counter((r, g, frozenset((a, b))) for r, row in enumerate(stick) for a, g, b in _devices(row))
+
+
+@pytest.mark.parametrize("name", sorted(STAGED))
+def test_staged_sticks_keep_every_stage_device(name):
+    """Every stick variant of a multi-stage cell holds exactly the devices of its stages: each
+    earlier stage x k/2 (at least 1), the output stage x k; no device lost, merged or rewired."""
+    stages = STAGED[name][0]
+    for k in OTHER_DRIVES:
+        want = Counter()
+        for i, (base, nets) in enumerate(stages):
+            f = k if i == len(stages) - 1 else _stage(k, 2)
+            for dev, n in _device_counts(_bind(INV if base == "inv" else BASE[base][0], nets, f"_s{i}")).items():
+                want[dev] += n * f
+        cell = by_name(f"{name}_{k}")
+        for stick in [(cell.n, cell.p)] + list(cell.alts):
+            assert _device_counts(stick) == want, f"{cell.name}: stick {stick}"
+
+
+def test_flipped_row_reads_breaks_backwards():
+    assert _flip(["VSS", "A", "n1|Y", "B", "VDD"]) == ["VDD", "B", "Y|n1", "A", "VSS"]
+
+
+def test_nets_differing_only_in_case_refused(rules):
+    """SPICE and the CDL fold case: an internal net x beside an output X would be one net there."""
+    bad = Cell("bad", n="VSS A x A X", p="VDD A x A X", wn=0.6, wp=1.0, outputs=("X",))
+    with pytest.raises(WardrowError, match="wr33_bad: net names that differ only in case"):
+        generate(bad, Template(rules))
+
+
+def test_corner_to_corner_gap_below_m1b_is_a_conflict(rules):
+    """A diagonal gap is off the drawing grid: 0.1776 um between two corners is below M1.b
+    (0.18) and must block the wire; the kit DRC flags it (wr33_xnor2_1 once had one)."""
+    from wardrow.route import Grid
+    from wardrow.template import Rect
+    pad = rules["M1.a"]
+    grid = Grid(rules, [0.0, 0.5], [0.0, 0.42], [], pad)
+    wire = grid.edge((0, 0), (1, 0))
+    w = grid.rects[wire]
+    dx, dy = 0.095, 0.15                                   # hypot = 0.1776
+    assert dx * dx + dy * dy < rules["M1.b"] ** 2
+    fixed = Rect(w.x1 + dx, w.y1 + dy, w.x1 + dx + 0.2, w.y1 + dy + 0.2)
+    grid = Grid(rules, [0.0, 0.5], [0.0, 0.42], [(fixed, "F")], pad)
+    assert "F" in grid.static[wire]
+    far = Rect(w.x1 + dx + 0.01, w.y1 + dy, w.x1 + dx + 0.21, w.y1 + dy + 0.2)   # hypot 0.1832
+    assert "F" not in Grid(rules, [0.0, 0.5], [0.0, 0.42], [(far, "F")], pad).static[wire]

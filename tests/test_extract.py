@@ -10,7 +10,8 @@ from wardrow.gds import write_library
 from wardrow.library import cdl_path
 from wardrow.verify.extract import extract_cell, extract_many, read_subckt
 
-CELLS = ["wr33_inv_1", "wr33_a21oi_1"]
+CELLS = ["wr33_inv_1", "wr33_a21oi_1",          # and every multi-stage cell (cross-connected stages)
+         "wr33_xor2_1", "wr33_xor2_2", "wr33_xnor2_1", "wr33_xnor2_2", "wr33_mux2_1", "wr33_mux2_2"]
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 

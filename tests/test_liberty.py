@@ -166,6 +166,19 @@ def test_side_states_counted():
     assert count("wr33_nand4_1", "C") == count("wr33_nor2_1", "A") == 1
 
 
+def test_arcs_that_are_not_unate():
+    """xor2 A->X follows A at B=0 and inverts it at B=1: two states of opposite sense, a non_unate
+    default group; the Verilog view measures one state of each sense; mux2 A0->X stays unate."""
+    from wardrow.char.delay import arcs, unate
+    xor = by_name("wr33_xor2_1")
+    assert [(a[2], a[3]) for a in nldm.arcs_of(xor) if a[0] == "A"] == [(dict(B=0), True), (dict(B=1), False)]
+    assert not unate(xor, "A", "X") and unate(by_name("wr33_mux2_1"), "A0", "X")
+    assert [a[3] for a in arcs(xor) if a[0] == "B"] == [True, False]
+    states = [dict(positive=True), dict(positive=False)]
+    assert (liberty.sense(states), liberty.sense(states[:1]), liberty.sense(states[1:])) == \
+        ("non_unate", "positive_unate", "negative_unate")
+
+
 def test_recheck_committed(netlists, tmp_path):
     bad = recheck.recheck([LIB / f"wr33_{c}.lib" for c in COMMITTED], build=tmp_path, jobs=JOBS,
                           netlists=netlists, progress=print)

@@ -12,6 +12,7 @@ Drives and stages:
          poly bar per input); inverters and buffer stages likewise;
   taper  two-stage cells: the output stage has k fingers, the first stage k/4 (buffers, a
          fanout of 4 per stage) or k/2 (and3, whose nand3 first stage is slower), at least 1;
+         multi-stage logic (STAGED: xor2, xnor2, mux2) every stage before the output k/2;
   tie    tie cells: L 1.0 um (no speed requirement).
 """
 from dataclasses import dataclass
@@ -54,7 +55,8 @@ class Cell:
 # ---- stick algebra ---------------------------------------------------------------------------
 
 def _flip(row):
-    return list(reversed(row))
+    """The row mirrored; a break 'a|b' read from the other side is 'b|a'."""
+    return ["|".join(reversed(t.split("|"))) for t in reversed(row)]
 
 
 def _rename(row, suffix, keep):
@@ -93,13 +95,16 @@ def _devices(row):
 def folds(stick, k, limit=128):
     """Every device as k adjacent parallel fingers (one poly bar, internal nodes shared), gate
     columns in any order: consistent N/P sticks, fewest diffusion breaks first (ties in
-    enumeration order), at most `limit` distinct ones. Breaks are counted from each column's end
-    nets before any stick is written out, so a 5-input cell's 122880 orders cost little."""
+    enumeration order), at most `limit` distinct ones. k is one count for every column or a
+    list, one per column (a multi-stage cell's stages at their own drives). Breaks are counted
+    from each column's end nets before any stick is written out, so a 5-input cell's 122880
+    orders cost little."""
     import itertools
     cols = list(zip(_devices(stick[0]), _devices(stick[1])))
+    ks = [k] * len(cols) if isinstance(k, int) else list(k)
     ends = []                                       # per column, row, flip: (first net, last net)
-    for c in cols:
-        ends.append([[(a, b if k % 2 else a), (b, a if k % 2 else b)] for a, _, b in c])
+    for c, kc in zip(cols, ks):
+        ends.append([[(a, b if kc % 2 else a), (b, a if kc % 2 else b)] for a, _, b in c])
     scored = []
     for order in itertools.permutations(range(len(cols))):
         for flips in itertools.product((0, 1), repeat=2 * len(cols)):
@@ -112,7 +117,7 @@ def folds(stick, k, limit=128):
     scored.sort(key=lambda f: f[0])
     seen, out = set(), []
     for _, order, flips in scored:
-        rows = _folded_rows(cols, order, flips, k)
+        rows = _folded_rows(cols, order, flips, ks)
         if rows not in seen:
             seen.add(rows)
             out.append(rows)
@@ -121,15 +126,16 @@ def folds(stick, k, limit=128):
     return out
 
 
-def _folded_rows(cols, order, flips, k):
-    """(n, p) stick text of the columns in `order`, each row of column j flipped by flips[2j + row]."""
+def _folded_rows(cols, order, flips, ks):
+    """(n, p) stick text of the columns in `order`, each row of column j flipped by flips[2j + row],
+    column c as ks[c] fingers."""
     rows = [[], []]
     for j, c in enumerate(order):
         for r in (0, 1):
             a, g, b = cols[c][r]
             s, o = (a, b) if not flips[2 * j + r] else (b, a)
             seq = [s]
-            for f in range(k):
+            for f in range(ks[c]):
                 seq += [g, o if f % 2 == 0 else s]
             rows[r] = _join(rows[r], seq) if rows[r] else seq
     return " ".join(rows[0]), " ".join(rows[1])
@@ -176,8 +182,76 @@ def _inv_stage(a, y, k):
     return fingers(s, k, keep=(y,))
 
 
-def _logic(base, stick, fn, rule, **kw):
-    return Cell(base, n=stick[0], p=stick[1], outputs=("Y",), function=fn, rule=rule, **kw)
+def _logic(base, stick, fn, rule, out="Y", **kw):
+    return Cell(base, n=stick[0], p=stick[1], outputs=(out,), function=fn, rule=rule, **kw)
+
+
+# ---- multi-stage cells -----------------------------------------------------------------------
+# Stages from the inputs to the output, each a base stick with its nets bound to the cell's
+# (ports upper case, nets between stages lower case). The last stage drives the output at x k;
+# the earlier ones taper like and3 (x k/2, at least 1).
+STAGED = {
+    # X = !((A&B) | nor(A,B)): 10 devices, two stages; A and B each drive two gates, no inverters
+    "xor2": ((("nor2", {"A": "A", "B": "B", "Y": "q"}),
+              ("a21oi", {"A1": "A", "A2": "B", "B1": "q", "Y": "X"})), "(A&!B)|(!A&B)", "X"),
+    # Y = !((A|B) & nand(A,B)): the dual, 10 devices
+    "xnor2": ((("nand2", {"A": "A", "B": "B", "Y": "q"}),
+               ("o21ai", {"A1": "A", "A2": "B", "B1": "q", "Y": "Y"})), "(A&B)|(!A&!B)", "Y"),
+    # X = S ? A1 : A0 (the kit's sg13g2_mux2 pins): S inverter, a22oi gives the inverted mux m,
+    # output inverter
+    "mux2": ((("inv", {"A": "S", "Y": "sn"}),
+              ("a22oi", {"A1": "A0", "A2": "sn", "B1": "A1", "B2": "S", "Y": "m"}),
+              ("inv", {"A": "m", "Y": "X"})), "(A0&!S)|(A1&S)", "X"),
+}
+
+
+def _bind(stick, nets, tag):
+    """A base stick with its ports renamed by `nets` and its own internal nets suffixed by
+    `tag`, so that the internal nets of two stages never merge."""
+    def one(tok):
+        return "|".join(nets.get(t, t + tag if t.islower() else t) for t in tok.split("|"))
+    return tuple(" ".join(one(t) for t in row.split()) for row in stick)
+
+
+def _breaks(stick):
+    return sum(tok.count("|") for tok in stick[0].split() + stick[1].split())
+
+
+FOLD_COLUMNS = 5        # most gate columns whose every order folds() enumerates (5: 122880 orders)
+
+
+def staged(stages, k, variants=4, limit=64):
+    """Sticks of a multi-stage cell at drive k, fewest diffusion breaks first. Up to
+    FOLD_COLUMNS gate columns: every column order (folds, each stage's columns at its own
+    finger count), so that stages interleave; beyond: every order of the stages side by side
+    (chain), each stage in its first `variants` gate orders."""
+    import itertools
+    bound, ks = [], []
+    for i, (base, nets) in enumerate(stages):
+        stick = _bind(INV if base == "inv" else BASE[base][0], nets, f"_s{i}")
+        bound.append((stick, k if i == len(stages) - 1 else _stage(k, 2)))
+        ks += [bound[-1][1]] * len(_devices(stick[0]))
+    if len(ks) <= FOLD_COLUMNS:
+        rows = [" ".join(_joined([s[r].split() for s, _ in bound])) for r in (0, 1)]
+        return folds(tuple(rows), ks, limit)
+    options = [folds(s, kf)[:variants] for s, kf in bound]
+    found = []
+    for order in itertools.permutations(range(len(stages))):
+        for pick in itertools.product(*(options[i] for i in order)):
+            stick = pick[0]
+            for nxt in pick[1:]:
+                stick = chain(stick, nxt)
+            if stick not in found:
+                found.append(stick)
+    found.sort(key=_breaks)                     # stable: ties keep enumeration order
+    return found[:limit]
+
+
+def _joined(rows):
+    out = rows[0]
+    for r in rows[1:]:
+        out = _join(out, r)
+    return out
 
 
 DRIVES = {"inv": (1, 2, 4, 8, 16), "buf": (2, 4, 8, 16), "and3": (1, 2, 4),
@@ -212,6 +286,12 @@ def _library():
                 continue
             f = folds(stick, k)
             cells.append(_logic(f"{name}_{k}", f[0], fn, f"rule, x{k}", alts=tuple(f[1:])))
+    for name, (stages, fn, out) in STAGED.items():
+        for k in OTHER_DRIVES:
+            sticks = staged(stages, k)
+            first = _stage(k, 2)
+            cells.append(_logic(f"{name}_{k}", sticks[0], fn, f"rule, {len(stages)} stages x{first} then x{k}",
+                                out=out, alts=tuple(sticks[1:])))
     nand3 = BASE["nand3"][0]
     for k in DRIVES["and3"]:
         first = _stage(k, 2)

@@ -2,7 +2,7 @@
 nets, one shared gate order) becomes device columns, contacts, poly, and Metal1 wiring routed
 on the template's track grid. Pins land where a Via1 fits at a Metal2-track x."""
 from . import WardrowError, route, sizing
-from .template import Rect, Template
+from .template import Rect, Template, tolerance
 
 RAILS = ("VSS", "VDD")
 
@@ -70,6 +70,9 @@ class _Draft:
         if n.gates != p.gates:
             raise WardrowError(f"{self.name}: the n and p rows must share one gate order ({n.gates} vs {p.gates})")
         self.n, self.p, self.rows = n, p, {"n": n, "p": p}
+        nets = set((n_row + " " + p_row).replace("|", " ").split())
+        if len({x.lower() for x in nets}) != len(nets):      # SPICE and the CDL fold case
+            raise WardrowError(f"{self.name}: net names that differ only in case: {sorted(nets)}")
         self.ln, self.lp = cell.ln or tpl.ln_default, cell.lp or tpl.lp_default
         if self.ln < r["Gat.a3"] or self.lp < r["Gat.a4"]:
             raise WardrowError(f"{self.name}: channel length below Gat.a3/Gat.a4")
@@ -294,7 +297,7 @@ def _assemble(d, grid, used, pad):
 def _fill_notches(r, name, shapes):
     """Close every same-net Metal1 gap narrower than M1.b (a notch the kit DRC flags) with
     the hull of the two shapes, provided the fill keeps M1.b from every other net."""
-    space, eps = r["M1.b"], r["grid"] / 2
+    space, eps = r["M1.b"], tolerance(r)
 
     def key(rect, net):                      # one fill per place: a repeated hull would pair anew
         return net, tuple(round(v / r["grid"]) for v in (rect.x0, rect.y0, rect.x1, rect.y1))

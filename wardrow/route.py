@@ -10,7 +10,7 @@ import bisect
 import heapq
 from collections import Counter, defaultdict
 
-from .template import Rect
+from .template import Rect, tolerance
 
 
 class NoRoute(Exception):
@@ -48,7 +48,7 @@ class Grid:
         n = len(self.rects)
         self.static = [set() for _ in range(n)]      # nets of fixed shapes too close
         self.static_notch = [set() for _ in range(n)]  # ... of those, not touching (a notch)
-        eps = r["grid"] / 2
+        eps = tolerance(r)
         by_x = sorted(range(n), key=lambda e: self.rects[e].x0)
         x0s = [self.rects[e].x0 for e in by_x]
         widest = max(x.x1 - x.x0 for x in self.rects)

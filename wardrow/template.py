@@ -7,6 +7,13 @@ from . import WardrowError
 from .rules import Rules
 
 
+def tolerance(r):
+    """Tolerance of a spacing comparison (um): half a GDS database unit, float rounding only.
+    Half the drawing grid is too much: a corner-to-corner distance is off the grid, and 0.1776 um
+    passed for M1.b (0.18)."""
+    return r.param("gds_precision", float) / r.param("gds_unit", float) / 2
+
+
 @dataclass
 class Rect:
     x0: float

@@ -3,7 +3,8 @@ per cell. Each arc (input, output) is its own instance on its own supply, side i
 values (found from the cell's function over the truth table) that make the output follow the
 input; the input gets a rising then a falling linear ramp of `slew` seconds (0-100 % of VDD), the
 output drives a capacitor `load`. Rise/fall name the output transition: for a negative-unate
-arc the output rise is measured on the input fall, for a positive-unate arc on the input rise."""
+arc the output rise is measured on the input fall, for a positive-unate arc on the input rise;
+an arc that is not unate is measured in one state of each sense and keeps the larger delay."""
 import itertools
 import re
 from pathlib import Path
@@ -44,26 +45,30 @@ def sensitize(cell, pin):
 
 def state_arcs(cell):
     """[(input, output, side values, positive-unate?)] for every sensitizing side state of every
-    arc, in outputs, then pins_in, then truth-table order. An arc whose sense differs between
-    states (not unate) is an error: its Liberty would need a non_unate default group."""
+    arc, in outputs, then pins_in, then truth-table order. Each state has one sense; an arc whose
+    states differ in sense (xor A->X: positive at B=0, negative at B=1) is not unate."""
     out = []
     for o in cell.outputs:
         for p in cell.pins_in:
             s = side_states(cell, p)
             if not s:
                 raise WardrowError(f"{cell.name}: output {o} does not depend on input {p}")
-            if len({pos for _, pos in s}) > 1:
-                raise WardrowError(f"{cell.name}: arc {p}->{o} is not unate; not supported")
             out += [(p, o, side, pos) for side, pos in s]
     return out
 
 
+def unate(cell, pin, out):
+    """Is the arc pin->out of one sense in every sensitizing state?"""
+    return len({pos for p, o, _, pos in state_arcs(cell) if (p, o) == (pin, out)}) == 1
+
+
 def arcs(cell):
     """[(input, output, side values, positive-unate?)] at the first sensitizing state of every
-    arc, in pins_in then outputs order (the Verilog view's specify delays)."""
+    arc and sense, in pins_in then outputs order (the Verilog view's specify delays): one per
+    unate arc, two per arc that is not unate (arc_delays keeps the larger of their delays)."""
     first = {}
     for a in state_arcs(cell):
-        first.setdefault(a[:2], a)
+        first.setdefault((a[0], a[1], a[3]), a)
     return list(first.values())
 
 
@@ -108,5 +113,6 @@ def arc_delays(cell, out_dir, corner="tt", vdd=3.3, temp=27, load=10e-15, slew=1
         if v is None or not v > 0:
             raise WardrowError(f"{where}: arc {pin}->{out}: no valid {'rise' if edge == 'r' else 'fall'} "
                                f"delay ({tag} = {v}, {run_dir})")
-        res.setdefault((pin, out), {})[edge] = v
+        got = res.setdefault((pin, out), {})
+        got[edge] = max(v, got.get(edge, v))          # an arc that is not unate: the slower sense
     return {k: (d["r"], d["f"]) for k, d in res.items()}

@@ -7,7 +7,8 @@ Per cell of every file:
 - pins: the description's inputs and outputs with their directions, nothing more;
 - arcs: one per (input, output) the output depends on, nothing more; per sensitizing side state one
   timing group (`when`, `sdf_cond`) plus the worst-state default when there are several, the sense
-  (positive or negative unate) of the function; internal_power one group per state;
+  (positive or negative unate) of the function in each state, non_unate on a default whose states
+  differ; internal_power one group per state;
 - tables: delay and output transition strictly increasing with load along every row (a larger
   load is never faster), transitions positive; a leakage entry per input state, positive for a
   cell with inputs, and cell_leakage_power their mean;
@@ -105,10 +106,13 @@ def arc_problems(cell, corner, entry):
         if sorted(groups) != expect:
             bad.append(f"{here}: timing groups when {sorted(groups)}, sensitizing states {expect}")
             continue
-        sense = "positive_unate" if todo[g[0][0]][3] else "negative_unate"
+        senses = {w: {todo[k][3]} for k, w in g}
+        senses[""] = {todo[k][3] for k, _ in g}        # the default covers every state
         for w, s in entry["sense"][(pin, out)].items():
-            if s != sense:
-                bad.append(f"{here} when \"{w}\": timing_sense {s}, the function makes it {sense}")
+            want = ("non_unate" if len(senses[w]) > 1 else
+                    "positive_unate" if True in senses[w] else "negative_unate")
+            if s != want:
+                bad.append(f"{here} when \"{w}\": timing_sense {s}, the function makes it {want}")
         for k, w in g:
             side, got = todo[k][2], entry["sdf_cond"][(pin, out)][w]
             if got != (sdf_cond(list(side), list(side.values())) if w else ""):

@@ -80,6 +80,13 @@ def worst(states, name):
             for i, row in enumerate(states[0][name])]
 
 
+def sense(states):
+    """timing_sense of a group over the side states it covers: non_unate when their senses differ
+    (xor A->X; its default group then bounds an output edge caused by either input edge)."""
+    senses = {a["positive"] for a in states}
+    return "non_unate" if len(senses) > 1 else "positive_unate" if senses.pop() else "negative_unate"
+
+
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
@@ -88,12 +95,11 @@ def arc_groups(states, d):
     one state: one unconditional group each; several: an unconditional timing group holding the
     worst over the states point by point, then one timing and one power group per state (when,
     sdf_cond); no unconditional power group (see the header)."""
-    base = dict(pin=states[0]["pin"], sense="positive_unate" if states[0]["positive"] else "negative_unate",
-                delay_template=f"delay_7x7_x{d}", power_template=f"power_7x7_x{d}")
+    base = dict(pin=states[0]["pin"], delay_template=f"delay_7x7_x{d}", power_template=f"power_7x7_x{d}")
 
     def group(a, names, conditional):
         pins, vals = list(a["side"]), list(a["side"].values())
-        return dict(base, when=when(pins, vals) if conditional else "",
+        return dict(base, sense=sense([a] if conditional else states), when=when(pins, vals) if conditional else "",
                     sdf_cond=sdf_cond(pins, vals) if conditional else "",
                     tables=[dict(name=n, rows=rows(a[n])) for n in names])
     many = len(states) > 1

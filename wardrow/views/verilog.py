@@ -37,8 +37,8 @@ def expression(cell):
 
 def module(cell, delays):
     """Template context of one cell; `delays` {(input, output): (rise_s, fall_s)}."""
-    paths = [(i, o, f"{delays[i, o][0] * 1e9:.3f}", f"{delays[i, o][1] * 1e9:.3f}")
-             for i, o, _, _ in (arcs(cell) if cell.pins_in and cell.outputs else [])]
+    pairs = dict.fromkeys((i, o) for i, o, _, _ in (arcs(cell) if cell.pins_in and cell.outputs else []))
+    paths = [(i, o, f"{delays[i, o][0] * 1e9:.3f}", f"{delays[i, o][1] * 1e9:.3f}") for i, o in pairs]
     return dict(name=cell.name, inputs=cell.pins_in, outputs=cell.outputs,
                 ports=list(cell.pins_in) + list(cell.outputs),
                 assigns=[(o, expression(cell)) for o in cell.outputs] if cell.kind == "logic" else [],

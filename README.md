@@ -129,7 +129,7 @@ ff 3.63 V -40 C (`ff_3p63v_125c` on demand), by our own characterizer (`wardrow/
 
 ## Cells
 
-48 cells, one row height (5.88 um, 14 tracks), one site (`wr33site`, 0.48 um); sizes in
+54 cells, one row height (5.88 um, 14 tracks), one site (`wr33site`, 0.48 um); sizes in
 [`docs/reports/cells.md`](docs/reports/cells.md), leakage and drive per cell in
 [`docs/reports/leakage.md`](docs/reports/leakage.md):
 
@@ -137,5 +137,7 @@ ff 3.63 V -40 C (`ff_3p63v_125c` on demand), by our own characterizer (`wardrow/
 - `inv_1/2/4/8/16`, `buf_2/4/8/16`
 - `nand2/3/4`, `nor2/3/4`, `and3`, `a21oi`, `a22oi`, `a211oi`, `a221oi`, `o21ai`, `o22ai`, `o211ai`,
   each at drive 1 and 2; `nand2`, `nor2`, `a21oi`, `o21ai`, `and3` also at drive 4
+- `xor2` (pins A, B, X), `xnor2` (A, B, Y), `mux2` (A0, A1, S, X = S ? A1 : A0), at drive 1 and 2;
+  pin names as the kit's `sg13g2_xor2` / `sg13g2_xnor2` / `sg13g2_mux2`
 
 All prefixed `wr33_`. Each has a hand-written `cells/<name>/<name>.cdl`.

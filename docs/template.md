@@ -94,7 +94,7 @@ One rule for every cell, no per-cell numbers; its parameters are in `rules/templ
   wider NMOS stack would need a second finger, which the row study found not worth its area)
   and a PMOS stack 2.30 um (the band);
 - drive k is k parallel fingers of every device; two-stage cells taper (buffers x k/4 then x k,
-  and3 nand3 x k/2 then x k).
+  and3 nand3 x k/2 then x k; xor2, xnor2, mux2 every stage before the output stage x k/2).
 
 ## Row height: 14 tracks, bands 0.84 / 2.30 um
 
@@ -127,7 +127,23 @@ lengths. Drives and multi-stage cells are composed from the drive-1 sticks, neve
 `fingers` puts k mirrored copies side by side (inverters, buffer stages), `folds` turns every
 device of a drive-1 stick into k adjacent parallel fingers and enumerates the consistent N/P
 gate orders, fewest diffusion breaks first (drive-2 logic), and `chain` joins two stages so they
-share a diffusion (buffers, and3).
+share a diffusion (buffers, and3). Multi-stage logic (`staged`: xor2, xnor2, mux2) binds base
+sticks to the cell's nets (each stage's own internal nets kept apart) and gives every stage its
+finger count; up to five gate columns it enumerates every column order with `folds` (stages
+interleave and share diffusion), beyond that it chains the stages in every order. Net names may
+not differ only in case (SPICE and the CDL fold case).
+
+- `xor2`: X = !((A&B) | q), q = nor2(A, B): 10 devices, and A and B drive two gates each with no
+  input inverters (two inverters plus an a22oi would take 12 devices and put an inverter delay
+  before half the inputs of the second stage).
+- `xnor2`: the dual, Y = !((A|B) & q), q = nand2(A, B), 10 devices.
+- `mux2`: S inverter, a22oi m = !((A0&!S) | (A1&S)), output inverter: 12 devices. A single-stage
+  static gate is inverting, so a buffered mux needs the third stage; transmission gates would
+  need different gate nets over the N and P device of one column, which the stick model does not
+  draw.
+
+The one-width-per-row rule makes every PMOS of these cells 2.30 um (each has a two-high PMOS
+stack), the inverters of mux2 included.
 
 The generator (`wardrow/layout.py`) places gate columns at the contacted or uncontacted pitch
 the rules give, contacts every diffusion that connects anywhere, draws poly with contacts in the
