@@ -34,9 +34,9 @@ def read(path, cells=None):
         lib = parse_liberty(path.read_text())
     except Exception as e:                          # the parser raises its own types
         raise WardrowError(f"{path}: not readable as Liberty: {e}") from None
-    templates = {_name(t.args[0]): (t.get_array("index_1")[0], t.get_array("index_2")[0])
-                 for t in lib.get_groups("lu_table_template") + lib.get_groups("power_lut_template")
-                 if t["index_2"] is not None}
+    templates = {_name(t.args[0]): (t.get_array("index_1")[0] if t["index_1"] is not None else None,
+                                    t.get_array("index_2")[0] if t["index_2"] is not None else None)
+                 for t in lib.get_groups("lu_table_template") + lib.get_groups("power_lut_template")}
     return {_name(c.args[0]): _cell(c, templates, path) for c in lib.get_groups("cell")
             if cells is None or _name(c.args[0]) in cells}
 
@@ -70,7 +70,8 @@ def _cell(c, templates, path):
 
 
 def _table(g, templates):
-    """(index_1, index_2, values) of a table group; its own indices override the template's."""
+    """(index_1, index_2, values) of a table group; its own indices override the template's (a
+    one-dimensional table, the kit's passive power of a multi-output cell: index_2 None)."""
     i1, i2 = templates[_name(g.args[0])]
     if g["index_1"] is not None:
         i1 = g.get_array("index_1")[0]

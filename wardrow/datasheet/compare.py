@@ -19,14 +19,18 @@ LOAD_PER_DRIVE = 0.02                 # pF per unit of drive: the delay load (20
 
 def kit_cells(text):
     """{kit cell: (input pins, function in our syntax or None)}; a cell whose one output's
-    function is not a function of its inputs alone (sequential, several outputs, xor) has None."""
+    function is not a function of its inputs alone (sequential, several outputs) has None. The
+    kit writes xor as "(A^B)" and "!(A^B)": spelled out as and/or."""
     out = {}
     for chunk in re.split(r"\n\s*cell\s*\(", text)[1:]:
         name = chunk.split(")", 1)[0].strip().strip('"')
         pins = re.findall(r'pin\s*\(\s*"?(\w+)"?\s*\)\s*\{\s*direction\s*:\s*"?(\w+)"?', chunk)
         funcs = re.findall(r'function\s*:\s*"([^"]*)"', chunk)
         inputs = tuple(sorted(p for p, d in pins if d == "input"))
-        fn = funcs[0].replace("*", "&").replace("+", "|") if len(funcs) == 1 and "^" not in funcs[0] else None
+        fn = funcs[0].replace("*", "&").replace("+", "|") if len(funcs) == 1 else None
+        if fn is not None:
+            fn = re.sub(r"\((\w+)\^(\w+)\)", r"((\1&!\2)|(!\1&\2))", fn)
+            fn = None if "^" in fn else fn
         ok = fn is not None and set(re.findall(r"[A-Za-z_]\w*", fn)) <= set(inputs)
         out[name] = (inputs, fn if ok else None)
     return out

@@ -4,8 +4,8 @@ Yosys mapped `ma_decode` onto the ss_2p97v_125c Liberty with ABC's delay target 
 
 | corner | worst path | arrival (ns) | required (ns) | slack (ns) |
 |---|---|---|---|---|
-| ss_2p97v_125c | mcnt[1] -> acnt_nxt[2] | 1.322 | 1.454 | 0.133 |
-| tt_3p30v_27c | mcnt[1] -> mcnt_nxt[2] | 0.843 | 1.454 | 0.612 |
+| ss_2p97v_125c | mcnt[1] -> mcnt_nxt[2] | 1.359 | 1.454 | 0.095 |
+| tt_3p30v_27c | mcnt[1] -> mcnt_nxt[2] | 0.869 | 1.454 | 0.585 |
 
 ## Leakage
 
@@ -13,14 +13,14 @@ Sum over the routed block's cells (taps and fillers included; they leak 0 in the
 
 | corner | mean (nW) | worst state (nW) |
 |---|---|---|
-| ss_2p97v_125c | 3.899 | 9.979 |
-| tt_3p30v_125c | 9.761 | 23.860 |
+| ss_2p97v_125c | 3.667 | 9.427 |
+| tt_3p30v_125c | 9.211 | 22.586 |
 
 ## Worst path at ss_2p97v_125c
 
 ```
 Startpoint: mcnt[1] (input port clocked by vclk)
-Endpoint: acnt_nxt[2] (output port clocked by vclk)
+Endpoint: mcnt_nxt[2] (output port clocked by vclk)
 Path Group: vclk
 Path Type: max
 Corner: ss_2p97v_125c
@@ -30,13 +30,13 @@ Corner: ss_2p97v_125c
             0.000    0.000    0.000   clock vclk (rise edge)
                      0.000    0.000   clock network delay (ideal)
                      0.000    0.000 v input external delay
-   0.128    0.200    0.000    0.000 v mcnt[1] (in)
-   0.016    0.218    0.253    0.253 ^ u_n1/Y (wr33_inv_1)
-   0.027    0.459    0.473    0.726 v u_ld_a/Y (wr33_nand3_2)
-   0.012    0.228    0.289    1.015 ^ a[2].u_k/Y (wr33_nand2_1)
-   0.012    0.277    0.306    1.321 v a[2].u_o/Y (wr33_nand2_1)
-            0.277    0.001    1.322 v acnt_nxt[2] (out)
-                              1.322   data arrival time
+   0.121    0.200    0.000    0.000 v mcnt[1] (in)
+   0.017    0.223    0.280    0.280 ^ _14_/Y (wr33_nor2_2)
+   0.010    0.192    0.541    0.821 ^ _16_/Y (wr33_and3_1)
+   0.013    0.388    0.226    1.048 v _17_/Y (wr33_a21oi_1)
+   0.014    0.248    0.311    1.359 ^ m[2].u_o/Y (wr33_nand2_1)
+            0.248    0.001    1.359 ^ mcnt_nxt[2] (out)
+                              1.359   data arrival time
 
             0.000    1.454    1.454   clock vclk (rise edge)
                      0.000    1.454   clock network delay (ideal)
@@ -45,9 +45,9 @@ Corner: ss_2p97v_125c
                               1.454   data required time
 ---------------------------------------------------------------------------
                               1.454   data required time
-                             -1.322   data arrival time
+                             -1.359   data arrival time
 ---------------------------------------------------------------------------
-                              0.133   slack (MET)
+                              0.095   slack (MET)
 ```
 
 ## Worst path at tt_3p30v_27c
@@ -64,13 +64,13 @@ Corner: tt_3p30v_27c
             0.000    0.000    0.000   clock vclk (rise edge)
                      0.000    0.000   clock network delay (ideal)
                      0.000    0.000 v input external delay
-   0.128    0.200    0.000    0.000 v mcnt[1] (in)
-   0.037    0.157    0.201    0.201 ^ _16_/Y (wr33_nor2_4)
-   0.009    0.116    0.328    0.529 ^ _19_/Y (wr33_and3_1)
-   0.011    0.117    0.149    0.678 v _20_/Y (wr33_nor2_1)
-   0.015    0.147    0.163    0.842 ^ m[2].u_o/Y (wr33_nand2_1)
-            0.147    0.001    0.843 ^ mcnt_nxt[2] (out)
-                              0.843   data arrival time
+   0.121    0.200    0.000    0.000 v mcnt[1] (in)
+   0.017    0.153    0.196    0.196 ^ _14_/Y (wr33_nor2_2)
+   0.010    0.121    0.333    0.529 ^ _16_/Y (wr33_and3_1)
+   0.013    0.239    0.143    0.672 v _17_/Y (wr33_a21oi_1)
+   0.014    0.157    0.197    0.868 ^ m[2].u_o/Y (wr33_nand2_1)
+            0.157    0.001    0.869 ^ mcnt_nxt[2] (out)
+                              0.869   data arrival time
 
             0.000    1.454    1.454   clock vclk (rise edge)
                      0.000    1.454   clock network delay (ideal)
@@ -79,7 +79,7 @@ Corner: tt_3p30v_27c
                               1.454   data required time
 ---------------------------------------------------------------------------
                               1.454   data required time
-                             -0.843   data arrival time
+                             -0.869   data arrival time
 ---------------------------------------------------------------------------
-                              0.612   slack (MET)
+                              0.585   slack (MET)
 ```
