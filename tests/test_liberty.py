@@ -50,8 +50,10 @@ def test_integrity_committed(corner, netlists):
 
 
 def _cell_text(text, name):
-    a, b = _cell_block(text, name)
-    return text[a:b]
+    """The text of one cell group, from `  cell (name) {` to its closing brace."""
+    m = re.search(rf"^  cell \({name}\) {{\n.*?^  }}\n", text, re.M | re.S)
+    assert m, f"no cell {name}"
+    return m.group(0)
 
 
 def test_sample_regenerates_identically(tmp_path):
