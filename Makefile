@@ -44,7 +44,7 @@ lib: preflight $(VENV)/.stamp
 	$(PY) -m wardrow build
 
 test: preflight $(VENV)/.stamp
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q --durations=20 tests
 	$(PY) -m wardrow.unmet check
 
 # release: a tag v$(VERSION) and build/release/wardrow-$(VERSION).tar.gz of the views; refused

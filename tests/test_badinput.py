@@ -106,7 +106,10 @@ def test_every_consumer_gives_the_same_line(tree, tmp_path, consumer):
 
 
 def make(*args, env=None, timeout=300):
-    env = {k: v for k, v in (env or os.environ).items() if k != "WARDROW_PARENT"}
+    """`make ARGS` as a user types it: not a sub-make of the `make test` that runs us (which
+    would print make[1]: lines and share its job server)."""
+    env = {k: v for k, v in (env or os.environ).items()
+           if k not in ("WARDROW_PARENT", "MAKELEVEL", "MAKEFLAGS", "MFLAGS", "MAKEOVERRIDES")}
     return subprocess.run(["make", "-C", str(ROOT), "--no-print-directory", *args], capture_output=True,
                           text=True, timeout=timeout, env=env)
 
@@ -171,7 +174,8 @@ def test_killed_make_leaves_nothing(tmp_path, sig, group, moment):
     (found by a marker in the environment, which every child inherits) and no file (no .lib,
     no .tmp) is in the output folder. SIGINT goes to the group (make alone waits for its job)."""
     marker = f"WARDROW_TEST_MARK={uuid.uuid4().hex}"
-    env = {k: v for k, v in os.environ.items() if k != "WARDROW_PARENT"}
+    env = {k: v for k, v in os.environ.items()
+           if k not in ("WARDROW_PARENT", "MAKELEVEL", "MAKEFLAGS", "MFLAGS", "MAKEOVERRIDES")}
     env[marker.split("=")[0]] = marker.split("=")[1]
     out = tmp_path / "lib"
     m = subprocess.Popen(["make", "-C", str(ROOT), "--no-print-directory", "char", "CORNER=tt_3p30v_27c",
