@@ -9,5 +9,5 @@ a row, and a row that names one of those figures must still be missed there.
 | issue | figure | target | measured | command |
 |---|---|---|---|---|
 | 10 | decode leakage at ss 125 C (Liberty mean, summed over the routed `ma_decode`) | <= 1.91 nW (half the 3.81 nW of the decode on the peer's cells) | 3.67 nW (timing met, ss slack +0.095 ns) | `make demo` (docs/reports/demo_timing.md) |
-| 13 | CI time of `.ci/run` on a clean clone, 2 cores | <= 20 min | 52 to 66 min (3125 s and 3974 s, two runs on a shared 8-CPU machine pinned to 2; 137 tests pass; regenerating the four Liberty corners, now per side state and for 48 larger cells, takes most: `make bench` 584 s a corner at 2 jobs) | `time taskset -c 0,1 .ci/run` |
+| 13 | CI time of `.ci/run` on a clean clone, 2 cores | <= 20 min | 30.5 min (1831 s, 204 tests, 54 cells; was 52-66 min: the four-corner regeneration, 1927 s, is replaced by provenance, integrity, a 3-cell sample and re-simulation of every arc, 282 s in all). Largest now: kit DRC of the abutment array (every ordered pair of 54 cells, twice) and kit LVS, tests/test_kit.py 632 s; block flows 437 s; logic 164 s; library generation 163 s | `time taskset -c 0,1 .ci/run` |
 | 13 | characterization of one corner (tt_3p30v_27c, whole library, Magic extraction included) at 2 parallel jobs | <= 60 s | 817 s for 54 cells, every arc in every side state (docs/reports/char_bench.md; the 177 s of the issue was 44 cells at the first side state only). `make test` no longer regenerates the four corners: it checks their provenance and integrity, characterizes a 3-cell sample and re-simulates every arc at two points | `make bench` |
