@@ -23,6 +23,15 @@ L_TIE = 1.00
 
 
 @dataclass(frozen=True)
+class Flop:
+    """The storage of a sequential cell, as Liberty's ff group names it: the state IQ (and its
+    complement IQN) takes `next_state` at the `clocked_on` edge; while `clear` is true IQ is 0."""
+    clocked_on: str
+    next_state: str
+    clear: str = ""
+
+
+@dataclass(frozen=True)
 class Cell:
     base: str
     kind: str = "logic"          # logic | tap | fill
@@ -39,10 +48,17 @@ class Cell:
     function: str = ""
     rule: str = ""               # sizing rule (see module docstring)
     prefix: str = "wr33_"
+    ff: "Flop" = None            # sequential cells: the storage (Liberty ff group)
+    out_functions: tuple = ()    # ((output, function), ...) where outputs differ; else `function`
 
     @property
     def name(self):
         return self.prefix + self.base
+
+    @property
+    def functions(self):
+        """{output: function}; a sequential cell's outputs are functions of IQ / IQN."""
+        return dict(self.out_functions) or {o: self.function for o in self.outputs}
 
     @property
     def pins_in(self):
@@ -205,6 +221,26 @@ STAGED = {
 }
 
 
+# Sequential cells: stages as in STAGED, the storage as a Flop, one function per output.
+SEQUENTIAL = {
+    # Positive-edge D flip-flop with active-low asynchronous reset, from static gates only: the
+    # three cross-coupled NAND latches of the classic edge-triggered flop (s1..s4: data and clock
+    # latches, qa/qb: output latch), RESET_B into s2, s4 and qb, and an output inverter on each
+    # side. No clock inverter and no transmission gate: every column has one gate net over its N
+    # and P device, and the flop is indifferent to the clock's slew. The clock reaches two gates.
+    "dfrbp": ((("nand2", {"A": "s4", "B": "s2", "Y": "s1"}),
+               ("nand3", {"A": "CLK", "B": "s1", "C": "RESET_B", "Y": "s2"}),
+               ("nand3", {"A": "CLK", "B": "s2", "C": "s4", "Y": "s3"}),
+               ("nand3", {"A": "D", "B": "s3", "C": "RESET_B", "Y": "s4"}),
+               ("nand2", {"A": "s2", "B": "qb", "Y": "qa"}),
+               ("nand3", {"A": "s3", "B": "qa", "C": "RESET_B", "Y": "qb"}),
+               ("inv", {"A": "qb", "Y": "Q"}),
+               ("inv", {"A": "qa", "Y": "Q_N"})),
+              Flop(clocked_on="CLK", next_state="D", clear="!RESET_B"),
+              (("Q", "IQ"), ("Q_N", "IQN"))),
+}
+
+
 def _bind(stick, nets, tag):
     """A base stick with its ports renamed by `nets` and its own internal nets suffixed by
     `tag`, so that the internal nets of two stages never merge."""
@@ -302,7 +338,29 @@ def _library():
     return cells
 
 
+def _sequential():
+    """The flip-flops at drives 1 and 2 (every stage but the output inverters x k/2). Their
+    sticks chain the stages in the order given; the layout of these is work in progress, so they
+    are not in CELLS yet."""
+    cells = []
+    for name, (stages, ff, outs) in SEQUENTIAL.items():
+        for k in OTHER_DRIVES:
+            bound = [(_bind(INV if b == "inv" else BASE[b][0], nets, f"_s{i}"),
+                      k if b == "inv" else _stage(k, 2)) for i, (b, nets) in enumerate(stages)]
+            stick = None
+            for s, kf in bound:
+                s = s if kf == 1 else folds(s, kf)[0]
+                stick = s if stick is None else chain(stick, s)
+            cells.append(Cell(f"{name}_{k}", n=stick[0], p=stick[1], outputs=tuple(o for o, _ in outs),
+                              inputs=tuple(sorted({v for _, nets in stages for p_, v in nets.items()
+                                                   if p_ != "Y" and not v.islower()})),
+                              function=outs[0][1], out_functions=outs, ff=ff,
+                              rule=f"rule, {len(stages)} stages x{_stage(k, 2)}, output inverters x{k}"))
+    return cells
+
+
 CELLS = _library()
+FLOPS = _sequential()
 
 
 def by_name(name, cells=None):
