@@ -11,7 +11,7 @@ from wardrow.rules import LAYERS_CSV, Rules
 
 REQUIRED = ("Gat.a Gat.a3 Gat.a4 Gat.b Gat.b1 Gat.c Gat.d Act.a Act.b Cnt.a Cnt.b Cnt.c Cnt.d Cnt.e Cnt.f "
             "Cnt.g1 Cnt.g2 M1.a M1.b M1.c1 M1.d M1.e pSD.a pSD.c pSD.c1 pSD.i1 pSD.j1 NW.a NW.c1 NW.d1 NW.e1 "
-            "NW.f1 TGO.a TGO.c TGO.f LU.a LU.b V1.a V1.b V1.c1 M2.a M2.b").split()
+            "NW.f1 TGO.a TGO.c TGO.f LU.a LU.b V1.a V1.b V1.c1 M2.a M2.b M2.c M2.c1 M2.d").split()
 DECK = ("libs.tech", "klayout", "tech", "drc")
 
 
@@ -31,7 +31,8 @@ def test_required_rows_present(rules):
 
 def test_values_equal_kit(rules):
     """Every row equals the kit deck's JSON (default and the run-time mod file), the deck's
-    output() text where it states a value, and the tech LEF for the pitches."""
+    output() text where it states a value, and the tech LEF for the pitches. A row whose source
+    is the deck itself (a rule the JSON lacks, e.g. M2.c1) must have its value stated there."""
     default, mod = kit_json(), mod_json()
     maximal = kit_path(*DECK, "rule_decks", "sg13g2_maximal.drc").read_text()
     lef = kit_path("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef").read_text()
@@ -41,6 +42,9 @@ def test_values_equal_kit(rules):
         if row["source"].endswith(".lef"):
             layer = name.split(".")[0]
             m = re.search(rf"LAYER {layer}\s.*?PITCH\s+([0-9.]+)", lef, re.S)
+            kit = [float(m.group(1))] if m else [None]
+        elif row["source"] == "sg13g2_maximal.drc":
+            m = re.search(rf'output\("{re.escape(key)}", "[^"]*= ([0-9.]+)"', maximal)
             kit = [float(m.group(1))] if m else [None]
         else:
             kit = [default.get(key), mod.get(key, default.get(key))]
@@ -69,6 +73,18 @@ def test_mistyped_row_is_caught(table_copy):
     r = Rules(table_copy)
     with pytest.raises(AssertionError):
         test_values_equal_kit(r)
+
+
+def test_mistyped_deck_row_is_caught(table_copy, planted):
+    """A row read from the deck's output() text (no JSON key) is checked as strictly."""
+    from conftest import set_rule
+    set_rule(table_copy, "M2.c1", 0.04)
+    try:
+        test_values_equal_kit(Rules(table_copy))
+        caught = False
+    except AssertionError as e:
+        caught = "M2.c1" in str(e)
+    assert planted("M2.c1 row (source: the deck's output text) typed 0.04", "rule table vs kit", caught)
 
 
 def test_malformed_row(table_copy):

@@ -12,7 +12,8 @@ Drives and stages:
          poly bar per input); inverters and buffer stages likewise;
   taper  two-stage cells: the output stage has k fingers, the first stage k/4 (buffers, a
          fanout of 4 per stage) or k/2 (and3, whose nand3 first stage is slower), at least 1;
-         multi-stage logic (STAGED: xor2, xnor2, mux2) every stage before the output k/2;
+         multi-stage logic (STAGED: xor2, xnor2, mux2; SEQUENTIAL: the flip-flop) every stage
+         that drives a cell output x k, every other stage x k/2;
   tie    tie cells: L 1.0 um (no speed requirement).
 """
 from dataclasses import dataclass
@@ -254,23 +255,31 @@ def _breaks(stick):
 
 
 FOLD_COLUMNS = 5        # most gate columns whose every order folds() enumerates (5: 122880 orders)
+CHAIN_STICKS = 100000   # most sticks staged() chains one by one (every stage order x variants; mux2: 384)
+RANKED_ORDERS = 64      # stage orders, of the least dense, that staged() orients for fewest breaks
+RANKED_STICKS = 4       # sticks it returns then: a flop stick that fails in Metal1 costs ~12 s
 
 
 def staged(stages, k, variants=4, limit=64):
-    """Sticks of a multi-stage cell at drive k, fewest diffusion breaks first. Up to
+    """Sticks of a multi-stage cell at drive k, fewest diffusion breaks first; a stage that
+    drives a cell output (its Y bound to a port) has k fingers, every other k/2. Up to
     FOLD_COLUMNS gate columns: every column order (folds, each stage's columns at its own
     finger count), so that stages interleave; beyond: every order of the stages side by side
-    (chain), each stage in its first `variants` gate orders."""
+    (chain), each stage in its first `variants` gate orders; when those are more than
+    CHAIN_STICKS, the stage orders ranked by channel density instead (_ranked)."""
     import itertools
+    import math
     bound, ks = [], []
     for i, (base, nets) in enumerate(stages):
         stick = _bind(INV if base == "inv" else BASE[base][0], nets, f"_s{i}")
-        bound.append((stick, k if i == len(stages) - 1 else _stage(k, 2)))
+        bound.append((stick, _stage(k, 2) if nets["Y"].islower() else k))
         ks += [bound[-1][1]] * len(_devices(stick[0]))
     if len(ks) <= FOLD_COLUMNS:
         rows = [" ".join(_joined([s[r].split() for s, _ in bound])) for r in (0, 1)]
         return folds(tuple(rows), ks, limit)
     options = [folds(s, kf)[:variants] for s, kf in bound]
+    if math.factorial(len(stages)) * math.prod(len(o) for o in options) > CHAIN_STICKS:
+        return _ranked(options, min(limit, RANKED_STICKS))
     found = []
     for order in itertools.permutations(range(len(stages))):
         for pick in itertools.product(*(options[i] for i in order)):
@@ -281,6 +290,88 @@ def staged(stages, k, variants=4, limit=64):
                 found.append(stick)
     found.sort(key=_breaks)                     # stable: ties keep enumeration order
     return found[:limit]
+
+
+def _stage_nets(options):
+    """{net: bitmask of the stages it touches} for nets that leave a stage (rails aside)."""
+    masks = {}
+    for i, opts in enumerate(options):
+        for net in set(" ".join(opts[0]).replace("|", " ").split()) - {"VSS", "VDD"}:
+            masks[net] = masks.get(net, 0) | 1 << i
+    return [m for m in masks.values() if m & (m - 1)]
+
+
+def _least_dense(options, count):
+    """The `count` stage orders (a mirror image counted once) whose densest boundary between
+    neighbouring stages is crossed by the fewest nets, then the fewest crossings in all: a
+    depth-first walk that drops an order once it is denser than the count-th best so far."""
+    import heapq
+    masks, n, best = _stage_nets(options), len(options), []     # best: heap of (-max, -sum, order)
+
+    def walk(order, used, worst, total):
+        if len(order) == n:
+            if order[0] < order[-1]:
+                item = (-worst, -total, tuple(-i for i in order))
+                if len(best) < count:
+                    heapq.heappush(best, item)
+                elif item > best[0]:
+                    heapq.heapreplace(best, item)
+            return
+        for s in range(n):
+            if used >> s & 1:
+                continue
+            now = used | 1 << s
+            cut = sum(1 for m in masks if m & now and m & ~now) if len(order) < n - 1 else 0
+            w, t = max(worst, cut), total + cut
+            if len(best) == count and (-w, -t) < best[0][:2]:
+                continue
+            walk(order + [s], now, w, t)
+    walk([], 0, 0, 0)
+    return [tuple(-i for i in o) for _, _, o in sorted(best, reverse=True)]
+
+
+def _oriented(options, order):
+    """The stick of the stages in `order`, each in the variant (as drawn or mirrored) that
+    gives the fewest diffusion breaks in all (dynamic programme over the stages)."""
+    cands = []
+    for i in order:
+        seen = []
+        for v in options[i]:
+            for rows in ([r.split() for r in v], [_flip(r.split()) for r in v]):
+                if rows not in seen:
+                    seen.append(rows)
+        cands.append(seen)
+    cost = [(0, (j,)) for j in range(len(cands[0]))]
+    for prev, cur in zip(cands, cands[1:]):
+        cost = [min((c + (prev[path[-1]][0][-1] != v[0][0] or prev[path[-1]][1][-1] != v[1][0]), path + (j,))
+                    for c, path in cost) for j, v in enumerate(cur)]
+    _, path = min(cost)
+    rows = [cands[0][path[0]][0], cands[0][path[0]][1]]
+    for vs, j in zip(cands[1:], path[1:]):
+        rows = [_join(rows[0], vs[j][0]), _join(rows[1], vs[j][1])]
+    return " ".join(rows[0]), " ".join(rows[1])
+
+
+def _density(stick):
+    """(most nets crossing one gap between gate columns, crossings in all) of a stick."""
+    pos = {}
+    for row in stick:
+        for i, tok in enumerate(row.split()):
+            for net in tok.split("|"):
+                if net not in ("VSS", "VDD"):
+                    pos.setdefault(net, []).append(i)
+    cuts = [sum(1 for p in pos.values() if min(p) < x < max(p)) for x in range(2, 2 * len(_devices(stick[0])), 2)]
+    return max(cuts), sum(cuts)
+
+
+def _ranked(options, limit):
+    """Sticks of many stages side by side: the RANKED_ORDERS least dense stage orders, each
+    oriented for the fewest diffusion breaks, by fewest breaks, then least dense."""
+    found = {}
+    for order in _least_dense(options, RANKED_ORDERS):
+        stick = _oriented(options, order)
+        found.setdefault(stick, (_breaks(stick), *_density(stick)))
+    return sorted(found, key=lambda s: found[s])[:limit]      # stable: ties keep order rank
 
 
 def _joined(rows):
@@ -339,19 +430,14 @@ def _library():
 
 
 def _sequential():
-    """The flip-flops at drives 1 and 2 (every stage but the output inverters x k/2). Their
-    sticks chain the stages in the order given; the layout of these is work in progress, so they
-    are not in CELLS yet."""
+    """The flip-flops at drives 1 and 2 (the output inverters x k, every other stage x k/2),
+    composed like the multi-stage logic (staged). Not in CELLS yet: the Liberty, Verilog,
+    datasheets and block flow do not know sequential cells (by_name finds them)."""
     cells = []
     for name, (stages, ff, outs) in SEQUENTIAL.items():
         for k in OTHER_DRIVES:
-            bound = [(_bind(INV if b == "inv" else BASE[b][0], nets, f"_s{i}"),
-                      k if b == "inv" else _stage(k, 2)) for i, (b, nets) in enumerate(stages)]
-            stick = None
-            for s, kf in bound:
-                s = s if kf == 1 else folds(s, kf)[0]
-                stick = s if stick is None else chain(stick, s)
-            cells.append(Cell(f"{name}_{k}", n=stick[0], p=stick[1], outputs=tuple(o for o, _ in outs),
+            stick, *alts = staged(stages, k)
+            cells.append(Cell(f"{name}_{k}", n=stick[0], p=stick[1], alts=tuple(alts), outputs=tuple(o for o, _ in outs),
                               inputs=tuple(sorted({v for _, nets in stages for p_, v in nets.items()
                                                    if p_ != "Y" and not v.islower()})),
                               function=outs[0][1], out_functions=outs, ff=ff,
@@ -364,8 +450,9 @@ FLOPS = _sequential()
 
 
 def by_name(name, cells=None):
-    """Look a cell up by full or base name; an unknown name is an error listing the known ones."""
-    cells = CELLS if cells is None else cells
+    """Look a cell up by full or base name (the library and the flip-flops); an unknown name is
+    an error listing the known ones."""
+    cells = CELLS + FLOPS if cells is None else cells
     for c in cells:
         if name in (c.name, c.base):
             return c

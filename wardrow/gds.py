@@ -11,7 +11,7 @@ def to_gds_cell(lay, rules):
     c = gdstk.Cell(lay.name)
     for layer, rects in lay.shapes.items():
         ly, dt = rules.layer(layer)
-        c.add(*_merged(rects, ly, dt, rules, keep=layer in ("Cont", "prBoundary")))
+        c.add(*_merged(rects, ly, dt, rules, keep=layer in ("Cont", "Via1", "prBoundary")))
     ly, dt = rules.layer("Metal1.pin")
     for net, rects in lay.pins.items():
         c.add(*_merged(rects, ly, dt, rules))
@@ -22,7 +22,7 @@ def to_gds_cell(lay, rules):
 
 
 def _merged(rects, layer, datatype, rules, keep=False):
-    """Rectangles of one layer as merged polygons (contacts and the boundary stay as drawn)."""
+    """Rectangles of one layer as merged polygons (contacts, vias and the boundary stay as drawn)."""
     boxes = [gdstk.rectangle((s.x0, s.y0), (s.x1, s.y1), layer=layer, datatype=datatype) for s in rects]
     if keep or not boxes:
         return boxes

@@ -1,6 +1,8 @@
 """Cell generator: a stick description (N row and P row of alternating diffusion and gate
 nets, one shared gate order) becomes device columns, contacts, poly, and Metal1 wiring routed
-on the template's track grid. Pins land where a Via1 fits at a Metal2-track x."""
+on the template's track grid. Pins land where a Via1 fits at a Metal2-track x. A cell that no
+stick variant routes in Metal1 alone is routed again with a second layer: vertical Metal2 on
+the Metal2 tracks, with Via1 down to Metal1 (pins stay on Metal1)."""
 from . import WardrowError, route, sizing
 from .template import Rect, Template, tolerance
 
@@ -47,12 +49,13 @@ def generate(cell, tpl: Template):
         return CellLayout(cell.name, width, shapes, labels, {}, {"VSS": [m1[0]], "VDD": [m1[1]]})
     sticks = [(cell.n, cell.p)] + list(cell.alts)[: tpl.r.param("stick_candidates", int)]
     first = None
-    for n, p in sticks:
-        try:
-            return _logic(cell, tpl, n, p)
-        except _Unroutable as e:
-            first = first or e
-    raise WardrowError(f"{first} ({len(sticks)} stick variants tried)")
+    for metal2 in (False, True):                 # Metal1 alone wherever any variant routes in it
+        for n, p in sticks:
+            try:
+                return _logic(cell, tpl, n, p, metal2)
+            except _Unroutable as e:
+                first = first or e
+    raise WardrowError(f"{first} ({len(sticks)} stick variants tried, in Metal1 and with Metal2)")
 
 
 class _Unroutable(WardrowError):
@@ -248,7 +251,7 @@ def _terminals(d, xs, ys):
     return terms
 
 
-def _logic(cell, tpl, n_row, p_row):
+def _logic(cell, tpl, n_row, p_row, metal2=False):
     d = _Draft(cell, tpl, n_row, p_row)
     _columns(d)
     _diffusion(d)
@@ -258,8 +261,11 @@ def _logic(cell, tpl, n_row, p_row):
     ys, tx = tpl.track_ys(), tpl.track_xs(d.width)
     xs = sorted(set([s[0] for s in d.stripes] + d.gx + tx))
     terms = _terminals(d, xs, ys)
-    grid = route.Grid(r, xs, ys, d.m1, pad)
     slots = {xs.index(x) for x in tx}
+    if metal2:
+        grid = route.Grid(r, xs, ys, d.m1, pad, sorted(slots), r.param("router_via_pitches", int) * tpl.m1_pitch)
+    else:
+        grid = route.Grid(r, xs, ys, d.m1, pad)
     rt = route.Router(grid, terms, d.ports, slots, r.param("router_rounds", int), r.param("router_patience", int))
     try:
         used = rt.run()
@@ -272,7 +278,8 @@ def _assemble(d, grid, used, pad):
     """The routed wires, notch fills, pads (poly contacts, pin landings), labels and per-net
     Metal1 of a routed draft -> CellLayout."""
     r, S, xs, ys, ca = d.r, d.S, grid.xs, grid.ys, d.r["Cnt.a"]
-    shapes_m1 = [(grid.rects[e], net) for net, (elems, _, _) in used.items() for e in elems]
+    shapes_m1 = [(grid.rects[e], net) for net, (elems, _, _) in used.items() for e in elems if not grid.layer[e]]
+    _metal2(d, grid, used)
     pads = [(kind, net, (xs[nd[0]], ys[nd[1]])) for net, (_, ps, _) in used.items() for kind, nd in ps]
     pins = {net: (xs[pin[0]], ys[pin[1]]) for net, (_, _, pin) in used.items() if pin is not None}
     shapes_m1 += _fill_notches(r, d.name, d.m1 + shapes_m1)
@@ -292,6 +299,23 @@ def _assemble(d, grid, used, pad):
         m1_nets[net].append(Rect(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2))
     pin_shapes = {net: m1_nets[net] for net in pins}
     return CellLayout(d.name, d.width, S, labels, pin_shapes, m1_nets)
+
+
+def _metal2(d, grid, used):
+    """Metal2 wires and Via1 cuts of the routed nets (a via's Metal1 pad is among the Metal1
+    elements); the layers exist only in a cell that uses them. Sets d.m2_nets."""
+    va = d.r["V1.a"]
+    wires = sorted({(e, net) for net, (elems, _, _) in used.items() for e in elems
+                    if grid.layer[e] and e not in grid.landings})
+    vias = sorted({(e, net) for net, (elems, _, _) in used.items() for e in elems if e in grid.vias})
+    d.m2_nets = {}
+    for e, net in wires:
+        d.S.setdefault("Metal2", []).append(grid.rects[e])
+        d.m2_nets.setdefault(net, []).append(grid.rects[e])
+    for e, _ in vias:
+        c = grid.rects[e]
+        x, y = (c.x0 + c.x1) / 2, (c.y0 + c.y1) / 2
+        d.S.setdefault("Via1", []).append(Rect(x - va / 2, y - va / 2, x + va / 2, y + va / 2))
 
 
 def _fill_notches(r, name, shapes):

@@ -10,8 +10,20 @@ BUILD = ROOT / "build"
 CDL_DIR = ROOT / "cells"
 
 
+ALL = "all"                     # a name that selects every cell of CELLS (e.g. beside the flops)
+
+
 def select(names=None):
-    return [by_name(n) for n in names] if names else list(CELLS)
+    """The cells named (full or base names; `all` for every cell of CELLS), in order, each once;
+    no names: CELLS. The flip-flops (FLOPS) are found by name but are not in CELLS yet."""
+    if not names:
+        return list(CELLS)
+    out = []
+    for n in names:
+        for c in CELLS if n == ALL else [by_name(n)]:
+            if c not in out:
+                out.append(c)
+    return out
 
 
 def generate_all(cells, rules=None, progress=None):

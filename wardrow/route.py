@@ -1,11 +1,17 @@
-"""Metal1 router for one cell: a negotiated rip-up-and-reroute on the cell's track grid.
+"""Cell router: a negotiated rip-up-and-reroute on the cell's track grid, in Metal1 and, when
+asked, in Metal2 above it.
 
-Nodes are (slot, track): slots are the x of contact stripes, gates and Metal2 tracks, tracks
-the Metal1 rows. Elements are the wires between neighbouring nodes and the square pads at
-nodes (poly contacts, pin landings). Two elements of different nets conflict when their
-rectangles are closer than M1.b; fixed shapes (rails, contact stripes) can never be crossed,
-routed nets can, at a price that grows every time a net is ripped up, until no net is in
-conflict with another."""
+Metal1 nodes are (slot, track): slots are the x of contact stripes, gates and Metal2 tracks,
+tracks the Metal1 rows. Elements are the wires between neighbouring nodes and the square pads
+at nodes (poly contacts, pin landings). Two elements of different nets on one layer conflict
+when their rectangles are closer than the layer's spacing (M1.b, M2.b); fixed shapes (rails,
+contact stripes) can never be crossed, routed nets can, at a price that grows every time a net
+is ripped up, until no net is in conflict with another.
+
+The second layer (Grid(..., m2_slots=...)): Metal2 nodes (slot, track, 1) only at the slots of
+the tech LEF's Metal2 tracks, joined by vertical Metal2 wires only (Metal2's routing direction),
+and a Via1 from each to the Metal1 node below it, which takes a Metal1 pad there. A via costs
+`via_cost` um of wire, so Metal1 wins wherever it routes at all."""
 import bisect
 import heapq
 from collections import Counter, defaultdict
@@ -32,12 +38,16 @@ def _notch(a, b):
     return True
 
 
+VIA = 2            # the "way" of a via step (False: horizontal wire, True: vertical wire)
+
+
 class Grid:
-    def __init__(self, r, xs, ys, fixed, pad):
+    def __init__(self, r, xs, ys, fixed, pad, m2_slots=(), via_cost=0):
         self.r, self.xs, self.ys = r, xs, ys
         self.space = r["M1.b"]
         hw = r["M1.a"] / 2
         self.rects, self.pad_of, self.edge_of = [], {}, {}
+        self.layer, self.vias, self.landings = [], set(), set()   # per element 0 Metal1, 1 Metal2
         for i, x in enumerate(xs):
             for k, y in enumerate(ys):
                 self.pad_of[(i, k)] = self._add(Rect(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2))
@@ -45,6 +55,10 @@ class Grid:
                     self.edge_of[((i, k), (i + 1, k))] = self._add(Rect(x - hw, y - hw, xs[i + 1] + hw, y + hw))
                 if k + 1 < len(ys):
                     self.edge_of[((i, k), (i, k + 1))] = self._add(Rect(x - hw, y - hw, x + hw, ys[k + 1] + hw))
+        self.spaces = [self.space]                    # per layer (a via conflicts as its Metal1 pad)
+        self.via_of, self.landing_of = {}, {}
+        if m2_slots:
+            self._metal2(m2_slots, pad)
         n = len(self.rects)
         self.static = [set() for _ in range(n)]      # nets of fixed shapes too close
         self.static_notch = [set() for _ in range(n)]  # ... of those, not touching (a notch)
@@ -52,27 +66,29 @@ class Grid:
         by_x = sorted(range(n), key=lambda e: self.rects[e].x0)
         x0s = [self.rects[e].x0 for e in by_x]
         widest = max(x.x1 - x.x0 for x in self.rects)
-        for s, net in fixed:
+        for s, net in fixed:                          # fixed shapes are Metal1
             wide = min(s.x1 - s.x0, s.y1 - s.y0) > r["M1.e_w"]
             clear = (r["M1.e"] if wide else self.space) - eps
             lo = bisect.bisect_left(x0s, s.x0 - clear - widest)
             for e in by_x[lo:bisect.bisect_right(x0s, s.x1 + clear)]:
                 a = self.rects[e]
-                if a.dist(s) < clear:
+                if not self.layer[e] and a.dist(s) < clear:
                     self.static[e].add(net)
                     if _notch(a, s):
                         self.static_notch[e].add(net)
         self.conf = [[] for _ in range(n)]
         self.near = [[] for _ in range(n)]             # too close and not touching
         order = sorted(range(n), key=lambda e: self.rects[e].x0)
-        reach = max(x.x1 - x.x0 for x in self.rects) + self.space
-        limit = self.space - eps
+        reach = max(x.x1 - x.x0 for x in self.rects) + max(self.spaces)
         for a_pos, a in enumerate(order):
-            ra = self.rects[a]
+            ra, la = self.rects[a], self.layer[a]
+            limit = self.spaces[la] - eps
             for b in order[a_pos + 1:]:
                 rb = self.rects[b]
                 if rb.x0 - ra.x0 > reach:
                     break
+                if self.layer[b] != la:
+                    continue
                 if rb.y0 - ra.y1 >= limit or ra.y0 - rb.y1 >= limit:   # cheap test first
                     continue
                 if ra.dist(rb) < limit:
@@ -83,12 +99,46 @@ class Grid:
                     if _notch(rb, ra):
                         self.near[b].append(a)
 
-        self.adj = {}                                  # node -> [(neighbour, edge, length, vertical)]
+        self.adj = {}                                  # node -> [(neighbour, edge, length, way)]
         for node in self.pad_of:
             i, k = node
             self.adj[node] = [(m, self.edge(node, m), abs(xs[m[0]] - xs[i]) + abs(ys[m[1]] - ys[k]), m[1] != k)
                               for m in self.neighbours(node)]
+        for (i, k), e in self.via_of.items():
+            up = (i, k, 1)
+            self.adj[(i, k)].append((up, e, via_cost, VIA))
+            self.adj[up] = [(m, self.edge(up, m), abs(ys[m[1]] - ys[k]), True)
+                            for m in ((i, k - 1, 1), (i, k + 1, 1)) if m[:2] in self.via_of] + [((i, k), e, via_cost, VIA)]
+        # a conflict costs more than any detour
+        self.big = self.ys[-1] * len(self.xs) + via_cost * len(self.via_of)
         self._blocked = {}
+
+    def _metal2(self, slots, pad):
+        """Metal2 wires on the Metal2-track slots, vertical only, and a via (with its Metal1 pad)
+        at every node. A wire reaches past its end nodes far enough to enclose the via by M2.c1
+        and, alone between two neighbouring tracks, to hold the M2.d area. A landing (never
+        drawn) is the Metal2 of the via the block router drops on a pin: a pin takes it, so no
+        in-cell Metal2 of another net comes closer to it than M2.b."""
+        r, xs, ys = self.r, self.xs, self.ys
+        w = self.m2_width(r)
+        ext = r.up(max(r["V1.a"] / 2 + r["M2.c1"], (r["M2.d"] / w - (ys[1] - ys[0])) / 2))
+        cap = r["V1.a"] / 2 + r["M2.c1"]
+        self.spaces.append(r["M2.b"])
+        for i in slots:
+            x = xs[i]
+            for k, y in enumerate(ys):
+                self.via_of[(i, k)] = self._add(Rect(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2), 0, True)
+                self.landing_of[(i, k)] = self._add(Rect(x - w / 2, y - cap, x + w / 2, y + cap), 1)
+                self.landings.add(self.landing_of[(i, k)])
+                if k + 1 < len(ys):
+                    self.edge_of[((i, k, 1), (i, k + 1, 1))] = self._add(
+                        Rect(x - w / 2, y - ext, x + w / 2, ys[k + 1] + ext), 1)
+        for (i, k), e in self.via_of.items():
+            self.edge_of[((i, k), (i, k, 1))] = e
+
+    @staticmethod
+    def m2_width(r):
+        return r.up(max(r["M2.a"], r["V1.a"] + 2 * r["M2.c"]))
 
     def blocked(self, net):
         """Elements `net` may never use: a fixed shape of another net too close, or a notch."""
@@ -97,8 +147,11 @@ class Grid:
                                   if not self.static[e] <= {net} or net in self.static_notch[e]}
         return self._blocked[net]
 
-    def _add(self, rect):
+    def _add(self, rect, layer=0, via=False):
         self.rects.append(rect)
+        self.layer.append(layer)
+        if via:
+            self.vias.add(len(self.rects) - 1)
         return len(self.rects) - 1
 
     def edge(self, a, b):
@@ -121,6 +174,13 @@ class Router:
         self.users = [Counter() for _ in grid.rects]      # element -> nets in conflict with it
         self.used = {}                                    # net -> (elements, pads, pin)
         self.history = Counter()
+        self.no_vias = False                              # Metal1 only, on a two-layer grid
+
+    def _landing(self, kind, node):
+        """The elements a target node takes: its pad, and for a pin on a two-layer grid the
+        Metal2 landing of the block router's via."""
+        pad = self.g.pad_of[node]
+        return (pad, self.g.landing_of[node]) if kind == "pin" and node in self.g.landing_of else (pad,)
 
     def _occupy(self, net, elems, sign):
         for u in elems:
@@ -142,7 +202,7 @@ class Router:
     def _search(self, net, sources, targets, mine):
         """Cheapest path from any source to any target node (target cost includes its pad);
         a bend costs one Metal1 pitch, so straight wires win over staircases."""
-        g, big = self.g, self.g.ys[-1] * len(self.g.xs)    # a conflict costs more than any detour
+        g, big = self.g, self.g.big
         bend = g.ys[1] - g.ys[0]
         adj, near, blocked = g.adj, g.near, g.blocked(net)
         dist = {(s, None): 0 for s in sources}
@@ -153,13 +213,13 @@ class Router:
             d, n, way = heapq.heappop(heap)
             if d > dist.get((n, way), float("inf")) or (best and d >= best[0]):
                 continue
-            pad = targets.get(n, -1)
-            if pad is None or (pad != -1 and self._ok(pad, net, mine)):
-                total = d + (0 if pad is None else big * self._price(pad, net))
+            pads = targets.get(n, -1)
+            if pads is None or (pads != -1 and all(self._ok(e, net, mine) for e in pads)):
+                total = d + (0 if pads is None else big * sum(self._price(e, net) for e in pads))
                 if best is None or total < best[0]:
                     best = (total, (n, way))
             for m, e, step, w in adj[n]:
-                if e in blocked or (mine and any(u in mine for u in near[e])):
+                if e in blocked or (mine and any(u in mine for u in near[e])) or (self.no_vias and e in g.vias):
                     continue
                 users = self.users[e]
                 price = sum(1 + self.history[u] for u in users if u != net) if users else 0
@@ -192,7 +252,7 @@ class Router:
             targets = {}
             for gi, (k, nodes) in enumerate(rest):
                 for nd in nodes:
-                    targets.setdefault(nd, (gi, None if k == "diff" else g.pad_of[nd]))
+                    targets.setdefault(nd, (gi, None if k == "diff" else self._landing(k, nd)))
             path = self._search(net, tree, {nd: p for nd, (gi, p) in targets.items()}, set(elems))
             if path is None:
                 raise NoRoute(net)
@@ -206,7 +266,7 @@ class Router:
             k, _ = rest.pop(gi)
             if k != "diff":
                 pads.append((k, path[-1]))
-                elems.append(g.pad_of[path[-1]])
+                elems += self._landing(k, path[-1])
                 if k == "pin":
                     pin = path[-1]
         if floating:
@@ -233,4 +293,27 @@ class Router:
                 queue.append(v)
             self._occupy(net, elems, +1)
             self.used[net] = (elems, pads, pin)
+            if not queue and self.g.vias:
+                self._tidy()
         raise NoRoute(queue[0] if queue else "?")
+
+    def _tidy(self):
+        """Metal2 only where Metal1 does not route: every net that uses a via is routed again in
+        Metal1 alone, the other nets staying where they are; the new route is kept when it is
+        free of conflicts."""
+        for net in sorted(self.used):
+            old = self.used[net]
+            if not any(e in self.g.vias for e in old[0]):
+                continue
+            self._occupy(net, old[0], -1)
+            self.no_vias = True
+            try:
+                new = self._route_net(net)
+            except NoRoute:
+                new = None
+            finally:
+                self.no_vias = False
+            if new is None or any(self._others(e, net) for e in new[0]):
+                new = old
+            self._occupy(net, new[0], +1)
+            self.used[net] = new

@@ -8,7 +8,8 @@ import os
 import pya
 
 COLOURS = {(1, 0): 0x00cc66, (5, 0): 0xd03030, (6, 0): 0x202020, (8, 0): 0x3070ff,
-           (14, 0): 0xffaa00, (31, 0): 0x909090, (44, 0): 0xb080ff, (189, 0): 0x000000}
+           (14, 0): 0xffaa00, (31, 0): 0x909090, (44, 0): 0xb080ff, (189, 0): 0x000000,
+           (10, 0): 0xe020e0, (19, 0): 0x600060}
 
 
 def own_layers(view):
@@ -18,7 +19,8 @@ def own_layers(view):
         p.source = f"{l}/{d}@1"
         p.fill_color = p.frame_color = c
         # 0 solid, 1 hollow, hatches for the rest
-        p.dither_pattern = {(6, 0): 0, (189, 0): 1, (31, 0): 9, (44, 0): 1, (14, 0): 13}.get((l, d), 5)
+        p.dither_pattern = {(6, 0): 0, (189, 0): 1, (31, 0): 9, (44, 0): 1, (14, 0): 13, (10, 0): 3,
+                            (19, 0): 0}.get((l, d), 5)
         p.width = 1
         view.insert_layer(view.end_layers(), p)
     p = pya.LayerPropertiesNode()
