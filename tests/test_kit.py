@@ -14,23 +14,16 @@ from wardrow.verify.lvs import run_lvs
 
 
 @pytest.fixture(scope="session")
-def checks_gds(library, rules, workdir):
-    tpl, gen = library
-    gds = workdir / "checks.gds"
-    where = suite.check_gds(gds, tpl, gen, rules)
-    return gds, where
-
-
-@pytest.fixture(scope="session")
 def lib_gds(library, rules, workdir):
     _, gen = library
     return write_library(workdir / "lib.gds", [g for _, _, g in gen.values()], rules)
 
 
-def test_drc_clean_alone_and_abutted(checks_gds, workdir):
-    gds, where = checks_gds
-    v, dt = suite.run_drc(gds, where, workdir / "drc")
-    print(f"kit DRC of {len(where)} cells + abutment array: {dt:.1f} s")
+def test_drc_clean_alone_and_abutted(drc_all, library):
+    """Every cell alone and in the abutment array (the flops are in the same run and array:
+    tests/test_flop_layout.py)."""
+    v, where = drc_all
+    assert set(library[1]) <= set(where)
     assert not v, f"{len(v)} DRC violations, first: {v[:10]}"
 
 

@@ -33,7 +33,7 @@ def run(a):
     out = Path(a.out)
     if a.command == "render" and len(a.cells) != 1:      # checked before minutes of generation
         raise WardrowError(f"render needs one cell name, e.g. wr33_inv_1 (got {len(a.cells)})")
-    cells = select(a.cells)
+    cells = select(a.cells, sequential=True)
     if a.command in ("lvs", "check"):
         check_cdls(cells)                         # a broken hand CDL is one line, before any work
     rules = Rules(a.rules)

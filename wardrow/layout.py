@@ -29,9 +29,10 @@ class Stick:
 class CellLayout:
     """Geometry of one generated cell: shapes per layer, pins, labels and width."""
 
-    def __init__(self, name, width, shapes, labels, pins, m1_nets=None):
+    def __init__(self, name, width, shapes, labels, pins, m1_nets=None, m2_nets=None):
         self.name, self.width, self.shapes, self.labels, self.pins = name, width, shapes, labels, pins
         self.m1_nets = m1_nets or {}        # every Metal1 rectangle by net (rails included)
+        self.m2_nets = m2_nets or {}        # in-cell Metal2 by net (empty in a Metal1-only cell)
 
 
 def _rect(x0, y0, x1, y1):
@@ -297,22 +298,42 @@ def _assemble(d, grid, used, pad):
         m1_nets.setdefault(net, []).append(rect)
     for kind, net, (x, y) in pads:
         m1_nets[net].append(Rect(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2))
-    pin_shapes = {net: m1_nets[net] for net in pins}
-    return CellLayout(d.name, d.width, S, labels, pin_shapes, m1_nets)
+    pin_shapes = {net: _joined_to(m1_nets[net], Rect(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2))
+                  for net, (x, y) in pins.items()}
+    return CellLayout(d.name, d.width, S, labels, pin_shapes, m1_nets, d.m2_nets)
+
+
+def _joined_to(rects, pin):
+    """The Metal1 of a pin: the rectangles of its net joined to the pin pad in Metal1 (all of
+    them, as they are, unless the net also runs through Metal2 or poly)."""
+    seen, todo = set(), [i for i, q in enumerate(rects) if q.touches(pin)]
+    while todo:
+        i = todo.pop()
+        if i not in seen:
+            seen.add(i)
+            todo += [j for j, q in enumerate(rects) if j not in seen and q.touches(rects[i])]
+    return rects if len(seen) == len(rects) else [q for i, q in enumerate(rects) if i in seen]
 
 
 def _metal2(d, grid, used):
     """Metal2 wires and Via1 cuts of the routed nets (a via's Metal1 pad is among the Metal1
     elements); the layers exist only in a cell that uses them. Sets d.m2_nets."""
     va = d.r["V1.a"]
-    wires = sorted({(e, net) for net, (elems, _, _) in used.items() for e in elems
-                    if grid.layer[e] and e not in grid.landings})
-    vias = sorted({(e, net) for net, (elems, _, _) in used.items() for e in elems if e in grid.vias})
+    wires = {(e, net) for net, (elems, _, _) in used.items() for e in elems
+             if grid.layer[e] and e not in grid.landings}
+    vias = sorted({e for elems, _, _ in used.values() for e in elems if e in grid.vias})
     d.m2_nets = {}
-    for e, net in wires:
-        d.S.setdefault("Metal2", []).append(grid.rects[e])
-        d.m2_nets.setdefault(net, []).append(grid.rects[e])
-    for e, _ in vias:
+    for e, net in sorted(wires, key=lambda w: (w[1], grid.rects[w[0]].x0, grid.rects[w[0]].y0)):
+        rect, runs = grid.rects[e], d.m2_nets.setdefault(net, [])
+        last = runs[-1] if runs else None
+        # one rectangle per vertical run; two runs of a net closer than M2.b on one track join
+        if last is not None and last.x0 == rect.x0 and rect.y0 - last.y1 < d.r["M2.b"]:
+            last.y1 = max(last.y1, rect.y1)
+        else:
+            runs.append(Rect(rect.x0, rect.y0, rect.x1, rect.y1))
+    for net in sorted(d.m2_nets):
+        d.S.setdefault("Metal2", []).extend(d.m2_nets[net])
+    for e in vias:
         c = grid.rects[e]
         x, y = (c.x0 + c.x1) / 2, (c.y0 + c.y1) / 2
         d.S.setdefault("Via1", []).append(Rect(x - va / 2, y - va / 2, x + va / 2, y + va / 2))

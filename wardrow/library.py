@@ -13,14 +13,19 @@ CDL_DIR = ROOT / "cells"
 ALL = "all"                     # a name that selects every cell of CELLS (e.g. beside the flops)
 
 
-def select(names=None):
+def select(names=None, sequential=False):
     """The cells named (full or base names; `all` for every cell of CELLS), in order, each once;
-    no names: CELLS. The flip-flops (FLOPS) are found by name but are not in CELLS yet."""
+    no names: CELLS. The flip-flops (FLOPS) are found by name but are not in CELLS yet: a caller
+    that does not handle them (Liberty, Verilog, datasheets) leaves `sequential` False and a
+    flop named there is a one-line error."""
     if not names:
         return list(CELLS)
     out = []
     for n in names:
         for c in CELLS if n == ALL else [by_name(n)]:
+            if c.ff and not sequential:
+                raise WardrowError(f"{c.name} is a flip-flop: only build, drc, lvs, taps, xor, logic, check, "
+                                   "render and the LEF take flip-flops yet")
             if c not in out:
                 out.append(c)
     return out

@@ -111,6 +111,9 @@ class Grid:
                             for m in ((i, k - 1, 1), (i, k + 1, 1)) if m[:2] in self.via_of] + [((i, k), e, via_cost, VIA)]
         # a conflict costs more than any detour
         self.big = self.ys[-1] * len(self.xs) + via_cost * len(self.via_of)
+        # Metal2 price factor of the clean-up (Router._tidy): a via then costs as much as a
+        # Metal1 wire across the cell, a conflict still far more
+        self.lift = (xs[-1] - xs[0]) / via_cost if via_cost else 1
         self._blocked = {}
 
     def _metal2(self, slots, pad):
@@ -175,6 +178,7 @@ class Router:
         self.used = {}                                    # net -> (elements, pads, pin)
         self.history = Counter()
         self.no_vias = False                              # Metal1 only, on a two-layer grid
+        self.lift = 1                                     # price factor of Metal2 wire and vias
 
     def _landing(self, kind, node):
         """The elements a target node takes: its pad, and for a pin on a two-layer grid the
@@ -193,7 +197,10 @@ class Router:
         return [n for n in self.users[e] if n != net]
 
     def _ok(self, e, net, mine=()):
-        """Usable by `net`: no fixed shape of another net too close, no same-net notch."""
+        """Usable by `net`: no fixed shape of another net too close, no same-net notch; a pin
+        landing also keeps its own net's Metal2 away (that is OBS to the block router)."""
+        if e in self.g.landings and any(u in mine for u in self.g.conf[e]):
+            return False
         return e not in self.g.blocked(net) and not any(u in mine for u in self.g.near[e])
 
     def _price(self, e, net):
@@ -205,6 +212,7 @@ class Router:
         g, big = self.g, self.g.big
         bend = g.ys[1] - g.ys[0]
         adj, near, blocked = g.adj, g.near, g.blocked(net)
+        landed = {e for e in mine if e in g.landings}
         dist = {(s, None): 0 for s in sources}
         prev, heap = {}, [(0, s, None) for s in sources]
         heapq.heapify(heap)
@@ -221,6 +229,10 @@ class Router:
             for m, e, step, w in adj[n]:
                 if e in blocked or (mine and any(u in mine for u in near[e])) or (self.no_vias and e in g.vias):
                     continue
+                if landed and g.layer[e] and any(u in landed for u in g.conf[e]):
+                    continue                                  # Metal2 over the net's own pin landing
+                if self.lift != 1 and (g.layer[e] or e in g.vias):
+                    step = step * self.lift
                 users = self.users[e]
                 price = sum(1 + self.history[u] for u in users if u != net) if users else 0
                 nd = d + step + big * price + (bend if way is not None and w != way else 0)
@@ -298,22 +310,33 @@ class Router:
         raise NoRoute(queue[0] if queue else "?")
 
     def _tidy(self):
-        """Metal2 only where Metal1 does not route: every net that uses a via is routed again in
-        Metal1 alone, the other nets staying where they are; the new route is kept when it is
-        free of conflicts."""
-        for net in sorted(self.used):
-            old = self.used[net]
-            if not any(e in self.g.vias for e in old[0]):
-                continue
-            self._occupy(net, old[0], -1)
-            self.no_vias = True
-            try:
-                new = self._route_net(net)
-            except NoRoute:
-                new = None
-            finally:
-                self.no_vias = False
-            if new is None or any(self._others(e, net) for e in new[0]):
-                new = old
-            self._occupy(net, new[0], +1)
-            self.used[net] = new
+        """Metal2 only where Metal1 does not route: every net that uses a via is routed again,
+        the other nets staying where they are, first in Metal1 alone, else with Metal2 and vias
+        at `lift` times their price; a new route is kept when it is free of conflicts and uses
+        less Metal2 (fewer vias, then less wire) than the old."""
+        better = True
+        while better:                       # until a pass improves no net (each pass must)
+            better = False
+            for net in sorted(self.used):
+                old = self.used[net]
+                if not any(e in self.g.vias for e in old[0]):
+                    continue
+                self._occupy(net, old[0], -1)
+                for self.no_vias, self.lift in ((True, 1), (False, self.g.lift)):
+                    try:
+                        new = self._route_net(net)
+                    except NoRoute:
+                        new = None
+                    if new is not None and not any(self._others(e, net) for e in new[0]) \
+                            and self._metal2(new[0]) < self._metal2(old[0]):
+                        old, better = new, True
+                        break
+                self.no_vias, self.lift = False, 1
+                self._occupy(net, old[0], +1)
+                self.used[net] = old
+
+    def _metal2(self, elems):
+        """(vias, Metal2 wire length) of a net's elements."""
+        g = self.g
+        wire = sum(g.rects[e].y1 - g.rects[e].y0 for e in set(elems) if g.layer[e] and e not in g.landings)
+        return sum(1 for e in set(elems) if e in g.vias), wire

@@ -6,7 +6,11 @@ single-input transition (from every vector, up and down) happens once; the outpu
 at the end of every step and must sit within 10 % of VDD from the rail that the Verilog view
 (evaluated by Icarus, not by a second truth table) gives for that vector.
 Tie cells: the output holds its rail within 10 % of VDD under a stated load current.
-Tap and fill cells: no path between the rails (supply current at the operating point)."""
+Tap and fill cells: no path between the rails (supply current at the operating point).
+Sequential cells (a Flop): a reset, then clocked data of both values, edges of both outputs,
+data moving while the clock is high or low, and the clear asserted with the clock low and high;
+every output sampled at the end of every step against the Flop's own next_state and clear
+(Liberty's ff semantics; the Verilog view does not model the flops yet)."""
 import itertools
 from pathlib import Path
 
@@ -126,6 +130,82 @@ def logic_bench(cell, netlist, truth, corner, run_dir):
     return 0, []
 
 
+# (clock, data, clear active) per step: one input moves per step; see flop_sequence
+FLOP_STEPS = ((0, 1, 1), (1, 1, 1), (0, 1, 1), (0, 1, 0), (1, 1, 0), (1, 0, 0), (0, 0, 0), (1, 0, 0),
+              (0, 0, 0), (0, 1, 0), (1, 1, 0), (0, 1, 0), (1, 1, 0), (0, 1, 0), (0, 1, 1), (0, 1, 0),
+              (1, 1, 0), (1, 1, 1), (1, 1, 0), (0, 1, 0), (0, 0, 0), (1, 0, 0), (0, 0, 0))
+
+
+def _value(expr, levels):
+    """A Liberty-style function (! & | and parentheses over pin names) at `levels` {pin: 0|1}."""
+    import re
+    py = re.sub(r"[A-Za-z_]\w*", lambda m: f"v[{m.group(0)!r}]", expr)
+    py = py.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    try:
+        return int(bool(eval(py, {"__builtins__": {}}, {"v": levels})))     # our own descriptions only
+    except (KeyError, SyntaxError) as e:
+        raise WardrowError(f"cannot evaluate {expr!r}: {e}") from None
+
+
+def flop_sequence(cell):
+    """[({pin: level}, {output: expected or None})] of a sequential cell: FLOP_STEPS with the
+    clock on `clocked_on`, the data on the one pin of `next_state` and the clear on the pin of
+    `clear` at the level that asserts it; expected outputs from the ff semantics (IQ takes
+    next_state at a rising clock edge, is 0 while clear holds)."""
+    ff = cell.ff
+    clk, data = ff.clocked_on, ff.next_state
+    rst = [p for p in cell.pins_in if p not in (clk, data)]
+    if data not in cell.pins_in or len(rst) != 1:
+        raise WardrowError(f"{cell.name}: the flop bench needs one data pin and one clear pin")
+    rst = rst[0]
+    active = next(lv for lv in (0, 1) if _value(ff.clear, {rst: lv}))
+    steps, iq, prev_clk = [], None, None
+    for c, d, a in FLOP_STEPS:
+        levels = {clk: c, data: d, rst: active if a else 1 - active}
+        if _value(ff.clear, levels):
+            iq = 0
+        elif prev_clk == 0 and c == 1:
+            iq = _value(ff.next_state, levels)
+        prev_clk = c
+        want = {o: None if iq is None else _value(f, {"IQ": iq, "IQN": 1 - iq}) for o, f in cell.functions.items()}
+        steps.append((levels, want))
+    return steps
+
+
+def flop_bench(cell, netlist, corner, run_dir):
+    """Simulate a sequential cell through flop_sequence; returns (steps checked, failures)."""
+    vdd, temp = CORNERS[corner]
+    name, ports, text = read_subckt(netlist)
+    lo, hi = MARGIN * vdd, (1 - MARGIN) * vdd
+    steps = flop_sequence(cell)
+    deck = [f"* flop {name} {corner}", spice.models(corner), f".temp {temp}", text,
+            f"VDD vdd 0 {vdd}", "VSS vss 0 0"]
+    conn = {"VDD": "vdd", "VSS": "vss", **{o: f"out_{o}" for o in cell.outputs}}
+    for pin in cell.pins_in:
+        level = steps[0][0][pin] * vdd
+        pts = [f"0 {level}"]
+        for s, (levels, _) in enumerate(steps[1:], start=1):
+            new = levels[pin] * vdd
+            pts += [f"{s * STEP:.4e} {level}", f"{s * STEP + RAMP:.4e} {new}"]
+            level = new
+        deck.append(f"V{pin} in_{pin} 0 PWL({' '.join(pts)})")
+        conn[pin] = f"in_{pin}"
+    deck += [_instance(name, ports, conn)] + [f"CL{o} out_{o} 0 {LOAD}" for o in cell.outputs]
+    ctl = [".control", f"tran {RAMP / 5:.3e} {len(steps) * STEP:.4e}"]
+    for s in range(len(steps)):
+        ctl += [f"meas tran s{s}_{o.lower()} find v(out_{o}) at={(s + 1) * STEP - RAMP:.4e}" for o in cell.outputs]
+    vals, _ = spice.run("\n".join(deck + ctl + ["quit", ".endc", ".end"]) + "\n", run_dir)
+    fails = []
+    for s, (levels, want) in enumerate(steps):
+        for o, w in want.items():
+            v = vals.get(f"s{s}_{o.lower()}")
+            if v is None:
+                fails.append(f"{cell.name} {corner}: no {o} sample for step {s} {levels}")
+            elif w is not None and ((w and v < hi) or (not w and v > lo)):
+                fails.append(f"{cell.name} {corner}: step {s} {levels} gave {o}={v:.3f} V, expected {w}")
+    return len(steps), fails
+
+
 def tie_bench(cell, netlist, want, corner, run_dir):
     """Tie output under TIE_LOAD (drawn from a tie-high, pushed into a tie-low)."""
     vdd, temp = CORNERS[corner]
@@ -154,6 +234,8 @@ def rail_bench(cell, netlist, corner, run_dir):
 
 
 def check_cell(cell, netlist, truth, corner, run_dir):
+    if cell.ff:
+        return flop_bench(cell, netlist, corner, run_dir)
     if cell.kind in ("tap", "fill"):
         return rail_bench(cell, netlist, corner, run_dir)
     if not cell.pins_in:
@@ -171,7 +253,8 @@ def run_all(cells, gds, verilog, out, jobs=2, progress=print, nets=None):
     out = Path(out)
     if nets is None:
         nets = extract_many(gds, [c.name for c in cells], out / "extract", jobs=jobs, progress=lambda m: None)
-    truth = verilog_truth(verilog, [c for c in cells if c.kind == "logic"], out / "icarus")
+    comb = [c for c in cells if c.kind == "logic" and not c.ff]
+    truth = verilog_truth(verilog, comb, out / "icarus") if comb else {}
 
     def one(job):
         c, corner = job

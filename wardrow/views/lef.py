@@ -1,6 +1,8 @@
 """Cell LEF from the generated geometry (the same layouts the GDS is written from), and the
-check that every LEF pin lies on the cell's Metal1 of that net in the GDS.
-Usage: python -m wardrow.views.lef [OUT]   (default lib/wr33.lef)"""
+check that every LEF pin lies on the cell's Metal1 of that net in the GDS. A cell with in-cell
+Metal2 gets OBS for exactly those Metal2 shapes and their Via1 cuts (never a full-cell Metal2
+OBS: the block router reaches the pins through Metal2, DRT-0073).
+Usage: python -m wardrow.views.lef [OUT] [CELL ...]   (default lib/wr33.lef, the cells of CELLS)"""
 import re
 import sys
 from pathlib import Path
@@ -31,10 +33,12 @@ def macro(desc, lay):
     for net, use in (("VDD", "POWER"), ("VSS", "GROUND")):
         pins.append(dict(name=net, direction="INOUT", use=use, shape="ABUTMENT", rects=_rects(lay.m1_nets[net][:1])))
     pinned = set(desc.pins_in) | set(desc.outputs)
-    obs = [r for net, rs in lay.m1_nets.items() if net not in pinned for r in rs]
+    # Metal1 of a pin's net that reaches the pin only through Metal2 or poly is OBS, not pin
+    obs = [r for net, rs in lay.m1_nets.items() for r in rs if net not in pinned or r not in lay.pins[net]]
     rails = {r for net in ("VDD", "VSS") for r in _rects(lay.m1_nets[net][:1])}
     return dict(name=lay.name, klass=klass, width=lay.width, pins=pins,
-                obs=[r for r in _rects(obs) if r not in rails])
+                obs=[r for r in _rects(obs) if r not in rails],
+                obs_v1=_rects(lay.shapes.get("Via1", [])), obs_m2=_rects(lay.shapes.get("Metal2", [])))
 
 
 def render(tpl, gen):
@@ -94,7 +98,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     out = Path(argv[0]) if argv else OUT
     def body():
-        tpl, gen = generate_all(select())
+        tpl, gen = generate_all(select(argv[1:], sequential=True))
         write_text_atomic(out, render(tpl, gen))
         return f"wrote {out} ({len(gen)} macros)"
     return guarded(body)

@@ -55,6 +55,10 @@ default 1.4545; utilisation 0 < U < 1 as global placement sees it, padding and t
 the named blocks (`ma_decode`, `allcells`, `flow_util`) take `--period` / `--util` too.
 
 Any command takes `--rules FILE` (a different rule table, e.g. for a planted fault) and cell names.
+The flip-flops (`wr33_dfrbp_1`, `wr33_dfrbp_2`) are selected by name only (they are not in the
+library's views yet); `all` names every cell of the library beside them, e.g. `python -m wardrow
+check all wr33_dfrbp_1 wr33_dfrbp_2` puts the flops in the abutment array with every cell.
+`python -m wardrow.views.lef OUT CELL ...` writes a LEF of the cells named.
 
 ## Extraction
 
@@ -126,9 +130,11 @@ ff 3.63 V -40 C (`ff_3p63v_125c` on demand), by our own characterizer (`wardrow/
   template choices (row tracks, bands, lengths, the sizing rule's unit width, P/N ratio and
   measured stack gains, names).
 - `wardrow/` `rules` (tables), `template` (row, rails, wells, taps), `layout` (columns, contacts,
-  poly, Metal1 router, pins), `sizing` (the one sizing rule), `cells` (stick diagrams, drives),
-  `gds`, `library`,
-  `route` (Metal1 router), `verify/` (kit DRC, kit LVS, tap check, XOR, abutment array),
+  poly, routing, pins), `sizing` (the one sizing rule), `cells` (stick diagrams, drives, stage
+  composition), `gds`, `library`,
+  `route` (cell router: Metal1, and vertical Metal2 on the Metal2 tracks only for a cell that
+  Metal1 alone does not route; `docs/template.md`), `verify/` (kit DRC, kit LVS, tap check, XOR,
+  abutment array, pin access, shape identity of two GDS: `python -m wardrow.verify.same`),
   `char/` (ngspice benches: L sweep, sizing study, leakage, NLDM characterization, Liberty
   re-check, bench, QoR beside the peer), `flow/` (block flow drivers), `rowstudy` (row height).
 - `cells/<name>/<name>.cdl` hand-written schematics (the LVS reference).
@@ -150,5 +156,9 @@ ff 3.63 V -40 C (`ff_3p63v_125c` on demand), by our own characterizer (`wardrow/
   each at drive 1 and 2; `nand2`, `nor2`, `a21oi`, `o21ai`, `and3` also at drive 4
 - `xor2` (pins A, B, X), `xnor2` (A, B, Y), `mux2` (A0, A1, S, X = S ? A1 : A0), at drive 1 and 2;
   pin names as the kit's `sg13g2_xor2` / `sg13g2_xnor2` / `sg13g2_mux2`
+
+Drawn and checked but not yet in the library's views (Liberty, Verilog, LEF, datasheets, block
+flow): `dfrbp` (CLK, D, RESET_B, Q, Q_N: positive-edge D flip-flop, active-low asynchronous
+reset) at drive 1 and 2, 41 and 45 sites, the only cells with in-cell Metal2.
 
 All prefixed `wr33_`. Each has a hand-written `cells/<name>/<name>.cdl`.

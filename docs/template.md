@@ -115,9 +115,11 @@ no drive-1 transition above 1.5 ns at 50 fF ss) and ranks them by area x delay:
 So the row is **14 tracks (5.88 um)**. The gap between the bands (1.58 um) holds three
 poly-contact tracks; a PMOS band above 2.30 um at this height leaves a221oi/a211oi unroutable
 by our generator. The earlier 12-track row (0.80 / 1.20 um bands) cannot hold a 1.80 um PMOS
-without folding it in two, which doubles every drive-1 cell's width. The resettable flip-flop is
-not drawn yet: it needs split gates, which the generator does not have; when it does, the study
-is re-run with the flop and this choice revisited.
+without folding it in two, which doubles every drive-1 cell's width. The resettable flip-flop
+(`wr33_dfrbp_1/2`) is now drawn at this row with in-cell Metal2 (below); the study has not been
+re-run with it. When it is, note that the generator now routes a cell that Metal1 alone does not
+route with the second layer before it calls the cell unroutable, so a candidate row's
+"unroutable" count means "not even with Metal2".
 
 ## How cells are generated
 
@@ -155,4 +157,62 @@ ripped up at a rising price until no two nets are closer than M1.b, bends cost o
 wire that would run beside its own net closer than M1.b (a notch) is refused. Signal contact
 stripes stop short of the track next to each rail so that track stays a lane over the devices.
 Pins end on a pad at a Metal2-track x. When a stick does not route, the next variant is tried;
-when none does, the build stops naming the cell and the net.
+when none routes in Metal1, every variant is tried again with the second layer (below); when none
+does, the build stops naming the cell and the net.
+
+### The flip-flop: many stages, one row
+
+`SEQUENTIAL["dfrbp"]` is eight stages (the three cross-coupled NAND latches of the classic
+edge-triggered flop, RESET_B into s2, s4 and qb, an output inverter per side): 36 devices, 18 gate
+columns at drive 1. `staged` composes it like the other multi-stage cells (a stage that drives a
+cell output x k, every other x k/2, so drive 2 doubles both output inverters), but 8! stage orders
+times 4^8 gate-order variants are too many to chain one by one (more than `CHAIN_STICKS`), so it
+ranks the stage orders instead: a depth-first walk keeps the `RANKED_ORDERS` orders whose densest
+boundary between neighbouring stages is crossed by the fewest nets (then the fewest crossings in
+all), a dynamic programme orients each stage (every variant, as drawn and mirrored) for the fewest
+diffusion breaks, and the sticks are tried by fewest breaks, then least dense (`RANKED_STICKS`).
+Each NAND's NMOS stack has the output at one end and VSS at the other, so two stages share a VSS
+diffusion and the 8 stages need at least 3 breaks; the ranked sticks reach it (drive 2: 2, the
+doubled inverters share VSS on both sides). The old chain of the stages in the description's order
+took 6 breaks (45 sites at drive 1).
+
+| cell | sites | width x height | area | Via1 | Metal2 |
+|---|---|---|---|---|---|
+| `wr33_dfrbp_1` | 41 | 19.68 x 5.88 um | 115.7 um2 | FLOP1_VIAS | FLOP1_M2 |
+| `wr33_dfrbp_2` | 45 | 21.60 x 5.88 um | 127.0 um2 | FLOP2_VIAS | FLOP2_M2 |
+
+### The second layer: Metal2 where Metal1 does not route
+
+Every cell of the library routes in Metal1 alone and has no Metal2 or Via1 (their shapes are
+identical to those before the second layer existed: `python -m wardrow.verify.same OLD.gds
+NEW.gds`). The flip-flops do not: their densest column boundary is crossed by 4 nets while the
+gap offers three poly-contact tracks (plus the two lanes by the rails, reached only between
+stripes), and every output that joins its NMOS and PMOS stripes in Metal1 cuts all three gap
+tracks at its x. None of the 18 least dense orders, each oriented for the fewest breaks, routed in
+Metal1 even with 4000 rounds and a patience of 200 (10x and 12x the template's); the lead's 120
+orders before them failed too.
+
+So the router (`wardrow/route.py`) takes a second layer, used only for a cell that no variant
+routes in Metal1:
+
+- Metal2 nodes only at the Metal2 tracks of the tech LEF (interior x = k x 0.48 um), joined by
+  **vertical** wires only (Metal2's routing direction), each node with a Via1 to the Metal1 node
+  below it; the via takes the pin pad (0.30 um: V1.c1 on every side).
+- A Metal2 wire is max(M2.a, V1.a + 2 M2.c) = 0.20 um wide and reaches max(V1.a / 2 + M2.c1,
+  (M2.d / width - pitch) / 2) = 0.15 um past its end nodes: the via endcap, and M2.d for a hop of
+  one track. Two runs of a net closer than M2.b on one track are joined. Spacing between nets is
+  M2.b in the router's conflict test, like M1.b in Metal1.
+- A via costs `router_via_pitches` (4) Metal1 pitches of wire, so a net climbs only to hop over
+  the gap; after routing, every net that uses a via is routed again in Metal1 alone with the other
+  nets fixed and keeps that route when it is free of conflicts.
+- Pins stay on Metal1, on a pad at a Metal2-track x. The Metal2 of a via that the block router
+  would drop on the pin (M2.c1 endcaps) is reserved: no in-cell Metal2 of another net comes
+  within M2.b of it (a conflict in the router), nor of its own net (that Metal2 is OBS to the
+  block router). `wardrow.verify.access` checks it from the GDS alone.
+- The LEF has OBS for exactly the in-cell Metal2 and Via1 shapes: a full-cell Metal2 OBS would
+  take every pin away from the block router (DRT-0073). The LEF of the Metal1-only cells is
+  byte-identical.
+
+In the flop the second layer carries the outputs' hops over the gap (a via on an NMOS or PMOS
+stripe's track, a Metal2 run over the poly-contact tracks, a via on the other side), leaving the
+gap's tracks to the horizontal runs between the gates.
