@@ -176,12 +176,20 @@ diffusion and the 8 stages need at least 3 breaks; the ranked sticks reach it (d
 doubled inverters share VSS on both sides). The old chain of the stages in the description's order
 took 6 breaks (45 sites at drive 1).
 
-| cell | sites | width x height | area | Via1 | Metal2 |
+| cell | sites | width x height | area | Via1 | Metal2 (`pytest tests/test_flop_layout.py -s`) |
 |---|---|---|---|---|---|
-| `wr33_dfrbp_1` | 41 | 19.68 x 5.88 um | 115.7 um2 | FLOP1_VIAS | FLOP1_M2 |
-| `wr33_dfrbp_2` | 45 | 21.60 x 5.88 um | 127.0 um2 | FLOP2_VIAS | FLOP2_M2 |
+| `wr33_dfrbp_1` | 41 | 19.68 x 5.88 um | 115.7 um2 | 23 | 11 runs, 21.8 um |
+| `wr33_dfrbp_2` | 45 | 21.60 x 5.88 um | 127.0 um2 | 20 | 10 runs, 16.9 um |
 
 ### The second layer: Metal2 where Metal1 does not route
+
+![wr33_dfrbp_1 as generated](img_dfrbp_1.png)
+
+*`wr33_dfrbp_1` (`python -m wardrow build wr33_dfrbp_1`, then `klayout -zz -r
+wardrow/klayout/render.py -rd gds=build/gds/wardrow33.gds -rd cell=wr33_dfrbp_1 -rd
+out=docs/img_dfrbp_1.png -rd size=1500x520`; colours as above, magenta hatched Metal2, dark
+violet Via1). Stages from the left: nand2 s1, nand3 s2, nand3 s3, nand3 s4, nand3 qb, inverter
+Q_N, nand2 qa, inverter Q.*
 
 Every cell of the library routes in Metal1 alone and has no Metal2 or Via1 (their shapes are
 identical to those before the second layer existed: `python -m wardrow.verify.same OLD.gds
@@ -202,9 +210,12 @@ routes in Metal1:
   (M2.d / width - pitch) / 2) = 0.15 um past its end nodes: the via endcap, and M2.d for a hop of
   one track. Two runs of a net closer than M2.b on one track are joined. Spacing between nets is
   M2.b in the router's conflict test, like M1.b in Metal1.
-- A via costs `router_via_pitches` (4) Metal1 pitches of wire, so a net climbs only to hop over
-  the gap; after routing, every net that uses a via is routed again in Metal1 alone with the other
-  nets fixed and keeps that route when it is free of conflicts.
+- A via costs `router_via_pitches` (4) Metal1 pitches of wire. After routing, every net that uses
+  a via is routed again with the other nets fixed: first in Metal1 alone, else with Metal2 and vias
+  priced so that a via costs as much as a Metal1 wire across the cell; the new route is kept when
+  it is free of conflicts and uses less Metal2 (fewer vias, then less wire), and the pass repeats
+  until it improves no net. In `wr33_dfrbp_1` this took the router's 25 vias and 27.1 um of Metal2
+  down to 23 and 21.8 um.
 - Pins stay on Metal1, on a pad at a Metal2-track x. The Metal2 of a via that the block router
   would drop on the pin (M2.c1 endcaps) is reserved: no in-cell Metal2 of another net comes
   within M2.b of it (a conflict in the router), nor of its own net (that Metal2 is OBS to the
