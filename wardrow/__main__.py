@@ -19,7 +19,8 @@ def say(msg):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="wardrow", description=__doc__)
     ap.add_argument("command", choices=["build", "drc", "lvs", "taps", "xor", "logic", "check", "render"])
-    ap.add_argument("cells", nargs="*", help="cell names (default: every cell of the library; `all` names them beside others, e.g. all wr33_dfrbp_1)")
+    ap.add_argument("cells", nargs="*", help="cell names (default: every cell of the library; `all` names "
+                                            "them beside others, e.g. all wr33_dfrbp_1)")
     ap.add_argument("--rules", help="rule table to use instead of rules/sg13g2.csv")
     ap.add_argument("--out", default=str(BUILD), help="build folder (default build/)")
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))

@@ -437,7 +437,8 @@ def _sequential():
     for name, (stages, ff, outs) in SEQUENTIAL.items():
         for k in OTHER_DRIVES:
             stick, *alts = staged(stages, k)
-            cells.append(Cell(f"{name}_{k}", n=stick[0], p=stick[1], alts=tuple(alts), outputs=tuple(o for o, _ in outs),
+            cells.append(Cell(f"{name}_{k}", n=stick[0], p=stick[1], alts=tuple(alts),
+                              outputs=tuple(o for o, _ in outs),
                               inputs=tuple(sorted({v for _, nets in stages for p_, v in nets.items()
                                                    if p_ != "Y" and not v.islower()})),
                               function=outs[0][1], out_functions=outs, ff=ff,

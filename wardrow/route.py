@@ -107,8 +107,9 @@ class Grid:
         for (i, k), e in self.via_of.items():
             up = (i, k, 1)
             self.adj[(i, k)].append((up, e, via_cost, VIA))
-            self.adj[up] = [(m, self.edge(up, m), abs(ys[m[1]] - ys[k]), True)
-                            for m in ((i, k - 1, 1), (i, k + 1, 1)) if m[:2] in self.via_of] + [((i, k), e, via_cost, VIA)]
+            wires = [(m, self.edge(up, m), abs(ys[m[1]] - ys[k]), True)
+                     for m in ((i, k - 1, 1), (i, k + 1, 1)) if m[:2] in self.via_of]
+            self.adj[up] = wires + [((i, k), e, via_cost, VIA)]
         # a conflict costs more than any detour
         self.big = self.ys[-1] * len(self.xs) + via_cost * len(self.via_of)
         # Metal2 price factor of the clean-up (Router._tidy): a via then costs as much as a
@@ -322,7 +323,8 @@ class Router:
                 if not any(e in self.g.vias for e in old[0]):
                     continue
                 self._occupy(net, old[0], -1)
-                for self.no_vias, self.lift in ((True, 1), (False, self.g.lift)):
+                for no_vias, lift in ((True, 1), (False, self.g.lift)):
+                    self.no_vias, self.lift = no_vias, lift
                     try:
                         new = self._route_net(net)
                     except NoRoute:
