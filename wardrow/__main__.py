@@ -19,7 +19,8 @@ def say(msg):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="wardrow", description=__doc__)
     ap.add_argument("command", choices=["build", "drc", "lvs", "taps", "xor", "logic", "check", "render"])
-    ap.add_argument("cells", nargs="*", help="cell names (default: all)")
+    ap.add_argument("cells", nargs="*", help="cell names (default: every cell of the library; `all` names "
+                                            "them beside others, e.g. all wr33_dfrbp_1)")
     ap.add_argument("--rules", help="rule table to use instead of rules/sg13g2.csv")
     ap.add_argument("--out", default=str(BUILD), help="build folder (default build/)")
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
@@ -33,7 +34,7 @@ def run(a):
     out = Path(a.out)
     if a.command == "render" and len(a.cells) != 1:      # checked before minutes of generation
         raise WardrowError(f"render needs one cell name, e.g. wr33_inv_1 (got {len(a.cells)})")
-    cells = select(a.cells)
+    cells = select(a.cells, sequential=True)
     if a.command in ("lvs", "check"):
         check_cdls(cells)                         # a broken hand CDL is one line, before any work
     rules = Rules(a.rules)
@@ -80,7 +81,9 @@ def run(a):
                                out / "logic", jobs=a.jobs, progress=say)
         for f in fails[:30]:
             say(f"logic: {f}")
-        say(f"logic (extracted, tt and ss) against lib/wr33.v: {n} vectors, {len(fails)} failures in {dt:.1f} s")
+        flops = any(d.ff for d, _, _ in gen.values())
+        against = "lib/wr33.v" + (", flip-flops against their ff description" if flops else "")
+        say(f"logic (extracted, tt and ss) against {against}: {n} vectors, {len(fails)} failures in {dt:.1f} s")
         rc |= bool(fails)
     if a.command in ("lvs", "check"):
         t0 = time.time()

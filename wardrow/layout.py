@@ -1,6 +1,8 @@
 """Cell generator: a stick description (N row and P row of alternating diffusion and gate
 nets, one shared gate order) becomes device columns, contacts, poly, and Metal1 wiring routed
-on the template's track grid. Pins land where a Via1 fits at a Metal2-track x."""
+on the template's track grid. Pins land where a Via1 fits at a Metal2-track x. A cell that no
+stick variant routes in Metal1 alone is routed again with a second layer: vertical Metal2 on
+the Metal2 tracks, with Via1 down to Metal1 (pins stay on Metal1)."""
 from . import WardrowError, route, sizing
 from .template import Rect, Template, tolerance
 
@@ -27,9 +29,10 @@ class Stick:
 class CellLayout:
     """Geometry of one generated cell: shapes per layer, pins, labels and width."""
 
-    def __init__(self, name, width, shapes, labels, pins, m1_nets=None):
+    def __init__(self, name, width, shapes, labels, pins, m1_nets=None, m2_nets=None):
         self.name, self.width, self.shapes, self.labels, self.pins = name, width, shapes, labels, pins
         self.m1_nets = m1_nets or {}        # every Metal1 rectangle by net (rails included)
+        self.m2_nets = m2_nets or {}        # in-cell Metal2 by net (empty in a Metal1-only cell)
 
 
 def _rect(x0, y0, x1, y1):
@@ -47,12 +50,13 @@ def generate(cell, tpl: Template):
         return CellLayout(cell.name, width, shapes, labels, {}, {"VSS": [m1[0]], "VDD": [m1[1]]})
     sticks = [(cell.n, cell.p)] + list(cell.alts)[: tpl.r.param("stick_candidates", int)]
     first = None
-    for n, p in sticks:
-        try:
-            return _logic(cell, tpl, n, p)
-        except _Unroutable as e:
-            first = first or e
-    raise WardrowError(f"{first} ({len(sticks)} stick variants tried)")
+    for metal2 in (False, True):                 # Metal1 alone wherever any variant routes in it
+        for n, p in sticks:
+            try:
+                return _logic(cell, tpl, n, p, metal2)
+            except _Unroutable as e:
+                first = first or e
+    raise WardrowError(f"{first} ({len(sticks)} stick variants tried, in Metal1 and with Metal2)")
 
 
 class _Unroutable(WardrowError):
@@ -248,7 +252,7 @@ def _terminals(d, xs, ys):
     return terms
 
 
-def _logic(cell, tpl, n_row, p_row):
+def _logic(cell, tpl, n_row, p_row, metal2=False):
     d = _Draft(cell, tpl, n_row, p_row)
     _columns(d)
     _diffusion(d)
@@ -258,8 +262,11 @@ def _logic(cell, tpl, n_row, p_row):
     ys, tx = tpl.track_ys(), tpl.track_xs(d.width)
     xs = sorted(set([s[0] for s in d.stripes] + d.gx + tx))
     terms = _terminals(d, xs, ys)
-    grid = route.Grid(r, xs, ys, d.m1, pad)
     slots = {xs.index(x) for x in tx}
+    if metal2:
+        grid = route.Grid(r, xs, ys, d.m1, pad, sorted(slots), r.param("router_via_pitches", int) * tpl.m1_pitch)
+    else:
+        grid = route.Grid(r, xs, ys, d.m1, pad)
     rt = route.Router(grid, terms, d.ports, slots, r.param("router_rounds", int), r.param("router_patience", int))
     try:
         used = rt.run()
@@ -272,7 +279,8 @@ def _assemble(d, grid, used, pad):
     """The routed wires, notch fills, pads (poly contacts, pin landings), labels and per-net
     Metal1 of a routed draft -> CellLayout."""
     r, S, xs, ys, ca = d.r, d.S, grid.xs, grid.ys, d.r["Cnt.a"]
-    shapes_m1 = [(grid.rects[e], net) for net, (elems, _, _) in used.items() for e in elems]
+    shapes_m1 = [(grid.rects[e], net) for net, (elems, _, _) in used.items() for e in elems if not grid.layer[e]]
+    _metal2(d, grid, used)
     pads = [(kind, net, (xs[nd[0]], ys[nd[1]])) for net, (_, ps, _) in used.items() for kind, nd in ps]
     pins = {net: (xs[pin[0]], ys[pin[1]]) for net, (_, _, pin) in used.items() if pin is not None}
     shapes_m1 += _fill_notches(r, d.name, d.m1 + shapes_m1)
@@ -290,8 +298,45 @@ def _assemble(d, grid, used, pad):
         m1_nets.setdefault(net, []).append(rect)
     for kind, net, (x, y) in pads:
         m1_nets[net].append(Rect(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2))
-    pin_shapes = {net: m1_nets[net] for net in pins}
-    return CellLayout(d.name, d.width, S, labels, pin_shapes, m1_nets)
+    pin_shapes = {net: _joined_to(m1_nets[net], Rect(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2))
+                  for net, (x, y) in pins.items()}
+    return CellLayout(d.name, d.width, S, labels, pin_shapes, m1_nets, d.m2_nets)
+
+
+def _joined_to(rects, pin):
+    """The Metal1 of a pin: the rectangles of its net joined to the pin pad in Metal1 (all of
+    them, as they are, unless the net also runs through Metal2 or poly)."""
+    seen, todo = set(), [i for i, q in enumerate(rects) if q.touches(pin)]
+    while todo:
+        i = todo.pop()
+        if i not in seen:
+            seen.add(i)
+            todo += [j for j, q in enumerate(rects) if j not in seen and q.touches(rects[i])]
+    return rects if len(seen) == len(rects) else [q for i, q in enumerate(rects) if i in seen]
+
+
+def _metal2(d, grid, used):
+    """Metal2 wires and Via1 cuts of the routed nets (a via's Metal1 pad is among the Metal1
+    elements); the layers exist only in a cell that uses them. Sets d.m2_nets."""
+    va = d.r["V1.a"]
+    wires = {(e, net) for net, (elems, _, _) in used.items() for e in elems
+             if grid.layer[e] and e not in grid.landings}
+    vias = sorted({e for elems, _, _ in used.values() for e in elems if e in grid.vias})
+    d.m2_nets = {}
+    for e, net in sorted(wires, key=lambda w: (w[1], grid.rects[w[0]].x0, grid.rects[w[0]].y0)):
+        rect, runs = grid.rects[e], d.m2_nets.setdefault(net, [])
+        last = runs[-1] if runs else None
+        # one rectangle per vertical run; two runs of a net closer than M2.b on one track join
+        if last is not None and last.x0 == rect.x0 and rect.y0 - last.y1 < d.r["M2.b"]:
+            last.y1 = max(last.y1, rect.y1)
+        else:
+            runs.append(Rect(rect.x0, rect.y0, rect.x1, rect.y1))
+    for net in sorted(d.m2_nets):
+        d.S.setdefault("Metal2", []).extend(d.m2_nets[net])
+    for e in vias:
+        c = grid.rects[e]
+        x, y = (c.x0 + c.x1) / 2, (c.y0 + c.y1) / 2
+        d.S.setdefault("Via1", []).append(Rect(x - va / 2, y - va / 2, x + va / 2, y + va / 2))
 
 
 def _fill_notches(r, name, shapes):
