@@ -1,7 +1,7 @@
 # wardrow: 3.3 V thick-oxide standard cells for IHP SG13G2.
 #   make        build the library (GDS under build/)
 #   make test   all checks (pytest: rule table, generator, kit DRC, kit LVS, tap check, planted faults)
-#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. [OUT=dir CELLS=".." BUILD=dir] | libs | charcheck | bench | qor | peer-fixture | sizing | release VERSION=.. | check | render CELL=wr33_inv_1 | lsweep | leakage | datasheets [FF125=lib/wr33_ff_3p63v_125c.lib] | demo | flowutil | clean
+#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. [OUT=dir CELLS=".." BUILD=dir] | libs | charcheck | bench | qor | peer-fixture | sizing | schmitt | schmittsweep | release VERSION=.. | check | render CELL=wr33_inv_1 | lsweep | leakage | datasheets [FF125=lib/wr33_ff_3p63v_125c.lib] | demo | flowutil | clean
 SHELL := /bin/bash
 PYTHON3 ?= python3
 VENV := .venv
@@ -28,7 +28,7 @@ override PDK := ihp-sg13g2
 export PDK
 export JOBS
 
-.PHONY: ff125-given all lib test release drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean demo flowutil libs charcheck bench qor peer-fixture sizing datasheets
+.PHONY: ff125-given all lib test release drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean demo flowutil libs charcheck bench qor peer-fixture sizing datasheets schmitt schmittsweep
 all: lib
 
 $(VENV)/.stamp: requirements.txt
@@ -100,6 +100,12 @@ ff125-given:
 
 sizing: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.char.sizing docs/reports/sizing.md --jobs $(JOBS)
+# Schmitt-trigger buffers: thresholds and hysteresis of the extracted cells at every corner against
+# their limits (fails when one is out); the feedback-width sweep behind rules/template.csv feedback_ratio
+schmitt: preflight $(VENV)/.stamp
+	$(PY) -m wardrow.char.schmitt report docs/reports/schmitt.md --jobs $(JOBS)
+schmittsweep: preflight $(VENV)/.stamp
+	$(PY) -m wardrow.char.schmitt sweep docs/reports/schmitt_sweep.md --jobs $(JOBS)
 leakage: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.char.leakreport docs/reports/leakage.md --jobs $(JOBS)
 

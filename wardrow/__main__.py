@@ -25,6 +25,8 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
     ap.add_argument("--png", help="render: output PNG")
     ap.add_argument("--report", help="build: also write a markdown table of the cells (name, function, size)")
+    ap.add_argument("--beside-library", action="store_true",
+                    help="drc: the named cells alone and each beside every library cell (a cell joining the library)")
     a = ap.parse_args(argv)
     return exit_code(lambda: run(a))
 
@@ -58,7 +60,11 @@ def run(a):
         say(f"tap check: {len(gen)} cells, {len(problems)} problems")
         rc |= bool(problems)
     if a.command in ("drc", "check"):
-        where = suite.check_gds(chk_gds, tpl, gen, rules)
+        drc_gen, new = gen, None
+        if a.beside_library:
+            others = [c for c in select() if c.name not in gen]
+            drc_gen, new = {**generate_all(others, rules, progress=say)[1], **gen}, list(gen)
+        where = suite.check_gds(chk_gds, tpl, drc_gen, rules, new=new)
         say(f"kit DRC on {chk_gds} (every cell alone + abutment array) ...")
         v, dt = suite.run_drc(chk_gds, where, out / "drc")
         for cat, place, x, y in v[:50]:

@@ -17,7 +17,8 @@ Drives and stages:
 """
 from dataclasses import dataclass
 
-from . import WardrowError
+from . import WardrowError, sizing
+from .sizing import RAILS
 
 L_TIE = 1.00
 
@@ -108,11 +109,12 @@ def _devices(row):
     return [(t[i - 1].split("|")[-1], t[i], t[i + 1].split("|")[0]) for i in range(1, len(t), 2)]
 
 
-def folds(stick, k, limit=128):
+def folds(stick, k, limit=128, keep=None):
     """Every device as k adjacent parallel fingers (one poly bar, internal nodes shared), gate
     columns in any order: consistent N/P sticks, fewest diffusion breaks first (ties in
-    enumeration order), at most `limit` distinct ones. k is one count for every column or a
-    list, one per column (a multi-stage cell's stages at their own drives). Breaks are counted
+    enumeration order), at most `limit` distinct ones that `keep` (a test of the (n, p) sticks)
+    accepts. k is one count for every column or a list, one per column (a multi-stage cell's
+    stages at their own drives). Breaks are counted
     from each column's end nets before any stick is written out, so a 5-input cell's 122880
     orders cost little."""
     import itertools
@@ -134,7 +136,7 @@ def folds(stick, k, limit=128):
     seen, out = set(), []
     for _, order, flips in scored:
         rows = _folded_rows(cols, order, flips, ks)
-        if rows not in seen:
+        if rows not in seen and (keep is None or keep(rows)):
             seen.add(rows)
             out.append(rows)
             if len(out) == limit:
@@ -241,6 +243,20 @@ SEQUENTIAL = {
 }
 
 
+# Schmitt-trigger input buffer (hysteresis): the classic six-transistor inverting stage, whose
+# N and P stacks of two on A each have a feedback device, gated by the stage output Y, from the
+# middle of the stack to the opposite rail (its width: wardrow.sizing, feedback_ratio), then
+# an output inverter. Not in CELLS until the lead regenerates the views (docs/template.md).
+HYSTERETIC = {"schmitt": ("VSS A nx A Y|nx Y VDD", "VDD A px A Y|px Y VSS")}
+SCHMITT = {
+    "schmitt": ((("schmitt", {"A": "A", "Y": "s"}), ("inv", {"A": "s", "Y": "X"})), "A", "X"),
+}
+
+
+def _base_stick(base):
+    return INV if base == "inv" else HYSTERETIC[base] if base in HYSTERETIC else BASE[base][0]
+
+
 def _bind(stick, nets, tag):
     """A base stick with its ports renamed by `nets` and its own internal nets suffixed by
     `tag`, so that the internal nets of two stages never merge."""
@@ -264,12 +280,15 @@ def staged(stages, k, variants=4, limit=64):
     import itertools
     bound, ks = [], []
     for i, (base, nets) in enumerate(stages):
-        stick = _bind(INV if base == "inv" else BASE[base][0], nets, f"_s{i}")
+        stick = _bind(_base_stick(base), nets, f"_s{i}")
         bound.append((stick, k if i == len(stages) - 1 else _stage(k, 2)))
         ks += [bound[-1][1]] * len(_devices(stick[0]))
     if len(ks) <= FOLD_COLUMNS:
         rows = [" ".join(_joined([s[r].split() for s, _ in bound])) for r in (0, 1)]
-        return folds(tuple(rows), ks, limit)
+        if not feedback_in(rows):
+            return folds(tuple(rows), ks, limit)
+        every = folds(tuple(rows), ks, None, keep=feedback_apart)
+        return sorted(every, key=strap_length)[:limit]         # stable: fewest breaks next
     options = [folds(s, kf)[:variants] for s, kf in bound]
     found = []
     for order in itertools.permutations(range(len(stages))):
@@ -277,10 +296,51 @@ def staged(stages, k, variants=4, limit=64):
             stick = pick[0]
             for nxt in pick[1:]:
                 stick = chain(stick, nxt)
-            if stick not in found:
+            if stick not in found and feedback_apart(stick):
                 found.append(stick)
-    found.sort(key=_breaks)                     # stable: ties keep enumeration order
+    found.sort(key=lambda st: (strap_length(st), _breaks(st)))   # stable: ties keep enumeration order
     return found[:limit]
+
+
+def feedback_apart(stick):
+    """Does every feedback device (wardrow.sizing.feedback: on the other row's rail) sit in a
+    diffusion of its own kind? Its width differs from its row's, and nothing else in its row
+    shares its opposite-rail diffusion. True for a stick without feedback devices."""
+    for row, rail in zip(stick, RAILS):
+        fb = set(sizing.feedback(row, rail))
+        kinds, dev = [set()], 0
+        for tok in row.split()[2::2]:            # the diffusion right of each device
+            kinds[-1].add(dev in fb)
+            dev += 1
+            if "|" in tok:
+                kinds.append(set())
+        if any(len(k) > 1 for k in kinds):
+            return False
+    return True
+
+
+def feedback_in(stick):
+    return any(sizing.feedback(row, rail) for row, rail in zip(stick, RAILS))
+
+
+def strap_length(stick):
+    """Over every diffusion on the other row's rail (a feedback device's), the distance in half
+    diffusion positions to the nearest diffusion of that rail in the other row, which the cell
+    router joins it to across the gap: the shorter, the fewer nets the strap cuts. 0 without
+    feedback devices."""
+    def positions(row, net):
+        out = []
+        for i, tok in enumerate(row.split()[0::2]):
+            parts = tok.split("|")
+            out += [2 * i + 2 * j - len(parts) + 1 for j, x in enumerate(parts) if x == net]
+        return out
+    total = 0
+    for r, rail in enumerate(RAILS):
+        other = RAILS[1 - r]
+        home = positions(stick[1 - r], other)
+        for x in positions(stick[r], other):
+            total += min((abs(x - h) for h in home), default=len(stick[r].split()))
+    return total
 
 
 def _joined(rows):
@@ -359,13 +419,25 @@ def _sequential():
     return cells
 
 
+def _staged(table):
+    """The multi-stage cells of `table` (name: (stages, function, output)) at drives 1 and 2."""
+    cells = []
+    for name, (stages, fn, out) in table.items():
+        for k in OTHER_DRIVES:
+            sticks = staged(stages, k)
+            cells.append(_logic(f"{name}_{k}", sticks[0], fn, f"rule, {len(stages)} stages x{_stage(k, 2)} then x{k}",
+                                out=out, alts=tuple(sticks[1:])))
+    return cells
+
+
 CELLS = _library()
 FLOPS = _sequential()
+SCHMITTS = _staged(SCHMITT)     # held out of CELLS like FLOPS; by_name finds them
 
 
 def by_name(name, cells=None):
     """Look a cell up by full or base name; an unknown name is an error listing the known ones."""
-    cells = CELLS if cells is None else cells
+    cells = CELLS + SCHMITTS if cells is None else cells
     for c in cells:
         if name in (c.name, c.base):
             return c

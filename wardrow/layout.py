@@ -5,6 +5,7 @@ from . import WardrowError, route, sizing
 from .template import Rect, Template, tolerance
 
 RAILS = ("VSS", "VDD")
+OWN_RAIL = {"n": "VSS", "p": "VDD"}      # the rail each row's stripes run into
 
 
 class Stick:
@@ -81,6 +82,8 @@ class _Draft:
             raise WardrowError(f"{self.name}: topology does not fit the row: wn {wn} / wp {wp} exceed the "
                                f"template bands {tpl.wn_max} / {tpl.wp_max}")
         self.band = {"n": (tpl.yn0, tpl.yn0 + wn), "p": (tpl.yp1 - wp, tpl.yp1)}
+        dn, dp = sizing.device_widths(cell, tpl, n_row, p_row)      # a feedback device is narrower
+        self.dev_band = {"n": [(tpl.yn0, tpl.yn0 + w) for w in dn], "p": [(tpl.yp1 - w, tpl.yp1) for w in dp]}
         self.lg = max(self.ln, self.lp)
         self.ports = set(cell.outputs) | set(cell.pins_in)
         self.count = {}
@@ -160,15 +163,15 @@ def _diffusion(d):
     d.S, d.m1, d.stripes = S, [(S["Metal1"][0], "VSS"), (S["Metal1"][1], "VDD")], []
     G = len(gx)
     for key, row in d.rows.items():
-        y0, y1 = d.band[key]
-        xa = gx[0] - lg / 2 - d.end_ext
+        bands, own = d.dev_band[key], OWN_RAIL[key]
+        xa, dev0 = gx[0] - lg / 2 - d.end_ext, 0
         for i, diff in enumerate(row.diffs):
             if len(diff) == 2:
+                y0, y1 = bands[dev0]
                 S["Activ"].append(_rect(xa, y0, gx[i - 1] + lg / 2 + d.end_ext, y1))
-                xa = gx[i] - lg / 2 - d.end_ext
+                xa, dev0 = gx[i] - lg / 2 - d.end_ext, i
+        y0, y1 = bands[dev0]
         S["Activ"].append(_rect(xa, y0, gx[-1] + lg / 2 + d.end_ext, y1))
-        all_cys = _contacts_in(d, y0, y1)
-        signal_cys = _signal_contacts(d, key, all_cys)
         for i, diff in enumerate(row.diffs):
             if i == 0:
                 xs = [gx[0] - lg / 2 - r["Cnt.f"] - ca / 2]
@@ -178,12 +181,28 @@ def _diffusion(d):
                 xs = [gx[i - 1] + lg / 2 + r["Cnt.f"] + ca / 2, gx[i] - lg / 2 - r["Cnt.f"] - ca / 2]
             else:
                 xs = [(gx[i - 1] + gx[i]) / 2]
-            for net, cx in zip(diff, xs):
+            for j, (net, cx) in enumerate(zip(diff, xs)):
                 if not d.contacted(row, net):
                     if i in (0, G):
                         raise WardrowError(f"{d.name}: net {net} at the end of the {key} row connects to nothing")
                     continue
-                _stripe(d, key, net, r.snap(cx), all_cys if net in RAILS else signal_cys)
+                all_cys = _contacts_in(d, *_diffusion_band(d, key, i, j))
+                _stripe(d, key, net, r.snap(cx), all_cys if net == own else _signal_contacts(d, key, all_cys))
+
+
+def _diffusion_band(d, key, i, part):
+    """(y0, y1) of part `part` of diffusion i of a row: that of the devices beside it, which
+    must agree (a feedback device of another width needs a diffusion of its own)."""
+    row, bands = d.rows[key], d.dev_band[key]
+    if len(row.diffs[i]) == 2:
+        beside = [i - 1 + part]
+    else:
+        beside = [k for k in (i - 1, i) if 0 <= k < len(bands)]
+    found = {bands[k] for k in beside}
+    if len(found) > 1:
+        raise _Unroutable(f"{d.name}: topology does not fit the row: devices of different widths share "
+                          f"diffusion {'|'.join(row.diffs[i])} in the {key} row")
+    return found.pop()
 
 
 def _stripe(d, key, net, cx, cys):
@@ -192,12 +211,11 @@ def _stripe(d, key, net, cx, cys):
     for cy in cys:
         d.S["Cont"].append(Rect(cx - ca / 2, cy - ca / 2, cx + ca / 2, cy + ca / 2))
     sy0, sy1 = cys[0] - ca / 2 - r["M1.c1"], cys[-1] + ca / 2 + r["M1.c1"]
-    if net == "VSS":
+    if net == OWN_RAIL[key] == "VSS":
         sy0 = 0
-    elif net == "VDD":
+    elif net == OWN_RAIL[key] == "VDD":
         sy1 = d.tpl.height
-    elif net in RAILS:
-        raise WardrowError(f"{d.name}: rail {net} on the wrong row")
+    # the other row's rail (a feedback device's) is a stripe like a signal's, routed in Metal1
     d.stripes.append((cx, sy0, sy1, net, key))
     d.m1.append((Rect(cx - ca / 2, sy0, cx + ca / 2, sy1), net))
 
@@ -222,14 +240,20 @@ def _terminals(d, xs, ys):
     poly_k = [k for k, y in enumerate(ys) if ylo - r["grid"] / 2 <= y <= yhi + r["grid"] / 2]
     if not poly_k:
         raise WardrowError(f"{d.name}: topology does not fit the row: no track for a poly contact")
-    terms = {}
+    terms, home = {}, {}
     for cx, sy0, sy1, net, key in d.stripes:
-        if net in RAILS:
-            continue
         inside = [k for k, y in enumerate(ys) if sy0 <= y <= sy1]
         if not inside:
             raise WardrowError(f"{d.name}: stripe of {net} holds no track")
+        if net == OWN_RAIL[key]:
+            home.setdefault(net, []).extend((xi[cx], k) for k in inside)
+            continue
         terms.setdefault(net, []).append(("diff", [(xi[cx], k) for k in inside]))
+    for net in RAILS:               # a rail on the other row reaches any stripe already on it
+        if net in terms:
+            if net not in home:
+                raise WardrowError(f"{d.name}: {net} on the wrong row and no {net} diffusion on its own row")
+            terms[net].append(("diff", home[net]))
     runs = []
     for i, net in enumerate(d.n.gates):
         if runs and runs[-1][0] == net and runs[-1][2] == i - 1:

@@ -82,6 +82,20 @@ def devices(name):
     return [Device(**{**d.__dict__, "count": n}) for d, n in found.items()]
 
 
+SCHMITT_REPORT = ROOT / "docs" / "reports" / "schmitt.md"
+
+
+def thresholds(name, path=SCHMITT_REPORT):
+    """[(corner, VT+ V, VT- V, hysteresis mV)] of a Schmitt cell from the committed threshold
+    report (`make schmitt`, extracted cells); [] for a cell it does not list."""
+    rows = []
+    for line in Path(path).read_text().splitlines() if Path(path).is_file() else []:
+        t = [x.strip() for x in line.strip().strip("|").split("|")]
+        if t[0] == name:
+            rows.append((t[1], t[3], t[4], t[7]))
+    return rows
+
+
 def _um(v):
     if not v.endswith("u"):
         raise WardrowError(f"CDL value {v!r}: expected micrometres (u)")

@@ -117,6 +117,7 @@ def context(cell, data, size, site):
                function=function_text(cell), inputs=list(cell.pins_in), outputs=list(cell.outputs),
                leak_corners=[short(c) for c in leak], states=state_rows(cell, data, leak),
                leak_note=leak_note(cell), devices=facts.devices(cell.name), pins=[], plot=None,
+               thresholds=facts.thresholds(cell.name),
                timing=[short(c) for c in facts.TIMING], slew=facts.SLEW, head=head)
     if cell.pins_in and cell.outputs:
         delays, trans, small, large = arc_tables(cell, data)

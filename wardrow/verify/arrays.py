@@ -8,12 +8,18 @@ import gdstk
 from ..graph import euler_circuit
 
 
-def pair_sequence(names):
-    """A sequence in which every ordered pair (a, b), a == b included, is adjacent once."""
+def pair_sequence(names, new=None):
+    """A sequence in which every ordered pair (a, b), a == b included, is adjacent once; with
+    `new` (names), only the pairs that hold a new cell (every in-degree still equals its
+    out-degree, so the circuit exists)."""
     n = len(names)
     if n == 0:
         return []
-    return [names[i] for i in euler_circuit({i: list(range(n)) for i in range(n)}, 0)]
+    fresh = set(range(n)) if new is None else {i for i, nm in enumerate(names) if nm in set(new)}
+    if not fresh:
+        return []
+    edges = {i: [j for j in range(n) if i in fresh or j in fresh] for i in range(n)}
+    return [names[i] for i in euler_circuit(edges, min(fresh))]
 
 
 def place(top, cell, x, y, height, flip_x=False, mirror_y=False):
@@ -46,12 +52,12 @@ def cell_width(cell):
     return x1 - x0
 
 
-def abutment_array(name, cells, height, fills=(), tap=None, row_len=24):
+def abutment_array(name, cells, height, fills=(), tap=None, row_len=24, new=None):
     """Top cell with rows alternating normal/flipped (shared rails), each pair sequence twice:
-    as drawn and mirrored in x."""
+    as drawn and mirrored in x; with `new` (names), only the pairs that hold a new cell."""
     top = gdstk.Cell(name)
     by = {c.name: c for c in cells}
-    seq = pair_sequence([c.name for c in cells])
+    seq = pair_sequence([c.name for c in cells], new)
     rows = []
     for mirror in (False, True):
         for i in range(0, len(seq), row_len):

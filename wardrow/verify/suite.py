@@ -10,20 +10,24 @@ from . import arrays, drc, lvs, taps
 DRC_TOP = "wr33_drc_all"
 
 
-def check_gds(path, tpl, gen, rules):
+def check_gds(path, tpl, gen, rules, new=None):
     """Write a GDS holding the library cells, an abutment array and a top that holds both
-    (each cell alone, spaced, in a row below the array). Returns {cell: bbox of its lone copy}."""
+    (each cell alone, spaced, in a row below the array). Returns {cell: bbox of its lone copy}.
+    With `new` (names of cells joining a library already checked): only those alone, and the
+    array holds every pair with a new cell (each new cell beside every cell, itself included)."""
     cells = {n: g for n, (_, _, g) in gen.items()}
     desc = {n: d for n, (d, _, _) in gen.items()}
     logic = [cells[n] for n, d in desc.items() if d.kind != "fill"]
     fills = [cells[n] for n, d in desc.items() if d.kind == "fill"]
     tap = next((cells[n] for n, d in desc.items() if d.kind == "tap"), None)
-    arr = arrays.abutment_array("wr33_abut", logic + fills, tpl.height, fills=fills, tap=tap)
+    arr = arrays.abutment_array("wr33_abut", logic + fills, tpl.height, fills=fills, tap=tap, new=new)
     top = gdstk.Cell(DRC_TOP)
     top.add(gdstk.Reference(arr, (0, 0)))
     spacing = tpl.height * 2                  # far beyond every well/implant overhang
     x, y, where = 0, -2 * tpl.height - spacing, {}
     for n, c in cells.items():
+        if new is not None and n not in new:
+            continue
         w = arrays.cell_width(c)
         top.add(gdstk.Reference(c, (x, y)))
         where[n] = (x - spacing / 2, y - spacing / 2, x + w + spacing / 2, y + tpl.height + spacing / 2)

@@ -1,0 +1,285 @@
+"""The Schmitt-trigger buffers (issue 12): held out of CELLS (cells.SCHMITTS) until the views are
+regenerated with them, so every check runs here on them by name: sticks and the sizing rule, kit
+DRC alone and beside every library cell, kit LVS against the hand CDL, tap check, XOR against
+the kit, Magic extraction, LEF, characterization, the logic check, and the thresholds of the
+extracted cells against their limits (docs/reports/schmitt.md), with planted faults."""
+import os
+import re
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from wardrow.cells import CELLS, SCHMITTS, _devices, by_name, feedback_apart
+from wardrow.char import integrity, libread, liberty, logic, schmitt
+from wardrow.env import kit_path, tool
+from wardrow.gds import write_library
+from wardrow.library import cdl_path, generate_all, select
+from wardrow.rules import Rules
+from wardrow.sizing import device_widths, feedback, stack_depths
+from wardrow.template import Template
+from wardrow.verify import suite
+from wardrow.verify.extract import extract_many, read_subckt
+from wardrow.verify.lvs import run_lvs
+from wardrow.verify.xor import xor_against_kit
+from wardrow.views import lef, verilog
+
+ROOT = Path(__file__).resolve().parent.parent
+NAMES = [c.name for c in SCHMITTS]
+JOBS = int(os.environ.get("JOBS", "2"))
+
+
+@pytest.fixture(scope="module")
+def schmitts(rules):
+    return generate_all(SCHMITTS, rules)
+
+
+@pytest.fixture(scope="module")
+def schmitt_gds(schmitts, rules, workdir):
+    _, gen = schmitts
+    return write_library(workdir / "schmitt.gds", [g for _, _, g in gen.values()], rules)
+
+
+@pytest.fixture(scope="module")
+def schmitt_nets(schmitt_gds, workdir):
+    return extract_many(schmitt_gds, NAMES, workdir / "schmitt_extract", jobs=JOBS, progress=None)
+
+
+# ---- description, sticks, sizing -----------------------------------------------------------
+
+def test_held_out_of_cells_but_found_by_name():
+    assert NAMES == ["wr33_schmitt_1", "wr33_schmitt_2"]
+    assert not set(NAMES) & {c.name for c in CELLS}
+    assert [c.name for c in select(NAMES)] == NAMES and by_name("schmitt_1").function == "A"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_every_stick_keeps_the_devices_and_sets_the_feedback_apart(name):
+    cell = by_name(name)
+    k = int(name[-1])
+    for n, p in [(cell.n, cell.p)] + list(cell.alts):
+        assert feedback_apart((n, p)), (n, p)
+        assert len(feedback(n, "VSS")) == 1 and len(feedback(p, "VDD")) == 1, (n, p)
+        assert Counter(g for _, g, _ in _devices(n)) == Counter(A=2, s=1 + k), n
+        assert Counter(g for _, g, _ in _devices(p)) == Counter(A=2, s=1 + k), p
+
+
+def test_feedback_apart_refuses_shared_diffusion():
+    assert feedback_apart(("VSS A nx A s|nx s VDD", "VDD A px A s|px s VSS"))
+    assert not feedback_apart(("VSS A nx s VDD|nx A s", "VDD A px s VSS|px A s"))
+
+
+def test_feedback_device_lies_on_no_stack_and_takes_the_ratio(rules):
+    assert stack_depths("VSS A nx A s|nx s VDD|VSS s X", "VSS", {"s", "X"}) == [2, 2, None, 1]
+    cell = by_name("schmitt_1")
+    for ratio in (1.0, 0.5):
+        tpl = Template(Rules().with_template(feedback_ratio=ratio))
+        for row, rail, ws in zip((cell.n, cell.p), ("VSS", "VDD"), device_widths(cell, tpl)):
+            fb = feedback(row, rail)
+            body = {w for i, w in enumerate(ws) if i not in fb}
+            assert len(body) == 1, ws
+            assert ws[fb[0]] == pytest.approx(tpl.r.down(body.pop() * ratio)), (ratio, ws)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_hand_cdl_widths_follow_the_rule(name, rules, schmitts):
+    """The hand CDL's devices, as (kind, W, L), equal those the rule gives the sticks the layout
+    was drawn from (feedback devices at feedback_ratio)."""
+    tpl, gen = schmitts
+    cell = by_name(name)
+    want = Counter()
+    for kind, ws, l in zip("np", device_widths(cell, tpl), (tpl.ln_default, tpl.lp_default)):
+        want.update((kind, round(w, 3), l) for w in ws)
+    got = Counter()
+    for line in cdl_path(name).read_text().splitlines():
+        m = re.search(r"sg13_hv_(n|p)mos w=([\d.]+)u l=([\d.]+)u", line)
+        if m:
+            got[(m.group(1), round(float(m.group(2)), 3), float(m.group(3)))] += 1
+    assert got == want
+
+
+# ---- layout checks -----------------------------------------------------------------------
+
+def test_drc_alone_and_beside_every_library_cell(library, schmitts, rules, workdir):
+    """Each Schmitt cell alone, and in an abutment array where it meets every library cell (and
+    every Schmitt cell, itself included) on both sides, in normal and flipped rows, as drawn and
+    mirrored."""
+    tpl, lib_gen = library
+    _, gen = schmitts
+    gds = workdir / "schmitt_checks.gds"
+    where = suite.check_gds(gds, tpl, {**lib_gen, **gen}, rules, new=NAMES)
+    assert set(where) == set(NAMES)
+    v, dt = suite.run_drc(gds, where, workdir / "schmitt_drc")
+    print(f"kit DRC of {NAMES} alone and beside {len(lib_gen)} cells: {dt:.1f} s")
+    assert not v, f"{len(v)} DRC violations, first: {v[:10]}"
+
+
+def test_lvs_against_hand_cdl(schmitt_gds, workdir):
+    res, dt = suite.run_lvs(schmitt_gds, NAMES, cdl_path, workdir / "schmitt_lvs", jobs=JOBS, progress=print)
+    assert all(ok for ok, _, _ in res.values()), {c: str(log) for c, (ok, _, log) in res.items() if not ok}
+
+
+def _strap(lay, tpl, rules):
+    """The Metal1 the router drew for VDD between the device bands: the strap that brings VDD to
+    the NMOS feedback device's diffusion."""
+    lo, hi = tpl.yn0 + tpl.wn_max, tpl.yp1 - tpl.wp_max
+    return [r for r in lay.m1_nets["VDD"] if r.y0 >= lo - rules["M1.a"] and r.y1 <= hi + rules["M1.a"]]
+
+
+def test_planted_cut_feedback_strap_fails_lvs(schmitts, rules, tmp_path, planted):
+    """The Metal1 strap between the bands that joins the NMOS feedback device's drain to VDD cut
+    out of wr33_schmitt_1: that drain floats and LVS must mismatch."""
+    tpl, gen = schmitts
+    _, lay, cell = gen["wr33_schmitt_1"]
+    strap = _strap(lay, tpl, rules)
+    assert strap, "no VDD Metal1 between the bands"
+    cut = cell.copy("wr33_schmitt_1")
+    m1 = [p for p in cut.polygons if (p.layer, p.datatype) == rules.layer("Metal1")]
+    holes = [gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in strap]
+    cut.remove(*m1)
+    ly, dt = rules.layer("Metal1")
+    cut.add(*gdstk.boolean(m1, holes, "not", layer=ly, datatype=dt))
+    gds = write_library(tmp_path / "cut.gds", [cut], rules)
+    ok, _, log = run_lvs(gds, "wr33_schmitt_1", cdl_path("wr33_schmitt_1"), tmp_path / "lvs")
+    assert planted("wr33_schmitt_1: VDD strap to the NMOS feedback device cut", "kit LVS", not ok), log
+
+
+def test_tap_check(schmitts, rules):
+    _, gen = schmitts
+    assert suite.run_taps(gen, rules) == []
+
+
+def test_no_kit_cell_equal(schmitt_gds, rules, workdir):
+    res = xor_against_kit(schmitt_gds, workdir / "schmitt_xor", rules)
+    assert set(res["equal"]) == set(NAMES) and not set(res["skipped"]) & set(NAMES), res
+    assert not any(res["equal"].values()), res["equal"]
+
+
+def test_extracted_devices_and_parasitics(schmitt_nets):
+    for name, k in zip(NAMES, (1, 2)):
+        cell, ports, text = read_subckt(schmitt_nets[name])
+        devs = re.findall(r"^X\S+ .* (sg13_hv_[np]mos) ", text, re.M)
+        assert cell == name and sorted(ports) == ["A", "VDD", "VSS", "X"]
+        assert Counter(devs) == Counter(sg13_hv_nmos=3 + k, sg13_hv_pmos=3 + k), devs
+        assert re.search(r"^R", text, re.M) and re.search(r"^C", text, re.M), "no R or C extracted"
+
+
+def test_lef_pins_on_metal1_and_read_by_openroad(schmitts, rules, tmp_path):
+    tpl, gen = schmitts
+    text = lef.render(tpl, gen)
+    assert lef.check_pins(text, {n: g for n, (_, _, g) in gen.items()}, rules) == []
+    path = tmp_path / "schmitt.lef"
+    path.write_text(text)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_lef {kit_path('libs.ref', 'sg13g2_stdcell', 'lef', 'sg13g2_tech.lef')}\n"
+                      f"read_lef {path}\n")
+    p = subprocess.run([tool("openroad"), "-exit", "-no_init", str(script)], capture_output=True, text=True,
+                       timeout=300)
+    log = p.stdout + p.stderr
+    assert p.returncode == 0 and f"created {len(NAMES)} library cells" in log, log
+    assert not re.search(r"\[(WARNING|ERROR)", log), log
+
+
+# ---- thresholds ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def thresholds(schmitt_nets, workdir):
+    return schmitt.measure_netlists(schmitt_nets, workdir / "schmitt_dc", JOBS)
+
+
+def test_extracted_thresholds_within_limits(thresholds):
+    assert len(thresholds) == len(NAMES) * len(liberty.CORNERS)
+    bad = {k: schmitt.verdict(r, k[1]) for k, r in thresholds.items() if schmitt.verdict(r, k[1])}
+    assert not bad, bad
+
+
+def test_committed_threshold_report_is_current(thresholds):
+    path = ROOT / "docs" / "reports" / "schmitt.md"
+    assert path.read_text() == schmitt.report(thresholds), f"{path} is stale: run `make schmitt`"
+
+
+def _without_feedback(text):
+    """Extracted netlist text without its feedback devices (an NMOS on VDD, a PMOS on VSS)."""
+    out = []
+    for line in text.splitlines():
+        t = line.split()
+        if line.startswith("X") and len(t) > 5:
+            rail = {"sg13_hv_nmos": "VDD", "sg13_hv_pmos": "VSS"}.get(t[5])
+            if rail and rail in (t[1].split(".")[0], t[3].split(".")[0]):
+                continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def test_planted_feedback_removed_fails_thresholds(schmitt_nets, tmp_path, planted):
+    """wr33_schmitt_1's extracted netlist with both feedback devices removed is a plain buffer:
+    its sweep up and down switch at one input, no hysteresis, and the limits must say so."""
+    name, ports, text = read_subckt(schmitt_nets["wr33_schmitt_1"])
+    bare = _without_feedback(text)
+    assert bare.count("sg13_hv_") == text.count("sg13_hv_") - 2, "the plant did not remove two devices"
+    corner = "tt_3p30v_27c"
+    r = schmitt.thresholds(name, ports, bare, corner, tmp_path / "bare")
+    problems = schmitt.verdict(r, corner)
+    assert abs(r["vt_rise"] - r["vt_fall"]) < 0.01, r
+    assert planted("wr33_schmitt_1 extracted netlist without its feedback devices", "Schmitt threshold limits",
+                   any(p.startswith("hysteresis") for p in problems)), problems
+
+
+def test_planted_half_feedback_fails_limits(tmp_path, planted):
+    """The limits are tight enough to catch a wrong feedback width: at feedback_ratio 0.5 (the
+    rule's schematic) the hysteresis falls below its limit."""
+    cell = by_name("schmitt_1")
+    tpl = Template(Rules().with_template(feedback_ratio=0.5))
+    corner = "tt_3p30v_27c"
+    r = schmitt.thresholds(cell.name, ["A", "X", "VDD", "VSS"], schmitt.stick_subckt(cell, tpl), corner,
+                           tmp_path / "half")
+    problems = schmitt.verdict(r, corner)
+    assert planted("feedback_ratio 0.5 (schematic of wr33_schmitt_1)", "Schmitt threshold limits",
+                   any(p.startswith("hysteresis") for p in problems)), (r, problems)
+
+
+def test_sweep_choice_is_the_rule_table():
+    """rules/template.csv feedback_ratio is the ratio docs/reports/schmitt_sweep.md chose."""
+    text = (ROOT / "docs" / "reports" / "schmitt_sweep.md").read_text()
+    marked = re.findall(r"^\| ([\d.]+) \*\*\(feedback_ratio\)\*\* \|.*\| yes \|$", text, re.M)
+    assert marked, "the sweep report marks no chosen ratio inside the limits"
+    assert float(marked[0]) == Rules().param("feedback_ratio", float)
+    assert re.search(rf"Chosen: \*\*{marked[0]}\*\*", text)
+
+
+# ---- views ---------------------------------------------------------------------------------
+
+def _verilog_text():
+    return verilog.render(SCHMITTS, {c.name: {("A", "X"): (1e-9, 1e-9)} for c in SCHMITTS})
+
+
+def test_characterized_as_a_buffer(schmitts, tmp_path):
+    """Our characterizer (`make char ... CELLS=...`) on the extracted cells at tt, then every
+    integrity check of a Liberty cell: function "A" (against the description and a Verilog view
+    rendered for them), pins, area against the LEF, arcs and timing sense (positive unate), every
+    table monotonic in load (a hysteretic stage still gives monotonic tables), an entry per state."""
+    tpl, gen = schmitts
+    paths, _ = liberty.characterize("tt_3p30v_27c", NAMES, out=tmp_path, build=tmp_path / "build", jobs=JOBS,
+                                    progress=lambda m: None)
+    data = libread.read(paths["tt_3p30v_27c"])
+    sizes = integrity.lef_sizes(lef.render(tpl, gen))
+    functions = integrity.verilog_functions(_verilog_text())
+    for name in NAMES:
+        assert integrity.cell_problems(by_name(name), "tt_3p30v_27c", data[name], sizes, functions) == []
+        assert set(data[name]["sense"][("A", "X")].values()) == {"positive_unate"}
+
+
+def test_logic_against_its_verilog_model(schmitt_nets, tmp_path):
+    """The logic check (wardrow.char.logic) on the extracted cells, against a Verilog view
+    rendered for them (delays do not enter the truth table)."""
+    vfile = tmp_path / "schmitt.v"
+    vfile.write_text(_verilog_text())
+    assert "assign X = A;" in vfile.read_text()
+    truth = logic.verilog_truth(vfile, SCHMITTS, tmp_path / "icarus")
+    for cell in SCHMITTS:
+        for corner in logic.CORNERS:
+            n, fails = logic.logic_bench(cell, schmitt_nets[cell.name], truth[cell.name], corner,
+                                         tmp_path / f"{cell.name}_{corner}")
+            assert n and not fails, fails
