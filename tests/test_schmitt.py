@@ -20,7 +20,7 @@ from wardrow.library import cdl_path, generate_all, select
 from wardrow.rules import Rules
 from wardrow.sizing import device_widths, feedback, stack_depths
 from wardrow.template import Template
-from wardrow.verify import suite
+from wardrow.verify import drc, suite
 from wardrow.verify.extract import extract_many, read_subckt
 from wardrow.verify.lvs import run_lvs
 from wardrow.verify.xor import xor_against_kit
@@ -144,6 +144,27 @@ def test_planted_cut_feedback_strap_fails_lvs(schmitts, rules, tmp_path, planted
     gds = write_library(tmp_path / "cut.gds", [cut], rules)
     ok, _, log = run_lvs(gds, "wr33_schmitt_1", cdl_path("wr33_schmitt_1"), tmp_path / "lvs")
     assert planted("wr33_schmitt_1: VDD strap to the NMOS feedback device cut", "kit LVS", not ok), log
+
+
+def test_narrower_feedback_is_drawn_clean(tmp_path):
+    """feedback_ratio is a real parameter of the layout: at 0.5 wr33_schmitt_1's feedback
+    devices are drawn half as wide (their own Activ), the cell is kit-DRC clean and matches its
+    hand CDL with those two widths halved."""
+    r = Rules().with_template(feedback_ratio=0.5)
+    tpl, gen = generate_all([by_name("schmitt_1")], r)
+    wn, wp = device_widths(by_name("schmitt_1"), tpl)
+    half = {"n": wn[feedback(by_name("schmitt_1").n, "VSS")[0]], "p": wp[feedback(by_name("schmitt_1").p, "VDD")[0]]}
+    assert half["n"] < max(wn) and half["p"] < max(wp)
+    gds = write_library(tmp_path / "half.gds", [gen["wr33_schmitt_1"][2]], r)
+    found, _ = drc.run_drc(gds, "wr33_schmitt_1", tmp_path / "drc")
+    assert not found, found
+    cdl = cdl_path("wr33_schmitt_1").read_text()
+    for dev, kind in (("MN2", "n"), ("MP2", "p")):
+        cdl = re.sub(rf"^({dev} .* w=)[\d.]+u", lambda m: f"{m.group(1)}{half[kind]:g}u", cdl, flags=re.M)
+    assert cdl.count(f"w={half['n']:g}u") == 1 and cdl.count(f"w={half['p']:g}u") == 1
+    (tmp_path / "half.cdl").write_text(cdl)
+    ok, _, log = run_lvs(gds, "wr33_schmitt_1", tmp_path / "half.cdl", tmp_path / "lvs")
+    assert ok, log
 
 
 def test_tap_check(schmitts, rules):

@@ -15,6 +15,7 @@ Drives and stages:
          multi-stage logic (STAGED: xor2, xnor2, mux2) every stage before the output k/2;
   tie    tie cells: L 1.0 um (no speed requirement).
 """
+import functools
 from dataclasses import dataclass
 
 from . import WardrowError, sizing
@@ -306,17 +307,19 @@ def feedback_apart(stick):
     """Does every feedback device (wardrow.sizing.feedback: on the other row's rail) sit in a
     diffusion of its own kind? Its width differs from its row's, and nothing else in its row
     shares its opposite-rail diffusion. True for a stick without feedback devices."""
-    for row, rail in zip(stick, RAILS):
-        fb = set(sizing.feedback(row, rail))
-        kinds, dev = [set()], 0
-        for tok in row.split()[2::2]:            # the diffusion right of each device
-            kinds[-1].add(dev in fb)
-            dev += 1
-            if "|" in tok:
-                kinds.append(set())
-        if any(len(k) > 1 for k in kinds):
-            return False
-    return True
+    return all(_row_apart(row, rail) for row, rail in zip(stick, RAILS))
+
+
+@functools.lru_cache(maxsize=None)
+def _row_apart(row, rail):
+    fb = set(sizing.feedback(row, rail))
+    kinds, dev = [set()], 0
+    for tok in row.split()[2::2]:                # the diffusion right of each device
+        kinds[-1].add(dev in fb)
+        dev += 1
+        if "|" in tok:
+            kinds.append(set())
+    return all(len(k) < 2 for k in kinds)
 
 
 def feedback_in(stick):
@@ -328,19 +331,24 @@ def strap_length(stick):
     diffusion positions to the nearest diffusion of that rail in the other row, which the cell
     router joins it to across the gap: the shorter, the fewer nets the strap cuts. 0 without
     feedback devices."""
-    def positions(row, net):
-        out = []
-        for i, tok in enumerate(row.split()[0::2]):
-            parts = tok.split("|")
-            out += [2 * i + 2 * j - len(parts) + 1 for j, x in enumerate(parts) if x == net]
-        return out
     total = 0
     for r, rail in enumerate(RAILS):
         other = RAILS[1 - r]
-        home = positions(stick[1 - r], other)
-        for x in positions(stick[r], other):
+        home = _positions(stick[1 - r], other)
+        for x in _positions(stick[r], other):
             total += min((abs(x - h) for h in home), default=len(stick[r].split()))
     return total
+
+
+@functools.lru_cache(maxsize=None)
+def _positions(row, net):
+    """Half diffusion positions of `net`'s diffusions in a stick row (a break's two sides are
+    one half position either side of its own)."""
+    out = []
+    for i, tok in enumerate(row.split()[0::2]):
+        parts = tok.split("|")
+        out += [2 * i + 2 * j - len(parts) + 1 for j, x in enumerate(parts) if x == net]
+    return tuple(out)
 
 
 def _joined(rows):

@@ -28,7 +28,7 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 
 | target | what |
 |---|---|
-| `make drc` | kit `run_drc.py --no_density` (extra thick-oxide rules on) on every cell alone plus the abutment array, one run |
+| `make drc` | kit `run_drc.py --no_density` (extra thick-oxide rules on) on every cell alone plus the abutment array, one run; `python -m wardrow drc CELL... --beside-library` checks named cells alone and each beside every library cell |
 | `make lvs` | kit `run_lvs.py` per cell against `cells/<name>/<name>.cdl`, verdict read from the log, `JOBS` in parallel |
 | `make taps` | our tap check: every tap contacted to its rail |
 | `make xor` | KLayout XOR of Activ, GatPoly, Metal1 against every kit stdcell and io cell: no cell of ours equals one |
@@ -47,6 +47,8 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 | `make datasheets` | one page per cell `docs/datasheets/<cell>.md` (function, truth table with leakage per state, CDL transistors, KLayout picture in the kit's colours, size, pin C, delay/transition/energy at tt 27 C and ss 125 C, worst-state leakage at 125 C on top; all from the committed Liberty, LEF and CDL), `docs/comparison.md` (beside the kit's 1.2 V `sg13g2_stdcell`), `docs/library.md`, and a one-page PDF per cell in `build/datasheets/`; `FF125=lib/wr33_ff_3p63v_125c.lib` adds the fast-hot corner and writes under `build/datasheets/` only (`docs/library.md` says why) |
 | `make lsweep` | channel-length sweep, writes `docs/reports/l_sweep.md` |
 | `make sizing` | the sizing study behind the rule (P/N ratio, PMOS length, stack gains; kit models), writes `docs/reports/sizing.md` |
+| `make schmitt` | thresholds VT+ / VT- and hysteresis of the extracted Schmitt buffers at every corner (DC sweep up and down) against their limits, writes `docs/reports/schmitt.md`; fails when one is out |
+| `make schmittsweep` | the feedback-width sweep behind `feedback_ratio` (schematic, five corners, delay), writes `docs/reports/schmitt_sweep.md` |
 | `make leakage` | leakage and drive per cell (hand CDL, kit models), writes `docs/reports/leakage.md` |
 | `python -m wardrow.rowstudy` | row-height study: candidate rows sized by the rule, routed, QoR-measured on extracted cells, ranked by area x delay at the leakage budget; writes `docs/reports/row_height.md` (`--jobs 6`: about 5 min) |
 
@@ -150,5 +152,11 @@ ff 3.63 V -40 C (`ff_3p63v_125c` on demand), by our own characterizer (`wardrow/
   each at drive 1 and 2; `nand2`, `nor2`, `a21oi`, `o21ai`, `and3` also at drive 4
 - `xor2` (pins A, B, X), `xnor2` (A, B, Y), `mux2` (A0, A1, S, X = S ? A1 : A0), at drive 1 and 2;
   pin names as the kit's `sg13g2_xor2` / `sg13g2_xnor2` / `sg13g2_mux2`
+
+Described and checked but not yet in the views (held out of `CELLS`, found by name): the
+Schmitt-trigger input buffer `wr33_schmitt_1` / `wr33_schmitt_2` (A, X = A with hysteresis; the
+six-transistor stage and an output inverter, `docs/template.md`), thresholds and hysteresis at
+every corner in [`docs/reports/schmitt.md`](docs/reports/schmitt.md), every check in
+`tests/test_schmitt.py`.
 
 All prefixed `wr33_`. Each has a hand-written `cells/<name>/<name>.cdl`.

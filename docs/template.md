@@ -93,6 +93,8 @@ One rule for every cell, no per-cell numbers; its parameters are in `rules/templ
   takes the width of its deepest stack. With the bands below, every NMOS is 0.84 um (the band: a
   wider NMOS stack would need a second finger, which the row study found not worth its area)
   and a PMOS stack 2.30 um (the band);
+- a feedback device (a diffusion on the other row's rail: the Schmitt stage's, below) lies on no
+  rail-to-output path: it is `feedback_ratio` x its row's width;
 - drive k is k parallel fingers of every device; two-stage cells taper (buffers x k/4 then x k,
   and3 nand3 x k/2 then x k; xor2, xnor2, mux2 every stage before the output stage x k/2).
 
@@ -118,6 +120,60 @@ by our generator. The earlier 12-track row (0.80 / 1.20 um bands) cannot hold a 
 without folding it in two, which doubles every drive-1 cell's width. The resettable flip-flop is
 not drawn yet: it needs split gates, which the generator does not have; when it does, the study
 is re-run with the flop and this choice revisited.
+
+## Schmitt-trigger input buffer (`wr33_schmitt_1`, `wr33_schmitt_2`)
+
+![wr33_schmitt_1 as generated](img_schmitt_1.png)
+
+*`wr33_schmitt_1` (12 sites) drawn by `make render CELL=wr33_schmitt_1 PNG=docs/img_schmitt_1.png`. Left
+segment: the stacks on A; middle segment: the two feedback devices, each strapped in Metal1 across the
+gap to the other row's rail; right segment: the output inverter.*
+
+X = A with hysteresis: the classic six-transistor stage s = !A, then an output inverter X = !s
+(drive k: k inverter fingers; the stage stays at drive 1). The stage has an NMOS stack of two on A
+(VSS - nx - s) and a PMOS stack of two on A (VDD - px - s); a feedback NMOS, gated by s, runs from
+nx to VDD and a feedback PMOS from px to VSS. While s is high the feedback NMOS holds nx near
+VDD - Vtn, so the lower NMOS must pull nx down against it before the upper one conducts: the
+input must rise past VT+ > VDD / 2; the PMOS side mirrors this for VT- on the way down. Why this
+topology:
+
+- The thresholds are set by ratios of devices of one kind (the lower NMOS against the feedback NMOS
+  for VT+, the PMOS pair for VT-), so they track process, voltage and temperature together: VT+ is
+  0.63 - 0.65 VDD and VT- 0.36 - 0.38 VDD at all five corners
+  ([`reports/schmitt.md`](reports/schmitt.md)).
+- It is static and self-contained: no DC current in either state, no dependence on the driver
+  (an inverter with a weak latch gets its hysteresis from fighting whatever drives it, which a
+  cell cannot know), and fewer devices than two threshold inverters and a latch.
+- The output inverter restores full swing, keeps the load off the feedback node s, and makes the
+  cell a buffer (function "A", as Liberty and Verilog describe it; no hysteresis attribute).
+
+What the generator does for it (no per-cell number, nothing that changes another cell; the 54
+other cells' shapes are identical):
+
+- A **feedback device** is any device with a diffusion on the other row's rail
+  (`sizing.feedback`). It lies on no rail-to-output path, so the stack rule does not size it:
+  it is `feedback_ratio` x its row's width (`sizing.device_widths`). Its row's width still comes
+  from the stacks (both stacks of two: NMOS 0.84 um, PMOS 2.30 um, the bands).
+- It sits in a **diffusion of its own** (`cells.feedback_apart` keeps only such sticks), since its
+  width may differ from the row's and nothing else in its row shares its opposite-rail diffusion.
+- Its opposite-rail diffusion gets a **signal stripe**, and the Metal1 router joins it to a stripe of
+  that rail in the other row (a strap across the gap between the bands). In one Metal1 layer the
+  two straps, VDD down to the NMOS and VSS up to the PMOS, must not cross, so the sticks are tried
+  in order of strap length (`cells.strap_length`), then of diffusion breaks.
+
+**Feedback width.** `feedback_ratio` (rules/template.csv) = **1.0**, from
+[`reports/schmitt_sweep.md`](reports/schmitt_sweep.md) (`make schmittsweep`): the ratio swept 0.4 -
+1.0 on the schematic at five corners. Each 0.1 adds about 0.08 V of hysteresis at tt and 2 - 3 %
+of delay at 50 fF; we take the widest feedback that keeps the thresholds 0.03 VDD inside every
+limit at every corner, since hysteresis is what the cell is for. The device band caps the ratio at
+1 (the feedback device as wide as the stack it feeds).
+
+**Limits** (`wardrow/char/schmitt.py`; `make schmitt` and `tests/test_schmitt.py` hold the
+extracted cells to them at every corner): VT+ <= 0.70 VDD and VT- >= 0.30 VDD, so a driver at CMOS
+input levels (VIH 0.7 VDD, VIL 0.3 VDD) is read right; hysteresis >= 0.20 VDD (594 mV at ss
+2.97 V), the noise margin the cell is for (supply and substrate bounce beside the VCO's inductor,
+slow edges). The limit is set where a feedback half as wide as the rule's (hysteresis 0.15 - 0.17
+VDD) already fails it; the cells measure 0.26 - 0.28 VDD.
 
 ## How cells are generated
 
