@@ -149,7 +149,9 @@ def sweep(build, jobs, progress=print):
     def one(t):
         ratio, corner, text, ports, delay = t
         run = Path(build) / f"r{ratio:g}_{corner}{'_tran' if delay else ''}"
-        return t[:2] + (delay,), thresholds(cell.name, ports, text, corner, run, delay)
+        res = thresholds(cell.name, ports, text, corner, run, delay)
+        progress(f"feedback_ratio {ratio:g} {corner}: {'delay' if delay else 'thresholds'} done")
+        return t[:2] + (delay,), res
     with ThreadPoolExecutor(jobs) as ex:
         res = dict(ex.map(one, tasks))
     progress(f"swept {len(RATIOS)} feedback ratios at {len(CORNERS)} corners")
@@ -203,7 +205,7 @@ def extracted(names, build, jobs, progress=print):
     """{(cell, corner): thresholds} of the extracted cells (Magic, R and C) at every corner."""
     from ..gds import write_library
     from ..library import generate_all, select
-    from ..verify.extract import extract_many, read_subckt
+    from ..verify.extract import extract_many
     rules = Rules()
     _, gen = generate_all(select(names), rules)
     gds = write_library(Path(build) / "schmitt.gds", [g for _, _, g in gen.values()], rules)
