@@ -75,7 +75,8 @@ def test_period_and_util_accepted():
 
 def test_dont_use_is_taps_fillers_ties_only():
     names = set(run.dont_use().split())
-    assert names == {c.name for c in CELLS if c.kind in ("tap", "fill")} | {"wr33_tiehi", "wr33_tielo"}
+    schmitts = {c.name for c in CELLS if c.base.startswith("schmitt_")}
+    assert names == {c.name for c in CELLS if c.kind in ("tap", "fill")} | {"wr33_tiehi", "wr33_tielo"} | schmitts
     assert not any(n.startswith(("wr33_inv_", "wr33_buf_", "wr33_nand2_")) for n in names)
 
 

@@ -66,6 +66,12 @@ def test_every_stick_keeps_the_devices_and_sets_the_feedback_apart(name):
         assert Counter(g for _, g, _ in _devices(p)) == Counter(A=2, s=1 + k), p
 
 
+def test_never_picked_by_synthesis_or_resizer():
+    from wardrow.flow import run
+    assert set(NAMES) <= set(run.dont_use(CELLS + SCHMITTS).split())
+    assert not {"wr33_buf_2", "wr33_inv_1"} & set(run.dont_use(CELLS + SCHMITTS).split())
+
+
 def test_feedback_apart_refuses_shared_diffusion():
     assert feedback_apart(("VSS A nx A s|nx s VDD", "VDD A px A s|px s VSS"))
     assert not feedback_apart(("VSS A nx s VDD|nx A s", "VDD A px s VSS|px A s"))

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import ROOT, WardrowError, proc
-from ..cells import CELLS
+from ..cells import CELLS, SCHMITTS
 from ..cli import write_text_atomic
 from ..env import kit_env, kit_path, tool
 from ..library import BUILD, cdl_path
@@ -35,9 +35,11 @@ def liberty(corner, lib_dir=LIB_DIR):
 
 
 def dont_use(cells=CELLS):
-    """Cells neither ABC nor the resizer may pick: taps, fillers and ties (every other cell,
-    whatever its drive, is free to use)."""
-    return " ".join(c.name for c in cells if c.kind != "logic" or not c.pins_in)
+    """Cells neither ABC nor the resizer may pick: taps, fillers, ties and the Schmitt buffers
+    (an input conditioner: to a synthesis tool only a slower buffer). Every other cell, whatever
+    its drive, is free to use."""
+    held = {c.name for c in SCHMITTS}
+    return " ".join(c.name for c in cells if c.kind != "logic" or not c.pins_in or c.name in held)
 
 
 def rail_width(lef=LEF):
