@@ -2,6 +2,7 @@
 import os
 import shutil
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -71,19 +72,30 @@ def planted():
     return record
 
 
-STAGE_SECONDS = {}               # test file -> seconds (setup, call and teardown of its tests)
+STAGE_SECONDS = {}               # test file -> [wall seconds, CPU seconds] (setup, call and teardown)
 
 
-def pytest_runtest_logreport(report):
-    stage = report.nodeid.split("::")[0]
-    STAGE_SECONDS[stage] = STAGE_SECONDS.get(stage, 0.0) + report.duration
+def _cpu():
+    """CPU seconds (user + sys) of this process and of its waited-for children so far."""
+    t = os.times()
+    return t.user + t.system + t.children_user + t.children_system
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    t0, c0 = time.time(), _cpu()
+    yield
+    stage = STAGE_SECONDS.setdefault(item.nodeid.split("::")[0], [0.0, 0.0])
+    stage[0] += time.time() - t0
+    stage[1] += _cpu() - c0
 
 
 def pytest_terminal_summary(terminalreporter):
     if STAGE_SECONDS:
-        terminalreporter.write_sep("=", f"stage times: {sum(STAGE_SECONDS.values()):.0f} s in all")
-        for stage, sec in sorted(STAGE_SECONDS.items(), key=lambda kv: -kv[1]):
-            terminalreporter.write_line(f"stage time: {stage} {sec:.0f} s")
+        wall, cpu = (sum(v[i] for v in STAGE_SECONDS.values()) for i in (0, 1))
+        terminalreporter.write_sep("=", f"stage times: {wall:.0f} s wall, {cpu:.0f} s CPU in all")
+        for stage, (sec, c) in sorted(STAGE_SECONDS.items(), key=lambda kv: -kv[1][0]):
+            terminalreporter.write_line(f"stage time: {stage} {sec:.0f} s wall, {c:.0f} s CPU")
     if PLANTED:
         terminalreporter.write_sep("=", f"planted faults: {len(PLANTED)}")
         for fault, check, caught in PLANTED:
