@@ -1,5 +1,5 @@
 """Generate the library: every described cell through the template and the generator."""
-from . import ROOT, WardrowError
+from . import ROOT, WardrowError, layoutcache
 from .cells import CELLS, by_name
 from .gds import to_gds_cell
 from .layout import generate
@@ -7,6 +7,7 @@ from .rules import Rules
 from .template import Template
 
 BUILD = ROOT / "build"
+CACHE = BUILD / "cache" / "layouts"
 CDL_DIR = ROOT / "cells"
 
 
@@ -14,22 +15,30 @@ def select(names=None):
     return [by_name(n) for n in names] if names else list(CELLS)
 
 
-def generate_all(cells, rules=None, progress=None):
-    """Return (template, {name: (description, layout, gdstk cell)}); any error names its cell."""
+def generate_all(cells, rules=None, progress=None, cache=CACHE):
+    """Return (template, {name: (description, layout, gdstk cell)}); any error names its cell.
+    Layouts come from `cache` (a folder; None: none) when generated before from the same inputs
+    (layoutcache: digests of the generator's code, the tables and the description); processes
+    that generate the same library at once share the work cell by cell."""
     rules = rules or Rules()
     tpl = Template(rules)
+    lays = layoutcache.layouts(cells, rules, lambda c: _generate(c, tpl), cache)
     out = {}
     for c in cells:
-        try:
-            lay = generate(c, tpl)
-        except WardrowError:
-            raise
-        except Exception as e:                       # a generator bug still names the cell
-            raise WardrowError(f"{c.name}: generator failed: {type(e).__name__}: {e}") from e
+        lay = lays[c.name]
         out[c.name] = (c, lay, to_gds_cell(lay, rules))
         if progress:
             progress(f"generated {c.name}: {round(lay.width / tpl.site)} sites, {lay.width:.2f} x {tpl.height:.2f} um")
     return tpl, out
+
+
+def _generate(c, tpl):
+    try:
+        return generate(c, tpl)
+    except WardrowError:
+        raise
+    except Exception as e:                           # a generator bug still names the cell
+        raise WardrowError(f"{c.name}: generator failed: {type(e).__name__}: {e}") from e
 
 
 def cdl_path(name):

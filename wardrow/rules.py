@@ -62,6 +62,10 @@ class Rules:
         tpl = _read(template_csv or TEMPLATE_CSV, ["param", "value", "unit"])
         self.template = {k: rec["value"] for k, (n, rec) in tpl.items()}
 
+    def tables(self):
+        """Everything read from the three tables, in a fixed order (a cache key: layoutcache)."""
+        return sorted(self._v.items()), sorted(self.layers.items()), sorted(self.template.items())
+
     def with_template(self, **params):
         """A copy with some template parameters replaced (row-height studies)."""
         import copy
