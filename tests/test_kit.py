@@ -9,8 +9,7 @@ from conftest import set_rule
 from wardrow.gds import write_library
 from wardrow.library import cdl_path, generate_all, select
 from wardrow.rules import Rules
-from wardrow.verify import drc, suite, taps
-from wardrow.verify.lvs import run_lvs
+from wardrow.verify import drc, lvs, suite, taps
 
 
 @pytest.fixture(scope="session")
@@ -21,12 +20,6 @@ def checks_gds(library, rules, workdir):
     return gds, where
 
 
-@pytest.fixture(scope="session")
-def lib_gds(library, rules, workdir):
-    _, gen = library
-    return write_library(workdir / "lib.gds", [g for _, _, g in gen.values()], rules)
-
-
 def test_drc_clean_alone_and_abutted(checks_gds, workdir):
     gds, where = checks_gds
     v, dt = suite.run_drc(gds, where, workdir / "drc")
@@ -34,12 +27,13 @@ def test_drc_clean_alone_and_abutted(checks_gds, workdir):
     assert not v, f"{len(v)} DRC violations, first: {v[:10]}"
 
 
-def test_lvs_every_cell(library, lib_gds, workdir):
+def test_lvs_every_cell(library, rules, workdir):
+    """Every cell against its hand CDL in one kit LVS run (deep mode, a top holding each cell)."""
     _, gen = library
-    res, dt = suite.run_lvs(lib_gds, list(gen), cdl_path, workdir / "lvs", jobs=2, progress=print)
-    print(f"kit LVS of {len(res)} cells: {dt:.1f} s")
-    bad = {c: str(log) for c, (ok, _, log) in res.items() if not ok}
-    assert not bad, f"LVS mismatch: {bad}"
+    res, log, dt = suite.run_lvs(gen, cdl_path, workdir / "lvs", rules, progress=lambda m: None)
+    print(f"kit LVS of {len(res)} cells in one run: {dt:.1f} s")
+    bad = {c: why for c, (ok, why) in res.items() if not ok}
+    assert len(res) == len(gen) and not bad, f"LVS mismatch: {bad} (log {log})"
 
 
 def test_tap_check_clean(library, rules):
@@ -118,75 +112,111 @@ def test_planted_uncontacted_tap_fails_tap_check(library, rules, inv_without_psd
                        any("pSD substrate tap" in p and "no contact" in p for p in problems)), problems
 
 
-def test_planted_uncontacted_tap_fails_lvs(inv_without_psd_tap_contacts, rules, tmp_path, planted):
-    """Without its tap contacts inv_1's NMOS bulk (PWell) is a floating net, not VSS: the kit LVS
-    against the unchanged hand CDL must mismatch. (The tap cell itself has no device, so the kit
-    deck compares nothing there: only the tap check sees that copy.)"""
-    gds = write_library(tmp_path / "tap_fault.gds", [inv_without_psd_tap_contacts], rules)
-    ok, _, log = run_lvs(gds, "wr33_inv_1", cdl_path("wr33_inv_1"), tmp_path / "lvs")
-    assert planted("wr33_inv_1: pSD tap contacts removed", "kit LVS", not ok), log
+def _renamed(cell, tag):
+    """A copy of a gdstk cell named <cell>__<tag> (a fault's own circuit in the shared run)."""
+    return cell.copy(f"{cell.name}__{tag}")
 
 
-def test_planted_wrong_cdl_fails_lvs(lib_gds, tmp_path, planted):
+def _renamed_cdl(name, tag, text=None):
+    text = cdl_path(name).read_text() if text is None else text
+    new = re.sub(rf"^(\.SUBCKT\s+){name}\b", rf"\g<1>{name}__{tag}", text, flags=re.M | re.I)
+    assert new != text, f"no .SUBCKT {name} to rename"
+    return new
+
+
+def _without_poly_contact(cell, rules):
+    """inv_1 without its only poly contact (node A)."""
+    poly = gdstk.boolean(_shapes(cell, rules, "GatPoly"), [], "or")
+    conts = [p for p in _shapes(cell, rules, "Cont") if any(all(q.contain(tuple(pt)) for pt in p.points) for q in poly)]
+    assert len(conts) == 1, "inv_1 should have exactly one poly contact"
+    cell.remove(conts[0])
+
+
+def _without_inner_contacts(cell, rules):
+    """a21oi_1 without the contact column of its A1 PMOS drain (inner node p1)."""
+    gates = _shapes(cell, rules, "GatPoly")
+    pact = next(a for a in _shapes(cell, rules, "Activ")            # PMOS diffusion: upper, gated
+                if a.bounding_box()[0][1] > 2 and gdstk.boolean(a, gates, "and"))
+    x_first = min(c.bounding_box()[0][0] for c in _shapes(cell, rules, "Cont") if gdstk.boolean(c, pact, "and"))
+    col = [c for c in _shapes(cell, rules, "Cont") if gdstk.boolean(c, pact, "and") and c.bounding_box()[0][0] == x_first]
+    assert len(col) > 1, "expected one contact column on the A1 PMOS drain"
+    cell.remove(*col)
+
+
+def _swapped_labels(cell, rules):
+    """A1 and B1 of a21oi_1 (asymmetric: A1 is in the AND pair) swapped in the layout."""
+    ly, tt = rules.layer("Metal1.text")
+    labels = {lb.text: lb for lb in cell.labels if (lb.layer, lb.texttype) == (ly, tt)}
+    labels["A1"].text, labels["B1"].text = "B1", "A1"
+
+
+@pytest.fixture(scope="module")
+def lvs_faults(library, rules, inv_without_psd_tap_contacts, tmp_path_factory):
+    """Every planted LVS fault as its own renamed cell (and CDL) in ONE kit LVS run, as the
+    library is checked (suite.run_lvs), beside an unchanged renamed copy of each faulted cell
+    that must match (the harness itself is no fault). {tag: (matched, why)}."""
+    _, gen = library
+    inv, a21, fill = "wr33_inv_1", "wr33_a21oi_1", "wr33_fill_4"
+    text = cdl_path(inv).read_text()
+    wide = re.sub(r"(sg13_hv_nmos w=)([\d.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) + 0.2:g}u", text)
+    assert wide != text, "the planted fault changed nothing"
+    faults = {"tap": (inv, lambda c: None, None), "cdlwidth": (inv, lambda c: None, wide),
+              "poly": (inv, lambda c: _without_poly_contact(c, rules), None),
+              "inner": (a21, lambda c: _without_inner_contacts(c, rules), None),
+              "swap": (a21, lambda c: _swapped_labels(c, rules), None),
+              "device": (fill, lambda c: c.add(*[s.copy() for s in gen[inv][2].polygons]), None),
+              "inv": (inv, lambda c: None, None), "a21oi": (a21, lambda c: None, None),
+              "fill": (fill, lambda c: None, None)}
+    cells, cdls = [], {}
+    for tag, (name, edit, cdl) in faults.items():
+        cell = _renamed(inv_without_psd_tap_contacts if tag == "tap" else gen[name][2], tag)
+        edit(cell)
+        cells.append(cell)
+        cdls[cell.name] = _renamed_cdl(name, tag, cdl)
+    res, log, _ = lvs.run_cells(cells, cdls, tmp_path_factory.mktemp("lvs_faults"), rules)
+    out = {tag: res[f"{name}__{tag}"] for tag, (name, _, _) in faults.items()}
+    assert out["inv"][0] and out["a21oi"][0] and out["fill"][0], f"unchanged copies must match: {out} (log {log})"
+    return out
+
+
+def test_planted_uncontacted_tap_fails_lvs(lvs_faults, planted):
+    """Without its tap contacts inv_1's NMOS bulk (PWell) is not joined to VSS inside the cell:
+    the kit LVS against the unchanged hand CDL must mismatch. (The tap cell itself has no
+    device, so the kit deck compares nothing there: only the tap check sees that copy.)"""
+    ok, why = lvs_faults["tap"]
+    assert planted("wr33_inv_1: pSD tap contacts removed", "kit LVS", not ok), why
+
+
+def test_planted_wrong_cdl_fails_lvs(lvs_faults, planted):
     """LVS reads the verdict, not the exit code: a CDL with a wrong width must mismatch."""
-    bad = tmp_path / "inv.cdl"
-    text = cdl_path("wr33_inv_1").read_text()
-    wrong = re.sub(r"(sg13_hv_nmos w=)([\d.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) + 0.2:g}u", text)
-    assert wrong != text, "the planted fault changed nothing"
-    bad.write_text(wrong)
-    ok, _, log = run_lvs(lib_gds, "wr33_inv_1", bad, tmp_path / "lvs")
-    assert planted("inv_1 hand CDL NMOS width +0.2 um", "kit LVS", not ok), log
+    ok, why = lvs_faults["cdlwidth"]
+    assert planted("inv_1 hand CDL NMOS width +0.2 um", "kit LVS", not ok), why
 
 
-def _edited_copy(gen, name, tmp_path, edit, rules):
-    """Write one library cell, edited by `edit(cell)`, to a GDS of its own under tmp_path."""
-    cell = gen[name][2].copy(name)
-    edit(cell)
-    return write_library(tmp_path / f"{name}_fault.gds", [cell], rules)
-
-
-def test_planted_missing_poly_contact_fails_lvs(library, rules, tmp_path, planted):
+def test_planted_missing_poly_contact_fails_lvs(lvs_faults, planted):
     """The only contact of inv_1's input node (its poly contact) removed: A no longer reaches
     the gate and LVS must mismatch."""
-    _, gen = library
-    poly = gdstk.boolean(_shapes(gen["wr33_inv_1"][2], rules, "GatPoly"), [], "or")
-
-    def edit(cell):
-        conts = [p for p in _shapes(cell, rules, "Cont") if any(all(q.contain(tuple(pt)) for pt in p.points) for q in poly)]
-        assert len(conts) == 1, "inv_1 should have exactly one poly contact"
-        cell.remove(conts[0])
-    gds = _edited_copy(gen, "wr33_inv_1", tmp_path, edit, rules)
-    ok, _, log = run_lvs(gds, "wr33_inv_1", cdl_path("wr33_inv_1"), tmp_path / "lvs")
-    assert planted("inv_1 only poly contact (node A) removed", "kit LVS", not ok), log
+    ok, why = lvs_faults["poly"]
+    assert planted("inv_1 only poly contact (node A) removed", "kit LVS", not ok), why
 
 
-def test_planted_missing_inner_sd_contact_fails_lvs(library, rules, tmp_path, planted):
+def test_planted_missing_inner_sd_contact_fails_lvs(lvs_faults, planted):
     """a21oi_1's inner PMOS node p1 (no pin) joins two drain columns by Metal1; every contact of
     the leftmost column (the A1 PMOS drain, its one contact column) removed: that drain floats
     off p1 and LVS must mismatch."""
-    _, gen = library
-
-    def edit(cell):
-        gates = _shapes(cell, rules, "GatPoly")
-        pact = next(a for a in _shapes(cell, rules, "Activ")            # PMOS diffusion: upper, gated
-                    if a.bounding_box()[0][1] > 2 and gdstk.boolean(a, gates, "and"))
-        x_first = min(c.bounding_box()[0][0] for c in _shapes(cell, rules, "Cont") if gdstk.boolean(c, pact, "and"))
-        col = [c for c in _shapes(cell, rules, "Cont") if gdstk.boolean(c, pact, "and") and c.bounding_box()[0][0] == x_first]
-        assert len(col) > 1, "expected one contact column on the A1 PMOS drain"
-        cell.remove(*col)
-    gds = _edited_copy(gen, "wr33_a21oi_1", tmp_path, edit, rules)
-    ok, _, log = run_lvs(gds, "wr33_a21oi_1", cdl_path("wr33_a21oi_1"), tmp_path / "lvs")
-    assert planted("a21oi_1 inner node p1: A1 PMOS drain contact column removed", "kit LVS", not ok), log
+    ok, why = lvs_faults["inner"]
+    assert planted("a21oi_1 inner node p1: A1 PMOS drain contact column removed", "kit LVS", not ok), why
 
 
-def test_planted_swapped_inputs_fail_lvs(library, rules, tmp_path, planted):
-    """A1 and B1 of a21oi_1 (asymmetric: A1 is in the AND pair) swapped in the layout."""
-    _, gen = library
-    ly, tt = rules.layer("Metal1.text")
+def test_planted_device_in_fill_fails_lvs(lvs_faults, planted):
+    """fill_4 (its CDL holds no device, so the kit compare drops it) with inv_1's shapes drawn
+    in: the kit extraction finds the transistors and the fill must fail."""
+    ok, why = lvs_faults["device"]
+    assert planted("fill_4 with inv_1's transistors drawn in", "kit LVS (device-less cell)", not ok), why
 
-    def edit(cell):
-        labels = {lb.text: lb for lb in cell.labels if (lb.layer, lb.texttype) == (ly, tt)}
-        labels["A1"].text, labels["B1"].text = "B1", "A1"
-    gds = _edited_copy(gen, "wr33_a21oi_1", tmp_path, edit, rules)
-    ok, _, log = run_lvs(gds, "wr33_a21oi_1", cdl_path("wr33_a21oi_1"), tmp_path / "lvs")
-    assert planted("a21oi_1 A1/B1 labels swapped", "kit LVS", not ok), log
+
+def test_planted_swapped_inputs_fail_lvs(lvs_faults, planted):
+    """A1 and B1 of a21oi_1 (asymmetric: A1 is in the AND pair) swapped in the layout: as a
+    subcircuit the cell still matches by topology; its pins name the wrong nets."""
+    ok, why = lvs_faults["swap"]
+    assert planted("a21oi_1 A1/B1 labels swapped", "kit LVS", not ok and "pin" in why), why

@@ -2,7 +2,6 @@
 import argparse
 import os
 import sys
-import time
 from pathlib import Path
 
 from . import WardrowError, proc
@@ -83,11 +82,12 @@ def run(a):
         say(f"logic (extracted, tt and ss) against lib/wr33.v: {n} vectors, {len(fails)} failures in {dt:.1f} s")
         rc |= bool(fails)
     if a.command in ("lvs", "check"):
-        t0 = time.time()
-        res, dt = suite.run_lvs(lib_gds, list(gen), cdl_path, out / "lvs", jobs=a.jobs, progress=say)
-        bad = [c for c, (ok, _, _) in res.items() if not ok]
-        say(f"kit LVS: {len(res) - len(bad)}/{len(res)} match in {dt:.1f} s" + (f"; mismatch: {' '.join(bad)}" if bad else ""))
-        report(out, "lvs.txt", [f"{c} {'match' if ok else 'MISMATCH'} {s:.1f}s" for c, (ok, s, _) in res.items()])
+        res, log, dt = suite.run_lvs(gen, cdl_path, out / "lvs", rules, progress=say)
+        bad = [c for c, (ok, _) in res.items() if not ok]
+        say(f"kit LVS (one deep run, log {log}): {len(res) - len(bad)}/{len(res)} match in {dt:.1f} s"
+            + (f"; mismatch: {' '.join(bad)}" if bad else ""))
+        report(out, "lvs.txt", [f"{c} {'match' if ok else 'MISMATCH'} {why}" for c, (ok, why) in res.items()]
+               + [f"total {len(res) - len(bad)}/{len(res)} in {dt:.1f} s"])
         rc |= bool(bad)
     return 1 if rc else 0
 

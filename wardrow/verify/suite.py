@@ -1,5 +1,4 @@
 """The library checks as functions: build the check GDS, kit DRC, kit LVS, tap check."""
-import time
 from pathlib import Path
 
 import gdstk
@@ -54,7 +53,11 @@ def run_taps(gen, rules):
     return problems
 
 
-def run_lvs(gds, names, cdl_for, run_root, jobs=2, progress=print):
-    t0 = time.time()
-    res = lvs.run_many(gds, names, cdl_for, Path(run_root), jobs=jobs, progress=progress)
-    return res, time.time() - t0
+def run_lvs(gen, cdl_for, run_dir, rules, progress=print):
+    """Kit LVS of every cell of `gen` against `cdl_for(name)` (a CDL path), in one run:
+    ({cell: (matched, why)}, log path, seconds)."""
+    res, log, dt = lvs.run_cells([g for _, _, g in gen.values()],
+                                 {n: Path(cdl_for(n)).read_text() for n in gen}, run_dir, rules)
+    for n, (ok, why) in res.items():
+        progress(f"lvs {n}: {'match' if ok else 'MISMATCH: ' + why}")
+    return res, log, dt
