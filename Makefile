@@ -43,8 +43,10 @@ preflight:
 lib: preflight $(VENV)/.stamp
 	$(PY) -m wardrow build
 
+# test: pytest-xdist, JOBS workers; tests that share a costly module fixture stay on one worker
+# (tests/conftest.py), the costly are handed out first
 test: preflight $(VENV)/.stamp
-	$(PY) -m pytest -q --durations=20 tests
+	$(PY) -m pytest -q -n $(JOBS) --dist loadgroup --durations=20 tests
 	$(PY) -m wardrow.unmet check
 
 # release: a tag v$(VERSION) and build/release/wardrow-$(VERSION).tar.gz of the views; refused

@@ -132,3 +132,25 @@ def test_corner_to_corner_gap_below_m1b_is_a_conflict(rules):
     assert "F" in grid.static[wire]
     far = Rect(w.x1 + dx + 0.01, w.y1 + dy, w.x1 + dx + 0.21, w.y1 + dy + 0.2)   # hypot 0.1832
     assert "F" not in Grid(rules, [0.0, 0.5], [0.0, 0.42], [(far, "F")], pad).static[wire]
+
+
+def test_layout_cache_serves_only_the_same_inputs(rules, tmp_path, table_copy):
+    """A stored layout is served for the same code, tables and description, and a changed
+    table or description is generated afresh (a planted change of each)."""
+    from conftest import set_rule
+    from wardrow import layoutcache
+    from wardrow.rules import Rules
+    made = []
+
+    def make(c):
+        made.append(c.name)
+        return f"layout of {c.name}"
+    cell = by_name("inv_1")
+    assert layoutcache.layouts([cell], rules, make, tmp_path) == {cell.name: "layout of wr33_inv_1"}
+    assert layoutcache.layouts([cell], rules, make, tmp_path) == {cell.name: "layout of wr33_inv_1"}
+    assert made == [cell.name], "the same inputs must be served from the store"
+    set_rule(table_copy, "M1.b", rules["M1.b"] + rules["grid"])
+    layoutcache.layouts([cell], Rules(table_copy), make, tmp_path)
+    layoutcache.layouts([dataclasses.replace(cell, wn=cell.wn + rules["grid"])], rules, make, tmp_path)
+    assert made == [cell.name] * 3, "a changed table or description must be generated afresh"
+    assert {"layout", "route", "cells", "template", "rules", "sizing"} <= set(layoutcache.generator_modules())

@@ -1,5 +1,6 @@
 """Magic parasitic extraction (wardrow.verify.extract): ports, devices against the hand CDL,
-parasitic R and C present, and the extracted inverter simulates with the kit's HV models."""
+parasitic R and C present, and the extracted inverter simulates with the kit's HV models. The
+netlists are the run's one extraction of the library (conftest `extracted`)."""
 from collections import Counter
 
 import pytest
@@ -8,7 +9,7 @@ from wardrow import WardrowError
 from wardrow.char import spice
 from wardrow.gds import write_library
 from wardrow.library import cdl_path
-from wardrow.verify.extract import extract_cell, extract_many, read_subckt
+from wardrow.verify.extract import extract_cell, read_subckt
 
 CELLS = ["wr33_inv_1", "wr33_a21oi_1",          # and every multi-stage cell (cross-connected stages)
          "wr33_xor2_1", "wr33_xor2_2", "wr33_xnor2_1", "wr33_xnor2_2", "wr33_mux2_1", "wr33_mux2_2"]
@@ -35,11 +36,6 @@ def elements(text, kind):
     return [l for l in text.splitlines() if l[:1].upper() == kind]
 
 
-@pytest.fixture(scope="session")
-def extracted(library, rules, workdir):
-    _, gen = library
-    gds = write_library(workdir / "extract.gds", [gen[c][2] for c in CELLS], rules)
-    return extract_many(gds, CELLS, workdir / "extract", jobs=2)
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -71,9 +67,9 @@ def test_extracted_inverter_dc(extracted, workdir, vin, expect):
     assert abs(vals["vy"] - expect) <= 0.33, f"A={vin}: Y={vals['vy']}"
 
 
-def test_missing_cell_names_it(extracted, workdir):
-    gds = workdir / "extract.gds"
+def test_missing_cell_names_it(library, rules, tmp_path):
+    gds = write_library(tmp_path / "extract.gds", [library[1]["wr33_inv_1"][2]], rules)
     with pytest.raises(WardrowError, match="wr33_nope") as e:
-        extract_cell(gds, "wr33_nope", workdir / "extract_nope")
+        extract_cell(gds, "wr33_nope", tmp_path / "extract_nope")
     assert "\n" not in str(e.value)
-    assert not list((workdir / "extract_nope").glob("*.spice"))
+    assert not list((tmp_path / "extract_nope").glob("*.spice"))

@@ -124,6 +124,7 @@ def test_planted_swapped_net_caught_by_lvs(decode, tmp_path):
     assert not run.lvs(decode, cdl=bad, run_dir=tmp_path / "lvs")
 
 
+@pytest.mark.cost(60)
 def test_planted_rail_width_caught_by_drc(flow_root):
     """Followpins at 0.44 um (not the cells' 0.26 um): OpenROAD routes it without complaint."""
     b = blocks.demo()
@@ -221,6 +222,7 @@ def test_ties_and_feedthrough_mapped(tmp_path):
     assert {"wr33_tiehi", "wr33_tielo", "wr33_buf_2"} <= used and all(m.startswith("wr33_") for m in used)
 
 
+@pytest.mark.cost(30)
 def test_ties_and_feedthrough_place_and_route(flow_root):
     """Ties and a port-to-port buffer through trial and final repair (two repair_design calls in
     one OpenROAD process crashed here): every one survives into the routed netlist."""

@@ -12,21 +12,38 @@ from wardrow.rules import Rules
 from wardrow.verify import drc, lvs, suite, taps
 
 
-@pytest.fixture(scope="session")
-def checks_gds(library, rules, workdir):
+@pytest.mark.cost(400)
+@pytest.mark.parametrize("part", range(suite.DRC_PARTS))
+def test_drc_clean_alone_and_abutted(library, rules, workdir, part):
+    """Kit DRC of every cell alone (part 0) and of the abutment array, in parts that run on
+    their own (suite.check_gds: neighbouring rows always share a part)."""
     tpl, gen = library
-    gds = workdir / "checks.gds"
-    where = suite.check_gds(gds, tpl, gen, rules)
-    return gds, where
-
-
-def test_drc_clean_alone_and_abutted(checks_gds, workdir):
-    gds, where = checks_gds
-    v, dt = suite.run_drc(gds, where, workdir / "drc")
-    print(f"kit DRC of {len(where)} cells + abutment array: {dt:.1f} s")
+    gds = workdir / f"checks_{part}.gds"
+    where = suite.check_gds(gds, tpl, gen, rules, part, suite.DRC_PARTS)
+    v, dt = suite.run_drc(gds, where, workdir / f"drc_{part}")
+    print(f"kit DRC part {part} of {suite.DRC_PARTS} ({len(where)} cells alone + abutment rows): {dt:.1f} s")
     assert not v, f"{len(v)} DRC violations, first: {v[:10]}"
 
 
+def test_drc_parts_hold_the_whole_array(library, rules, tmp_path):
+    """The parts together place every cell of the whole abutment array where it stands in it,
+    and each pair of neighbouring rows lies inside one part."""
+    from wardrow.verify import arrays
+    tpl, gen = library
+
+    def placed(part, parts):
+        path = tmp_path / f"a{part}_{parts}.gds"
+        suite.check_gds(path, tpl, gen, rules, part, parts)
+        cells = {c.name: c for c in gdstk.read_gds(str(path)).cells}
+        return {(r.cell.name, round(r.origin[0], 4), round(r.origin[1], 4), round(r.rotation or 0, 4), r.x_reflection)
+                for r in cells["wr33_abut"].references}
+    whole = placed(0, 1)
+    assert set().union(*(placed(k, suite.DRC_PARTS) for k in range(suite.DRC_PARTS))) == whole
+    rows = arrays.split_rows(50, suite.DRC_PARTS)
+    assert all(any(r in p and r + 1 in p for p in rows) for r in range(49))
+
+
+@pytest.mark.cost(30)
 def test_lvs_every_cell(library, rules, workdir):
     """Every cell against its hand CDL in one kit LVS run (deep mode, a top holding each cell)."""
     _, gen = library
@@ -43,6 +60,7 @@ def test_tap_check_clean(library, rules):
 
 # ---- planted faults ------------------------------------------------------------------------
 
+@pytest.mark.cost(50)
 def test_planted_lowered_rule_fails_drc(table_copy, workdir, planted):
     """pSD.j1 lowered below the kit value (0.40): the regenerated cells move their NMOS gates too
     close to the substrate-tap pSD and the kit DRC must say so. (Lowered further, to 0.35, the
@@ -61,6 +79,7 @@ def _shapes(cell, rules, layer):
     return [p for p in cell.polygons if (p.layer, p.datatype) == rules.layer(layer)]
 
 
+@pytest.mark.cost(50)
 def test_planted_metal1_spacing_cut_fails_drc(library, rules, tmp_path, planted):
     """Drawn into one cell, not through the rule table: inv_1's input pad (Metal1) widened towards
     the output strap until their gap, measured at the pad's height, is 0.04 below M1.b. The kit

@@ -177,9 +177,10 @@ def test_arcs_that_are_not_unate():
         ("non_unate", "positive_unate", "negative_unate")
 
 
-def test_recheck_committed(netlists, tmp_path):
-    bad = recheck.recheck([LIB / f"wr33_{c}.lib" for c in COMMITTED], build=tmp_path, jobs=JOBS,
-                          netlists=netlists, progress=print)
+@pytest.mark.cost(150)
+@pytest.mark.parametrize("corner", COMMITTED)
+def test_recheck_committed(netlists, tmp_path, corner):
+    bad = recheck.recheck([LIB / f"wr33_{corner}.lib"], build=tmp_path, jobs=JOBS, netlists=netlists, progress=print)
     assert not bad, "\n".join(bad)
 
 

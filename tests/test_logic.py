@@ -18,6 +18,7 @@ def lib_gds_logic(library, rules, workdir):
     return write_library(workdir / "logic_lib.gds", [g for _, _, g in gen.values()], rules)
 
 
+@pytest.mark.cost(60)
 def test_every_cell_against_verilog(library, lib_gds_logic, extracted, workdir):
     _, gen = library
     n, fails, dt = run_all([d for d, _, _ in gen.values()], lib_gds_logic, VERILOG, workdir / "logic",

@@ -38,7 +38,6 @@ def run(a):
     rules = Rules(a.rules)
     tpl, gen = generate_all(cells, rules, progress=say)
     lib_gds = out / "gds" / f"{rules.param('lib_name')}.gds"
-    chk_gds = out / "gds" / "checks.gds"
     write_library(lib_gds, [g for _, _, g in gen.values()], rules)
     say(f"wrote {lib_gds} ({len(gen)} cells)")
     if a.command == "build":
@@ -57,9 +56,8 @@ def run(a):
         say(f"tap check: {len(gen)} cells, {len(problems)} problems")
         rc |= bool(problems)
     if a.command in ("drc", "check"):
-        where = suite.check_gds(chk_gds, tpl, gen, rules)
-        say(f"kit DRC on {chk_gds} (every cell alone + abutment array) ...")
-        v, dt = suite.run_drc(chk_gds, where, out / "drc")
+        say(f"kit DRC (every cell alone + abutment array, {suite.DRC_PARTS} parts) ...")
+        v, dt = suite.drc_library(out / "gds", out / "drc", tpl, gen, rules, jobs=a.jobs)
         for cat, place, x, y in v[:50]:
             say(f"DRC {cat} in {place} at {x:.3f},{y:.3f}")
         say(f"kit DRC: {len(v)} violations in {dt:.1f} s")

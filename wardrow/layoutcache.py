@@ -6,6 +6,7 @@ A layout is stored under a digest of exactly those inputs (plus the Python and g
 a changed input can never be served an old layout. Processes that need the same library at
 once (pytest workers, make targets) share the work: each takes the cells no other process is
 generating (a lock per cell), then waits for the rest."""
+import ast
 import fcntl
 import hashlib
 import os
@@ -18,12 +19,27 @@ import gdstk
 PACKAGE = Path(__file__).resolve().parent
 
 
+def generator_modules(start="library"):
+    """The package's own modules the generator is made of: `start` and, transitively, every
+    module of the package it imports (read from the code, so a new module counts at once)."""
+    seen, todo = {"__init__"}, [start]
+    while todo:
+        name = todo.pop()
+        if name in seen or not (PACKAGE / f"{name}.py").is_file():
+            continue
+        seen.add(name)
+        for node in ast.walk(ast.parse((PACKAGE / f"{name}.py").read_text())):
+            if isinstance(node, ast.ImportFrom) and node.level == 1:
+                todo += [node.module.split(".")[0]] if node.module else [a.name for a in node.names]
+    return sorted(seen)
+
+
 def inputs_digest(rules):
-    """Digest of the generator's code (every module of the wardrow package itself) and of the
-    rule, layer and template tables as read."""
+    """Digest of the generator's code (generator_modules) and of the rule, layer and template
+    tables as read."""
     h = hashlib.sha256(f"{sys.version}\0{gdstk.__version__}\0".encode())
-    for f in sorted(PACKAGE.glob("*.py")):
-        h.update(f.name.encode() + b"\0" + f.read_bytes() + b"\0")
+    for name in generator_modules():
+        h.update(name.encode() + b"\0" + (PACKAGE / f"{name}.py").read_bytes() + b"\0")
     h.update(repr(rules.tables()).encode())
     return h.hexdigest()
 

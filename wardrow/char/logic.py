@@ -21,6 +21,9 @@ MARGIN = 0.10                 # of VDD, from the expected rail
 STEP = 6e-9                   # hold time per vector
 RAMP = 100e-12                # input 0-100 % ramp
 LOAD = 10e-15                 # output load
+TMAX = 1e-9                   # largest time step: the ramps are breakpoints and set their own
+                              # steps; without it ngspice steps at RAMP / 5 through every hold
+                              # (a221oi_2 at tt and ss: 132 s -> 11 s, samples within 4 mV)
 TIE_LOAD = 1e-6               # tie cells: load current drawn from / pushed into Y
 RAIL_LEAK_MAX = 1e-9          # tap/fill: largest supply current that still means "no path"
 
@@ -108,7 +111,7 @@ def logic_bench(cell, netlist, truth, corner, run_dir):
             conn[pin] = f"in_{pin}"
         deck += [_instance(name, ports, conn), f"CL y 0 {LOAD}"]
         end = len(walk) * STEP
-        ctl = [".control", f"tran {RAMP / 5:.3e} {end:.4e}"]
+        ctl = [".control", f"tran {RAMP / 5:.3e} {end:.4e} 0 {TMAX:g}"]
         for s in range(len(walk)):
             ctl += [f"meas tran s{s} find v(y) at={(s + 1) * STEP - RAMP:.4e}"]
         ctl += ["quit", ".endc", ".end"]

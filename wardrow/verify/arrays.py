@@ -46,29 +46,38 @@ def cell_width(cell):
     return x1 - x0
 
 
-def abutment_array(name, cells, height, fills=(), tap=None, row_len=24):
-    """Top cell with rows alternating normal/flipped (shared rails), each pair sequence twice:
-    as drawn and mirrored in x."""
-    top = gdstk.Cell(name)
-    by = {c.name: c for c in cells}
+def abutment_rows(cells, fills=(), tap=None, row_len=24):
+    """The rows of the abutment array, [(cell names, mirrored in x)], bottom up: the pair
+    sequence of `cells` in rows of `row_len` (each row overlapping the next by one cell, so the
+    pair across a row break is not lost), twice (as drawn and mirrored in x); then tapless fill
+    between tap cells. Odd rows are flipped (they share a rail with the row below)."""
     seq = pair_sequence([c.name for c in cells])
-    rows = []
-    for mirror in (False, True):
-        for i in range(0, len(seq), row_len):
-            # overlap one cell so the pair across a row break is not lost
-            rows.append((seq[i:i + row_len + 1], mirror))
+    rows = [(seq[i:i + row_len + 1], mirror) for mirror in (False, True) for i in range(0, len(seq), row_len)]
     if tap is not None and fills:
         line = [tap.name]
         for f in fills:
             line += [f.name, tap.name]
         rows.append((line, False))
-        for c in cells:
-            by[c.name] = c
-        for f in fills:
-            by[f.name] = f
-        by[tap.name] = tap
-    for r, (names, mirror) in enumerate(rows):
+    return rows
+
+
+def abutment_array(name, cells, height, fills=(), tap=None, row_len=24, rows=None):
+    """Top cell holding the abutment rows (abutment_rows) whose indices are in `rows` (default
+    all), each at its own height and flip, as in the whole array: a part of it (rows a..b) holds
+    exactly the horizontal and vertical abutments of those rows."""
+    top = gdstk.Cell(name)
+    by = {c.name: c for c in list(cells) + list(fills) + ([tap] if tap is not None else [])}
+    every = abutment_rows(cells, fills, tap, row_len)
+    for r in (range(len(every)) if rows is None else rows):
+        names, mirror = every[r]
         x = 0
         for nm in names:
             x += place(top, by[nm], x, r * height, height, flip_x=r % 2 == 1, mirror_y=mirror)
     return top
+
+
+def split_rows(n_rows, parts):
+    """`parts` ranges of row indices covering 0..n_rows-1, each sharing its first row with the
+    last row of the one before: every pair of neighbouring rows lies inside one part."""
+    bounds = [round(k * (n_rows - 1) / parts) for k in range(parts + 1)]
+    return [range(bounds[k], bounds[k + 1] + 1) for k in range(parts)]
