@@ -18,27 +18,39 @@ DIVIDE = {(12, 4): 100, (11, 2): 90, (13, 6): 110}
 
 
 @pytest.fixture(scope="module")
-def flow_root(tmp_path_factory, library, rules):
-    root = tmp_path_factory.mktemp("flow")
-    write_library(root / "wardrow33.gds", [g for _, _, g in library[1].values()], rules)
-    return root
+def flow_root(tmp_path_factory):
+    return tmp_path_factory.mktemp("flow")
 
 
 @pytest.fixture(scope="module")
-def decode(flow_root):
-    return run.implement(blocks.demo(), flow_root, lib_gds=flow_root / "wardrow33.gds")
+def flow_gds(flow_root, library, rules):
+    """The library GDS, wanted only by the merge: place and route run on the views (LEF,
+    Liberty) while the library is still being generated."""
+    return write_library(flow_root / "wardrow33.gds", [g for _, _, g in library[1].values()], rules)
+
+
+def implement(block, flow_root, request, **kw):
+    """run.implement with the library GDS asked for only when the merge needs it."""
+    r = run.place_and_route(block, flow_root, **kw)
+    run.merge(r, request.getfixturevalue("flow_gds"))
+    return r
 
 
 @pytest.fixture(scope="module")
-def allcells(flow_root):
-    return run.implement(blocks.allcells(flow_root / "allcells"), flow_root, lib_gds=flow_root / "wardrow33.gds")
+def decode(flow_root, request):
+    return implement(blocks.demo(), flow_root, request)
 
 
 @pytest.fixture(scope="module")
-def util085(flow_root):
-    """The ~4000 um2 core-sizing block at utilisation 0.85 (P&R only: about 80 s on 2 cores;
+def allcells(flow_root, request):
+    return implement(blocks.allcells(flow_root / "allcells"), flow_root, request)
+
+
+@pytest.fixture(scope="module")
+def util085(flow_root, request):
+    """The ~4000 um2 core-sizing block at utilisation 0.85 (P&R and merge: about 80 s on 2 cores;
     kit DRC and LVS of it at 0.78 and 0.85 are in docs/reports/flow_util.md, make flowutil)."""
-    return run.implement(blocks.util_block(0.85), flow_root, lib_gds=flow_root / "wardrow33.gds")
+    return implement(blocks.util_block(0.85), flow_root, request)
 
 
 def masters(netlist):
@@ -125,11 +137,11 @@ def test_planted_swapped_net_caught_by_lvs(decode, tmp_path):
 
 
 @pytest.mark.cost(60)
-def test_planted_rail_width_caught_by_drc(flow_root):
+def test_planted_rail_width_caught_by_drc(flow_root, request):
     """Followpins at 0.44 um (not the cells' 0.26 um): OpenROAD routes it without complaint."""
     b = blocks.demo()
     b.name = "ma_decode_rail044"
-    r = run.implement(b, flow_root, lib_gds=flow_root / "wardrow33.gds", rail_w=0.44)
+    r = implement(b, flow_root, request, rail_w=0.44)
     v = run.drc(r)
     assert any(k.startswith("M1.") for k in v), v
 

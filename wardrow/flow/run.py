@@ -170,11 +170,17 @@ def lvs(run, cdl=None, run_dir=None, say=print):
 
 def implement(block, out_root=BUILD / "flow", lib_dir=LIB_DIR, lib_gds=LIB_GDS, rail_w=None, say=print):
     """Synthesis, place and route, merge of one block -> Run."""
+    run = place_and_route(block, out_root, lib_dir, rail_w, say)
+    merge(run, lib_gds, say)
+    return run
+
+
+def place_and_route(block, out_root=BUILD / "flow", lib_dir=LIB_DIR, rail_w=None, say=print):
+    """Synthesis and place and route of one block (the views: LEF, Liberty; no GDS yet) -> Run."""
     out = Path(out_root) / block.name
     out.mkdir(parents=True, exist_ok=True)
     run = Run(block, out)
     lib = liberty(CORNER, lib_dir)
     synth(run, lib, say)
     pnr(run, lib, rail_w, say)
-    merge(run, lib_gds, say)
     return run
