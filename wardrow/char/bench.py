@@ -11,6 +11,7 @@ from pathlib import Path
 from .. import ROOT
 from ..cli import guarded, write_text_atomic
 from ..library import BUILD
+from .compare import differences
 from .liberty import CORNERS, characterize
 
 
@@ -24,24 +25,45 @@ def cpu_name():
     return platform.processor() or "unknown"
 
 
+def _cpu():
+    t = os.times()
+    return t.user + t.system + t.children_user + t.children_system
+
+
 def bench(corner, jobs, report):
-    rows, outs = [], []
+    rows, outs, paths = [], [], None
     for j in jobs:
         out = BUILD / "bench" / f"jobs{j}"
-        paths, dt = characterize(corner, None, out, BUILD / "bench" / f"build{j}", jobs=j,
-                                 progress=lambda m: print(m, flush=True))
-        rows.append((j, dt))
+        steps = []
+
+        def say(m):
+            print(m, flush=True)
+            if m.startswith(("layouts of", "extracted", "simulated")):
+                steps.append(m.split(" in ")[-1].split(" s")[0])
+        c0 = _cpu()
+        paths, dt = characterize(corner, None, out, BUILD / "bench" / f"build{j}", jobs=j, progress=say)
+        rows.append((j, dt, _cpu() - c0, steps))
         outs.append(paths[corner].read_bytes())
         print(f"{corner}: {dt:.1f} s at {j} jobs", flush=True)
     same = all(o == outs[0] for o in outs)
+    load = os.getloadavg()[0]
     text = [f"# Characterization benchmark: {corner}", "",
             f"`python -m wardrow.char.bench {corner}` (`make bench`): the whole library (Magic extraction "
-            "included), one corner, wall time per number of parallel jobs.", "",
+            "included), one corner, wall and CPU time per number of parallel jobs.", "",
             f"Machine: {len(os.sched_getaffinity(0))} logical CPUs available ({os.cpu_count()} in all), {cpu_name()}; "
-            "each ngspice process runs on one thread.", "",
-            "| jobs | wall time |", "|---:|---:|"]
-    text += [f"| {j} | {dt:.0f} s ({dt / 60:.1f} min) |" for j, dt in rows]
-    text += ["", f"Liberty of every run byte-identical: {'yes' if same else 'NO'}.", ""]
+            f"each ngspice process runs on one thread; load average {load:.1f} at the end (other work on the machine "
+            "stretches the times).", "",
+            "| jobs | wall time | CPU time | layouts / extraction / simulation (wall, s) |", "|---:|---:|---:|---|"]
+    text += [f"| {j} | {dt:.0f} s ({dt / 60:.1f} min) | {cpu:.0f} s | {' / '.join(steps)} |" for j, dt, cpu, steps in rows]
+    text += ["", "Layouts come from `build/cache/layouts` when the library was generated before from the same "
+             "inputs (`make` does it); the first run generates them.", "",
+             f"Liberty of every run byte-identical: {'yes' if same else 'NO'}.", ""]
+    committed = ROOT / "lib" / f"wr33_{corner}.lib"
+    if committed.is_file():
+        text += [f"Largest difference to the committed `lib/wr33_{corner}.lib` (`python -m wardrow.char.compare`):", "",
+                 "| table | largest relative difference | where |", "|---|---:|---|"]
+        text += [f"| {k} | {rel * 100:.2f} % | {where} |" for k, (rel, where) in sorted(differences(paths[corner], committed).items())]
+        text.append("")
     write_text_atomic(report, "\n".join(text))
     if not same:
         return f"wrote {report}; the runs wrote different Liberty files"
