@@ -1,11 +1,12 @@
 """Kit DRC (extra rules on, --no_density), kit LVS against the hand CDL, our tap check, and
 the planted faults that each must catch. Every GDS here is built into a temporary folder."""
 import re
+import shutil
 
 import gdstk
 import pytest
 
-from conftest import set_rule
+from conftest import ROOT, set_rule
 from wardrow.gds import write_library
 from wardrow.library import cdl_path, generate_all, select
 from wardrow.rules import Rules
@@ -60,32 +61,24 @@ def test_tap_check_clean(library, rules):
 
 # ---- planted faults ------------------------------------------------------------------------
 
-@pytest.mark.cost(50)
-def test_planted_lowered_rule_fails_drc(table_copy, workdir, planted):
-    """pSD.j1 lowered below the kit value (0.40): the regenerated cells move their NMOS gates too
-    close to the substrate-tap pSD and the kit DRC must say so. (Lowered further, to 0.35, the
-    NMOS contacts no longer reach a routing track and the generator itself refuses the cell.)"""
-    set_rule(table_copy, "pSD.j1", 0.38)
-    r = Rules(table_copy)
-    tpl, gen = generate_all(select(["inv_1", "nand2_1"]), r)
-    gds = workdir / "fault_rule.gds"
-    where = suite.check_gds(gds, tpl, gen, r)
-    v, _ = suite.run_drc(gds, where, workdir / "drc_fault_rule")
-    assert planted("pSD.j1 rule row lowered to 0.38", "kit DRC",
-                   any(cat == "pSD.j1" for cat, *_ in v)), f"lowered pSD.j1 not caught: {v[:5]}"
-
-
 def _shapes(cell, rules, layer):
     return [p for p in cell.polygons if (p.layer, p.datatype) == rules.layer(layer)]
 
 
-@pytest.mark.cost(50)
-def test_planted_metal1_spacing_cut_fails_drc(library, rules, tmp_path, planted):
+def _lowered_rule_library(table_copy):
+    """inv_1 and nand2_1 generated with pSD.j1 lowered below the kit value (0.40) to 0.38: the
+    NMOS gates move too close to the substrate-tap pSD. (Lowered further, to 0.35, the NMOS
+    contacts no longer reach a routing track and the generator itself refuses the cell.)"""
+    set_rule(table_copy, "pSD.j1", 0.38)
+    r = Rules(table_copy)
+    return generate_all(select(["inv_1", "nand2_1"]), r, cache=None)
+
+
+def _m1_spacing_cut(library, rules, name):
     """Drawn into one cell, not through the rule table: inv_1's input pad (Metal1) widened towards
-    the output strap until their gap, measured at the pad's height, is 0.04 below M1.b. The kit
-    DRC must report M1.b there."""
-    _, gen = library
-    cell = gen["wr33_inv_1"][2].copy("wr33_inv_1")
+    the output strap until their gap, measured at the pad's height, is 0.04 below M1.b.
+    Returns (cell, the box in which the kit must report M1.b, the planted gap)."""
+    cell = library[1]["wr33_inv_1"][2].copy(name)
     m1 = sorted(_shapes(cell, rules, "Metal1"), key=lambda p: p.area())
     pad = m1[0]                                    # the input pad: the smallest Metal1 shape
     (px0, py0), (px1, py1) = pad.bounding_box()
@@ -96,10 +89,48 @@ def test_planted_metal1_spacing_cut_fails_drc(library, rules, tmp_path, planted)
     assert sx0 - px1 > gap, "the pad already sat closer than the planted gap"
     cell.remove(pad)                               # widened, not moved: it still covers its contact
     cell.add(gdstk.rectangle((px0, py0), (sx0 - gap, py1), layer=pad.layer, datatype=pad.datatype))
-    gds = write_library(tmp_path / "m1b_fault.gds", [cell], rules)
-    found, _ = drc.run_drc(gds, "wr33_inv_1", tmp_path / "drc")
-    near = [(x, y) for x, y, _ in found.get("M1.b", [])
-            if sx0 - gap - 0.01 <= x <= sx0 + 0.01 and py0 - gap <= y <= py1 + gap]   # euclidean marker
+    return cell, (sx0 - gap - 0.01, py0 - gap, sx0 + 0.01, py1 + gap), gap   # the marker is euclidean
+
+
+@pytest.fixture(scope="module")
+def drc_faults(library, rules, tmp_path_factory):
+    """Both planted DRC faults in ONE kit DRC run, each in its own part of the top, far apart:
+    the lowered-rule cells (alone and abutted, as suite.check_gds places the library) and the
+    M1.b cut in a copy of inv_1. {category: [(x, y, cell)]}, the check GDS's `where`, the M1.b
+    cell's name, box, gap and offset."""
+    work = tmp_path_factory.mktemp("drc_faults")
+    table = work / "sg13g2.csv"
+    shutil.copy(ROOT / "rules" / "sg13g2.csv", table)
+    tpl, gen = _lowered_rule_library(table)
+    low = work / "lowered.gds"
+    where = suite.check_gds(low, tpl, gen, Rules(table))
+    lowered = {c.name: c for c in gdstk.read_gds(str(low)).cells}
+    name = "wr33_inv_1__m1b"
+    cut, box, gap = _m1_spacing_cut(library, rules, name)
+    top = gdstk.Cell("wr33_drc_faults")
+    top.add(gdstk.Reference(lowered[suite.DRC_TOP], (0, 0)))
+    offset = (0.0, -20 * tpl.height)               # far below the lone cells of the other part
+    top.add(gdstk.Reference(cut, offset))
+    gds = write_library(work / "faults.gds", [top], rules)
+    found, _ = drc.run_drc(gds, top.name, work / "drc")
+    return found, where, name, box, gap, offset
+
+
+def test_planted_lowered_rule_fails_drc(drc_faults, planted):
+    """pSD.j1 lowered to 0.38 in a copy of the rule table: the kit DRC of the regenerated cells
+    must report pSD.j1 in them."""
+    found, where, *_ = drc_faults
+    ours = set(where) | {suite.DRC_TOP, "wr33_abut"}
+    hits = [pt for pt in found.get("pSD.j1", []) if pt[2] in ours]
+    assert planted("pSD.j1 rule row lowered to 0.38", "kit DRC", hits), f"lowered pSD.j1 not caught: {found}"
+
+
+def test_planted_metal1_spacing_cut_fails_drc(drc_faults, rules, planted):
+    """The kit DRC must report M1.b at inv_1's widened input pad."""
+    found, _, name, (x0, y0, x1, y1), gap, (ox, oy) = drc_faults
+    near = [(x, y) for x, y, cell in found.get("M1.b", [])
+            if (cell == name and x0 <= x <= x1 and y0 <= y <= y1)
+            or (cell != name and x0 <= x - ox <= x1 and y0 <= y - oy <= y1)]   # reported in the top
     assert planted(f"inv_1 Metal1 input pad drawn {gap:.2f} um from the Y strap (M1.b {rules['M1.b']})",
                    "kit DRC (M1.b)", near), f"M1.b not reported at the moved pad: {found}"
 

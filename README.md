@@ -17,6 +17,14 @@ make          # builds the library: build/gds/wardrow33.gds (creates .venv, inst
 make test     # all checks: rule table vs kit, generator, kit DRC, kit LVS, tap check, planted faults
 ```
 
+`make test` runs pytest on `JOBS` workers (pytest-xdist, default 2); tests that share a costly
+module fixture (a routed block, the planted LVS faults) stay on one worker and the costliest
+tests start first (`tests/conftest.py`). The CI log gives per test file the wall and CPU time,
+the 20 slowest tests and one line per planted fault. Generated layouts are kept in
+`build/cache/layouts` under a digest of the generator's code, the tables and the cell's
+description (`wardrow/layoutcache.py`): a changed input is generated afresh, and processes that
+need the same library at once share the work cell by cell.
+
 The machine provides the tools (klayout, magic, netgen, ngspice, yosys, openroad, sta) and the kit
 at `$PDK_ROOT/ihp-sg13g2`; `$PYTHON_EXE` must be the Python that runs the kit's `run_drc.py` /
 `run_lvs.py`. A missing `PDK_ROOT`, kit file, tool or `PYTHON_EXE` stops with one line naming it.
@@ -28,8 +36,8 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 
 | target | what |
 |---|---|
-| `make drc` | kit `run_drc.py --no_density` (extra thick-oxide rules on) on every cell alone plus the abutment array, one run |
-| `make lvs` | kit `run_lvs.py` per cell against `cells/<name>/<name>.cdl`, verdict read from the log, `JOBS` in parallel |
+| `make drc` | kit `run_drc.py --no_density` (extra thick-oxide rules on) on every cell alone plus the abutment array, in two runs (`JOBS` at once): the array's rows split in two parts that share their boundary row, so every pair of neighbouring rows lies in one part |
+| `make lvs` | kit `run_lvs.py` (deep mode) on every cell in one run: a top holding each cell once, one CDL of every hand CDL plus a top that instantiates each cell on its own nets (every VSS on one net, as the substrate joins them). Per cell the verdict is read from the run's cross-reference (`wardrow/klayout/lvs_xref.py`): the kit's compare must match the cell and every pin must pair with the CDL pin of its own name (a cell alone is the top, and the deck's `flag_missing_ports` checks exactly that); a cell whose CDL holds no device (tap, fill) must extract none |
 | `make taps` | our tap check: every tap contacted to its rail |
 | `make xor` | KLayout XOR of Activ, GatPoly, Metal1 against every kit stdcell and io cell: no cell of ours equals one |
 | `make logic` | Magic extraction (R and C) of every cell, ngspice at tt 3.30 V 27 C and ss 2.97 V 125 C over every input vector and every single-input transition, against the Verilog view run in Icarus |
@@ -77,7 +85,9 @@ ff 3.63 V -40 C (`ff_3p63v_125c` on demand), by our own characterizer (`wardrow/
   load 5 .. 160 fF times the drive (about one inv_1 input up to some 25 fanouts or a long route);
   `max_capacitance` is where the pin's slowest output transition reaches 3 ns, so a cell never
   hands the next stage a slew outside the tables. 20/80 % slews, 50 % delay, derate 1.0.
-- Input capacitance from the charge the input source delivers (Miller included); `leakage_power`
+- Input capacitance from the charge the input source delivers (Miller included); that charge and
+  the supply's, for the energy, are read from charge integrators in the circuit (a current-
+  controlled current source into a capacitor), exact whatever the time steps; `leakage_power`
   for every input state (`when`) and `cell_leakage_power`; how leakage is read (VSS side, VSS at
   the simulator's ground, no gmin across junctions) is written in each file's header.
 - Side states (issue 10, honest arcs): every arc is characterised in every side-input state in
@@ -95,8 +105,9 @@ ff 3.63 V -40 C (`ff_3p63v_125c` on demand), by our own characterizer (`wardrow/
   a221oi C1->Y rise at all-zero sides 24-56 % below.
 - One ngspice process per arc and side state (one instance; a transient's cost grows faster than
   the instances it holds) and one per cell for leakage, all corners in one pool of `JOBS`; the
-  grid walked with `alter` and one small transient per point (reltol 1e-4, trtol 1: within 0.5 %
-  of delays at 0.02 ns steps). A point that does not converge, never crosses 50 % or does not
+  grid walked with `alter` and one small transient per point (reltol 1e-4, trtol 1, largest step
+  one no-load hold, 10 ns: delays within 0.35 %, transitions within 1 % of a run at reltol 1e-5
+  and 0.02 ns steps). A point that does not converge, never crosses 50 % or does not
   settle stops the run naming cell, arc (and state), corner and grid point; nothing is written.
 - Every Liberty ends with a provenance trailer (`wardrow/char/provenance.py`): digests of the
   characterizer's code (comments and docstrings left out), the kit's ngspice models and OSDI
