@@ -156,22 +156,32 @@ SHARED_FIXTURES = {"allcells": 700, "decode": 120, "util085": 150, "lvs_faults":
 
 
 def pytest_configure(config):
+    """Under xdist each worker's multi-threaded tools get their share of the CPUs (env.tool_threads)."""
+    workers = int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1"))
+    if workers > 1 and "WARDROW_THREADS" not in os.environ:
+        os.environ["WARDROW_THREADS"] = str(max(1, len(os.sched_getaffinity(0)) // workers))
     config.addinivalue_line("markers", "cost(seconds): a test's rough cost; the costly are handed out first")
     config.addinivalue_line("markers", "xdist_group(name): tests that run on one pytest-xdist worker")
 
 
 @pytest.hookimpl(tryfirst=True)
-def pytest_collection_modifyitems(items):
+def pytest_collection_modifyitems(config, items):
     """Tests sharing a costly module fixture in one xdist group; then the most costly tests
     first (a stable sort: the rest keep their order), so no long test starts last on one worker
     while the other idles."""
     def cost(item):
         m = item.get_closest_marker("cost")
         return max([m.args[0] if m else 0] + [SHARED_FIXTURES[f] for f in item.fixturenames if f in SHARED_FIXTURES])
+    grouping = os.environ.get("PYTEST_XDIST_WORKER") and config.getvalue("loadgroup")
     for item in items:
         shared = sorted(f for f in item.fixturenames if f in SHARED_FIXTURES)
         if shared:
             item.add_marker(pytest.mark.xdist_group(shared[0]))
+            if grouping and "@" not in item.nodeid:
+                # pytest-xdist 3.8 groups by a '@group' suffix it writes to item._nodeid, which
+                # pytest 9 no longer reads (it keeps the id in item._id): write it where it counts
+                from _pytest.nodeid import coerce_node_id
+                item._id = coerce_node_id(f"{item.nodeid}@{shared[0]}")
     items.sort(key=lambda item: -cost(item))
 
 

@@ -32,6 +32,19 @@ def tool(name):
     return path
 
 
+def tool_threads():
+    """Threads one multi-threaded tool (OpenROAD, KLayout DRC) may use: WARDROW_THREADS, else
+    every CPU this process may run on. pytest sets it per worker (tests/conftest.py): two
+    workers with two threads each on two cores spin-wait for each other (CI: the block flows
+    took 1.7x their CPU time)."""
+    text = os.environ.get("WARDROW_THREADS", "")
+    if text:
+        if not text.isdigit() or int(text) < 1:
+            raise WardrowError(f"WARDROW_THREADS={text} is not a positive whole number")
+        return int(text)
+    return len(os.sched_getaffinity(0))
+
+
 def kit_python():
     exe = os.environ.get("PYTHON_EXE")
     if not exe or not Path(exe).exists():

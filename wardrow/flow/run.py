@@ -10,7 +10,7 @@ from pathlib import Path
 from .. import ROOT, WardrowError, proc
 from ..cells import CELLS
 from ..cli import write_text_atomic
-from ..env import kit_env, kit_path, tool
+from ..env import kit_env, kit_path, tool, tool_threads
 from ..library import BUILD, cdl_path
 from ..verify.drc import run_drc
 from ..verify.lvs import run_lvs
@@ -121,7 +121,7 @@ def pnr(run, lib, rail_w=None, say=print):
                WR_RAIL_W=rail_w if rail_w is not None else rail_width(), WR_UTIL=b.util, WR_CDL=cdl,
                WR_TAP="wr33_tap", WR_FILL=FILLERS, WR_TAP_DIST=b.tap_dist, WR_STRAP_PITCH=b.strap_pitch,
                WR_REPAIR=int(b.repair), WR_MAX_FANOUT=b.max_fanout, WR_SETUP_MARGIN=b.setup_margin, WR_PAD=b.pad,
-               WR_THREADS=len(os.sched_getaffinity(0)), WR_RCX_RULES=kit_path(*RCX_RULES))
+               WR_THREADS=tool_threads(), WR_RCX_RULES=kit_path(*RCX_RULES))
     for suffix in OUTPUTS:                          # never read a result left by an older run
         run.path(suffix).unlink(missing_ok=True)
     dt = 0.0

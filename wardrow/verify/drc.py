@@ -6,7 +6,7 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 from .. import WardrowError, proc
-from ..env import kit_env, kit_path, kit_python
+from ..env import kit_env, kit_path, kit_python, tool_threads
 
 
 def run_drc(gds, topcell, run_dir, timeout=1800):
@@ -17,7 +17,7 @@ def run_drc(gds, topcell, run_dir, timeout=1800):
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
     cmd = [kit_python(), str(script), f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
-           "--no_density", f"--run_dir={run_dir.resolve()}"]
+           "--no_density", f"--run_dir={run_dir.resolve()}", f"--density_thr={tool_threads()}"]   # the deck's threads (all of them, despite the name)
     t0 = time.time()
     p = proc.run(cmd, env=kit_env(), capture_output=True, text=True, timeout=timeout)
     dt = time.time() - t0

@@ -19,7 +19,8 @@ make test     # all checks: rule table vs kit, generator, kit DRC, kit LVS, tap 
 
 `make test` runs pytest on `JOBS` workers (pytest-xdist, default 2); tests that share a costly
 module fixture (a routed block, the planted LVS faults) stay on one worker and the costliest
-tests start first (`tests/conftest.py`). The CI log gives per test file the wall and CPU time,
+tests start first (`tests/conftest.py`); each worker's OpenROAD and KLayout DRC get their share of the
+CPUs (`WARDROW_THREADS`, default: every CPU the process may use). The CI log gives per test file the wall and CPU time,
 the 20 slowest tests and one line per planted fault. Generated layouts are kept in
 `build/cache/layouts` under a digest of the generator's code, the tables and the cell's
 description (`wardrow/layoutcache.py`): a changed input is generated afresh, and processes that
