@@ -172,7 +172,7 @@ def pytest_collection_modifyitems(config, items):
     def cost(item):
         m = item.get_closest_marker("cost")
         return max([m.args[0] if m else 0] + [SHARED_FIXTURES[f] for f in item.fixturenames if f in SHARED_FIXTURES])
-    grouping = os.environ.get("PYTEST_XDIST_WORKER") and config.getvalue("loadgroup")
+    grouping = getattr(config.option, "loadgroup", False)      # set by xdist in its workers only
     for item in items:
         shared = sorted(f for f in item.fixturenames if f in SHARED_FIXTURES)
         if shared:
