@@ -196,7 +196,7 @@ def characterize(corners, names=None, out="lib", build=None, jobs=2, progress=pr
     largest cells first. Return ({corner: path}, seconds). Nothing is written unless every cell of a
     corner succeeded."""
     from ..gds import write_library
-    from ..library import BUILD, generate_all, select
+    from ..library import BUILD, CACHE, generate_all, select
     from ..rules import Rules
     from ..verify.extract import extract_many
     corners = [corners] if isinstance(corners, str) else list(corners)
@@ -208,12 +208,16 @@ def characterize(corners, names=None, out="lib", build=None, jobs=2, progress=pr
     rules = Rules()
     cells = select(names)
     tpl, gen = generate_all(cells, rules)
+    t1 = time.time()
+    progress(f"layouts of {len(gen)} cells in {t1 - t0:.1f} s (generated, or read from {CACHE})")
     gds = build / "gds" / "wardrow33_char.gds"
     write_library(gds, [g for _, _, g in gen.values()], rules)
     nets = extract_many(gds, [c.name for c in cells], build / "extract", jobs=jobs, progress=None)
-    progress(f"extracted {len(nets)} cells in {time.time() - t0:.1f} s")
+    t2 = time.time()
+    progress(f"extracted {len(nets)} cells in {t2 - t1:.1f} s")
     areas = {n: lay.width * tpl.height for n, (_, lay, _) in gen.items()}
     results = simulate(corners, cells, nets, areas, build, jobs, progress)
+    progress(f"simulated in {time.time() - t2:.1f} s")
     paths = {}
     for corner in corners:
         paths[corner] = Path(out) / f"{LIB_PREFIX}{corner}.lib"

@@ -22,6 +22,8 @@ of steady input. Accuracy is set by OPTIONS (reltol, trtol), not by a small fixe
   pin cap    C = -integral I(VIN<a>) over a window / VDD (charge the driver delivers, Miller and
              internal-node charge included) at CAP_POINT; rise from the input-rise window
   settling   v(out) at the end of each window within SETTLE * VDD of its rail, else an error.
+The two integrals are read from charge integrators (a current-controlled current source into a
+capacitor, _charge), exact whatever the time steps.
 
 Leakage (`leakage`, its own ngspice process) on the DC form of the extracted netlist (dc_netlist:
 R shorted, C open, devices with their extracted geometry): ONE instance, each input on its own source; per
@@ -55,7 +57,14 @@ SETTLE = 0.02
 T0 = 1e-9
 HOLD = 10e-9                      # time after a ramp ends before the next edge, at no load,
 HOLD_PER_PF = 400e-9              # plus this per pF of load per unit drive (the 4-high stacks at ss)
-TMAX = 1e-9                       # largest transient step
+TMAX = HOLD                       # largest transient step: one no-load hold. The ramps are
+                                  # breakpoints and the edges set their own steps (reltol, trtol);
+                                  # 1 ns before: up to 150 steps of a quiet hold (delays within
+                                  # 0.2 %, transitions within 0.5 % of it; 1.16x faster)
+RAMP_STEP = 1e-9                  # tran's tstep is a 20th of the ramp, of at most this ramp
+QGAIN = 1e-6                      # charge integrators: current gain = capacitance (F), so v = charge
+                                  # (C); the small gain keeps their charge far below chgtol, out of
+                                  # the step control
 LEAK_OPTIONS = ".options abstol=1e-14"   # currents of fA: the default abstol is 1 pA
 OPTIONS = ".options reltol=1e-4 trtol=1"   # error against 0.02 ns steps: delay < 0.5 %, slew < 1.1 %
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
@@ -127,6 +136,8 @@ def timing(cell, netlist, corner, section, vdd, temp, run_dir, points, arc_ids=N
             conn.setdefault(p, f"x{a}_{p}")
         deck += [f"VDD{a} vd{a} 0 {vdd}", f"VIN{a} in{a} 0 PWL(0 0 1n 0)", f"CL{a} out{a} 0 1f",
                  _inst(where, a, name, ports, conn)]
+        for q, src in (("qe", "VDD"), ("qi", "VIN")):     # charge integrators of the two sources
+            deck += [f"F{q}{a} 0 {q}{a} {src}{a} {QGAIN:g}", f"C{q}{a} {q}{a} 0 {QGAIN:g}", f".ic v({q}{a})=0"]
     ctl = [".control"]
     meas = {}                     # tag -> (kind, arc, point, output edge, input edge)
     for n, (slew, load) in enumerate(points):
@@ -138,7 +149,7 @@ def timing(cell, netlist, corner, section, vdd, temp, run_dir, points, arc_ids=N
         ctl.append(f"echo WARDROW-POINT {n}")
         for a in ids:
             ctl += [f"alter @VIN{a}[pwl] = {pwl}", f"alter CL{a} = {load:.6g}p"]
-        ctl.append(f"tran {min(TMAX, ramp) / 20:.6g} {t2:.6g} 0 {TMAX:g}")
+        ctl.append(f"tran {min(RAMP_STEP, ramp) / 20:.6g} {t2:.6g} 0 {TMAX:g}")
         for a in ids:
             pos = todo[a][3]
             for w, (inedge, oedge, ta, tb) in enumerate((("rise", "rise" if pos else "fall", T0, t1),
@@ -147,8 +158,7 @@ def timing(cell, netlist, corner, section, vdd, temp, run_dir, points, arc_ids=N
                 a0, a1 = (lo, hi) if oedge == "rise" else (hi, lo)
                 ctl += [f"meas tran d{tg} trig v(in{a}) val={h:g} {inedge}=1 targ v(out{a}) val={h:g} {oedge}=1",
                         f"meas tran t{tg} trig v(out{a}) val={a0:g} {oedge}=1 targ v(out{a}) val={a1:g} {oedge}=1",
-                        f"meas tran q{tg} integ i(VDD{a}) from={ta:.6g} to={tb:.6g}",
-                        f"meas tran c{tg} integ i(VIN{a}) from={ta:.6g} to={tb:.6g}",
+                        *_charge(f"q{tg}", f"qe{a}", ta, tb), *_charge(f"c{tg}", f"qi{a}", ta, tb),
                         f"meas tran v{tg} find v(out{a}) at={tb - 1e-12:.6g}"]
                 for kind in "dtqcv":
                     meas[kind + tg] = (kind, a, n, oedge[0], inedge)
@@ -195,6 +205,17 @@ def timing(cell, netlist, corner, section, vdd, temp, run_dir, points, arc_ids=N
             if abs(v - rail) > SETTLE * vdd:
                 fail(tag, f"output at {v:.3f} V, not settled to {rail:g} V at the end of the window")
     return res
+
+
+def _charge(name, node, ta, tb):
+    """Control lines that set `name` to the charge a source delivered from ta to tb: the rise of
+    its integrator node (v = charge, see QGAIN), read where the circuit rests (at tb less 1 ps,
+    inside the simulated time, like the settling check). The integrator is
+    part of the circuit, integrated by the simulator's own method step by step, so the charge is
+    exact whatever the steps; `meas integ` of the branch current missed up to 5 % of it (its
+    trapezoids disagree with the backward-Euler steps after each ramp corner)."""
+    return [f"meas tran {name}s find v({node}) at={ta:.6g}", f"meas tran {name}e find v({node}) at={tb - 1e-12:.6g}",
+            f"let {name} = {name}e - {name}s"]
 
 
 def dc_netlist(text):
