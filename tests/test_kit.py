@@ -1,38 +1,57 @@
 """Kit DRC (extra rules on, --no_density), kit LVS against the hand CDL, our tap check, and
 the planted faults that each must catch. Every GDS here is built into a temporary folder."""
 import re
+import shutil
 
 import gdstk
 import pytest
 
-from conftest import set_rule
+from conftest import ROOT, set_rule
 from wardrow.gds import write_library
 from wardrow.library import cdl_path, generate_all, select
 from wardrow.rules import Rules
-from wardrow.verify import drc, suite, taps
-from wardrow.verify.lvs import run_lvs
+from wardrow.verify import drc, lvs, suite, taps
 
 
-@pytest.fixture(scope="session")
-def lib_gds(library, rules, workdir):
-    _, gen = library
-    return write_library(workdir / "lib.gds", [g for _, _, g in gen.values()], rules)
-
-
-def test_drc_clean_alone_and_abutted(drc_all, library):
-    """Every cell alone and in the abutment array (the flops are in the same run and array:
-    tests/test_flop_layout.py)."""
-    v, where = drc_all
-    assert set(library[1]) <= set(where)
+@pytest.mark.cost(400)
+@pytest.mark.parametrize("part", range(suite.DRC_PARTS))
+def test_drc_clean_alone_and_abutted(library, rules, workdir, part):
+    """Kit DRC of every cell alone (part 0) and of the abutment array, in parts that run on
+    their own (suite.check_gds: neighbouring rows always share a part)."""
+    tpl, gen = library
+    gds = workdir / f"checks_{part}.gds"
+    where = suite.check_gds(gds, tpl, gen, rules, part, suite.DRC_PARTS)
+    v, dt = suite.run_drc(gds, where, workdir / f"drc_{part}")
+    print(f"kit DRC part {part} of {suite.DRC_PARTS} ({len(where)} cells alone + abutment rows): {dt:.1f} s")
     assert not v, f"{len(v)} DRC violations, first: {v[:10]}"
 
 
-def test_lvs_every_cell(library, lib_gds, workdir):
+def test_drc_parts_hold_the_whole_array(library, rules, tmp_path):
+    """The parts together place every cell of the whole abutment array where it stands in it,
+    and each pair of neighbouring rows lies inside one part."""
+    from wardrow.verify import arrays
+    tpl, gen = library
+
+    def placed(part, parts):
+        path = tmp_path / f"a{part}_{parts}.gds"
+        suite.check_gds(path, tpl, gen, rules, part, parts)
+        cells = {c.name: c for c in gdstk.read_gds(str(path)).cells}
+        return {(r.cell.name, round(r.origin[0], 4), round(r.origin[1], 4), round(r.rotation or 0, 4), r.x_reflection)
+                for r in cells["wr33_abut"].references}
+    whole = placed(0, 1)
+    assert set().union(*(placed(k, suite.DRC_PARTS) for k in range(suite.DRC_PARTS))) == whole
+    rows = arrays.split_rows(50, suite.DRC_PARTS)
+    assert all(any(r in p and r + 1 in p for p in rows) for r in range(49))
+
+
+@pytest.mark.cost(30)
+def test_lvs_every_cell(library, rules, workdir):
+    """Every cell against its hand CDL in one kit LVS run (deep mode, a top holding each cell)."""
     _, gen = library
-    res, dt = suite.run_lvs(lib_gds, list(gen), cdl_path, workdir / "lvs", jobs=2, progress=print)
-    print(f"kit LVS of {len(res)} cells: {dt:.1f} s")
-    bad = {c: str(log) for c, (ok, _, log) in res.items() if not ok}
-    assert not bad, f"LVS mismatch: {bad}"
+    res, log, dt = suite.run_lvs(gen, cdl_path, workdir / "lvs", rules, progress=lambda m: None)
+    print(f"kit LVS of {len(res)} cells in one run: {dt:.1f} s")
+    bad = {c: why for c, (ok, why) in res.items() if not ok}
+    assert len(res) == len(gen) and not bad, f"LVS mismatch: {bad} (log {log})"
 
 
 def test_tap_check_clean(library, rules):
@@ -42,30 +61,24 @@ def test_tap_check_clean(library, rules):
 
 # ---- planted faults ------------------------------------------------------------------------
 
-def test_planted_lowered_rule_fails_drc(table_copy, workdir, planted):
-    """pSD.j1 lowered below the kit value (0.40): the regenerated cells move their NMOS gates too
-    close to the substrate-tap pSD and the kit DRC must say so. (Lowered further, to 0.35, the
-    NMOS contacts no longer reach a routing track and the generator itself refuses the cell.)"""
-    set_rule(table_copy, "pSD.j1", 0.38)
-    r = Rules(table_copy)
-    tpl, gen = generate_all(select(["inv_1", "nand2_1"]), r)
-    gds = workdir / "fault_rule.gds"
-    where = suite.check_gds(gds, tpl, gen, r)
-    v, _ = suite.run_drc(gds, where, workdir / "drc_fault_rule")
-    assert planted("pSD.j1 rule row lowered to 0.38", "kit DRC",
-                   any(cat == "pSD.j1" for cat, *_ in v)), f"lowered pSD.j1 not caught: {v[:5]}"
-
-
 def _shapes(cell, rules, layer):
     return [p for p in cell.polygons if (p.layer, p.datatype) == rules.layer(layer)]
 
 
-def test_planted_metal1_spacing_cut_fails_drc(library, rules, tmp_path, planted):
+def _lowered_rule_library(table_copy):
+    """inv_1 and nand2_1 generated with pSD.j1 lowered below the kit value (0.40) to 0.38: the
+    NMOS gates move too close to the substrate-tap pSD. (Lowered further, to 0.35, the NMOS
+    contacts no longer reach a routing track and the generator itself refuses the cell.)"""
+    set_rule(table_copy, "pSD.j1", 0.38)
+    r = Rules(table_copy)
+    return generate_all(select(["inv_1", "nand2_1"]), r, cache=None)
+
+
+def _m1_spacing_cut(library, rules, name):
     """Drawn into one cell, not through the rule table: inv_1's input pad (Metal1) widened towards
-    the output strap until their gap, measured at the pad's height, is 0.04 below M1.b. The kit
-    DRC must report M1.b there."""
-    _, gen = library
-    cell = gen["wr33_inv_1"][2].copy("wr33_inv_1")
+    the output strap until their gap, measured at the pad's height, is 0.04 below M1.b.
+    Returns (cell, the box in which the kit must report M1.b, the planted gap)."""
+    cell = library[1]["wr33_inv_1"][2].copy(name)
     m1 = sorted(_shapes(cell, rules, "Metal1"), key=lambda p: p.area())
     pad = m1[0]                                    # the input pad: the smallest Metal1 shape
     (px0, py0), (px1, py1) = pad.bounding_box()
@@ -76,10 +89,48 @@ def test_planted_metal1_spacing_cut_fails_drc(library, rules, tmp_path, planted)
     assert sx0 - px1 > gap, "the pad already sat closer than the planted gap"
     cell.remove(pad)                               # widened, not moved: it still covers its contact
     cell.add(gdstk.rectangle((px0, py0), (sx0 - gap, py1), layer=pad.layer, datatype=pad.datatype))
-    gds = write_library(tmp_path / "m1b_fault.gds", [cell], rules)
-    found, _ = drc.run_drc(gds, "wr33_inv_1", tmp_path / "drc")
-    near = [(x, y) for x, y, _ in found.get("M1.b", [])
-            if sx0 - gap - 0.01 <= x <= sx0 + 0.01 and py0 - gap <= y <= py1 + gap]   # euclidean marker
+    return cell, (sx0 - gap - 0.01, py0 - gap, sx0 + 0.01, py1 + gap), gap   # the marker is euclidean
+
+
+@pytest.fixture(scope="module")
+def drc_faults(library, rules, tmp_path_factory):
+    """Both planted DRC faults in ONE kit DRC run, each in its own part of the top, far apart:
+    the lowered-rule cells (alone and abutted, as suite.check_gds places the library) and the
+    M1.b cut in a copy of inv_1. {category: [(x, y, cell)]}, the check GDS's `where`, the M1.b
+    cell's name, box, gap and offset."""
+    work = tmp_path_factory.mktemp("drc_faults")
+    table = work / "sg13g2.csv"
+    shutil.copy(ROOT / "rules" / "sg13g2.csv", table)
+    tpl, gen = _lowered_rule_library(table)
+    low = work / "lowered.gds"
+    where = suite.check_gds(low, tpl, gen, Rules(table))
+    lowered = {c.name: c for c in gdstk.read_gds(str(low)).cells}
+    name = "wr33_inv_1__m1b"
+    cut, box, gap = _m1_spacing_cut(library, rules, name)
+    top = gdstk.Cell("wr33_drc_faults")
+    top.add(gdstk.Reference(lowered[suite.DRC_TOP], (0, 0)))
+    offset = (0.0, -20 * tpl.height)               # far below the lone cells of the other part
+    top.add(gdstk.Reference(cut, offset))
+    gds = write_library(work / "faults.gds", [top], rules)
+    found, _ = drc.run_drc(gds, top.name, work / "drc")
+    return found, where, name, box, gap, offset
+
+
+def test_planted_lowered_rule_fails_drc(drc_faults, planted):
+    """pSD.j1 lowered to 0.38 in a copy of the rule table: the kit DRC of the regenerated cells
+    must report pSD.j1 in them."""
+    found, where, *_ = drc_faults
+    ours = set(where) | {suite.DRC_TOP, "wr33_abut"}
+    hits = [pt for pt in found.get("pSD.j1", []) if pt[2] in ours]
+    assert planted("pSD.j1 rule row lowered to 0.38", "kit DRC", hits), f"lowered pSD.j1 not caught: {found}"
+
+
+def test_planted_metal1_spacing_cut_fails_drc(drc_faults, rules, planted):
+    """The kit DRC must report M1.b at inv_1's widened input pad."""
+    found, _, name, (x0, y0, x1, y1), gap, (ox, oy) = drc_faults
+    near = [(x, y) for x, y, cell in found.get("M1.b", [])
+            if (cell == name and x0 <= x <= x1 and y0 <= y <= y1)
+            or (cell != name and x0 <= x - ox <= x1 and y0 <= y - oy <= y1)]   # reported in the top
     assert planted(f"inv_1 Metal1 input pad drawn {gap:.2f} um from the Y strap (M1.b {rules['M1.b']})",
                    "kit DRC (M1.b)", near), f"M1.b not reported at the moved pad: {found}"
 
@@ -111,75 +162,111 @@ def test_planted_uncontacted_tap_fails_tap_check(library, rules, inv_without_psd
                        any("pSD substrate tap" in p and "no contact" in p for p in problems)), problems
 
 
-def test_planted_uncontacted_tap_fails_lvs(inv_without_psd_tap_contacts, rules, tmp_path, planted):
-    """Without its tap contacts inv_1's NMOS bulk (PWell) is a floating net, not VSS: the kit LVS
-    against the unchanged hand CDL must mismatch. (The tap cell itself has no device, so the kit
-    deck compares nothing there: only the tap check sees that copy.)"""
-    gds = write_library(tmp_path / "tap_fault.gds", [inv_without_psd_tap_contacts], rules)
-    ok, _, log = run_lvs(gds, "wr33_inv_1", cdl_path("wr33_inv_1"), tmp_path / "lvs")
-    assert planted("wr33_inv_1: pSD tap contacts removed", "kit LVS", not ok), log
+def _renamed(cell, tag):
+    """A copy of a gdstk cell named <cell>__<tag> (a fault's own circuit in the shared run)."""
+    return cell.copy(f"{cell.name}__{tag}")
 
 
-def test_planted_wrong_cdl_fails_lvs(lib_gds, tmp_path, planted):
+def _renamed_cdl(name, tag, text=None):
+    text = cdl_path(name).read_text() if text is None else text
+    new = re.sub(rf"^(\.SUBCKT\s+){name}\b", rf"\g<1>{name}__{tag}", text, flags=re.M | re.I)
+    assert new != text, f"no .SUBCKT {name} to rename"
+    return new
+
+
+def _without_poly_contact(cell, rules):
+    """inv_1 without its only poly contact (node A)."""
+    poly = gdstk.boolean(_shapes(cell, rules, "GatPoly"), [], "or")
+    conts = [p for p in _shapes(cell, rules, "Cont") if any(all(q.contain(tuple(pt)) for pt in p.points) for q in poly)]
+    assert len(conts) == 1, "inv_1 should have exactly one poly contact"
+    cell.remove(conts[0])
+
+
+def _without_inner_contacts(cell, rules):
+    """a21oi_1 without the contact column of its A1 PMOS drain (inner node p1)."""
+    gates = _shapes(cell, rules, "GatPoly")
+    pact = next(a for a in _shapes(cell, rules, "Activ")            # PMOS diffusion: upper, gated
+                if a.bounding_box()[0][1] > 2 and gdstk.boolean(a, gates, "and"))
+    x_first = min(c.bounding_box()[0][0] for c in _shapes(cell, rules, "Cont") if gdstk.boolean(c, pact, "and"))
+    col = [c for c in _shapes(cell, rules, "Cont") if gdstk.boolean(c, pact, "and") and c.bounding_box()[0][0] == x_first]
+    assert len(col) > 1, "expected one contact column on the A1 PMOS drain"
+    cell.remove(*col)
+
+
+def _swapped_labels(cell, rules):
+    """A1 and B1 of a21oi_1 (asymmetric: A1 is in the AND pair) swapped in the layout."""
+    ly, tt = rules.layer("Metal1.text")
+    labels = {lb.text: lb for lb in cell.labels if (lb.layer, lb.texttype) == (ly, tt)}
+    labels["A1"].text, labels["B1"].text = "B1", "A1"
+
+
+@pytest.fixture(scope="module")
+def lvs_faults(library, rules, inv_without_psd_tap_contacts, tmp_path_factory):
+    """Every planted LVS fault as its own renamed cell (and CDL) in ONE kit LVS run, as the
+    library is checked (suite.run_lvs), beside an unchanged renamed copy of each faulted cell
+    that must match (the harness itself is no fault). {tag: (matched, why)}."""
+    _, gen = library
+    inv, a21, fill = "wr33_inv_1", "wr33_a21oi_1", "wr33_fill_4"
+    text = cdl_path(inv).read_text()
+    wide = re.sub(r"(sg13_hv_nmos w=)([\d.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) + 0.2:g}u", text)
+    assert wide != text, "the planted fault changed nothing"
+    faults = {"tap": (inv, lambda c: None, None), "cdlwidth": (inv, lambda c: None, wide),
+              "poly": (inv, lambda c: _without_poly_contact(c, rules), None),
+              "inner": (a21, lambda c: _without_inner_contacts(c, rules), None),
+              "swap": (a21, lambda c: _swapped_labels(c, rules), None),
+              "device": (fill, lambda c: c.add(*[s.copy() for s in gen[inv][2].polygons]), None),
+              "inv": (inv, lambda c: None, None), "a21oi": (a21, lambda c: None, None),
+              "fill": (fill, lambda c: None, None)}
+    cells, cdls = [], {}
+    for tag, (name, edit, cdl) in faults.items():
+        cell = _renamed(inv_without_psd_tap_contacts if tag == "tap" else gen[name][2], tag)
+        edit(cell)
+        cells.append(cell)
+        cdls[cell.name] = _renamed_cdl(name, tag, cdl)
+    res, log, _ = lvs.run_cells(cells, cdls, tmp_path_factory.mktemp("lvs_faults"), rules)
+    out = {tag: res[f"{name}__{tag}"] for tag, (name, _, _) in faults.items()}
+    assert out["inv"][0] and out["a21oi"][0] and out["fill"][0], f"unchanged copies must match: {out} (log {log})"
+    return out
+
+
+def test_planted_uncontacted_tap_fails_lvs(lvs_faults, planted):
+    """Without its tap contacts inv_1's NMOS bulk (PWell) is not joined to VSS inside the cell:
+    the kit LVS against the unchanged hand CDL must mismatch. (The tap cell itself has no
+    device, so the kit deck compares nothing there: only the tap check sees that copy.)"""
+    ok, why = lvs_faults["tap"]
+    assert planted("wr33_inv_1: pSD tap contacts removed", "kit LVS", not ok), why
+
+
+def test_planted_wrong_cdl_fails_lvs(lvs_faults, planted):
     """LVS reads the verdict, not the exit code: a CDL with a wrong width must mismatch."""
-    bad = tmp_path / "inv.cdl"
-    text = cdl_path("wr33_inv_1").read_text()
-    wrong = re.sub(r"(sg13_hv_nmos w=)([\d.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) + 0.2:g}u", text)
-    assert wrong != text, "the planted fault changed nothing"
-    bad.write_text(wrong)
-    ok, _, log = run_lvs(lib_gds, "wr33_inv_1", bad, tmp_path / "lvs")
-    assert planted("inv_1 hand CDL NMOS width +0.2 um", "kit LVS", not ok), log
+    ok, why = lvs_faults["cdlwidth"]
+    assert planted("inv_1 hand CDL NMOS width +0.2 um", "kit LVS", not ok), why
 
 
-def _edited_copy(gen, name, tmp_path, edit, rules):
-    """Write one library cell, edited by `edit(cell)`, to a GDS of its own under tmp_path."""
-    cell = gen[name][2].copy(name)
-    edit(cell)
-    return write_library(tmp_path / f"{name}_fault.gds", [cell], rules)
-
-
-def test_planted_missing_poly_contact_fails_lvs(library, rules, tmp_path, planted):
+def test_planted_missing_poly_contact_fails_lvs(lvs_faults, planted):
     """The only contact of inv_1's input node (its poly contact) removed: A no longer reaches
     the gate and LVS must mismatch."""
-    _, gen = library
-    poly = gdstk.boolean(_shapes(gen["wr33_inv_1"][2], rules, "GatPoly"), [], "or")
-
-    def edit(cell):
-        conts = [p for p in _shapes(cell, rules, "Cont") if any(all(q.contain(tuple(pt)) for pt in p.points) for q in poly)]
-        assert len(conts) == 1, "inv_1 should have exactly one poly contact"
-        cell.remove(conts[0])
-    gds = _edited_copy(gen, "wr33_inv_1", tmp_path, edit, rules)
-    ok, _, log = run_lvs(gds, "wr33_inv_1", cdl_path("wr33_inv_1"), tmp_path / "lvs")
-    assert planted("inv_1 only poly contact (node A) removed", "kit LVS", not ok), log
+    ok, why = lvs_faults["poly"]
+    assert planted("inv_1 only poly contact (node A) removed", "kit LVS", not ok), why
 
 
-def test_planted_missing_inner_sd_contact_fails_lvs(library, rules, tmp_path, planted):
+def test_planted_missing_inner_sd_contact_fails_lvs(lvs_faults, planted):
     """a21oi_1's inner PMOS node p1 (no pin) joins two drain columns by Metal1; every contact of
     the leftmost column (the A1 PMOS drain, its one contact column) removed: that drain floats
     off p1 and LVS must mismatch."""
-    _, gen = library
-
-    def edit(cell):
-        gates = _shapes(cell, rules, "GatPoly")
-        pact = next(a for a in _shapes(cell, rules, "Activ")            # PMOS diffusion: upper, gated
-                    if a.bounding_box()[0][1] > 2 and gdstk.boolean(a, gates, "and"))
-        x_first = min(c.bounding_box()[0][0] for c in _shapes(cell, rules, "Cont") if gdstk.boolean(c, pact, "and"))
-        col = [c for c in _shapes(cell, rules, "Cont") if gdstk.boolean(c, pact, "and") and c.bounding_box()[0][0] == x_first]
-        assert len(col) > 1, "expected one contact column on the A1 PMOS drain"
-        cell.remove(*col)
-    gds = _edited_copy(gen, "wr33_a21oi_1", tmp_path, edit, rules)
-    ok, _, log = run_lvs(gds, "wr33_a21oi_1", cdl_path("wr33_a21oi_1"), tmp_path / "lvs")
-    assert planted("a21oi_1 inner node p1: A1 PMOS drain contact column removed", "kit LVS", not ok), log
+    ok, why = lvs_faults["inner"]
+    assert planted("a21oi_1 inner node p1: A1 PMOS drain contact column removed", "kit LVS", not ok), why
 
 
-def test_planted_swapped_inputs_fail_lvs(library, rules, tmp_path, planted):
-    """A1 and B1 of a21oi_1 (asymmetric: A1 is in the AND pair) swapped in the layout."""
-    _, gen = library
-    ly, tt = rules.layer("Metal1.text")
+def test_planted_device_in_fill_fails_lvs(lvs_faults, planted):
+    """fill_4 (its CDL holds no device, so the kit compare drops it) with inv_1's shapes drawn
+    in: the kit extraction finds the transistors and the fill must fail."""
+    ok, why = lvs_faults["device"]
+    assert planted("fill_4 with inv_1's transistors drawn in", "kit LVS (device-less cell)", not ok), why
 
-    def edit(cell):
-        labels = {lb.text: lb for lb in cell.labels if (lb.layer, lb.texttype) == (ly, tt)}
-        labels["A1"].text, labels["B1"].text = "B1", "A1"
-    gds = _edited_copy(gen, "wr33_a21oi_1", tmp_path, edit, rules)
-    ok, _, log = run_lvs(gds, "wr33_a21oi_1", cdl_path("wr33_a21oi_1"), tmp_path / "lvs")
-    assert planted("a21oi_1 A1/B1 labels swapped", "kit LVS", not ok), log
+
+def test_planted_swapped_inputs_fail_lvs(lvs_faults, planted):
+    """A1 and B1 of a21oi_1 (asymmetric: A1 is in the AND pair) swapped in the layout: as a
+    subcircuit the cell still matches by topology; its pins name the wrong nets."""
+    ok, why = lvs_faults["swap"]
+    assert planted("a21oi_1 A1/B1 labels swapped", "kit LVS", not ok and "pin" in why), why

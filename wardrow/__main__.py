@@ -2,7 +2,6 @@
 import argparse
 import os
 import sys
-import time
 from pathlib import Path
 
 from . import WardrowError, proc
@@ -26,8 +25,6 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
     ap.add_argument("--png", help="render: output PNG")
     ap.add_argument("--report", help="build: also write a markdown table of the cells (name, function, size)")
-    ap.add_argument("--beside-library", action="store_true",
-                    help="drc: the named cells alone and each beside every library cell (a cell joining the library)")
     a = ap.parse_args(argv)
     return exit_code(lambda: run(a))
 
@@ -42,7 +39,6 @@ def run(a):
     rules = Rules(a.rules)
     tpl, gen = generate_all(cells, rules, progress=say)
     lib_gds = out / "gds" / f"{rules.param('lib_name')}.gds"
-    chk_gds = out / "gds" / "checks.gds"
     write_library(lib_gds, [g for _, _, g in gen.values()], rules)
     say(f"wrote {lib_gds} ({len(gen)} cells)")
     if a.command == "build":
@@ -61,13 +57,8 @@ def run(a):
         say(f"tap check: {len(gen)} cells, {len(problems)} problems")
         rc |= bool(problems)
     if a.command in ("drc", "check"):
-        drc_gen, new = gen, None
-        if a.beside_library:
-            others = [c for c in select() if c.name not in gen]
-            drc_gen, new = {**generate_all(others, rules, progress=say)[1], **gen}, list(gen)
-        where = suite.check_gds(chk_gds, tpl, drc_gen, rules, new=new)
-        say(f"kit DRC on {chk_gds} (every cell alone + abutment array) ...")
-        v, dt = suite.run_drc(chk_gds, where, out / "drc")
+        say(f"kit DRC (every cell alone + abutment array, {suite.DRC_PARTS} parts) ...")
+        v, dt = suite.drc_library(out / "gds", out / "drc", tpl, gen, rules, jobs=a.jobs)
         for cat, place, x, y in v[:50]:
             say(f"DRC {cat} in {place} at {x:.3f},{y:.3f}")
         say(f"kit DRC: {len(v)} violations in {dt:.1f} s")
@@ -92,11 +83,12 @@ def run(a):
         say(f"logic (extracted, tt and ss) against {against}: {n} vectors, {len(fails)} failures in {dt:.1f} s")
         rc |= bool(fails)
     if a.command in ("lvs", "check"):
-        t0 = time.time()
-        res, dt = suite.run_lvs(lib_gds, list(gen), cdl_path, out / "lvs", jobs=a.jobs, progress=say)
-        bad = [c for c, (ok, _, _) in res.items() if not ok]
-        say(f"kit LVS: {len(res) - len(bad)}/{len(res)} match in {dt:.1f} s" + (f"; mismatch: {' '.join(bad)}" if bad else ""))
-        report(out, "lvs.txt", [f"{c} {'match' if ok else 'MISMATCH'} {s:.1f}s" for c, (ok, s, _) in res.items()])
+        res, log, dt = suite.run_lvs(gen, cdl_path, out / "lvs", rules, progress=say)
+        bad = [c for c, (ok, _) in res.items() if not ok]
+        say(f"kit LVS (one deep run, log {log}): {len(res) - len(bad)}/{len(res)} match in {dt:.1f} s"
+            + (f"; mismatch: {' '.join(bad)}" if bad else ""))
+        report(out, "lvs.txt", [f"{c} {'match' if ok else 'MISMATCH'} {why}" for c, (ok, why) in res.items()]
+               + [f"total {len(res) - len(bad)}/{len(res)} in {dt:.1f} s"])
         rc |= bool(bad)
     return 1 if rc else 0
 
