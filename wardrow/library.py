@@ -1,6 +1,6 @@
 """Generate the library: every described cell through the template and the generator."""
 from . import ROOT, WardrowError
-from .cells import CELLS, by_name
+from .cells import CELLS, FLOPS, by_name
 from .gds import to_gds_cell
 from .layout import generate
 from .rules import Rules
@@ -10,8 +10,16 @@ BUILD = ROOT / "build"
 CDL_DIR = ROOT / "cells"
 
 
+def known():
+    """Every described cell: CELLS, then the FLOPS not (yet) in it (their layout is work in
+    progress: characterized and modelled on the hand CDL, never generated)."""
+    names = {c.name for c in CELLS}
+    return list(CELLS) + [f for f in FLOPS if f.name not in names]
+
+
 def select(names=None):
-    return [by_name(n) for n in names] if names else list(CELLS)
+    """The cells named (any described cell, flops included), or CELLS."""
+    return [by_name(n, known()) for n in names] if names else list(CELLS)
 
 
 def generate_all(cells, rules=None, progress=None):
@@ -36,7 +44,7 @@ def cdl_path(name):
     """The hand CDL of a cell, checked first (check_cdl): LVS, characterization, datasheets and
     the routed-block LVS all read it through here, so all give the same one-line error."""
     path = CDL_DIR / name / f"{name}.cdl"
-    check_cdl(path, by_name(name))
+    check_cdl(path, by_name(name, known()))
     return path
 
 

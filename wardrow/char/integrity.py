@@ -84,6 +84,11 @@ def pin_problems(cell, corner, entry):
 
 
 def area_problems(cell, corner, entry, sizes):
+    from .netlists import estimated_area, has_layout
+    if not has_layout(cell):                           # no layout yet: the characterizer's estimate
+        want = estimated_area(cell)
+        return [] if abs(entry["area"] - want) <= REL * want else \
+            [f"{cell.name} {corner}: area {entry['area']:g} um2, the estimate without layout is {want:.6g} um2"]
     lef = sizes.get(cell.name)
     if lef is None:
         return [f"{cell.name} {corner}: no MACRO in {LEF.name}"]
@@ -180,6 +185,10 @@ def leakage_problems(cell, corner, entry):
 
 
 def cell_problems(cell, corner, entry, sizes, verilog):
+    if cell.ff:
+        from . import seqcheck
+        return (seqcheck.problems(cell, corner, entry, verilog) + pin_problems(cell, corner, entry)
+                + area_problems(cell, corner, entry, sizes))
     return (function_problems(cell, corner, entry, verilog) + pin_problems(cell, corner, entry)
             + area_problems(cell, corner, entry, sizes) + arc_problems(cell, corner, entry)
             + monotonic_problems(cell, corner, entry) + leakage_problems(cell, corner, entry))
@@ -187,7 +196,7 @@ def cell_problems(cell, corner, entry, sizes, verilog):
 
 def check(path, cells=None, netlists=None, lef_text=None, verilog_text=None):
     """Every problem of one Liberty file; netlists {cell: extracted text} or None."""
-    from ..library import select
+    from ..library import known as known_cells, select
     from .recheck import corner_of
     path = Path(path)
     corner = corner_of(path)
@@ -195,7 +204,7 @@ def check(path, cells=None, netlists=None, lef_text=None, verilog_text=None):
     data = libread.read(path)
     sizes = lef_sizes(LEF.read_text() if lef_text is None else lef_text)
     verilog = verilog_functions(VERILOG.read_text() if verilog_text is None else verilog_text)
-    known = {c.name for c in select()}
+    known = {c.name for c in known_cells()}
     bad = [f"{path.name}: {c} is not a cell of the description" for c in sorted(set(data) - known)]
     for c in cells:
         if c.name not in data:
@@ -205,11 +214,11 @@ def check(path, cells=None, netlists=None, lef_text=None, verilog_text=None):
     return bad + provenance.problems(path.name, path.read_text(), netlists)
 
 
-def read_netlists(folder):
+def read_netlists(folder, names=None):
     from ..library import select
     folder = Path(folder)
     out = {}
-    for c in select():
+    for c in select(names):
         f = folder / c.name / f"{c.name}.spice"
         if not f.is_file():
             raise WardrowError(f"no extracted netlist {f}")
@@ -222,11 +231,12 @@ def main(argv=None):
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("libs", nargs="+")
     ap.add_argument("--netlists", help="folder of extracted netlists (<cell>/<cell>.spice) to compare")
+    ap.add_argument("--cells", nargs="*", help="the cells the files must hold (default: every cell of CELLS)")
     a = ap.parse_args(argv)
 
     def body():
-        nets = read_netlists(a.netlists) if a.netlists else None
-        bad = [b for lib in a.libs for b in check(lib, netlists=nets)]
+        nets = read_netlists(a.netlists, a.cells) if a.netlists else None
+        bad = [b for lib in a.libs for b in check(lib, cells=a.cells or None, netlists=nets)]
         for b in bad:
             print(b)
         print(f"integrity of {len(a.libs)} Liberty files: {len(bad)} problems")

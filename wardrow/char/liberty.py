@@ -17,7 +17,7 @@ import jinja2
 
 from .. import ROOT, WardrowError
 from ..cli import exit_code, write_text_atomic
-from . import nldm, provenance
+from . import nldm, provenance, seq, seqlib
 
 CORNERS = {                       # name -> (kit model section, VDD, temp C)
     "tt_3p30v_27c": ("tt", 3.30, 27),
@@ -135,39 +135,81 @@ def cell_context(cell, area, res):
     return ctx
 
 
-def render(corner, cells, areas, results):
+def context(cell, area, res):
+    """Template context of one cell: a flop's (seqlib) or a combinational cell's."""
+    return seqlib.cell_context(cell, area, res) if cell.ff else cell_context(cell, area, res)
+
+
+def seq_header(cells, schematic):
+    """Header facts of the sequential cells (None without any) and of cells simulated on their
+    hand CDL (names, or '')."""
+    from .seqbench import GLITCH, PUSHOUT, RESOLUTION
+    from .netlists import area_note
+    flops = [c.name for c in cells if c.ff]
+    facts = dict(cells=", ".join(flops), other_load=num(nldm.LOADS_PF_X1[0]), resolution=num(RESOLUTION * 1e12),
+                 pushout=num(PUSHOUT * 100), glitch=num(GLITCH * 100), fixed=num(seq.FIXED),
+                 wide=num(seq.WIDE * 1e9)) if flops else None
+    return facts, ", ".join(schematic), area_note() if schematic else ""
+
+
+def render(corner, cells, areas, results, schematic=()):
+    """The Liberty text of `cells` at `corner`; `schematic`: names simulated on the hand CDL."""
     section, vdd, temp = CORNERS[corner]
     drives = sorted({nldm.drive(c) for c in cells if c.pins_in and c.outputs})
     templates = [dict(delay=f"delay_7x7_x{d}", power=f"power_7x7_x{d}",
                       index_1=", ".join(num(s) for s in nldm.SLEWS_NS),
                       index_2=", ".join(num(round(l * d, 6)) for l in nldm.LOADS_PF_X1)) for d in drives]
-    caps = [float(p["cap"]) for c in cells for p in cell_context(c, areas[c.name], results[c.name])["inputs"]]
-    ctxs = [cell_context(c, areas[c.name], results[c.name]) for c in sorted(cells, key=lambda c: c.name)]
+    caps = [float(p["cap"]) for c in cells for p in context(c, areas[c.name], results[c.name])["inputs"]]
+    ctxs = [context(c, areas[c.name], results[c.name]) for c in sorted(cells, key=lambda c: c.name)]
+    facts, names, note = seq_header(cells, sorted(schematic))
     return ENV.get_template("liberty.lib.j2").render(
         lib=f"{LIB_PREFIX}{corner}", corner=corner, section=section, vdd=f"{vdd:.2f}", temp=num(temp),
         slews=", ".join(num(s) for s in nldm.SLEWS_NS), loads1=", ".join(num(l) for l in nldm.LOADS_PF_X1),
         cap_slew=num(nldm.SLEWS_NS[nldm.CAP_POINT[0]]), cap_load=num(nldm.LOADS_PF_X1[nldm.CAP_POINT[1]]),
         default_cap=num(sum(caps) / len(caps)) if caps else "0.0", max_slew=num(max(nldm.SLEWS_NS)),
-        templates=templates, cells=ctxs)
+        templates=templates, cells=ctxs, seq=facts, schematic=names, area_note=note,
+        seq_templates=seqlib.templates() if facts else [])
+
+
+def tasks_of(cell):
+    """The ngspice runs of one cell at one corner: a flop's (seq.tasks), or leakage (None) and
+    one per arc and side state."""
+    return seq.tasks(cell) if cell.ff else [None] + list(range(len(nldm.arcs_of(cell))))
+
+
+def run_task(cell, netlist, corner, where, task):
+    section, vdd, temp = CORNERS[corner]
+    if cell.ff:
+        return seq.run_task(cell, netlist, corner, where, task)
+    return (nldm.leakage(cell, netlist, corner, section, vdd, temp, where / "leakage") if task is None
+            else nldm.arc_timing(cell, netlist, corner, section, vdd, temp, where, task))
+
+
+def assemble(cell, corner, runs):
+    """A cell's result from {task: result} (seq.assemble or nldm.assemble)."""
+    if cell.ff:
+        return seq.assemble(cell, corner, runs)
+    sims = {}
+    for task, r in runs.items():
+        if task is not None:
+            sims.update(r)
+    return nldm.assemble(cell, runs[None], sims)
 
 
 def simulate(corners, cells, nets, areas, build, jobs, progress):
     """{(corner, cell name): nldm result}: one pool of `jobs` ngspice processes over every
     (corner, cell) leakage run and every (corner, cell, arc and side state) timing run, the
     largest cells first."""
-    tasks = sorted(((corner, c, a) for corner in corners for c in cells
-                    for a in [None] + list(range(len(nldm.arcs_of(c))))),
-                   key=lambda t: (-areas[t[1].name], t[0], t[1].name, -1 if t[2] is None else t[2]))
-    left = {(corner, c.name): len(nldm.arcs_of(c)) + 1 for corner in corners for c in cells}
+    tasks = sorted(((corner, c, k, a) for corner in corners for c in cells for k, a in enumerate(tasks_of(c))),
+                   key=lambda t: (-areas[t[1].name], t[0], t[1].name, t[2]))
+    left = {(corner, c.name): len(tasks_of(c)) for corner in corners for c in cells}
     done = {corner: 0 for corner in corners}
     spent, lock = {}, threading.Lock()
 
     def one(task):
-        corner, c, a = task
-        section, vdd, temp = CORNERS[corner]
-        t, where = time.time(), build / corner / c.name
-        r = (nldm.leakage(c, nets[c.name], corner, section, vdd, temp, where / "leakage") if a is None
-             else nldm.arc_timing(c, nets[c.name], corner, section, vdd, temp, where, a))
+        corner, c, _, a = task
+        t = time.time()
+        r = run_task(c, nets[c.name], corner, build / corner / c.name, a)
         key = (corner, c.name)
         with lock:
             spent[key] = spent.get(key, 0.0) + time.time() - t
@@ -175,19 +217,17 @@ def simulate(corners, cells, nets, areas, build, jobs, progress):
             if left[key]:
                 return task, r
             done[corner] += 1
-            progress(f"[{corner} {done[corner]}/{len(cells)}] {c.name}: {len(nldm.arcs_of(c))} arcs and "
-                     f"side states, {2 ** len(c.pins_in)} input states, {spent[key]:.1f} s")
+            what = (f"{len(tasks_of(c))} sequential benches" if c.ff else
+                    f"{len(nldm.arcs_of(c))} arcs and side states, {2 ** len(c.pins_in)} input states")
+            progress(f"[{corner} {done[corner]}/{len(cells)}] {c.name}: {what}, {spent[key]:.1f} s")
         return task, r
 
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         runs = list(ex.map(one, tasks))
-    leak = {(corner, c.name): r for (corner, c, a), r in runs if a is None}
-    sims = {}
-    for (corner, c, a), r in runs:
-        if a is not None:
-            sims.setdefault((corner, c.name), {}).update(r)
-    return {(corner, c.name): nldm.assemble(c, leak[(corner, c.name)], sims.get((corner, c.name), {}))
-            for corner in corners for c in cells}
+    by_cell = {}
+    for (corner, c, _, a), r in runs:
+        by_cell.setdefault((corner, c.name), {})[a] = r
+    return {(corner, c.name): assemble(c, corner, by_cell[(corner, c.name)]) for corner in corners for c in cells}
 
 
 def characterize(corners, names=None, out="lib", build=None, jobs=2, progress=print):
@@ -195,29 +235,24 @@ def characterize(corners, names=None, out="lib", build=None, jobs=2, progress=pr
     cells `names` (default all): one extraction, then one pool of ngspice runs (simulate),
     largest cells first. Return ({corner: path}, seconds). Nothing is written unless every cell of a
     corner succeeded."""
-    from ..gds import write_library
-    from ..library import BUILD, generate_all, select
-    from ..rules import Rules
-    from ..verify.extract import extract_many
+    from ..library import BUILD, select
+    from .netlists import has_layout, prepare
     corners = [corners] if isinstance(corners, str) else list(corners)
     for corner in corners:
         if corner not in CORNERS:
             raise WardrowError(f"unknown corner {corner!r}; known: {' '.join(CORNERS)}")
     t0 = time.time()
     build = Path(build) if build else BUILD / "char"
-    rules = Rules()
     cells = select(names)
-    tpl, gen = generate_all(cells, rules)
-    gds = build / "gds" / "wardrow33_char.gds"
-    write_library(gds, [g for _, _, g in gen.values()], rules)
-    nets = extract_many(gds, [c.name for c in cells], build / "extract", jobs=jobs, progress=None)
-    progress(f"extracted {len(nets)} cells in {time.time() - t0:.1f} s")
-    areas = {n: lay.width * tpl.height for n, (_, lay, _) in gen.items()}
+    nets, areas = prepare(cells, build, jobs)
+    schematic = [c.name for c in cells if not has_layout(c)]
+    progress(f"extracted {len(nets) - len(schematic)} cells in {time.time() - t0:.1f} s"
+             + (f"; on the hand CDL (no layout yet): {' '.join(schematic)}" if schematic else ""))
     results = simulate(corners, cells, nets, areas, build, jobs, progress)
     paths = {}
     for corner in corners:
         paths[corner] = Path(out) / f"{LIB_PREFIX}{corner}.lib"
-        body = render(corner, cells, areas, {n: results[(corner, n)] for n in areas})
+        body = render(corner, cells, areas, {n: results[(corner, n)] for n in areas}, schematic)
         write_text_atomic(paths[corner], provenance.trailer(body, {n: Path(p).read_text() for n, p in nets.items()}))
     return paths, time.time() - t0
 

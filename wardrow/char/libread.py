@@ -8,6 +8,7 @@ import numpy as np
 from .. import WardrowError
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SEQ_TABLES = TABLES + ("rise_constraint", "fall_constraint")
 
 
 def _name(v):
@@ -24,8 +25,12 @@ def read(path, cells=None):
     unconditional group), sdf_cond={(pin, out): {when: sdf_cond}},
     power={(pin, out): [when of every internal_power group]}, pins={pin: direction},
     functions={output: function}, sense={(pin, out): {when: timing_sense}},
-    energy={(pin, out): {when: {"rise_power" | "fall_power": table}}})}, in the file's own
-    units; `cells` (names) restricts it to those cells (another library's sequential cells)."""
+    energy={(pin, out): {when: {"rise_power" | "fall_power": table}}}, and for sequential cells
+    ff=dict(names, clocked_on, next_state, clear) or None, clocks=[pins with clock : true],
+    checks={(related pin, pin, timing_type): dict(sense, tables {name: table})} of every timing
+    group that is not combinational, pin_power={pin: {"rise_power" | "fall_power": table}})}, in
+    the file's own units; `cells` (names) restricts it to those cells (another library's
+    sequential cells)."""
     from liberty.parser import parse_liberty
     path = Path(path)
     if not path.is_file():
@@ -43,7 +48,11 @@ def read(path, cells=None):
 
 def _cell(c, templates, path):
     d = dict(leakage={}, cell_leakage=float(c["cell_leakage_power"]), area=float(c["area"]), caps={},
-             arcs={}, sdf_cond={}, power={}, energy={}, pins={}, functions={}, sense={})
+             arcs={}, sdf_cond={}, power={}, energy={}, pins={}, functions={}, sense={}, ff=None, clocks=[],
+             checks={}, pin_power={})
+    for ff in c.get_groups("ff"):
+        d["ff"] = dict(names=tuple(_name(a) for a in ff.args),
+                       **{k: _name(ff[k]) if ff[k] is not None else "" for k in ("clocked_on", "next_state", "clear")})
     for lk in c.get_groups("leakage_power"):
         d["leakage"][_when(lk)] = float(lk["value"])
     for p in c.get_groups("pin"):
@@ -53,8 +62,18 @@ def _cell(c, templates, path):
             d["functions"][pin] = _name(p["function"])
         if _name(p["direction"]) == "input":
             d["caps"][pin] = float(p["capacitance"])
+        if p["clock"] is not None and _name(p["clock"]) == "true":
+            d["clocks"].append(pin)
         for t in p.get_groups("timing"):
             key, w = (_name(t["related_pin"]), pin), _when(t)
+            kind = _name(t["timing_type"]) if t["timing_type"] is not None else "combinational"
+            if kind != "combinational":
+                if (*key, kind) in d["checks"]:
+                    raise WardrowError(f"{path}: {_name(c.args[0])} {key[0]}->{pin}: two {kind} groups")
+                d["checks"][(*key, kind)] = dict(
+                    sense=_name(t["timing_sense"]) if t["timing_sense"] is not None else "",
+                    tables={n: _table(t.get_group(n), templates) for n in SEQ_TABLES if t.get_groups(n)})
+                continue
             if w in d["arcs"].setdefault(key, {}):
                 raise WardrowError(f"{path}: {_name(c.args[0])} {key[0]}->{pin}: two timing groups "
                                    f"with when \"{w}\"")
@@ -62,10 +81,14 @@ def _cell(c, templates, path):
             d["sdf_cond"].setdefault(key, {})[w] = _name(t["sdf_cond"]) if t["sdf_cond"] is not None else ""
             d["sense"].setdefault(key, {})[w] = _name(t["timing_sense"])
         for g in p.get_groups("internal_power"):
+            if g["related_pin"] is None:                 # an input pin's own energy
+                d["pin_power"][pin] = {n: _table(g.get_group(n), templates) for n in ("rise_power", "fall_power")
+                                       if g.get_groups(n)}
+                continue
             key = (_name(g["related_pin"]), pin)
             d["power"].setdefault(key, []).append(_when(g))
             d["energy"].setdefault(key, {})[_when(g)] = {n: _table(g.get_group(n), templates)
-                                                         for n in ("rise_power", "fall_power")}
+                                                         for n in ("rise_power", "fall_power") if g.get_groups(n)}
     return d
 
 

@@ -6,7 +6,12 @@ single-input transition (from every vector, up and down) happens once; the outpu
 at the end of every step and must sit within 10 % of VDD from the rail that the Verilog view
 (evaluated by Icarus, not by a second truth table) gives for that vector.
 Tie cells: the output holds its rail within 10 % of VDD under a stated load current.
-Tap and fill cells: no path between the rails (supply current at the operating point)."""
+Tap and fill cells: no path between the rails (supply current at the operating point).
+Sequential cells (a Flop; extracted, or the hand CDL until the layout exists,
+wardrow.char.netlists): a reset, its release, then a clocked sequence (seq_events) in which D
+takes both values, Q makes both edges and holds, and a reset pulse clears a 1; Q and Q_N are
+sampled before every input event and at the end and must sit within 10 % of VDD from the rail
+the Verilog model gives at that time (Icarus, same events)."""
 import itertools
 from pathlib import Path
 
@@ -153,7 +158,104 @@ def rail_bench(cell, netlist, corner, run_dir):
     return 1, [] if abs(i) < RAIL_LEAK_MAX else [f"{cell.name} {corner}: {i:.3e} A between the rails"]
 
 
-def check_cell(cell, netlist, truth, corner, run_dir):
+# ---- sequential cells: a reset, then a clocked sequence, against the Verilog model -----------
+
+SEQ_PERIOD = 20e-9            # clock period of the sequence (half high, half low)
+SEQ_D = (1, 1, 0, 1, 0, 0, 1)  # D before each clock edge: both values, both output edges, holds
+SEQ_RESET_AT = 4              # a reset pulse (Q = 1 then) in the low phase after this edge
+
+
+def seq_events(cell):
+    """[(time s, pin, level)] of the sequence: reset from the start, released in the first low
+    phase; D set a quarter period before each rising clock edge (SEQ_D); a reset pulse between
+    two edges; and the sample times: just before every input event and at the end."""
+    from .seq import roles
+    r, p = roles(cell), SEQ_PERIOD
+    ev = [(p / 4, r.rst, 1)]
+    for k, d in enumerate(SEQ_D):
+        edge = (k + 1) * p
+        ev += [(edge - p / 4, r.d, d), (edge, r.clk, 1), (edge + p / 2, r.clk, 0)]
+        if k + 1 == SEQ_RESET_AT:
+            ev += [(edge + p * 5 / 8, r.rst, 0), (edge + p * 7 / 8 - p / 16, r.rst, 1)]
+    ev.sort()
+    end = (len(SEQ_D) + 1) * p
+    samples = sorted({t - RAMP for t, _, _ in ev} | {end - RAMP})
+    return ev, samples, end
+
+
+def seq_verilog(verilog, cell, run_dir):
+    """[(Q, Q_N) as printed by Icarus] of the Verilog model at every sample time of seq_events."""
+    ev, samples, end = seq_events(cell)
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    ns = lambda t: f"{t * 1e9:.4f}"                       # noqa: E731
+    start = [(1e-12, p, 0) for p in cell.pins_in]         # x -> 0 after time 0: the model sees the reset edge
+    tb = ["`timescale 1ns/1ps", "module tb;"] + [f"  reg {p};" for p in cell.pins_in]
+    tb += [f"  wire {o};" for o in cell.outputs]
+    tb += [f"  {cell.name} dut ({', '.join(f'.{p}({p})' for p in tuple(cell.pins_in) + tuple(cell.outputs))});"]
+    tb += ["  initial begin"] + [f"    #{ns(t)} {p} = 1'b{v};" for t, p, v in _relative(start + ev)] + ["  end"]
+    tb += ["  initial begin"] + [f"    #{ns(t)} $display(\"S {' '.join('%b' for _ in cell.outputs)}\", "
+                                 f"{', '.join(cell.outputs)});" for t, _, _ in _relative([(s, '', 0) for s in samples])]
+    tb += ["    $finish;", "  end", "endmodule"]
+    (run_dir / "tb.v").write_text("\n".join(tb) + "\n")
+    iverilog, vvp = tool("iverilog"), tool("vvp")
+    p = proc.run([iverilog, "-o", "tb.vvp", "tb.v", str(Path(verilog).resolve())], cwd=run_dir,
+                 capture_output=True, text=True)
+    if p.returncode:
+        raise WardrowError(f"iverilog failed on {verilog}: {p.stderr.strip().splitlines()[:2]}")
+    p = proc.run([vvp, "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True)
+    got = [l.split()[1:] for l in p.stdout.splitlines() if l.startswith("S ")]
+    if len(got) != len(samples):
+        raise WardrowError(f"{cell.name}: Icarus printed {len(got)} of {len(samples)} samples ({run_dir})")
+    return got
+
+
+def _relative(ev):
+    """Events with times as delays from the previous one (a Verilog initial block)."""
+    out, last = [], 0.0
+    for t, p, v in ev:
+        out.append((t - last, p, v))
+        last = t
+    return out
+
+
+def seq_bench(cell, netlist, verilog, corner, run_dir):
+    """The sequence of seq_events on `netlist` at `corner`, every sample of Q and Q_N within
+    MARGIN of the rail the Verilog model gives (Icarus); returns (samples, failures)."""
+    vdd, temp = CORNERS[corner]
+    ev, samples, end = seq_events(cell)
+    want = seq_verilog(verilog, cell, Path(run_dir) / "icarus")
+    name, ports, text = read_subckt(netlist)
+    conn = {"VDD": "vdd", "VSS": "vss", **{p: f"in_{p}" for p in cell.pins_in},
+            **{o: f"out_{o}" for o in cell.outputs}}
+    deck = [f"* sequence {name} {corner}", spice.models(corner), f".temp {temp}", text,
+            f"VDD vdd 0 {vdd}", "VSS vss 0 0"]
+    for p in cell.pins_in:
+        pts, level = ["0 0"], 0
+        for t, q, v in ev:
+            if q == p:
+                pts += [f"{t:.4e} {level * vdd}", f"{t + RAMP:.4e} {v * vdd}"]
+                level = v
+        deck.append(f"V{p} in_{p} 0 PWL({' '.join(pts)})")
+    deck += [_instance(name, ports, conn)] + [f"CL{o} out_{o} 0 {LOAD}" for o in cell.outputs]
+    ctl = [".control", f"tran {RAMP / 5:.3e} {end:.4e}"]
+    ctl += [f"meas tran s{k}_{o.lower()} find v(out_{o}) at={t:.4e}" for k, t in enumerate(samples)
+            for o in cell.outputs]
+    vals, _ = spice.run("\n".join(deck + ctl + ["quit", ".endc", ".end"]) + "\n", Path(run_dir) / "sim")
+    fails = []
+    for k, (t, bits) in enumerate(zip(samples, want)):
+        for o, b in zip(cell.outputs, bits):
+            v = vals.get(f"s{k}_{o.lower()}")
+            if b not in "01":
+                fails.append(f"{cell.name} {corner}: the Verilog model gives {o}={b} at {t * 1e9:.2f} ns")
+            elif v is None or (b == "1" and v < (1 - MARGIN) * vdd) or (b == "0" and v > MARGIN * vdd):
+                fails.append(f"{cell.name} {corner}: {o} = {v} V at {t * 1e9:.2f} ns, the Verilog model gives {b}")
+    return len(samples), fails
+
+
+def check_cell(cell, netlist, truth, corner, run_dir, verilog=None):
+    if cell.ff:
+        return seq_bench(cell, netlist, verilog, corner, run_dir)
     if cell.kind in ("tap", "fill"):
         return rail_bench(cell, netlist, corner, run_dir)
     if not cell.pins_in:
@@ -170,12 +272,16 @@ def run_all(cells, gds, verilog, out, jobs=2, progress=print, nets=None):
     t0 = time.time()
     out = Path(out)
     if nets is None:
-        nets = extract_many(gds, [c.name for c in cells], out / "extract", jobs=jobs, progress=lambda m: None)
-    truth = verilog_truth(verilog, [c for c in cells if c.kind == "logic"], out / "icarus")
+        from .netlists import has_layout, schematic
+        nets = extract_many(gds, [c.name for c in cells if has_layout(c)], out / "extract", jobs=jobs,
+                            progress=lambda m: None)
+        nets.update({c.name: schematic(c, out / "extract") for c in cells if not has_layout(c)})
+    truth = verilog_truth(verilog, [c for c in cells if c.kind == "logic" and not c.ff], out / "icarus")
 
     def one(job):
         c, corner = job
-        n, fails = check_cell(c, nets[c.name], truth.get(c.name), corner, out / "sim" / f"{c.name}_{corner}")
+        n, fails = check_cell(c, nets[c.name], truth.get(c.name), corner, out / "sim" / f"{c.name}_{corner}",
+                              verilog)
         progress(f"logic {c.name} {corner}: {n} vectors, {'ok' if not fails else str(len(fails)) + ' FAIL'}")
         return n, fails
 

@@ -22,7 +22,8 @@ from ..env import kit_path, tool
 
 # The modules whose code decides a Liberty's content.
 SOURCES = ("wardrow/char/nldm.py", "wardrow/char/delay.py", "wardrow/char/spice.py", "wardrow/char/liberty.py",
-           "wardrow/views/templates/liberty.lib.j2")
+           "wardrow/views/templates/liberty.lib.j2", "wardrow/char/seq.py", "wardrow/char/seqbench.py",
+           "wardrow/char/seqlib.py", "wardrow/char/netlists.py")
 HEAD = re.compile(r"^/\* wardrow provenance characterizer (\w+) models (\w+) ngspice (\S+) \*/$", re.M)
 NETLIST = re.compile(r"^/\* wardrow netlist (\S+) (\w+) \*/$", re.M)
 CONTENT = re.compile(r"^/\* wardrow content sha256 (\w+) \*/\n\Z", re.M)

@@ -8,6 +8,9 @@ timing group (the `when` group; the unconditional one for an arc with one state)
 default (unconditional) group of a multi-state arc within TOL of the worst simulated state.
 Leakage: every entry (`when`) within TOL of a second bench: the same cell with VDD (not VSS) at
 the simulator's ground, the current read on VDD.
+A flop (seq_problems): its clock-to-output arc of the IQ output at the same two points, and setup
+of a rising and a falling D off the grid and at the table's edge where it is largest (the
+slowest D, the fastest clock), each within TOL; every leakage state as above.
 What needs no simulation (functions, area, pins, arcs and groups, monotonic tables, provenance)
 is wardrow.char.integrity.
 
@@ -88,8 +91,57 @@ def timing_problems(cell, netlist, corner, entry, run_dir):
                                   Path(run_dir) / f"timing{k}")]
 
 
+def seq_points(cell):
+    """Constraint points of a flop's re-check: (D transition, clock transition) off the grid
+    (FRACTION into the intervals INTERVAL) and the table's edge where setup is largest (the
+    slowest D, the fastest clock)."""
+    s, (i, j) = nldm.SLEWS_NS, INTERVAL
+    return [(s[i] + FRACTION * (s[i + 1] - s[i]), s[j] + FRACTION * (s[j + 1] - s[j])), (s[-1], s[0])]
+
+
+def seq_problems(cell, netlist, corner, entry, run_dir):
+    """A flop: the clock-to-output arc of the IQ output (delays and transitions at points(cell))
+    and setup of a rising and a falling D (at seq_points) against their tables, and every
+    leakage state with VDD at ground."""
+    from . import seq
+    r, bad = seq.roles(cell), []
+    pts = points(cell)
+    got = seq.sequence_bench(cell, netlist, corner, "clk_q", r.q, Path(run_dir) / "clk_q", points=pts)
+    tables = entry["checks"].get((r.clk, r.q, "rising_edge"), {}).get("tables", {})
+    for n, (slew, load) in enumerate(pts):
+        for k, (_, _, switches, rising) in enumerate(seq._events(cell, "clk_q")):
+            if not switches:
+                continue
+            e = "rise" if r.q in rising else "fall"
+            for t, v in ((f"cell_{e}", got[n]["delay"][k]), (f"{e}_transition", got[n]["transition"][k])):
+                lib = libread.interpolate(tables[t], slew, load) if t in tables else None
+                if lib is None or _off(v * 1e9, lib, "timing"):
+                    bad.append(f"{cell.name} {corner}: {r.clk}->{r.q} {t} at {nldm.point_text(slew, load)}: table "
+                               f"{lib if lib is None else f'{lib:.4g}'} ns, simulated {v * 1e9:.4g} ns")
+    setup = entry["checks"].get((r.clk, r.d, "setup_rising"), {}).get("tables", {})
+    for edge in ("rise", "fall"):
+        sp = seq_points(cell)
+        res = seq.search_bench(cell, netlist, corner, "setup", edge, Path(run_dir) / f"setup-{edge}", points=sp)
+        for (a, b), (x, _) in zip(sp, res):
+            t = f"{edge}_constraint"
+            lib = libread.interpolate(setup[t], a, b) if t in setup else None
+            if lib is None or _off(x * 1e9, lib, "setup"):
+                bad.append(f"{cell.name} {corner}: setup ({edge} of {r.d}) at {r.d} transition {a:g} ns, clock "
+                           f"transition {b:g} ns: table {lib if lib is None else f'{lib:.4g}'} ns, simulated "
+                           f"{x * 1e9:.4g} ns")
+    leak = seq.leakage(cell, netlist, corner, Path(run_dir) / "leakage", reference="VDD")
+    for st, w in leak.items():
+        key = when(seq.state_pins(cell), st)
+        lib = entry["leakage"].get(key)
+        if lib is None or _off(w * 1e9, lib, "leakage"):
+            bad.append(f"{cell.name} {corner}: leakage when \"{key}\": Liberty {lib} nW, simulated {w * 1e9:.4g} nW")
+    return bad
+
+
 def check_cell(cell, netlist, corner, entry, run_dir):
     """Problems (strings) of one cell's Liberty `entry` (libread.read()[cell]) at `corner`."""
+    if cell.ff:
+        return seq_problems(cell, netlist, corner, entry, run_dir)
     section, vdd, temp = CORNERS[corner]
     bad = timing_problems(cell, netlist, corner, entry, run_dir)
     # the other rail at ground: an independent reading of the same current
@@ -118,15 +170,8 @@ def recheck(libs, names=None, build=None, jobs=2, netlists=None, progress=print)
     cells = select(names)
     build = Path(build) if build else BUILD / "recheck"
     if netlists is None:
-        from ..gds import write_library
-        from ..library import generate_all
-        from ..rules import Rules
-        from ..verify.extract import extract_many
-        rules = Rules()
-        _, gen = generate_all(cells, rules)
-        gds = build / "gds" / "wardrow33_recheck.gds"
-        write_library(gds, [g for _, _, g in gen.values()], rules)
-        netlists = extract_many(gds, [c.name for c in cells], build / "extract", jobs=jobs, progress=None)
+        from .netlists import prepare
+        netlists, _ = prepare(cells, build, jobs)
     work = []
     for path in libs:
         corner = corner_of(path)

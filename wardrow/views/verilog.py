@@ -35,25 +35,62 @@ def expression(cell):
     return cell.function.replace("!", "~")
 
 
+def _ns(v):
+    return f"{max(v, 0.0):.3f}"
+
+
+def seq_module(cell, timing):
+    """Template context of a flop; `timing` from wardrow.char.seq.view_timing (ns). A negative
+    check limit (the flop tolerates the edge on the other side of the clock) is written as 0:
+    Verilog's $setup/$hold take no negative limit, and 0 checks a window at least as wide."""
+    from ..char.seq import roles
+    r = roles(cell)
+    paths = [(f"posedge {r.clk}", o, f"{'+' if f == 'IQ' else ''}: {r.d}", *(_ns(v) for v in timing["paths"][(r.clk, o)]))
+             for o, f in cell.functions.items()]
+    paths += [(f"negedge {r.rst}", o, f"{'+' if f == 'IQ' else ''}: {r.rst}",
+               *(_ns(v) for v in timing["paths"][(r.rst, o)])) for o, f in cell.functions.items()]
+    ck = {k: _ns(v) for k, v in timing["checks"].items()}
+    return dict(name=cell.name, inputs=cell.pins_in, outputs=cell.outputs, ports=list(cell.pins_in) + list(cell.outputs),
+                assigns=[], paths=[], seq=dict(r=r, paths=paths, checks=ck,
+                                               outs=[(o, "IQ" if f == "IQ" else "~IQ") for o, f in cell.functions.items()]))
+
+
 def module(cell, delays):
-    """Template context of one cell; `delays` {(input, output): (rise_s, fall_s)}."""
+    """Template context of one cell; `delays` {(input, output): (rise_s, fall_s)}, or a flop's
+    view_timing."""
+    if cell.ff:
+        return seq_module(cell, delays)
     pairs = dict.fromkeys((i, o) for i, o, _, _ in (arcs(cell) if cell.pins_in and cell.outputs else []))
     paths = [(i, o, f"{delays[i, o][0] * 1e9:.3f}", f"{delays[i, o][1] * 1e9:.3f}") for i, o in pairs]
     return dict(name=cell.name, inputs=cell.pins_in, outputs=cell.outputs,
                 ports=list(cell.pins_in) + list(cell.outputs),
                 assigns=[(o, expression(cell)) for o in cell.outputs] if cell.kind == "logic" else [],
-                paths=paths)
+                paths=paths, seq=None)
 
 
 def render(cells, delays):
     """The file text; `delays` {cell name: arc delays}."""
     mods = [module(c, delays.get(c.name, {})) for c in cells]
-    return ENV.get_template("wr33.v.j2").render(modules=mods, conditions=conditions())
+    return ENV.get_template("wr33.v.j2").render(modules=mods, conditions=conditions(), flops=any(c.ff for c in cells))
+
+
+def _corner():
+    """The characterizer's corner that is COND (a flop's figures come from wardrow.char.seq)."""
+    from ..char.liberty import CORNERS
+    return next(n for n, v in CORNERS.items() if v == (COND["corner"], COND["vdd"], COND["temp"]))
 
 
 def measure(cells, out_dir, jobs=2, progress=None):
-    """{cell name: arc delays} at COND, `jobs` ngspice runs in parallel."""
+    """{cell name: arc delays (a flop: seq.view_timing)} at COND, `jobs` ngspice runs in parallel."""
     def one(c):
+        if c.ff:
+            from ..char import nldm
+            from ..char.seq import view_timing
+            slew = COND["slew"] * 1e9 * (nldm.HI - nldm.LO)          # COND's ramp is 0-100 %
+            d = view_timing(c, Path(out_dir) / c.name, _corner(), slew, COND["load"] * 1e12)
+            if progress:
+                progress(f"{c.name}: sequential")
+            return c.name, d
         d = arc_delays(c, out_dir, **COND)
         if progress:
             progress(f"{c.name}: {len(d)} arcs")
