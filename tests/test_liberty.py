@@ -26,7 +26,7 @@ import pytest
 
 from wardrow import ROOT, WardrowError
 from wardrow.cells import CELLS, by_name
-from wardrow.char import integrity, libread, liberty, nldm, recheck
+from wardrow.char import integrity, libread, liberty, nldm, recheck, seq
 
 COMMITTED = ("tt_3p30v_27c", "tt_3p30v_125c", "ss_2p97v_125c", "ff_3p63v_m40c")
 LIB = ROOT / "lib"
@@ -136,6 +136,10 @@ def test_parser_tables(corner):
     assert sorted(data) == sorted(c.name for c in CELLS)
     for cell in CELLS:
         d = data[cell.name]
+        if cell.ff:                  # a flop: a state per input state and stored value, no combinational arc
+            assert len(d["leakage"]) == len(seq.states(cell)) and not d["arcs"] and d["checks"], cell.name
+            assert all(v.shape[0] == 7 for g in d["checks"].values() for _, _, v in g["tables"].values()), cell.name
+            continue
         assert len(d["leakage"]) == 2 ** len(cell.pins_in), cell.name
         assert all(v >= 0 for v in d["leakage"].values())
         if cell.pins_in:

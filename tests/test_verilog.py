@@ -63,12 +63,30 @@ def test_icarus_truth_table(tmp_path, name):
 
 
 def mask(text):
-    return re.sub(r"= \([0-9.]+, [0-9.]+\);", "= (d, d);", text)
+    """The view without its figures: path delays, and a flop's check limits (in its specify
+    block and in the same checks under Icarus)."""
+    text = re.sub(r"= \([0-9.]+, [0-9.]+\);", "= (d, d);", text)
+    text = re.sub(r", [0-9.]+(, 0)?, notifier\);", ", t, notifier);", text)
+    return re.sub(r"< [0-9.]+", "< t", text)
+
+
+def dummy_figures(cells):
+    """Placeholder figures for render(): path delays, or a flop's view_timing."""
+    from wardrow.char.seq import roles
+    out = {}
+    for c in cells:
+        if c.ff:
+            r = roles(c)
+            out[c.name] = dict(paths={(p, o): (1.0, 1.0) for p in (r.clk, r.rst) for o in c.outputs},
+                               checks=dict.fromkeys(("setup", "hold", "recovery", "removal", "width_high",
+                                                     "width_low", "width_rst"), 1.0))
+        else:
+            out[c.name] = {(i, o): (1e-9, 1e-9) for i in c.pins_in for o in c.outputs}
+    return out
 
 
 def test_functional_part_matches_render():
-    dummy = {c.name: {(i, o): (1e-9, 1e-9) for i in c.pins_in for o in c.outputs} for c in CELLS}
-    assert mask(TEXT) == mask(render(CELLS, dummy))
+    assert mask(TEXT) == mask(render(CELLS, dummy_figures(CELLS)))
 
 
 def test_delays_deterministic_and_committed(tmp_path):

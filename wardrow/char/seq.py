@@ -30,6 +30,7 @@ nldm.SLEWS_NS, loads nldm.loads_pf of the drive):
   the rail at the simulator's ground as nldm.leakage reads it; the output must still show the state.
 """
 import itertools
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -41,8 +42,8 @@ EARLY = 2e-9          # relaxed end of a separation bracket: this far beyond bot
 LATE = 1e-9           # failing end: this far beyond both ramps on the other side
 WIDE = 2e-9           # relaxed pulse: a full ramp plus this
 GAP = 5e-9            # quiet time after a fixed edge in a search bench (the smallest load)
-NEAR = 25e-12         # a search's first bracket: the nearest earlier point's result +- NEAR
-SPREAD = 0.25         #   + SPREAD x the difference of their ramps (0-100 %)
+NEAR = 16e-12         # a search's first step around its guess (seq._guess); then fourfold steps
+SPREAD = 0.25         #   + SPREAD x the difference of the ramps when the guess is a point off the grid
 FIXED = nldm.SLEWS_NS[0]     # ns: the edges of a search bench that no table index sets
 
 
@@ -174,17 +175,22 @@ def sequence_bench(cell, netlist, corner, kind, out, run_dir, points=None, timeo
     deck = bench.head(f"sequential {kind} {out}")
     vals, log = spice.run("\n".join(deck + bench.script(body)) + "\n", Path(run_dir), timeout=timeout, check=False)
     where = f"{cell.name} at {corner}: {'clock' if kind == 'clk_q' else 'clear'} arc "
+
+    def at(tag):
+        n, k = int(tag[2:].split("e")[0]), tags[tag][1]
+        return (f"{where}{events[k][0]}->{out} ({events[k][0]} {'rise' if events[k][1] else 'fall'}, edge {k + 1} "
+                f"of the bench) at {nldm.point_text(*points[n])}")
+    failed = [t for t in tags if re.search(rf"\b{t}\b.*(fail|error|out of interval)", log, re.I)]
+    if failed:                               # a measurement ngspice could not make (then no print works)
+        t = failed[0]
+        why = "output never crosses its threshold" if tags[t][0] in ("delay", "transition") else spice.first_error(log)
+        raise WardrowError(f"{at(t)}: {why} ({run_dir})")
     res = {}
     for tag, (what, k, extra) in tags.items():
         n = int(tag[2:].split("e")[0])
-        pin = events[k][0]
-        at = f"{where}{pin}->{out} ({events[k][0]} {'rise' if events[k][1] else 'fall'} #{k}) at " \
-             f"{nldm.point_text(*points[n])}"
         v = vals.get(tag)
         if v is None:
-            why = "output never crosses its threshold" if what in ("delay", "transition") else \
-                spice.first_error(log) or f"ngspice gave no {tag}"
-            raise WardrowError(f"{at}: {why} ({run_dir})")
+            raise WardrowError(f"{at(tag)}: {spice.first_error(log) or f'ngspice gave no {tag}'} ({run_dir})")
         got = res.setdefault(n, dict(delay={}, transition={}, energy={}, charge={}))
         if what == "level":
             o, want = extra
@@ -201,55 +207,58 @@ def sequence_bench(cell, netlist, corner, kind, out, run_dir, points=None, timeo
 
 
 # ---- searches: setup, hold, recovery, removal, minimum pulse width -------------------------------
+# Each search starts from a stored state (START: the inputs' levels and the stored value) as the
+# flop's previous cycle leaves it: a transient from reset (snapshots: release, D at the value to
+# store, a clock pulse, D set) gives every node's voltage GAP after its last edge, and each
+# transient of the search starts there (.ic on every node), so that none spends its steps on
+# the reset and the capture again (more than half of them). Not from a DC operating point: nodes
+# of a stack that is off float, and the charge the previous cycle left on them slows the next
+# edge (setup of a falling D at tt 27 C, 0.1 ns: 131 ps from a DC state, 169 ps after a capture).
 
-def _start(cell, events, vdd):
-    """Waves from reset through the fixed `events` [(pin, level)] at FIXED transition, GAP apart;
-    returns (waves, time after the last)."""
-    waves, t, rp = {p: Wave(0) for p in cell.pins_in}, nldm.T0, ramp(FIXED)
-    for pin, level in events:
-        waves[pin].ramp(t, t + rp, level * vdd)
-        t += rp + GAP
-    return waves, t
+START = {"setup": {"rise": (0, 0, 1, 0), "fall": (0, 1, 1, 1)},       # (clock, D, reset, iq)
+         "hold": {"rise": (0, 0, 1, 1), "fall": (0, 1, 1, 0)},        # D at the value to capture
+         "recovery": {"rise": (0, 1, 0, 0)}, "removal": {"rise": (0, 1, 0, 0)},
+         "mpw_high": {None: (0, 1, 1, 0)}, "mpw_low": {None: (1, 0, 1, 1)}, "mpw_rst": {None: (0, 1, 1, 1)}}
+
+
+def start_state(cell, kind, edge):
+    """The state (pins_in order, then iq) a search starts from."""
+    r = roles(cell)
+    clk, d, rst, iq = START[kind][edge]
+    lv = {r.clk: clk, r.d: d, r.rst: rst}
+    return tuple(lv[p] for p in cell.pins_in) + (iq,)
+
+
+def _waves(cell, state, vdd):
+    return {p: Wave(v * vdd) for p, v in zip(cell.pins_in, state)}
 
 
 def _search(cell, vdd, kind, edge, slew_x, slew_c):
-    """The Search of one table point: `kind` setup | hold | recovery | removal | mpw_high |
-    mpw_low | mpw_rst, `edge` rise | fall (setup, hold), slew_x the constrained pin's and slew_c
-    the clock's transition (ns; mpw: slew_x only)."""
+    """The Search of one table point from its start state: `kind` setup | hold | recovery |
+    removal | mpw_high | mpw_low | mpw_rst, `edge` rise | fall (setup, hold), slew_x the
+    constrained pin's and slew_c the clock's transition (ns; pulse widths: slew_x only)."""
     if kind in PULSES:
         return _pulse_search(cell, vdd, kind, slew_x)
     r = roles(cell)
     rx, rc, v = ramp(slew_x), ramp(slew_c), vdd
     span = rx / 2 + rc / 2
     lo, hi = -span - LATE, span + EARLY
-    ends = {"setup": 1 if edge == "rise" else 0, "hold": 0 if edge == "rise" else 1,
-            "recovery": 1, "removal": 0, "mpw_high": 1, "mpw_low": 0, "mpw_rst": 0}[kind]
-    if kind in ("setup", "recovery"):
-        pin = r.d if kind == "setup" else r.rst
-        first = [(r.rst, 1)] if kind == "setup" else []
-        if kind == "setup" and edge == "fall":
-            first += [(r.d, 1), (r.clk, 1), (r.clk, 0)]
-        if kind == "recovery":
-            first = [(r.d, 1)]
-        waves, t = _start(cell, first, v)
-        tc = t + hi + rx / 2
-        waves[pin].ramp(f"{fmt(tc - rx / 2)} - w_x", f"{fmt(tc + rx / 2)} - w_x", ends * v)
+    ends = {"setup": 1 if edge == "rise" else 0, "hold": 0 if edge == "rise" else 1, "recovery": 1,
+            "removal": 0}[kind]
+    pin = r.d if kind in ("setup", "hold") else r.rst
+    level = (0 if kind == "setup" and edge == "fall" else 1) if kind != "hold" else (1 if edge == "rise" else 0)
+    waves = _waves(cell, start_state(cell, kind, edge), v)
+    if kind in ("setup", "recovery"):                 # the pin's edge w_x before the clock
+        tc = nldm.T0 + hi + rx / 2
+        waves[pin].ramp(f"{fmt(tc - rx / 2)} - w_x", f"{fmt(tc + rx / 2)} - w_x", level * v)
         end = tc + rx + rc / 2 + LATE + GAP
-    else:                                  # hold, removal
-        pin = r.d if kind == "hold" else r.rst
-        first = [(r.rst, 1)] if kind == "hold" else [(r.d, 1)]
-        if kind == "hold" and edge == "rise":
-            first += [(r.d, 1), (r.clk, 1), (r.clk, 0)]
-        waves, t = _start(cell, first, v)
-        tc = t + 2 * rx + rc / 2 + GAP + LATE
-        if kind == "hold":                 # D at the value to capture, before the bracket's start
-            waves[pin].edge(tc + lo - rx - GAP, rx, ends * v)
-        waves[pin].ramp(f"{fmt(tc - rx / 2)} + w_x", f"{fmt(tc + rx / 2)} + w_x",
-                        (1 if edge == "rise" or kind == "removal" else 0) * v)
+    else:                                             # hold, removal: w_x after the clock
+        tc = nldm.T0 + rx / 2 - lo
+        waves[pin].ramp(f"{fmt(tc - rx / 2)} + w_x", f"{fmt(tc + rx / 2)} + w_x", level * v)
         end = tc + hi + rx / 2 + GAP
     waves[r.clk].edge(tc, rc, v)
     return Search(waves, tc, tc - rc / 2, end, sorted(levels(r, ends).items()), kind == "removal", lo, hi,
-                  min(rx, rc, ramp(FIXED)))
+                  min(rx, rc))
 
 
 def _pulse_search(cell, vdd, kind, slew):
@@ -257,26 +266,16 @@ def _pulse_search(cell, vdd, kind, slew):
     before the edge that captures a 0), mpw_rst (RESET_B low clears a 1)."""
     r, rp, v = roles(cell), ramp(slew), vdd
     lo, hi, eps = 0.0, rp + WIDE, RESOLUTION / 10
-    if kind == "mpw_high":
-        waves, t = _start(cell, [(r.rst, 1), (r.d, 1)], v)
-        tr = t + rp / 2
-        pulse(waves[r.clk], tr, "w_x", rp, v, eps)
-        end, ends = tr + hi + rp / 2 + GAP, 1
-    elif kind == "mpw_low":
-        waves, t = _start(cell, [(r.rst, 1), (r.d, 1)], v)
-        waves[r.clk].edge(t + rp / 2, rp, v)             # the clock edge that captures the 1
-        t += rp + GAP
-        waves[r.d].edge(t + ramp(FIXED) / 2, ramp(FIXED), 0)
-        tr = t + ramp(FIXED) + GAP + hi + rp / 2
+    waves = _waves(cell, start_state(cell, kind, None), v)
+    if kind == "mpw_low":                             # low from tr - w_x, rising (capture) at tr
+        tr = nldm.T0 + hi + rp / 2
         pulse(waves[r.clk], f"{fmt(tr)} - w_x", "w_x", rp, 0, eps)
         end, ends = tr + rp / 2 + GAP, 0
-    else:
-        waves, t = _start(cell, [(r.rst, 1), (r.d, 1), (r.clk, 1), (r.clk, 0)], v)
-        tr = t + rp / 2
-        pulse(waves[r.rst], tr, "w_x", rp, 0, eps)
-        end, ends = tr + hi + rp / 2 + GAP, 0
-    return Search(waves, tr, tr - rp / 2, end, sorted(levels(r, ends).items()), False, lo, hi,
-                  min(rp, ramp(FIXED)))
+    else:                                             # high (clock) or low (reset) from tr
+        tr = nldm.T0 + rp / 2
+        pulse(waves[r.clk if kind == "mpw_high" else r.rst], tr, "w_x", rp, v if kind == "mpw_high" else 0, eps)
+        end, ends = tr + hi + rp / 2 + GAP, 1 if kind == "mpw_high" else 0
+    return Search(waves, tr, tr - rp / 2, end, sorted(levels(r, ends).items()), False, lo, hi, rp)
 
 
 CONSTRAINTS = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"),
@@ -299,20 +298,46 @@ def search_bench(cell, netlist, corner, kind, edge, run_dir, points=None, timeou
     section, vdd, temp = CORNERS[corner]
     points = points or constraint_points(kind)
     load = nldm.loads_pf(cell)[0]
-    bench = Bench(cell, netlist, corner, section, vdd, temp, {o: load for o in cell.outputs})
+    start = start_state(cell, kind, edge)
+    nodes = snapshots(cell, netlist, corner, [start], Path(run_dir) / "start")[start]
+    bench = Bench(cell, netlist, corner, section, vdd, temp, {o: load for o in cell.outputs}, start=nodes)
     todo = [_search(cell, vdd, kind, edge, a, b) for a, b in points]
-    for n, (a, b) in enumerate(points):          # first guess: the nearest point searched before
-        dist = [(abs(ramp(a) - ramp(a2)) + (abs(ramp(b) - ramp(b2)) if b else 0), -m)
-                for m, (a2, b2) in enumerate(points[:n])]
-        if dist:
-            d, m = min(dist)
-            todo[n].guess, todo[n].near = -m, NEAR + SPREAD * d
+    for n, s in enumerate(todo):
+        s.guess, s.near = _guess(points, n)
 
     def where(n):
         a, b = points[n]
         pt = f"{pin_of(cell, kind)} transition {a:g} ns" + ("" if b is None else f", clock transition {b:g} ns")
         return f"{cell.name} at {corner}: {label(kind, edge)} at {pt}"
     return run_search(bench, todo, run_dir, where, timeout=timeout)
+
+
+def _guess(points, n):
+    """(ngspice expression, step) of a first guess for point n from the points before it: on the
+    grid the plane through the three neighbours left, up and up-left, else the line through two
+    neighbours in a row or a column (error below 15 ps at 80 % of the points of a 7 x 7 setup
+    table at ss); off the grid the nearest point, trusted by NEAR plus SPREAD x the distance."""
+    grid, where = list(nldm.SLEWS_NS), {p: m for m, p in enumerate(points[:n])}
+    a, b = points[n]
+
+    def at(i, j):
+        if 0 <= i < len(grid) and (b is None or 0 <= j < len(grid)):
+            return where.get((grid[i], grid[j] if b is not None else None))
+        return None
+    if a in grid and (b is None or b in grid):
+        i, j = grid.index(a), grid.index(b) if b is not None else 0
+        left, up, corner, left2, up2 = at(i, j - 1), at(i - 1, j), at(i - 1, j - 1), at(i, j - 2), at(i - 2, j)
+        if None not in (left, up, corner):
+            return f"r{left}_x + r{up}_x - r{corner}_x", NEAR
+        for p, q in ((left, left2), (up, up2)):
+            if None not in (p, q):
+                return f"2*r{p}_x - r{q}_x", NEAR
+    dist = [(abs(ramp(a) - ramp(a2)) + (abs(ramp(b) - ramp(b2)) if b else 0), -m)
+            for m, (a2, b2) in enumerate(points[:n])]
+    if not dist:
+        return None, 0.0
+    d, m = min(dist)
+    return f"r{-m}_x", NEAR + SPREAD * d
 
 
 def pin_of(cell, kind):
@@ -342,14 +367,19 @@ def state_events(cell, state):
     return ev
 
 
-def _nodes(dc_text, ports):
-    """The internal nodes of a DC-form netlist (every terminal of its devices but the ports)."""
-    nodes = []
-    for line in dc_text.splitlines():
+def _nodes(text, ports):
+    """The internal nodes of a netlist's subcircuit: every terminal of its devices (X: up to
+    the model name), resistors and capacitors, but the ports."""
+    nodes, seen = [], set(ports)
+    for line in text.splitlines():
         t = line.split()
-        if t and t[0][0].upper() == "X":
-            k = next(i for i, w in enumerate(t) if w.startswith("sg13_"))
-            nodes += [w for w in t[1:k] if w not in ports and w not in nodes]
+        if not t or t[0][0].upper() not in "XRC" or line.lower().startswith(".subckt"):
+            continue
+        ends = next((i for i, w in enumerate(t) if w.startswith("sg13_")), 3) if t[0][0].upper() == "X" else 3
+        for w in t[1:ends]:
+            if w not in seen:
+                seen.add(w)
+                nodes.append(w)
     return nodes
 
 
@@ -359,24 +389,23 @@ def _leak_instance(cell, ports, name, s, conn):
     return f"X{s} {' '.join(conn[p] for p in ports)} {name}"
 
 
-def leakage(cell, netlist, corner, run_dir, reference="VSS", timeout=1200):
-    """{state: W} over states(cell): a transient sets one instance per state (input events at
-    FIXED transition, GAP apart), then a DC operating point of the DC-form netlist with every
-    node .nodeset to the transient's last value; the current on the rail at ground (nldm.leakage)."""
+def snapshots(cell, netlist, corner, sts, run_dir, timeout=1200):
+    """{state: {node: V}} of every state of `sts`: one transient, one instance per state brought
+    there from reset (state_events at FIXED transition, GAP apart), every node of the netlist in
+    DC form (nldm.dc_netlist: the names that also exist in the full netlist) and the outputs at
+    its end; the outputs must show the state."""
     from .liberty import CORNERS
     from ..verify.extract import read_subckt
     section, vdd, temp = CORNERS[corner]
     name, ports, text = read_subckt(netlist)
-    where = f"{cell.name} at {corner}"
-    r, sts, rp = roles(cell), states(cell), ramp(FIXED)
-    dc = nldm.dc_netlist(text)
-    inner = _nodes(dc, set(ports))
-    deck = [f"* sequential leakage states {name} {corner}", spice.models(section), f".temp {temp}", nldm.OPTIONS,
+    rp = ramp(FIXED)
+    inner = _nodes(text, set(ports))
+    deck = [f"* sequential states {name} {corner}", spice.models(section), f".temp {temp}", nldm.OPTIONS,
             text, f"VDD vd 0 {vdd}"]
     t_end = 0.0
     for s, st in enumerate(sts):
         ev = state_events(cell, st)
-        waves = {p: [f"0 0"] for p in cell.pins_in}
+        waves = {p: ["0 0"] for p in cell.pins_in}
         for k, (pin, level) in enumerate(ev):
             t = nldm.T0 + k * (rp + GAP)
             last = waves[pin][-1].split()[1]
@@ -388,12 +417,27 @@ def leakage(cell, netlist, corner, run_dir, reference="VSS", timeout=1200):
     for s in range(len(sts)):
         ctl += [f"meas tran l{s}_{k} find v(x{s}.{n}) at={fmt(t_end - 1e-12)}" for k, n in enumerate(inner)]
         ctl += [f"meas tran l{s}_{o.lower()} find v(n{s}_{o.lower()}) at={fmt(t_end - 1e-12)}" for o in cell.outputs]
-    vals, log = spice.run("\n".join(deck + ctl + ["quit", ".endc", ".end"]) + "\n", Path(run_dir) / "states",
+    vals, log = spice.run("\n".join(deck + ctl + ["quit", ".endc", ".end"]) + "\n", Path(run_dir),
                           timeout=timeout, check=False)
+    out = {}
     for s, st in enumerate(sts):
-        _check_state(cell, st, {o: vals.get(f"l{s}_{o.lower()}") for o in cell.outputs}, vdd, 0.0,
-                     f"{where}: leakage state {_state_text(cell, st)} after the transient ({run_dir})")
-    return _leak_op(cell, name, ports, dc, inner, sts, vals, corner, run_dir, reference, timeout)
+        got = {o: vals.get(f"l{s}_{o.lower()}") for o in cell.outputs}
+        _check_state(cell, st, got, vdd, 0.0, f"{cell.name} at {corner}: state {_state_text(cell, st)} after "
+                                               f"the transient that sets it ({run_dir})")
+        out[st] = {**{n: vals[f"l{s}_{k}"] for k, n in enumerate(inner)},
+                   **{f"out:{o}": v for o, v in got.items()}}
+    return out
+
+
+def leakage(cell, netlist, corner, run_dir, reference="VSS", timeout=1200):
+    """{state: W} over states(cell): snapshots of every state, then a DC operating point of the
+    DC-form netlist with every node .nodeset to its snapshot; the current on the rail at ground
+    (nldm.leakage)."""
+    from ..verify.extract import read_subckt
+    name, ports, text = read_subckt(netlist)
+    sts = states(cell)
+    snap = snapshots(cell, netlist, corner, sts, Path(run_dir) / "states", timeout)
+    return _leak_op(cell, name, ports, nldm.dc_netlist(text), sts, snap, corner, run_dir, reference, timeout)
 
 
 def _state_text(cell, st):
@@ -407,7 +451,7 @@ def _check_state(cell, st, got, vdd, shift, where):
             raise WardrowError(f"{where}: output {o} at {v} V, the state needs {want * vdd:g} V")
 
 
-def _leak_op(cell, name, ports, dc, inner, sts, vals, corner, run_dir, reference, timeout):
+def _leak_op(cell, name, ports, dc, sts, snap, corner, run_dir, reference, timeout):
     """The DC operating points of every state (see leakage)."""
     from .liberty import CORNERS
     section, vdd, temp = CORNERS[corner]
@@ -417,14 +461,14 @@ def _leak_op(cell, name, ports, dc, inner, sts, vals, corner, run_dir, reference
     lo, hi = (0.0, vdd) if reference == "VSS" else (-vdd, 0.0)
     deck = [f"* sequential leakage {name} {corner}: {reference} at ground", spice.models(section), f".temp {temp}",
             nldm.LEAK_OPTIONS, dc, f"VD vd 0 {fmt(hi)}", f"VS vs 0 {fmt(lo)}"]
-    probes, sets = [], []
+    probes, sets, dc_nodes = [], [], set(_nodes(dc, set(ports)))
     for s, st in enumerate(sts):
         rail = {"VDD": "vd", "VSS": f"vs{s}"} if reference == "VSS" else {"VDD": f"vd{s}", "VSS": "vs"}
         deck.append(f"V{s}R {rail[reference]} 0 0")
         deck += [f"V{s}_{p} n{s}_{p.lower()} 0 {fmt(hi if v else lo)}" for p, v in zip(cell.pins_in, st)]
         deck.append(_leak_instance(cell, ports, name, s, rail))
-        sets += [f"v(x{s}.{n})={fmt(vals[f'l{s}_{k}'] + lo)}" for k, n in enumerate(inner)]
-        sets += [f"v(n{s}_{o.lower()})={fmt(vals[f'l{s}_{o.lower()}'] + lo)}" for o in cell.outputs]
+        sets += [f"v(n{s}_{n[4:].lower()})={fmt(v + lo)}" if n.startswith("out:") else f"v(x{s}.{n})={fmt(v + lo)}"
+                 for n, v in snap[st].items() if n.startswith("out:") or n in dc_nodes]
         probes.append(f"v{s}r#branch" if reference == "VSS" else f"-v{s}r#branch")
     deck += [".nodeset " + " ".join(sets[i:i + 8]) for i in range(0, len(sets), 8)]
     ctl = [".control", "op"] + [f"let r{s} = {p}" for s, p in enumerate(probes)]

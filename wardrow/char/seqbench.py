@@ -83,6 +83,9 @@ class Bench:
     temp: float
     loads: dict                         # output -> pF
     loaded: str = ""                    # the output whose load a sequence point sets
+    start: dict = None                  # {node of the instance | "out:<output>": V}: .ic, the state at t = 0
+                                        # (held while ngspice solves the operating point, then released;
+                                        # `uic` would start the devices' own nodes at 0 V)
     keep: list = field(default_factory=list)
 
     def head(self, title, options=nldm.OPTIONS):
@@ -98,7 +101,10 @@ class Bench:
                  spice.models(self.section), f".temp {self.temp}", options, body, f"VDD vd 0 {self.vdd}"]
         lines += [f"V_{p} n_{p.lower()} 0 PWL(0 0 1n 0)" for p in self.cell.pins_in]
         lines += [f"C_{o} n_{o.lower()} 0 {fmt(self.loads[o])}p" for o in self.cell.outputs]
-        return lines + [f"X1 {' '.join(conn[p] for p in ports)} {name}"]
+        lines.append(f"X1 {' '.join(conn[p] for p in ports)} {name}")
+        sets = [f"v(n_{n[4:].lower()})={fmt(v)}" if n.startswith("out:") else f"v(x1.{n})={fmt(v)}"
+                for n, v in (self.start or {}).items()]
+        return lines + [".ic " + " ".join(sets[i:i + 8]) for i in range(0, len(sets), 8)]
 
     def vector(self, name):
         """A vector of the control script that survives `destroy all` (declared in const)."""
@@ -114,6 +120,8 @@ class Bench:
             for t0, t1, lv in w.ramps:
                 pts += [(t0, level), (t1, lv)]
                 level = lv
+            if len(pts) == 1:                      # a one-point PWL stops ngspice's transient at once
+                pts.append((fmt(nldm.T0), fmt(w.level)))
             vals = []
             for t, v in pts:
                 for x in (t, v):
@@ -146,9 +154,8 @@ class Search:
     """One point of a bisection: waveforms (w_x enters as an expression), the input edge the
     watched outputs respond to (its 50 % time, its ramp start), the end of the transient, the
     outputs [(output, level it must end at / stay at)], the kind, the bracket (fails at `lo`,
-    passes at `hi`), the fastest ramp (first time step), and optionally the index of an earlier
-    point of the same run whose result is a first guess, with the half-width `near` trusted
-    around it."""
+    passes at `hi`), the fastest ramp (first time step), and optionally a first guess (an
+    ngspice expression of earlier points' results r<m>_x) and the step `near` tried around it."""
     waves: dict
     t_resp: float
     t_from: float
@@ -158,7 +165,7 @@ class Search:
     lo: float
     hi: float
     ramp: float
-    guess: int = None
+    guess: str = None
     near: float = 0.0
 
 
@@ -199,13 +206,38 @@ def _try(bench, s, x):
     return [f"let w_x = {x}"] + _judge(bench, s, True)
 
 
+def _max(a, b):
+    return f"(({a}) + ({b}) + abs(({a}) - ({b})))/2"
+
+
+def _min(a, b):
+    return f"(({a}) + ({b}) - abs(({a}) - ({b})))/2"
+
+
+def _bracket(bench, s, n):
+    """Control lines that set w_lo (fails) and w_hi (passes) around the guess: the guess - near,
+    then down (or up from the guess + near) by steps that grow fourfold, never beyond the
+    bracket's ends (the relaxed end passes: the reference run; the failing end must fail)."""
+    lo0, hi0, g = fmt(s.lo), fmt(s.hi), f"({s.guess})"
+    out = ["let w_s = " + fmt(s.near), f"let w_a = {_max(lo0, f'{g} - w_s')}"] + _try(bench, s, "w_a")
+    out += ["if (w_ok > 0.5)", "let w_hi = w_a", "let w_go = 1", "while (w_go > 0.5)",
+            f"if (w_a < {lo0} + {fmt(RESOLUTION / 10)})", f"let r{n}_lofail = 0", "let w_go = 0", "else",
+            "let w_s = 4*w_s", f"let w_a = {_max(lo0, f'{g} - w_s')}"] + _try(bench, s, "w_a")
+    out += ["if (w_ok > 0.5)", "let w_hi = w_a", "else", "let w_lo = w_a", "let w_go = 0", "end", "end", "end"]
+    out += ["else", "let w_lo = w_a", "let w_go = 1", "while (w_go > 0.5)", f"let w_a = {_min(hi0, f'{g} + w_s')}",
+            f"if (w_a > {hi0} - {fmt(RESOLUTION / 10)})", "let w_go = 0", "else"] + _try(bench, s, "w_a")
+    out += ["if (w_ok > 0.5)", "let w_hi = w_a", "let w_go = 0", "else", "let w_lo = w_a", "let w_s = 4*w_s", "end",
+            "end", "end", "end"]
+    return out
+
+
 def _point(bench, s, n):
     """Control lines of one search (see the module doc): the relaxed end (reference), a bracket
     (around the guess when there is one), halvings until it is below RESOLUTION."""
     refs = [bench.vector(f"w_ref{k}") for k in range(len(s.watch))]
     for k in ["x", "refok", "lofail", "steps"] + [f"ref{k}" for k in range(len(refs))]:
         bench.vector(f"r{n}_{k}")
-    for k in ("w_x", "w_lo", "w_hi", "w_a", "w_n"):
+    for k in ("w_x", "w_lo", "w_hi", "w_a", "w_n", "w_s", "w_go"):
         bench.vector(k)
     lo0, hi0 = fmt(s.lo), fmt(s.hi)
     out = [f"echo WARDROW-POINT {n}", f"let w_lo = {lo0}", f"let w_hi = {hi0}", f"let r{n}_lofail = 1"]
@@ -213,14 +245,9 @@ def _point(bench, s, n):
     out += [f"let r{n}_refok = w_ok"] + [f"let {r} = w_d{k}" for k, r in enumerate(refs)]
     if s.guess is None:
         out += _try(bench, s, lo0) + ["if (w_ok > 0.5)", f"let r{n}_lofail = 0", "end"]
-    else:                    # the guess +- near, clamped into the bracket: max(lo0, g - near)
-        g, d = f"r{s.guess}_x", fmt(s.near)
-        out += [f"let w_a = ({lo0} + {g} - {d} + abs({lo0} - {g} + {d}))/2"] + _try(bench, s, "w_a")
-        out += ["if (w_ok > 0.5)", "let w_hi = w_a"] + _try(bench, s, lo0)
-        out += ["if (w_ok > 0.5)", f"let r{n}_lofail = 0", "end", "else", "let w_lo = w_a",
-                f"let w_a = ({hi0} + {g} + {d} - abs({hi0} - {g} - {d}))/2"] + _try(bench, s, "w_a")
-        out += ["if (w_ok > 0.5)", "let w_hi = w_a", "else", "let w_lo = w_a", "end", "end"]
-    out += ["let w_n = 0", f"while (w_hi - w_lo > {fmt(RESOLUTION)}) & (w_n < {MOST_STEPS})"]
+    else:
+        out += _bracket(bench, s, n)
+    out += ["let w_n = 0", f"while (w_hi - w_lo > {fmt(RESOLUTION)}) & (w_n < {MOST_STEPS}) & (r{n}_lofail > 0.5)"]
     out += _try(bench, s, "(w_lo + w_hi)/2")
     out += ["if (w_ok > 0.5)", "let w_hi = w_x", "else", "let w_lo = w_x", "end", "let w_n = w_n + 1", "end",
             f"let r{n}_x = w_hi", f"let r{n}_steps = w_n"] + [f"let r{n}_ref{k} = {r}" for k, r in enumerate(refs)]

@@ -37,6 +37,7 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 | `make lef` | regenerate `lib/wr33.lef` (SITE `wr33site`, one MACRO per cell, from the generator's geometry; use with the kit's `sg13g2_tech.lef`) |
 | `make char CORNER=ff_3p63v_125c` | Liberty of any corner by name (`tt_3p30v_27c`, `tt_3p30v_125c`, `ss_2p97v_125c`, `ff_3p63v_m40c`, `ff_3p63v_125c`; several allowed) into `lib/wr33_<corner>.lib` |
 | `make libs` | regenerate the four committed Liberty corners (one extraction, one pool of `JOBS` ngspice processes) |
+| `make char CORNER=ss_2p97v_125c CELLS="wr33_dfrbp_1 wr33_dfrbp_2" OUT=build/flops` | a Liberty of the flip-flops alone (`build/flops/wr33_ss_2p97v_125c.lib`); until their layout routes they are simulated on their hand CDL (the header says so) |
 | `make charcheck` | re-simulate the committed Liberty (every arc and side state at an off-grid and a table-edge point, every leakage entry), then its integrity (functions, area, pins, arcs, monotonic tables, provenance) |
 | `make bench` | characterization benchmark of one corner at 2 and 4 jobs, writes `docs/reports/char_bench.md` |
 | `make qor` | our 11 extracted cells under the peer's own bench (`tests/fixtures/peer_qor.csv`, copied by `make peer-fixture`, never retyped) at tt 27 C, tt 125 C, ss 125 C: per cell before (`docs/reports/qor_before.csv`, `python -m wardrow.char.qor --before`), after and peer, geo-mean targets; writes `docs/reports/qor.md` and `qor.csv` |
@@ -118,6 +119,42 @@ ff 3.63 V -40 C (`ff_3p63v_125c` on demand), by our own characterizer (`wardrow/
   Planted faults (a leakage entry halved, a delay halved where the re-simulation does not look, a
   wrong function, a wrong area, a per-state entry above its default) are each caught by the check
   that should catch them.
+
+### Sequential cells
+
+The flip-flops (`cells.FLOPS`: `wr33_dfrbp_1/2`, rising-edge D, active-low asynchronous
+`RESET_B`, outputs `Q` = IQ and `Q_N` = IQN) are characterized by `wardrow/char/seq.py` (benches
+in `seqbench.py`, Liberty groups in `seqlib.py`, integrity in `seqcheck.py`) through the same
+`make char` / `make libs` pool, on the extracted netlist once the cell is in `CELLS`, on its hand
+CDL until then (`wardrow/char/netlists.py`; area estimated from the stick). Each file's header
+states the method; in short:
+
+- `ff ("IQ","IQN")` with `clocked_on`, `next_state`, `clear`; `clock : true` on `CLK`;
+  `rising_edge` arcs CLK -> Q / Q_N (clock transition x load, one transient per point: reset,
+  captures of 1 and 0, clock edges that change nothing), `clear` RESET_B -> Q and `preset`
+  RESET_B -> Q_N (Liberty times a clear arc on the output's fall, a preset arc on its rise).
+- `setup_rising` / `hold_rising` on D (rise and fall constraint), `recovery_rising` /
+  `removal_rising` on RESET_B over (constrained transition x clock transition), and
+  `min_pulse_width` of the clock high / low and RESET_B low over the pin's transition: each a
+  bisection inside ngspice to 1 ps on the smallest load, from the state the previous cycle left
+  (every node `.ic` from a transient that put it there). Criterion: both outputs reach the new
+  level with at most 10 % more delay than at the relaxed end (setup: D early); removal: both
+  outputs stay within 10 % of VDD of their reset levels. A bracket whose failing end passes
+  stops the run.
+- internal power of the pins' own edges and, on Q, of the edges that switch the outputs (minus
+  the pin's own and the load's C V^2); leakage per state of the inputs and the stored value
+  (a transient sets each state, then a DC operating point from there).
+- `make charcheck` / `make test`: the integrity check knows the ff group, the clock, the groups
+  the description implies, growing delays and non-negative setup-hold and recovery-removal
+  windows; the re-simulation checks clock-to-Q of Q and setup of both D edges at an off-grid and
+  a table-edge point, and every leakage state.
+- `lib/wr33.v`: an `always` model with the asynchronous reset and a specify block with the
+  CLK -> Q/Q_N and RESET_B -> Q/Q_N paths and `$setup`, `$hold`, `$recovery`, `$removal`,
+  `$width` on a notifier; a violation makes Q and Q_N unknown. Icarus ignores specify timing
+  checks, so under Icarus the model makes the same checks on `$realtime` (an event in the time
+  step of the clock edge is no hold or removal violation: zero-delay netlists work).
+- `make logic` (once the flop is in `CELLS`): a reset, its release and a clocked sequence (both
+  D values, both Q edges, a reset of a 1) at tt and ss against the model in Icarus.
 
 ## Layout of the repository
 
