@@ -174,10 +174,11 @@ def test_opensta_times_register_path(small, tmp_path):
     assert lo - 0.2 < got < hi + 0.2, (got, lo, hi)      # read from our table (extrapolated a little)
 
 
-def test_flop_liberty_integrity(small):
+def test_flop_liberty_integrity(small, view):
+    """No problem, against a Verilog view that holds the flops (lib/wr33.v does not yet)."""
     lib, nets = small
     texts = {n: p.read_text() for n, p in nets.items()}
-    bad = integrity.check(lib, cells=list(nets), netlists=texts)
+    bad = integrity.check(lib, cells=list(nets), netlists=texts, verilog_text=view[0].read_text())
     assert not bad, "\n".join(bad)
     d = libread.read(lib)[FLOP.name]
     assert d["ff"] == dict(names=("IQ", "IQN"), clocked_on="CLK", next_state="D", clear="!RESET_B")
@@ -196,22 +197,23 @@ def _edit(lib, tmp_path, old, new, count=1):
     return path
 
 
-def test_planted_wrong_next_state_caught(small, tmp_path, planted):
+def test_planted_wrong_next_state_caught(small, view, tmp_path, planted):
     lib, nets = small
-    bad = integrity.check(_edit(lib, tmp_path, 'next_state : "D"', 'next_state : "!D"'), cells=[FLOP.name])
+    bad = integrity.check(_edit(lib, tmp_path, 'next_state : "D"', 'next_state : "!D"'), cells=[FLOP.name],
+                          verilog_text=view[0].read_text())
     assert planted(f"{FLOP.name} ff next_state D written as !D", "Liberty integrity (ff group)",
                    any("ff next_state" in b for b in bad)), bad
 
 
-def test_planted_clear_arc_as_combinational_caught(small, tmp_path, planted):
+def test_planted_clear_arc_as_combinational_caught(small, view, tmp_path, planted):
     lib, _ = small
     bad = integrity.check(_edit(lib, tmp_path, "timing_type : clear ;", "timing_type : combinational ;"),
-                          cells=[FLOP.name])
+                          cells=[FLOP.name], verilog_text=view[0].read_text())
     assert planted(f"{FLOP.name} RESET_B->Q clear arc written as combinational", "Liberty integrity (groups)",
                    any("the description implies" in b for b in bad)), bad
 
 
-def test_planted_hold_window_caught(small, tmp_path, planted):
+def test_planted_hold_window_caught(small, view, tmp_path, planted):
     """A hold value of -1 ns: setup + hold would be a negative window, which no flop has."""
     lib, _ = small
     text = lib.read_text()
@@ -219,7 +221,7 @@ def test_planted_hold_window_caught(small, tmp_path, planted):
     m = re.compile(r'"(-?[\d.e-]+),').search(text, a)
     path = tmp_path / lib.name
     path.write_text(text[:m.start(1)] + "-1" + text[m.end(1):])
-    bad = integrity.check(path, cells=[FLOP.name])
+    bad = integrity.check(path, cells=[FLOP.name], verilog_text=view[0].read_text())
     assert planted(f"{FLOP.name} hold_rising[0][0] = -1 ns", "Liberty integrity (setup-hold window)",
                    any("negative window" in b for b in bad)), bad
 

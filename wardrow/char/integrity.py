@@ -102,11 +102,16 @@ def arc_problems(cell, corner, entry):
     at, bad = f"{cell.name} {corner}", []
     todo = nldm.arcs_of(cell)
     want = {(p, o) for p, o, _, _ in todo}
-    if set(entry["arcs"]) != want:
-        return [f"{at}: arcs {sorted(entry['arcs'])}, the description implies {sorted(want)}"]
+    if set(entry["arcs"]) != want or entry["checks"] or entry["ff"]:
+        return [f"{at}: arcs {sorted(entry['arcs'])} and sequential groups {sorted(entry['checks'])}"
+                f"{' and an ff group' if entry['ff'] else ''}, the description implies {sorted(want)} only"]
     for (pin, out), g in state_groups(cell).items():
         groups, whens = entry["arcs"][(pin, out)], [w for _, w in g]
         here = f"{at}: {pin}->{out}"
+        short = sorted({n for tabs in groups.values() for n in libread.TABLES if n not in tabs})
+        if short:
+            bad.append(f"{here}: a timing group without {', '.join(short)}")
+            continue
         expect = sorted(set(whens) | ({""} if len(g) > 1 else set()))
         if sorted(groups) != expect:
             bad.append(f"{here}: timing groups when {sorted(groups)}, sensitizing states {expect}")
@@ -152,7 +157,8 @@ def worst_problems(at, groups):
 
 
 def monotonic_problems(cell, corner, entry):
-    """Delay and transition grow with load along every row; transitions are positive."""
+    """Delay and transition grow with load along every row; transitions are positive (of the
+    tables there are: a missing one is arc_problems')."""
     bad = []
     for (pin, out), groups in sorted(entry["arcs"].items()):
         for w, tabs in sorted(groups.items()):

@@ -77,7 +77,7 @@ def _cell(c, templates, path):
             if w in d["arcs"].setdefault(key, {}):
                 raise WardrowError(f"{path}: {_name(c.args[0])} {key[0]}->{pin}: two timing groups "
                                    f"with when \"{w}\"")
-            d["arcs"][key][w] = {n: _table(t.get_group(n), templates) for n in TABLES}
+            d["arcs"][key][w] = {n: _table(t.get_group(n), templates) for n in TABLES if t.get_groups(n)}
             d["sdf_cond"].setdefault(key, {})[w] = _name(t["sdf_cond"]) if t["sdf_cond"] is not None else ""
             d["sense"].setdefault(key, {})[w] = _name(t["timing_sense"])
         for g in p.get_groups("internal_power"):

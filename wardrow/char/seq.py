@@ -126,16 +126,18 @@ def _sequence_point(bench, events, n, slew, load):
     output)}, windows [(t0, t1)])."""
     r = roles(bench.cell)
     rp = ramp(slew)
-    hold = nldm.HOLD + nldm.HOLD_PER_PF * load / nldm.drive(bench.cell)
+    slow = nldm.HOLD_PER_PF * load / nldm.drive(bench.cell)     # the load's settling, after a switch only
     waves = {p: Wave(0) for p in bench.cell.pins_in}
-    starts = [nldm.T0 + k * (rp + hold) for k in range(len(events) + 1)]
+    iqs, starts = run_events(r, events), [nldm.T0]
+    for k in range(len(events)):
+        starts.append(starts[-1] + rp + nldm.HOLD + (slow if iqs[k] != (iqs[k - 1] if k else 0) else 0.0))
     for (pin, level), t in zip(events, starts):
         waves[pin].ramp(t, t + rp, level * bench.vdd)
     lines = [f"echo WARDROW-POINT {n}"] + bench.alter(waves)
     lines += [f"alter C_{o} = {fmt(load if o == bench.loaded else bench.loads[o])}p" for o in bench.cell.outputs]
     lines.append(tran(starts[-1], rp))
     h, lo, hi = (x * bench.vdd for x in (nldm.MID, nldm.LO, nldm.HI))
-    iqs, was, tags = run_events(r, events), 0, {}
+    was, tags = 0, {}
     for k, ((pin, level), t0, t1) in enumerate(zip(events, starts, starts[1:])):
         tg = f"m{n}e{k}"
         lines += [f"meas tran q{tg} integ i(VDD) from={fmt(t0)} to={fmt(t1)}",
@@ -304,6 +306,8 @@ def search_bench(cell, netlist, corner, kind, edge, run_dir, points=None, timeou
     todo = [_search(cell, vdd, kind, edge, a, b) for a, b in points]
     for n, s in enumerate(todo):
         s.guess, s.near = _guess(points, n)
+        if kind not in PULSES:               # the relaxed end's delays depend on the clock transition alone
+            s.ref_from = next((m for m, p in enumerate(points[:n]) if p[1] == points[n][1]), None)
 
     def where(n):
         a, b = points[n]

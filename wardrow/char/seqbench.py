@@ -167,6 +167,7 @@ class Search:
     ramp: float
     guess: str = None
     near: float = 0.0
+    ref_from: int = None           # an earlier point whose relaxed-end delays are this one's
 
 
 SEARCH_OPTIONS = ".options reltol=1e-3 trtol=1"   # half the time of nldm.OPTIONS; constraints within 0.6 %
@@ -241,8 +242,12 @@ def _point(bench, s, n):
         bench.vector(k)
     lo0, hi0 = fmt(s.lo), fmt(s.hi)
     out = [f"echo WARDROW-POINT {n}", f"let w_lo = {lo0}", f"let w_hi = {hi0}", f"let r{n}_lofail = 1"]
-    out += [f"let {r} = 1" for r in refs] + [f"let w_x = {hi0}"] + _judge(bench, s, False)
-    out += [f"let r{n}_refok = w_ok"] + [f"let {r} = w_d{k}" for k, r in enumerate(refs)]
+    if s.ref_from is None:
+        out += [f"let {r} = 1" for r in refs] + [f"let w_x = {hi0}"] + _judge(bench, s, False)
+        out += [f"let r{n}_refok = w_ok"] + [f"let {r} = w_d{k}" for k, r in enumerate(refs)]
+    else:
+        m = s.ref_from
+        out += [f"let r{n}_refok = r{m}_refok"] + [f"let {r} = r{m}_ref{k}" for k, r in enumerate(refs)]
     if s.guess is None:
         out += _try(bench, s, lo0) + ["if (w_ok > 0.5)", f"let r{n}_lofail = 0", "end"]
     else:
@@ -251,6 +256,7 @@ def _point(bench, s, n):
     out += _try(bench, s, "(w_lo + w_hi)/2")
     out += ["if (w_ok > 0.5)", "let w_hi = w_x", "else", "let w_lo = w_x", "end", "let w_n = w_n + 1", "end",
             f"let r{n}_x = w_hi", f"let r{n}_steps = w_n"] + [f"let r{n}_ref{k} = {r}" for k, r in enumerate(refs)]
+    out += [f"if (w_hi > {hi0} - {fmt(RESOLUTION / 10)})", f"let r{n}_refok = 0", "end"]   # nothing but the relaxed end passed
     return out + [f"print r{n}_x r{n}_refok r{n}_lofail r{n}_steps" + "".join(f" r{n}_ref{k}" for k in range(len(refs)))]
 
 
