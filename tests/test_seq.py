@@ -415,3 +415,26 @@ def test_planted_reset_cut_fails_logic(view, tmp_path, planted):
     n, fails = seq_bench(FLOP, net, view[0], "tt", tmp_path / "tt")
     assert planted(f"{FLOP.name} RESET_B cut from the output latch", "logic (flop sequence vs Verilog)",
                    any("Q " in f or "Q =" in f for f in fails)), fails
+
+
+def test_datasheet_page_of_a_flop(small):
+    """The datasheet code on a flop (its Liberty read for every corner a page reads; the size
+    estimated, as no LEF holds it yet): leakage per input state and stored value, the clock and
+    reset arcs, the timing checks, the delay plot, the kit's own dfrbp beside it."""
+    from wardrow.datasheet import compare, facts, pages, plot
+    lib, _ = small
+    entry = libread.read(lib)
+    data = {c: entry for c in set(facts.CORNERS) | set(facts.TIMING)}
+    site = 0.48
+    page = pages.cell_page(FLOP, data, (netlists.estimated_area(FLOP) / 5.88, 5.88), site)
+    assert "IQ takes D at the rising edge of CLK; RESET_B low clears it" in page
+    assert "| CLK | D | RESET_B | IQ | Q | Q_N |" in page
+    assert len(re.findall(r"^\| [01] \| [01] \| [01] \| [01] \| [01] \| [01] \|", page, re.M)) == 12
+    for row in ("setup, D rise / fall", "hold, D rise / fall", "recovery, RESET_B release", "removal, RESET_B release",
+                "minimum pulse width, CLK high / low", "minimum pulse width, RESET_B low", "CLK -> Q", "RESET_B -> Q_N"):
+        assert f"| {row} |" in page, row
+    assert "<polyline" in plot.delay_svg(FLOP, data)
+    match, kit = compare.read_kit([FLOP])
+    assert match[FLOP.name] == "sg13g2_dfrbp_1"
+    row = compare.rows([FLOP], data, match, kit)[0]
+    assert row[5] == "sg13g2_dfrbp_1" and "-" not in row[2:5] + row[6:9], row

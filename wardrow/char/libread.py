@@ -95,7 +95,10 @@ def _cell(c, templates, path):
 def _table(g, templates):
     """(index_1, index_2, values) of a table group; its own indices override the template's (a
     one-dimensional table, the kit's passive power of a multi-output cell: index_2 None)."""
-    i1, i2 = templates[_name(g.args[0])]
+    name = _name(g.args[0])
+    if name == "scalar":                             # Liberty's built-in template: one value
+        return np.array([]), None, np.array(g.get_array("values"))
+    i1, i2 = templates[name]
     if g["index_1"] is not None:
         i1 = g.get_array("index_1")[0]
     if g["index_2"] is not None:

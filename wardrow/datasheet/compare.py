@@ -52,6 +52,8 @@ def nearest(cell, kit):
         return f"sg13g2_{cell.base}" if f"sg13g2_{cell.base}" in kit else None
     if cell.kind != "logic":
         return None
+    if cell.ff:                    # a flop: the kit's cell of that name (kit_cells reads no ff group)
+        return f"sg13g2_{cell.base}" if f"sg13g2_{cell.base}" in kit else None
     pins = tuple(sorted(cell.pins_in))
     ours = _truth(pins, cell.function)
     same = [k for k, (p, fn) in kit.items() if fn and p == pins and _truth(pins, fn) == ours]
@@ -73,9 +75,12 @@ def _kit_liberty(path, names):
 
 
 def worst_delay(entry, load):
-    """Worst delay (ns) over every arc, state and edge at SLEW and `load`; None without arcs."""
+    """Worst delay (ns) over every arc, state and edge at SLEW and `load` (a flop's clock-to-
+    output arcs: rising_edge); None without arcs."""
     vals = [facts.at(g[t], load) for arc in entry["arcs"].values() for g in arc.values()
             for t in ("cell_rise", "cell_fall")]
+    vals += [facts.at(g["tables"][t], load) for (_, _, kind), g in entry["checks"].items() if kind == "rising_edge"
+             for t in ("cell_rise", "cell_fall")]
     return max(vals) if vals else None
 
 

@@ -99,8 +99,32 @@ def states(pins):
 
 
 def truth(cell, values):
-    """{output: 0/1} of one input state; tap and fill cells have no outputs."""
+    """{output: 0/1} of one input state (a flop's: of its inputs and stored value IQ); tap and
+    fill cells have no outputs."""
+    if cell.ff:
+        iq = values["IQ"]
+        return {o: evaluate(f, dict(IQ=iq, IQN=1 - iq)) for o, f in cell.functions.items()}
     return {o: evaluate(cell.function, values) for o in cell.outputs}
+
+
+def cell_states(cell):
+    """[(values {pin: 0/1}, Liberty `when`)] of the leakage states of a cell: its input states, or
+    a flop's input states and stored value (values under "IQ", `when` over its IQ output)."""
+    if not cell.ff:
+        return states(cell.pins_in)
+    from ..char import seq
+    pins, q = tuple(cell.pins_in), seq.roles(cell).q
+    return [(dict(zip(pins + ("IQ",), st)), "&".join(p if b else f"!{p}" for p, b in zip(pins + (q,), st)))
+            for st in seq.states(cell)]
+
+
+def delay_groups(cell, entry):
+    """{(input, output): {table: (index_1, index_2, values)}} of a cell's delay arcs: the default
+    group of each combinational arc, or a flop's clock and reset arcs."""
+    if cell.ff:
+        from ..char.seqlib import output_arcs
+        return {(rel, o): entry["checks"][(rel, o, t)]["tables"] for rel, o, t, _, _ in output_arcs(cell)}
+    return {key: groups[""] for key, groups in entry["arcs"].items()}
 
 
 def leakage(entry, when, where):
@@ -123,6 +147,13 @@ def drive_points(table):
 
 def at(table, load, slew=SLEW):
     return float(libread.interpolate(table, slew, load))
+
+
+def at1(table, slew=SLEW):
+    """A one-dimensional table (a pin's own energy, a pulse width) at `slew`, linear."""
+    import numpy as np
+    i1, _, v = table
+    return float(np.interp(slew, i1, v[0]))
 
 
 def energy(entry, key, load):

@@ -52,11 +52,12 @@ def top_line(name, data):
 
 
 def state_rows(cell, data, corners):
-    """Truth table rows with the leakage (pW) of each state per corner; the worst in bold."""
+    """Truth table rows with the leakage (pW) of each state per corner; the worst in bold (a
+    flop: every input state with every value it can hold, IQ)."""
     es = [entry(data, c, cell.name) for c in corners]
     rows = []
-    for values, when in facts.states(cell.pins_in):
-        bits = [str(values[p]) for p in cell.pins_in] + [str(v) for v in facts.truth(cell, values).values()]
+    for values, when in facts.cell_states(cell):
+        bits = [str(v) for v in values.values()] + [str(v) for v in facts.truth(cell, values).values()]
         leaks = []
         for c, e in zip(corners, es):
             v = facts.leakage(e, when, f"{c} {cell.name}")
@@ -73,18 +74,23 @@ def ns(v):
     return f"{v:.3f}"
 
 
+def _edge(g, name, load):
+    """A table of a group at SLEW and `load`, "-" when the group has none (a clear arc's rise)."""
+    return ns(facts.at(g[name], load)) if name in g else "-"
+
+
 def arc_tables(cell, data):
     """(delay rows, transition rows, small fF, large fF) at SLEW, the two loads, per TIMING corner."""
     delays, trans, loads = [], [], set()
-    for key in data[facts.TIMING[0]][cell.name]["arcs"]:
+    for key in facts.delay_groups(cell, data[facts.TIMING[0]][cell.name]):
         d, t = [f"{key[0]} -> {key[1]}"], [f"{key[0]} -> {key[1]}"]
         for c in facts.TIMING:
-            g = entry(data, c, cell.name)["arcs"][key][""]
-            _, small, large = facts.drive_points(g["cell_rise"])
+            g = facts.delay_groups(cell, entry(data, c, cell.name))[key]
+            _, small, large = facts.drive_points(next(v for k, v in g.items() if k.startswith("cell_")))
             loads.add((small, large))
             for load in (small, large):
-                d.append(pair(facts.at(g["cell_rise"], load), facts.at(g["cell_fall"], load), ns))
-                t.append(pair(facts.at(g["rise_transition"], load), facts.at(g["fall_transition"], load), ns))
+                d.append(f"{_edge(g, 'cell_rise', load)} / {_edge(g, 'cell_fall', load)}")
+                t.append(f"{_edge(g, 'rise_transition', load)} / {_edge(g, 'fall_transition', load)}")
         delays.append(d)
         trans.append(t)
     if len(loads) > 1:
@@ -101,8 +107,38 @@ def pin_rows(cell, data, small):
         es = [entry(data, c, cell.name) for c in facts.TIMING]
         row += [f"{e['caps'][p] * 1e3:.2f}" for e in es]
         for e in es:
-            en = facts.energy(e, (p, cell.outputs[0]), small / 1e3)
+            if cell.ff:                        # a flop pin's own edges (the outputs' are on Q)
+                en = {k: facts.at1(e["pin_power"][p][f"{k}_power"]) for k in ("rise", "fall")}
+            else:
+                en = facts.energy(e, (p, cell.outputs[0]), small / 1e3)
             row.append(pair(en["rise"] * 1e3, en["fall"] * 1e3, num))
+        rows.append(row)
+    return rows
+
+
+CHECKS = (("setup, D rise / fall", "setup_rising", "D"), ("hold, D rise / fall", "hold_rising", "D"),
+          ("recovery, RESET_B release", "recovery_rising", "RESET_B"),
+          ("removal, RESET_B release", "removal_rising", "RESET_B"))
+
+
+def check_rows(cell, data):
+    """[check, value per TIMING corner (ns)] of a flop at SLEW on both pins."""
+    from ..char.seq import roles
+    r, rows = roles(cell), []
+    for label, kind, pin in CHECKS:
+        row = [label]
+        for c in facts.TIMING:
+            g = entry(data, c, cell.name)["checks"][(r.clk, r.d if pin == "D" else r.rst, kind)]["tables"]
+            row.append(" / ".join(ns(facts.at(g[t], facts.SLEW)) for t in ("rise_constraint", "fall_constraint")
+                                  if t in g))
+        rows.append(row)
+    for label, pin, t in (("minimum pulse width, CLK high / low", r.clk, None), ("minimum pulse width, RESET_B low",
+                                                                                 r.rst, "fall_constraint")):
+        row = [label]
+        for c in facts.TIMING:
+            g = entry(data, c, cell.name)["checks"][(pin, pin, "min_pulse_width")]["tables"]
+            names = (t,) if t else ("rise_constraint", "fall_constraint")
+            row.append(" / ".join(ns(facts.at1(g[n])) for n in names))
         rows.append(row)
     return rows
 
@@ -116,6 +152,8 @@ def context(cell, data, size, site):
                sites=_count(round(w / site), "site"),
                function=function_text(cell), inputs=list(cell.pins_in), outputs=list(cell.outputs),
                leak_corners=[short(c) for c in leak], states=state_rows(cell, data, leak),
+               state_cols=list(cell.pins_in) + (["IQ"] if cell.ff else []) + list(cell.outputs),
+               checks=check_rows(cell, data) if cell.ff else [], ff=bool(cell.ff),
                leak_note=leak_note(cell), devices=facts.devices(cell.name), pins=[], plot=None,
                timing=[short(c) for c in facts.TIMING], slew=facts.SLEW, head=head)
     if cell.pins_in and cell.outputs:
@@ -136,7 +174,17 @@ def function_text(cell):
         return "Well tap: pSD substrate tap under VSS, n-well tap under VDD"
     if cell.kind == "fill":
         return "Filler: rails, NWell, pSD and ThickGateOx, no tap"
+    if cell.ff:
+        outs = ", ".join(f"{o} = {f}" for o, f in cell.functions.items())
+        return (f"{outs}: IQ takes {cell.ff.next_state} at the rising edge of {cell.ff.clocked_on}; "
+                f"{clear_text(cell)} clears it at once (asynchronous)")
     return f"{', '.join(cell.outputs)} = {cell.function}"
+
+
+def clear_text(cell):
+    """'RESET_B low' for clear "!RESET_B"."""
+    c = cell.ff.clear
+    return f"{c[1:]} low" if c.startswith("!") else f"{c} high"
 
 
 def leak_note(cell):

@@ -11,17 +11,19 @@ COLOURS = {"tt_3p30v_27c": "#3070ff", "ss_2p97v_125c": "#d03030"}
 
 def slowest_arc(cell, data):
     """The arc key whose worst delay at ss 125 C and the largest load is largest."""
-    arcs = data["ss_2p97v_125c"][cell.name]["arcs"]
-    return max(arcs, key=lambda k: max(facts.at(arcs[k][""][t], arcs[k][""][t][1][-1])
-                                       for t in ("cell_rise", "cell_fall")))
+    arcs = facts.delay_groups(cell, data["ss_2p97v_125c"][cell.name])
+    return max(arcs, key=lambda k: max(facts.at(arcs[k][t], arcs[k][t][1][-1])
+                                       for t in ("cell_rise", "cell_fall") if t in arcs[k]))
 
 
 def curves(cell, data, key):
     """{(corner, edge): [(load fF, delay ns)]} over the load grid at SLEW."""
     out = {}
     for c in facts.TIMING:
-        g = data[c][cell.name]["arcs"][key][""]
+        g = facts.delay_groups(cell, data[c][cell.name])[key]
         for edge in ("rise", "fall"):
+            if f"cell_{edge}" not in g:
+                continue
             t = g[f"cell_{edge}"]
             out[c, edge] = [(load * 1e3, facts.at(t, load)) for load in t[1]]
     return out

@@ -2,7 +2,7 @@
 library's worst-state leakage, a picture of an abutted row, an index of the datasheets)."""
 from ..char import liberty
 from . import facts
-from .pages import ENV, head, num, pw
+from .pages import ENV, clear_text, head, num, pw
 from .pictures import ROW, ROW_NAME
 
 
@@ -25,7 +25,8 @@ def index_rows(cells, data, sizes):
     out = []
     for c in cells:
         w, h = sizes[c.name]
-        fn = (c.function or c.kind).replace("|", "\\|")
+        fn = (f"ff: {c.ff.next_state} at {c.ff.clocked_on} rise, {clear_text(c)} clears" if c.ff else
+              c.function or c.kind).replace("|", "\\|")
         out.append([f"[{c.name}](datasheets/{c.name}.md)", f"`{fn}`", f"{w * h:.2f}",
                     pw(facts.worst_leakage(data["ss_2p97v_125c"][c.name]))])
     return out
