@@ -7,14 +7,16 @@ nldm.SLEWS_NS, loads nldm.loads_pf of the drive):
   the other output at the smallest load: reset, release, D high, clock rise (the output
   switches), clock fall, a clock rise that changes nothing, clock fall, D low, clock rise (the
   output switches back), clock fall, a clock rise that changes nothing, clock fall. Every edge of
-  the bench has the point's transition; each is followed by nldm.HOLD + nldm.HOLD_PER_PF x load /
-  drive. Delay 50 % clock to 50 % output, transition 20-80 %, as nldm.
+  the bench has the point's transition; each is followed by nldm.HOLD, an edge that switches the
+  outputs also by nldm.HOLD_PER_PF x load / drive. Delay 50 % clock to 50 % output, transition
+  20-80 %, as nldm.
 - clear (`clear`, per output): the same over (RESET_B transition, load): capture a 1, then
   RESET_B falls (the outputs switch), rises, falls again (nothing changes), rises; clock low.
 - setup and hold of D for a rising and a falling D, recovery and removal of RESET_B, each over
   (constrained pin transition, clock transition); minimum pulse widths of the clock high and low
   and RESET_B low, over the pin's own transition: bisections (seqbench.Search) on the smallest
-  load. Setup: the D-to-clock separation (50 % to 50 %) at which the clock-to-output delay of
+  load, each from the state the flop's previous cycle leaves (START, snapshots). Setup: the
+  D-to-clock separation (50 % to 50 %) at which the clock-to-output delay of
   both outputs has grown by seqbench.PUSHOUT over its value with D early, and both end at the
   new state. Hold: the clock-to-D separation after which D may change and both outputs still
   switch to the captured value within the same pushout. Recovery: as setup, RESET_B's release
@@ -41,7 +43,7 @@ from .seqbench import Bench, Search, Wave, fmt, pulse, run_search, tran, RESOLUT
 EARLY = 2e-9          # relaxed end of a separation bracket: this far beyond both ramps
 LATE = 1e-9           # failing end: this far beyond both ramps on the other side
 WIDE = 2e-9           # relaxed pulse: a full ramp plus this
-GAP = 5e-9            # quiet time after a fixed edge in a search bench (the smallest load)
+GAP = 5e-9            # quiet time after an edge that sets a state, and at the end of a search
 NEAR = 16e-12         # a search's first step around its guess (seq._guess); then fourfold steps
 SPREAD = 0.25         #   + SPREAD x the difference of the ramps when the guess is a point off the grid
 FIXED = nldm.SLEWS_NS[0]     # ns: the edges of a search bench that no table index sets
@@ -176,6 +178,12 @@ def sequence_bench(cell, netlist, corner, kind, out, run_dir, points=None, timeo
         tags.update(t)
     deck = bench.head(f"sequential {kind} {out}")
     vals, log = spice.run("\n".join(deck + bench.script(body)) + "\n", Path(run_dir), timeout=timeout, check=False)
+    return _sequence_results(cell, corner, kind, out, events, points, tags, vals, log, vdd, run_dir)
+
+
+def _sequence_results(cell, corner, kind, out, events, points, tags, vals, log, vdd, run_dir):
+    """sequence_bench's result from ngspice's answers, or WardrowError naming cell, arc, edge,
+    corner and point."""
     where = f"{cell.name} at {corner}: {'clock' if kind == 'clk_q' else 'clear'} arc "
 
     def at(tag):
@@ -197,10 +205,10 @@ def sequence_bench(cell, netlist, corner, kind, out, run_dir, points=None, timeo
         if what == "level":
             o, want = extra
             if abs(v - want * vdd) > nldm.SETTLE * vdd:
-                raise WardrowError(f"{at}: output {o} at {v:.3f} V, not settled to {want * vdd:g} V at the end "
-                                   f"of the window ({run_dir})")
+                raise WardrowError(f"{at(tag)}: output {o} at {v:.3f} V, not settled to {want * vdd:g} V at the "
+                                   f"end of the window ({run_dir})")
         elif what == "transition" and not v > 0:
-            raise WardrowError(f"{at}: transition {v:g} s ({run_dir})")
+            raise WardrowError(f"{at(tag)}: transition {v:g} s ({run_dir})")
         elif what == "energy":
             got["energy"][k] = -v * vdd * 1e12
         elif what != "level":

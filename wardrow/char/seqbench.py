@@ -14,12 +14,14 @@ search resolution; benches stay shorter than that).
 A search (`search_script`) finds, at one table point, the smallest w_x at which the cell still
 behaves (`Search`: the watched outputs make their transition with at most PUSHOUT more delay
 than at the relaxed end of the bracket, and end at their new level; or, for a quiet search, stay
-within GLITCH x VDD of their levels). It runs the relaxed end (the reference), then the failing
-end (which must fail: else the bracket is wrong and the run stops), then halves the bracket in
-an ngspice `while` loop until it is below the resolution, and reports the passing end.
+within GLITCH x VDD of their levels). It runs the relaxed end (the reference delays; once per
+clock transition of a constraint table), then brackets the answer: around a guess from the
+points already found (steps of `near`, then fourfold), or at the failing end of the bracket,
+which must fail (else the run stops: the bracket is wrong), then halves the bracket in an
+ngspice `while` loop until it is below RESOLUTION, and reports the passing end. Every transient
+starts from the bench's start state (.ic on every node: Bench.start).
 Every vector the control script keeps lives in ngspice's `const` plot (declared before the first
 transient), so that `destroy all` after each transient frees the waveforms but not the search."""
-import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
