@@ -123,32 +123,46 @@ def sequence(cell, kind):
     return [(rb, 1), (d, 1), (c, 1), (c, 0), (rb, 0), (rb, 1), (rb, 0), (rb, 1)]
 
 
-def _sequence_point(bench, events, n, slew, load):
+SHORT = {"clk_q": (0, 1, 2, 3, 6, 7, 8), "clear": (0, 1, 2, 3, 4, 5)}    # the edges a delay needs
+
+
+def _point_events(cell, kind, load):
+    """[(index in sequence(), pin, level)] of one point: the whole sequence at the loads where the
+    pins' own energy and capacitance are read (the smallest, nldm.CAP_POINT's), else only the
+    edges that switch the outputs and those that prepare them (SHORT): fewer steps, same delays."""
+    loads = nldm.loads_pf(cell)
+    ev = sequence(cell, kind)
+    keep = range(len(ev)) if load in (loads[0], loads[nldm.CAP_POINT[1]]) else SHORT[kind]
+    return [(k, *ev[k]) for k in keep]
+
+
+def _sequence_point(bench, kind, n, slew, load):
     """Control lines of one (transition, load) point; returns (lines, tags {tag: (kind, event,
-    output)}, windows [(t0, t1)])."""
+    output)}); events are numbered as in sequence()."""
+    events = _point_events(bench.cell, kind, load)
     r = roles(bench.cell)
     rp = ramp(slew)
     slow = nldm.HOLD_PER_PF * load / nldm.drive(bench.cell)     # the load's settling, after a switch only
     waves = {p: Wave(0) for p in bench.cell.pins_in}
-    iqs, starts = run_events(r, events), [nldm.T0]
-    for k in range(len(events)):
-        starts.append(starts[-1] + rp + nldm.HOLD + (slow if iqs[k] != (iqs[k - 1] if k else 0) else 0.0))
-    for (pin, level), t in zip(events, starts):
+    iqs, starts = run_events(r, [(p, v) for _, p, v in events]), [nldm.T0]
+    for i in range(len(events)):
+        starts.append(starts[-1] + rp + nldm.HOLD + (slow if iqs[i] != (iqs[i - 1] if i else 0) else 0.0))
+    for (_, pin, level), t in zip(events, starts):
         waves[pin].ramp(t, t + rp, level * bench.vdd)
     lines = [f"echo WARDROW-POINT {n}"] + bench.alter(waves)
     lines += [f"alter C_{o} = {fmt(load if o == bench.loaded else bench.loads[o])}p" for o in bench.cell.outputs]
     lines.append(tran(starts[-1], rp))
     h, lo, hi = (x * bench.vdd for x in (nldm.MID, nldm.LO, nldm.HI))
     was, tags = 0, {}
-    for k, ((pin, level), t0, t1) in enumerate(zip(events, starts, starts[1:])):
+    for i, ((k, pin, level), t0, t1) in enumerate(zip(events, starts, starts[1:])):
         tg = f"m{n}e{k}"
         lines += [f"meas tran q{tg} integ i(VDD) from={fmt(t0)} to={fmt(t1)}",
                   f"meas tran c{tg} integ i(V_{pin}) from={fmt(t0)} to={fmt(t1)}"]
         tags[f"q{tg}"], tags[f"c{tg}"] = ("energy", k, None), ("charge", k, None)
-        for o, want in levels(r, iqs[k]).items():
+        for o, want in levels(r, iqs[i]).items():
             lines.append(f"meas tran v{tg}{o.lower()} find v(n_{o.lower()}) at={fmt(t1 - 1e-12)}")
             tags[f"v{tg}{o.lower()}"] = ("level", k, (o, want))
-            if iqs[k] != was and o == bench.loaded:
+            if iqs[i] != was and o == bench.loaded:
                 e = "rise" if want else "fall"
                 a, b = (lo, hi) if want else (hi, lo)
                 lines += [f"meas tran d{tg} trig at={fmt(t0 + rp / 2)} targ v(n_{o.lower()}) val={fmt(h)} "
@@ -156,9 +170,9 @@ def _sequence_point(bench, events, n, slew, load):
                           f"meas tran t{tg} trig v(n_{o.lower()}) val={fmt(a)} {e}=1 td={fmt(t0)} "
                           f"targ v(n_{o.lower()}) val={fmt(b)} {e}=1 td={fmt(t0)}"]
                 tags[f"d{tg}"], tags[f"t{tg}"] = ("delay", k, e), ("transition", k, e)
-        was = iqs[k]
+        was = iqs[i]
     lines += [f"print {' '.join(t for t in tags if t[1:].startswith(f'm{n}e'))}", "destroy all"]
-    return lines, tags, list(zip(starts, starts[1:]))
+    return lines, tags
 
 
 def sequence_bench(cell, netlist, corner, kind, out, run_dir, points=None, timeout=3600):
@@ -173,7 +187,7 @@ def sequence_bench(cell, netlist, corner, kind, out, run_dir, points=None, timeo
     events = sequence(cell, kind)
     body, tags = [], {}
     for n, (slew, load) in enumerate(points):
-        lines, t, _ = _sequence_point(bench, events, n, slew, load)
+        lines, t = _sequence_point(bench, kind, n, slew, load)
         body += lines
         tags.update(t)
     deck = bench.head(f"sequential {kind} {out}")
