@@ -174,6 +174,17 @@ def test_opensta_times_register_path(small, tmp_path):
     assert lo - 0.2 < got < hi + 0.2, (got, lo, hi)      # read from our table (extrapolated a little)
 
 
+def test_subset_library_beside_the_library(small, tmp_path):
+    """A subset's library is named apart (wr33_<corner>_subset), so OpenSTA reads it beside the
+    committed library without a warning: the flops before they are in CELLS."""
+    lib, _ = small
+    assert liberty.library_name(CORNER, list(CELLS)) == f"wr33_{CORNER}"
+    assert liberty.library_name(CORNER, [FLOP]) == f"wr33_{CORNER}_subset"
+    committed = liberty.ROOT / "lib" / f"wr33_{CORNER}.lib"
+    rc, log = _sta(tmp_path, committed, f"read_liberty {lib}\nreport_lib_cell {FLOP.name}\n")
+    assert rc == 0 and not [l for l in log.splitlines() if STA_BAD.search(l)] and f"Cell {FLOP.name}" in log, log
+
+
 def test_flop_liberty_integrity(small, view):
     """No problem, against a Verilog view that holds the flops (lib/wr33.v does not yet)."""
     lib, nets = small

@@ -152,6 +152,15 @@ def seq_header(cells, schematic):
     return facts, ", ".join(schematic), area_note() if schematic else ""
 
 
+def library_name(corner, cells):
+    """wr33_<corner> for the library (every cell of CELLS), wr33_<corner>_subset for a subset:
+    a subset read beside the library (the flops before they are in CELLS) must not share its
+    name (OpenSTA: "library ... already exists")."""
+    from ..cells import CELLS
+    whole = {c.name for c in CELLS} <= {c.name for c in cells}
+    return f"{LIB_PREFIX}{corner}" + ("" if whole else "_subset")
+
+
 def render(corner, cells, areas, results, schematic=()):
     """The Liberty text of `cells` at `corner`; `schematic`: names simulated on the hand CDL."""
     section, vdd, temp = CORNERS[corner]
@@ -163,7 +172,7 @@ def render(corner, cells, areas, results, schematic=()):
     ctxs = [context(c, areas[c.name], results[c.name]) for c in sorted(cells, key=lambda c: c.name)]
     facts, names, note = seq_header(cells, sorted(schematic))
     return ENV.get_template("liberty.lib.j2").render(
-        lib=f"{LIB_PREFIX}{corner}", corner=corner, section=section, vdd=f"{vdd:.2f}", temp=num(temp),
+        lib=library_name(corner, cells), corner=corner, section=section, vdd=f"{vdd:.2f}", temp=num(temp),
         slews=", ".join(num(s) for s in nldm.SLEWS_NS), loads1=", ".join(num(l) for l in nldm.LOADS_PF_X1),
         cap_slew=num(nldm.SLEWS_NS[nldm.CAP_POINT[0]]), cap_load=num(nldm.LOADS_PF_X1[nldm.CAP_POINT[1]]),
         default_cap=num(sum(caps) / len(caps)) if caps else "0.0", max_slew=num(max(nldm.SLEWS_NS)),
