@@ -428,11 +428,13 @@ def test_planted_reset_cut_fails_logic(view, tmp_path, planted):
                    any("Q " in f or "Q =" in f for f in fails)), fails
 
 
-def test_datasheet_page_of_a_flop(small):
+def test_datasheet_page_of_a_flop(small, monkeypatch):
     """The datasheet code on a flop (its Liberty read for every corner a page reads; the size
     estimated, as no LEF holds it yet): leakage per input state and stored value, the clock and
     reset arcs, the timing checks, the delay plot, the kit's own dfrbp beside it."""
     from wardrow.datasheet import compare, facts, pages, plot
+    monkeypatch.setattr(facts, "SMALL", 0)            # the 2 x 2 grid's loads
+    monkeypatch.setattr(facts, "LARGE", 1)
     lib, _ = small
     entry = libread.read(lib)
     data = {c: entry for c in set(facts.CORNERS) | set(facts.TIMING)}

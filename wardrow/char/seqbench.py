@@ -258,7 +258,8 @@ def _point(bench, s, n):
     out += _try(bench, s, "(w_lo + w_hi)/2")
     out += ["if (w_ok > 0.5)", "let w_hi = w_x", "else", "let w_lo = w_x", "end", "let w_n = w_n + 1", "end",
             f"let r{n}_x = w_hi", f"let r{n}_steps = w_n"] + [f"let r{n}_ref{k} = {r}" for k, r in enumerate(refs)]
-    out += [f"if (w_hi > {hi0} - {fmt(RESOLUTION / 10)})", f"let r{n}_refok = 0", "end"]   # nothing but the relaxed end passed
+    out += [f"if (w_hi > {hi0} - {fmt(RESOLUTION / 10)}) & (r{n}_lofail > 0.5)", f"let r{n}_refok = 0",
+            "end"]                                # nothing but the relaxed end passed
     return out + [f"print r{n}_x r{n}_refok r{n}_lofail r{n}_steps" + "".join(f" r{n}_ref{k}" for k in range(len(refs)))]
 
 
