@@ -251,6 +251,7 @@ def characterize(corners, names=None, out="lib", build=None, jobs=2, progress=pr
         if corner not in CORNERS:
             raise WardrowError(f"unknown corner {corner!r}; known: {' '.join(CORNERS)}")
     t0 = time.time()
+    provenance.characterizer()             # the digest of the code that runs (see there)
     build = Path(build) if build else BUILD / "char"
     cells = select(names)
     nets, areas = prepare(cells, build, jobs)

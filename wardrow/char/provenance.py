@@ -47,7 +47,11 @@ def _code(path):
     return ast.dump(tree).encode()
 
 
+@functools.lru_cache(maxsize=None)
 def characterizer():
+    """Digest of the characterizer's code, taken once per process: liberty.characterize takes it
+    when a run starts, so a file written hours later names the code that ran, not the code on
+    disk by then."""
     return _short(b"\0".join(_code(p) for p in SOURCES))
 
 

@@ -155,6 +155,10 @@ states the method; in short:
   step of the clock edge is no hold or removal violation: zero-delay netlists work).
 - `make logic` (once the flop is in `CELLS`): a reset, its release and a clocked sequence (both
   D values, both Q edges, a reset of a 1) at tt and ss against the model in Icarus.
+- A Liberty of a subset of the cells (`make char ... CELLS="..."`) is library
+  `wr33_<corner>_subset`, so that it can be read beside the whole library (OpenSTA refuses two
+  libraries of one name with a warning). `python -m wardrow.char.seqsummary LIB...` prints a
+  flop's key figures from any Liberty.
 
 ## Layout of the repository
 
