@@ -499,8 +499,7 @@ def _library():
 
 def _sequential():
     """The flip-flops at drives 1 and 2 (the output inverters x k, every other stage x k/2),
-    composed like the multi-stage logic (staged). Not in CELLS yet: the Liberty, Verilog,
-    datasheets and block flow do not know sequential cells (by_name finds them)."""
+    composed like the multi-stage logic (staged)."""
     cells = []
     for name, (stages, ff, outs) in SEQUENTIAL.items():
         for k in OTHER_DRIVES:
@@ -525,15 +524,15 @@ def _staged(table):
     return cells
 
 
-CELLS = _library()
-FLOPS = _sequential()
-SCHMITTS = _staged(SCHMITT)     # held out of CELLS like FLOPS; by_name finds them
+CELLS = _library() + _staged(SCHMITT) + _sequential()
+FLOPS = [c for c in CELLS if c.ff]
+SCHMITTS = [c for c in CELLS if c.base.startswith(tuple(SCHMITT))]
 
 
 def by_name(name, cells=None):
     """Look a cell up by full or base name (the library, the flip-flops and the Schmitt
     buffers); an unknown name is an error listing the known ones."""
-    cells = CELLS + FLOPS + SCHMITTS if cells is None else cells
+    cells = CELLS if cells is None else cells
     for c in cells:
         if name in (c.name, c.base):
             return c

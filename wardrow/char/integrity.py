@@ -84,6 +84,11 @@ def pin_problems(cell, corner, entry):
 
 
 def area_problems(cell, corner, entry, sizes):
+    from .netlists import estimated_area, has_layout
+    if not has_layout(cell):                           # no layout yet: the characterizer's estimate
+        want = estimated_area(cell)
+        return [] if abs(entry["area"] - want) <= REL * want else \
+            [f"{cell.name} {corner}: area {entry['area']:g} um2, the estimate without layout is {want:.6g} um2"]
     lef = sizes.get(cell.name)
     if lef is None:
         return [f"{cell.name} {corner}: no MACRO in {LEF.name}"]
@@ -97,11 +102,16 @@ def arc_problems(cell, corner, entry):
     at, bad = f"{cell.name} {corner}", []
     todo = nldm.arcs_of(cell)
     want = {(p, o) for p, o, _, _ in todo}
-    if set(entry["arcs"]) != want:
-        return [f"{at}: arcs {sorted(entry['arcs'])}, the description implies {sorted(want)}"]
+    if set(entry["arcs"]) != want or entry["checks"] or entry["ff"]:
+        return [f"{at}: arcs {sorted(entry['arcs'])} and sequential groups {sorted(entry['checks'])}"
+                f"{' and an ff group' if entry['ff'] else ''}, the description implies {sorted(want)} only"]
     for (pin, out), g in state_groups(cell).items():
         groups, whens = entry["arcs"][(pin, out)], [w for _, w in g]
         here = f"{at}: {pin}->{out}"
+        short = sorted({n for tabs in groups.values() for n in libread.TABLES if n not in tabs})
+        if short:
+            bad.append(f"{here}: a timing group without {', '.join(short)}")
+            continue
         expect = sorted(set(whens) | ({""} if len(g) > 1 else set()))
         if sorted(groups) != expect:
             bad.append(f"{here}: timing groups when {sorted(groups)}, sensitizing states {expect}")
@@ -147,7 +157,8 @@ def worst_problems(at, groups):
 
 
 def monotonic_problems(cell, corner, entry):
-    """Delay and transition grow with load along every row; transitions are positive."""
+    """Delay and transition grow with load along every row; transitions are positive (of the
+    tables there are: a missing one is arc_problems')."""
     bad = []
     for (pin, out), groups in sorted(entry["arcs"].items()):
         for w, tabs in sorted(groups.items()):
@@ -180,6 +191,10 @@ def leakage_problems(cell, corner, entry):
 
 
 def cell_problems(cell, corner, entry, sizes, verilog):
+    if cell.ff:
+        from . import seqcheck
+        return (seqcheck.problems(cell, corner, entry, verilog) + pin_problems(cell, corner, entry)
+                + area_problems(cell, corner, entry, sizes))
     return (function_problems(cell, corner, entry, verilog) + pin_problems(cell, corner, entry)
             + area_problems(cell, corner, entry, sizes) + arc_problems(cell, corner, entry)
             + monotonic_problems(cell, corner, entry) + leakage_problems(cell, corner, entry))
@@ -187,6 +202,7 @@ def cell_problems(cell, corner, entry, sizes, verilog):
 
 def check(path, cells=None, netlists=None, lef_text=None, verilog_text=None):
     """Every problem of one Liberty file; netlists {cell: extracted text} or None."""
+    from ..cells import CELLS
     from ..library import select
     from .recheck import corner_of
     path = Path(path)
@@ -195,7 +211,7 @@ def check(path, cells=None, netlists=None, lef_text=None, verilog_text=None):
     data = libread.read(path)
     sizes = lef_sizes(LEF.read_text() if lef_text is None else lef_text)
     verilog = verilog_functions(VERILOG.read_text() if verilog_text is None else verilog_text)
-    known = {c.name for c in select()}
+    known = {c.name for c in CELLS}
     bad = [f"{path.name}: {c} is not a cell of the description" for c in sorted(set(data) - known)]
     for c in cells:
         if c.name not in data:
@@ -205,11 +221,11 @@ def check(path, cells=None, netlists=None, lef_text=None, verilog_text=None):
     return bad + provenance.problems(path.name, path.read_text(), netlists)
 
 
-def read_netlists(folder):
+def read_netlists(folder, names=None):
     from ..library import select
     folder = Path(folder)
     out = {}
-    for c in select():
+    for c in select(names):
         f = folder / c.name / f"{c.name}.spice"
         if not f.is_file():
             raise WardrowError(f"no extracted netlist {f}")
@@ -222,11 +238,12 @@ def main(argv=None):
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("libs", nargs="+")
     ap.add_argument("--netlists", help="folder of extracted netlists (<cell>/<cell>.spice) to compare")
+    ap.add_argument("--cells", nargs="*", help="the cells the files must hold (default: every cell of CELLS)")
     a = ap.parse_args(argv)
 
     def body():
-        nets = read_netlists(a.netlists) if a.netlists else None
-        bad = [b for lib in a.libs for b in check(lib, netlists=nets)]
+        nets = read_netlists(a.netlists, a.cells) if a.netlists else None
+        bad = [b for lib in a.libs for b in check(lib, cells=a.cells or None, netlists=nets)]
         for b in bad:
             print(b)
         print(f"integrity of {len(a.libs)} Liberty files: {len(bad)} problems")

@@ -98,7 +98,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     out = Path(argv[0]) if argv else OUT
     def body():
-        tpl, gen = generate_all(select(argv[1:], sequential=True))
+        tpl, gen = generate_all(select(argv[1:]))
         write_text_atomic(out, render(tpl, gen))
         return f"wrote {out} ({len(gen)} macros)"
     return guarded(body)
