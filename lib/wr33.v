@@ -3,6 +3,13 @@
 // Functional models from the cell functions; no power pins.
 // specify: 50 %-to-50 % delays (rise, fall of the output) in ns at tt 3.30 V 27 C, load 10 fF, input slew 100 ps (0-100 % ramp time),
 // from ngspice simulation of each cell's hand CDL schematic until the typical Liberty exists.
+// Flip-flops: state IQ, Q = IQ, Q_N = ~IQ; timing checks ($setup, $hold, $recovery, $removal,
+// $width) at the same conditions with wardrow.char.seq's criteria (the Liberty header), negative
+// limits written as 0; a violation toggles the notifier and makes the state (Q and Q_N) unknown
+// until the next clean capture or reset. Icarus Verilog ignores specify timing checks: under
+// Icarus the model makes the same checks itself on $realtime, where an event in the very time
+// step of the clock edge is no hold or removal violation (a zero-delay gate-level simulation
+// changes D in the step of the edge that launched it).
 `timescale 1ns/1ps
 
 module wr33_tap;
@@ -624,6 +631,142 @@ module wr33_and3_4 (A, B, C, Y);
     (A => Y) = (0.296, 0.182);
     (B => Y) = (0.321, 0.198);
     (C => Y) = (0.334, 0.209);
+  endspecify
+endmodule
+
+module wr33_schmitt_1 (A, X);
+  input A;
+  output X;
+  assign X = A;
+  specify
+    (A => X) = (0.357, 0.347);
+  endspecify
+endmodule
+
+module wr33_schmitt_2 (A, X);
+  input A;
+  output X;
+  assign X = A;
+  specify
+    (A => X) = (0.406, 0.403);
+  endspecify
+endmodule
+
+module wr33_dfrbp_1 (CLK, D, RESET_B, Q, Q_N);
+  input CLK;
+  input D;
+  input RESET_B;
+  output Q;
+  output Q_N;
+  reg IQ;
+  reg notifier;
+  initial notifier = 1'b0;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) IQ <= 1'b0;
+    else IQ <= D;
+  always @(notifier) #0 IQ <= 1'bx;
+  assign Q = IQ;
+  assign Q_N = ~IQ;
+`ifdef __ICARUS__
+  real t_d, t_clk_rise, t_clk_fall, t_rst_rise, t_rst_fall;
+  reg bad;
+  initial begin
+    t_d = -1.0e9; t_clk_rise = -1.0e9; t_clk_fall = -1.0e9; t_rst_rise = -1.0e9; t_rst_fall = -1.0e9;
+  end
+  always @(D) begin
+    bad = RESET_B === 1'b1 && $realtime > t_clk_rise && $realtime - t_clk_rise < 0.023;
+    t_d = $realtime;
+    if (bad) notifier = ~notifier;
+  end
+  always @(posedge CLK) begin
+    bad = (RESET_B === 1'b1 && $realtime - t_d < 0.322) || $realtime - t_rst_rise < 0.352
+          || $realtime - t_clk_fall < 0.234;
+    t_clk_rise = $realtime;
+    if (bad) notifier = ~notifier;
+  end
+  always @(negedge CLK) begin
+    bad = $realtime - t_clk_rise < 0.508;
+    t_clk_fall = $realtime;
+    if (bad) notifier = ~notifier;
+  end
+  always @(posedge RESET_B) begin
+    bad = ($realtime > t_clk_rise && $realtime - t_clk_rise < 0.000) || $realtime - t_rst_fall < 0.218;
+    t_rst_rise = $realtime;
+    if (bad) notifier = ~notifier;
+  end
+  always @(negedge RESET_B) t_rst_fall = $realtime;
+`endif
+  specify
+    (posedge CLK => (Q +: D)) = (0.901, 0.515);
+    (posedge CLK => (Q_N : D)) = (0.717, 0.608);
+    (negedge RESET_B => (Q +: RESET_B)) = (0.260, 0.260);
+    (negedge RESET_B => (Q_N : RESET_B)) = (0.459, 0.459);
+    $setup(D, posedge CLK &&& RESET_B, 0.322, notifier);
+    $hold(posedge CLK, D &&& RESET_B, 0.023, notifier);
+    $recovery(posedge RESET_B, posedge CLK, 0.352, notifier);
+    $removal(posedge RESET_B, posedge CLK, 0.000, notifier);
+    $width(posedge CLK, 0.508, 0, notifier);
+    $width(negedge CLK, 0.234, 0, notifier);
+    $width(negedge RESET_B, 0.218, 0, notifier);
+  endspecify
+endmodule
+
+module wr33_dfrbp_2 (CLK, D, RESET_B, Q, Q_N);
+  input CLK;
+  input D;
+  input RESET_B;
+  output Q;
+  output Q_N;
+  reg IQ;
+  reg notifier;
+  initial notifier = 1'b0;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) IQ <= 1'b0;
+    else IQ <= D;
+  always @(notifier) #0 IQ <= 1'bx;
+  assign Q = IQ;
+  assign Q_N = ~IQ;
+`ifdef __ICARUS__
+  real t_d, t_clk_rise, t_clk_fall, t_rst_rise, t_rst_fall;
+  reg bad;
+  initial begin
+    t_d = -1.0e9; t_clk_rise = -1.0e9; t_clk_fall = -1.0e9; t_rst_rise = -1.0e9; t_rst_fall = -1.0e9;
+  end
+  always @(D) begin
+    bad = RESET_B === 1'b1 && $realtime > t_clk_rise && $realtime - t_clk_rise < 0.023;
+    t_d = $realtime;
+    if (bad) notifier = ~notifier;
+  end
+  always @(posedge CLK) begin
+    bad = (RESET_B === 1'b1 && $realtime - t_d < 0.314) || $realtime - t_rst_rise < 0.345
+          || $realtime - t_clk_fall < 0.231;
+    t_clk_rise = $realtime;
+    if (bad) notifier = ~notifier;
+  end
+  always @(negedge CLK) begin
+    bad = $realtime - t_clk_rise < 0.586;
+    t_clk_fall = $realtime;
+    if (bad) notifier = ~notifier;
+  end
+  always @(posedge RESET_B) begin
+    bad = ($realtime > t_clk_rise && $realtime - t_clk_rise < 0.000) || $realtime - t_rst_fall < 0.284;
+    t_rst_rise = $realtime;
+    if (bad) notifier = ~notifier;
+  end
+  always @(negedge RESET_B) t_rst_fall = $realtime;
+`endif
+  specify
+    (posedge CLK => (Q +: D)) = (1.001, 0.533);
+    (posedge CLK => (Q_N : D)) = (0.796, 0.631);
+    (negedge RESET_B => (Q +: RESET_B)) = (0.268, 0.268);
+    (negedge RESET_B => (Q_N : RESET_B)) = (0.531, 0.531);
+    $setup(D, posedge CLK &&& RESET_B, 0.314, notifier);
+    $hold(posedge CLK, D &&& RESET_B, 0.023, notifier);
+    $recovery(posedge RESET_B, posedge CLK, 0.345, notifier);
+    $removal(posedge RESET_B, posedge CLK, 0.000, notifier);
+    $width(posedge CLK, 0.586, 0, notifier);
+    $width(negedge CLK, 0.231, 0, notifier);
+    $width(negedge RESET_B, 0.284, 0, notifier);
   endspecify
 endmodule
 

@@ -30,25 +30,10 @@ def library(rules):
 
 
 @pytest.fixture(scope="session")
-def flops(rules):
-    """(template, {name: (description, layout, gdstk cell)}) of the flip-flops (FLOPS: found by
-    name, not in CELLS yet)."""
-    from wardrow.cells import FLOPS
-    return generate_all(FLOPS, rules)
-
-
-@pytest.fixture(scope="session")
-def drc_all(library, flops, rules, workdir):
-    """One kit DRC run of every cell and flop alone and of the abutment array of all of them
-    (every cell beside every other, flops included): (violations, cells placed alone)."""
-    from wardrow.verify import suite
+def flops(library):
+    """(template, {name: (description, layout, gdstk cell)}) of the flip-flops of the library."""
     tpl, gen = library
-    both = {**gen, **flops[1]}
-    gds = workdir / "checks.gds"
-    where = suite.check_gds(gds, tpl, both, rules)
-    v, dt = suite.run_drc(gds, where, workdir / "drc")
-    print(f"kit DRC of {len(where)} cells + abutment array: {dt:.1f} s")
-    return v, where
+    return tpl, {n: v for n, v in gen.items() if v[0].ff}
 
 
 @pytest.fixture(scope="session")

@@ -1,9 +1,10 @@
 """The resettable flip-flops (FLOPS: wr33_dfrbp_1, wr33_dfrbp_2): composed from their stages,
 routed with the in-cell second layer (Metal2 on the Metal2 tracks) because Metal1 alone does
-not route them, and checked like every other cell: kit DRC alone and beside every cell, kit LVS
-against the hand CDL, taps, XOR against the kit, Magic extraction simulated through a reset and
-clocked sequence at tt and ss, LEF read by OpenROAD, pin access; and the planted faults that
-the new checks must catch."""
+not route them. The library-wide checks hold them like every other cell (kit DRC alone and in
+the abutment array, kit LVS, taps, XOR: test_kit, test_xor; the extracted flop through a reset
+and clocked sequence against the Verilog model: test_logic); here: what is particular to them
+(the second layer, its LEF OBS, pin access, extraction) and the planted faults that the new
+checks must catch."""
 import re
 import subprocess
 from collections import Counter
@@ -12,16 +13,16 @@ import gdstk
 import pytest
 
 from wardrow.cells import BASE, CELLS, FLOPS, INV, SEQUENTIAL, _bind, _devices, _stage, by_name
-from wardrow.char.logic import flop_bench
+from conftest import ROOT
+from wardrow.char.logic import seq_bench
 from wardrow.env import kit_path, tool
 from wardrow.gds import write_library
 from wardrow.library import cdl_path, select
 from wardrow.route import Grid, NoRoute, Router
-from wardrow.verify import access, drc, suite
+from wardrow.verify import access, drc
 from wardrow.verify.extract import extract_many, read_subckt
 from wardrow.verify.lvs import run_lvs
 from wardrow.verify.same import differences
-from wardrow.verify.xor import xor_against_kit
 from wardrow.views.lef import check_pins, render
 
 NAMES = [c.name for c in FLOPS]
@@ -31,31 +32,13 @@ def _shapes(cell, rules, layer):
     return [p for p in cell.polygons if (p.layer, p.datatype) == rules.layer(layer)]
 
 
-@pytest.fixture(scope="module")
-def flop_gds(flops, rules, workdir):
-    _, gen = flops
-    return write_library(workdir / "flops.gds", [g for _, _, g in gen.values()], rules)
-
-
 # ---- description and selection -------------------------------------------------------------
 
-def test_flops_found_by_name_not_in_cells():
+def test_flops_in_the_library_and_found_by_name():
     assert {"wr33_dfrbp_1", "wr33_dfrbp_2"} == set(NAMES)
-    assert not set(NAMES) & {c.name for c in CELLS}
-    assert [c.name for c in select(["dfrbp_2", "wr33_dfrbp_1"], sequential=True)] == ["wr33_dfrbp_2", "wr33_dfrbp_1"]
-    both = select(["all", "wr33_dfrbp_1", "inv_1"], sequential=True)
-    assert [c.name for c in both] == [c.name for c in CELLS] + ["wr33_dfrbp_1"]
-
-
-def test_flop_refused_where_sequential_cells_are_not_known(capsys):
-    """The Liberty characterizer (and the datasheets, Verilog) do not handle flip-flops yet: a
-    flop named there is one error line, not a wrong view."""
-    from wardrow import WardrowError
-    from wardrow.char.liberty import main as liberty_main
-    with pytest.raises(WardrowError, match="wr33_dfrbp_1 is a flip-flop"):
-        select(["inv_1", "wr33_dfrbp_1"])
-    rc = liberty_main(["tt_3p30v_27c", "--cells", "wr33_dfrbp_1", "--out", "/nonexistent/never-written"])
-    assert rc == 2 and "wr33_dfrbp_1 is a flip-flop" in capsys.readouterr().err
+    assert set(NAMES) <= {c.name for c in CELLS}
+    assert [c.name for c in select(["dfrbp_2", "wr33_dfrbp_1"])] == ["wr33_dfrbp_2", "wr33_dfrbp_1"]
+    assert [c.name for c in select(["all", "wr33_dfrbp_1", "inv_1"])] == [c.name for c in CELLS]
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -155,37 +138,11 @@ def test_planted_metal2_over_pin_landing_caught(flops, rules, planted):
                    any("pin D" in p and "M2.b" in p for p in found)), found
 
 
-# ---- the kit's checks ----------------------------------------------------------------------
-
-def test_flops_drc_alone_and_abutted(drc_all):
-    """The shared kit DRC run (conftest.drc_all): each flop alone and in the abutment array
-    beside every cell of the library, as drawn and mirrored, in normal and flipped rows."""
-    v, where = drc_all
-    assert set(NAMES) <= set(where)
-    assert not v, f"{len(v)} DRC violations, first: {v[:10]}"
-
-
-def test_flops_lvs(flop_gds, workdir):
-    res, dt = suite.run_lvs(flop_gds, NAMES, cdl_path, workdir / "lvs_flops", jobs=2, progress=print)
-    print(f"kit LVS of the flops: {dt:.1f} s")
-    bad = {c: str(log) for c, (ok, _, log) in res.items() if not ok}
-    assert not bad, f"LVS mismatch: {bad}"
-
-
-def test_flops_taps(flops, rules):
-    _, gen = flops
-    assert suite.run_taps(gen, rules) == []
-
-
-def test_flops_not_kit_cells(flop_gds, rules, workdir):
-    res = xor_against_kit(flop_gds, workdir / "xor_flops", rules)
-    assert set(res["equal"]) >= set(NAMES)
-    assert not any(res["equal"].values()), res["matches"]
-
+# ---- extraction ----------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def flop_nets(flop_gds, workdir):
-    return extract_many(flop_gds, NAMES, workdir / "extract_flops", jobs=2, progress=None)
+def flop_nets(extracted):
+    return {n: extracted[n] for n in NAMES}
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -197,15 +154,6 @@ def test_flop_extracted_devices_and_parasitics(flop_nets, name):
     assert devices(text, "X") == devices(ref_text, "M")
     assert [l for l in elements(text, "R") if num(l.split()[3]) > 0], "no parasitic resistor"
     assert [l for l in elements(text, "C") if num(l.split()[3]) > 0], "no parasitic capacitor"
-
-
-@pytest.mark.parametrize("corner", ["tt", "ss"])
-@pytest.mark.parametrize("name", NAMES)
-def test_extracted_flop_captures(flop_nets, workdir, name, corner):
-    """Reset, then clocked data of both values (both edges of Q and Q_N), data moving while the
-    clock is high and low, the reset asserted with the clock low and high."""
-    n, fails = flop_bench(by_name(name), flop_nets[name], corner, workdir / "flopsim" / f"{name}_{corner}")
-    assert n and not fails, fails
 
 
 def test_flop_lef_read_by_openroad(flops, rules, tmp_path):
@@ -265,9 +213,9 @@ def test_planted_missing_via_fails_lvs(flops, rules, tmp_path, planted):
     assert planted(f"{name}: one Via1 removed", "kit LVS", not ok), log
 
 
-def test_planted_swapped_pins_fail_flop_bench(flops, rules, tmp_path, planted):
+def test_planted_swapped_pins_fail_logic_check(flops, rules, tmp_path, planted):
     """CLK and D labels swapped in the layout: the extracted cell is clocked by D, and the
-    sequential bench must see wrong outputs."""
+    sequential bench of the logic check (against the Verilog model) must see wrong outputs."""
     _, gen = flops
     name = NAMES[0]
     cell = gen[name][2].copy(name)
@@ -276,8 +224,9 @@ def test_planted_swapped_pins_fail_flop_bench(flops, rules, tmp_path, planted):
     lab["CLK"].text, lab["D"].text = "D", "CLK"
     gds = write_library(tmp_path / "swap.gds", [cell], rules)
     net = extract_many(gds, [name], tmp_path / "extract", jobs=1, progress=None)[name]
-    n, fails = flop_bench(by_name(name), net, "tt", tmp_path / "sim")
-    assert planted(f"{name}: CLK and D labels swapped", "flop bench (extracted, tt)", fails), "swap not caught"
+    n, fails = seq_bench(by_name(name), net, ROOT / "lib" / "wr33.v", "tt", tmp_path / "sim")
+    assert planted(f"{name}: CLK and D labels swapped", "logic check, sequential bench (extracted, tt)",
+                   fails), "swap not caught"
 
 
 # ---- shape identity ------------------------------------------------------------------------

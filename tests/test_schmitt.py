@@ -1,8 +1,9 @@
-"""The Schmitt-trigger buffers (issue 12): held out of CELLS (cells.SCHMITTS) until the views are
-regenerated with them, so every check runs here on them by name: sticks and the sizing rule, kit
-DRC alone and beside every library cell, kit LVS against the hand CDL, tap check, XOR against
-the kit, Magic extraction, LEF, characterization, the logic check, and the thresholds of the
-extracted cells against their limits (docs/reports/schmitt.md), with planted faults."""
+"""The Schmitt-trigger buffers (issue 12, cells.SCHMITTS). The library-wide checks hold them like
+every other cell (kit DRC alone and in the abutment array, kit LVS, taps, XOR, the logic check,
+the Liberty and its integrity); here: what is particular to them (sticks and the sizing rule of
+the feedback devices, extraction, LEF, the feedback width as a real parameter of the layout) and
+the thresholds of the extracted cells against their limits (docs/reports/schmitt.md), with
+planted faults."""
 import os
 import re
 import subprocess
@@ -13,18 +14,17 @@ import gdstk
 import pytest
 
 from wardrow.cells import CELLS, SCHMITTS, _devices, by_name, feedback_apart
-from wardrow.char import integrity, libread, liberty, logic, schmitt
+from wardrow.char import liberty, schmitt
 from wardrow.env import kit_path, tool
 from wardrow.gds import write_library
 from wardrow.library import cdl_path, generate_all, select
 from wardrow.rules import Rules
 from wardrow.sizing import device_widths, feedback, stack_depths
 from wardrow.template import Template
-from wardrow.verify import drc, suite
-from wardrow.verify.extract import extract_many, read_subckt
+from wardrow.verify import drc
+from wardrow.verify.extract import read_subckt
 from wardrow.verify.lvs import run_lvs
-from wardrow.verify.xor import xor_against_kit
-from wardrow.views import lef, verilog
+from wardrow.views import lef
 
 ROOT = Path(__file__).resolve().parent.parent
 NAMES = [c.name for c in SCHMITTS]
@@ -32,26 +32,21 @@ JOBS = int(os.environ.get("JOBS", "2"))
 
 
 @pytest.fixture(scope="module")
-def schmitts(rules):
-    return generate_all(SCHMITTS, rules)
+def schmitts(library):
+    tpl, gen = library
+    return tpl, {n: gen[n] for n in NAMES}
 
 
 @pytest.fixture(scope="module")
-def schmitt_gds(schmitts, rules, workdir):
-    _, gen = schmitts
-    return write_library(workdir / "schmitt.gds", [g for _, _, g in gen.values()], rules)
-
-
-@pytest.fixture(scope="module")
-def schmitt_nets(schmitt_gds, workdir):
-    return extract_many(schmitt_gds, NAMES, workdir / "schmitt_extract", jobs=JOBS, progress=None)
+def schmitt_nets(extracted):
+    return {n: extracted[n] for n in NAMES}
 
 
 # ---- description, sticks, sizing -----------------------------------------------------------
 
-def test_held_out_of_cells_but_found_by_name():
+def test_in_the_library_and_found_by_name():
     assert NAMES == ["wr33_schmitt_1", "wr33_schmitt_2"]
-    assert not set(NAMES) & {c.name for c in CELLS}
+    assert set(NAMES) <= {c.name for c in CELLS}
     assert [c.name for c in select(NAMES)] == NAMES and by_name("schmitt_1").function == "A"
 
 
@@ -68,8 +63,8 @@ def test_every_stick_keeps_the_devices_and_sets_the_feedback_apart(name):
 
 def test_never_picked_by_synthesis_or_resizer():
     from wardrow.flow import run
-    assert set(NAMES) <= set(run.dont_use(CELLS + SCHMITTS).split())
-    assert not {"wr33_buf_2", "wr33_inv_1"} & set(run.dont_use(CELLS + SCHMITTS).split())
+    assert set(NAMES) <= set(run.dont_use(CELLS).split())
+    assert not {"wr33_buf_2", "wr33_inv_1"} & set(run.dont_use(CELLS).split())
 
 
 def test_feedback_apart_refuses_shared_diffusion():
@@ -107,25 +102,6 @@ def test_hand_cdl_widths_follow_the_rule(name, rules, schmitts):
 
 
 # ---- layout checks -----------------------------------------------------------------------
-
-def test_drc_alone_and_beside_every_library_cell(library, schmitts, rules, workdir):
-    """Each Schmitt cell alone, and in an abutment array where it meets every library cell (and
-    every Schmitt cell, itself included) on both sides, in normal and flipped rows, as drawn and
-    mirrored."""
-    tpl, lib_gen = library
-    _, gen = schmitts
-    gds = workdir / "schmitt_checks.gds"
-    where = suite.check_gds(gds, tpl, {**lib_gen, **gen}, rules, new=NAMES)
-    assert set(where) == set(NAMES)
-    v, dt = suite.run_drc(gds, where, workdir / "schmitt_drc")
-    print(f"kit DRC of {NAMES} alone and beside {len(lib_gen)} cells: {dt:.1f} s")
-    assert not v, f"{len(v)} DRC violations, first: {v[:10]}"
-
-
-def test_lvs_against_hand_cdl(schmitt_gds, workdir):
-    res, dt = suite.run_lvs(schmitt_gds, NAMES, cdl_path, workdir / "schmitt_lvs", jobs=JOBS, progress=print)
-    assert all(ok for ok, _, _ in res.values()), {c: str(log) for c, (ok, _, log) in res.items() if not ok}
-
 
 def _strap(lay, tpl, rules):
     """The Metal1 the router drew for VDD between the device bands: the strap that brings VDD to
@@ -171,17 +147,6 @@ def test_narrower_feedback_is_drawn_clean(tmp_path):
     (tmp_path / "half.cdl").write_text(cdl)
     ok, _, log = run_lvs(gds, "wr33_schmitt_1", tmp_path / "half.cdl", tmp_path / "lvs")
     assert ok, log
-
-
-def test_tap_check(schmitts, rules):
-    _, gen = schmitts
-    assert suite.run_taps(gen, rules) == []
-
-
-def test_no_kit_cell_equal(schmitt_gds, rules, workdir):
-    res = xor_against_kit(schmitt_gds, workdir / "schmitt_xor", rules)
-    assert set(res["equal"]) == set(NAMES) and not set(res["skipped"]) & set(NAMES), res
-    assert not any(res["equal"].values()), res["equal"]
 
 
 def test_extracted_devices_and_parasitics(schmitt_nets):
@@ -274,39 +239,3 @@ def test_sweep_choice_is_the_rule_table():
     assert marked, "the sweep report marks no chosen ratio inside the limits"
     assert float(marked[0]) == Rules().param("feedback_ratio", float)
     assert re.search(rf"Chosen: \*\*{marked[0]}\*\*", text)
-
-
-# ---- views ---------------------------------------------------------------------------------
-
-def _verilog_text():
-    return verilog.render(SCHMITTS, {c.name: {("A", "X"): (1e-9, 1e-9)} for c in SCHMITTS})
-
-
-def test_characterized_as_a_buffer(schmitts, tmp_path):
-    """Our characterizer (`make char ... CELLS=...`) on the extracted cells at tt, then every
-    integrity check of a Liberty cell: function "A" (against the description and a Verilog view
-    rendered for them), pins, area against the LEF, arcs and timing sense (positive unate), every
-    table monotonic in load (a hysteretic stage still gives monotonic tables), an entry per state."""
-    tpl, gen = schmitts
-    paths, _ = liberty.characterize("tt_3p30v_27c", NAMES, out=tmp_path, build=tmp_path / "build", jobs=JOBS,
-                                    progress=lambda m: None)
-    data = libread.read(paths["tt_3p30v_27c"])
-    sizes = integrity.lef_sizes(lef.render(tpl, gen))
-    functions = integrity.verilog_functions(_verilog_text())
-    for name in NAMES:
-        assert integrity.cell_problems(by_name(name), "tt_3p30v_27c", data[name], sizes, functions) == []
-        assert set(data[name]["sense"][("A", "X")].values()) == {"positive_unate"}
-
-
-def test_logic_against_its_verilog_model(schmitt_nets, tmp_path):
-    """The logic check (wardrow.char.logic) on the extracted cells, against a Verilog view
-    rendered for them (delays do not enter the truth table)."""
-    vfile = tmp_path / "schmitt.v"
-    vfile.write_text(_verilog_text())
-    assert "assign X = A;" in vfile.read_text()
-    truth = logic.verilog_truth(vfile, SCHMITTS, tmp_path / "icarus")
-    for cell in SCHMITTS:
-        for corner in logic.CORNERS:
-            n, fails = logic.logic_bench(cell, schmitt_nets[cell.name], truth[cell.name], corner,
-                                         tmp_path / f"{cell.name}_{corner}")
-            assert n and not fails, fails

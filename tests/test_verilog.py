@@ -100,7 +100,8 @@ def test_delays_deterministic_and_committed(tmp_path):
     for name, text in fresh.items():
         assert committed.get(name) == text, name
     head = TEXT[:TEXT.index("module ")]
-    assert head == first[:first.index("module ")]
+    whole = render(CELLS, dummy_figures(CELLS))           # the header names the whole library's conditions
+    assert head == whole[:whole.index("module ")]
 
 
 def test_delay_error_names_cell_arc_corner(tmp_path):

@@ -78,9 +78,8 @@ def run(a):
                                out / "logic", jobs=a.jobs, progress=say)
         for f in fails[:30]:
             say(f"logic: {f}")
-        flops = any(d.ff for d, _, _ in gen.values())
-        against = "lib/wr33.v" + (", flip-flops against their ff description" if flops else "")
-        say(f"logic (extracted, tt and ss) against {against}: {n} vectors, {len(fails)} failures in {dt:.1f} s")
+        say(f"logic (extracted, tt and ss) against lib/wr33.v: {n} vectors and samples, {len(fails)} failures "
+            f"in {dt:.1f} s")
         rc |= bool(fails)
     if a.command in ("lvs", "check"):
         res, log, dt = suite.run_lvs(gen, cdl_path, out / "lvs", rules, progress=say)
