@@ -195,6 +195,17 @@ def sequence_bench(cell, netlist, corner, kind, out, run_dir, points=None, timeo
     return _sequence_results(cell, corner, kind, out, events, points, tags, vals, log, vdd, run_dir)
 
 
+def _failed_words(log):
+    """The words of the ngspice log that stand before a 'fail', 'error' or 'out of interval' on
+    their line (a measurement ngspice could not make); one pass over the log, not one per tag."""
+    words = set()
+    for line in log.lower().splitlines():
+        hits = [m.start() for m in re.finditer(r"fail|error|out of interval", line)]
+        if hits:
+            words.update(re.findall(r"\w+", line[:hits[-1]]))
+    return words
+
+
 def _sequence_results(cell, corner, kind, out, events, points, tags, vals, log, vdd, run_dir):
     """sequence_bench's result from ngspice's answers, or WardrowError naming cell, arc, edge,
     corner and point."""
@@ -204,7 +215,8 @@ def _sequence_results(cell, corner, kind, out, events, points, tags, vals, log, 
         n, k = int(tag[2:].split("e")[0]), tags[tag][1]
         return (f"{where}{events[k][0]}->{out} ({events[k][0]} {'rise' if events[k][1] else 'fall'}, edge {k + 1} "
                 f"of the bench) at {nldm.point_text(*points[n])}")
-    failed = [t for t in tags if re.search(rf"\b{t}\b.*(fail|error|out of interval)", log, re.I)]
+    bad = _failed_words(log)
+    failed = [t for t in tags if t.lower() in bad]
     if failed:                               # a measurement ngspice could not make (then no print works)
         t = failed[0]
         why = "output never crosses its threshold" if tags[t][0] in ("delay", "transition") else spice.first_error(log)

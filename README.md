@@ -46,7 +46,7 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 | `make lef` | regenerate `lib/wr33.lef` (SITE `wr33site`, one MACRO per cell, from the generator's geometry; use with the kit's `sg13g2_tech.lef`) |
 | `make char CORNER=ff_3p63v_125c` | Liberty of any corner by name (`tt_3p30v_27c`, `tt_3p30v_125c`, `ss_2p97v_125c`, `ff_3p63v_m40c`, `ff_3p63v_125c`; several allowed) into `lib/wr33_<corner>.lib` |
 | `make libs` | regenerate the four committed Liberty corners (one extraction, one pool of `JOBS` ngspice processes) |
-| `make char CORNER=ss_2p97v_125c CELLS="wr33_dfrbp_1 wr33_dfrbp_2" OUT=build/flops` | a Liberty of the flip-flops alone (`build/flops/wr33_ss_2p97v_125c.lib`); until their layout routes they are simulated on their hand CDL (the header says so) |
+| `make char CORNER=ss_2p97v_125c CELLS="wr33_dfrbp_1 wr33_dfrbp_2" OUT=build/flops` | a Liberty of some cells alone (library `wr33_<corner>_subset`, read beside the committed one without a clash) |
 | `make charcheck` | re-simulate the committed Liberty (every arc and side state at an off-grid and a table-edge point, every leakage entry), then its integrity (functions, area, pins, arcs, monotonic tables, provenance) |
 | `make bench` | characterization benchmark of one corner at 2 and 4 jobs, writes `docs/reports/char_bench.md` |
 | `make qor` | our 11 extracted cells under the peer's own bench (`tests/fixtures/peer_qor.csv`, copied by `make peer-fixture`, never retyped) at tt 27 C, tt 125 C, ss 125 C: per cell before (`docs/reports/qor_before.csv`, `python -m wardrow.char.qor --before`), after and peer, geo-mean targets; writes `docs/reports/qor.md` and `qor.csv` |
@@ -67,9 +67,7 @@ default 1.4545; utilisation 0 < U < 1 as global placement sees it, padding and t
 the named blocks (`ma_decode`, `allcells`, `flow_util`) take `--period` / `--util` too.
 
 Any command takes `--rules FILE` (a different rule table, e.g. for a planted fault) and cell names.
-The flip-flops (`wr33_dfrbp_1`, `wr33_dfrbp_2`) are selected by name only (they are not in the
-library's views yet); `all` names every cell of the library beside them, e.g. `python -m wardrow
-check all wr33_dfrbp_1 wr33_dfrbp_2` puts the flops in the abutment array with every cell.
+`all` names every cell of the library (e.g. beside a cell given twice);
 `python -m wardrow.views.lef OUT CELL ...` writes a LEF of the cells named.
 
 ## Extraction
@@ -143,9 +141,8 @@ ff 3.63 V -40 C (`ff_3p63v_125c` on demand), by our own characterizer (`wardrow/
 The flip-flops (`cells.FLOPS`: `wr33_dfrbp_1/2`, rising-edge D, active-low asynchronous
 `RESET_B`, outputs `Q` = IQ and `Q_N` = IQN) are characterized by `wardrow/char/seq.py` (benches
 in `seqbench.py`, Liberty groups in `seqlib.py`, integrity in `seqcheck.py`) through the same
-`make char` / `make libs` pool, on the extracted netlist once the cell is in `CELLS`, on its hand
-CDL until then (`wardrow/char/netlists.py`; area estimated from the stick). Each file's header
-states the method; in short:
+`make char` / `make libs` pool, on the extracted netlist (`wardrow/char/netlists.py`). Each
+file's header states the method; in short:
 
 - `ff ("IQ","IQN")` with `clocked_on`, `next_state`, `clear`; `clock : true` on `CLK`;
   `rising_edge` arcs CLK -> Q / Q_N (clock transition x load, one transient per point: reset,
@@ -201,7 +198,7 @@ states the method; in short:
 
 ## Cells
 
-54 cells, one row height (5.88 um, 14 tracks), one site (`wr33site`, 0.48 um); sizes in
+58 cells, one row height (5.88 um, 14 tracks), one site (`wr33site`, 0.48 um); sizes in
 [`docs/reports/cells.md`](docs/reports/cells.md), leakage and drive per cell in
 [`docs/reports/leakage.md`](docs/reports/leakage.md):
 
@@ -212,14 +209,10 @@ states the method; in short:
 - `xor2` (pins A, B, X), `xnor2` (A, B, Y), `mux2` (A0, A1, S, X = S ? A1 : A0), at drive 1 and 2;
   pin names as the kit's `sg13g2_xor2` / `sg13g2_xnor2` / `sg13g2_mux2`
 
-Drawn and checked but not yet in the library's views (Liberty, Verilog, LEF, datasheets, block
-flow): `dfrbp` (CLK, D, RESET_B, Q, Q_N: positive-edge D flip-flop, active-low asynchronous
-reset) at drive 1 and 2, 41 and 45 sites, the only cells with in-cell Metal2.
-
-Described and checked but not yet in the views (held out of `CELLS`, found by name): the
-Schmitt-trigger input buffer `wr33_schmitt_1` / `wr33_schmitt_2` (A, X = A with hysteresis; the
-six-transistor stage and an output inverter, `docs/template.md`), thresholds and hysteresis at
-every corner in [`docs/reports/schmitt.md`](docs/reports/schmitt.md), every check in
-`tests/test_schmitt.py`.
+- `dfrbp` (CLK, D, RESET_B, Q, Q_N: positive-edge D flip-flop, active-low asynchronous reset,
+  three NAND latches) at drive 1 and 2, 41 and 45 sites, the only cells with in-cell Metal2
+- `schmitt` (A, X = A with hysteresis: the six-transistor stage and an output inverter,
+  `docs/template.md`) at drive 1 and 2; thresholds and hysteresis at every corner in
+  [`docs/reports/schmitt.md`](docs/reports/schmitt.md); never picked by synthesis or the resizer
 
 All prefixed `wr33_`. Each has a hand-written `cells/<name>/<name>.cdl`.
