@@ -83,10 +83,11 @@ def test_second_layer_routes_what_one_layer_cannot(rules):
                for e in used["B"][0] if g.layer[e]), "Metal2 runs vertically only"
 
 
-def test_library_cells_have_no_metal2(library):
-    """Metal1 routes every cell of CELLS: none has Metal2 or Via1."""
+def test_only_flops_have_metal2(library):
+    """Metal1 routes every cell of CELLS but the flops: no other cell has Metal2 or Via1."""
     _, gen = library
-    assert not [n for n, (_, lay, _) in gen.items() if "Metal2" in lay.shapes or "Via1" in lay.shapes]
+    second = {n for n, (_, lay, _) in gen.items() if "Metal2" in lay.shapes or "Via1" in lay.shapes}
+    assert second == set(NAMES), sorted(second ^ set(NAMES))
 
 
 def test_flops_metal2_on_tracks(flops, rules):

@@ -270,25 +270,23 @@ def _committed_delays():
 
 @pytest.fixture(scope="module")
 def view(tmp_path_factory):
-    """(path of the Verilog view of CELLS + FLOPS, {flop: view_timing}): the flops measured on
-    their hand CDL at the view's conditions, the other cells' delays from the committed view."""
-    from wardrow.views.verilog import measure, render
-    base = tmp_path_factory.mktemp("view")
-    timing = measure(FLOPS, base / "work", jobs=JOBS)
-    path = base / "wr33.v"
-    path.write_text(render(list(CELLS) + list(FLOPS), {**_committed_delays(), **timing}))
-    return path, timing
+    """(path of the committed Verilog view lib/wr33.v, {flop: view_timing}): the flops measured
+    afresh on their hand CDL at the view's conditions."""
+    from wardrow.views.verilog import OUT, measure
+    timing = measure(FLOPS, tmp_path_factory.mktemp("view") / "work", jobs=JOBS)
+    return OUT, timing
 
 
 def test_view_generator_with_flops_in_cells(view):
-    """Rendered with the flops among the cells: every other module is the committed one, the
-    flops' specify blocks hold the paths and the checks with the measured figures."""
-    from wardrow.views.verilog import OUT
+    """The committed view rendered afresh (the flops' figures just measured, every other cell's
+    from the committed specify blocks) is the committed file byte for byte, and the flops'
+    specify blocks hold the paths and the checks with the measured figures."""
+    from wardrow.views.verilog import render
     path, timing = view
     text = path.read_text()
+    assert render(CELLS, {**_committed_delays(), **timing}) == text, "lib/wr33.v is stale (run make verilog)"
     mods = {m.group(1): m.group(0) for m in re.finditer(r"^module (\w+).*?^endmodule$", text, re.M | re.S)}
-    old = {m.group(1): m.group(0) for m in re.finditer(r"^module (\w+).*?^endmodule$", OUT.read_text(), re.M | re.S)}
-    assert all(mods[n] == old[n] for n in old) and set(mods) == set(old) | {f.name for f in FLOPS}
+    assert set(mods) == {c.name for c in CELLS} and {f.name for f in FLOPS} <= set(mods)
     for f in FLOPS:
         m, t = mods[f.name], timing[f.name]
         assert "assign Q = IQ;" in m and "assign Q_N = ~IQ;" in m
@@ -308,7 +306,7 @@ def test_view_yosys_reads_without_warning(view):
     p = subprocess.run(["yosys", "-p", f"read_verilog -lib {path}"], capture_output=True, text=True)
     log = p.stdout + p.stderr
     assert p.returncode == 0 and "warning" not in log.lower(), [l for l in log.splitlines() if "arning" in l]
-    assert set(re.findall(r"representation for module `\\(\w+)'", log)) == {c.name for c in list(CELLS) + list(FLOPS)}
+    assert set(re.findall(r"representation for module `\\(\w+)'", log)) == {c.name for c in CELLS}
 
 
 def _icarus(path, tmp_path, body, flops=1):
