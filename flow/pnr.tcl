@@ -45,6 +45,7 @@ read_verilog $WR_NETLIST
 link_design $WR_TOP
 source [file join [file dirname [info script]] block.sdc]
 source [file join [file dirname [info script]] rc.tcl]
+source [file join [file dirname [info script]] tracks.tcl]
 set_dont_use $WR_DONT_USE
 set_max_fanout $WR_MAX_FANOUT [current_design]
 
@@ -88,13 +89,7 @@ proc floorplan_core {nrows nsites} {
   initialize_floorplan -site $::WR_SITE \
     -die_area [list 0 0 [expr {$cw + 2 * $mx}] [expr {$ch + 2 * $my}]] \
     -core_area [list $mx $my [expr {$mx + $cw}] [expr {$my + $ch}]]
-  # tracks from the tech LEF: each routing layer at its own pitch, offset 0, both directions
-  foreach layer [[ord::get_db_tech] getLayers] {
-    if {[$layer getType] != "ROUTING"} continue
-    set p [expr {double([$layer getPitch]) / $::dbu}]
-    set o [expr {double([$layer getOffset]) / $::dbu}]
-    make_tracks [$layer getName] -x_pitch $p -y_pitch $p -x_offset $o -y_offset $o
-  }
+  wardrow_make_tracks
   tapcell -tapcell_master $::WR_TAP -distance $::WR_TAP_DIST
   return [expr {$cw * $ch}]
 }
