@@ -43,9 +43,19 @@ define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1 TopMetal2}
 add_pdn_ring -grid {grid} -layers {TopMetal1 TopMetal2} -widths {5.0} -spacings {2.0} \
   -core_offsets {4.5} -connect_to_pads
 add_pdn_stripe -grid {grid} -layer {Metal1} -width $rail_width -followpins -extend_to_core_ring
-add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.200} -pitch {75.6} -offset {13.600} \
-  -extend_to_core_ring
-add_pdn_stripe -grid {grid} -layer {TopMetal2} -width {2.200} -pitch {75.6} -offset {13.600} \
-  -extend_to_core_ring
+# Straps where the core holds a VDD/VSS pair of them (a small block is fed by the ring alone:
+# pdngen stops with PDN-0185 otherwise)
+set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
+set core [[ord::get_db_block] getCoreArea]
+set strap_span [expr {13.6 + 75.6 / 2 + 2.2}]
+foreach {layer extent} [list TopMetal1 [expr {double([$core dx]) / $dbu}] \
+                             TopMetal2 [expr {double([$core dy]) / $dbu}]] {
+  if {$extent < $strap_span} {
+    puts "wardrow pdn: no $layer straps: the core is [format %.2f $extent] um across, a pair needs $strap_span um"
+    continue
+  }
+  add_pdn_stripe -grid {grid} -layer $layer -width {2.200} -pitch {75.6} -offset {13.600} \
+    -extend_to_core_ring
+}
 add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
 add_pdn_connect -grid {grid} -layers {TopMetal1 TopMetal2}
