@@ -1,5 +1,6 @@
 """Kit DRC (extra rules on, --no_density), kit LVS against the hand CDL, our tap check, and
 the planted faults that each must catch. Every GDS here is built into a temporary folder."""
+import math
 import re
 import shutil
 
@@ -42,6 +43,33 @@ def test_drc_parts_hold_the_whole_array(library, rules, tmp_path):
     assert set().union(*(placed(k, suite.DRC_PARTS) for k in range(suite.DRC_PARTS))) == whole
     rows = arrays.split_rows(50, suite.DRC_PARTS)
     assert all(any(r in p and r + 1 in p for p in rows) for r in range(49))
+
+
+def test_array_shows_every_meeting_of_two_edges(library, rules, tmp_path):
+    """Read back from the GDS (orientation from each reference): the whole abutment array
+    shows every meeting of two cell edges in a row, up to mirror image (right-left for every
+    ordered pair, right-right and left-left for every unordered pair), as a placer that mirrors
+    cells can make them."""
+    from wardrow.verify import arrays
+    tpl, gen = library
+    path = tmp_path / "whole.gds"
+    suite.check_gds(path, tpl, gen, rules, 0, 1)
+    array = next(c for c in gdstk.read_gds(str(path)).cells if c.name == "wr33_abut")
+    rows = {}
+    for r in array.references:
+        mirrored = abs(abs(r.rotation or 0) - math.pi) < 1e-6           # rotated by pi: mirrored in x
+        (bx0, _), (bx1, _) = arrays.boundary(r.cell)
+        left = r.origin[0] + (-bx1 if mirrored else bx0)
+        (_, y0), (_, y1) = r.bounding_box()
+        rows.setdefault(math.floor((y0 + y1) / 2 / tpl.height), []).append((round(left, 4), r.cell.name, mirrored))
+    shown = set()
+    for refs in rows.values():
+        refs.sort()
+        assert all(a[0] < b[0] for a, b in zip(refs, refs[1:]))
+        shown |= arrays.meetings([(n, m) for _, n, m in refs])
+    names = [n for n, (d, _, _) in gen.items() if d.kind != "fill"] + [n for n, (d, _, _) in gen.items() if d.kind == "fill"]
+    want = arrays.every_meeting(names)
+    assert not want - shown, f"{len(want - shown)} meetings missing, e.g. {sorted(want - shown)[:5]}"
 
 
 @pytest.mark.cost(30)

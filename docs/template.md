@@ -61,8 +61,13 @@ Rows are flipped (MX) about shared rails: two rows meeting at a VDD axis both ex
 0.77 um and ThickGateOx 0.42 um across it, two rows meeting at a VSS axis both extend the tap pSD
 0.18 um and ThickGateOx 0.42 um across it, so nothing leaves a notch below NW.b, pSD.b or TGO.e.
 The kit DRC proves it on an abutment array (`wardrow/verify/arrays.py`): an Eulerian sequence in
-which every ordered pair of cells is adjacent once, in normal and flipped rows, once as drawn and
-once mirrored in x, plus a row of tapless fill between tap cells.
+which every meeting of two cell edges in a row occurs once up to mirror image, in normal and
+flipped rows: a cell's right edge against another's left edge for every ordered pair, and, since
+the LEF allows `SYMMETRY X Y` and placers mirror cells (OpenROAD's `optimize_mirroring`), right
+against right and left against left for every unordered pair (one of the two cells mirrored in
+x); plus a row of tapless fill between tap cells. (The array once repeated the ordered pairs with
+both cells mirrored, the mirror image of the same meetings, and never showed right against right
+or left against left; the new sequence has as many cells, n (2n + 1) + 1.)
 
 ## Channel length: NMOS 0.60 um, PMOS 0.50 um
 
