@@ -1,7 +1,7 @@
 # wardrow: 3.3 V thick-oxide standard cells for IHP SG13G2.
 #   make        build the library (GDS under build/)
 #   make test   all checks (pytest: rule table, generator, kit DRC, kit LVS, tap check, planted faults)
-#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. [OUT=dir CELLS=".." BUILD=dir] | libs | charcheck | bench | qor | peer-fixture | sizing | schmitt | schmittsweep | release VERSION=.. | check | render CELL=wr33_inv_1 | lsweep | leakage | datasheets [FF125=lib/wr33_ff_3p63v_125c.lib] | demo | flowutil | clean
+#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. [OUT=dir CELLS=".." BUILD=dir] | libs | charcheck | bench | qor | peer-fixture | sizing | schmitt | schmittsweep | release VERSION=.. | check | render CELL=wr33_inv_1 | lsweep | leakage | datasheets [FF125=lib/wr33_ff_3p63v_125c.lib] | demo | flowutil | orfs DESIGN=gcd | clean
 SHELL := /bin/bash
 PYTHON3 ?= python3
 VENV := .venv
@@ -28,7 +28,7 @@ override PDK := ihp-sg13g2
 export PDK
 export JOBS
 
-.PHONY: ff125-given all lib test release drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean demo flowutil libs charcheck bench qor peer-fixture sizing datasheets schmitt schmittsweep
+.PHONY: orfs orfs-given ff125-given all lib test release drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean demo flowutil libs charcheck bench qor peer-fixture sizing datasheets schmitt schmittsweep
 all: lib
 
 $(VENV)/.stamp: requirements.txt
@@ -123,6 +123,18 @@ demo: lib
 	$(PY) -m wardrow.flow ma_decode allcells --timing docs/reports/demo_timing.md
 flowutil: lib
 	$(PY) -m wardrow.flow.utilreport docs/reports/flow_util.md
+
+# OpenROAD-flow-scripts (issue 14): ORFS's own DESIGN of the kit's platform run on platform/ with
+# its PLATFORM line changed, and beside it on ihp-sg13g2; kit DRC, kit LVS, slow-corner timing.
+# The report of gcd is docs/reports/orfs.md; of any other design build/orfs/<design>.md.
+DESIGN =
+ORFS_REPORT = $(if $(filter gcd,$(DESIGN)),docs/reports/orfs.md,build/orfs/$(DESIGN).md)
+orfs: orfs-given lib
+	$(PY) -m wardrow.orfs $(DESIGN) --report $(ORFS_REPORT)
+
+# before the library build, so a wrong DESIGN or a missing FLOW_HOME costs no minutes
+orfs-given: preflight $(VENV)/.stamp
+	$(PY) -m wardrow.orfs $(DESIGN) --check
 
 clean:
 	rm -rf build

@@ -14,7 +14,11 @@ read_sdc $::env(WR_SDC)
 read_spef $::env(WR_SPEF)
 set_propagated_clock [all_clocks]
 
-file delete $::env(WR_REPORT)
-report_worst_slack -max -digits 3 > $::env(WR_REPORT)
+set out [open $::env(WR_REPORT) w]
+foreach clk [all_clocks] {
+  puts $out "clock [get_name $clk] period [format %.3f [get_property $clk period]]"
+}
+close $out
+report_worst_slack -max -digits 3 >> $::env(WR_REPORT)
 report_tns -digits 3 >> $::env(WR_REPORT)
 report_checks -path_delay max -fields {slew cap} -digits 3 -format full_clock_expanded >> $::env(WR_REPORT)

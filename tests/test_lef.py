@@ -59,3 +59,19 @@ def test_openroad_reads_lef(tmp_path):
     assert p.returncode == 0, log
     assert f"created {len(CELLS)} library cells" in log, log
     assert not re.search(r"\[(WARNING|ERROR)", log), log
+
+
+def zero_area_rects(text):
+    """Every RECT of the LEF text without area (x1 <= x0 or y1 <= y0)."""
+    rects = re.findall(r"RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;", text)
+    return [r for r in rects if float(r[2]) <= float(r[0]) or float(r[3]) <= float(r[1])]
+
+
+def test_no_zero_area_rect(planted):
+    """A zero-width pin RECT aborts OpenROAD's antenna checker (ORFS's repair_antennas after global
+    routing; wr33_buf_16 Y had two); the committed LEF has none, and a planted one is seen."""
+    committed = OUT.read_text()
+    assert zero_area_rects(committed) == []
+    bad = committed.replace("    PORT\n      LAYER Metal1 ;\n", "    PORT\n      LAYER Metal1 ;\n        RECT 1.000 0.500 1.000 0.660 ;\n", 1)
+    assert planted("a zero-width RECT in a copy of lib/wr33.lef", "LEF zero-area RECT check",
+                   zero_area_rects(bad) == [("1.000", "0.500", "1.000", "0.660")])

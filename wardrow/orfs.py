@@ -248,8 +248,11 @@ def parse_sta(text):
         if not m:
             raise WardrowError(f"OpenSTA report: no {pat!r}")
         return float(m.group(1))
+    periods = {float(p) for p in re.findall(r"^clock \S+ period ([-\d.]+)$", text, re.M)}
+    if len(periods) != 1:
+        raise WardrowError(f"OpenSTA report: expected one clock period, found {sorted(periods) or 'none'}")
     return dict(ws=num(r"^worst slack (?:max )?([-\d.]+)"), tns=num(r"^tns (?:max )?([-\d.]+)"),
-                period=num(r"clock \S+ \(rise edge\)\s*\n?\s*([-\d.]+)"), path=text)
+                period=periods.pop(), path=text)
 
 
 def metrics(run):
@@ -350,12 +353,15 @@ def main(argv=None):
     ap.add_argument("--report", help="write the markdown report here")
     ap.add_argument("--work", default=str(WORK), help="work folder (default build/orfs)")
     ap.add_argument("--platforms", nargs="+", default=[OURS, KIT], help=f"default: {OURS} {KIT}")
+    ap.add_argument("--check", action="store_true", help="only check FLOW_HOME and the design name")
     a = ap.parse_args(argv)
 
     def body():
         if not a.design:
             raise WardrowError(f"a DESIGN is needed, e.g. DESIGN=gcd (known: {' '.join(kit_designs())})")
         kit_config(a.design)
+        if a.check:
+            return 0
         work = Path(a.work).resolve()
         threads = tool_threads()
         load0 = os.getloadavg()[0]

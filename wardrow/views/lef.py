@@ -19,7 +19,11 @@ CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 
 
 def _rects(rects):
-    return sorted({(round(r.x0, 4), round(r.y0, 4), round(r.x1, 4), round(r.y1, 4)) for r in rects})
+    """Sorted distinct rectangles, those without area left out: a zero-width RECT adds no metal,
+    and OpenROAD's antenna checker (repair_antennas, check_antennas) aborts on such a pin shape
+    (an assertion in ant::findNodesWithIntersection; wr33_buf_16 Y had two)."""
+    out = {(round(r.x0, 4), round(r.y0, 4), round(r.x1, 4), round(r.y1, 4)) for r in rects}
+    return sorted(r for r in out if r[2] > r[0] and r[3] > r[1])
 
 
 def macro(desc, lay):
