@@ -32,8 +32,9 @@ export TYP_LIB_FILES ?= $(WARDROW_HOME)/lib/wr33_tt_3p30v_27c.lib $(ADDITIONAL_T
 export FAST_LIB_FILES ?= $(WARDROW_HOME)/lib/wr33_ff_3p63v_m40c.lib $(ADDITIONAL_FAST_LIBS)
 export LIB_FILES ?= $(SLOW_LIB_FILES)
 
-# The library GDS is built, never committed: `make` in the project writes it.
-WARDROW_GDS := $(WARDROW_HOME)/build/gds/wardrow33.gds
+# The library GDS is built, never committed: `make` in the project writes it (WARDROW_GDS names
+# another build of it, e.g. the tests' own).
+WARDROW_GDS ?= $(WARDROW_HOME)/build/gds/wardrow33.gds
 ifeq ($(wildcard $(WARDROW_GDS)),)
   $(error wardrow platform: $(WARDROW_GDS) missing: run `make` in $(WARDROW_HOME))
 endif

@@ -23,16 +23,16 @@ from . import ROOT, WardrowError, proc
 from .cli import exit_code, write_text_atomic
 from .env import kit_env, tool, tool_threads
 from .flow.run import FORBIDDEN, run_tool
-from .library import BUILD
+from .library import BUILD, cdl_subckts
 from .verify.drc import run_drc
-from .verify.lvs import run_lvs
+from .verify.lvs import has_devices_text, run_lvs
 
 PLATFORM_DIR = ROOT / "platform"
 OURS = "wardrow"
 KIT = "ihp-sg13g2"
 WORK = BUILD / "orfs"
 STA_TCL = ROOT / "flow" / "orfs_sta.tcl"
-PLATFORM_LINE = re.compile(r"^(\s*export\s+PLATFORM\s*\??=\s*)ihp-sg13g2\s*$", re.M)
+PLATFORM_LINE = re.compile(r"^([ \t]*export[ \t]+PLATFORM[ \t]*\??=[ \t]*)ihp-sg13g2[ \t]*$", re.M)
 # variables of the make that called us: ORFS must see none of them (its jobserver is not ours)
 MAKE_ENV = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "MAKEFILES")
 
@@ -256,23 +256,21 @@ def parse_sta(text):
 
 
 def metrics(run):
-    """ORFS's own figures of the run: synthesis and final areas, instance counts."""
-    logs = run.folder("logs")
+    """ORFS's own figures of the finished run (6_report.json): areas in um2, cells without the
+    fillers (ORFS counts them apart), utilisation of the core by those cells."""
+    path = run.folder("logs") / "6_report.json"
     try:
-        fin = json.loads((logs / "6_report.json").read_text())
-        syn = json.loads((logs / "1_synth.json").read_text())
+        fin = json.loads(path.read_text())
     except (OSError, ValueError) as e:
-        raise WardrowError(f"ORFS metrics of {run.platform}/{run.design} unreadable: {e}")
-    want = {"die": (fin, "finish__design__die__area"), "core": (fin, "finish__design__core__area"),
-            "cells": (fin, "finish__design__instance__area__stdcell"),
-            "count": (fin, "finish__design__instance__count__stdcell"),
-            "util": (fin, "finish__design__instance__utilization"),
-            "synth": (syn, "synth__design__instance__area__stdcell"),
-            "synth_count": (syn, "synth__design__instance__count__stdcell")}
-    missing = [k for d, k in want.values() if k not in d]
+        raise WardrowError(f"ORFS metrics {path} unreadable: {e}")
+    want = {"die": "finish__design__die__area", "core": "finish__design__core__area",
+            "cells": "finish__design__instance__area__stdcell", "count": "finish__design__instance__count__stdcell",
+            "util": "finish__design__instance__utilization__stdcell",
+            "fill_count": "finish__design__instance__count__class:fill_cell"}
+    missing = [k for k in want.values() if k not in fin]
     if missing:
-        raise WardrowError(f"ORFS metric {missing[0]} missing in {logs}")
-    return {name: d[key] for name, (d, key) in want.items()}
+        raise WardrowError(f"ORFS metric {missing[0]} missing in {path}")
+    return {name: fin[key] for name, key in want.items()}
 
 
 def runs(design, work, platforms):
@@ -298,7 +296,19 @@ def measure(run, threads, report=say):
                **metrics(run), sta=sta(run, slow, report))
     row["drc"] = drc(run, report)
     row["lvs"], _ = lvs(run, report=report)
+    row["fill"] = make_variable(run, "FILL_CELLS").split()
+    row["active_fill"] = fillers_with_devices(row["fill"], make_variable(run, "CDL_FILE").split())
     return row
+
+
+def fillers_with_devices(fillers, cdls):
+    """The filler masters whose CDL subcircuit holds a device: ORFS's cdl.tcl writes 6_final.cdl
+    without the filler instances (write_cdl without -include_fillers), so the kit LVS finds their
+    devices in the layout only."""
+    subckts = {}
+    for path in cdls:
+        subckts.update(cdl_subckts(Path(path).read_text(errors="replace")))
+    return [f for f in fillers if f in subckts and has_devices_text("\n".join(subckts[f][1]))]
 
 
 def changed_lines(design, work):
@@ -333,8 +343,8 @@ def report(design, rows, changed, threads, load):
              "(of its {n} CPUs): run times are those of a shared machine.".replace("{n}", str(os.cpu_count())), "",
              "| | " + " | ".join(f"`{c}`" for c in cols) + " |", "|---|" + "---|" * len(cols),
              line("Liberty ORFS maps and repairs on (`LIB_FILES`)", lambda r: _lib(r["used"])),
-             line("cells after synthesis: count, area (um2)", lambda r: f"{r['synth_count']:.0f}, {r['synth']:.0f}"),
-             line("final cells (fillers in): count, area (um2)", lambda r: f"{r['count']:.0f}, {r['cells']:.0f}"),
+             line("cells (without the fillers): count, area (um2)", lambda r: f"{r['count']:.0f}, {r['cells']:.0f}"),
+             line("core utilisation by those cells", lambda r: f"{r['util']:.3f}"),
              line("core / die area (um2)", lambda r: f"{r['core']:.0f} / {r['die']:.0f}"),
              line("slow corner (`SLOW_LIB_FILES`)", lambda r: _lib(r["slow"])),
              line("clock period (ns)", lambda r: f"{r['sta']['period']:.3f}"),
@@ -343,6 +353,17 @@ def report(design, rows, changed, threads, load):
              line("ORFS run time to the final GDS: wall, CPU (s)", lambda r: f"{r['seconds']:.0f}, {r['cpu']:.0f}"),
              line("kit DRC violations", drc_text),
              line("kit LVS (deep)", lambda r: "match" if r["lvs"] else "MISMATCH")]
+    for r in rows:
+        if not r["lvs"] and r["active_fill"]:
+            lines += ["", f"`{r['platform']}` LVS: ORFS's `6_final.cdl` (`scripts/cdl.tcl`, `write_cdl` without "
+                      f"`-include_fillers`) leaves the filler instances out, and of its `FILL_CELLS` "
+                      f"{', '.join(f'`{f}`' for f in r['active_fill'])} hold transistors in the platform's CDL: "
+                      "the layout has devices the netlist has not."]
+    ours = by.get(OURS)
+    if ours and ours["sta"]["ws"] < 0:
+        lines += ["", f"The SDC's clock is the kit design's ({ours['sta']['period']:.3f} ns, made for the 1.2 V "
+                  f"core cells); on the 3.3 V thick-oxide cells the worst path at ss 2.97 V 125 C misses it by "
+                  f"{-ours['sta']['ws']:.3f} ns."]
     return "\n".join(lines) + "\n"
 
 

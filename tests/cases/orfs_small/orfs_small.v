@@ -1,24 +1,19 @@
-// A small ORFS test design for the wardrow platform (tests/test_orfs.py): a 4-bit loadable
-// up-counter with an active-low asynchronous reset (wr33_dfrbp as drawn) and a registered
-// terminal-count flag without reset (a plain flop: mapped onto wr33_dfrbp with RESET_B tied high).
+// The small ORFS test design of the wardrow platform (tests/test_orfs.py): tens of cells and
+// one flop. The flop has no reset: ORFS's dfflibmap maps it onto wr33_dfrbp with RESET_B tied
+// inactive (a tie-high cell), the path ORFS's own gcd takes. One flop keeps the test cheap:
+// DRT's pin access costs about 15 s of CPU for each placement pattern of wr33_dfrbp.
 module orfs_small (
   input        clk,
-  input        rst_n,
   input        en,
-  input        load,
-  input  [3:0] d,
-  output [3:0] q,
-  output reg   tc
+  input  [3:0] a,
+  input  [3:0] b,
+  output       parity,
+  output [1:0] y
 );
-  reg [3:0] count;
-  always @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      count <= 4'd0;
-    else if (load)
-      count <= d;
-    else if (en)
-      count <= count + 4'd1;
+  reg p;
   always @(posedge clk)
-    tc <= en & (count == 4'hf);
-  assign q = count;
+    if (en)
+      p <= ^(a & b);
+  assign parity = p;
+  assign y = {a[3] | b[3], a[2] ^ b[2]};
 endmodule
