@@ -127,10 +127,12 @@ flowutil: lib
 # OpenROAD-flow-scripts (issue 14): ORFS's own DESIGN of the kit's platform run on platform/ with
 # its PLATFORM line changed, and beside it on ihp-sg13g2; kit DRC, kit LVS, slow-corner timing.
 # The report of gcd is docs/reports/orfs.md; of any other design build/orfs/<design>.md.
+# ORFS_WORK: the work folder (default build/orfs); ORFS_REPORT: the report (plain '=', as OUT above).
 DESIGN =
-ORFS_REPORT = $(if $(filter gcd,$(DESIGN)),docs/reports/orfs.md,build/orfs/$(DESIGN).md)
+ORFS_WORK = build/orfs
+ORFS_REPORT = $(if $(filter gcd,$(DESIGN)),docs/reports/orfs.md,$(ORFS_WORK)/$(DESIGN).md)
 orfs: orfs-given lib
-	$(PY) -m wardrow.orfs $(DESIGN) --report $(ORFS_REPORT)
+	$(PY) -m wardrow.orfs $(DESIGN) --report $(ORFS_REPORT) --work $(ORFS_WORK)
 
 # before the library build, so a wrong DESIGN or a missing FLOW_HOME costs no minutes
 orfs-given: preflight $(VENV)/.stamp

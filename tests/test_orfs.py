@@ -4,7 +4,10 @@ LVS (a planted swap of two nets in ORFS's CDL is caught); the platform's cell ch
 the library; a kit design is staged with exactly its PLATFORM line changed; bad input."""
 import os
 import re
+import signal
 import subprocess
+import time
+import uuid
 
 import pytest
 
@@ -145,3 +148,34 @@ def test_platform_without_pdk_root_is_one_line(tmp_path):
                         f"WORK_HOME={tmp_path}", f"PLATFORM_DIR={orfs.PLATFORM_DIR}", "print-SC_LEF"],
                        capture_output=True, text=True, timeout=120, env=env)
     assert p.returncode != 0 and "wardrow platform: PDK_ROOT is not set" in p.stderr, p.stderr[-500:]
+
+
+def test_killed_make_orfs_leaves_nothing(tmp_path):
+    """`make orfs DESIGN=gcd` into tmp_path, SIGTERM to make once ORFS's yosys runs: within 5 s
+    no process of the run is left (found by a marker in the environment) and no report written."""
+    from test_badinput import marked, wait_for
+    marker = f"WARDROW_TEST_MARK={uuid.uuid4().hex}"
+    env = {k: v for k, v in os.environ.items()
+           if k not in ("WARDROW_PARENT", "MAKELEVEL", "MAKEFLAGS", "MFLAGS", "MAKEOVERRIDES")}
+    env[marker.split("=")[0]] = marker.split("=")[1]
+    report = tmp_path / "orfs.md"
+    m = subprocess.Popen(["make", "-C", str(orfs.ROOT), "--no-print-directory", "orfs", "DESIGN=gcd",
+                          f"ORFS_WORK={tmp_path / 'work'}", f"ORFS_REPORT={report}"],
+                         env=env, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, start_new_session=True)
+    marker = marker.encode()
+    try:
+        assert wait_for(lambda: "yosys.bin" in marked(marker).values(), time.monotonic() + 120), "yosys never ran"
+        assert m.poll() is None, "make ended before the kill"
+        os.kill(m.pid, signal.SIGTERM)
+        m.wait(timeout=10)
+        gone = wait_for(lambda: not marked(marker), time.monotonic() + 5)
+        assert gone, f"left running after SIGTERM to make: {marked(marker)}"
+        assert not report.exists()
+    finally:
+        for pid in marked(marker):                   # never leave our own run behind on a failure
+            try:
+                os.kill(pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+        if m.poll() is None:
+            m.kill()

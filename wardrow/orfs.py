@@ -15,6 +15,7 @@ import os
 import re
 import shutil
 import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -154,12 +155,12 @@ def orfs_make(run, log, threads, *targets, report=say):
     c0 = _children_cpu()
     log.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as out:
-        p = proc.spawn(make_args(run, threads, *targets), env=_env(threads), stdout=out, stderr=out, text=True)
+        stages = StageWatcher(log, lambda stage: report(f"{run.design} on {run.platform}: {stage}"))
+        stages.start()
         try:
-            _follow(p, log, lambda stage: report(f"{run.design} on {run.platform}: {stage}"))
+            p = proc.run(make_args(run, threads, *targets), env=_env(threads), stdout=out, stderr=out)
         finally:
-            proc.kill_children() if proc.stopping() else None
-    proc.check_stop()
+            stages.finish()
     if p.returncode:
         text = log.read_text(errors="replace").splitlines()
         first = next((ln for ln in text if re.search(r"\berror\b", ln, re.I)), text[-1] if text else "")
@@ -174,19 +175,29 @@ def _children_cpu():
     return t.children_user + t.children_system
 
 
-def _follow(p, log, report):
-    """Wait for make, reporting each 'Running <script>, stage <stage>' line as it appears."""
-    seen = 0
-    while True:
-        done = p.poll() is not None
-        text = log.read_text(errors="replace")
-        for m in re.finditer(r"^Running (\S+), stage (\S+)$", text[seen:], re.M):
-            report(m.group(2))
-        seen = max(seen, text.rfind("\n") + 1)
-        if done:
-            break
-        time.sleep(1.0)
-    p.wait()
+class StageWatcher(threading.Thread):
+    """Reports each 'Running <script>, stage <stage>' line of a growing ORFS log, once a second
+    while make runs (make itself runs through wardrow.proc, which kills it on a stop)."""
+
+    def __init__(self, log, report):
+        super().__init__(daemon=True)
+        self.log, self.report, self.done, self.seen = Path(log), report, threading.Event(), 0
+
+    def scan(self):
+        text = self.log.read_text(errors="replace")
+        end = text.rfind("\n") + 1
+        for m in re.finditer(r"^Running (\S+), stage (\S+)$", text[self.seen:end], re.M):
+            self.report(m.group(2))
+        self.seen = max(self.seen, end)
+
+    def run(self):
+        while not self.done.wait(1.0):
+            self.scan()
+
+    def finish(self):
+        self.done.set()
+        self.join()
+        self.scan()
 
 
 def implement(run, threads=None, report=say):
@@ -273,6 +284,19 @@ def metrics(run):
     return {name: fin[key] for name, key in want.items()}
 
 
+def time_split(run):
+    """Seconds of the run in DRT's pin access (the global route stage's `pin_access` and the
+    detailed router's own, DRT-0267 after DRT-0166) and in the resizer's `repair_timing`, from
+    ORFS's logs ('Took N seconds: <command>' of every command over its threshold)."""
+    logs = {f.name: f.read_text(errors="replace") for f in sorted(run.folder("logs").glob("*.log"))}
+    took = [(int(s), cmd) for text in logs.values() for s, cmd in re.findall(r"^Took (\d+) seconds: (\S+)", text, re.M)]
+    drt = re.search(r"DRT-0166\] Complete pin access\.\s*\n.*?elapsed time = (\d+):(\d+):(\d+)",
+                    logs.get("5_2_route.log", ""))
+    drt_pa = int(drt.group(1)) * 3600 + int(drt.group(2)) * 60 + int(drt.group(3)) if drt else 0
+    return dict(pin_access=sum(s for s, c in took if c == "pin_access") + drt_pa,
+                repair_timing=sum(s for s, c in took if c == "repair_timing"))
+
+
 def runs(design, work, platforms):
     """The runs of `design`: on wardrow (staged, one line changed) and on the kit's platform."""
     out = []
@@ -293,7 +317,7 @@ def measure(run, threads, report=say):
     slow = make_variable(run, "SLOW_LIB_FILES").split()
     used = make_variable(run, "LIB_FILES").split()
     row = dict(platform=run.platform, seconds=run.seconds, cpu=run.cpu, slow=slow, used=used,
-               **metrics(run), sta=sta(run, slow, report))
+               **metrics(run), **time_split(run), sta=sta(run, slow, report))
     row["drc"] = drc(run, report)
     row["lvs"], _ = lvs(run, report=report)
     row["fill"] = make_variable(run, "FILL_CELLS").split()
@@ -351,6 +375,8 @@ def report(design, rows, changed, threads, load):
              line("worst setup slack at the slow corner (ns)", lambda r: f"{r['sta']['ws']:.3f}"),
              line("total negative slack at the slow corner (ns)", lambda r: f"{r['sta']['tns']:.3f}"),
              line("ORFS run time to the final GDS: wall, CPU (s)", lambda r: f"{r['seconds']:.0f}, {r['cpu']:.0f}"),
+             line("of it in DRT pin access (twice: global and detailed route), in repair_timing (s)",
+                  lambda r: f"{r['pin_access']}, {r['repair_timing']}"),
              line("kit DRC violations", drc_text),
              line("kit LVS (deep)", lambda r: "match" if r["lvs"] else "MISMATCH")]
     for r in rows:

@@ -52,6 +52,7 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 | `make qor` | our 11 extracted cells under the peer's own bench (`tests/fixtures/peer_qor.csv`, copied by `make peer-fixture`, never retyped) at tt 27 C, tt 125 C, ss 125 C: per cell before (`docs/reports/qor_before.csv`, `python -m wardrow.char.qor --before`), after and peer, geo-mean targets; writes `docs/reports/qor.md` and `qor.csv` |
 | `make demo` | block flow (`flow/`, `wardrow/flow/`): the M/A counter decode (`demo/`) and a block of every cell, synthesised by Yosys onto the slow corner `lib/wr33_ss_2p97v_125c.lib` (`abc -D` at the period), placed, repaired at ss (slew, capacitance, fanout, setup; any of our drives) and routed by OpenROAD, merged with our GDS (KLayout), kit DRC and deep LVS, Icarus simulation against `demo/ma_reference.py`; writes `docs/reports/demo_timing.md` (OpenSTA at ss and tt on OpenRCX parasitics of the routed wires, leakage at ss and tt 125 C). Output in `build/flow/<block>/` |
 | `make flowutil` | core sizing proof: the ~4000 um2 `tests/cases/flow_util.v` block at utilisation 0.78 and 0.85 through the flow, DRC and LVS; writes `docs/reports/flow_util.md` (about 6 min) |
+| `make orfs DESIGN=gcd` | OpenROAD-flow-scripts (`$FLOW_HOME`) on its own kit design `gcd` with only the design's `PLATFORM` line changed to `wardrow` (`platform/`), to the final GDS, and the same design on the kit's `ihp-sg13g2` platform beside it; on each `6_final.gds` the kit's DRC (`--no_density`) and deep LVS (verdict from the log), OpenSTA at each platform's slow corner on OpenRCX's parasitics; writes `docs/reports/orfs.md` (`wardrow/orfs.py`; any other design of ORFS's `ihp-sg13g2` writes `build/orfs/<design>.md`). Output in `build/orfs/` |
 | `make check` | all of the above checks |
 | `make render CELL=wr33_inv_1` | PNG of a cell (KLayout) |
 | `make datasheets` | one page per cell `docs/datasheets/<cell>.md` (function, truth table with leakage per state, CDL transistors, KLayout picture in the kit's colours, size, pin C, delay/transition/energy at tt 27 C and ss 125 C, worst-state leakage at 125 C on top; all from the committed Liberty, LEF and CDL), `docs/comparison.md` (beside the kit's 1.2 V `sg13g2_stdcell`), `docs/library.md`, and a one-page PDF per cell in `build/datasheets/`; `FF125=lib/wr33_ff_3p63v_125c.lib` adds the fast-hot corner and writes under `build/datasheets/` only (`docs/library.md` says why) |
@@ -69,6 +70,28 @@ the named blocks (`ma_decode`, `allcells`, `flow_util`) take `--period` / `--uti
 Any command takes `--rules FILE` (a different rule table, e.g. for a planted fault) and cell names.
 `all` names every cell of the library (e.g. beside a cell given twice);
 `python -m wardrow.views.lef OUT CELL ...` writes a LEF of the cells named.
+
+## OpenROAD-flow-scripts platform
+
+`platform/` is an OpenROAD-flow-scripts platform of the library, written as ORFS's own are: a design
+made for ORFS's `ihp-sg13g2` platform runs on wardrow when its `config.mk` says `export PLATFORM =
+wardrow` and make is given the folder, `make -C $FLOW_HOME DESIGN_CONFIG=<config.mk>
+PLATFORM_DIR=<this repository>/platform WORK_HOME=<a work folder>` (ORFS looks a platform up by
+name under `$FLOW_HOME/platforms` unless `PLATFORM_DIR` is given; a design whose `config.mk` finds
+its SDC under `$(DESIGN_HOME)/$(PLATFORM)/` needs `DESIGN_HOME` pointed at a copy, as `make orfs`
+stages it). It needs `PDK_ROOT` (the kit's tech LEF, KLayout tech, layer map and OpenRCX rules are
+read from `$PDK_ROOT/ihp-sg13g2`) and `build/gds/wardrow33.gds` (run `make` first; `WARDROW_GDS`
+names another build). It maps and repairs on the slow corner (`LIB_FILES` = `SLOW_LIB_FILES`, ss
+2.97 V 125 C; `TYP_LIB_FILES`, `FAST_LIB_FILES` name tt 27 C and ff -40 C), places on `wr33site`
+with no tap insertion (every cell carries its taps), lays followpins at the cells' own rail width
+read from the LEF (`platform/pdn.tcl`, with a TopMetal1/2 ring and straps), makes tracks from the
+tech LEF and takes wire RC from it (shared with `flow/`), fills with `wr33_fill_1/2/4`, ties with
+`wr33_tiehi`/`wr33_tielo`, never uses the Schmitt buffers or the stand-alone tap, and maps a flop
+without reset onto `wr33_dfrbp` with `RESET_B` tied high (ORFS's plain `dfflibmap`). ORFS's own `make
+drc`/`make lvs` have no deck here: run the kit's `run_drc.py --no_density` and `run_lvs.py
+--run_mode=deep` on `6_final.gds` against ORFS's `6_final_concat.cdl` (its `6_final.cdl` and our
+hand CDL), as `make orfs` does. `make test` runs `tests/cases/orfs_small` through it
+(`tests/test_orfs.py`).
 
 ## Extraction
 
@@ -190,6 +213,8 @@ file's header states the method; in short:
   `char/` (ngspice benches: L sweep, sizing study, leakage, NLDM characterization, Liberty
   re-check, bench, QoR beside the peer), `flow/` (block flow drivers), `rowstudy` (row height).
 - `cells/<name>/<name>.cdl` hand-written schematics (the LVS reference).
+- `platform/` the OpenROAD-flow-scripts platform (`config.mk`, `pdn.tcl`, `make_tracks.tcl`,
+  `setRC.tcl`); `wardrow/orfs.py` runs ORFS on it (`make orfs`).
 - `lib/wr33.v` Verilog view (functional model and `specify` delays) and `lib/wr33.lef`, generated
   by `wardrow/views`; tests fail when either is stale.
 - `docs/template.md` the row template, channel-length and height choices; `docs/reports/` short
