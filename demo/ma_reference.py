@@ -22,6 +22,17 @@ def decode(mprog, aprog, mcnt, acnt):
     return mcnt - 1, max(acnt - 1, 0), mc, tc
 
 
+def trace(m, a, cycles=40):
+    """[(mc, tc)] of the first `cycles` counter cycles from reset (state 0: a reload cycle)."""
+    mcnt = acnt = 0
+    out = []
+    for _ in range(cycles):
+        mn, an, mc, tc = decode(m, a, mcnt, acnt)
+        out.append((mc, tc))
+        mcnt, acnt = mn, an
+    return out
+
+
 def divide(m, a, periods=3):
     """Input (VCO) cycles between successive reloads, from reset (state 0)."""
     mcnt = acnt = vco = 0

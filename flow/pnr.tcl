@@ -15,6 +15,9 @@
 #   WR_THREADS    threads for the router       WR_PAD        global placement padding in sites (each side)
 #   WR_DONT_USE   cells the resizer must not use (taps, fillers, ties)
 #   WR_RCX_RULES  the kit's OpenRCX rules: parasitics of the detailed routes -> <top>.spef
+#   WR_CLOCK      clock port of a registered block ("" for none: no clock tree, a virtual clock)
+#   WR_CTS_BUFS   buffer masters clock-tree synthesis may use   WR_CTS_ROOT  its root buffer
+#   WR_HOLD_MARGIN  ns of hold slack repair_timing -hold aims beyond zero (after the clock tree)
 #   WR_STAGE      trial: floorplan, place and repair, write the repaired netlist <top>.trial.v, stop;
 #                 final: the whole flow (on that netlist when repairing)
 # Timing is repaired and reported on the one Liberty given (the slow corner); the resizer may use
@@ -26,7 +29,7 @@
 foreach v {WR_TECH_LEF WR_LEF WR_LIB WR_NETLIST WR_TOP WR_OUT WR_SITE WR_RAIL_W WR_UTIL WR_CDL
            WR_TAP WR_FILL WR_TAP_DIST WR_STRAP_PITCH WR_PERIOD WR_INPUT_TRAN WR_LOAD
            WR_REPAIR WR_MAX_FANOUT WR_SETUP_MARGIN WR_THREADS WR_PAD WR_DONT_USE WR_RCX_RULES
-           WR_STAGE} {
+           WR_STAGE WR_CLOCK WR_CTS_BUFS WR_CTS_ROOT WR_HOLD_MARGIN} {
   if {![info exists ::env($v)]} { puts "wardrow: error: $v not set"; exit 2 }
   set $v $::env($v)
 }
@@ -165,6 +168,30 @@ if {$WR_REPAIR} { repair }
 detailed_placement
 check_placement -verbose
 
+# ---- clock tree (registered blocks): our buffers only, then hold repair on the real tree ------
+if {$WR_CLOCK != ""} {
+  step "clock tree synthesis ([llength [all_registers]] flops)"
+  clock_tree_synthesis -buf_list $WR_CTS_BUFS -root_buf $WR_CTS_ROOT -sink_clustering_enable
+  set_propagated_clock [all_clocks]
+  repair_clock_nets
+  detailed_placement
+  global_connect
+  estimate_parasitics -placement
+  set nbuf 0
+  foreach inst [$block getInsts] {
+    if {[string match clkbuf* [$inst getName]]} { incr nbuf }
+  }
+  step [format "clock tree: %d buffers; worst hold slack %.3f ns, setup %.3f ns" \
+    $nbuf [sta::worst_slack -min] [sta::worst_slack -max]]
+  if {$WR_REPAIR} {
+    repair_timing -hold -hold_margin $WR_HOLD_MARGIN
+    detailed_placement
+    global_connect
+    step [format "hold repair: worst hold slack %.3f ns" [sta::worst_slack -min]]
+  }
+  check_placement -verbose
+}
+
 # ---- routing -------------------------------------------------------------------------------
 step "global routing"
 set_routing_layers -signal Metal2-Metal4
@@ -176,6 +203,14 @@ if {$WR_REPAIR} {
   step "repair on the global routes: worst slack [format %.3f [sta::worst_slack -max]] ns"
   repair_timing -setup -setup_margin $WR_SETUP_MARGIN
   detailed_placement
+  global_route
+  estimate_parasitics -global_routing
+}
+if {$WR_CLOCK != "" && $WR_REPAIR} {
+  # the global routes' parasitics can undo the placement's hold margin: repair once more
+  repair_timing -hold -hold_margin $WR_HOLD_MARGIN
+  detailed_placement
+  global_connect
   global_route
   estimate_parasitics -global_routing
 }
@@ -202,5 +237,6 @@ define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $WR_RCX_RULES
 write_spef $WR_OUT/$WR_TOP.spef
 read_spef $WR_OUT/$WR_TOP.spef
-step "worst slack from the routed wires: [format %.3f [sta::worst_slack -max]] ns"
+step "worst slack from the routed wires: [format %.3f [sta::worst_slack -max]] ns (setup),\
+ [format %.3f [sta::worst_slack -min]] ns (hold)"
 step "done"

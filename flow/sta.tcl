@@ -2,8 +2,12 @@
 #   WR_CORNERS  "name liberty name liberty ..."   WR_NETLIST  routed Verilog   WR_TOP  top module
 #   WR_SPEF     parasitics (OpenRCX on the detailed routes)   WR_PERIOD  clock period in ns
 #   WR_REPORT   output file   WR_INPUT_TRAN  input transition in ns   WR_LOAD  output load in pF
-# Constraints: flow/block.sdc. Reports the worst max path of every corner into WR_REPORT.
-foreach v {WR_CORNERS WR_NETLIST WR_TOP WR_SPEF WR_PERIOD WR_REPORT WR_INPUT_TRAN WR_LOAD} {
+#   WR_CLOCK    clock port of a registered block ("" for a block between registers elsewhere)
+# Constraints: flow/block.sdc. Writes into WR_REPORT, per corner, a line
+# `wardrow-section: <corner> <kind>` and then the worst path of that kind: `max` (setup, every
+# path); for a registered block also `reg` (setup, flop to flop: clock-to-output + logic + setup,
+# the clock tree propagated) and `min` (hold).
+foreach v {WR_CORNERS WR_NETLIST WR_TOP WR_SPEF WR_PERIOD WR_REPORT WR_INPUT_TRAN WR_LOAD WR_CLOCK} {
   if {![info exists ::env($v)]} { puts "wardrow: error: $v not set"; exit 2 }
 }
 set names {}
@@ -15,8 +19,24 @@ link_design $::env(WR_TOP)
 read_spef $::env(WR_SPEF)
 
 source [file join [file dirname [info script]] block.sdc]
+set registered [expr {$::env(WR_CLOCK) != ""}]
+if {$registered} { set_propagated_clock [all_clocks] }
 
-file delete $::env(WR_REPORT)
+set rpt $::env(WR_REPORT)
+file delete $rpt
+proc section {corner kind} {
+  set f [open $::rpt a]
+  puts $f "wardrow-section: $corner $kind"
+  close $f
+}
 foreach name $names {
-  report_checks -path_delay max -corner $name -fields {slew cap} -digits 3 -format full >> $::env(WR_REPORT)
+  section $name max
+  report_checks -path_delay max -corner $name -fields {slew cap} -digits 3 -format full >> $rpt
+  if {$registered} {
+    section $name reg
+    report_checks -path_delay max -corner $name -from [all_registers -clock_pins] \
+      -to [all_registers -data_pins] -fields {slew cap} -digits 3 -format full >> $rpt
+    section $name min
+    report_checks -path_delay min -corner $name -fields {slew cap} -digits 3 -format full >> $rpt
+  }
 }

@@ -1,5 +1,6 @@
-"""The blocks the flow knows: the M/A counter decode (demo/) and a generated block that uses
-every cell of the library. Any other Verilog block is a Block built from its sources and top."""
+"""The blocks the flow knows: the M/A counter decode and the whole counter with its registers
+(demo/), a generated block that uses every cell of the library, the core-sizing block. Any other
+Verilog block is a Block built from its sources and top (a clock port makes it registered)."""
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -26,6 +27,9 @@ class Block:
     repair: bool = True                           # OpenROAD repair_design / repair_timing
     max_fanout: int = 16                          # repair_design's fanout limit
     setup_margin: float = 0.1                     # ns repair_timing aims past zero (estimated wires)
+    clock: str = ""                               # clock port of a registered block ("": a virtual
+                                                  # clock launches inputs and captures outputs)
+    hold_margin: float = 0.05                     # ns repair_timing -hold aims past zero (after CTS)
 
 
 def _number(opt, text, what):
@@ -78,6 +82,13 @@ def demo():
     return Block("ma_decode", "ma_decode", [ROOT / "demo" / "ma_decode.v"])
 
 
+def counter():
+    """The whole M/A counter: the decode's state machine with its registers, clocked at the period.
+    Placed denser than the default: its loop is one gate between flops, so wire capacitance on
+    the flop outputs is a good part of each path."""
+    return Block("ma_counter", "ma_counter", [ROOT / "demo" / "ma_counter.v"], clock="clk", util=0.7)
+
+
 def allcells(out_dir):
     path = Path(out_dir) / "wr33_allcells.v"
     write_text_atomic(path, allcells_verilog())
@@ -92,9 +103,11 @@ def util_block(util=0.5):
 def get(name, out_root):
     if name == "ma_decode":
         return demo()
+    if name == "ma_counter":
+        return counter()
     if name == "allcells":
         return allcells(Path(out_root) / "allcells")
     if name == "flow_util":
         return util_block()
-    raise WardrowError(f"unknown block {name!r}; known: ma_decode allcells flow_util "
+    raise WardrowError(f"unknown block {name!r}; known: ma_decode ma_counter allcells flow_util "
                        f"(or give --verilog and --top)")

@@ -21,6 +21,11 @@ LEF = ROOT / "lib" / "wr33.lef"
 LIB_GDS = BUILD / "gds" / "wardrow33.gds"
 CORNER = "ss_2p97v_125c"                     # the slow corner: synthesis and repair map with it
 FILLERS = "wr33_fill_4 wr33_fill_2 wr33_fill_1"
+# Clock-tree synthesis builds from our buffers only (OpenROAD picks among them by its own
+# characterization); the root buffer drives the tree from the clock port: a buf_4 drives a
+# block of tens of sinks with a slew well inside the flops' tables, a larger one only leaks more.
+CTS_BUFFERS = "wr33_buf_2 wr33_buf_4 wr33_buf_8 wr33_buf_16"
+CTS_ROOT = "wr33_buf_4"
 RCX_RULES = ("libs.tech", "librelane", "openrcx", "IHP_rcx_patterns.rules")   # the kit's OpenRCX rules
 OUTPUTS = (".trial.v", ".def", ".odb", ".routed.v", ".cdl", ".spef", ".lvs.cdl", ".gds")
 FORBIDDEN = re.compile(r"creating black box|no table models|table template .*not found|"
@@ -79,7 +84,8 @@ class Run:
 def _env(block, out, lib, **extra):
     e = dict(os.environ)
     e.update(WR_LIB=str(lib), WR_TOP=block.top, WR_OUT=str(out), WR_PERIOD=str(block.period),
-             WR_INPUT_TRAN=str(block.input_tran), WR_LOAD=str(block.load), WR_DONT_USE=dont_use())
+             WR_INPUT_TRAN=str(block.input_tran), WR_LOAD=str(block.load), WR_DONT_USE=dont_use(),
+             WR_CLOCK=block.clock)
     e.update({k: str(v) for k, v in extra.items()})
     return e
 
@@ -113,8 +119,9 @@ def master_cdls():
 
 def pnr(run, lib, rail_w=None, say=print):
     """OpenROAD: with repair a trial placement and repair first (its own process, pnr_trial.log)
-    whose netlist the core is sized for; floorplan, tracks, taps, PDN, placement, repair, routing,
-    fillers -> DEF, ODB, Verilog, CDL, SPEF (OpenRCX on the detailed routes)."""
+    whose netlist the core is sized for; floorplan, tracks, taps, PDN, placement, repair, clock
+    tree and hold repair (a registered block), routing, fillers -> DEF, ODB, Verilog, CDL, SPEF
+    (OpenRCX on the detailed routes)."""
     say(f"{run.block.name}: place and route (openroad)")
     b = run.block
     cdl = " ".join(str(p) for p in master_cdls())
@@ -123,7 +130,8 @@ def pnr(run, lib, rail_w=None, say=print):
                WR_RAIL_W=rail_w if rail_w is not None else rail_width(), WR_UTIL=b.util, WR_CDL=cdl,
                WR_TAP="wr33_tap", WR_FILL=FILLERS, WR_TAP_DIST=b.tap_dist, WR_STRAP_PITCH=b.strap_pitch,
                WR_REPAIR=int(b.repair), WR_MAX_FANOUT=b.max_fanout, WR_SETUP_MARGIN=b.setup_margin, WR_PAD=b.pad,
-               WR_THREADS=tool_threads(), WR_RCX_RULES=kit_path(*RCX_RULES))
+               WR_THREADS=tool_threads(), WR_RCX_RULES=kit_path(*RCX_RULES), WR_CTS_BUFS=CTS_BUFFERS,
+               WR_CTS_ROOT=CTS_ROOT, WR_HOLD_MARGIN=b.hold_margin)
     for suffix in OUTPUTS:                          # never read a result left by an older run
         run.path(suffix).unlink(missing_ok=True)
     dt = 0.0

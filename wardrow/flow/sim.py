@@ -1,6 +1,8 @@
-"""Icarus simulation of the M/A decode netlists (synthesised and routed) with our Verilog cell
-views, against the reference model demo/ma_reference.py: every input vector, and the counter
-with its registers and prescaler dividing by N = 8 M + A for every valid setting."""
+"""Icarus simulation of the M/A decode and counter netlists (synthesised and routed) with our
+Verilog cell views, against the reference model demo/ma_reference.py: the decode on every input
+vector and, with behavioural registers and prescaler, dividing by N = 8 M + A for every valid
+setting; the whole counter (its own registers, our flops) behind a behavioural prescaler, cycle
+by cycle from reset and dividing by N for every valid setting, all in one Icarus run."""
 import importlib.util
 import re
 
@@ -70,3 +72,27 @@ def run_all(netlist, work):
     vec_bad = check_vectors(simulate("tb_exhaustive", netlist, work), ref)
     ratios, div_bad = check_divider(simulate("tb_divider", netlist, work), ref)
     return vec_bad, ratios, div_bad
+
+
+def check_trace(lines, ref):
+    """Every SEQ line (M A then mc tc of each cycle from reset) against ref.trace; every valid
+    setting must be present. Returns the mismatches."""
+    got, bad = {}, []
+    for line in lines:
+        if line.startswith("SEQ "):
+            m, a, bits = line.split()[1:]
+            got[(int(m), int(a))] = bits
+    for m, a in ref.settings():
+        bits = got.get((m, a), "")
+        want = "".join(f"{mc}{tc}" for mc, tc in ref.trace(m, a, len(bits) // 2 or 40))
+        if len(bits) < 2 * 8 * 2 or bits != want:
+            bad.append(f"M={m} A={a}: mc tc per cycle {bits or 'missing'}, want {want}")
+    return bad
+
+
+def run_counter(netlist, work):
+    """tb_counter on one netlist of ma_counter -> (divider ratios, trace and divider mismatches)."""
+    ref = reference()
+    lines = simulate("tb_counter", netlist, work)
+    ratios, div_bad = check_divider(lines, ref)
+    return ratios, check_trace(lines, ref) + div_bad

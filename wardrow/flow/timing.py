@@ -1,6 +1,7 @@
 """OpenSTA (flow/sta.tcl) on a routed block with the parasitics OpenRCX extracted from its
-detailed routes, per corner; the worst path of each against the period, and the block's leakage
-from the Liberty, as a short markdown report."""
+detailed routes, per corner; the worst path of each against the period (for a registered block
+also its fastest clock, from the worst flop-to-flop path, and its worst hold path), and the
+block's leakage from the Liberty, as a short markdown report."""
 import collections
 import os
 import re
@@ -35,8 +36,17 @@ def leakage(run, corners=LEAK_CORNERS, lib_dir=LIB_DIR):
     return res
 
 
+SECTION = re.compile(r"^wardrow-section: (\S+) (\S+)\n", re.M)
+
+
 def sta(run, corners=CORNERS, lib_dir=LIB_DIR, say=print):
     """{corner: {start, end, arrival, required, slack, path}} for the worst max path."""
+    return {c: kinds["max"] for c, kinds in sta_paths(run, corners, lib_dir, say).items()}
+
+
+def sta_paths(run, corners=CORNERS, lib_dir=LIB_DIR, say=print):
+    """{corner: {kind: path}} (see `parse`): `max` the worst setup path of the block; for a
+    registered block also `reg` the worst flop-to-flop setup path and `min` the worst hold path."""
     say(f"{run.block.name}: timing (OpenSTA) at {', '.join(corners)}")
     libs = [liberty(c, lib_dir) for c in corners]
     rpt = run.out / "sta.rpt"
@@ -45,28 +55,64 @@ def sta(run, corners=CORNERS, lib_dir=LIB_DIR, say=print):
     env.update(WR_CORNERS=" ".join(f"{c} {p}" for c, p in zip(corners, libs)), WR_TOP=b.top,
                WR_NETLIST=str(run.path(".routed.v")), WR_SPEF=str(run.path(".spef")),
                WR_PERIOD=str(b.period), WR_INPUT_TRAN=str(b.input_tran), WR_LOAD=str(b.load),
-               WR_REPORT=str(rpt))
+               WR_REPORT=str(rpt), WR_CLOCK=b.clock)
     text, _ = run_tool([tool("sta"), "-no_init", "-no_splash", "-exit", FLOW / "sta.tcl"], run.out / "sta.log",
                        "sta", env)
     bad = [ln for ln in text.splitlines() if FORBIDDEN.search(ln) or "Warning" in ln]
     if bad:
         raise WardrowError(f"OpenSTA warned: {bad[0]}; see {run.out / 'sta.log'}")
-    reports = rpt.read_text().split("Startpoint:")[1:]
-    if len(reports) != len(corners):
-        raise WardrowError(f"OpenSTA reported {len(reports)} paths for {len(corners)} corners; see {rpt}")
-    return {c: parse("Startpoint:" + r) for c, r in zip(corners, reports)}
+    parts = SECTION.split(rpt.read_text())
+    found = {}
+    for corner, kind, body in zip(parts[1::3], parts[2::3], parts[3::3]):
+        paths = [parse("Startpoint:" + p) for p in body.split("Startpoint:")[1:]]   # one per path group
+        if not paths:
+            raise WardrowError(f"OpenSTA reported no {kind} path at {corner}; see {rpt}")
+        found.setdefault(corner, {})[kind] = min(paths, key=lambda p: p["slack"])
+    kinds = ("max", "reg", "min") if b.clock else ("max",)
+    for c in corners:
+        missing = [k for k in kinds if k not in found.get(c, {})]
+        if missing:
+            raise WardrowError(f"OpenSTA reported no {missing[0]} path at {c}; see {rpt}")
+    return found
+
+
+PIN_LINE = re.compile(r"^((?:\s+-?[\d.]+){2,4})\s+([\^v]) (\S+) \((\w+)\)$", re.M)
+CLOCK_LINE = re.compile(r"^\s+(-?[\d.]+)\s+-?[\d.]+\s+clock network delay", re.M)
 
 
 def parse(text):
+    """One OpenSTA `full` path report -> {start, end, arrival, required, slack, path} and its
+    parts: `launch` and `capture` the clock network delays to the start and end flops (0 at a
+    port), `clk_to_q` the start flop's clock-to-output (0 from a port), `check` the end flop's
+    setup or hold time (0 at a port), `cells` [(pin, cell, delay)] of the data path."""
+    text = text[text.index("Startpoint:"):]
+
     def num(pat):
-        m = re.search(pat, text)
+        m = re.search(pat, text, re.M)
         if not m:
             raise WardrowError(f"OpenSTA report: no {pat!r}")
         return float(m.group(1))
+    arrival_part, required_part = text.split("data arrival time", 1)
+    cells = [(m.group(3), m.group(4), float(m.group(1).split()[-2])) for m in PIN_LINE.finditer(arrival_part)]
+    launch = [float(x) for x in CLOCK_LINE.findall(arrival_part)]
+    capture = [float(x) for x in CLOCK_LINE.findall(required_part)]
+    check = re.search(r"^\s+(-?[\d.]+)\s+-?[\d.]+\s+library (?:setup|hold|recovery|removal) time", required_part, re.M)
+    from_flop = re.search(r"^Startpoint: \S+ \([^)]*flip-flop", text, re.M) is not None
     return dict(start=re.search(r"Startpoint: (\S+)", text).group(1),
                 end=re.search(r"Endpoint: (\S+)", text).group(1),
-                arrival=num(r"([-\d.]+)\s+data arrival time"), required=num(r"([-\d.]+)\s+data required time"),
-                slack=num(r"([-\d.]+)\s+slack"), path=text.strip())
+                arrival=num(r"(-?[\d.]+)\s+data arrival time"), required=num(r"(-?[\d.]+)\s+data required time"),
+                slack=num(r"(-?[\d.]+)\s+slack"), path=text.strip(),
+                launch=launch[0] if launch else 0.0, capture=capture[0] if capture else 0.0,
+                clk_to_q=cells[1][2] if from_flop and len(cells) > 1 else 0.0, cells=cells,
+                check=abs(float(check.group(1))) if check else 0.0)
+
+
+def fastest_clock(path, period):
+    """The shortest period at which a flop-to-flop setup path still meets (ns), and its parts:
+    clock-to-output, logic, setup, skew (capture minus launch clock delay)."""
+    logic = path["arrival"] - path["launch"] - path["clk_to_q"]
+    return dict(period=period - path["slack"], clk_to_q=path["clk_to_q"], logic=logic, setup=path["check"],
+                skew=path["capture"] - path["launch"])
 
 
 def report(run, res, leak=None, corners=CORNERS):
