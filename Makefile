@@ -120,7 +120,7 @@ qor: lib
 	$(PY) -m wardrow.char.qor --jobs $(JOBS)
 
 demo: lib
-	$(PY) -m wardrow.flow ma_decode allcells --timing docs/reports/demo_timing.md
+	$(PY) -m wardrow.flow ma_decode ma_counter allcells --timing docs/reports/demo_timing.md
 flowutil: lib
 	$(PY) -m wardrow.flow.utilreport docs/reports/flow_util.md
 

@@ -6,7 +6,8 @@
 # Constraints: flow/block.sdc. Writes into WR_REPORT, per corner, a line
 # `wardrow-section: <corner> <kind>` and then the worst path of that kind: `max` (setup, every
 # path); for a registered block also `reg` (setup, flop to flop: clock-to-output + logic + setup,
-# the clock tree propagated) and `min` (hold).
+# the clock tree propagated), `min` (hold) and `pulse` (the clock's narrowest pulse at a flop
+# against the flop's minimum pulse width).
 foreach v {WR_CORNERS WR_NETLIST WR_TOP WR_SPEF WR_PERIOD WR_REPORT WR_INPUT_TRAN WR_LOAD WR_CLOCK} {
   if {![info exists ::env($v)]} { puts "wardrow: error: $v not set"; exit 2 }
 }
@@ -38,5 +39,7 @@ foreach name $names {
       -to [all_registers -data_pins] -fields {slew cap} -digits 3 -format full >> $rpt
     section $name min
     report_checks -path_delay min -corner $name -fields {slew cap} -digits 3 -format full >> $rpt
+    section $name pulse
+    report_check_types -min_pulse_width -verbose -corner $name -digits 3 >> $rpt
   }
 }

@@ -1,6 +1,8 @@
-"""Block flow (issue 6): the M/A counter decode and a block of every cell, synthesised onto our
-Liberty, placed and routed by OpenROAD, merged with our GDS, clean in the kit DRC, matching in
-the kit LVS; the decode simulated against its reference model; planted faults caught."""
+"""Block flow (issues 6 and 12): the M/A counter decode, the whole counter with its registers
+and a block of every cell, synthesised onto our Liberty, placed and routed by OpenROAD (the
+counter with a clock tree of our buffers and hold repair), merged with our GDS, clean in the kit
+DRC, matching in the kit LVS; the decode and the counter simulated against their reference
+model; planted faults caught."""
 import re
 import shutil
 
@@ -39,6 +41,12 @@ def implement(block, flow_root, request, **kw):
 @pytest.fixture(scope="module")
 def decode(flow_root, request):
     return implement(blocks.demo(), flow_root, request)
+
+
+@pytest.fixture(scope="module")
+def counter(flow_root, request):
+    """The whole counter, placed, clock tree built, routed and merged once for every test below."""
+    return implement(blocks.counter(), flow_root, request)
 
 
 @pytest.fixture(scope="module")
@@ -249,11 +257,137 @@ def test_ties_and_feedthrough_place_and_route(flow_root):
     assert r.path(".trial.v").is_file() and r.path(".spef").is_file()
 
 
-def test_planted_flop_refused(tmp_path):
-    with pytest.raises(WardrowError, match="yosys failed"):
-        synth_case("flow_dff", tmp_path)
+def instances_of(netlist):
+    """{instance: (master, {pin: net})} of a gate-level Verilog netlist (cells only; an escaped
+    name without its backslash, as OpenSTA prints it)."""
+    found = re.finditer(r"^\s*(wr33_\w+)\s+\\?(\S+)\s*\((.*?)\);", netlist.read_text(), re.M | re.S)
+    return {m.group(2): (m.group(1), dict(re.findall(r"\.(\w+)\(([^()]*)\)", m.group(3)))) for m in found}
+
+
+def test_flops_map_onto_the_library_flop(tmp_path):
+    """A plain and a resettable register both become wr33_dfrbp_1 (the plain one's reset tied high)."""
+    cells = instances_of(synth_case("flow_dff", tmp_path))
+    flops = [pins for master, pins in cells.values() if master == "wr33_dfrbp_1"]
+    ties = {pins["Y"] for master, pins in cells.values() if master == "wr33_tiehi"}
+    assert len(flops) == 2 and {p["D"] for p in flops} == {"d"} and {p["CLK"] for p in flops} == {"clk"}
+    assert sorted(p["RESET_B"] in ties for p in flops) == [False, True]
+
+
+@pytest.mark.parametrize("case, built", [("flow_dff_neg", "an inverted clock"), ("flow_dff_set", "D and Q inverted")])
+def test_missing_flop_kinds_built_exactly(case, built, tmp_path):
+    """A falling-edge or a set flop (the library has neither) is built from the reset flop by
+    dfflegalize, exactly: an inverter on the clock; the complement stored and read from Q_N."""
+    cells = instances_of(synth_case(case, tmp_path))
+    (flop,) = [pins for master, pins in cells.values() if master == "wr33_dfrbp_1"]
+    inv = {pins["Y"]: pins["A"] for master, pins in cells.values() if master == "wr33_inv_1"}
+    if case == "flow_dff_neg":
+        assert inv.get(flop["CLK"]) == "clk" and flop["D"] == "d" and flop["Q"] == "q"
+    else:
+        assert inv.get(flop["D"]) == "d" and flop["Q_N"] == "q" and flop["RESET_B"] == "set_b"
+
+
+@pytest.mark.parametrize("case, why", [
+    ("flow_latch", "D latches are not supported"),
+    ("flow_dffsr", "async set and reset are not supported"),
+    ("flow_init", "selection is not empty: a:init")])
+def test_planted_storage_the_library_lacks_refused(case, why, tmp_path, planted):
+    """Storage no library flop can be: a latch, a flop with both set and reset, a register with
+    an initial value (a flop has none at power-up; dfflibmap would drop it silently): refused,
+    one line naming it."""
+    with pytest.raises(WardrowError) as e:
+        synth_case(case, tmp_path)
+    msg = str(e.value)
+    assert planted(f"{case}.v synthesised", "synthesis refuses it", "yosys failed" in msg and why in msg), msg
+    assert "\n" not in msg
 
 
 def test_planted_foreign_cell_refused(tmp_path):
     with pytest.raises(WardrowError, match="yosys failed.*[Aa]ssert"):
         synth_case("flow_foreign", tmp_path)
+
+
+# ---- the whole counter (issue 12): registers, clock tree, routed, simulated, timed -------------------
+
+
+def test_counter_maps_onto_wr33_only(counter):
+    for suffix in (".synth.v", ".routed.v"):
+        used = masters(counter.path(suffix))
+        assert used and all(m.startswith("wr33_") for m in used), used
+    flops = [m for m, _ in instances_of(counter.path(".routed.v")).values() if m.startswith("wr33_dfrbp")]
+    assert len(flops) == 13
+
+
+def test_counter_clock_tree_of_our_buffers(counter):
+    """Every flop's clock comes through the tree CTS built, of the buffers it was given only; the
+    clock port drives the root alone."""
+    cells = instances_of(counter.path(".routed.v"))
+    driver = {pins[out]: (name, master) for name, (master, pins) in cells.items() for out in ("Y", "X") if out in pins}
+    allowed = set(run.CTS_BUFFERS.split())
+    tree = {name for name in cells if name.startswith("clkbuf")}
+    assert tree and {cells[n][0] for n in tree} <= allowed
+    for name, (master, pins) in cells.items():
+        if master.startswith("wr33_dfrbp"):
+            src, src_master = driver[pins["CLK"]]
+            assert src in tree and src_master in allowed, (name, src, src_master)
+    roots = [n for n, (m, pins) in cells.items() if "clk" in pins.values()]
+    assert roots == ["clkbuf_0_clk"] and cells[roots[0]][0] == run.CTS_ROOT
+
+
+def test_counter_drc_clean(counter):
+    assert run.drc(counter) == {}
+
+
+def test_counter_lvs_match(counter):
+    assert run.lvs(counter)
+
+
+def test_counter_divides_by_every_setting(counter):
+    """The routed netlist behind a behavioural prescaler, one Icarus run: every valid (M, A) from
+    reset, its mc and tc cycle by cycle as the reference's and its ratio N = 8 M + A."""
+    ratios, bad = sim.run_counter(counter.path(".routed.v"), counter.out / "sim" / "routed")
+    assert bad == []
+    assert len(ratios) == len(sim.reference().settings()) == 99
+    assert sorted(r[0] for r in ratios.values()) == sorted(8 * m + a for m, a in sim.reference().settings())
+    for setting, n in DIVIDE.items():
+        assert ratios[setting] == [n] * 3
+
+
+def test_planted_wrong_polarity_caught_by_counter_simulation(counter, tmp_path, planted):
+    """One flop of the M count read from the wrong output (Q and Q_N swapped in the routed netlist)."""
+    text = counter.path(".routed.v").read_text()
+    m = re.search(r"(wr33_dfrbp_1 \\?sf\S*\s+\(.*?)\.Q\((\w+)\),\s*\.Q_N\((\w+)\)", text, re.S)
+    assert m, "no M-count flop in the routed netlist"
+    bad = tmp_path / "swapped.v"
+    bad.write_text(text[:m.start(2)] + m.group(3) + text[m.end(2):m.start(3)] + m.group(2) + text[m.end(3):])
+    ratios, wrong = sim.run_counter(bad, tmp_path)
+    assert planted("ma_counter: Q and Q_N of an M-count flop swapped", "counter simulation", wrong), ratios
+
+
+def test_counter_timing_reported(counter):
+    """OpenSTA on the routed counter with the clock propagated through the tree: the fastest clock
+    from the worst flop-to-flop path is clock to output + logic + setup - skew, slower at ss than
+    at tt; the ports are timed at a flop's clock pin, not at the clock port."""
+    paths = timing.sta_paths(counter)
+    assert set(paths) == set(timing.CORNERS)
+    flops = {n for n, (m, _) in instances_of(counter.path(".routed.v")).items() if m.startswith("wr33_dfrbp")}
+    fastest = {}
+    for c, kinds in paths.items():
+        assert set(kinds) == {"max", "reg", "min", "pulse"}
+        reg = kinds["reg"]
+        assert reg["start"] in flops and reg["end"] in flops and reg["launch"] > 0.2
+        f = timing.fastest_clock(reg, blocks.PERIOD)
+        assert f["clk_to_q"] > 0 and f["logic"] > 0 and f["setup"] > 0
+        assert f["period"] == pytest.approx(f["clk_to_q"] + f["logic"] + f["setup"] - f["skew"], abs=3e-3)
+        assert kinds["max"]["slack"] <= reg["slack"]
+        ports = [p for p in (kinds["max"], kinds["min"]) if p["start"] not in flops]
+        assert all(p["launch"] > 0.2 for p in ports)
+        fastest[c] = f["period"]
+    assert fastest["ss_2p97v_125c"] > fastest["tt_3p30v_27c"]
+    text = timing.counter_report(counter, paths)
+    assert "| corner | fastest clock (ns) |" in text and f"{fastest['ss_2p97v_125c']:.3f}" in text
+
+
+def test_counter_hold_met(counter):
+    """Hold is met at both corners on the routed wires (hold repair after the clock tree)."""
+    for c, kinds in timing.sta_paths(counter).items():
+        assert kinds["min"]["slack"] >= 0, (c, kinds["min"]["start"], kinds["min"]["end"], kinds["min"]["slack"])

@@ -9,6 +9,7 @@ import re
 from .. import WardrowError
 from ..char import libread
 from ..env import tool
+from . import run as flowrun
 from .run import CORNER, FLOW, FORBIDDEN, LIB_DIR, liberty, run_tool
 
 CORNERS = ("ss_2p97v_125c", "tt_3p30v_27c")
@@ -64,11 +65,14 @@ def sta_paths(run, corners=CORNERS, lib_dir=LIB_DIR, say=print):
     parts = SECTION.split(rpt.read_text())
     found = {}
     for corner, kind, body in zip(parts[1::3], parts[2::3], parts[3::3]):
+        if kind == "pulse":
+            found.setdefault(corner, {})[kind] = parse_pulse(body, rpt)
+            continue
         paths = [parse("Startpoint:" + p) for p in body.split("Startpoint:")[1:]]   # one per path group
         if not paths:
             raise WardrowError(f"OpenSTA reported no {kind} path at {corner}; see {rpt}")
         found.setdefault(corner, {})[kind] = min(paths, key=lambda p: p["slack"])
-    kinds = ("max", "reg", "min") if b.clock else ("max",)
+    kinds = ("max", "reg", "min", "pulse") if b.clock else ("max",)
     for c in corners:
         missing = [k for k in kinds if k not in found.get(c, {})]
         if missing:
@@ -84,7 +88,7 @@ def parse(text):
     """One OpenSTA `full` path report -> {start, end, arrival, required, slack, path} and its
     parts: `launch` and `capture` the clock network delays to the start and end flops (0 at a
     port), `clk_to_q` the start flop's clock-to-output (0 from a port), `check` the end flop's
-    setup or hold time (0 at a port), `cells` [(pin, cell, delay)] of the data path."""
+    setup or hold time (0 at a port), `cells` [(pin, cell, delay, ^ or v)] of the data path."""
     text = text[text.index("Startpoint:"):]
 
     def num(pat):
@@ -93,7 +97,7 @@ def parse(text):
             raise WardrowError(f"OpenSTA report: no {pat!r}")
         return float(m.group(1))
     arrival_part, required_part = text.split("data arrival time", 1)
-    cells = [(m.group(3), m.group(4), float(m.group(1).split()[-2])) for m in PIN_LINE.finditer(arrival_part)]
+    cells = [(m.group(3), m.group(4), float(m.group(1).split()[-2]), m.group(2)) for m in PIN_LINE.finditer(arrival_part)]
     launch = [float(x) for x in CLOCK_LINE.findall(arrival_part)]
     capture = [float(x) for x in CLOCK_LINE.findall(required_part)]
     check = re.search(r"^\s+(-?[\d.]+)\s+-?[\d.]+\s+library (?:setup|hold|recovery|removal) time", required_part, re.M)
@@ -105,6 +109,16 @@ def parse(text):
                 launch=launch[0] if launch else 0.0, capture=capture[0] if capture else 0.0,
                 clk_to_q=cells[1][2] if from_flop and len(cells) > 1 else 0.0, cells=cells,
                 check=abs(float(check.group(1))) if check else 0.0)
+
+
+def parse_pulse(text, rpt):
+    """OpenSTA's narrowest clock pulse at a flop -> {pin, level, required, actual, slack, path}."""
+    m = re.search(r"Pin: (\S+).*?([-\d.]+)\s+required pulse width \((high|low)\)\s+([-\d.]+)\s+actual pulse width"
+                  r"\s+.*?([-\d.]+)\s+slack", text, re.S)
+    if not m:
+        raise WardrowError(f"OpenSTA reported no pulse width check; see {rpt}")
+    return dict(pin=m.group(1), required=float(m.group(2)), level=m.group(3), actual=float(m.group(4)),
+                slack=float(m.group(5)), path=text.strip())
 
 
 def fastest_clock(path, period):
@@ -126,7 +140,8 @@ def report(run, res, leak=None, corners=CORNERS):
              f"`libs.tech/librelane/openrcx/IHP_rcx_patterns.rules`). Constraints `flow/block.sdc`: a virtual "
              f"clock of {b.period} ns ({1000 / b.period:.1f} MHz) launches every input and captures every "
              f"output; input transition {b.input_tran} ns, output load {b.load * 1000:.0f} fF; no flip-flop "
-             f"clock-to-output or setup (the library has no flop yet). Compared, not gated.", "",
+             f"clock-to-output or setup (its registers are outside it: `ma_counter` below times them). "
+             f"Compared, not gated.", "",
              "| corner | worst path | arrival (ns) | required (ns) | slack (ns) |", "|---|---|---|---|---|"]
     for c in corners:
         r = res[c]
@@ -140,4 +155,74 @@ def report(run, res, leak=None, corners=CORNERS):
         lines += [f"| {c} | {m:.3f} | {w:.3f} |" for c, (m, w) in leak.items()]
     for c in corners:
         lines += ["", f"## Worst path at {c}", "", "```", res[c]["path"], "```"]
+    return "\n".join(lines) + "\n"
+
+
+def data_path(path):
+    """`from/pin -> gate -> .. -> to/pin` of a path's pins after its start (cell names in brackets)."""
+    pins = path["cells"][1:] if path["clk_to_q"] else path["cells"]
+    return " -> ".join(f"{pin} ({cell})" for pin, cell, _, _ in pins)
+
+
+def counter_report(run, paths, leak=None, corners=CORNERS):
+    """The markdown section of a registered block: fastest clock per corner from the worst
+    flop-to-flop path, the other limits (port paths, hold, clock pulse width), leakage, paths."""
+    b = run.block
+    count = instances(run.path(".routed.v"))
+    flops = sum(n for m, n in count.items() if m.startswith("wr33_dfrbp"))
+    clkbufs = len(re.findall(r"^\s*wr33_buf_\w+\s+clkbuf", run.path(".routed.v").read_text(), re.M))
+    lines = [f"# Timing of the routed `{b.top}` (generated by `make demo`)", "",
+             f"The whole M/A counter with its registers (`demo/ma_counter.v`): {flops} flops, the loop gates "
+             f"and the settings decode synthesised by Yosys onto the {CORNER} Liberty, placed and repaired as "
+             f"above, then clock-tree synthesis from our buffers only (`{flowrun.CTS_BUFFERS}`, root "
+             f"`{flowrun.CTS_ROOT}`: {clkbufs} buffers) and hold repair on the tree, routed. OpenSTA on the "
+             f"routed netlist with OpenRCX parasitics and the clock propagated through the tree. Constraints "
+             f"`flow/block.sdc`: clock `{b.clock}` at {b.period} ns ({1000 / b.period:.1f} MHz, the prescaler "
+             f"output at 5.5 GHz), 50 % duty; the other inputs and the outputs launched and captured at a "
+             f"flop's clock pin of the block (`-reference_pin`: the settings and reset come from, and mc and "
+             f"tc go to, flops on the same tree), input transition {b.input_tran} ns, output load "
+             f"{b.load * 1000:.0f} fF.", "",
+             "The fastest clock is the period at which the worst flop-to-flop setup path still meets: clock "
+             "to output of the launching flop + logic + setup of the capturing flop (- the skew between "
+             "their clock pins).", "",
+             f"| corner | fastest clock (ns) | MHz | against {b.period} ns | worst flop-to-flop path | "
+             "clock to output (ns) | logic (ns) | setup (ns) | skew (ns) |", "|---|---|---|---|---|---|---|---|---|"]
+    for c in corners:
+        f = fastest_clock(paths[c]["reg"], b.period)
+        verdict = "met" if f["period"] <= b.period + 1e-9 else f"not met (+{f['period'] - b.period:.3f} ns)"
+        lines.append(f"| {c} | {f['period']:.3f} | {1000 / f['period']:.0f} | {verdict} | "
+                     f"{paths[c]['reg']['start']}: {data_path(paths[c]['reg'])} | {f['clk_to_q']:.3f} | "
+                     f"{f['logic']:.3f} | {f['setup']:.3f} | {f['skew']:.3f} |")
+    lines += ["", f"Other limits at {b.period} ns: the worst setup path of any kind (ports and the reset's "
+              "recovery check included), the worst hold path, and the narrowest clock pulse at a flop "
+              "against its minimum pulse width (the period that pulse allows at 50 % duty in brackets).", "",
+              "| corner | worst setup path | slack (ns) | worst hold path | hold slack (ns) | clock pulse at a flop "
+              "(ns) | required (ns) | slack (ns) |", "|---|---|---|---|---|---|---|---|"]
+    for c in corners:
+        mx, mn, pw = paths[c]["max"], paths[c]["min"], paths[c]["pulse"]
+        lines.append(f"| {c} | {mx['start']} -> {mx['end']} | {mx['slack']:.3f} | {mn['start']} -> {mn['end']} | "
+                     f"{mn['slack']:.3f} | {pw['actual']:.3f} ({pw['level']}, {pw['pin']}) | {pw['required']:.3f} | "
+                     f"{pw['slack']:.3f} (period >= {b.period - 2 * pw['slack']:.3f}) |")
+    ss = paths[CORNERS[0]]["reg"]
+    f = fastest_clock(ss, b.period)
+    if f["period"] > b.period:
+        out_pin, _, _, edge = ss["cells"][1]
+        lines += ["", f"## What would close it at {CORNERS[0]}", "",
+                  f"The worst path has {len(ss['cells']) - 3} gate(s) between two flops, and the launching "
+                  f"flop's clock to output ({f['clk_to_q']:.3f} ns, {out_pin} {'rising' if edge == '^' else 'falling'}) "
+                  f"with the capturing flop's setup ({f['setup']:.3f} ns) already takes "
+                  f"{f['clk_to_q'] + f['setup']:.3f} ns of the {b.period} ns before any logic: restructuring the "
+                  f"logic cannot close it. What would: a flop whose clock to output plus setup at this corner is "
+                  f"at most {b.period - f['logic']:.2f} ns beside this logic ({f['logic']:.3f} ns), that is a "
+                  f"faster output stage (above all for a rising Q) and a shorter setup. (A larger prescaler, 16/17, "
+                  f"would halve the counter's clock but cannot divide by less than 240 without gaps: N = 90 "
+                  f"and 110 would be lost.)"]
+    if leak:
+        lines += ["", "## Leakage", "",
+                  "Sum over the routed block's cells (flops, clock buffers, taps and fillers included) of "
+                  "`cell_leakage_power` (the mean over input states) and of each cell's worst `leakage_power` "
+                  "state (`when`).", "", "| corner | mean (nW) | worst state (nW) |", "|---|---|---|"]
+        lines += [f"| {c} | {m:.3f} | {w:.3f} |" for c, (m, w) in leak.items()]
+    for c in corners:
+        lines += ["", f"## Worst flop-to-flop path at {c}", "", "```", paths[c]["reg"]["path"], "```"]
     return "\n".join(lines) + "\n"
