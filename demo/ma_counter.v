@@ -10,8 +10,8 @@
 // of the period: every register input is ONE inverting gate of flop outputs (Q or Q_N, so no
 // inverter) and of signals decoded from the static settings. That is why the counts are not
 // binary (a binary decrement with reload is three gates deep) but shift registers whose feedback
-// is one gate, found by search (each tried feedback gate and end state for the longest run of
-// distinct states; the search, the folding below and the loads are in docs/reports/demo_timing.md):
+// is one gate, found by search (demo/ma_encoding.py: every nand2 / nor2 feedback of two bits and
+// every end state, for a long enough run of distinct states that the reload folds into one gate):
 //   s[4:0]: M count. Shifts s' = {s[3:0], s3 | s4}; from the reload value LM(M) it runs M - 1
 //           steps to the end state T = 11011 (15 distinct states end there). tc (its own flop)
 //           is 1 exactly while s = T; its next value is (tc & M <= 1) | (s2 & s4), s2 & s4

@@ -309,6 +309,31 @@ def test_planted_foreign_cell_refused(tmp_path):
 # ---- the whole counter (issue 12): registers, clock tree, routed, simulated, timed -------------------
 
 
+def rtl_table(text, name):
+    """{setting: value} of a `case` table `name = N'dV;` of demo/ma_counter.v (default: the last setting)."""
+    table = {}
+    for block in re.finditer(r"case \((\w+)\)(.*?)endcase", text, re.S):
+        for keys, value in re.findall(rf"([\d', d]+|default): {name} = \d+'d(\d+);", block.group(2)):
+            for k in re.findall(r"'d(\d+)", keys) if keys != "default" else ["default"]:
+                table[k] = int(value)
+    return table
+
+
+def test_counter_tables_are_the_searched_encoding():
+    """The reload tables of the RTL are those demo/ma_encoding.py derives from its searched
+    encoding (LM(M): M - 1 steps before the end state; RA(A): A steps before the kept state)."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("ma_encoding", ROOT / "demo" / "ma_encoding.py")
+    enc = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(enc)
+    lm, ra = enc.tables()
+    text = (ROOT / "demo" / "ma_counter.v").read_text()
+    rtl_lm, rtl_ra = rtl_table(text, "lm"), rtl_table(text, "ra")
+    assert {int(k): v for k, v in rtl_lm.items() if k not in ("default", "0")} | {15: rtl_lm["default"]} == lm
+    assert rtl_lm["0"] == lm[1]                                  # M = 0 counts as 1
+    assert {int(k): v for k, v in rtl_ra.items() if k != "default"} | {7: rtl_ra["default"]} == ra
+
+
 def test_counter_maps_onto_wr33_only(counter):
     for suffix in (".synth.v", ".routed.v"):
         used = masters(counter.path(suffix))
@@ -363,11 +388,16 @@ def test_planted_wrong_polarity_caught_by_counter_simulation(counter, tmp_path, 
     assert planted("ma_counter: Q and Q_N of an M-count flop swapped", "counter simulation", wrong), ratios
 
 
-def test_counter_timing_reported(counter):
+@pytest.fixture(scope="module")
+def counter_paths(counter):
+    return timing.sta_paths(counter)
+
+
+def test_counter_timing_reported(counter, counter_paths):
     """OpenSTA on the routed counter with the clock propagated through the tree: the fastest clock
     from the worst flop-to-flop path is clock to output + logic + setup - skew, slower at ss than
     at tt; the ports are timed at a flop's clock pin, not at the clock port."""
-    paths = timing.sta_paths(counter)
+    paths = counter_paths
     assert set(paths) == set(timing.CORNERS)
     flops = {n for n, (m, _) in instances_of(counter.path(".routed.v")).items() if m.startswith("wr33_dfrbp")}
     fastest = {}
@@ -387,7 +417,7 @@ def test_counter_timing_reported(counter):
     assert "| corner | fastest clock (ns) |" in text and f"{fastest['ss_2p97v_125c']:.3f}" in text
 
 
-def test_counter_hold_met(counter):
+def test_counter_hold_met(counter_paths):
     """Hold is met at both corners on the routed wires (hold repair after the clock tree)."""
-    for c, kinds in timing.sta_paths(counter).items():
+    for c, kinds in counter_paths.items():
         assert kinds["min"]["slack"] >= 0, (c, kinds["min"]["start"], kinds["min"]["end"], kinds["min"]["slack"])

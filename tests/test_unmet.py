@@ -75,6 +75,21 @@ def test_decode_slack_listed_when_negative():
     assert listed == (slack < 0), f"decode ss slack {slack} ns, listed in docs/unmet.md: {listed}"
 
 
+def counter_fastest(text):
+    """The routed counter's fastest clock at ss (ns) and the period it is held against, from the
+    fastest-clock table of demo_timing.md."""
+    m = re.search(r"^\| ss_2p97v_125c \| ([\d.]+) \| \d+ \| (?:met|not met[^|]*) \|", text, re.M)
+    assert m, "demo_timing.md has no counter fastest-clock row at ss"
+    period = re.search(r"\| fastest clock \(ns\) \| MHz \| against ([\d.]+) ns \|", text)
+    return float(m.group(1)), float(period.group(1))
+
+
+def test_counter_fastest_clock_listed_when_slower():
+    fastest, period = counter_fastest(DEMO.read_text())
+    listed = any(r["figure"].startswith("counter fastest clock at ss") for r in rows())
+    assert listed == (fastest > period), f"counter fastest clock {fastest} ns against {period} ns, listed: {listed}"
+
+
 def test_checks_catch_a_stale_list():
     """Planted: a NOT MET verdict with no row, and a row for a figure that is met."""
     qor = "After:\n| area | 0.95 | 0.9 | NOT MET (0.95) |\nBefore:\n"
@@ -83,6 +98,9 @@ def test_checks_catch_a_stale_list():
     assert rows(table) == []
     stale = table + "| 10 | qor: area | <= 0.9 | 0.85 | make qor |\n"
     assert rows(stale)[0]["figure"][5:] not in qor_misses("After:\n| area | 0.85 | 0.9 | met |\nBefore:\n")
+    head = "| corner | fastest clock (ns) | MHz | against 1.4545 ns | path |\n"
+    assert counter_fastest(head + "| ss_2p97v_125c | 2.873 | 348 | not met (+1.419 ns) | x |\n") == (2.873, 1.4545)
+    assert counter_fastest(head + "| ss_2p97v_125c | 1.400 | 714 | met | x |\n") == (1.4, 1.4545)
 
 
 def test_a_skip_fails_the_run(tmp_path):

@@ -50,7 +50,7 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 | `make charcheck` | re-simulate the committed Liberty (every arc and side state at an off-grid and a table-edge point, every leakage entry), then its integrity (functions, area, pins, arcs, monotonic tables, provenance) |
 | `make bench` | characterization benchmark of one corner at 2 and 4 jobs, writes `docs/reports/char_bench.md` |
 | `make qor` | our 11 extracted cells under the peer's own bench (`tests/fixtures/peer_qor.csv`, copied by `make peer-fixture`, never retyped) at tt 27 C, tt 125 C, ss 125 C: per cell before (`docs/reports/qor_before.csv`, `python -m wardrow.char.qor --before`), after and peer, geo-mean targets; writes `docs/reports/qor.md` and `qor.csv` |
-| `make demo` | block flow (`flow/`, `wardrow/flow/`): the M/A counter decode (`demo/`) and a block of every cell, synthesised by Yosys onto the slow corner `lib/wr33_ss_2p97v_125c.lib` (`abc -D` at the period), placed, repaired at ss (slew, capacitance, fanout, setup; any of our drives) and routed by OpenROAD, merged with our GDS (KLayout), kit DRC and deep LVS, Icarus simulation against `demo/ma_reference.py`; writes `docs/reports/demo_timing.md` (OpenSTA at ss and tt on OpenRCX parasitics of the routed wires, leakage at ss and tt 125 C). Output in `build/flow/<block>/` |
+| `make demo` | block flow (`flow/`, `wardrow/flow/`): the M/A counter decode (`demo/ma_decode.v`), the whole counter with its registers (`demo/ma_counter.v`) and a block of every cell, synthesised by Yosys onto the slow corner `lib/wr33_ss_2p97v_125c.lib` (`abc -D` at the period; registers by `dfflibmap`), placed, repaired at ss (slew, capacitance, fanout, setup; any of our drives), for the counter a clock tree of our buffers (`clock_tree_synthesis -buf_list` wr33_buf_2..16) and hold repair, routed by OpenROAD, merged with our GDS (KLayout), kit DRC and deep LVS, Icarus simulation of the synthesised and routed netlists against `demo/ma_reference.py` (the counter: every valid M, A from reset, cycle by cycle and N = 8 M + A, in one run of `demo/tb_counter.v`); writes `docs/reports/demo_timing.md` (OpenSTA at ss and tt on OpenRCX parasitics of the routed wires: the decode's worst path, the counter's fastest clock from its worst flop-to-flop path; leakage at ss and tt 125 C). Output in `build/flow/<block>/` |
 | `make flowutil` | core sizing proof: the ~4000 um2 `tests/cases/flow_util.v` block at utilisation 0.78 and 0.85 through the flow, DRC and LVS; writes `docs/reports/flow_util.md` (about 6 min) |
 | `make check` | all of the above checks |
 | `make render CELL=wr33_inv_1` | PNG of a cell (KLayout) |
@@ -64,7 +64,12 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 
 Any block: `python -m wardrow.flow --verilog F.v [F2.v ...] --top T --period NS --util U` (period in ns,
 default 1.4545; utilisation 0 < U < 1 as global placement sees it, padding and taps counted, default 0.5);
-the named blocks (`ma_decode`, `allcells`, `flow_util`) take `--period` / `--util` too.
+the named blocks (`ma_decode`, `ma_counter`, `allcells`, `flow_util`) take `--period` / `--util` too. A
+block with a clock (`Block.clock`, the counter's `clk`) is timed against a real clock at that port (its other
+inputs and its outputs at a flop's clock pin, `flow/block.sdc`), gets a clock tree and hold repair; without
+one a virtual clock launches its inputs and captures its outputs. Synthesis maps registers onto the library's
+reset flop (a falling-edge or set flop built from it exactly) and refuses a latch, a flop with set and reset,
+and a register with an initial value.
 
 Any command takes `--rules FILE` (a different rule table, e.g. for a planted fault) and cell names.
 `all` names every cell of the library (e.g. beside a cell given twice);
