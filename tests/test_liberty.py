@@ -138,7 +138,9 @@ def test_parser_tables(corner):
         d = data[cell.name]
         if cell.ff:                  # a flop: a state per input state and stored value, no combinational arc
             assert len(d["leakage"]) == len(seq.states(cell)) and not d["arcs"] and d["checks"], cell.name
-            assert all(v.shape[0] == 7 for g in d["checks"].values() for _, _, v in g["tables"].values()), cell.name
+            for (_, _, kind), g in d["checks"].items():     # pulse widths: one row over the pin's transition
+                want = (1, 7) if kind == "min_pulse_width" else (7, 7)
+                assert all(v.shape == want for _, _, v in g["tables"].values()), (cell.name, kind)
             continue
         assert len(d["leakage"]) == 2 ** len(cell.pins_in), cell.name
         assert all(v >= 0 for v in d["leakage"].values())

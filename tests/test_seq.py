@@ -1,16 +1,16 @@
 """Sequential cells (issue 12): characterization (wardrow.char.seq), Liberty groups, integrity and
 re-simulation, the Verilog model and the logic check of a flop.
 
-The flip-flops are not in CELLS yet (their layout is work in progress): these tests take them
-from cells.FLOPS and simulate them on their hand CDL through wardrow.char.netlists, the path the
-extracted netlist takes once the layout exists. A full 7 x 7 characterization takes tens of
-minutes per corner, so the Liberty here is characterized on a 2 x 2 grid (the method is the
-same at every point; the re-check reads its points inside that grid)."""
+The flip-flops (cells.FLOPS) are library cells: characterized on their extracted netlist
+(wardrow.char.netlists). A full 7 x 7 characterization takes tens of minutes per corner, so the
+Liberty here is characterized on a 2 x 2 grid (the method is the same at every point; the
+re-check reads its points inside that grid)."""
 import itertools
 import os
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -104,13 +104,19 @@ def test_search_that_never_fails_stops(tmp_path, monkeypatch):
 
 
 def test_failed_flop_writes_no_liberty(tmp_path, monkeypatch):
-    real = netlists.schematic
+    """The flop's netlist swapped for its hand CDL with the Q driver's gate on VSS (Q stuck
+    high): the run stops naming the flop and writes no Liberty."""
+    real = netlists.prepare
 
-    def stuck(cell, folder):
-        path = real(cell, folder)
-        path.write_text(re.sub(r"^(XM[NP]16 Q) qb ", r"\1 VSS ", path.read_text(), flags=re.M))
-        return path
-    monkeypatch.setattr(netlists, "schematic", stuck)
+    def stuck(cells, build, *args, **kw):
+        nets, areas = real(cells, build, *args, **kw)
+        path = netlists.schematic(FLOP, Path(build) / "stuck")
+        text = path.read_text()
+        path.write_text(re.sub(r"^(XM[NP]16 Q) qb ", r"\1 VSS ", text, flags=re.M))
+        assert path.read_text() != text
+        nets[FLOP.name] = path
+        return nets, areas
+    monkeypatch.setattr(netlists, "prepare", stuck)
     for k, v in SMALL.items():
         monkeypatch.setattr(nldm, k, v)
     with pytest.raises(WardrowError, match=FLOP.name):
@@ -186,7 +192,7 @@ def test_subset_library_beside_the_library(small, tmp_path):
 
 
 def test_flop_liberty_integrity(small, view):
-    """No problem, against a Verilog view that holds the flops (lib/wr33.v does not yet)."""
+    """No problem against the committed Verilog view; the area is the layout's (LEF SIZE)."""
     lib, nets = small
     texts = {n: p.read_text() for n, p in nets.items()}
     bad = integrity.check(lib, cells=list(nets), netlists=texts, verilog_text=view[0].read_text())
@@ -194,7 +200,8 @@ def test_flop_liberty_integrity(small, view):
     d = libread.read(lib)[FLOP.name]
     assert d["ff"] == dict(names=("IQ", "IQN"), clocked_on="CLK", next_state="D", clear="!RESET_B")
     assert d["clocks"] == ["CLK"] and d["functions"] == {"Q": "IQ", "Q_N": "IQN"}
-    assert d["area"] == pytest.approx(netlists.estimated_area(FLOP), rel=1e-5)
+    assert netlists.has_layout(FLOP)
+    assert d["area"] == pytest.approx(integrity.lef_sizes(integrity.LEF.read_text())[FLOP.name], rel=1e-5)
 
 
 def _edit(lib, tmp_path, old, new, count=1):
