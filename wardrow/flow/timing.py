@@ -47,7 +47,8 @@ def sta(run, corners=CORNERS, lib_dir=LIB_DIR, say=print):
 
 def sta_paths(run, corners=CORNERS, lib_dir=LIB_DIR, say=print):
     """{corner: {kind: path}} (see `parse`): `max` the worst setup path of the block; for a
-    registered block also `reg` the worst flop-to-flop setup path and `min` the worst hold path."""
+    registered block also `reg` the worst flop-to-flop setup path, `min` the worst hold path and
+    `pulse` the narrowest clock pulse at a flop (see `parse_pulse`)."""
     say(f"{run.block.name}: timing (OpenSTA) at {', '.join(corners)}")
     libs = [liberty(c, lib_dir) for c in corners]
     rpt = run.out / "sta.rpt"
@@ -86,9 +87,10 @@ CLOCK_LINE = re.compile(r"^\s+(-?[\d.]+)\s+-?[\d.]+\s+clock network delay", re.M
 
 def parse(text):
     """One OpenSTA `full` path report -> {start, end, arrival, required, slack, path} and its
-    parts: `launch` and `capture` the clock network delays to the start and end flops (0 at a
-    port), `clk_to_q` the start flop's clock-to-output (0 from a port), `check` the end flop's
-    setup or hold time (0 at a port), `cells` [(pin, cell, delay, ^ or v)] of the data path."""
+    parts: `launch` and `capture` the clock network delays to the start and end flops (at a port
+    the reference flop's, flow/block.sdc; 0 for a virtual clock), `clk_to_q` the start flop's
+    clock-to-output (0 from a port), `check` the end flop's setup, hold, recovery or removal time
+    (0 at a port), `cells` [(pin, cell, delay, ^ or v)] of the data path."""
     text = text[text.index("Startpoint:"):]
 
     def num(pat):
