@@ -211,7 +211,12 @@ if {$WR_CLOCK != "" && $WR_REPAIR} {
 }
 step "worst slack from global routing: [format %.3f [sta::worst_slack -max]] ns"
 step "detailed routing"
-detailed_route -output_drc $WR_OUT/route_drc.rpt -droute_end_iter 30 -verbose 0
+# One access point per pin is enough: every pin pad of ours sits on a Metal1 and a Metal2 track
+# and offers one on-grid via; asked for three (the default), the router makes hundreds of
+# off-grid candidates and a pattern search quadratic in them (allcells: 258 s of pin access for
+# 62 unique instances, 7.6 s with one). What it routes is checked as before: no DRT violation,
+# kit DRC, kit LVS.
+detailed_route -output_drc $WR_OUT/route_drc.rpt -droute_end_iter 30 -verbose 0 -min_access_points 1
 set ndrc [detailed_route_num_drvs]
 step "detailed routing: $ndrc violations"
 if {$ndrc != 0} { puts "wardrow: error: detailed routing left $ndrc violations"; exit 3 }
