@@ -6,7 +6,7 @@ On the code before this change (commit 6617465, `flow/pnr.tcl` sized the core fr
 
 | asked | final floorplan | GPL-0019 | DRT violations | kit DRC | kit LVS | ss slack (ns) | P&R (s) | all (s) |
 |---|---|---|---|---|---|---|---|---|
-| 0.78 | 282 cells 7005.2 um2 + padding 1591.8 um2, 50 taps 141.1 um2; 18 rows x 244 sites, core 12396.0 um2, placement utilisation 0.780 (asked 0.780, 2 rounds) | 0.779 | 0 | 0 | match | -6.915 | 41 | 119 |
-| 0.85 | 285 cells 6785.0 um2 + padding 1608.8 um2, 47 taps 132.7 um2; 17 rows x 230 sites, core 11035.6 um2, placement utilisation 0.850 (asked 0.850, 2 rounds) | 0.849 | 0 | 0 | match | -7.177 | 47 | 125 |
+| 0.78 | 201 cells 4953.3 um2 + padding 1134.6 um2, 36 taps 101.6 um2; 16 rows x 190 sites, core 8580.1 um2, placement utilisation 0.780 (asked 0.780, 2 rounds) | 0.776 | 0 | 0 | match | -7.585 | 16 | 97 |
+| 0.85 | 203 cells 5021.0 um2 + padding 1145.9 um2, 34 taps 96.0 um2; 15 rows x 188 sites, core 7959.2 um2, placement utilisation 0.850 (asked 0.850, 2 rounds) | 0.848 | 0 | 0 | match | -7.552 | 16 | 94 |
 
 P&R: synthesis, place and route, GDS merge; all: with kit DRC, kit LVS and OpenSTA. The slack is far from met: an 18-bit ripple adder at ss 2.97 V 125 C on these cells; the block is here for its size. `make test` runs the 0.85 case through place and route (`tests/test_flow.py::test_util_085_places_and_routes_clean`, about 80 s on 2 cores).
