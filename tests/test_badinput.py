@@ -158,6 +158,17 @@ def wait_for(what, deadline):
     return False
 
 
+def kill_leftovers(marker, make_proc):
+    """Never leave a test's own run behind on a failure: every process with its marker, and make."""
+    for pid in marked(marker):
+        try:
+            os.kill(pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+    if make_proc.poll() is None:
+        make_proc.kill()
+
+
 KILLS = [   # (signal, to the whole group as a terminal's Ctrl-C does?, moment: a process name or seconds)
     (signal.SIGKILL, False, 0.3),
     (signal.SIGKILL, False, "magicdnull"),
@@ -197,13 +208,7 @@ def test_killed_make_leaves_nothing(tmp_path, sig, group, moment):
         written = [str(f) for f in out.rglob("*")] if out.exists() else []
         assert not written, f"written after the kill: {written}"
     finally:
-        for pid in marked(marker):                   # never leave our own run behind on a failure
-            try:
-                os.kill(pid, signal.SIGKILL)
-            except ProcessLookupError:
-                pass
-        if m.poll() is None:
-            m.kill()
+        kill_leftovers(marker, m)
 
 
 # ---- the pieces under the kill tests --------------------------------------------------------

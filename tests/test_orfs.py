@@ -153,7 +153,7 @@ def test_platform_without_pdk_root_is_one_line(tmp_path):
 def test_killed_make_orfs_leaves_nothing(tmp_path):
     """`make orfs DESIGN=gcd` into tmp_path, SIGTERM to make once ORFS's yosys runs: within 5 s
     no process of the run is left (found by a marker in the environment) and no report written."""
-    from test_badinput import marked, wait_for
+    from test_badinput import kill_leftovers, marked, wait_for
     marker = f"WARDROW_TEST_MARK={uuid.uuid4().hex}"
     env = {k: v for k, v in os.environ.items()
            if k not in ("WARDROW_PARENT", "MAKELEVEL", "MAKEFLAGS", "MFLAGS", "MAKEOVERRIDES")}
@@ -172,10 +172,4 @@ def test_killed_make_orfs_leaves_nothing(tmp_path):
         assert gone, f"left running after SIGTERM to make: {marked(marker)}"
         assert not report.exists()
     finally:
-        for pid in marked(marker):                   # never leave our own run behind on a failure
-            try:
-                os.kill(pid, signal.SIGKILL)
-            except ProcessLookupError:
-                pass
-        if m.poll() is None:
-            m.kill()
+        kill_leftovers(marker, m)
