@@ -11,20 +11,7 @@ module tb_counter;
   wire mc, tc;
   integer vcount, last, k, m, a, tc_seen, mc_seen, cyc;
   ma_counter dut (.clk(clk), .reset_b(reset_b), .mprog(mprog), .aprog(aprog), .mc(mc), .tc(tc));
-  always #2 vco = ~vco;                          // VCO model: 4 ns period
-  always @(posedge vco) vcount = vcount + 1;
-
-  task prescaler_cycle;                          // one prescaler output cycle
-    begin
-      repeat (7) @(posedge vco);
-      tc_seen = tc;
-      mc_seen = mc;
-      if (mc) @(posedge vco);
-      @(posedge vco);
-      #0.1 clk = 1;
-      #1 clk = 0;
-    end
-  endtask
+  `include "prescaler.vh"
 
   initial begin
     for (m = 1; m < 16; m = m + 1)

@@ -10,25 +10,13 @@ module tb_divider;
   wire [2:0] acnt_nxt;
   wire mc, tc;
   reg  vco = 0, clk = 0, rst = 0;
-  integer vcount, last, k, m, a, tc_seen;
+  integer vcount, last, k, m, a, tc_seen, mc_seen;
   ma_decode dut (.mprog(mprog), .aprog(aprog), .mcnt(mcnt), .acnt(acnt),
                  .mcnt_nxt(mcnt_nxt), .acnt_nxt(acnt_nxt), .mc(mc), .tc(tc));
-  always #2 vco = ~vco;                          // VCO model: 4 ns period
+  `include "prescaler.vh"
   always @(posedge clk or posedge rst)           // register model
     if (rst) begin mcnt <= 4'd0; acnt <= 3'd0; end
     else begin mcnt <= mcnt_nxt; acnt <= acnt_nxt; end
-  always @(posedge vco) vcount = vcount + 1;
-
-  task prescaler_cycle;                          // one prescaler output cycle
-    begin
-      repeat (7) @(posedge vco);
-      tc_seen = tc;
-      if (mc) @(posedge vco);
-      @(posedge vco);
-      #0.1 clk = 1;
-      #1 clk = 0;
-    end
-  endtask
 
   initial begin
     for (m = 1; m < 16; m = m + 1)

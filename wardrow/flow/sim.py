@@ -25,7 +25,7 @@ def simulate(tb, netlist, work):
     """Compile and run one bench on a netlist; the bench's printed lines."""
     work.mkdir(parents=True, exist_ok=True)
     exe = work / f"{tb}.vvp"
-    run_tool([tool("iverilog"), "-g2005", "-o", exe, DEMO / f"{tb}.v", netlist, CELLS_V],
+    run_tool([tool("iverilog"), "-g2005", "-I", DEMO, "-o", exe, DEMO / f"{tb}.v", netlist, CELLS_V],
              work / f"{tb}.iverilog.log", f"iverilog {tb}")
     text, _ = run_tool([tool("vvp"), "-n", exe], work / f"{tb}.log", f"vvp {tb}")
     if "DONE" not in text:
