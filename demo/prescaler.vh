@@ -16,3 +16,21 @@
       #1 clk = 0;
     end
   endtask
+
+  // The VCO cycles between successive tc cycles, written after the line's head: four tc cycles
+  // (three intervals), or fewer when none comes within `limit` more counter cycles. Uses
+  // cyc, k, last, vcount of the bench.
+  task write_divide_ratios(input integer limit);
+    begin
+      while (k < 4 && cyc < limit) begin
+        cyc = cyc + 1;
+        prescaler_cycle;
+        if (tc_seen === 1) begin
+          if (last >= 0) $write(" %0d", vcount - last);
+          last = vcount;
+          k = k + 1;
+        end
+      end
+      $write("\n");
+    end
+  endtask

@@ -27,16 +27,7 @@ module tb_counter;
         end
         $write("\nDIV %0d %0d", m, a);
         cyc = 0;
-        while (k < 4 && cyc < 600) begin
-          cyc = cyc + 1;
-          prescaler_cycle;
-          if (tc_seen === 1) begin
-            if (last >= 0) $write(" %0d", vcount - last);
-            last = vcount;
-            k = k + 1;
-          end
-        end
-        $write("\n");
+        write_divide_ratios(600);
       end
     $display("DONE");
     $finish;

@@ -1,4 +1,4 @@
-// ma_decode with its state registers and a behavioural P = 8/9 prescaler around it: for every
+// ma_decode with its state registers and a behavioural P = 8/9 prescaler (prescaler.vh): for every
 // setting (M 1..15, A 0..7, M >= A) prints the VCO cycles between successive reloads (tc).
 // The prescaler samples mc 7 VCO cycles into each of its cycles (time for clock-to-output
 // plus the decode), then counts 8 or 9 cycles in all.
@@ -10,7 +10,7 @@ module tb_divider;
   wire [2:0] acnt_nxt;
   wire mc, tc;
   reg  vco = 0, clk = 0, rst = 0;
-  integer vcount, last, k, m, a, tc_seen, mc_seen;
+  integer vcount, last, k, m, a, tc_seen, mc_seen, cyc;
   ma_decode dut (.mprog(mprog), .aprog(aprog), .mcnt(mcnt), .acnt(acnt),
                  .mcnt_nxt(mcnt_nxt), .acnt_nxt(acnt_nxt), .mc(mc), .tc(tc));
   `include "prescaler.vh"
@@ -26,15 +26,8 @@ module tb_divider;
         @(negedge vco);
         vcount = 0; last = -1; k = 0;
         $write("DIV %0d %0d", m, a);
-        while (k < 4) begin
-          prescaler_cycle;
-          if (tc_seen) begin
-            if (last >= 0) $write(" %0d", vcount - last);
-            last = vcount;
-            k = k + 1;
-          end
-        end
-        $write("\n");
+        cyc = 0;
+        write_divide_ratios(600);
       end
     $display("DONE");
     $finish;
