@@ -151,6 +151,21 @@ def test_layout_cache_serves_only_the_same_inputs(rules, tmp_path, table_copy):
     assert made == [cell.name], "the same inputs must be served from the store"
     set_rule(table_copy, "M1.b", rules["M1.b"] + rules["grid"])
     layoutcache.layouts([cell], Rules(table_copy), make, tmp_path)
-    layoutcache.layouts([dataclasses.replace(cell, wn=cell.wn + rules["grid"])], rules, make, tmp_path)
+    layoutcache.layouts([dataclasses.replace(cell, length="tie")], rules, make, tmp_path)
     assert made == [cell.name] * 3, "a changed table or description must be generated afresh"
     assert {"layout", "route", "cells", "template", "rules", "sizing"} <= set(layoutcache.generator_modules())
+
+
+@pytest.mark.parametrize("name", ["tiehi", "tielo"])
+def test_tie_length_is_the_tables(rules, name):
+    """The tie cells' gate length is the template's ln_tie / lp_tie as drawn: a changed row moves
+    every gate of the cell, and nothing else sets it."""
+    def gate_lengths(r):
+        lay = generate(by_name(name), Template(r))
+        act = lay.shapes["Activ"]
+        return sorted({round(g.x1 - g.x0, 3) for g in lay.shapes["GatPoly"]
+                       if any(g.x0 > a.x0 and g.x1 < a.x1 and g.y0 < a.y0 and g.y1 > a.y1 for a in act)})
+    tie = rules.param("ln_tie", float)
+    assert gate_lengths(rules) == [tie] == [rules.param("lp_tie", float)]
+    longer = tie + 4 * rules["grid"]
+    assert gate_lengths(rules.with_template(ln_tie=longer, lp_tie=longer)) == [round(longer, 3)]

@@ -73,7 +73,7 @@ def test_hand_cdl_widths_follow_rule(rules):
         if c.kind != "logic":
             continue
         wn, wp = widths(c, tpl)
-        ln, lp = c.ln or tpl.ln_default, c.lp or tpl.lp_default
+        ln, lp = tpl.lengths(c.length)
         for line in cdl_path(c.name).read_text().splitlines():
             m = re.search(r"sg13_hv_(n|p)mos w=([\d.]+)u l=([\d.]+)u", line)
             if not m:

@@ -7,22 +7,30 @@ cells/<name>/<name>.cdl, written by hand.
 
 Net naming in sticks: ports and rails are upper case, internal nets lower case.
 
-Drives and stages:
+Drives and stages (every count is a row of rules/template.csv, read here: a description holds
+no number):
   x k    drive k: every device as k parallel fingers side by side (internal nodes shared, one
-         poly bar per input); inverters and buffer stages likewise;
-  taper  two-stage cells: the output stage has k fingers, the first stage k/4 (buffers, a
-         fanout of 4 per stage) or k/2 (and3, whose nand3 first stage is slower), at least 1;
-         multi-stage logic (STAGED: xor2, xnor2, mux2; SEQUENTIAL: the flip-flop) every stage
-         that drives a cell output x k, every other stage x k/2;
-  tie    tie cells: L 1.0 um (no speed requirement).
+         poly bar per input); inverters and buffer stages likewise; the drives of a cell are
+         its row drives_<base>, or `drives` when it has none;
+  taper  two-stage cells: the output stage has k fingers, the first stage k/taper_buf (buffers,
+         a fanout of 4 per stage) or k/taper_stage (and3, whose nand3 first stage is slower), at
+         least 1; multi-stage logic (STAGED: xor2, xnor2, mux2; SEQUENTIAL: the flip-flop) every
+         stage that drives a cell output x k, every other stage x k/taper_stage;
+  length a cell's channel lengths are the template's ln_<length> / lp_<length>: `default` for
+         every cell the sizing rule sizes, `tie` for the tie cells (why: rules/template.csv).
 """
 import functools
 from dataclasses import dataclass
 
 from . import WardrowError, sizing
+from .rules import read_template, template_counts, template_param
 from .sizing import RAILS
 
-L_TIE = 1.00
+TABLE = read_template()          # rules/template.csv: drives, tapers and the stick-search limits
+
+
+def _count(name):
+    return template_param(TABLE, name, int)
 
 
 @dataclass(frozen=True)
@@ -40,10 +48,9 @@ class Cell:
     kind: str = "logic"          # logic | tap | fill
     n: str = ""                  # N row
     p: str = ""                  # P row, same gate order
-    wn: float = 0.0              # 0 = the sizing rule (wardrow.sizing)
-    wp: float = 0.0
-    ln: float = 0.0              # 0 = template default
-    lp: float = 0.0
+    wn: float = None             # None = the sizing rule (wardrow.sizing); set only by tests
+    wp: float = None
+    length: str = "default"      # channel lengths: template rows ln_<length> and lp_<length>
     outputs: tuple = ()
     inputs: tuple = None         # default: every gate net that is upper case
     alts: tuple = ()             # further (n, p) sticks, tried in order when (n, p) does not route
@@ -111,7 +118,7 @@ def _devices(row):
     return [(t[i - 1].split("|")[-1], t[i], t[i + 1].split("|")[0]) for i in range(1, len(t), 2)]
 
 
-def folds(stick, k, limit=128, keep=None):
+def folds(stick, k, limit=_count("fold_limit"), keep=None):
     """Every device as k adjacent parallel fingers (one poly bar, internal nodes shared), gate
     columns in any order: consistent N/P sticks, fewest diffusion breaks first (ties in
     enumeration order), at most `limit` distinct ones that `keep` (a test of the (n, p) sticks)
@@ -271,15 +278,15 @@ def _breaks(stick):
     return sum(tok.count("|") for tok in stick[0].split() + stick[1].split())
 
 
-FOLD_COLUMNS = 5        # most gate columns whose every order folds() enumerates (5: 122880 orders)
-CHAIN_STICKS = 100000   # most sticks staged() chains one by one (every stage order x variants; mux2: 384)
-RANKED_ORDERS = 64      # stage orders, of the least dense, that staged() orients for fewest breaks
-RANKED_STICKS = 4       # sticks it returns then: a flop stick that fails in Metal1 costs ~12 s
+FOLD_COLUMNS = _count("fold_columns")     # most gate columns whose every order folds() enumerates
+CHAIN_STICKS = _count("chain_sticks")     # most sticks staged() chains one by one
+RANKED_ORDERS = _count("ranked_orders")   # stage orders, of the least dense, that staged() orients
+RANKED_STICKS = _count("ranked_sticks")   # sticks it returns then
 
 
-def staged(stages, k, variants=4, limit=64):
+def staged(stages, k, variants=_count("staged_variants"), limit=_count("staged_limit")):
     """Sticks of a multi-stage cell at drive k, fewest diffusion breaks first; a stage that
-    drives a cell output (its Y bound to a port) has k fingers, every other k/2. Up to
+    drives a cell output (its Y bound to a port) has k fingers, every other k/taper_stage. Up to
     FOLD_COLUMNS gate columns: every column order (folds, each stage's columns at its own
     finger count), so that stages interleave; beyond: every order of the stages side by side
     (chain), each stage in its first `variants` gate orders; when those are more than
@@ -289,7 +296,7 @@ def staged(stages, k, variants=4, limit=64):
     bound, ks = [], []
     for i, (base, nets) in enumerate(stages):
         stick = _bind(_base_stick(base), nets, f"_s{i}")
-        bound.append((stick, _stage(k, 2) if nets["Y"].islower() else k))
+        bound.append((stick, _stage(k, TAPER_STAGE) if nets["Y"].islower() else k))
         ks += [bound[-1][1]] * len(_devices(stick[0]))
     if len(ks) <= FOLD_COLUMNS:
         rows = [" ".join(_joined([s[r].split() for s, _ in bound])) for r in (0, 1)]
@@ -449,9 +456,14 @@ def _joined(rows):
     return out
 
 
-DRIVES = {"inv": (1, 2, 4, 8, 16), "buf": (2, 4, 8, 16), "and3": (1, 2, 4),
-          "nand2": (1, 2, 4), "nor2": (1, 2, 4), "a21oi": (1, 2, 4), "o21ai": (1, 2, 4)}
-OTHER_DRIVES = (1, 2)
+OTHER_DRIVES = template_counts(TABLE, "drives")       # a cell without a row drives_<base> of its own
+DRIVES = {k[len("drives_"):]: template_counts(TABLE, k) for k in TABLE if k.startswith("drives_")}
+TAPER_BUF = _count("taper_buf")
+TAPER_STAGE = _count("taper_stage")
+
+
+def drives(base):
+    return DRIVES.get(base, OTHER_DRIVES)
 
 
 def _stage(k, ratio):
@@ -459,22 +471,20 @@ def _stage(k, ratio):
 
 
 def _library():
-    cells = [Cell("tap", kind="tap", sites=1, rule="taps only"),
-             Cell("fill_1", kind="fill", sites=1, rule="no devices"),
-             Cell("fill_2", kind="fill", sites=2, rule="no devices"),
-             Cell("fill_4", kind="fill", sites=4, rule="no devices")]
-    for k in DRIVES["inv"]:
+    cells = [Cell("tap", kind="tap", sites=_count("tap_sites"), rule="taps only")]
+    cells += [Cell(f"fill_{n}", kind="fill", sites=n, rule="no devices") for n in template_counts(TABLE, "fill_sites")]
+    for k in drives("inv"):
         cells.append(_logic(f"inv_{k}", fingers(INV, k), "!A", f"rule, x{k}"))
-    for k in DRIVES["buf"]:
-        first = _stage(k, 4)
+    for k in drives("buf"):
+        first = _stage(k, TAPER_BUF)
         cells.append(_logic(f"buf_{k}", chain(_inv_stage("A", "x", first), _inv_stage("x", "Y", k)), "A",
                             f"rule, x{first} then x{k}"))
-    cells.append(Cell("tiehi", n="VSS n n", p="VDD n Y", ln=L_TIE, lp=L_TIE, outputs=("Y",), inputs=(),
+    cells.append(Cell("tiehi", n="VSS n n", p="VDD n Y", length="tie", outputs=("Y",), inputs=(),
                       function="1", rule="tie"))
-    cells.append(Cell("tielo", n="VSS n Y", p="VDD n n", ln=L_TIE, lp=L_TIE, outputs=("Y",), inputs=(),
+    cells.append(Cell("tielo", n="VSS n Y", p="VDD n n", length="tie", outputs=("Y",), inputs=(),
                       function="0", rule="tie"))
     for name, (stick, fn) in BASE.items():
-        for k in DRIVES.get(name, OTHER_DRIVES):
+        for k in drives(name):
             if k == 1:                                  # other gate orders: alternatives
                 alts = tuple(v for v in folds(stick, 1) if v != tuple(stick))
                 cells.append(_logic(f"{name}_1", stick, fn, "rule, x1", alts=alts))
@@ -482,14 +492,14 @@ def _library():
             f = folds(stick, k)
             cells.append(_logic(f"{name}_{k}", f[0], fn, f"rule, x{k}", alts=tuple(f[1:])))
     for name, (stages, fn, out) in STAGED.items():
-        for k in OTHER_DRIVES:
+        for k in drives(name):
             sticks = staged(stages, k)
-            first = _stage(k, 2)
+            first = _stage(k, TAPER_STAGE)
             cells.append(_logic(f"{name}_{k}", sticks[0], fn, f"rule, {len(stages)} stages x{first} then x{k}",
                                 out=out, alts=tuple(sticks[1:])))
     nand3 = BASE["nand3"][0]
-    for k in DRIVES["and3"]:
-        first = _stage(k, 2)
+    for k in drives("and3"):
+        first = _stage(k, TAPER_STAGE)
         x = (nand3[0].replace("Y", "x"), nand3[1].replace("Y", "x"))
         x = x if first == 1 else folds(x, first)[0]
         cells.append(_logic(f"and3_{k}", chain(_inv_stage("x", "Y", k), x), "A&B&C",
@@ -498,28 +508,28 @@ def _library():
 
 
 def _sequential():
-    """The flip-flops at drives 1 and 2 (the output inverters x k, every other stage x k/2),
-    composed like the multi-stage logic (staged)."""
+    """The flip-flops at their drives (the output inverters x k, every other stage
+    x k/taper_stage), composed like the multi-stage logic (staged)."""
     cells = []
     for name, (stages, ff, outs) in SEQUENTIAL.items():
-        for k in OTHER_DRIVES:
+        for k in drives(name):
             stick, *alts = staged(stages, k)
             cells.append(Cell(f"{name}_{k}", n=stick[0], p=stick[1], alts=tuple(alts),
                               outputs=tuple(o for o, _ in outs),
                               inputs=tuple(sorted({v for _, nets in stages for p_, v in nets.items()
                                                    if p_ != "Y" and not v.islower()})),
                               function=outs[0][1], out_functions=outs, ff=ff,
-                              rule=f"rule, {len(stages)} stages x{_stage(k, 2)}, output inverters x{k}"))
+                              rule=f"rule, {len(stages)} stages x{_stage(k, TAPER_STAGE)}, output inverters x{k}"))
     return cells
 
 
 def _staged(table):
-    """The multi-stage cells of `table` (name: (stages, function, output)) at drives 1 and 2."""
+    """The multi-stage cells of `table` (name: (stages, function, output)) at their drives."""
     cells = []
     for name, (stages, fn, out) in table.items():
-        for k in OTHER_DRIVES:
+        for k in drives(name):
             sticks = staged(stages, k)
-            cells.append(_logic(f"{name}_{k}", sticks[0], fn, f"rule, {len(stages)} stages x{_stage(k, 2)} then x{k}",
+            cells.append(_logic(f"{name}_{k}", sticks[0], fn, f"rule, {len(stages)} stages x{_stage(k, TAPER_STAGE)} then x{k}",
                                 out=out, alts=tuple(sticks[1:])))
     return cells
 

@@ -78,7 +78,7 @@ class _Draft:
         nets = set((n_row + " " + p_row).replace("|", " ").split())
         if len({x.lower() for x in nets}) != len(nets):      # SPICE and the CDL fold case
             raise WardrowError(f"{self.name}: net names that differ only in case: {sorted(nets)}")
-        self.ln, self.lp = cell.ln or tpl.ln_default, cell.lp or tpl.lp_default
+        self.ln, self.lp = tpl.lengths(cell.length)
         if self.ln < r["Gat.a3"] or self.lp < r["Gat.a4"]:
             raise WardrowError(f"{self.name}: channel length below Gat.a3/Gat.a4")
         wn, wp = sizing.widths(cell, tpl, n_row, p_row)

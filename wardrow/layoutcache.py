@@ -52,7 +52,7 @@ def layouts(cells, rules, make, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     base = inputs_digest(rules)
-    paths = {c.name: folder / f"{c.name}-{hashlib.sha256((base + repr(c)).encode()).hexdigest()[:24]}.pkl"
+    paths = {c.name: folder / f"{c.name}-{hashlib.sha256((base + repr(c)).encode()).hexdigest()}.pkl"
              for c in cells}
     out, busy = {}, []
     for c in cells:                        # first pass: stored ones, and those nobody is making

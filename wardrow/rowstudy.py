@@ -4,13 +4,14 @@ their extracted netlists (wardrow.char.qor) and rank the candidates by area x de
 leakage budget. Optionally run the kit DRC on every candidate that routed. Writes a short report.
 Usage: python -m wardrow.rowstudy [REPORT.md] [--out build/rowstudy] [--jobs N] [--drc]"""
 import argparse
+import csv
 import math
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import WardrowError
+from . import ROOT, WardrowError
 from .cells import CELLS
 from .cli import guarded, write_text_atomic
 from .gds import to_gds_cell, write_library
@@ -19,14 +20,23 @@ from .library import BUILD
 from .rules import Rules
 from .template import Template
 
-# (tracks, NMOS band, PMOS band, wp_unit, pn_ratio)
-CANDIDATES = [(13, 0.80, 1.80, 1.80, 2.14), (14, 0.84, 2.00, 1.80, 2.14), (14, 0.84, 2.30, 1.80, 2.14),
-              (14, 0.84, 2.30, 2.00, 2.38), (15, 1.06, 2.20, 2.00, 2.00), (15, 0.86, 2.40, 2.00, 2.33)]
+CANDIDATES_CSV = ROOT / "rules" / "row_candidates.csv"
+PARAMS = ("row_tracks", "wn_max", "wp_max", "wp_unit", "pn_ratio")     # template rows a candidate sets
+
+
+def candidates(path=CANDIDATES_CSV):
+    """[(tracks, NMOS band, PMOS band, wp_unit, pn_ratio)] of the candidate rows, as the table
+    writes them (each a set of template parameters)."""
+    with open(path, newline="") as f:
+        rows = list(csv.DictReader(f))
+    try:
+        return [(int(r["row_tracks"]), *(float(r[k]) for k in PARAMS[1:])) for r in rows]
+    except (KeyError, TypeError, ValueError) as e:
+        raise WardrowError(f"{path}: every row needs {', '.join(PARAMS)} as numbers ({e})") from None
 
 
 def _template(cand):
-    n, wn, wp, unit, ratio = cand
-    return Rules().with_template(row_tracks=n, wn_max=wn, wp_max=wp, wp_unit=unit, pn_ratio=ratio)
+    return Rules().with_template(**dict(zip(PARAMS, cand)))
 
 
 def one(cand, out, drc):
@@ -66,7 +76,7 @@ def one(cand, out, drc):
 
 def study(out, jobs, drc):
     with ProcessPoolExecutor(max_workers=jobs) as ex:
-        futs = [ex.submit(one, c, out, drc) for c in CANDIDATES]
+        futs = [ex.submit(one, c, out, drc) for c in candidates()]
         rows = []
         for f in futs:
             rows.append(f.result())

@@ -44,6 +44,43 @@ def _number(path, line, name, text):
     return v
 
 
+def read_layers(path=None):
+    """{name: (layer, datatype)} of the layer table (rules/layers.csv)."""
+    out = {}
+    for k, (n, rec) in _read(path or LAYERS_CSV, ["name", "layer", "datatype"]).items():
+        try:
+            out[k] = (int(rec["layer"]), int(rec["datatype"]))
+        except ValueError:
+            raise WardrowError(f"{LAYERS_CSV}:{n}: layer {k}: layer/datatype must be integers") from None
+    return out
+
+
+def read_template(path=None):
+    """{param: text} of the template table (rules/template.csv). The cell descriptions
+    (wardrow.cells) read their counts from it alone, without the rule table."""
+    return {k: rec["value"] for k, (n, rec) in _read(path or TEMPLATE_CSV, ["param", "value", "unit"]).items()}
+
+
+def template_param(table, name, kind=str):
+    """One template parameter as `kind`; a missing or malformed one is an error naming it."""
+    try:
+        text = table[name]
+    except KeyError:
+        raise WardrowError(f"template parameter {name} missing from {TEMPLATE_CSV}") from None
+    try:
+        return kind(text)
+    except ValueError:
+        raise WardrowError(f"{TEMPLATE_CSV}: {name}={text!r} is not a {kind.__name__}") from None
+
+
+def template_counts(table, name):
+    """A template parameter that lists whole numbers ('1 2 4'), as a tuple of ints >= 1."""
+    words = template_param(table, name).split()
+    if not words or not all(w.isdigit() and int(w) >= 1 for w in words):
+        raise WardrowError(f"{TEMPLATE_CSV}: {name}={table[name]!r} is not a list of whole numbers >= 1")
+    return tuple(int(w) for w in words)
+
+
 class Rules:
     """Read-only access: rules['Gat.a3'] -> 0.45 (um). A missing rule is an error naming it."""
 
@@ -52,15 +89,8 @@ class Rules:
         raw = _read(self.rules_csv, ["rule", "value", "unit", "kit_key", "source"])
         self.rows = {k: rec for k, (n, rec) in raw.items()}
         self._v = {k: _number(self.rules_csv, n, k, rec["value"]) for k, (n, rec) in raw.items()}
-        lay = _read(layers_csv or LAYERS_CSV, ["name", "layer", "datatype"])
-        self.layers = {}
-        for k, (n, rec) in lay.items():
-            try:
-                self.layers[k] = (int(rec["layer"]), int(rec["datatype"]))
-            except ValueError:
-                raise WardrowError(f"{LAYERS_CSV}:{n}: layer {k}: layer/datatype must be integers") from None
-        tpl = _read(template_csv or TEMPLATE_CSV, ["param", "value", "unit"])
-        self.template = {k: rec["value"] for k, (n, rec) in tpl.items()}
+        self.layers = read_layers(layers_csv)
+        self.template = read_template(template_csv)
 
     def tables(self):
         """Everything read from the three tables, in a fixed order (a cache key: layoutcache)."""
@@ -86,23 +116,20 @@ class Rules:
             raise WardrowError(f"layer {name} missing from the layer table {LAYERS_CSV}") from None
 
     def param(self, name, kind=str):
-        try:
-            text = self.template[name]
-        except KeyError:
-            raise WardrowError(f"template parameter {name} missing from {TEMPLATE_CSV}") from None
-        try:
-            return kind(text)
-        except ValueError:
-            raise WardrowError(f"{TEMPLATE_CSV}: {name}={text!r} is not a {kind.__name__}") from None
+        return template_param(self.template, name, kind)
 
-    # grid helpers: every coordinate the generator emits is on the manufacturing grid
+    def counts(self, name):
+        return template_counts(self.template, name)
+
+    # grid helpers: every coordinate the generator emits is on the manufacturing grid; x / grid
+    # is rounded to grid_digits first, so float noise never moves a value a whole grid step
     def up(self, x):
         g = self["grid"]
-        return math.ceil(round(x / g, 6)) * g
+        return math.ceil(round(x / g, self.param("grid_digits", int))) * g
 
     def down(self, x):
         g = self["grid"]
-        return math.floor(round(x / g, 6)) * g
+        return math.floor(round(x / g, self.param("grid_digits", int))) * g
 
     def snap(self, x):
         g = self["grid"]

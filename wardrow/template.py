@@ -48,8 +48,7 @@ class Template:
         self.height = r.snap(self.tracks * self.m1_pitch)
         self.wn_max = r.param("wn_max", float)
         self.wp_max = r.param("wp_max", float)
-        self.ln_default = r.param("ln_default", float)
-        self.lp_default = r.param("lp_default", float)
+        self.ln_default, self.lp_default = self.lengths("default")
         self.wp_unit = r.param("wp_unit", float)
         self.pn_ratio = r.param("pn_ratio", float)
         # taps and rails
@@ -78,6 +77,11 @@ class Template:
         self.tgo_over = max(r["TGO.a"], r["TGO.c"])
         self.tgo_y = r.up(self.tap_h / 2 + r["TGO.a"])            # TGO beyond the rail axes
         self.psd_over = self.nw_over
+
+    def lengths(self, kind):
+        """(NMOS, PMOS) drawn channel length of a cell's length class (cells.Cell.length): the
+        template rows ln_<kind> and lp_<kind>."""
+        return self.r.param(f"ln_{kind}", float), self.r.param(f"lp_{kind}", float)
 
     def track_ys(self):
         return [self.r.snap(k * self.m1_pitch) for k in range(1, self.tracks)]

@@ -123,8 +123,9 @@ def stick_subckt(cell, tpl):
     from ..cells import _devices
     from ..sizing import device_widths
     lines = [f".subckt {cell.name} {' '.join(cell.pins_in + cell.outputs)} VDD VSS"]
-    for kind, row, ws, l, bulk in (("n", cell.n, device_widths(cell, tpl)[0], cell.ln or tpl.ln_default, "VSS"),
-                                   ("p", cell.p, device_widths(cell, tpl)[1], cell.lp or tpl.lp_default, "VDD")):
+    ln, lp = tpl.lengths(cell.length)
+    for kind, row, ws, l, bulk in (("n", cell.n, device_widths(cell, tpl)[0], ln, "VSS"),
+                                   ("p", cell.p, device_widths(cell, tpl)[1], lp, "VDD")):
         for i, ((a, g, b), w) in enumerate(zip(_devices(row), ws)):
             lines.append(f"X{kind}{i} {a} {g} {b} {bulk} sg13_hv_{kind}mos w={w:.3f}u l={l:.3f}u ng=1")
     lines.append(f".ends {cell.name}")

@@ -8,6 +8,10 @@ import math
 import gdstk
 
 from ..graph import euler_circuit
+from ..rules import read_layers, read_template, template_param
+
+PR_BOUNDARY = read_layers()["prBoundary"]
+ROW_CELLS = template_param(read_template(), "array_row_cells", int)
 
 
 def edge_sequence(names):
@@ -65,20 +69,20 @@ def place(top, cell, x, y, height, flip_x=False, mirror_y=False):
 
 
 def boundary(cell):
-    """((x0, y0), (x1, y1)) of the prBoundary rectangle (layer 189)."""
+    """((x0, y0), (x1, y1)) of the prBoundary rectangle (rules/layers.csv)."""
     for p in cell.polygons:
-        if p.layer == 189:
+        if (p.layer, p.datatype) == PR_BOUNDARY:
             return p.bounding_box()
     raise ValueError(f"{cell.name}: no prBoundary")
 
 
 def cell_width(cell):
-    """Width from the prBoundary rectangle (layer 189)."""
+    """Width from the prBoundary rectangle."""
     (x0, _), (x1, _) = boundary(cell)
     return x1 - x0
 
 
-def abutment_rows(cells, fills=(), tap=None, row_len=24):
+def abutment_rows(cells, fills=(), tap=None, row_len=ROW_CELLS):
     """The rows of the abutment array, [[(cell name, mirrored in x)]], bottom up: the edge
     sequence of `cells` in rows of `row_len` (each row overlapping the next by one cell, so the
     meeting across a row break is not lost); then tapless fill between tap cells. Odd rows are
@@ -93,7 +97,7 @@ def abutment_rows(cells, fills=(), tap=None, row_len=24):
     return rows
 
 
-def abutment_array(name, cells, height, fills=(), tap=None, row_len=24, rows=None):
+def abutment_array(name, cells, height, fills=(), tap=None, row_len=ROW_CELLS, rows=None):
     """Top cell holding the abutment rows (abutment_rows) whose indices are in `rows` (default
     all), each at its own height and flip, as in the whole array: a part of it (rows a..b) holds
     exactly the horizontal and vertical abutments of those rows."""

@@ -18,31 +18,32 @@ OUT = ROOT / "lib" / "wr33.lef"
 CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 
 
-def _rects(rects):
-    """Sorted distinct rectangles, those without area left out: a zero-width RECT adds no metal,
-    and OpenROAD's antenna checker (repair_antennas, check_antennas) aborts on such a pin shape
-    (an assertion in ant::findNodesWithIntersection; wr33_buf_16 Y had two)."""
-    out = {(round(r.x0, 4), round(r.y0, 4), round(r.x1, 4), round(r.y1, 4)) for r in rects}
-    return sorted(r for r in out if r[2] > r[0] and r[3] > r[1])
+def _rects(rects, snap):
+    """Sorted distinct rectangles on the grid (`snap`: the rule table's), those without area
+    left out: a zero-width RECT adds no metal, and OpenROAD's antenna checker (repair_antennas,
+    check_antennas) aborts on such a pin shape (an assertion in ant::findNodesWithIntersection;
+    wr33_buf_16 Y had two)."""
+    out = {(snap(r.x0), snap(r.y0), snap(r.x1), snap(r.y1)) for r in rects}
+    return sorted((x0, y0, x1, y1) for x0, y0, x1, y1 in out if x1 > x0 and y1 > y0)
 
 
-def macro(desc, lay):
+def macro(desc, lay, snap):
     klass = CLASSES.get(desc.kind, "CORE")
     if desc.kind == "logic" and not desc.pins_in:
         klass = "CORE TIEHIGH" if desc.function == "1" else "CORE TIELOW"
     pins = []
     for net in list(desc.pins_in) + list(desc.outputs):
         pins.append(dict(name=net, direction="INPUT" if net in desc.pins_in else "OUTPUT", use="SIGNAL",
-                         shape=None, rects=_rects(lay.pins[net])))
+                         shape=None, rects=_rects(lay.pins[net], snap)))
     for net, use in (("VDD", "POWER"), ("VSS", "GROUND")):
-        pins.append(dict(name=net, direction="INOUT", use=use, shape="ABUTMENT", rects=_rects(lay.m1_nets[net][:1])))
+        pins.append(dict(name=net, direction="INOUT", use=use, shape="ABUTMENT", rects=_rects(lay.m1_nets[net][:1], snap)))
     pinned = set(desc.pins_in) | set(desc.outputs)
     # Metal1 of a pin's net that reaches the pin only through Metal2 or poly is OBS, not pin
     obs = [r for net, rs in lay.m1_nets.items() for r in rs if net not in pinned or r not in lay.pins[net]]
-    rails = {r for net in ("VDD", "VSS") for r in _rects(lay.m1_nets[net][:1])}
+    rails = {r for net in ("VDD", "VSS") for r in _rects(lay.m1_nets[net][:1], snap)}
     return dict(name=lay.name, klass=klass, width=lay.width, pins=pins,
-                obs=[r for r in _rects(obs) if r not in rails],
-                obs_v1=_rects(lay.shapes.get("Via1", [])), obs_m2=_rects(lay.shapes.get("Metal2", [])))
+                obs=[r for r in _rects(obs, snap) if r not in rails],
+                obs_v1=_rects(lay.shapes.get("Via1", []), snap), obs_m2=_rects(lay.shapes.get("Metal2", []), snap))
 
 
 def render(tpl, gen):
@@ -50,7 +51,7 @@ def render(tpl, gen):
                              keep_trailing_newline=True, undefined=jinja2.StrictUndefined)
     return env.get_template("wr33.lef.j2").render(
         lib=tpl.r.param("lib_name"), site=tpl.site_name, site_w=tpl.site, height=tpl.height,
-        macros=[macro(d, lay) for d, lay, _ in gen.values()], f=lambda v: f"{v:.3f}")
+        macros=[macro(d, lay, tpl.r.snap) for d, lay, _ in gen.values()], f=lambda v: f"{v:.3f}")
 
 
 def read_pins(text):
@@ -69,7 +70,7 @@ def read_pins(text):
         elif t[0] == "END" and pin and len(t) > 1 and t[1] == pin:
             pin = None
         elif t[0] == "RECT" and pin:
-            out[macro_name][pin].append(tuple(float(v) for v in t[1:5]))
+            out[macro_name][pin].append(tuple(float(v) for v in t[1:] if v != ";"))
     return out
 
 
@@ -87,7 +88,8 @@ def check_pins(lef_text, gds_cells, rules):
         labels = [(lb.text, lb.origin) for lb in cell.labels if (lb.layer, lb.texttype) == (ly, tt)]
         for pin, rects in pins.items():
             for r in rects:
-                box = gdstk.rectangle(r[:2], r[2:])
+                x0, y0, x1, y1 = r
+                box = gdstk.rectangle((x0, y0), (x1, y1))
                 home = [m for m in m1 if not gdstk.boolean(box, m, "not")]
                 if not home:
                     problems.append(f"pin {pin} of {name} is off its Metal1 shape: LEF rect {r} is not inside "

@@ -3,11 +3,16 @@
 An open 3.3 V standard-cell library for the IHP SG13G2 130 nm BiCMOS kit, on the thick-oxide
 `sg13_hv_nmos` / `sg13_hv_pmos`: the digital logic around an LC-VCO PLL (divider, swallow counter,
 lock-detect decode). Every cell carries its own pSD substrate tap under VSS and n-well tap under
-VDD. One measured sizing rule sizes every cell (NMOS L 0.60 um for leakage, PMOS L 0.50 um,
+VDD. One measured sizing rule sizes every logic cell (NMOS L 0.60 um for leakage, PMOS L 0.50 um,
 balanced unit devices, stacks widened up to the device band; `docs/template.md`,
 `docs/reports/sizing.md`): within 1.3x of the other 3.3 V library's delay at under 0.75x its
-leakage and 0.9x its area (`docs/reports/qor.md`). Layout is generated with gdstk from a rule
-table and checked with the kit's own KLayout DRC and LVS decks. Figures not yet met are listed in
+leakage and 0.9x its area (`docs/reports/qor.md`). The rule does not size: the tie cells' channel
+length (1.00 um for both devices, `ln_tie` / `lp_tie` in `rules/template.csv`, which says why;
+their widths are the rule's), the Schmitt buffers' feedback devices (`feedback_ratio` of their
+row's width, from the hysteresis sweep, `docs/reports/schmitt_sweep.md`), and the tap and fill
+cells (no devices). Layout is generated with gdstk from the rule and template tables (no number
+in the generator's code, the cell descriptions included: `tests/test_literals.py`) and checked
+with the kit's own KLayout DRC and LVS decks. Figures not yet met are listed in
 `docs/unmet.md`.
 
 ## Two commands on a fresh machine
@@ -124,7 +129,7 @@ ff 3.63 V -40 C (`ff_3p63v_125c` on demand), by our own characterizer (`wardrow/
   controlled current source into a capacitor), exact whatever the time steps; `leakage_power`
   for every input state (`when`) and `cell_leakage_power`; how leakage is read (VSS side, VSS at
   the simulator's ground, no gmin across junctions) is written in each file's header.
-- Side states (issue 10, honest arcs): every arc is characterised in every side-input state in
+- Side states (honest arcs): every arc is characterised in every side-input state in
   which the output follows the input (a22oi A1: (B1,B2) in 00, 01, 10; a221oi C1: nine; inv, buf,
   nand, nor, and3: one). An arc with one state is one unconditional `timing` group. An arc with
   several is an unconditional (default) group holding, point by point, the worst (largest) delay
@@ -208,7 +213,9 @@ file's header states the method; in short:
 - `rules/sg13g2.csv` every SG13G2 value the generator uses, named as the kit deck spells it, with
   the kit key and file it comes from; `rules/layers.csv` layer numbers; `rules/template.csv` our
   template choices (row tracks, bands, lengths, the sizing rule's unit width, P/N ratio and
-  measured stack gains, names).
+  measured stack gains, the tie cells' length, every cell's drives and stage tapers, tap and fill
+  widths, the stick generator's and router's search limits, names); `rules/row_candidates.csv`
+  the rows of the row-height study.
 - `wardrow/` `rules` (tables), `template` (row, rails, wells, taps), `layout` (columns, contacts,
   poly, routing, pins), `sizing` (the one sizing rule), `cells` (stick diagrams, drives, stage
   composition), `gds`, `library`,
