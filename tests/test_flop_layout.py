@@ -119,9 +119,11 @@ def test_flop_pins_reachable(flops, rules):
         assert pins == set(desc.pins_in) | set(desc.outputs)
 
 
-def test_planted_metal2_over_pin_landing_caught(flops, rules, planted):
-    """An in-cell Metal2 run moved onto the track of pin D, beside its pad: the pin-access
-    check must report it."""
+@pytest.mark.parametrize("steps", [-1, 0])
+def test_planted_metal2_over_pin_landing_caught(flops, rules, planted, steps):
+    """An in-cell Metal2 run moved onto the track of pin D, beside its pad: one grid step closer
+    than M2.b (0.21 um) to the Metal2 of a via on the pin, the pin-access check must report pin D
+    and nothing else; at M2.b exactly, nothing."""
     tpl, gen = flops
     name = NAMES[0]
     cell = gen[name][2].copy(name)
@@ -129,14 +131,31 @@ def test_planted_metal2_over_pin_landing_caught(flops, rules, planted):
     x, y = next(lb.origin for lb in cell.labels if lb.text == "D" and (lb.layer, lb.texttype) == (ly, tt))
     run = _shapes(cell, rules, "Metal2")[0]
     (x0, y0), (x1, y1) = run.bounding_box()
-    gap = rules["M2.b"] - 0.04
+    gap = 0.21 + steps * rules["grid"]
     top = y - (rules["V1.a"] / 2 + rules["M2.c1"]) - gap
     cell.remove(run)
     cell.add(gdstk.rectangle((x - (x1 - x0) / 2, top - (y1 - y0)), (x + (x1 - x0) / 2, top),
                              layer=run.layer, datatype=run.datatype))
     found = access.problems(cell, tpl, rules)
-    assert planted(f"{name}: a Metal2 run moved {gap:.2f} um below pin D's via landing", "pin access",
-                   any("pin D" in p and "M2.b" in p for p in found)), found
+    if steps == 0:
+        assert found == [], found
+        return
+    assert planted(f"{name}: a Metal2 run {gap:.3f} um below pin D's via landing", "pin access",
+                   len(found) == 1 and "pin D" in found[0] and "M2.b" in found[0]), found
+
+
+@pytest.mark.parametrize("steps", [1, 0])
+def test_pin_off_its_track_caught(flops, rules, steps):
+    """Pin D's label one grid step off its Metal2 track is the one problem; on it, none."""
+    tpl, gen = flops
+    name = NAMES[0]
+    cell = gen[name][2].copy(name)
+    ly, tt = rules.layer("Metal1.text")
+    lb = next(lb for lb in cell.labels if lb.text == "D" and (lb.layer, lb.texttype) == (ly, tt))
+    lb.origin = (lb.origin[0] + steps * rules["grid"], lb.origin[1])
+    found = access.problems(cell, tpl, rules)
+    assert (len(found) == 1 and "pin D" in found[0] and "not on an interior Metal2 track" in found[0]) \
+        if steps else found == [], found
 
 
 # ---- extraction ----------------------------------------------------------------------------

@@ -169,7 +169,7 @@ def test_decode_meets_687p5MHz_at_ss(decode):
     """Issue 10: the routed decode closes 1.4545 ns at ss_2p97v_125c on the routed wires' parasitics."""
     res = timing.sta(decode)["ss_2p97v_125c"]
     assert res["required"] == pytest.approx(1.4545, abs=1e-3)
-    assert res["slack"] >= 0, f"ss slack {res['slack']:.3f} ns ({res['start']} -> {res['end']})"
+    assert timing.slack_met(res["slack"]), f"ss slack {res['slack']:.3f} ns ({res['start']} -> {res['end']})"
 
 
 def test_decode_timing_from_routed_wires(decode):
@@ -206,8 +206,7 @@ def test_util_085_places_and_routes_clean(util085):
     """Today's sizing: GPL sees at most the 0.85 asked (and not far below); DRT leaves nothing
     (run.implement fails on any DRT violation)."""
     floor, gpl, drt = utilreport.pnr_figures(util085.out / "pnr.log")
-    assert drt == 0
-    assert 0.80 <= gpl <= 0.85
+    assert utilreport.util_problems(gpl, drt, 0.85) == []
     assert "placement utilisation 0.850 (asked 0.850" in floor
 
 
@@ -419,5 +418,4 @@ def test_counter_timing_reported(counter, counter_paths):
 
 def test_counter_hold_met(counter_paths):
     """Hold is met at both corners on the routed wires (hold repair after the clock tree)."""
-    for c, kinds in counter_paths.items():
-        assert kinds["min"]["slack"] >= 0, (c, kinds["min"]["start"], kinds["min"]["end"], kinds["min"]["slack"])
+    assert timing.hold_problems(counter_paths) == []

@@ -1,4 +1,4 @@
-"""Liberty per corner from the extracted cells (wardrow.char.liberty), issues 5 and 13:
+"""Liberty per corner from the extracted cells (wardrow.char.liberty):
 - integrity (wardrow.char.integrity) of every committed corner: functions against the description
   and the Verilog model, area against the LEF, pins, arcs and their groups, monotonic tables,
   and its provenance: unedited since characterization, characterized by today's characterizer,
@@ -10,8 +10,10 @@
   delay the best state's;
 - liberty-parser reads it back: 7 x 7 tables, a leakage entry per input state, sane capacitances;
 - re-simulation (wardrow.char.recheck): every arc of every cell in every side state at an
-  off-grid point and at a table edge within 10 % of its group, the default within 10 % of the
-  worst state, every leakage entry within 10 % of an independent bench;
+  off-grid point and at a table edge within 10 % of its simulation, the default within 10 % of
+  the worst state, every leakage entry within 10 % of a second bench; at every corner one entry
+  of each kind scaled just past the limit (x 0.88, x 1.13) is the one problem, just inside
+  (x 0.96, x 1.04) none;
 - planted faults, each caught by the check that should catch it: a leakage entry halved
   (re-simulation), a delay halved at a point the re-simulation does not read, a wrong function,
   a wrong area, a per-state entry above its default (integrity);
@@ -22,6 +24,7 @@ import re
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
 
 from wardrow import ROOT, WardrowError
@@ -183,11 +186,75 @@ def test_arcs_that_are_not_unate():
         ("non_unate", "positive_unate", "negative_unate")
 
 
+# The re-check's limit: an entry within 10 % of the simulation passes, beyond it fails. Cases just
+# past it on each side and just inside, for every kind of entry, one entry at a time.
+MUST_FAIL, MUST_PASS = (0.88, 1.13), (0.96, 1.04)
+LIMIT_CELLS = ("wr33_nand2_1", "wr33_dfrbp_1")
+
+
+def scaled(data, reading, factor):
+    """A copy of the Liberty cells `data` with the one entry `reading` reads scaled by `factor`:
+    a leakage value, or the table value at the grid point it reads."""
+    import copy
+    cell = copy.deepcopy(data[reading.cell])
+    head, *path = reading.where
+    if head == "leakage":
+        cell["leakage"][path[0]] *= factor
+        return {**data, reading.cell: cell}
+    parent = cell["arcs"][path[0]][path[1]] if head == "arcs" else cell["checks"][path[0]]["tables"]
+    i1, i2, v = parent[path[-1]]
+    (i,), (j,) = (np.flatnonzero(np.isclose(ix, x)) for ix, x in zip((i1, i2), reading.point))
+    v = v.copy()
+    v[i, j] *= factor
+    parent[path[-1]] = (i1, i2, v)
+    return {**data, reading.cell: cell}
+
+
+def on_grid(data, reading):
+    """Does `reading` read its table at a grid point (or a leakage value)?"""
+    if not reading.point:
+        return True
+    head, *path = reading.where
+    cell = data[reading.cell]
+    node = cell["arcs"][path[0]][path[1]] if head == "arcs" else cell["checks"][path[0]]["tables"]
+    i1, i2, _ = node[path[-1]]
+    return all(np.isclose(ix, x).any() for ix, x in zip((i1, i2), reading.point))
+
+
+def limit_cases(readings, data):
+    """(reading, factor, must fail) for the first grid-point reading of every kind of every
+    LIMIT_CELLS cell, at each factor of MUST_FAIL and MUST_PASS."""
+    picked = {}
+    for r in readings:
+        if r.cell in LIMIT_CELLS and on_grid(data, r):
+            picked.setdefault((r.cell, r.kind), r)
+    return [(r, f, f in MUST_FAIL) for r in picked.values() for f in MUST_FAIL + MUST_PASS]
+
+
 @pytest.mark.cost(150)
 @pytest.mark.parametrize("corner", COMMITTED)
-def test_recheck_committed(netlists, tmp_path, corner):
-    bad = recheck.recheck([LIB / f"wr33_{corner}.lib"], build=tmp_path, jobs=JOBS, netlists=netlists, progress=print)
+def test_recheck_committed(netlists, tmp_path, corner, planted):
+    """Every entry of the committed corner within the limit of its simulation; then, on the same
+    readings, one entry scaled just past the limit (x 0.88, x 1.13) is the one problem found
+    while every other passes, and scaled just inside (x 0.96, x 1.04) passes: for delay,
+    transition, constraint and leakage, of a combinational cell and the flop."""
+    readings = recheck.simulate([corner], build=tmp_path, jobs=JOBS, netlists=netlists)
+    data = libread.read(LIB / f"wr33_{corner}.lib")
+    bad = recheck.compare(readings, data)
     assert not bad, "\n".join(bad)
+    cases = limit_cases(readings, data)
+    assert {(r.cell, r.kind) for r, _, _ in cases} == \
+        {(c, k) for c in LIMIT_CELLS for k in recheck.KINDS if (c, k) != ("wr33_nand2_1", "constraint")}
+    wrong = {}
+    for r, f, fail in cases:
+        found = recheck.compare([x for x in readings if x.cell == r.cell], scaled(data, r, f))
+        named = f"{r.corner}: {r.name}" + (f" at {r.at}: " if r.at else ": ")
+        if not (len(found) == 1 and named in found[0] if fail else not found):
+            wrong.setdefault(r.kind, []).append(f"{r.cell} {r.name} at {r.at or '-'} x {f}: {found or 'passed'}")
+    for kind in recheck.KINDS:
+        planted(f"{corner}: one {kind} entry x {' / x '.join(map(str, MUST_FAIL))} "
+                f"(x {' / x '.join(map(str, MUST_PASS))} passes)", "re-simulation limit", kind not in wrong)
+    assert not wrong, "\n".join(w for ws in wrong.values() for w in ws)
 
 
 CELL = "wr33_nand2_1"

@@ -14,6 +14,7 @@ import pytest
 from wardrow import WardrowError, orfs
 from wardrow.cells import CELLS, SCHMITTS
 from wardrow.flow.run import rail_width
+from wardrow.flow.timing import slack_met
 from wardrow.gds import write_library
 
 from test_badinput import assert_one_error, make
@@ -80,7 +81,7 @@ def test_orfs_small_meets_its_clock_at_ss(orfs_small):
     """OpenSTA at the slow corner on OpenRCX's parasitics: the 10 ns clock of the SDC is met."""
     res = orfs.sta(orfs_small, [orfs.ROOT / "lib" / "wr33_ss_2p97v_125c.lib"], report=lambda msg: None)
     assert res["period"] == pytest.approx(10.0)
-    assert res["ws"] >= 0, res["path"]
+    assert slack_met(res["ws"]), res["path"]
 
 
 def test_platform_cells_agree_with_the_library():

@@ -92,3 +92,65 @@ def test_bad_input_one_line(tmp_path, capsys):
         qor.read_figures(bad)
     assert qor.main(["--cells", "inv_9"]) == 2
     assert "not one of the peer's cells" in capsys.readouterr().err
+
+
+# ---- the targets, case by case: geo-mean ours/peer ss delay at 50 fF and 10 fF <= 1.3, worst-state
+# leakage <= 0.75, area <= 0.9, the worst drive-1 output transition <= 1500 ps. Each case moves one
+# target just past its limit (must fail, alone) or just inside (must pass), every other well inside.
+
+def _uniform(ratios, trans_ps=1000.0):
+    """(ours, peer, cells): three cells whose every figure is the peer's times ratios[field]
+    (1 where not given), drive-1 transitions at `trans_ps`."""
+    cells = ("inv_1", "nand2_1", "buf_2")
+    peer = {(c, k): {f: 100.0 for f in qor.FIELDS} for c in cells for k in qor.QOR_CORNERS}
+    ours = {key: {f: v * ratios.get(f, 1.0) for f, v in figs.items()} for key, figs in peer.items()}
+    for (c, k), figs in ours.items():
+        figs["trans_worst_ps_50fF"] = trans_ps
+    return ours, peer, cells
+
+
+INSIDE = {"tpd_worst_ps_50fF": 1.2, "tpd_worst_ps_10fF": 1.2, "leak_max_pA": 0.6, "area_um2": 0.8}
+TARGET_CASES = [  # (field, ratio, label of the verdict that must fail or None)
+    ("tpd_worst_ps_50fF", 1.32, "ss delay 50 fF"), ("tpd_worst_ps_50fF", 1.28, None),
+    ("tpd_worst_ps_10fF", 1.32, "ss delay 10 fF"), ("tpd_worst_ps_10fF", 1.28, None),
+    ("leak_max_pA", 0.77, "worst-state leakage ss 125 C"), ("leak_max_pA", 0.73, None),
+    ("area_um2", 0.92, "area"), ("area_um2", 0.88, None),
+]
+
+
+@pytest.mark.parametrize("field,ratio,label", TARGET_CASES)
+def test_target_case_alone(field, ratio, label, planted):
+    ours, peer, cells = _uniform(dict(INSIDE, **{field: ratio}))
+    failed = [l for l, _, _, ok in qor.verdicts(ours, peer, cells) if not ok]
+    if label is None:
+        assert failed == []
+        return
+    assert planted(f"QoR geo-mean {field} x {ratio}", f"QoR target: {label}", failed == [label]), failed
+
+
+@pytest.mark.parametrize("ps,fails", [(1501.0, True), (1499.0, False)])
+def test_transition_case_one_cell(ps, fails):
+    """One drive-1 cell's transition just past 1500 ps (or inside) while the others are far
+    inside: only the transition verdict moves."""
+    ours, peer, cells = _uniform(INSIDE)
+    ours[("nand2_1", "ss_2.97V_125C")]["trans_worst_ps_50fF"] = ps
+    failed = [l for l, _, _, ok in qor.verdicts(ours, peer, cells) if not ok]
+    assert failed == (["drive-1 output transition ss 50 fF (ps, worst: nand2_1)"] if fails else [])
+
+
+@pytest.mark.parametrize("field", ["tpd_worst_ps_50fF", "leak_max_pA"])
+@pytest.mark.parametrize("over", [1.1, 0.9])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bench_difference_case(field, over, sign):
+    """The bench comparison (figures within 0.1 % plus one unit of the printed last digit): one
+    figure of one cell off by 1.1 times that allowance on either side is the one difference found,
+    0.9 times it is none."""
+    committed_figs = committed()
+    got = {k: dict(v) for k, v in committed_figs.items()}
+    key = sorted(got)[0]
+    y = committed_figs[key][field]
+    allowance = 1e-3 * abs(y) + 10 ** -qor.DIGITS.get(field, 1)
+    got[key][field] = y + sign * over * allowance
+    diff = qor.differences(got, committed_figs)
+    assert diff == ([f"{' '.join(key)} {field}: {qor.fmt(field, got[key][field])} != {qor.fmt(field, y)}"]
+                    if over > 1 else [])

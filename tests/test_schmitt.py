@@ -183,8 +183,59 @@ def thresholds(schmitt_nets, workdir):
 
 def test_extracted_thresholds_within_limits(thresholds):
     assert len(thresholds) == len(NAMES) * len(liberty.CORNERS)
-    bad = {k: schmitt.verdict(r, k[1]) for k, r in thresholds.items() if schmitt.verdict(r, k[1])}
+    bad = schmitt.problems(thresholds)
     assert not bad, bad
+
+
+# ---- the limits, case by case: VT+ <= 0.70 VDD, VT- >= 0.30 VDD, hysteresis >= 0.20 VDD, the
+# output below 0.10 VDD and above 0.90 VDD at the sweep ends. Each case moves one figure of one
+# cell at one corner just past a limit (must fail, alone) or just inside it (must pass), while
+# every other cell and corner sits well inside.
+
+def _inside(vdd):
+    return {"vt_rise": 0.60 * vdd, "vt_fall": 0.38 * vdd, "lo_up": 0.0, "lo_dn": 0.0, "hi_up": vdd, "hi_dn": vdd}
+
+
+LIMIT_CASES = [  # (figure changes as fractions of VDD, the term that must fail or None)
+    ({"vt_rise": 0.705}, "VT+"), ({"vt_rise": 0.695}, None),
+    ({"vt_fall": 0.295}, "VT-"), ({"vt_fall": 0.305}, None),
+    ({"vt_rise": 0.58, "vt_fall": 0.385}, "hysteresis"), ({"vt_rise": 0.59, "vt_fall": 0.385}, None),
+    ({"lo_up": 0.105}, "output does not reach"), ({"lo_up": 0.095}, None),
+    ({"lo_dn": 0.105}, "output does not reach"), ({"lo_dn": 0.095}, None),
+    ({"hi_up": 0.895}, "output does not reach"), ({"hi_up": 0.905}, None),
+    ({"hi_dn": 0.895}, "output does not reach"), ({"hi_dn": 0.905}, None),
+]
+
+
+@pytest.mark.parametrize("change,term", LIMIT_CASES, ids=lambda x: str(x))
+def test_limit_case_alone(change, term, planted):
+    """One cell at one corner moved just past (or inside) one limit among ten cell-corners inside
+    every limit: exactly that one fails, on that one term, or none does."""
+    res = {(c, k): _inside(v[1]) for c in NAMES for k, v in liberty.CORNERS.items()}
+    key = (NAMES[-1], "ss_2p97v_125c")
+    vdd = liberty.CORNERS[key[1]][1]
+    res[key] = dict(res[key], **{f: x * vdd for f, x in change.items()})
+    bad = schmitt.problems(res)
+    if term is None:
+        assert bad == {}, bad
+        return
+    caught = list(bad) == [key] and len(bad[key]) == 1 and bad[key][0].startswith(term)
+    assert planted(f"Schmitt {key[0]} {key[1]}: {change} (x VDD)", f"Schmitt limit: {term}", caught), bad
+
+
+def test_choice_keeps_its_margin():
+    """The sweep's choice (`choose`) keeps 0.03 VDD inside every limit at every corner: the
+    widest ratio with one corner's VT+ 0.02 VDD inside its limit is passed over, one 0.04 VDD
+    inside is taken."""
+    def sweep_res(widest_vt_rise):
+        res = {(r, k, False): dict(_inside(v[1]), vt_fall=0.36 * v[1]) for r in schmitt.RATIOS
+               for k, v in liberty.CORNERS.items()}
+        vdd = liberty.CORNERS["ff_3p63v_m40c"][1]
+        res[(max(schmitt.RATIOS), "ff_3p63v_m40c", False)]["vt_rise"] = widest_vt_rise * vdd
+        return res
+    widest, next_ = sorted(schmitt.RATIOS)[-1], sorted(schmitt.RATIOS)[-2]
+    assert schmitt.choose(sweep_res(0.68)) == next_
+    assert schmitt.choose(sweep_res(0.66)) == widest
 
 
 def test_committed_threshold_report_is_current(thresholds):

@@ -359,39 +359,42 @@ def _limit(view, name):
     return max(view[1]["wr33_dfrbp_1"]["checks"][name], 0.0)
 
 
+PAST = 0.002        # ns: a case this far past a check's limit must give X, this far inside must not
+
+
 def test_view_setup_violation_gives_x(view, tmp_path):
     s = _limit(view, "setup")
     assert s > 0.05
-    assert _violation(view, tmp_path, [f"#5 D = 0;", f"#{s / 2:.4f} CLK = 1;", "#5 CLK = 0;"]) == ["x", "x"]
-    assert _violation(view, tmp_path, [f"#5 D = 0;", f"#{s + 0.05:.4f} CLK = 1;", "#5 CLK = 0;"]) == ["0", "1"]
+    assert _violation(view, tmp_path, [f"#5 D = 0;", f"#{s - PAST:.4f} CLK = 1;", "#5 CLK = 0;"]) == ["x", "x"]
+    assert _violation(view, tmp_path, [f"#5 D = 0;", f"#{s + PAST:.4f} CLK = 1;", "#5 CLK = 0;"]) == ["0", "1"]
 
 
 def test_view_hold_check(view, tmp_path):
     """D changing inside the hold limit after the edge gives X; at the edge's own time step (a
     zero-delay netlist) or past the limit it does not."""
     h = _limit(view, "hold")
-    if h > 0:
-        assert _violation(view, tmp_path, ["#5 D = 0;", "#5 CLK = 1;", f"#{h / 2:.4f} D = 1;", "#5 CLK = 0;"]) == ["x", "x"]
+    if h > PAST:        # as removal below: a limit of 0 has no time just past it
+        assert _violation(view, tmp_path, ["#5 D = 0;", "#5 CLK = 1;", f"#{h - PAST:.4f} D = 1;", "#5 CLK = 0;"]) == ["x", "x"]
     assert _violation(view, tmp_path, ["#5 D = 0;", "#5 CLK = 1; D <= 1;", "#5 CLK = 0;"]) == ["0", "1"]
-    assert _violation(view, tmp_path, ["#5 D = 0;", "#5 CLK = 1;", f"#{h + 0.05:.4f} D = 1;", "#5 CLK = 0;"]) == ["0", "1"]
+    assert _violation(view, tmp_path, ["#5 D = 0;", "#5 CLK = 1;", f"#{h + PAST:.4f} D = 1;", "#5 CLK = 0;"]) == ["0", "1"]
 
 
 def test_view_recovery_and_removal(view, tmp_path):
     r, m = _limit(view, "recovery"), _limit(view, "removal")
     assert r > 0.05
     reset = ["#5 RESET_B = 0;", "#5 D = 1;"]
-    assert _violation(view, tmp_path, reset + ["#5 RESET_B = 1;", f"#{r / 2:.4f} CLK = 1;", "#5 CLK = 0;"]) == ["x", "x"]
-    assert _violation(view, tmp_path, reset + ["#5 RESET_B = 1;", f"#{r + 0.05:.4f} CLK = 1;", "#5 CLK = 0;"]) == ["1", "0"]
-    if m > 0:
-        assert _violation(view, tmp_path, reset + ["#5 CLK = 1;", f"#{m / 2:.4f} RESET_B = 1;", "#5 CLK = 0;"]) == ["x", "x"]
-    assert _violation(view, tmp_path, reset + ["#5 CLK = 1;", f"#{m + 0.05:.4f} RESET_B = 1;", "#5 CLK = 0;"]) == ["0", "1"]
+    assert _violation(view, tmp_path, reset + ["#5 RESET_B = 1;", f"#{r - PAST:.4f} CLK = 1;", "#5 CLK = 0;"]) == ["x", "x"]
+    assert _violation(view, tmp_path, reset + ["#5 RESET_B = 1;", f"#{r + PAST:.4f} CLK = 1;", "#5 CLK = 0;"]) == ["1", "0"]
+    if m > PAST:        # a removal limit of 0 has no time just past it: the release in the edge's step is legal
+        assert _violation(view, tmp_path, reset + ["#5 CLK = 1;", f"#{m - PAST:.4f} RESET_B = 1;", "#5 CLK = 0;"]) == ["x", "x"]
+    assert _violation(view, tmp_path, reset + ["#5 CLK = 1;", f"#{m + PAST:.4f} RESET_B = 1;", "#5 CLK = 0;"]) == ["0", "1"]
 
 
 @pytest.mark.parametrize("pulse", ["width_high", "width_low", "width_rst"])
 def test_view_pulse_width_violation_gives_x(view, tmp_path, pulse):
     w = _limit(view, pulse)
     assert w > 0.05
-    short, wide = f"{w / 2:.4f}", f"{w + 0.05:.4f}"
+    short, wide = f"{w - PAST:.4f}", f"{w + PAST:.4f}"
     seqs = {"width_high": lambda t: ["#5 D = 0;", "#5 CLK = 1;", f"#{t} CLK = 0;"],
             "width_low": lambda t: ["#5 D = 0;", "#5 CLK = 1;", "#5 CLK = 0;", f"#{t} CLK = 1;", "#5 CLK = 0;"],
             "width_rst": lambda t: ["#5 RESET_B = 0;", f"#{t} RESET_B = 1;"]}

@@ -8,6 +8,7 @@ import pytest
 
 from wardrow import WardrowError
 from wardrow.cells import CELLS, by_name
+from wardrow.char import sizing as study
 from wardrow.library import cdl_path
 from wardrow.sizing import stack_depths, widths
 from wardrow.template import Template
@@ -49,20 +50,49 @@ def test_gains_agree_with_report(rules):
     """stack_gain_n/p in rules/template.csv are the report's measured gains rounded to 0.1."""
     text = (ROOT / "docs" / "reports" / "sizing.md").read_text()
     for kind in ("n", "p"):
-        measured = [float(g) for g in re.findall(rf"^\| {kind.upper()}MOS \| \d \|.*\*\*([\d.]+)\*\* \|$", text, re.M)]
+        measured = study.report_gains(text, kind)
         table = [float(x) for x in rules.param(f"stack_gain_{kind}").split()]
-        assert len(measured) == len(table) - 1, f"report lists {len(measured)} {kind} gains"
-        assert table[0] == 1.0
-        for k, (m, t) in enumerate(zip(measured, table[1:]), start=2):
-            assert abs(m - t) <= 0.05 + 1e-9, f"stack_gain_{kind}[{k}] = {t}, measured {m:.2f}"
+        assert measured and study.gain_problems(kind, measured, table) == []
+
+
+GAINS = [1.0, 1.5, 2.0, 2.5]          # a stack_gain row (k = 1..4); the report's gains are k = 2..4
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
+def test_gain_limit_cases(side, planted):
+    """One measured gain 0.06 off its template entry (above, then below) is the one problem while
+    the others pass; 0.04 and 0.05 off pass (the template rounds the report's gains to 0.1)."""
+    wrong = []
+    for k in (2, 3, 4):
+        for off, fails in ((0.06, True), (0.05, False), (0.04, False)):
+            measured = [g + (side * off if i == k else 0) for i, g in enumerate(GAINS, start=1)][1:]
+            found = study.gain_problems("n", measured, GAINS)
+            if not (len(found) == 1 and f"stack_gain_n[{k}]" in found[0] if fails else found == []):
+                wrong.append((k, off, found))
+    assert study.gain_problems("n", GAINS[1:], [1.1] + GAINS[1:]) == ["stack_gain_n[1] = 1.1, not 1"]
+    assert "report lists 2 n gains" in study.gain_problems("n", GAINS[1:3], GAINS)[0]
+    sign = "+" if side > 0 else "-"
+    assert planted(f"one stack gain {sign}0.06 off the report ({sign}0.05, {sign}0.04 pass)",
+                   "stack gains agree with the sizing report", not wrong), wrong
 
 
 def test_report_unit_is_balanced(rules):
     """The wp_unit row of the P/N sweep has rise and fall within 20 % (tt, 50 fF)."""
     text = (ROOT / "docs" / "reports" / "sizing.md").read_text()
-    m = re.search(r"^\| [\d.]+ \*\*\(wp_unit\)\*\* \| [\d.]+ \| \d+ \| \d+ \| (\d+) % \|", text, re.M)
-    assert m, "sizing report marks no wp_unit row"
-    assert int(m.group(1)) <= 20
+    assert study.balanced(study.report_unit_imbalance(text))
+
+
+def unit_row(percent):
+    return f"| 1.80 **(wp_unit)** | 2.14 | 451 | 407 | {percent} % | 29.8 |\n"
+
+
+def test_report_unit_limit_cases(planted):
+    """The report's wp_unit row at 21 % fails; at 20 % and 19 % it passes."""
+    verdicts = {p: study.balanced(study.report_unit_imbalance(unit_row(p))) for p in (21, 20, 19)}
+    assert planted("sizing report's wp_unit row at 21 % (20 %, 19 % pass)", "rule: rise/fall within 20 %",
+                   verdicts == {21: False, 20: True, 19: True}), verdicts
+    with pytest.raises(WardrowError, match="no wp_unit row"):
+        study.report_unit_imbalance(unit_row(11).replace("**(wp_unit)** ", ""))
 
 
 def test_hand_cdl_widths_follow_rule(rules):
@@ -90,4 +120,16 @@ def test_extracted_inverter_balanced():
     from wardrow.char import libread
     arc = libread.read(ROOT / "lib" / "wr33_tt_3p30v_27c.lib")["wr33_inv_1"]["arcs"][("A", "Y")][""]
     rise, fall = (libread.interpolate(arc[t], 0.5, 0.05) for t in ("cell_rise", "cell_fall"))
-    assert abs(rise - fall) / min(rise, fall) <= 0.20, f"inv_1 rise {rise:.3f} ns, fall {fall:.3f} ns"
+    assert study.balanced(study.imbalance(rise, fall)), f"inv_1 rise {rise:.3f} ns, fall {fall:.3f} ns"
+
+
+@pytest.mark.parametrize("slower", ["rise", "fall"])
+def test_inverter_balance_limit_cases(slower, planted):
+    """Rise (then fall) 21 % slower than the other fails; 20 % and 19 % pass."""
+    verdicts = {}
+    for pct in (21, 20, 19):
+        fast, slow = 0.400, 0.400 * (1 + pct / 100)
+        rise, fall = (slow, fast) if slower == "rise" else (fast, slow)
+        verdicts[pct] = study.balanced(study.imbalance(rise, fall))
+    assert planted(f"inverter {slower} 21 % slower than the other (20 %, 19 % pass)",
+                   "rule: rise/fall within 20 %", verdicts == {21: False, 20: True, 19: True}), verdicts

@@ -19,12 +19,6 @@ def qor_misses(text):
     return [m.group(1).strip() for m in re.finditer(r"^\| ([^|]+) \|[^|]+\|[^|]+\| NOT MET", after, re.M)]
 
 
-def decode_slack(text):
-    m = re.search(r"^\| ss_2p97v_125c \| [^|]+ \| [\d.]+ \| [\d.]+ \| (-?[\d.]+)", text, re.M)
-    assert m, "demo_timing.md has no ss row"
-    return float(m.group(1))
-
-
 def test_rows_are_complete_and_commands_exist():
     assert unmet.problems() == []
 
@@ -70,24 +64,81 @@ def test_listed_qor_figures_still_missed():
 
 
 def test_decode_slack_listed_when_negative():
-    slack = decode_slack(DEMO.read_text())
-    listed = any(r["figure"].startswith("decode slack at ss") for r in rows())
-    assert listed == (slack < 0), f"decode ss slack {slack} ns, listed in docs/unmet.md: {listed}"
-
-
-def counter_fastest(text):
-    """The routed counter's fastest clock at ss (ns) and the period it is held against, from the
-    fastest-clock table of demo_timing.md."""
-    m = re.search(r"^\| ss_2p97v_125c \| ([\d.]+) \| \d+ \| (?:met|not met[^|]*) \|", text, re.M)
-    assert m, "demo_timing.md has no counter fastest-clock row at ss"
-    period = re.search(r"\| fastest clock \(ns\) \| MHz \| against ([\d.]+) ns \|", text)
-    return float(m.group(1)), float(period.group(1))
+    assert unmet.decode_slack_problem(DEMO.read_text(), rows()) == ""
 
 
 def test_counter_fastest_clock_listed_when_slower():
-    fastest, period = counter_fastest(DEMO.read_text())
-    listed = any(r["figure"].startswith("counter fastest clock at ss") for r in rows())
-    assert listed == (fastest > period), f"counter fastest clock {fastest} ns against {period} ns, listed: {listed}"
+    assert unmet.counter_clock_problem(DEMO.read_text(), rows()) == ""
+
+
+def test_decode_leakage_listed_when_above_target():
+    assert unmet.decode_leakage_problem(DEMO.read_text(), rows()) == ""
+
+
+HEAD = "| issue | figure | target | measured | command |\n|---|---|---|---|---|\n"
+
+
+def unmet_rows(*figures):
+    """Parsed docs/unmet.md rows for (figure, target) pairs."""
+    return rows(HEAD + "".join(f"| 10 | {f} (planted) | {target} | 1 | `make demo` |\n" for f, target in figures))
+
+
+def decode_text(slack="0.090", leak="3.667"):
+    """A demo_timing.md with a decode section (its ss slack and leakage rows), then a counter's."""
+    return ("# Timing of the routed `ma_decode`\n\n"
+            "| corner | worst path | arrival (ns) | required (ns) | slack (ns) |\n|---|---|---|---|---|\n"
+            f"| ss_2p97v_125c | a -> b | 1.400 | 1.454 | {slack} |\n\n## Leakage\n\n"
+            f"| corner | mean (nW) | worst state (nW) |\n|---|---|---|\n| ss_2p97v_125c | {leak} | 9.427 |\n\n"
+            "# Timing of the routed `ma_counter`\n\n## Leakage\n\n| ss_2p97v_125c | 1.000 | 2.000 |\n")
+
+
+def counter_text(fastest):
+    return ("| corner | fastest clock (ns) | MHz | against 1.4545 ns | path |\n"
+            f"| ss_2p97v_125c | {fastest} | 687 | met | x |\n")
+
+
+SLACK = ("decode slack at ss", ">= 0 ns")
+CLOCK = ("counter fastest clock at ss", "<= 1.4545 ns")
+LEAK = ("decode leakage at ss", "<= 1.91 nW")
+
+# gate -> term -> [(figure, rows, must fail)]: just past the limit fails, just inside passes
+LIMIT_CASES = {
+    "decode slack (>= 0 ns)": (unmet.decode_slack_problem, lambda x: decode_text(slack=x), {
+        "missed, no row": [("-0.001", [], True), ("0.000", [], False), ("0.001", [], False)],
+        "met, a row": [("0.000", [SLACK], True), ("0.001", [SLACK], True), ("-0.001", [SLACK], False)]}),
+    "counter fastest clock (<= 1.4545 ns)": (unmet.counter_clock_problem, counter_text, {
+        "missed, no row": [("1.455", [], True), ("1.454", [], False), ("1.4545", [], False)],
+        "met, a row": [("1.454", [CLOCK], True), ("1.4545", [CLOCK], True), ("1.455", [CLOCK], False)]}),
+    "decode leakage (<= 1.91 nW)": (unmet.decode_leakage_problem, lambda x: decode_text(leak=x), {
+        "missed, no row": [("1.920", [], True), ("1.911", [], True), ("1.910", [], False), ("1.900", [], False)],
+        "met, a row": [("1.900", [LEAK], True), ("1.910", [LEAK], True), ("1.911", [LEAK], False),
+                       ("1.920", [LEAK], False)],
+        "row's target not the limit": [("1.920", [(LEAK[0], "<= 2.5 nW")], True),
+                                       ("1.920", [(LEAK[0], "<= 1.9 nW")], True), ("1.920", [LEAK], False)]}),
+}
+
+
+def describe(figure, tab):
+    return figure + (f" with a row '{tab[0][1]}'" if tab else " with no row")
+
+
+@pytest.mark.parametrize("gate, term", [(g, t) for g, (_, _, terms) in LIMIT_CASES.items() for t in terms])
+def test_listing_limit_cases(gate, term, planted):
+    """Each comparison of demo_timing.md's figures with docs/unmet.md, on small texts: a figure
+    just past its limit with no row fails, a row for a figure just inside fails; their twins pass."""
+    problem, text, terms = LIMIT_CASES[gate]
+    wrong = [(fig, tab, found) for fig, tab, fails in terms[term]
+             if bool(found := problem(text(fig), unmet_rows(*tab))) != fails]
+    fails = [describe(fig, tab) for fig, tab, f in terms[term] if f]
+    passes = [describe(fig, tab) for fig, tab, f in terms[term] if not f]
+    assert planted(f"{gate}, {term}: {' / '.join(fails)} (passing: {' / '.join(passes)})",
+                   "docs/unmet.md in step with demo_timing.md", not wrong), wrong
+
+
+def test_parsers_refuse_a_report_without_the_row():
+    for parse in (unmet.decode_slack, unmet.counter_fastest, unmet.decode_leakage):
+        with pytest.raises(WardrowError, match="demo_timing.md has no"):
+            parse("# Timing of the routed `ma_decode`\n")
 
 
 def test_checks_catch_a_stale_list():
@@ -99,8 +150,8 @@ def test_checks_catch_a_stale_list():
     stale = table + "| 10 | qor: area | <= 0.9 | 0.85 | make qor |\n"
     assert rows(stale)[0]["figure"][5:] not in qor_misses("After:\n| area | 0.85 | 0.9 | met |\nBefore:\n")
     head = "| corner | fastest clock (ns) | MHz | against 1.4545 ns | path |\n"
-    assert counter_fastest(head + "| ss_2p97v_125c | 2.873 | 348 | not met (+1.419 ns) | x |\n") == (2.873, 1.4545)
-    assert counter_fastest(head + "| ss_2p97v_125c | 1.400 | 714 | met | x |\n") == (1.4, 1.4545)
+    assert unmet.counter_fastest(head + "| ss_2p97v_125c | 2.873 | 348 | not met (+1.419 ns) | x |\n") == (2.873, 1.4545)
+    assert unmet.counter_fastest(head + "| ss_2p97v_125c | 1.400 | 714 | met | x |\n") == (1.4, 1.4545)
 
 
 def test_a_skip_fails_the_run(tmp_path):

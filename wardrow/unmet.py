@@ -1,5 +1,6 @@
 """docs/unmet.md, the one list of figures not yet met: read its rows, check that each names a
-command that exists, and refuse a release while it holds a row.
+command that exists, judge the figures of demo_timing.md it must list (a row exactly while one
+is missed), and refuse a release while it holds a row.
 
 Usage: python -m wardrow.unmet check            (exit 1 if a row is incomplete)
        python -m wardrow.unmet release VERSION  (tag + tarball of the views; refused while a row stands)"""
@@ -11,8 +12,11 @@ import tarfile
 
 from . import ROOT, WardrowError, proc
 from .cli import exit_code
+from .flow import timing
 
 UNMET = ROOT / "docs" / "unmet.md"
+DEMO = ROOT / "docs" / "reports" / "demo_timing.md"
+DECODE_LEAKAGE_MAX_NW = 1.91    # half the 3.81 nW of the decode on the peer's cells (ss 125 C, Liberty mean)
 FIELDS = ("issue", "figure", "target", "measured", "command")
 VIEWS = ("lib/wr33.lef", "lib/wr33.v", "lib/wr33_*.lib")
 
@@ -67,6 +71,71 @@ def problems(text=None):
             if why:
                 out.append(f"row {n}: {why}")
     return out
+
+
+def decode_slack(text):
+    """The routed decode's worst setup slack at ss (ns) from demo_timing.md."""
+    m = re.search(r"^\| ss_2p97v_125c \| [^|]+ \| [\d.]+ \| [\d.]+ \| (-?[\d.]+)", text, re.M)
+    if not m:
+        raise WardrowError("demo_timing.md has no decode slack row at ss")
+    return float(m.group(1))
+
+
+def counter_fastest(text):
+    """The routed counter's fastest clock at ss (ns) and the period it is held against, from the
+    fastest-clock table of demo_timing.md."""
+    m = re.search(r"^\| ss_2p97v_125c \| ([\d.]+) \| \d+ \| (?:met|not met[^|]*) \|", text, re.M)
+    period = re.search(r"\| fastest clock \(ns\) \| MHz \| against ([\d.]+) ns \|", text)
+    if not (m and period):
+        raise WardrowError("demo_timing.md has no counter fastest-clock row at ss")
+    return float(m.group(1)), float(period.group(1))
+
+
+def decode_leakage(text):
+    """The routed decode's mean leakage at ss (nW): the leakage table of demo_timing.md's decode
+    section (the one before the counter's)."""
+    decode = text.split("# Timing of the routed `ma_counter`")[0]
+    m = re.search(r"^## Leakage\n.*?^\| ss_2p97v_125c \| ([\d.]+) \| [\d.]+ \|$", decode, re.M | re.S)
+    if not m:
+        raise WardrowError("demo_timing.md has no decode leakage row at ss")
+    return float(m.group(1))
+
+
+def listing_problem(figure, missed, measured, table):
+    """'' if `table` (rows) holds a row whose figure starts with `figure` exactly while the figure
+    is missed, else why not."""
+    listed = any(r["figure"].startswith(figure) for r in table)
+    if listed == missed:
+        return ""
+    if missed:
+        return f"{figure}: {measured} is missed, but docs/unmet.md has no row for it"
+    return f"{figure}: docs/unmet.md lists it, but {measured} meets it"
+
+
+def decode_slack_problem(text, table):
+    """A row while the decode's ss slack in demo_timing.md (`text`) is negative, none while met."""
+    slack = decode_slack(text)
+    return listing_problem("decode slack at ss", not timing.slack_met(slack), f"slack {slack:.3f} ns", table)
+
+
+def counter_clock_problem(text, table):
+    """A row while the counter's fastest clock at ss is slower than its period (the report's rule,
+    timing.clock_met), none while met."""
+    fastest, period = counter_fastest(text)
+    return listing_problem("counter fastest clock at ss", not timing.clock_met(fastest, period),
+                           f"{fastest:.3f} ns against {period} ns", table)
+
+
+def decode_leakage_problem(text, table):
+    """A row while the decode's ss mean leakage exceeds DECODE_LEAKAGE_MAX_NW, none while within
+    it; a standing row states that limit as its target."""
+    leak, limit = decode_leakage(text), DECODE_LEAKAGE_MAX_NW
+    figure = "decode leakage at ss"
+    why = listing_problem(figure, leak > limit, f"{leak:.3f} nW against {limit:g} nW", table)
+    target = [r["target"] for r in table if r["figure"].startswith(figure)]
+    if not why and target and not re.match(rf"<= {re.escape(f'{limit:g}')} nW\b", target[0]):
+        why = f"{figure}: docs/unmet.md's target {target[0]!r} is not <= {limit:g} nW"
+    return why
 
 
 def release(version, out=ROOT / "build" / "release"):

@@ -12,6 +12,11 @@ Per cell of every file:
 - tables: delay and output transition strictly increasing with load along every row (a larger
   load is never faster), transitions positive; a leakage entry per input state, positive for a
   cell with inputs, and cell_leakage_power their mean;
+- max_capacitance (flops too): on every output with a timing arc and only there; the load at which
+  the slowest output transition of one of its arcs (per state) reaches the largest input-transition
+  index (linear between loads, the largest load when none does), recomputed from the file's own
+  tables, within REL once their rounding is allowed for; no transition beyond that index already
+  at the smallest load;
 - provenance (wardrow.char.provenance): the file unedited since characterization, characterized
   by today's characterizer, models and ngspice, and (with --netlists) on today's extracted netlists.
 
@@ -176,6 +181,69 @@ def monotonic_problems(cell, corner, entry):
     return bad
 
 
+def output_transitions(entry, out):
+    """(label, table) of every output-transition table of a group driving `out`. An arc with state
+    groups counts by its states: the characterizer sets the limit per state, and the default's
+    pointwise worst, interpolated, can cross earlier than any one state does."""
+    for (pin, o), groups in sorted(entry["arcs"].items()):
+        for w, tabs in sorted(groups.items()):
+            if o == out and (w or len(groups) == 1):
+                yield from ((f"{pin}->{o}{f' when {w}' if w else ''} {n}", t)
+                            for n, t in sorted(tabs.items()) if "transition" in n)
+    for (pin, o, kind), g in sorted(entry["checks"].items()):
+        if o == out:
+            yield from ((f"{pin}->{o} {kind} {n}", t) for n, t in sorted(g["tables"].items()) if "transition" in n)
+
+
+def load_at_limit(table, scale=1.0):
+    """Load at which the slowest transition (over the input transitions) of `table`, values x
+    `scale`, reaches the largest input-transition index, linear between the last load within it
+    and the first beyond; the largest load when none is beyond; None when the smallest is."""
+    slews, loads, values = table
+    limit, slowest = max(slews), values.max(axis=0) * scale
+    above = np.flatnonzero(slowest > limit)
+    if not len(above):
+        return loads[-1]
+    j = above[0]
+    if j == 0:
+        return None
+    return loads[j - 1] + (limit - slowest[j - 1]) * (loads[j] - loads[j - 1]) / (slowest[j] - slowest[j - 1])
+
+
+def _load_bounds(tables):
+    """The smallest load at the limit over `tables`, as the tables' 6 significant digits allow it
+    (every value x (1 +- REL/2), half their last digit: the load falls as a value rises)."""
+    def at(scale):
+        return min(t[1][0] if (x := load_at_limit(t, scale)) is None else x for _, t in tables)
+    return at(1 + REL / 2), at(1 - REL / 2)
+
+
+def max_capacitance_problems(cell, corner, entry):
+    """Each output's max_capacitance against its transition tables (see the module doc)."""
+    at, bad = f"{cell.name} {corner}", []
+    for out in sorted(p for p, d in entry["pins"].items() if d == "output"):
+        tables, got = list(output_transitions(entry, out)), entry["max_cap"].get(out)
+        if not tables:
+            if got is not None:
+                bad.append(f"{at}: {out} max_capacitance {got:g} pF without a timing arc to set it")
+            continue
+        if got is None:
+            bad.append(f"{at}: output {out} without max_capacitance")
+            continue
+        early = [(label, t) for label, t in tables if load_at_limit(t) is None]
+        for label, (slews, loads, v) in early:
+            bad.append(f"{at}: {label} {v[:, 0].max():g} ns at the smallest load {loads[0]:g} pF exceeds the "
+                       f"largest input transition {max(slews):g} ns")
+        if early:
+            continue
+        low, high = _load_bounds(tables)
+        if not low * (1 - REL) <= got <= high * (1 + REL):    # the attribute's own 6 digits
+            want, label = min((load_at_limit(t), label) for label, t in tables)
+            bad.append(f"{at}: {out} max_capacitance {got:g} pF, its slowest transition ({label}) reaches "
+                       f"the largest input transition at {want:.6g} pF")
+    return bad
+
+
 def leakage_problems(cell, corner, entry):
     at = f"{cell.name} {corner}"
     want = {when(cell.pins_in, st) if cell.pins_in else "" for st in nldm.states(cell)}
@@ -194,10 +262,11 @@ def cell_problems(cell, corner, entry, sizes, verilog):
     if cell.ff:
         from . import seqcheck
         return (seqcheck.problems(cell, corner, entry, verilog) + pin_problems(cell, corner, entry)
-                + area_problems(cell, corner, entry, sizes))
+                + area_problems(cell, corner, entry, sizes) + max_capacitance_problems(cell, corner, entry))
     return (function_problems(cell, corner, entry, verilog) + pin_problems(cell, corner, entry)
             + area_problems(cell, corner, entry, sizes) + arc_problems(cell, corner, entry)
-            + monotonic_problems(cell, corner, entry) + leakage_problems(cell, corner, entry))
+            + monotonic_problems(cell, corner, entry) + leakage_problems(cell, corner, entry)
+            + max_capacitance_problems(cell, corner, entry))
 
 
 def check(path, cells=None, netlists=None, lef_text=None, verilog_text=None):

@@ -24,7 +24,8 @@ def read(path, cells=None):
     arcs={(pin, out): {when: {table: (index_1, index_2, values 2-D array)}}} ("" for the
     unconditional group), sdf_cond={(pin, out): {when: sdf_cond}},
     power={(pin, out): [when of every internal_power group]}, pins={pin: direction},
-    functions={output: function}, sense={(pin, out): {when: timing_sense}},
+    functions={output: function}, max_cap={output: max_capacitance pF, where written},
+    sense={(pin, out): {when: timing_sense}},
     energy={(pin, out): {when: {"rise_power" | "fall_power": table}}}, and for sequential cells
     ff=dict(names, clocked_on, next_state, clear) or None, clocks=[pins with clock : true],
     checks={(related pin, pin, timing_type): dict(sense, tables {name: table})} of every timing
@@ -48,8 +49,8 @@ def read(path, cells=None):
 
 def _cell(c, templates, path):
     d = dict(leakage={}, cell_leakage=float(c["cell_leakage_power"]), area=float(c["area"]), caps={},
-             arcs={}, sdf_cond={}, power={}, energy={}, pins={}, functions={}, sense={}, ff=None, clocks=[],
-             checks={}, pin_power={})
+             arcs={}, sdf_cond={}, power={}, energy={}, pins={}, functions={}, max_cap={}, sense={}, ff=None,
+             clocks=[], checks={}, pin_power={})
     for ff in c.get_groups("ff"):
         d["ff"] = dict(names=tuple(_name(a) for a in ff.args),
                        **{k: _name(ff[k]) if ff[k] is not None else "" for k in ("clocked_on", "next_state", "clear")})
@@ -62,6 +63,8 @@ def _cell(c, templates, path):
             d["functions"][pin] = _name(p["function"])
         if _name(p["direction"]) == "input":
             d["caps"][pin] = float(p["capacitance"])
+        if _name(p["direction"]) == "output" and p["max_capacitance"] is not None:
+            d["max_cap"][pin] = float(p["max_capacitance"])
         if p["clock"] is not None and _name(p["clock"]) == "true":
             d["clocks"].append(pin)
         for t in p.get_groups("timing"):

@@ -85,6 +85,55 @@ def verilog_truth(verilog, cells, run_dir):
     return truth
 
 
+def level_ok(v, want, vdd):
+    """Does a sampled output `v` (V; None: no sample) show the logic value `want` (0 or 1), within
+    MARGIN x VDD of its rail?"""
+    if v is None:
+        return False
+    return v >= (1 - MARGIN) * vdd if want else v <= MARGIN * vdd
+
+
+def vector_failures(cell, corner, vdd, walk, vals, truth):
+    """logic_bench's verdict: a failure for every step of `walk` whose output sample (vals
+    s<step>) does not show the Verilog truth of its vector."""
+    fails = []
+    for s, vec in enumerate(walk):
+        v = vals.get(f"s{s}")
+        want = truth[vec]
+        if v is None:
+            fails.append(f"{cell.name} {corner}: no output sample for step {s} {vec}")
+        elif not level_ok(v, want, vdd):
+            fails.append(f"{cell.name} {corner}: inputs {dict(zip(cell.pins_in, vec))} gave Y={v:.3f} V, "
+                         f"Verilog says {want}")
+    return fails
+
+
+def sample_failures(cell, corner, vdd, samples, want, vals):
+    """seq_bench's verdict: a failure for every sample time and output whose level (vals
+    s<k>_<output>) does not show the bit the Verilog model prints (want: one string per sample)."""
+    fails = []
+    for k, (t, bits) in enumerate(zip(samples, want)):
+        for o, b in zip(cell.outputs, bits):
+            v = vals.get(f"s{k}_{o.lower()}")
+            if b not in "01":
+                fails.append(f"{cell.name} {corner}: the Verilog model gives {o}={b} at {t * 1e9:.2f} ns")
+            elif not level_ok(v, int(b), vdd):
+                fails.append(f"{cell.name} {corner}: {o} = {v} V at {t * 1e9:.2f} ns, the Verilog model gives {b}")
+    return fails
+
+
+def tie_failures(cell, corner, vdd, v, want):
+    """tie_bench's verdict on the output `v` (V) under TIE_LOAD."""
+    if level_ok(v, want, vdd):
+        return []
+    return [f"{cell.name} {corner}: tie output {v:.3f} V under {TIE_LOAD * 1e6:g} uA"]
+
+
+def rail_failures(cell, corner, i):
+    """rail_bench's verdict on the supply current `i` (A, either sign)."""
+    return [] if abs(i) < RAIL_LEAK_MAX else [f"{cell.name} {corner}: {i:.3e} A between the rails"]
+
+
 def _instance(name, ports, conn):
     try:
         return f"X1 {' '.join(conn[p] for p in ports)} {name}"
@@ -96,7 +145,6 @@ def logic_bench(cell, netlist, truth, corner, run_dir):
     """Simulate one cell at one corner; returns (vectors checked, list of failures)."""
     vdd, temp = CORNERS[corner]
     name, ports, text = read_subckt(netlist)
-    lo, hi = MARGIN * vdd, (1 - MARGIN) * vdd
     deck = [f"* logic {name} {corner}", spice.models(corner), f".temp {temp}", text,
             f"VDD vdd 0 {vdd}", "VSS vss 0 0"]
     conn = {"VDD": "vdd", "VSS": "vss"}
@@ -121,16 +169,7 @@ def logic_bench(cell, netlist, truth, corner, run_dir):
             ctl += [f"meas tran s{s} find v(y) at={(s + 1) * STEP - RAMP:.4e}"]
         ctl += ["quit", ".endc", ".end"]
         vals, _ = spice.run("\n".join(deck + ctl) + "\n", run_dir)
-        fails = []
-        for s, vec in enumerate(walk):
-            v = vals.get(f"s{s}")
-            want = truth[vec]
-            if v is None:
-                fails.append(f"{cell.name} {corner}: no output sample for step {s} {vec}")
-            elif (want and v < hi) or (not want and v > lo):
-                fails.append(f"{cell.name} {corner}: inputs {dict(zip(cell.pins_in, vec))} gave Y={v:.3f} V, "
-                             f"Verilog says {want}")
-        return len(walk), fails
+        return len(walk), vector_failures(cell, corner, vdd, walk, vals, truth)
     return 0, []
 
 
@@ -143,9 +182,7 @@ def tie_bench(cell, netlist, want, corner, run_dir):
             "VSS vss 0 0", _instance(name, ports, {"VDD": "vdd", "VSS": "vss", cell.outputs[0]: "y"}), src,
             ".control", "op", "let vy = v(y)", "print vy", "quit", ".endc", ".end"]
     vals, _ = spice.run("\n".join(deck) + "\n", run_dir)
-    v = vals["vy"]
-    ok = v >= (1 - MARGIN) * vdd if want else v <= MARGIN * vdd
-    return 1, [] if ok else [f"{cell.name} {corner}: tie output {v:.3f} V under {TIE_LOAD * 1e6:g} uA"]
+    return 1, tie_failures(cell, corner, vdd, vals["vy"], want)
 
 
 def rail_bench(cell, netlist, corner, run_dir):
@@ -157,8 +194,7 @@ def rail_bench(cell, netlist, corner, run_dir):
             "VSS vss 0 0", _instance(name, ports, {"VDD": "vdd", "VSS": "vss", **extra}),
             ".control", "op", "let i = -vdd#branch", "print i", "quit", ".endc", ".end"]
     vals, _ = spice.run("\n".join(deck) + "\n", run_dir)
-    i = vals["i"]
-    return 1, [] if abs(i) < RAIL_LEAK_MAX else [f"{cell.name} {corner}: {i:.3e} A between the rails"]
+    return 1, rail_failures(cell, corner, vals["i"])
 
 
 # ---- sequential cells: a reset, then a clocked sequence, against the Verilog model -----------
@@ -245,15 +281,7 @@ def seq_bench(cell, netlist, verilog, corner, run_dir):
     ctl += [f"meas tran s{k}_{o.lower()} find v(out_{o}) at={t:.4e}" for k, t in enumerate(samples)
             for o in cell.outputs]
     vals, _ = spice.run("\n".join(deck + ctl + ["quit", ".endc", ".end"]) + "\n", Path(run_dir) / "sim")
-    fails = []
-    for k, (t, bits) in enumerate(zip(samples, want)):
-        for o, b in zip(cell.outputs, bits):
-            v = vals.get(f"s{k}_{o.lower()}")
-            if b not in "01":
-                fails.append(f"{cell.name} {corner}: the Verilog model gives {o}={b} at {t * 1e9:.2f} ns")
-            elif v is None or (b == "1" and v < (1 - MARGIN) * vdd) or (b == "0" and v > MARGIN * vdd):
-                fails.append(f"{cell.name} {corner}: {o} = {v} V at {t * 1e9:.2f} ns, the Verilog model gives {b}")
-    return len(samples), fails
+    return len(samples), sample_failures(cell, corner, vdd, samples, want, vals)
 
 
 def check_cell(cell, netlist, truth, corner, run_dir, verilog=None):

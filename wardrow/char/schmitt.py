@@ -34,6 +34,10 @@ from .liberty import CORNERS
 VT_HIGH_MAX = 0.70
 VT_LOW_MIN = 0.30
 HYST_MIN = 0.20
+# A sweep is read only when the output reached its rails at both ends (below RAIL_LOW and above
+# RAIL_HIGH, of VDD): otherwise the stage did not switch fully and its thresholds mean nothing.
+RAIL_LOW = 0.10
+RAIL_HIGH = 0.90
 CHOICE_MARGIN = 0.03              # of VDD: the sweep's chosen ratio keeps this inside every limit
 STEP = 1e-3                       # V, DC sweep step
 RATIOS = (0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
@@ -110,9 +114,16 @@ def verdict(res, corner, margin=0.0):
         out.append(f"hysteresis {1e3 * (res['vt_rise'] - res['vt_fall']):.0f} mV below {hyst:g} VDD "
                    f"({1e3 * hyst * vdd:.0f} mV)")
     ends = (res["lo_up"], res["lo_dn"]), (res["hi_up"], res["hi_dn"])
-    if max(ends[0]) > 0.1 * vdd or min(ends[1]) < 0.9 * vdd:
-        out.append("output does not reach its rails at the sweep ends")
+    if max(ends[0]) > RAIL_LOW * vdd or min(ends[1]) < RAIL_HIGH * vdd:
+        out.append(f"output does not reach its rails at the sweep ends (below {RAIL_LOW:g} VDD, above "
+                   f"{RAIL_HIGH:g} VDD)")
     return out
+
+
+def problems(res):
+    """{(cell, corner): [problem]} of every cell and corner of `res` ({(cell, corner):
+    thresholds}) that is outside a limit; {} when every one is inside."""
+    return {k: v for k, v in ((k, verdict(r, k[1])) for k, r in res.items()) if v}
 
 
 # ---- the feedback-width sweep (schematic) ------------------------------------------------
@@ -235,7 +246,8 @@ def report(res):
          "crosses VDD / 2 on the way up and down, the hysteresis their difference.", "",
          f"Limits held at every corner (`wardrow/char/schmitt.py`, checked by `tests/test_schmitt.py`): "
          f"VT+ <= {VT_HIGH_MAX:g} VDD and VT- >= {VT_LOW_MIN:g} VDD (a driver at CMOS levels, VIH "
-         f"{VT_HIGH_MAX:g} VDD and VIL {VT_LOW_MIN:g} VDD, is read right), hysteresis >= {HYST_MIN:g} VDD.", "",
+         f"{VT_HIGH_MAX:g} VDD and VIL {VT_LOW_MIN:g} VDD, is read right), hysteresis >= {HYST_MIN:g} VDD; "
+         f"the output below {RAIL_LOW:g} VDD and above {RAIL_HIGH:g} VDD at the sweep ends.", "",
          "| cell | corner | VDD (V) | VT+ (V) | VT- (V) | VT+ / VDD | VT- / VDD | hysteresis (mV) | "
          "limits: VT+ max / VT- min (V) / hysteresis min (mV) | within limits |",
          "|---|---|---|---|---|---|---|---|---|---|"]
@@ -270,7 +282,7 @@ def main(argv=None):
             return f"wrote {a.out} ({time.time() - t0:.0f} s)"
         res = extracted(a.cells, a.build, a.jobs)
         write_text_atomic(a.out, report(res))
-        bad = [f"{c} {k}: {'; '.join(verdict(r, k))}" for (c, k), r in res.items() if verdict(r, k)]
+        bad = [f"{c} {k}: {'; '.join(v)}" for (c, k), v in problems(res).items()]
         if bad:
             raise WardrowError(f"thresholds outside the limits: {bad[0]} ({len(bad)} in all; {a.out})")
         return f"wrote {a.out} ({len(res)} cell-corners, all within limits, {time.time() - t0:.0f} s)"

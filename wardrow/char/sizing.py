@@ -11,6 +11,7 @@ delay; leakage I(VDD) at the DC point of each input state. Three sweeps:
          interpolated on a sweep of f.
 Usage: python -m wardrow.char.sizing [REPORT.md] [--out build/sizing] [--jobs N]"""
 import argparse
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -29,6 +30,43 @@ WP_SWEEP = (1.2, 1.5, 1.8, 2.1, 2.4)
 LP_SWEEP = (0.4, 0.5, 0.6, 0.8)
 GAIN_SWEEP = (1.0, 1.4, 1.8, 2.2, 2.6, 3.0, 3.4, 3.8)
 LOAD = 50e-15
+BALANCE_MAX = 0.20          # the rule: an inverter's rise and fall delays at 50 fF differ by at most 20 %
+GAIN_TOLERANCE = 0.05       # rules/template.csv holds the measured stack gains rounded to 0.1
+
+
+def imbalance(rise, fall):
+    """How far an inverter's rise and fall delays differ, relative to the shorter."""
+    return abs(rise - fall) / min(rise, fall)
+
+
+def balanced(imb):
+    """The rule's verdict on an imbalance (0..1): within BALANCE_MAX."""
+    return imb <= BALANCE_MAX
+
+
+def report_unit_imbalance(text):
+    """The imbalance (0..1) the sizing report prints for its wp_unit row of the P/N sweep."""
+    m = re.search(r"^\| [\d.]+ \*\*\(wp_unit\)\*\* \| [\d.]+ \| \d+ \| \d+ \| (\d+) % \|", text, re.M)
+    if not m:
+        raise WardrowError("sizing report marks no wp_unit row")
+    return int(m.group(1)) / 100
+
+
+def report_gains(text, kind):
+    """[measured gain] of the report's stack-gain table for side `kind` ('n' or 'p'), k = 2, 3, .."""
+    return [float(g) for g in re.findall(rf"^\| {kind.upper()}MOS \| \d \|.*\*\*([\d.]+)\*\* \|$", text, re.M)]
+
+
+def gain_problems(kind, measured, table):
+    """[why] stack_gain_<kind> (`table`: k = 1, 2, ..) is not 1 at k = 1 and the report's `measured`
+    gains (k = 2, ..) within GAIN_TOLERANCE."""
+    if len(measured) != len(table) - 1:
+        return [f"report lists {len(measured)} {kind} gains, stack_gain_{kind} has {len(table) - 1} past k = 1"]
+    out = [] if table[0] == 1.0 else [f"stack_gain_{kind}[1] = {table[0]}, not 1"]
+    for k, (m, t) in enumerate(zip(measured, table[1:]), start=2):
+        if abs(m - t) > GAIN_TOLERANCE + 1e-9:          # 1e-9: 1.55 - 1.5 is not 0.05 in binary
+            out.append(f"stack_gain_{kind}[{k}] = {t}, measured {m:.2f}")
+    return out
 
 
 def _dev(name, kind, d, g, s, w, l):
@@ -99,7 +137,7 @@ def pn_sweep(tpl, out):
     for i, wp in enumerate(WP_SWEEP):
         r, f = tt[f"ri{i}"], tt[f"fi{i}"]
         lk = max(abs(ss[f"vh{i}#branch"]), abs(ss[f"vl{i}#branch"]))
-        rows.append((wp, wn, r, f, abs(r - f) / min(r, f), lk))
+        rows.append((wp, wn, r, f, imbalance(r, f), lk))
     return rows
 
 

@@ -123,6 +123,33 @@ def parse_pulse(text, rpt):
                 slack=float(m.group(5)), path=text.strip())
 
 
+def slack_met(slack):
+    """The verdict of a setup or hold check: met at zero slack or more (ns, as OpenSTA reports it)."""
+    return slack >= 0
+
+
+def hold_problems(paths):
+    """['corner: start -> end, hold slack S ns'] of each corner whose worst hold path (`min` of
+    `sta_paths`) misses; [] when hold is met at every corner."""
+    return [f"{c}: {kinds['min']['start']} -> {kinds['min']['end']}, hold slack {kinds['min']['slack']:.3f} ns"
+            for c, kinds in paths.items() if not slack_met(kinds["min"]["slack"])]
+
+
+FIGURE_DIGITS = 3       # ns: OpenSTA reports slack to 3 decimals, the report prints the fastest clock so
+
+
+def clock_met(fastest, period):
+    """The verdict of a fastest clock (ns) against the period, judged on the figure as the report
+    prints it: the report's verdict and docs/unmet.md's check (wardrow.unmet) read one number.
+    A slack of -1 ps (OpenSTA's step) prints at least 0.5 ps over the period, so it never passes."""
+    return float(f"{fastest:.{FIGURE_DIGITS}f}") <= period
+
+
+def clock_verdict(fastest, period):
+    """'met' or 'not met (+x ns)': the report's cell for a fastest clock against the period."""
+    return "met" if clock_met(fastest, period) else f"not met (+{fastest - period:.3f} ns)"
+
+
 def fastest_clock(path, period):
     """The shortest period at which a flop-to-flop setup path still meets (ns), and its parts:
     clock-to-output, logic, setup, skew (capture minus launch clock delay)."""
@@ -158,7 +185,7 @@ def report(run, res, leak=None, corners=CORNERS):
     for c in corners:
         r = res[c]
         lines.append(f"| {c} | {r['start']} -> {r['end']} | {r['arrival']:.3f} | {r['required']:.3f} | "
-                     f"{r['slack']:.3f}{' (violated)' if r['slack'] < 0 else ''} |")
+                     f"{r['slack']:.3f}{'' if slack_met(r['slack']) else ' (violated)'} |")
     if leak:
         lines += leakage_section(leak, "taps and fillers included; they leak 0 in the Liberty")
     for c in corners:
@@ -197,8 +224,8 @@ def counter_report(run, paths, leak=None, corners=CORNERS):
              "clock to output (ns) | logic (ns) | setup (ns) | skew (ns) |", "|---|---|---|---|---|---|---|---|---|"]
     for c in corners:
         f = fastest_clock(paths[c]["reg"], b.period)
-        verdict = "met" if f["period"] <= b.period + 1e-9 else f"not met (+{f['period'] - b.period:.3f} ns)"
-        lines.append(f"| {c} | {f['period']:.3f} | {1000 / f['period']:.0f} | {verdict} | "
+        lines.append(f"| {c} | {f['period']:.3f} | {1000 / f['period']:.0f} | "
+                     f"{clock_verdict(f['period'], b.period)} | "
                      f"{paths[c]['reg']['start']}: {data_path(paths[c]['reg'])} | {f['clk_to_q']:.3f} | "
                      f"{f['logic']:.3f} | {f['setup']:.3f} | {f['skew']:.3f} |")
     lines += ["", f"Other limits at {b.period} ns: the worst setup path of any kind (ports and the reset's "
@@ -213,7 +240,7 @@ def counter_report(run, paths, leak=None, corners=CORNERS):
                      f"{pw['slack']:.3f} (period >= {b.period - 2 * pw['slack']:.3f}) |")
     ss = paths[CORNERS[0]]["reg"]
     f = fastest_clock(ss, b.period)
-    if f["period"] > b.period:
+    if not clock_met(f["period"], b.period):
         out_pin, _, _, edge = ss["cells"][1]
         gates = len(ss["cells"]) - 3                      # less the clock pin, the flop output and the D pin
         pw = paths[CORNERS[0]]["pulse"]

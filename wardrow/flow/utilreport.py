@@ -33,6 +33,22 @@ def pnr_figures(log):
     return floor[-1], float(gpl[-1]) / 100, int(drt[-1])
 
 
+GPL_BELOW = 0.05        # how far below the utilisation asked global placement may see (not far below)
+
+
+def util_problems(gpl, drt, asked):
+    """[why] a placed and routed block misses its core sizing: global placement's utilisation
+    (GPL-0019, 0..1) above the `asked` one or more than GPL_BELOW below it; a DRT violation."""
+    out = []
+    if gpl > asked:
+        out.append(f"global placement sees utilisation {gpl:g}, above the {asked:g} asked")
+    if round(asked - gpl, 9) > GPL_BELOW:             # rounded: 0.85 - 0.80 is not 0.05 in binary
+        out.append(f"global placement sees utilisation {gpl:g}, more than {GPL_BELOW:g} below the {asked:g} asked")
+    if drt:
+        out.append(f"detailed routing left {drt} violations")
+    return out
+
+
 def one(util, out_root):
     b = blocks.util_block(util)
     b.name = f"flow_util_{util:g}"
@@ -82,7 +98,7 @@ def main(argv=None):
         rows = [one(u, a.build) for u in utils]
         write_text_atomic(a.out, report(rows, blocks.PERIOD))
         say(f"wrote {a.out}")
-        bad = [r for r in rows if r["drt"] or r["drc"] or not r["lvs"]]
+        bad = [r for r in rows if util_problems(r["gpl"], r["drt"], r["util"]) or r["drc"] or not r["lvs"]]
         return 1 if bad else 0
     return exit_code(body)
 

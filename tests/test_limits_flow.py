@@ -1,0 +1,185 @@
+"""The flow's gates on synthetic figures and small report texts (no place and route, no STA run):
+the decode's setup slack, the counter's hold per corner, the counter's fastest clock against its
+period (the report's verdict and docs/unmet.md's check on one rule), the ORFS block's worst
+slack, the core-sizing block's global placement utilisation and DRT count. A case just past
+each limit fails, one just inside passes."""
+import pytest
+
+from wardrow import orfs, unmet
+from wardrow.flow import blocks, run, timing, utilreport
+
+SS, TT = "ss_2p97v_125c", "tt_3p30v_27c"
+
+
+def sta_text(slack, required="1.454"):
+    """A minimal OpenSTA `full` max path report of a port-to-port path with `slack` (ns, text)."""
+    arrival = f"{float(required) - float(slack):.3f}"
+    return ("Startpoint: a (input port clocked by vclk)\nEndpoint: y (output port clocked by vclk)\n"
+            "Path Type: max\n\n"
+            f"                              {arrival}   data arrival time\n\n"
+            f"                              {required}   data required time\n"
+            f"                             -{arrival}   data arrival time\n"
+            f"                              {slack}   slack\n")
+
+
+def test_decode_slack_limit_cases(tmp_path, planted):
+    """The decode's ss slack from a parsed report: -0.001 ns fails, 0.000 and +0.001 pass; the
+    report marks the ss row violated exactly then, while tt (+0.582) stays unmarked."""
+    verdicts, marked = {}, {}
+    for slack in ("-0.001", "0.000", "0.001"):
+        res = {SS: timing.parse(sta_text(slack)), TT: timing.parse(sta_text("0.582"))}
+        verdicts[slack] = timing.slack_met(res[SS]["slack"])
+        text = timing.report(run.Run(blocks.demo(), tmp_path), res)
+        rows = {c: next(ln for ln in text.splitlines() if ln.startswith(f"| {c} |")) for c in (SS, TT)}
+        marked[slack] = ("(violated)" in rows[SS], "(violated)" in rows[TT])
+    ok = verdicts == {"-0.001": False, "0.000": True, "0.001": True} and \
+        marked == {"-0.001": (True, False), "0.000": (False, False), "0.001": (False, False)}
+    assert planted("decode ss slack -0.001 ns (0.000, +0.001 pass)", "decode meets its clock at ss",
+                   ok), (verdicts, marked)
+
+
+def hold_paths(slacks):
+    """sta_paths' hold part, corners in their order whichever fails (the gate must read them all)."""
+    return {c: {"min": dict(start="reset_b", end="u_mcq", slack=slacks[c])} for c in (SS, TT)}
+
+
+@pytest.mark.parametrize("corner", [SS, TT])
+def test_counter_hold_limit_cases(corner, planted):
+    """Hold slack -0.001 ns at one corner while the other passes: that corner alone is named;
+    0.000 and +0.001 at both corners pass."""
+    other = TT if corner == SS else SS
+    found = timing.hold_problems(hold_paths({corner: -0.001, other: 0.079}))
+    inside = [timing.hold_problems(hold_paths({corner: s, other: s})) for s in (0.0, 0.001)]
+    ok = len(found) == 1 and found[0].startswith(f"{corner}: ") and inside == [[], []]
+    assert planted(f"counter hold slack -0.001 ns at {corner}, {other} met (0.000, +0.001 pass)",
+                   "counter hold met at every corner", ok), (found, inside)
+
+
+def test_orfs_slack_limit_cases(planted):
+    """The ORFS block's worst slack from a parsed OpenSTA summary: -0.001 fails, 0.000 and +0.001 pass."""
+    verdicts = {ws: timing.slack_met(orfs.parse_sta(f"clock core_clock period 10.000\nworst slack max {ws}\n"
+                                                    f"tns max 0.000\n")["ws"]) for ws in ("-0.001", "0.000", "0.001")}
+    assert planted("ORFS worst slack -0.001 ns (0.000, +0.001 pass)", "ORFS block meets its clock at ss",
+                   verdicts == {"-0.001": False, "0.000": True, "0.001": True}), verdicts
+
+
+# ---- the counter's fastest clock: one rule for the report and docs/unmet.md -----------------------
+
+FLOP_CELLS = [("u_a/CLK", "wr33_dfrbp_1", 0.0, "^"), ("u_a/Q", "wr33_dfrbp_1", 1.0, "^"),
+              ("u_g/Y", "wr33_o22ai_1", 0.3, "v"), ("u_b/D", "wr33_dfrbp_1", 0.0, "v")]
+
+
+def reg_path(slack, period=blocks.PERIOD):
+    """A flop-to-flop setup path with `slack` at `period`: launch and capture 0.3 ns, clock to
+    output 1.0 ns, setup 0.2 ns, the logic what is left."""
+    launch, clk_to_q, setup = 0.3, 1.0, 0.2
+    logic = period - slack - clk_to_q - setup
+    return dict(start="u_a", end="u_b", slack=slack, arrival=launch + clk_to_q + logic, launch=launch,
+                capture=launch, clk_to_q=clk_to_q, check=setup, cells=FLOP_CELLS, path="(path)")
+
+
+@pytest.mark.parametrize("period, fail, passes", [
+    (blocks.PERIOD, (-0.001, -1e-6), (0.0, 1e-6, 0.001)),
+    (2.5, (-0.001,), (0.0, 0.001))], ids=["1.4545ns", "2.5ns"])
+def test_fastest_clock_limit_cases(period, fail, passes, planted):
+    """The fastest clock from a path's slack against the period: a slack of -0.001 ns (and at
+    1.4545 ns, -1e-6) fails; 0, +1e-6, +0.001 pass; the report's cell says the same."""
+    got = {s: (timing.clock_met(timing.fastest_clock(reg_path(s, period), period)["period"], period),
+               timing.clock_verdict(timing.fastest_clock(reg_path(s, period), period)["period"], period))
+           for s in fail + passes}
+    wrong = {s: v for s, v in got.items() if v[0] != (s in passes) or (v[1] == "met") != (s in passes)}
+    assert planted(f"counter fastest clock at slack {' / '.join(map(str, fail))} ns against {period} ns "
+                   f"({' / '.join(map(str, passes))} pass)", "counter fastest clock against the period",
+                   not wrong), wrong
+
+
+def counter_text(tmp_path, slacks, period=blocks.PERIOD):
+    """timing.counter_report of a made-up routed counter with flop-to-flop slack {corner: ns}."""
+    b = blocks.counter()
+    b.period = period
+    r = run.Run(b, tmp_path)
+    r.path(".routed.v").write_text("module ma_counter (clk);\n  wr33_dfrbp_1 u_a (.CLK(clk));\n"
+                                   "  wr33_buf_2 clkbuf_0_clk (.A(clk));\nendmodule\n")
+    pulse = dict(pin="u_a/CLK", level="high", required=0.6, actual=0.7, slack=0.1)
+    paths = {c: dict(reg=reg_path(s, period), max=reg_path(s, period), min=dict(start="a", end="b", slack=0.1),
+                     pulse=pulse) for c, s in slacks.items()}
+    return timing.counter_report(r, paths)
+
+
+def verdict_cell(text, corner):
+    return next(ln for ln in text.splitlines() if ln.startswith(f"| {corner} |")).split(" | ")[3]
+
+
+ROW = "| 12 | counter fastest clock at ss (planted) | <= 1.4545 ns | 2 | `make demo` |\n"
+TABLE = "| issue | figure | target | measured | command |\n|---|---|---|---|---|\n"
+
+
+@pytest.mark.parametrize("corner", [SS, TT])
+def test_counter_report_and_unmet_agree(corner, tmp_path, planted):
+    """The counter report of a path with slack -0.001 ns (or -1e-6) at one corner while the other
+    meets: that row alone says not met, and at ss docs/unmet.md's check on the report's text
+    wants a row exactly then; at 0, +1e-6, +0.001 ns the row says met and a row is stale."""
+    other = TT if corner == SS else SS
+    wrong = []
+    for slack in (-0.001, -1e-6, 0.0, 1e-6, 0.001):
+        text = counter_text(tmp_path, {corner: slack, other: 0.3})
+        missed = slack < 0
+        cells = (verdict_cell(text, corner).startswith("not met"), verdict_cell(text, other).startswith("not met"))
+        closing = "## What would close it" in text
+        if cells != (missed, False) or closing != (missed and corner == SS):
+            wrong.append((slack, cells, closing))
+        if corner == SS:
+            listed = unmet.rows(TABLE + (ROW if missed else ""))
+            stale = unmet.rows(TABLE + ("" if missed else ROW))
+            if unmet.counter_clock_problem(text, listed) or not unmet.counter_clock_problem(text, stale):
+                wrong.append((slack, "unmet check disagrees with the report"))
+    assert planted(f"counter flop-to-flop slack -0.001 / -1e-6 ns at {corner}, {other} met (0, +1e-6, +0.001 pass)",
+                   "counter report's fastest-clock verdict and docs/unmet.md", not wrong), wrong
+
+
+@pytest.mark.parametrize("period", [blocks.PERIOD, 2.5])
+def test_counter_report_and_unmet_read_one_rule(period, tmp_path):
+    """Below OpenSTA's 1 ps step too (slack -1.0 .. +1.0 ps by 0.1 ps): the report's ss verdict is
+    not met exactly when docs/unmet.md's check on the report's text wants a row."""
+    wrong = []
+    for tenth in range(-10, 11):
+        text = counter_text(tmp_path, {SS: tenth * 1e-4, TT: 0.3}, period)
+        says_missed = verdict_cell(text, SS).startswith("not met")
+        wants_row = unmet.counter_clock_problem(text, []) != ""
+        if says_missed != wants_row:
+            wrong.append((tenth * 1e-4, verdict_cell(text, SS)))
+    assert not wrong, wrong
+
+
+# ---- core sizing: global placement utilisation and DRT ---------------------------------------------
+
+def pnr_log(tmp_path, percent, drt=0):
+    """A pnr.log with the lines utilreport.pnr_figures reads: GPL-0019 at `percent`, `drt` violations."""
+    log = tmp_path / f"pnr_{percent}_{drt}.log"
+    log.write_text("wardrow-flow: floorplan: 203 cells 5021.0 um2; placement utilisation 0.850 (asked 0.850, "
+                   f"2 rounds) (3 s)\n[INFO GPL-0019] Utilization:            {percent} %\n"
+                   f"wardrow-flow: detailed routing: {drt} violations (40 s)\n")
+    return log
+
+
+UTIL_CASES = {   # term: [(GPL-0019 percent, DRT violations, must fail)] at 0.85 asked
+    "above the asked": [("85.100", 0, True), ("85.001", 0, True), ("85.000", 0, False), ("84.900", 0, False)],
+    "far below the asked": [("79.000", 0, True), ("79.999", 0, True), ("80.000", 0, False), ("80.100", 0, False)],
+    "a DRT violation": [("84.800", 1, True), ("84.800", 0, False)],
+}
+
+
+@pytest.mark.parametrize("term", list(UTIL_CASES))
+def test_util_limit_cases(term, tmp_path, planted):
+    """Asked 0.85: global placement at 0.851 or 0.85001 fails, 0.85 passes; at 0.79 or 0.79999
+    fails, 0.80 passes; one DRT violation fails. A failing case is one problem, the others pass."""
+    wrong = []
+    for percent, drt, fails in UTIL_CASES[term]:
+        _, gpl, n = utilreport.pnr_figures(pnr_log(tmp_path, percent, drt))
+        found = utilreport.util_problems(gpl, n, 0.85)
+        if len(found) != (1 if fails else 0):
+            wrong.append((percent, drt, found))
+    fails = [f"{p} %{f' + {d} DRT' if d else ''}" for p, d, f in UTIL_CASES[term] if f]
+    passes = [f"{p} %" for p, d, f in UTIL_CASES[term] if not f]
+    assert planted(f"core-sizing block {term}: {' / '.join(fails)} (passing: {' / '.join(passes)})",
+                   "utilisation 0.80..0.85 at 0.85 asked, no DRT violation", not wrong), wrong

@@ -26,7 +26,12 @@ make test     # all checks: rule table vs kit, generator, kit DRC, kit LVS, tap 
 module fixture (a routed block, the planted LVS faults) stay on one worker and the costliest
 tests start first (`tests/conftest.py`); each worker's OpenROAD and KLayout DRC get their share of the
 CPUs (`WARDROW_THREADS`, default: every CPU the process may use). The CI log gives per test file the wall and CPU time,
-the 20 slowest tests and one line per planted fault. Generated layouts are kept in
+the 20 slowest tests and one line per planted fault. Every gate that judges a number against a
+limit has cases just past the limit on each side and for each term of its verdict, which must
+fail, one item at a time among items that pass, and cases just inside it, which must pass (the
+re-simulation, Liberty integrity, Schmitt thresholds, QoR targets, the logic check's levels, the
+flop criteria, slack, utilisation and the list of figures not yet met: `tests/test_limits_*.py`
+and the test of each); the limit is written in the case, so a loosened constant fails. Generated layouts are kept in
 `build/cache/layouts` under a digest of the generator's code, the tables and the cell's
 description (`wardrow/layoutcache.py`): a changed input is generated afresh, and processes that
 need the same library at once share the work cell by cell.
@@ -163,8 +168,12 @@ ff 3.63 V -40 C (`ff_3p63v_125c` on demand), by our own characterizer (`wardrow/
   OpenSTA (any warning fails) and times `tests/cases/sta_chain.v` (through a21oi B1 the max delay
   must be the default group's and the min delay the best state's), and re-simulates
   (`wardrow/char/recheck.py`) every arc of every cell in every side state at an off-grid point and
-  at a table edge (each within 10 % of its own group, the default within 10 % of the worst
-  simulated state) and every leakage entry with VDD instead of VSS at ground (within 10 %).
+  at a table edge (each entry within 10 % of its simulation, |Liberty - simulated| <= 0.10 x
+  simulated, on either side; the default group against the worst simulated state) and every
+  leakage entry with VDD instead of VSS at ground (within 10 %). At every committed corner one
+  entry of each kind (delay, transition, setup constraint, leakage; of nand2_1 and the flop)
+  scaled by 0.88 or 1.13 at a grid point the re-simulation reads must be the one problem found,
+  and scaled by 0.96 or 1.04 must pass.
   Planted faults (a leakage entry halved, a delay halved where the re-simulation does not look, a
   wrong function, a wrong area, a per-state entry above its default) are each caught by the check
   that should catch them.

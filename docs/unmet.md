@@ -3,9 +3,9 @@
 Every target of an issue or timing goal that is not reached yet, with the figure measured and
 the command that measures it. CI prints this list (`.ci/run`); no release is cut while it holds
 a row. `tests/test_unmet.py` keeps it in step with the generated reports: each NOT MET verdict
-of `docs/reports/qor.md`, a negative decode slack and a counter fastest clock slower than its
-period in `docs/reports/demo_timing.md` must have a row, and a row that names one of those
-figures must still be missed there.
+of `docs/reports/qor.md`, a negative decode slack, a decode leakage above 1.91 nW and a counter
+fastest clock slower than its period in `docs/reports/demo_timing.md` must have a row, and a row
+that names one of those figures must still be missed there.
 
 | issue | figure | target | measured | command |
 |---|---|---|---|---|
