@@ -235,9 +235,7 @@ def lvs_faults(library, rules, inv_without_psd_tap_contacts, tmp_path_factory):
     that must match (the harness itself is no fault). {tag: (matched, why)}."""
     _, gen = library
     inv, a21, fill = "wr33_inv_1", "wr33_a21oi_1", "wr33_fill_4"
-    text = cdl_path(inv).read_text()
-    wide = re.sub(r"(sg13_hv_nmos w=)([\d.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) + 0.2:g}u", text)
-    assert wide != text, "the planted fault changed nothing"
+    wide = _device_size(cdl_path(inv).read_text(), "MN0", "w", 0.2)
     faults = {"tap": (inv, lambda c: None, None), "cdlwidth": (inv, lambda c: None, wide),
               "poly": (inv, lambda c: _without_poly_contact(c, rules), None),
               "inner": (a21, lambda c: _without_inner_contacts(c, rules), None),
@@ -245,16 +243,96 @@ def lvs_faults(library, rules, inv_without_psd_tap_contacts, tmp_path_factory):
               "device": (fill, lambda c: c.add(*[s.copy() for s in gen[inv][2].polygons]), None),
               "inv": (inv, lambda c: None, None), "a21oi": (a21, lambda c: None, None),
               "fill": (fill, lambda c: None, None)}
+    step = rules["grid"]                  # one manufacturing-grid step: just past the compare's tolerance
+    text = cdl_path(a21).read_text()
+    for tag, dev, what, d in (("wplus", "MN0", "w", step), ("wminus", "MP1", "w", -step),
+                              ("lplus", "MN1", "l", step), ("lminus", "MP0", "l", -step)):
+        faults[tag] = (a21, lambda c: None, _device_size(text, dev, what, d))
+    faults["portorder"] = (a21, lambda c: None, _ports_swapped(text, a21, "A1", "B1"))
+    for tag, fixture in CASE_CDLS.items():              # the same faults as written by hand elsewhere
+        faults[tag] = (a21, lambda c: None, fixture.read_text())
     cells, cdls = [], {}
     for tag, (name, edit, cdl) in faults.items():
         cell = _renamed(inv_without_psd_tap_contacts if tag == "tap" else gen[name][2], tag)
         edit(cell)
         cells.append(cell)
         cdls[cell.name] = _renamed_cdl(name, tag, cdl)
-    res, log, _ = lvs.run_cells(cells, cdls, tmp_path_factory.mktemp("lvs_faults"), rules)
+    orders = {f"{name}__{tag}": suite.pin_order(gen[name][0]) for tag, (name, _, _) in faults.items()}
+    res, log, _ = lvs.run_cells(cells, cdls, orders, tmp_path_factory.mktemp("lvs_faults"), rules)
     out = {tag: res[f"{name}__{tag}"] for tag, (name, _, _) in faults.items()}
     assert out["inv"][0] and out["a21oi"][0] and out["fill"][0], f"unchanged copies must match: {out} (log {log})"
     return out
+
+
+FIXTURES = ROOT / "tests" / "fixtures"
+CASE_CDLS = {"caseorder": FIXTURES / "lvs_port_order_wr33_a21oi_1.cdl",
+             "casewidth": FIXTURES / "lvs_width_step_wr33_a21oi_1.cdl"}
+SHARED_CASES = {"caseorder": ROOT.parent / "shared" / "cases" / "c-lvs-port-order" / "wr33_a21oi_1.cdl",
+                "casewidth": ROOT.parent / "shared" / "cases" / "c-lvs-width-step" / "wr33_a21oi_1.cdl"}
+
+
+def test_case_cdls_are_the_shared_files():
+    """The two hand-edited CDLs are copies of the shared cases, byte for byte, where those exist."""
+    for tag, path in SHARED_CASES.items():
+        if path.is_file():
+            assert CASE_CDLS[tag].read_bytes() == path.read_bytes(), tag
+
+
+def test_case_cdls_fail_lvs(lvs_faults, planted):
+    """a21oi_1's CDL with A1 and B1 swapped in the .SUBCKT line, and with MN0 0.845 um wide."""
+    for tag, why_word in (("caseorder", "documented pin order"), ("casewidth", "do not match")):
+        ok, why = lvs_faults[tag]
+        assert planted(f"{CASE_CDLS[tag].name} in place of the hand CDL", "kit LVS", not ok and why_word in why), why
+
+
+def _device_size(text, dev, what, delta):
+    """CDL text with device `dev`'s w or l changed by `delta` um."""
+    new = re.sub(rf"^({dev} .* {what}=)([\d.]+)u", lambda m: f"{m.group(1)}{round(float(m.group(2)) + delta, 4):g}u",
+                 text, count=1, flags=re.M)
+    assert new != text, f"no {what}= on {dev}"
+    return new
+
+
+def _ports_swapped(text, name, a, b):
+    """CDL text with ports `a` and `b` of .SUBCKT `name` swapped in its .SUBCKT line (devices unchanged)."""
+    line = re.search(rf"^\.SUBCKT {name} (.*)$", text, re.M | re.I)
+    ports = line.group(1).split()
+    i, j = ports.index(a), ports.index(b)
+    ports[i], ports[j] = b, a
+    return text[:line.start(1)] + " ".join(ports) + text[line.end(1):]
+
+
+@pytest.mark.parametrize("tag,fault", [("wplus", "MN0 width +1 grid step (0.845 um)"), ("wminus", "MP1 width -1 grid step"),
+                                       ("lplus", "MN1 length +1 grid step (0.605 um)"),
+                                       ("lminus", "MP0 length -1 grid step")])
+def test_planted_device_size_one_step_fails_lvs(lvs_faults, planted, tag, fault):
+    """One device of a21oi_1's hand CDL one manufacturing-grid step (5 nm) wider, narrower, longer or
+    shorter than drawn: just past the compare's tolerance, each alone in the run must mismatch
+    while the unchanged a21oi_1 beside it matches."""
+    ok, why = lvs_faults[tag]
+    assert planted(f"a21oi_1 hand CDL {fault}", "kit LVS (device size)", not ok and "do not match" in why), why
+
+
+def test_planted_port_order_fails_lvs(lvs_faults, planted):
+    """a21oi_1's hand CDL with A1 and B1 swapped in its .SUBCKT line, devices unchanged: a user
+    instantiating it by position in the documented order (A1 A2 B1 Y VDD VSS) gets A1 and B1
+    crossed, and LVS must say so."""
+    ok, why = lvs_faults["portorder"]
+    assert planted("a21oi_1 .SUBCKT ports B1 A2 A1 Y VDD VSS", "kit LVS (pin order)",
+                   not ok and "documented pin order" in why), why
+
+
+def test_documented_pin_order_is_one(library):
+    """The order LVS instantiates by is the Verilog module's ports then VDD VSS, and the LEF's PINs."""
+    from wardrow.views import lef
+    _, gen = library
+    text = (ROOT / "lib" / "wr33.v").read_text()
+    lef_pins = {m: list(p) for m, p in lef.read_pins((ROOT / "lib" / "wr33.lef").read_text()).items()}
+    for name, (d, _, _) in gen.items():
+        m = re.search(rf"^module {name}(?: \(([^)]*)\))?;", text, re.M)
+        ports = [x.strip() for x in (m.group(1) or "").split(",") if x.strip()] if m else None
+        assert ports is not None and suite.pin_order(d) == ports + ["VDD", "VSS"], name
+        assert lef_pins[name] == suite.pin_order(d), name
 
 
 def test_planted_uncontacted_tap_fails_lvs(lvs_faults, planted):

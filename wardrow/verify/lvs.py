@@ -80,15 +80,25 @@ def _top_net(cell, pin):
     return "VSS" if pin == "VSS" else f"{cell}__{pin}"
 
 
-def _top_cdl(cdls):
-    """Every hand CDL, then the top subcircuit that instantiates each cell on its own nets."""
-    from ..library import cdl_subckts
+def _top_cdl(cdls, orders):
+    """Every hand CDL, then the top subcircuit that instantiates each cell on its own nets BY
+    POSITION in the library's documented pin order (`orders` {name: [pin]}, as the Verilog module
+    and the LEF list them), as a user instantiates it: a .SUBCKT line whose ports are in another
+    order crosses those nets at the top."""
     out, inst = [], []
     for k, (name, text) in enumerate(cdls.items()):
-        ports = cdl_subckts(text)[name][0]
         out.append(text.rstrip("\n"))
-        inst.append(f"X{k} {' '.join(_top_net(name, p) for p in ports)} {name}")
+        inst.append(f"X{k} {' '.join(_top_net(name, p) for p in orders[name])} {name}")
     return "\n".join(out + [f".SUBCKT {TOP}", *inst, ".ENDS", ""])
+
+
+def order_problem(name, text, order):
+    """'' when the CDL's .SUBCKT line lists its ports in the documented `order`, else why not."""
+    from ..library import cdl_subckts
+    ports = cdl_subckts(text).get(name, ([], []))[0]
+    if list(ports) == list(order):
+        return ""
+    return f"CDL ports {' '.join(ports)} are not in the documented pin order {' '.join(order)}"
 
 
 def _subckt_devices(netlist_text):
@@ -125,19 +135,22 @@ def _verdict(pair):
     return True, "match"
 
 
-def run_cells(cells, cdls, run_dir, rules, timeout=1800):
+def run_cells(cells, cdls, orders, run_dir, rules, timeout=1800):
     """Kit LVS of many cells in ONE run (deep mode) against their CDLs: `cells` gdstk cells,
-    `cdls` {cell name: CDL text holding .SUBCKT <name>}. Returns ({name: (matched, why)}, log,
-    seconds). A cell whose CDL holds no device (tap, fill) is dropped by the kit's compare: for it
-    the kit extraction must find no device either. The run's own verdict must agree: a mismatch
-    that no cell explains is an error."""
+    `cdls` {cell name: CDL text holding .SUBCKT <name>}, `orders` {cell name: [pin]} the
+    documented pin order (pins in, outputs, VDD, VSS). Returns ({name: (matched, why)}, log,
+    seconds). A cell matches when the kit's compare matches it pin by pin name AND its .SUBCKT
+    line lists the ports in the documented order (instantiated by position, a swapped pair would
+    cross two nets). A cell whose CDL holds no device (tap, fill) is dropped by the kit's compare:
+    for it the kit extraction must find no device either. The run's own verdict must agree: a
+    mismatch that no cell explains is an error."""
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)                     # never read a verdict left by an older run
     run_dir.mkdir(parents=True)
     gds = write_library(run_dir / f"{TOP}.gds", [_top(cells)], rules)
     cdl = run_dir / f"{TOP}.cdl"
-    cdl.write_text(_top_cdl(cdls))
+    cdl.write_text(_top_cdl(cdls, orders))
     script = kit_path("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
     cmd = [kit_python(), str(script), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
            f"--topcell={TOP}", f"--run_dir={run_dir.resolve()}", "--run_mode=deep"]
@@ -158,7 +171,10 @@ def run_cells(cells, cdls, run_dir, rules, timeout=1800):
     extracted = _subckt_devices("".join(f.read_text() for f in run_dir.glob("*_extracted.cir")))
     res = {}
     for name, text in cdls.items():
-        if has_devices_text(text):
+        crossed = order_problem(name, text, orders[name])
+        if crossed:
+            res[name] = (False, crossed)
+        elif has_devices_text(text):
             res[name] = _verdict(pairs.get(name.lower()))
         else:
             dev = extracted.get(name.lower(), False)

@@ -74,11 +74,18 @@ def run_taps(gen, rules):
     return problems
 
 
+def pin_order(desc):
+    """The documented pin order of a cell (the Verilog module's ports, then VDD and VSS: the LEF's
+    and the hand CDL's order)."""
+    return [*desc.pins_in, *desc.outputs, "VDD", "VSS"]
+
+
 def run_lvs(gen, cdl_for, run_dir, rules, progress=print):
     """Kit LVS of every cell of `gen` against `cdl_for(name)` (a CDL path), in one run:
     ({cell: (matched, why)}, log path, seconds)."""
     res, log, dt = lvs.run_cells([g for _, _, g in gen.values()],
-                                 {n: Path(cdl_for(n)).read_text() for n in gen}, run_dir, rules)
+                                 {n: Path(cdl_for(n)).read_text() for n in gen},
+                                 {n: pin_order(d) for n, (d, _, _) in gen.items()}, run_dir, rules)
     for n, (ok, why) in res.items():
         progress(f"lvs {n}: {'match' if ok else 'MISMATCH: ' + why}")
     return res, log, dt

@@ -48,7 +48,7 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 | target | what |
 |---|---|
 | `make drc` | kit `run_drc.py --no_density` (extra thick-oxide rules on) on every cell alone plus the abutment array, in two runs (`JOBS` at once): the array's rows split in two parts that share their boundary row, so every pair of neighbouring rows lies in one part |
-| `make lvs` | kit `run_lvs.py` (deep mode) on every cell in one run: a top holding each cell once, one CDL of every hand CDL plus a top that instantiates each cell on its own nets (every VSS on one net, as the substrate joins them). Per cell the verdict is read from the run's cross-reference (`wardrow/klayout/lvs_xref.py`): the kit's compare must match the cell and every pin must pair with the CDL pin of its own name (a cell alone is the top, and the deck's `flag_missing_ports` checks exactly that); a cell whose CDL holds no device (tap, fill) must extract none |
+| `make lvs` | kit `run_lvs.py` (deep mode) on every cell in one run: a top holding each cell once, one CDL of every hand CDL plus a top that instantiates each cell on its own nets (every VSS on one net, as the substrate joins them) by position in the documented pin order (the Verilog module's ports, then VDD VSS: the LEF's order). Per cell the verdict is read from the run's cross-reference (`wardrow/klayout/lvs_xref.py`): the kit's compare must match the cell, every pin must pair with the CDL pin of its own name (a cell alone is the top, and the deck's `flag_missing_ports` checks exactly that), and the CDL's `.SUBCKT` line must list its ports in the documented order (a swapped pair would cross two nets wherever the cell is placed by position); a cell whose CDL holds no device (tap, fill) must extract none. CI plants a device one grid step (5 nm) wider, narrower, longer and shorter, and a swapped port pair, each alone beside unchanged cells |
 | `make taps` | our tap check: every tap contacted to its rail |
 | `make xor` | KLayout XOR of Activ, GatPoly, Metal1 against every kit stdcell and io cell: no cell of ours equals one |
 | `make logic` | Magic extraction (R and C) of every cell, ngspice at tt 3.30 V 27 C and ss 2.97 V 125 C over every input vector and every single-input transition, against the Verilog view run in Icarus |
