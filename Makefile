@@ -1,7 +1,7 @@
 # wardrow: 3.3 V thick-oxide standard cells for IHP SG13G2.
 #   make        build the library (GDS under build/)
 #   make test   all checks (pytest: rule table, generator, kit DRC, kit LVS, tap check, planted faults)
-#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. [OUT=dir CELLS=".." BUILD=dir] | libs | charcheck | bench | qor | peer-fixture | sizing | schmitt | schmittsweep | release VERSION=.. | check | render CELL=wr33_inv_1 | lsweep | leakage | datasheets [FF125=lib/wr33_ff_3p63v_125c.lib] | demo | flowutil | orfs DESIGN=gcd | clean
+#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. [OUT=dir CELLS=".." BUILD=dir] | libs | charcheck | xcheck | bench | qor | peer-fixture | sizing | schmitt | schmittsweep | release VERSION=.. | check | render CELL=wr33_inv_1 | lsweep | leakage | datasheets [FF125=lib/wr33_ff_3p63v_125c.lib] | demo | flowutil | orfs DESIGN=gcd | clean
 SHELL := /bin/bash
 PYTHON3 ?= python3
 VENV := .venv
@@ -28,7 +28,7 @@ override PDK := ihp-sg13g2
 export PDK
 export JOBS
 
-.PHONY: orfs orfs-given ff125-given all lib test release drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean demo flowutil libs charcheck bench qor peer-fixture sizing datasheets schmitt schmittsweep
+.PHONY: orfs orfs-given ff125-given all lib test release drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean demo flowutil libs charcheck xcheck bench qor peer-fixture sizing datasheets schmitt schmittsweep
 all: lib
 
 $(VENV)/.stamp: requirements.txt
@@ -80,6 +80,9 @@ libs: preflight $(VENV)/.stamp
 charcheck: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.char.recheck $(foreach c,$(LIB_CORNERS),lib/wr33_$(c).lib) --jobs $(JOBS) --build build/recheck
 	$(PY) -m wardrow.char.integrity $(foreach c,$(LIB_CORNERS),lib/wr33_$(c).lib) --netlists build/recheck/extract
+# xcheck: the committed Liberty against an independent simulation (wardrow/xcheck); one line per problem
+xcheck: preflight $(VENV)/.stamp
+	$(PY) -m wardrow.xcheck $(foreach c,$(LIB_CORNERS),lib/wr33_$(c).lib) --jobs $(JOBS) --build build/xcheck
 bench: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.char.bench $(or $(CORNER),tt_3p30v_27c) --jobs 2 4
 check: preflight $(VENV)/.stamp

@@ -680,7 +680,7 @@ module wr33_dfrbp_1 (CLK, D, RESET_B, Q, Q_N);
   end
   always @(posedge CLK) begin
     bad = (RESET_B === 1'b1 && $realtime - t_d < 0.322) || $realtime - t_rst_rise < 0.352
-          || $realtime - t_clk_fall < 0.234;
+          || $realtime - t_clk_fall < 0.474;
     t_clk_rise = $realtime;
     if (bad) notifier = ~notifier;
   end
@@ -700,13 +700,13 @@ module wr33_dfrbp_1 (CLK, D, RESET_B, Q, Q_N);
     (posedge CLK => (Q +: D)) = (0.901, 0.515);
     (posedge CLK => (Q_N : D)) = (0.717, 0.608);
     (negedge RESET_B => (Q +: RESET_B)) = (0.260, 0.260);
-    (negedge RESET_B => (Q_N : RESET_B)) = (0.459, 0.459);
+    (negedge RESET_B => (Q_N : RESET_B)) = (0.516, 0.516);
     $setup(D, posedge CLK &&& RESET_B, 0.322, notifier);
     $hold(posedge CLK, D &&& RESET_B, 0.023, notifier);
     $recovery(posedge RESET_B, posedge CLK, 0.352, notifier);
     $removal(posedge RESET_B, posedge CLK, 0.000, notifier);
     $width(posedge CLK, 0.508, 0, notifier);
-    $width(negedge CLK, 0.234, 0, notifier);
+    $width(negedge CLK, 0.474, 0, notifier);
     $width(negedge RESET_B, 0.218, 0, notifier);
   endspecify
 endmodule
@@ -739,7 +739,7 @@ module wr33_dfrbp_2 (CLK, D, RESET_B, Q, Q_N);
   end
   always @(posedge CLK) begin
     bad = (RESET_B === 1'b1 && $realtime - t_d < 0.314) || $realtime - t_rst_rise < 0.345
-          || $realtime - t_clk_fall < 0.231;
+          || $realtime - t_clk_fall < 0.465;
     t_clk_rise = $realtime;
     if (bad) notifier = ~notifier;
   end
@@ -759,13 +759,13 @@ module wr33_dfrbp_2 (CLK, D, RESET_B, Q, Q_N);
     (posedge CLK => (Q +: D)) = (1.001, 0.533);
     (posedge CLK => (Q_N : D)) = (0.796, 0.631);
     (negedge RESET_B => (Q +: RESET_B)) = (0.268, 0.268);
-    (negedge RESET_B => (Q_N : RESET_B)) = (0.531, 0.531);
+    (negedge RESET_B => (Q_N : RESET_B)) = (0.564, 0.564);
     $setup(D, posedge CLK &&& RESET_B, 0.314, notifier);
     $hold(posedge CLK, D &&& RESET_B, 0.023, notifier);
     $recovery(posedge RESET_B, posedge CLK, 0.345, notifier);
     $removal(posedge RESET_B, posedge CLK, 0.000, notifier);
     $width(posedge CLK, 0.586, 0, notifier);
-    $width(negedge CLK, 0.231, 0, notifier);
+    $width(negedge CLK, 0.465, 0, notifier);
     $width(negedge RESET_B, 0.284, 0, notifier);
   endspecify
 endmodule

@@ -160,7 +160,7 @@ def pytest_terminal_summary(terminalreporter):
 # Module fixtures that cost minutes: every test that uses one runs on the worker that made it
 # (an xdist group named after the fixture), and the group is handed out by its cost (seconds).
 SHARED_FIXTURES = {"allcells": 700, "decode": 120, "counter": 150, "util085": 150, "lvs_faults": 40, "drc_faults": 50,
-                   "orfs_small": 240}
+                   "orfs_small": 240, "xcheck": 70}
 
 
 def pytest_configure(config):

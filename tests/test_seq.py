@@ -33,9 +33,12 @@ def test_roles_states_and_tasks():
     assert len(sts) == 12 and all(st[-1] == 0 for st in sts if st[2] == 0)        # RESET_B low holds 0
     assert seq.run_events(r, seq.sequence(FLOP, "clk_q")) == [0, 0, 1, 1, 1, 1, 1, 0, 0, 0, 0]
     assert seq.run_events(r, seq.sequence(FLOP, "clear")) == [0, 0, 1, 1, 0, 0, 0, 0]
+    assert seq.run_events(r, seq.sequence(FLOP, "clear_clk")) == [0, 0, 1, 1, 1, 0, 0, 0, 0]
     for st in sts:
         assert seq.run_events(r, seq.state_events(FLOP, st))[-1] == st[-1]
-    assert len(seq.tasks(FLOP)) == 14
+    # 6 constraint searches, 3 pulse widths at D = 0 and D = 1, clock-to-output and the reset arc
+    # at both clock levels per output, leakage
+    assert len(seq.tasks(FLOP)) == 6 + 3 * 2 + 3 * 2 + 1
 
 
 def test_unsupported_flop_is_one_line_error():
@@ -52,7 +55,7 @@ def _times(wave, x):
     return out
 
 
-@pytest.mark.parametrize("kind,edge", list(seq.CONSTRAINTS) + [(k, None) for k in seq.PULSES])
+@pytest.mark.parametrize("kind,edge", list(seq.CONSTRAINTS) + [(k, d) for k in seq.PULSES for d in seq.START[k]])
 def test_search_waveforms_in_time_order(kind, edge):
     """At both ends and the middle of every bracket, at the extreme transitions, every source's
     PWL times increase, the responding edge lies inside the transient and the fixed edges do not move."""
@@ -229,6 +232,27 @@ def test_planted_clear_arc_as_combinational_caught(small, view, tmp_path, plante
                           cells=[FLOP.name], verilog_text=view[0].read_text())
     assert planted(f"{FLOP.name} RESET_B->Q clear arc written as combinational", "Liberty integrity (groups)",
                    any("the description implies" in b for b in bad)), bad
+
+
+@pytest.mark.parametrize("arc", [("RESET_B", "Q_N", "preset"), ("RESET_B", "Q", "clear")])
+def test_planted_reset_arc_of_one_clock_level_caught(small, planted, arc):
+    """The reset arcs have one group per clock level and an unconditional group that bounds both:
+    the unconditional group holding the clock-low level's tables (the best state given for the
+    worst) is caught, and so is a clock level's group left out."""
+    import copy
+    from wardrow.char import seqcheck
+    lib, _ = small
+    entry = libread.read(lib)[FLOP.name]
+    assert seqcheck.reset_state_problems(FLOP, CORNER, entry) == []
+    low = copy.deepcopy(entry)
+    low["checks"][arc]["tables"] = low["check_states"][arc]["!CLK"]["tables"]
+    found = seqcheck.reset_state_problems(FLOP, CORNER, low)
+    assert planted(f"{FLOP.name} {arc[0]}->{arc[1]} {arc[2]}: unconditional group = the clock-low group",
+                   "Liberty integrity (reset arc per clock level)",
+                   found and all("pointwise worst" in b for b in found)), found
+    gone = copy.deepcopy(entry)
+    del gone["check_states"][arc]["CLK"]
+    assert any("per clock level" in b for b in seqcheck.reset_state_problems(FLOP, CORNER, gone))
 
 
 def test_planted_hold_window_caught(small, view, tmp_path, planted):

@@ -28,8 +28,10 @@ def read(path, cells=None):
     sense={(pin, out): {when: timing_sense}},
     energy={(pin, out): {when: {"rise_power" | "fall_power": table}}}, and for sequential cells
     ff=dict(names, clocked_on, next_state, clear) or None, clocks=[pins with clock : true],
-    checks={(related pin, pin, timing_type): dict(sense, tables {name: table})} of every timing
-    group that is not combinational, pin_power={pin: {"rise_power" | "fall_power": table}})}, in
+    checks={(related pin, pin, timing_type): dict(sense, tables {name: table})} of every
+    unconditional timing group that is not combinational, check_states={(related pin, pin,
+    timing_type): {when: dict(sense, tables, sdf_cond)}} of those with `when` (a reset arc per clock
+    level), pin_power={pin: {"rise_power" | "fall_power": table}})}, in
     the file's own units; `cells` (names) restricts it to those cells (another library's
     sequential cells)."""
     from liberty.parser import parse_liberty
@@ -50,7 +52,7 @@ def read(path, cells=None):
 def _cell(c, templates, path):
     d = dict(leakage={}, cell_leakage=float(c["cell_leakage_power"]), area=float(c["area"]), caps={},
              arcs={}, sdf_cond={}, power={}, energy={}, pins={}, functions={}, max_cap={}, sense={}, ff=None,
-             clocks=[], checks={}, pin_power={})
+             clocks=[], checks={}, check_states={}, pin_power={})
     for ff in c.get_groups("ff"):
         d["ff"] = dict(names=tuple(_name(a) for a in ff.args),
                        **{k: _name(ff[k]) if ff[k] is not None else "" for k in ("clocked_on", "next_state", "clear")})
@@ -71,11 +73,14 @@ def _cell(c, templates, path):
             key, w = (_name(t["related_pin"]), pin), _when(t)
             kind = _name(t["timing_type"]) if t["timing_type"] is not None else "combinational"
             if kind != "combinational":
-                if (*key, kind) in d["checks"]:
-                    raise WardrowError(f"{path}: {_name(c.args[0])} {key[0]}->{pin}: two {kind} groups")
-                d["checks"][(*key, kind)] = dict(
-                    sense=_name(t["timing_sense"]) if t["timing_sense"] is not None else "",
-                    tables={n: _table(t.get_group(n), templates) for n in SEQ_TABLES if t.get_groups(n)})
+                home = d["check_states"].setdefault((*key, kind), {}) if w else d["checks"]
+                at = w if w else (*key, kind)
+                if at in home:
+                    raise WardrowError(f"{path}: {_name(c.args[0])} {key[0]}->{pin}: two {kind} groups"
+                                       + (f" with when \"{w}\"" if w else ""))
+                home[at] = dict(sense=_name(t["timing_sense"]) if t["timing_sense"] is not None else "",
+                                tables={n: _table(t.get_group(n), templates) for n in SEQ_TABLES if t.get_groups(n)},
+                                sdf_cond=_name(t["sdf_cond"]) if t["sdf_cond"] is not None else "")
                 continue
             if w in d["arcs"].setdefault(key, {}):
                 raise WardrowError(f"{path}: {_name(c.args[0])} {key[0]}->{pin}: two timing groups "

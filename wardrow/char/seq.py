@@ -10,8 +10,12 @@ nldm.SLEWS_NS, loads nldm.loads_pf of the drive):
   the bench has the point's transition; each is followed by nldm.HOLD, an edge that switches the
   outputs also by nldm.HOLD_PER_PF x load / drive. Delay 50 % clock to 50 % output, transition
   20-80 %, as nldm.
-- clear (`clear`, per output): the same over (RESET_B transition, load): capture a 1, then
-  RESET_B falls (the outputs switch), rises, falls again (nothing changes), rises; clock low.
+- clear (`clear` with the clock low, `clear_clk` with the clock high, per output): the same over
+  (RESET_B transition, load): capture a 1 (and for `clear_clk` a clock rise that changes nothing,
+  the clock then held high), then RESET_B falls (the outputs switch), rises, falls again (nothing
+  changes), rises. The clock level changes the delay (the master latch fights the clear while
+  the clock is high: RESET_B -> Q_N 14 % slower at ss): the reset arc is the pointwise worst of
+  the two, beside one group per clock level (CLEAR_STATES).
 - setup and hold of D for a rising and a falling D, recovery and removal of RESET_B, each over
   (constrained pin transition, clock transition); minimum pulse widths of the clock high and low
   and RESET_B low, over the pin's own transition: bisections (seqbench.Search) on the smallest
@@ -23,8 +27,9 @@ nldm.SLEWS_NS, loads nldm.loads_pf of the drive):
   before the clock. Removal: the clock-to-release separation after which the clock edge no longer
   captures: both outputs stay within seqbench.GLITCH x VDD of their reset levels. Pulse widths:
   the narrowest pulse (50 %-50 %) after which the outputs switch within the same pushout of a
-  wide pulse and stay (clock high: capture of a 1; clock low: the next rising edge captures a 0;
-  RESET_B low: the clear). Every search stops with an error when its failing end does not fail.
+  wide pulse and stay (clock high: its rising edge captures D; clock low: the next rising edge
+  captures D; RESET_B low: the clear), each with D = 0 and D = 1, the table the worse of the two.
+  Every search stops with an error when its failing end does not fail.
 - energy: from VDD over the window of each edge (its ramp start to the next edge); see assemble.
 - leakage per state (inputs and stored value, RESET_B low only with the value 0): a transient
   brings one instance per state into its state, then a DC operating point of the netlist in DC
@@ -120,10 +125,14 @@ def sequence(cell, kind):
     c, d, rb = r.clk, r.d, r.rst
     if kind == "clk_q":
         return [(rb, 1), (d, 1), (c, 1), (c, 0), (c, 1), (c, 0), (d, 0), (c, 1), (c, 0), (c, 1), (c, 0)]
+    if kind == "clear_clk":
+        return [(rb, 1), (d, 1), (c, 1), (c, 0), (c, 1), (rb, 0), (rb, 1), (rb, 0), (rb, 1)]
     return [(rb, 1), (d, 1), (c, 1), (c, 0), (rb, 0), (rb, 1), (rb, 0), (rb, 1)]
 
 
-SHORT = {"clk_q": (0, 1, 2, 3, 6, 7, 8), "clear": (0, 1, 2, 3, 4, 5)}    # the edges a delay needs
+SHORT = {"clk_q": (0, 1, 2, 3, 6, 7, 8), "clear": (0, 1, 2, 3, 4, 5),     # the edges a delay needs
+         "clear_clk": (0, 1, 2, 3, 4, 5, 6)}
+CLEAR_STATES = {"clear": 0, "clear_clk": 1}      # reset bench -> the clock's level while RESET_B falls
 
 
 def _point_events(cell, kind, load):
@@ -209,7 +218,7 @@ def _failed_words(log):
 def _sequence_results(cell, corner, kind, out, events, points, tags, vals, log, vdd, run_dir):
     """sequence_bench's result from ngspice's answers, or WardrowError naming cell, arc, edge,
     corner and point."""
-    where = f"{cell.name} at {corner}: {'clock' if kind == 'clk_q' else 'clear'} arc "
+    where = f"{cell.name} at {corner}: {dict(clk_q='clock', clear='clear', clear_clk='clear (clock high)')[kind]} arc "
 
     def at(tag):
         n, k = int(tag[2:].split("e")[0]), tags[tag][1]
@@ -254,7 +263,11 @@ def _sequence_results(cell, corner, kind, out, events, points, tags, vals, log, 
 START = {"setup": {"rise": (0, 0, 1, 0), "fall": (0, 1, 1, 1)},       # (clock, D, reset, iq)
          "hold": {"rise": (0, 0, 1, 1), "fall": (0, 1, 1, 0)},        # D at the value to capture
          "recovery": {"rise": (0, 1, 0, 0)}, "removal": {"rise": (0, 1, 0, 0)},
-         "mpw_high": {None: (0, 1, 1, 0)}, "mpw_low": {None: (1, 0, 1, 1)}, "mpw_rst": {None: (0, 1, 1, 1)}}
+         # pulse widths, keyed by D: the clock pulse that captures D (the stored value the other),
+         # the reset pulse that clears a 1; a table is the worse of the two D values (a low clock
+         # pulse before the capture of a 1 needs 1.6x the width of one before a 0 at tt)
+         "mpw_high": {1: (0, 1, 1, 0), 0: (0, 0, 1, 1)}, "mpw_low": {0: (1, 0, 1, 1), 1: (1, 1, 1, 0)},
+         "mpw_rst": {1: (0, 1, 1, 1), 0: (0, 0, 1, 1)}}
 
 
 def start_state(cell, kind, edge):
@@ -274,7 +287,7 @@ def _search(cell, vdd, kind, edge, slew_x, slew_c):
     removal | mpw_high | mpw_low | mpw_rst, `edge` rise | fall (setup, hold), slew_x the
     constrained pin's and slew_c the clock's transition (ns; pulse widths: slew_x only)."""
     if kind in PULSES:
-        return _pulse_search(cell, vdd, kind, slew_x)
+        return _pulse_search(cell, vdd, kind, edge, slew_x)
     r = roles(cell)
     rx, rc, v = ramp(slew_x), ramp(slew_c), vdd
     span = rx / 2 + rc / 2
@@ -297,20 +310,20 @@ def _search(cell, vdd, kind, edge, slew_x, slew_c):
                   min(rx, rc))
 
 
-def _pulse_search(cell, vdd, kind, slew):
-    """Minimum pulse width searches: mpw_high (clock high, captures a 1), mpw_low (clock low
-    before the edge that captures a 0), mpw_rst (RESET_B low clears a 1)."""
+def _pulse_search(cell, vdd, kind, d, slew):
+    """Minimum pulse width searches with D at `d`: mpw_high (clock high, captures D), mpw_low
+    (clock low before the edge that captures D), mpw_rst (RESET_B low clears a 1)."""
     r, rp, v = roles(cell), ramp(slew), vdd
     lo, hi, eps = 0.0, rp + WIDE, RESOLUTION / 10
-    waves = _waves(cell, start_state(cell, kind, None), v)
+    waves = _waves(cell, start_state(cell, kind, d), v)
     if kind == "mpw_low":                             # low from tr - w_x, rising (capture) at tr
         tr = nldm.T0 + hi + rp / 2
         pulse(waves[r.clk], f"{fmt(tr)} - w_x", "w_x", rp, 0, eps)
-        end, ends = tr + rp / 2 + GAP, 0
+        end, ends = tr + rp / 2 + GAP, d
     else:                                             # high (clock) or low (reset) from tr
         tr = nldm.T0 + rp / 2
         pulse(waves[r.clk if kind == "mpw_high" else r.rst], tr, "w_x", rp, v if kind == "mpw_high" else 0, eps)
-        end, ends = tr + hi + rp / 2 + GAP, 1 if kind == "mpw_high" else 0
+        end, ends = tr + hi + rp / 2 + GAP, d if kind == "mpw_high" else 0
     return Search(waves, tr, tr - rp / 2, end, sorted(levels(r, ends).items()), False, lo, hi, rp)
 
 
@@ -385,8 +398,10 @@ def pin_of(cell, kind):
 
 
 def label(kind, edge):
-    return {"mpw_high": "clock high pulse width", "mpw_low": "clock low pulse width",
-            "mpw_rst": "reset low pulse width"}.get(kind, f"{kind} ({edge} of the pin)")
+    """A search's name; `edge` of a pulse width is the value of D."""
+    pulses = {"mpw_high": "clock high pulse width", "mpw_low": "clock low pulse width",
+              "mpw_rst": "reset low pulse width"}
+    return f"{pulses[kind]}, D = {edge}" if kind in pulses else f"{kind} ({edge} of the pin)"
 
 
 # ---- leakage per state ------------------------------------------------------------------------
@@ -531,12 +546,12 @@ def _leak_op(cell, name, ports, dc, sts, snap, corner, run_dir, reference, timeo
 
 def tasks(cell):
     """The ngspice runs of one cell at one corner, longest first."""
-    return ([("search", k, e) for k, e in CONSTRAINTS] + [("search", k, None) for k in PULSES]
-            + [("clk_q", o) for o in cell.outputs] + [("clear", o) for o in cell.outputs] + [("leakage",)])
+    return ([("search", k, e) for k, e in CONSTRAINTS] + [("search", k, d) for k in PULSES for d in START[k]]
+            + [(k, o) for k in ("clk_q", *CLEAR_STATES) for o in cell.outputs] + [("leakage",)])
 
 
 def task_text(task):
-    return "-".join(t for t in task if t)
+    return "-".join(f"d{t}" if isinstance(t, int) else t for t in task if t is not None)
 
 
 def run_task(cell, netlist, corner, run_dir, task):
@@ -620,20 +635,24 @@ def _caps(cell, benches, vdd):
 def assemble(cell, corner, results):
     """The result of one cell at one corner from {task: run_task result}: dict(kind "seq",
     slews, loads, leakage {state: W}, cap {pin: (rise, fall) pF}, clk_q {output: tables},
-    clear {output: tables}, constraints {(kind, edge): 7x7 ns}, pulses {kind: [7] ns},
+    clear {output: tables, the pointwise worst over the clock's levels}, clear_states {output:
+    {clock level: tables}}, constraints {(kind, edge): 7x7 ns}, pulses {kind: [7] ns},
     power dict(pins {pin: (rise, fall)}, clk {edge: 7x7}, clear {edge: 7x7}) in pJ, on the IQ output)."""
     from .liberty import CORNERS
     vdd = CORNERS[corner][1]
     r = roles(cell)
     res = dict(kind="seq", slews=nldm.SLEWS_NS, loads=nldm.loads_pf(cell), leakage=results[("leakage",)],
                clk_q={o: _arc_tables(cell, "clk_q", o, results[("clk_q", o)]) for o in cell.outputs},
-               clear={o: _arc_tables(cell, "clear", o, results[("clear", o)]) for o in cell.outputs},
+               clear_states={o: {lv: _arc_tables(cell, k, o, results[(k, o)]) for k, lv in CLEAR_STATES.items()}
+                             for o in cell.outputs},
                constraints={}, pulses={})
+    res["clear"] = {o: _worst(list(st.values())) for o, st in res["clear_states"].items()}
     for kind, edge in CONSTRAINTS:
         vals = [x * 1e9 for x, _ in results[("search", kind, edge)]]
         res["constraints"][(kind, edge)] = [vals[i:i + len(nldm.SLEWS_NS)] for i in range(0, len(vals), len(nldm.SLEWS_NS))]
-    for kind in PULSES:
-        res["pulses"][kind] = [x * 1e9 for x, _ in results[("search", kind, None)]]
+    for kind in PULSES:                  # the worse of the D values, point by point
+        res["pulses"][kind] = [max(x[0] for x in xs) * 1e9
+                               for xs in zip(*(results[("search", kind, d)] for d in START[kind]))]
     pins_c, outs_c = _energies(cell, "clk_q", results[("clk_q", r.q)], vdd)
     pins_r, outs_r = _energies(cell, "clear", results[("clear", r.q)], vdd)
     power = dict(pins={r.clk: pins_c[r.clk], r.d: pins_c[r.d], r.rst: pins_r[r.rst]}, clk={}, clear={})
@@ -642,8 +661,14 @@ def assemble(cell, corner, results):
             if k in outs:
                 power[key]["rise" if r.q in rising else "fall"] = outs[k]
     res["power"] = power
-    res["cap"] = _caps(cell, [(k, results[(k, o)]) for k in ("clk_q", "clear") for o in cell.outputs], vdd)
+    res["cap"] = _caps(cell, [(k, results[(k, o)]) for k in ("clk_q", *CLEAR_STATES) for o in cell.outputs], vdd)
     return res
+
+
+def _worst(tables):
+    """{table: 7x7}, pointwise the largest of several {table: 7x7} with the same tables."""
+    return {n: [[max(t[n][i][j] for t in tables) for j in range(len(row))] for i, row in enumerate(tables[0][n])]
+            for n in tables[0]}
 
 
 # ---- the Verilog view's figures -------------------------------------------------------------
@@ -658,16 +683,19 @@ def view_timing(cell, run_dir, corner, slew_ns, load_pf):
     run_dir = Path(run_dir)
     net = schematic(cell, run_dir / "netlist")
     r, paths = roles(cell), {}
-    for kind, pin in (("clk_q", r.clk), ("clear", r.rst)):
+    for kind, pin in (("clk_q", r.clk), *((k, r.rst) for k in CLEAR_STATES)):
         for o in cell.outputs:
             res = sequence_bench(cell, net, corner, kind, o, run_dir / f"{kind}-{o}", points=[(slew_ns, load_pf)])[0]
             got = {("rise" if o in rising else "fall"): res["delay"][k] * 1e9
                    for k, (_, _, switches, rising) in enumerate(_events(cell, kind)) if switches}
-            paths[(pin, o)] = (got.get("rise", got.get("fall")), got.get("fall", got.get("rise")))
+            was = paths.get((pin, o), (0.0, 0.0))              # a reset arc: the worst clock level
+            paths[(pin, o)] = tuple(max(a, b) for a, b in zip(was, (got.get("rise", got.get("fall")),
+                                                                    got.get("fall", got.get("rise")))))
     checks = {}
     for kind, edge in CONSTRAINTS:
         x = search_bench(cell, net, corner, kind, edge, run_dir / f"{kind}-{edge}", points=[(slew_ns, slew_ns)])[0][0]
         checks[kind] = max(checks.get(kind, x * 1e9), x * 1e9)
     for kind, name in zip(PULSES, ("width_high", "width_low", "width_rst")):
-        checks[name] = search_bench(cell, net, corner, kind, None, run_dir / kind, points=[(slew_ns, None)])[0][0] * 1e9
+        checks[name] = max(search_bench(cell, net, corner, kind, d, run_dir / f"{kind}-d{d}",
+                                        points=[(slew_ns, None)])[0][0] * 1e9 for d in START[kind])
     return dict(paths=paths, checks=checks)

@@ -8,6 +8,9 @@ without simulating:
   and clear / preset arcs with their senses and tables, setup / hold / recovery / removal /
   min_pulse_width checks with their tables), no combinational arc, internal_power on the IQ
   output related to the clock and RESET_B and one per input pin;
+- reset arcs per clock level: each clear / preset arc has one group per clock level
+  (seqlib.reset_states: when, sdf_cond, the arc's tables and sense), each growing with load, and
+  its unconditional group is, point by point, exactly their worst (largest);
 - physics: delay and transition of every output arc strictly grow with load along every row,
   transitions and pulse widths are positive, the setup-hold window of each D edge and the
   recovery-removal window are not negative at any point (a D edge cannot be both early enough
@@ -21,7 +24,7 @@ import numpy as np
 from .delay import evaluate
 from .liberty import when
 from .seq import roles, state_pins, states
-from .seqlib import input_checks, output_arcs
+from .seqlib import input_checks, output_arcs, reset_states
 
 REL = 1e-5
 
@@ -95,16 +98,7 @@ def physics_problems(cell, corner, entry):
     at, got, bad = f"{cell.name} {corner}", entry["checks"], []
     for rel, o, t, _, names in output_arcs(cell):
         for n in names:
-            _, i2, v = got[(rel, o, t)]["tables"][n]
-            here = f"{at}: {rel}->{o} {t} {n}"
-            if "transition" in n and not (v > 0).all():
-                i, j = np.argwhere(~(v > 0))[0]
-                bad.append(f"{here}: transition {v[i, j]:g} ns at point [{i}][{j}]")
-            down = np.argwhere(~(v[:, 1:] > v[:, :-1]))
-            if len(down):
-                i, j = down[0]
-                bad.append(f"{here}: {v[i, j + 1]:g} ns at load {i2[j + 1]:g} pF is not above {v[i, j]:g} ns at "
-                           f"{i2[j]:g} pF (row {i}): a larger load is never faster")
+            bad += _table_problems(f"{at}: {rel}->{o} {t} {n}", n, got[(rel, o, t)]["tables"][n])
     r = roles(cell)
     pairs = [((r.d, r.clk, "setup_rising"), (r.d, r.clk, "hold_rising"), n) for n in ("rise_constraint", "fall_constraint")]
     pairs.append(((r.rst, r.clk, "recovery_rising"), (r.rst, r.clk, "removal_rising"), "rise_constraint"))
@@ -119,6 +113,52 @@ def physics_problems(cell, corner, entry):
                 v = _values(got[(rel, p, t)]["tables"][n])
                 if not (v > 0).all():
                     bad.append(f"{at}: {p} min_pulse_width {n} not positive: {v.tolist()}")
+    return bad
+
+
+def _table_problems(here, name, table):
+    """A delay or transition table of an output arc: transitions positive, every row growing
+    with load."""
+    _, i2, v = table
+    bad = []
+    if "transition" in name and not (v > 0).all():
+        i, j = np.argwhere(~(v > 0))[0]
+        bad.append(f"{here}: transition {v[i, j]:g} ns at point [{i}][{j}]")
+    down = np.argwhere(~(v[:, 1:] > v[:, :-1]))
+    if len(down):
+        i, j = down[0]
+        bad.append(f"{here}: {v[i, j + 1]:g} ns at load {i2[j + 1]:g} pF is not above {v[i, j]:g} ns at "
+                   f"{i2[j]:g} pF (row {i}): a larger load is never faster")
+    return bad
+
+
+def reset_state_problems(cell, corner, entry):
+    """The reset arcs' groups per clock level (seqlib.reset_states) against the unconditional
+    group: the same tables and sense, their own sdf_cond, each growing with load, and the
+    unconditional group exactly their pointwise worst."""
+    at, bad = f"{cell.name} {corner}", []
+    want = {w: cond for _, w, cond in reset_states(cell)}
+    keys = [(rel, o, t) for rel, o, t, _, _ in output_arcs(cell) if t != "rising_edge"]
+    got = entry["check_states"]
+    if set(got) != set(keys) or any(set(got[k]) != set(want) for k in keys):
+        return [f"{at}: reset groups per clock level {sorted((k, sorted(v)) for k, v in got.items())}, implied "
+                f"{sorted(want)} on each of {keys}"]
+    for key in keys:
+        base, here = entry["checks"][key], f"{at}: {key[0]}->{key[1]} {key[2]}"
+        for w, g in sorted(got[key].items()):
+            if g["sdf_cond"] != want[w] or g["sense"] != base["sense"] or sorted(g["tables"]) != sorted(base["tables"]):
+                bad.append(f"{here} when \"{w}\": sdf_cond \"{g['sdf_cond']}\", sense {g['sense']}, tables "
+                           f"{sorted(g['tables'])}; implied \"{want[w]}\", {base['sense']}, {sorted(base['tables'])}")
+                continue
+            for n, tab in g["tables"].items():
+                bad += _table_problems(f"{here} when \"{w}\" {n}", n, tab)
+        for n, (_, _, v) in base["tables"].items():
+            worst = np.maximum.reduce([g["tables"][n][2] for g in got[key].values() if n in g["tables"]])
+            off = np.argwhere(v != worst)
+            if len(off):
+                i, j = off[0]
+                bad.append(f"{here} {n} [{i}][{j}]: {v[i, j]:g} ns, the worst clock level {worst[i, j]:g} ns: the "
+                           "unconditional group must be the pointwise worst")
     return bad
 
 
@@ -141,4 +181,5 @@ def problems(cell, corner, entry, verilog):
     shape = group_problems(cell, corner, entry)
     if any("the description implies" in b for b in shape):      # groups missing: nothing to read
         return head + shape
-    return head + shape + physics_problems(cell, corner, entry) + leakage_problems(cell, corner, entry)
+    return (head + shape + physics_problems(cell, corner, entry) + reset_state_problems(cell, corner, entry)
+            + leakage_problems(cell, corner, entry))

@@ -5,7 +5,9 @@ integrity check expects of a flop).
 A flop's groups: ff (IQ, IQN) from cells.Flop; clock : true on the clock; per output a
 rising_edge arc from the clock (non_unate, cell_rise/fall and transitions over clock transition
 x load) and the reset arc from RESET_B (clear on the IQ output, cell_fall; preset on the IQN
-output, cell_rise: Liberty's clear arcs time only an output fall, preset arcs only a rise);
+output, cell_rise: Liberty's clear arcs time only an output fall, preset arcs only a rise): an
+unconditional group holding, point by point, the worst over the clock's levels, then one group
+per level (`when : "!CLK"`, `when : "CLK"`, with sdf_cond), as a combinational arc's side states;
 setup_rising and hold_rising on D, recovery_rising and removal_rising on RESET_B (constraint
 tables over constrained x clock transition, rise_constraint for a rising D / RESET_B release,
 fall_constraint for a falling D); min_pulse_width on the clock (rise_constraint: high pulse,
@@ -87,14 +89,27 @@ def _input(cell, p, res):
                 powers=powers)
 
 
+def reset_states(cell):
+    """[(clock level, when, sdf_cond)] of a reset arc's groups per clock level."""
+    from .liberty import sdf_cond, when
+    r = roles(cell)
+    return [(lv, when((r.clk,), (lv,)), sdf_cond((r.clk,), (lv,))) for lv in (0, 1)]
+
+
 def _output(cell, o, res):
     from .liberty import max_capacitance, num
     r, d = roles(cell), nldm.drive(cell)
     timings = []
     for rel, out, type_, sense, names in output_arcs(cell):
-        if out == o:
-            tabs = res["clk_q"][o] if type_ == "rising_edge" else res["clear"][o]
-            timings.append(_group(rel, type_, f"delay_7x7_x{d}", [(n, tabs[n]) for n in names], sense))
+        if out != o:
+            continue
+        tabs = res["clk_q"][o] if type_ == "rising_edge" else res["clear"][o]
+        timings.append(_group(rel, type_, f"delay_7x7_x{d}", [(n, tabs[n]) for n in names], sense))
+        if type_ != "rising_edge":
+            for lv, w, cond in reset_states(cell):
+                st = res["clear_states"][o][lv]
+                timings.append(dict(_group(rel, type_, f"delay_7x7_x{d}", [(n, st[n]) for n in names], sense),
+                                    when=w, sdf_cond=cond))
     powers = []
     if o == r.q:
         for rel, key in ((r.clk, "clk"), (r.rst, "clear")):

@@ -58,6 +58,7 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 | `make libs` | regenerate the four committed Liberty corners (one extraction, one pool of `JOBS` ngspice processes) |
 | `make char CORNER=ss_2p97v_125c CELLS="wr33_dfrbp_1 wr33_dfrbp_2" OUT=build/flops` | a Liberty of some cells alone (library `wr33_<corner>_subset`, read beside the committed one without a clash) |
 | `make charcheck` | re-simulate the committed Liberty (every arc and side state at an off-grid and a table-edge point, every leakage entry), then its integrity (functions, area, pins, arcs, monotonic tables, provenance) |
+| `make xcheck` | the committed Liberty against an independent simulation of the Magic R+C extraction (`wardrow/xcheck`: its own decks, PWL stimuli, `.meas` measurements and port reading; nothing of the characterizer but the Liberty reader): every arc and side state at two grid points (the default group against the worst state, `timing_sense` from the simulation), input capacitance, internal energy, leakage per state; the flop's clock-to-output, clear and preset at both clock levels (the unconditional group within 0.90-1.10 of the worse), each constraint and pulse width (clock pulses with D = 1 and D = 0) moved 15 % (at least 20 ps) to the unsafe side must fail its own criterion and to the safe side pass; within 10 % of the simulation; one line per problem, exit 1 on any (tt and ss: about 5.5 min on 2 jobs). `make test` runs a sample of every entry type at tt and ss (`tests/test_xcheck.py`), with planted faults (a table x 2 and x 0.5, rise and fall swapped, a state's table in the default group, a flipped `timing_sense`) |
 | `make bench` | characterization benchmark of one corner at 2 and 4 jobs, writes `docs/reports/char_bench.md` |
 | `make qor` | our 11 extracted cells under the peer's own bench (`tests/fixtures/peer_qor.csv`, copied by `make peer-fixture`, never retyped) at tt 27 C, tt 125 C, ss 125 C: per cell before (`docs/reports/qor_before.csv`, `python -m wardrow.char.qor --before`), after and peer, geo-mean targets; writes `docs/reports/qor.md` and `qor.csv` |
 | `make demo` | block flow (`flow/`, `wardrow/flow/`): the M/A counter decode (`demo/ma_decode.v`), the whole counter with its registers (`demo/ma_counter.v`) and a block of every cell, synthesised by Yosys onto the slow corner `lib/wr33_ss_2p97v_125c.lib` (`abc -D` at the period; registers by `dfflibmap`), placed, repaired at ss (slew, capacitance, fanout, setup; any of our drives), for the counter a clock tree of our buffers (`clock_tree_synthesis -buf_list` wr33_buf_2..16) and hold repair, routed by OpenROAD, merged with our GDS (KLayout), kit DRC and deep LVS, Icarus simulation of the synthesised and routed netlists against `demo/ma_reference.py` (the counter: every valid M, A from reset, cycle by cycle and N = 8 M + A, in one run of `demo/tb_counter.v`); writes `docs/reports/demo_timing.md` (OpenSTA at ss and tt on OpenRCX parasitics of the routed wires: the decode's worst path, the counter's fastest clock from its worst flop-to-flop path; leakage at ss and tt 125 C). Output in `build/flow/<block>/` |
@@ -189,11 +190,16 @@ file's header states the method; in short:
 - `ff ("IQ","IQN")` with `clocked_on`, `next_state`, `clear`; `clock : true` on `CLK`;
   `rising_edge` arcs CLK -> Q / Q_N (clock transition x load, one transient per point: reset,
   captures of 1 and 0, clock edges that change nothing), `clear` RESET_B -> Q and `preset`
-  RESET_B -> Q_N (Liberty times a clear arc on the output's fall, a preset arc on its rise).
+  RESET_B -> Q_N (Liberty times a clear arc on the output's fall, a preset arc on its rise),
+  each simulated with the clock low and with the clock high (the clock high slows the preset
+  arc by 14-18 %: the master latch holds against the clear): an unconditional group holding,
+  point by point, the worst of the two clock levels (STA's max delay), then one group per
+  level (`when : "!CLK"` / `"CLK"`, with `sdf_cond`).
 - `setup_rising` / `hold_rising` on D (rise and fall constraint), `recovery_rising` /
   `removal_rising` on RESET_B over (constrained transition x clock transition), and
-  `min_pulse_width` of the clock high / low and RESET_B low over the pin's transition: each a
-  bisection inside ngspice to 1 ps on the smallest load, from the state the previous cycle left
+  `min_pulse_width` of the clock high / low and RESET_B low over the pin's transition (the worse
+  of D = 0 and D = 1: a low clock pulse before the capture of a 1 needs about 1.6 times the width
+  of one before a 0): each a bisection inside ngspice to 1 ps on the smallest load, from the state the previous cycle left
   (every node `.ic` from a transient that put it there). Criterion: both outputs reach the new
   level with at most 10 % more delay than at the relaxed end (setup: D early); removal: both
   outputs stay within 10 % of VDD of their reset levels. A bracket whose failing end passes
@@ -202,8 +208,8 @@ file's header states the method; in short:
   the pin's own and the load's C V^2); leakage per state of the inputs and the stored value
   (a transient sets each state, then a DC operating point from there).
 - `make charcheck` / `make test`: the integrity check knows the ff group, the clock, the groups
-  the description implies, growing delays and non-negative setup-hold and recovery-removal
-  windows; the re-simulation checks clock-to-Q of Q and setup of both D edges at an off-grid and
+  the description implies (a reset arc's unconditional group exactly the pointwise worst of its
+  clock levels), growing delays and non-negative setup-hold and recovery-removal windows; the re-simulation checks clock-to-Q of Q and setup of both D edges at an off-grid and
   a table-edge point, and every leakage state.
 - `lib/wr33.v`: an `always` model with the asynchronous reset and a specify block with the
   CLK -> Q/Q_N and RESET_B -> Q/Q_N paths and `$setup`, `$hold`, `$recovery`, `$removal`,

@@ -77,7 +77,7 @@ Q pin's energy (Liberty header). A RESET_B release can read slightly negative.
 |---|---|---|---|---|
 | CLK | 14.61 | 14.10 | 48.3 / 223 | 40.3 / 177 |
 | D | 8.25 | 7.95 | 147 / 273 | 118 / 213 |
-| RESET_B | 29.17 | 28.31 | -3.23 / 389 | -1.86 / 301 |
+| RESET_B | 29.43 | 28.52 | -3.23 / 389 | -1.86 / 301 |
 
 ## Timing checks (ns, at input transition 0.1 ns on both pins)
 
@@ -91,7 +91,7 @@ of the clock (Liberty header).
 | hold, D rise / fall | 0.014 / 0.042 | 0.028 / 0.086 |
 | recovery, RESET_B release | 0.413 | 0.673 |
 | removal, RESET_B release | -0.083 | -0.139 |
-| minimum pulse width, CLK high / low | 0.638 / 0.306 | 1.037 / 0.455 |
+| minimum pulse width, CLK high / low | 0.638 / 0.571 | 1.037 / 0.908 |
 | minimum pulse width, RESET_B low | 0.272 | 0.388 |
 
 ## Delay 50 % to 50 % (ns, rise / fall)
@@ -101,16 +101,16 @@ Input transition 0.1 ns (20-80 %); loads 10 and 100 fF.
 | arc | tt 27 C, 10 fF | tt 27 C, 100 fF | ss 125 C, 10 fF | ss 125 C, 100 fF |
 |---|---|---|---|---|
 | CLK -> Q | 1.101 / 0.620 | 1.618 / 1.067 | 1.764 / 0.987 | 2.581 / 1.683 |
-| RESET_B -> Q | - / 0.303 | - / 0.751 | - / 0.457 | - / 1.155 |
+| RESET_B -> Q | - / 0.303 | - / 0.753 | - / 0.457 | - / 1.158 |
 | CLK -> Q_N | 0.860 / 0.760 | 1.345 / 1.206 | 1.367 / 1.214 | 2.129 / 1.908 |
-| RESET_B -> Q_N | 0.541 / - | 1.024 / - | 0.834 / - | 1.595 / - |
+| RESET_B -> Q_N | 0.624 / - | 1.107 / - | 0.964 / - | 1.723 / - |
 
 ## Output transition 20-80 % (ns, rise / fall)
 
 | arc | tt 27 C, 10 fF | tt 27 C, 100 fF | ss 125 C, 10 fF | ss 125 C, 100 fF |
 |---|---|---|---|---|
 | CLK -> Q | 0.151 / 0.110 | 0.765 / 0.661 | 0.241 / 0.173 | 1.211 / 1.042 |
-| RESET_B -> Q | - / 0.109 | - / 0.660 | - / 0.171 | - / 1.043 |
+| RESET_B -> Q | - / 0.109 | - / 0.664 | - / 0.171 | - / 1.047 |
 | CLK -> Q_N | 0.134 / 0.115 | 0.759 / 0.667 | 0.213 / 0.180 | 1.197 / 1.052 |
 | RESET_B -> Q_N | 0.132 / - | 0.758 / - | 0.209 / - | 1.196 / - |
 

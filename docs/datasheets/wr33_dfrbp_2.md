@@ -77,7 +77,7 @@ Q pin's energy (Liberty header). A RESET_B release can read slightly negative.
 |---|---|---|---|---|
 | CLK | 14.63 | 14.12 | 47.7 / 233 | 39.2 / 185 |
 | D | 8.26 | 7.98 | 148 / 265 | 114 / 207 |
-| RESET_B | 29.18 | 28.19 | -1.79 / 379 | -1.41 / 292 |
+| RESET_B | 29.40 | 28.41 | -1.79 / 379 | -1.41 / 292 |
 
 ## Timing checks (ns, at input transition 0.1 ns on both pins)
 
@@ -91,7 +91,7 @@ of the clock (Liberty header).
 | hold, D rise / fall | 0.023 / 0.060 | 0.039 / 0.115 |
 | recovery, RESET_B release | 0.392 | 0.644 |
 | removal, RESET_B release | -0.075 | -0.124 |
-| minimum pulse width, CLK high / low | 0.743 / 0.312 | 1.208 / 0.462 |
+| minimum pulse width, CLK high / low | 0.743 / 0.556 | 1.208 / 0.882 |
 | minimum pulse width, RESET_B low | 0.349 | 0.510 |
 
 ## Delay 50 % to 50 % (ns, rise / fall)
@@ -101,16 +101,16 @@ Input transition 0.1 ns (20-80 %); loads 20 and 200 fF.
 | arc | tt 27 C, 20 fF | tt 27 C, 200 fF | ss 125 C, 20 fF | ss 125 C, 200 fF |
 |---|---|---|---|---|
 | CLK -> Q | 1.293 / 0.689 | 1.836 / 1.144 | 2.068 / 1.097 | 2.930 / 1.806 |
-| RESET_B -> Q | - / 0.354 | - / 0.810 | - / 0.536 | - / 1.248 |
+| RESET_B -> Q | - / 0.354 | - / 0.811 | - / 0.536 | - / 1.249 |
 | CLK -> Q_N | 1.000 / 0.838 | 1.503 / 1.292 | 1.587 / 1.340 | 2.379 / 2.047 |
-| RESET_B -> Q_N | 0.663 / - | 1.164 / - | 1.023 / - | 1.813 / - |
+| RESET_B -> Q_N | 0.719 / - | 1.220 / - | 1.112 / - | 1.901 / - |
 
 ## Output transition 20-80 % (ns, rise / fall)
 
 | arc | tt 27 C, 20 fF | tt 27 C, 200 fF | ss 125 C, 20 fF | ss 125 C, 200 fF |
 |---|---|---|---|---|
 | CLK -> Q | 0.169 / 0.121 | 0.791 / 0.662 | 0.269 / 0.188 | 1.246 / 1.042 |
-| RESET_B -> Q | - / 0.119 | - / 0.662 | - / 0.186 | - / 1.043 |
+| RESET_B -> Q | - / 0.119 | - / 0.664 | - / 0.186 | - / 1.045 |
 | CLK -> Q_N | 0.142 / 0.121 | 0.763 / 0.664 | 0.225 / 0.188 | 1.199 / 1.045 |
 | RESET_B -> Q_N | 0.139 / - | 0.763 / - | 0.219 / - | 1.198 / - |
 
