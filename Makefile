@@ -66,7 +66,7 @@ xor: preflight $(VENV)/.stamp
 logic: preflight $(VENV)/.stamp
 	$(PY) -m wardrow logic --jobs $(JOBS)
 verilog: preflight $(VENV)/.stamp
-	$(PY) -m wardrow.views.verilog lib/wr33.v --jobs $(JOBS)
+	$(PY) -m wardrow.views.verilog lib/wr33.v
 lef: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.views.lef lib/wr33.lef
 # Liberty: `make char CORNER=ff_3p63v_125c` (any corner by name, several allowed); `make libs`

@@ -289,33 +289,21 @@ def test_recheck_and_planted_setup_halved(small, tmp_path, planted):
 
 # ---- the Verilog model (Icarus, yosys) and the logic check of the flop ------------------------
 
-def _committed_delays():
-    """{cell: {(input, output): (rise s, fall s)}} from the specify blocks of lib/wr33.v."""
-    from wardrow.views.verilog import OUT
-    out = {}
-    for m in re.finditer(r"^module (\w+).*?^endmodule$", OUT.read_text(), re.M | re.S):
-        out[m.group(1)] = {(a, b): (float(r) * 1e-9, float(f) * 1e-9) for a, b, r, f in
-                           re.findall(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", m.group(0))}
-    return out
-
-
 @pytest.fixture(scope="module")
-def view(tmp_path_factory):
-    """(path of the committed Verilog view lib/wr33.v, {flop: view_timing}): the flops measured
-    afresh on their hand CDL at the view's conditions."""
-    from wardrow.views.verilog import OUT, measure
-    timing = measure(FLOPS, tmp_path_factory.mktemp("view") / "work", jobs=JOBS)
-    return OUT, timing
+def view():
+    """(path of the committed Verilog view lib/wr33.v, {flop: figures}): the flops' specify
+    figures as the typical Liberty gives them (wardrow.views.verilog.figures)."""
+    from wardrow.views.verilog import OUT, figures
+    return OUT, figures(FLOPS)
 
 
 def test_view_generator_with_flops_in_cells(view):
-    """The committed view rendered afresh (the flops' figures just measured, every other cell's
-    from the committed specify blocks) is the committed file byte for byte, and the flops'
-    specify blocks hold the paths and the checks with the measured figures."""
-    from wardrow.views.verilog import render
+    """The committed view rendered afresh from the typical Liberty is the committed file byte for
+    byte, and the flops' specify blocks hold the paths and the checks with those figures."""
+    from wardrow.views.verilog import figures, render
     path, timing = view
     text = path.read_text()
-    assert render(CELLS, {**_committed_delays(), **timing}) == text, "lib/wr33.v is stale (run make verilog)"
+    assert render(CELLS, figures(CELLS)) == text, "lib/wr33.v is stale (run make verilog)"
     mods = {m.group(1): m.group(0) for m in re.finditer(r"^module (\w+).*?^endmodule$", text, re.M | re.S)}
     assert set(mods) == {c.name for c in CELLS} and {f.name for f in FLOPS} <= set(mods)
     for f in FLOPS:

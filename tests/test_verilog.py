@@ -1,16 +1,21 @@
 """Verilog view lib/wr33.v: yosys reads it cleanly, Icarus simulates the functional models to the
-cells' truth tables, and the committed file equals the generator's output (delays regenerated
-with ngspice for a few cells, twice, to show they are deterministic)."""
+cells' truth tables, the committed file equals the generator's output, and every specify figure
+is the typical Liberty's at the point the header states (input transition 0.06 ns, the 20-80 %
+of a 100 ps ramp, load 0.01 pF), read here on its own from the Liberty: a figure x 2, x 0.5 or a
+swapped rise and fall is found."""
 import itertools
 import re
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
 
+from wardrow import ROOT
 from wardrow.cells import CELLS, by_name
+from wardrow.char import libread
 from wardrow.char.delay import evaluate
-from wardrow.views.verilog import OUT, measure, render
+from wardrow.views.verilog import OUT, figures, render
 
 TEXT = OUT.read_text() if OUT.exists() else ""
 
@@ -71,7 +76,7 @@ def mask(text):
 
 
 def dummy_figures(cells):
-    """Placeholder figures for render(): path delays, or a flop's view_timing."""
+    """Placeholder figures for render(): path delays, or a flop's figures."""
     from wardrow.char.seq import roles
     out = {}
     for c in cells:
@@ -89,19 +94,105 @@ def test_functional_part_matches_render():
     assert mask(TEXT) == mask(render(CELLS, dummy_figures(CELLS)))
 
 
-def test_delays_deterministic_and_committed(tmp_path):
-    need("ngspice")
-    cells = [by_name(n) for n in ("wr33_inv_1", "wr33_a21oi_1", "wr33_and3_2")]
-    first = render(cells, measure(cells, tmp_path / "a", jobs=3))
-    second = render(cells, measure(cells, tmp_path / "b", jobs=3))
-    assert first == second
-    committed, fresh = modules(TEXT), modules(first)
-    assert set(fresh) == {c.name for c in cells}
-    for name, text in fresh.items():
-        assert committed.get(name) == text, name
-    head = TEXT[:TEXT.index("module ")]
-    whole = render(CELLS, dummy_figures(CELLS))           # the header names the whole library's conditions
-    assert head == whole[:whole.index("module ")]
+def test_committed_is_the_generators_output():
+    assert TEXT == render(CELLS, figures(CELLS)), f"{OUT} is stale: run make verilog"
+
+
+LIBERTY = ROOT / "lib" / "wr33_tt_3p30v_27c.lib"
+SLEW, LOAD = 0.06, 0.01              # ns (20-80 % of the header's 100 ps ramp), pF (its 10 fF)
+
+
+def _value(table, x1, x2=None):
+    i1, i2, v = table
+    if x2 is None:                                       # a pulse-width table: one index
+        return float(np.interp(x1, i1, np.ravel(v)))
+    return float(libread.interpolate(table, x1, x2, extrapolate=True))
+
+
+def expected(data):
+    """{cell: {figure name: ns as written (3 decimals, at least 0)}} straight from the Liberty."""
+    out = {}
+    for name, e in data.items():
+        got = {}
+        for (i, o), groups in e["arcs"].items():
+            g = groups[""]
+            got[f"({i} => {o})"] = tuple(_value(g[t], SLEW, LOAD) for t in ("cell_rise", "cell_fall"))
+        c = e["checks"]
+        for (rel, pin, kind), grp in c.items():
+            t = grp["tables"]
+            if kind == "rising_edge":
+                got[f"(posedge {rel} => ({pin}"] = (_value(t["cell_rise"], SLEW, LOAD), _value(t["cell_fall"], SLEW, LOAD))
+            elif kind in ("clear", "preset"):
+                d = _value(t["cell_fall" if kind == "clear" else "cell_rise"], SLEW, LOAD)
+                got[f"(negedge {rel} => ({pin}"] = (d, d)
+        if c:
+            both = lambda k: max(_value(c[("CLK", "D", k)]["tables"][n], SLEW, SLEW) for n in ("rise_constraint", "fall_constraint"))
+            got.update({"$setup": (both("setup_rising"),), "$hold": (both("hold_rising"),),
+                        "$recovery": (_value(c[("CLK", "RESET_B", "recovery_rising")]["tables"]["rise_constraint"], SLEW, SLEW),),
+                        "$removal": (_value(c[("CLK", "RESET_B", "removal_rising")]["tables"]["rise_constraint"], SLEW, SLEW),),
+                        "$width(posedge CLK": (_value(c[("CLK", "CLK", "min_pulse_width")]["tables"]["rise_constraint"], SLEW),),
+                        "$width(negedge CLK": (_value(c[("CLK", "CLK", "min_pulse_width")]["tables"]["fall_constraint"], SLEW),),
+                        "$width(negedge RESET_B": (_value(c[("RESET_B", "RESET_B", "min_pulse_width")]["tables"]["fall_constraint"], SLEW),)})
+        out[name] = {k: tuple(f"{max(x, 0.0):.3f}" for x in v) for k, v in got.items()}
+    return out
+
+
+def written(text):
+    """{cell: {figure name: numbers as written}} of the specify blocks of a Verilog view."""
+    out = {}
+    for name, mod in modules(text).items():
+        got = {}
+        for i, o, r, f in re.findall(r"^\s*\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", mod, re.M):
+            got[f"({i} => {o})"] = (r, f)
+        for edge, pin, o, r, f in re.findall(r"^\s*\((posedge|negedge) (\w+) => \((\w+) [^)]*\)\) = "
+                                             r"\(([\d.]+), ([\d.]+)\);", mod, re.M):
+            got[f"({edge} {pin} => ({o}"] = (r, f)
+        for check, args in re.findall(r"^\s*(\$\w+)\((.*), notifier\);", mod, re.M):
+            parts = [x.strip() for x in args.split(",")]
+            key = f"{check}({parts[0]}" if check == "$width" else check
+            got[key] = (parts[1] if check == "$width" else parts[-1],)
+        out[name] = got
+    return out
+
+
+def specify_problems(text, data):
+    """['cell figure: written x, Liberty y'] for every specify figure of every cell."""
+    want, got = expected(data), written(text)
+    out = []
+    for cell, figs in want.items():
+        for k, v in figs.items():
+            if got.get(cell, {}).get(k) != v:
+                out.append(f"{cell} {k}: written {got.get(cell, {}).get(k)}, Liberty {v}")
+        out += [f"{cell} {k}: written, not in the Liberty" for k in got.get(cell, {}) if k not in figs]
+    return out
+
+
+@pytest.fixture(scope="module")
+def liberty_data():
+    return libread.read(LIBERTY)
+
+
+def test_every_specify_figure_is_the_liberty(liberty_data):
+    """Every path delay and flop check of every cell against the Liberty at the stated point,
+    to the rounding written (0.001 ns), including the case wr33_a221oi_2 C1 -> Y."""
+    assert len(written(TEXT)) == len(CELLS)
+    assert sum(len(v) for v in expected(liberty_data).values()) > 130
+    assert specify_problems(TEXT, liberty_data) == []
+    assert written(TEXT)["wr33_a221oi_2"]["(C1 => Y)"][0] == "0.223"      # 0.2234 in the Liberty
+
+
+@pytest.mark.parametrize("edit", ["x2", "x0.5", "swap"])
+def test_planted_specify_figure_caught(liberty_data, planted, edit):
+    """One path of one cell doubled, halved, or its rise and fall swapped (a221oi_2 C1 -> Y: 0.223
+    and 0.092): that one path is the one problem."""
+    line = re.search(r"^(\s*\(C1 => Y\) = \()([\d.]+), ([\d.]+)(\);)", modules(TEXT)["wr33_a221oi_2"], re.M)
+    r, f = float(line.group(2)), float(line.group(3))
+    new = {"x2": (2 * r, f), "x0.5": (r / 2, f), "swap": (f, r)}[edit]
+    bad_mod = modules(TEXT)["wr33_a221oi_2"].replace(line.group(0), f"{line.group(1)}{new[0]:.3f}, {new[1]:.3f}{line.group(4)}")
+    bad = TEXT.replace(modules(TEXT)["wr33_a221oi_2"], bad_mod)
+    found = specify_problems(bad, liberty_data)
+    assert planted(f"lib/wr33.v wr33_a221oi_2 C1 -> Y {edit}", "specify against the Liberty",
+                   len(found) == 1 and found[0].startswith("wr33_a221oi_2 (C1 => Y)")), found
 
 
 def test_delay_error_names_cell_arc_corner(tmp_path):

@@ -674,8 +674,8 @@ def _worst(tables):
 # ---- the Verilog view's figures -------------------------------------------------------------
 
 def view_timing(cell, run_dir, corner, slew_ns, load_pf):
-    """The figures of a flop's Verilog model at one point, on its hand CDL (as every specify
-    delay of the view): dict(paths {(pin, output): (rise ns, fall ns)} of the clock and reset
+    """A flop's path delays and checks at one point, simulated on its hand CDL (the Verilog view
+    reads its figures from the typical Liberty instead, wardrow.views.verilog): dict(paths {(pin, output): (rise ns, fall ns)} of the clock and reset
     arcs (an arc that makes its output only fall has that delay twice), checks {setup, hold,
     recovery, removal: ns, the worse of a rising and a falling D; width_high, width_low,
     width_rst: ns})."""

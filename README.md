@@ -52,7 +52,7 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 | `make taps` | our tap check: every tap contacted to its rail |
 | `make xor` | KLayout XOR of Activ, GatPoly, Metal1 against every kit stdcell and io cell: no cell of ours equals one |
 | `make logic` | Magic extraction (R and C) of every cell, ngspice at tt 3.30 V 27 C and ss 2.97 V 125 C over every input vector and every single-input transition, against the Verilog view run in Icarus |
-| `make verilog` | regenerate `lib/wr33.v` (functional model + specify delays from simulation) |
+| `make verilog` | regenerate `lib/wr33.v` (functional model; specify delays and flop checks read from the typical Liberty `lib/wr33_tt_3p30v_27c.lib` at 0.06 ns input transition and 0.01 pF, each the arc's unconditional (worst-state) group; a test compares every figure with the Liberty, to the 0.001 ns written) |
 | `make lef` | regenerate `lib/wr33.lef` (SITE `wr33site`, one MACRO per cell, from the generator's geometry; use with the kit's `sg13g2_tech.lef`) |
 | `make char CORNER=ff_3p63v_125c` | Liberty of any corner by name (`tt_3p30v_27c`, `tt_3p30v_125c`, `ss_2p97v_125c`, `ff_3p63v_m40c`, `ff_3p63v_125c`; several allowed) into `lib/wr33_<corner>.lib` |
 | `make libs` | regenerate the four committed Liberty corners (one extraction, one pool of `JOBS` ngspice processes) |
