@@ -14,7 +14,8 @@
 #                 placement or a global route are lighter than the detailed routes OpenRCX reads
 #   WR_THREADS    threads for the router       WR_PAD        global placement padding in sites (each side)
 #   WR_DONT_USE   cells the resizer must not use (taps, fillers, ties)
-#   WR_RCX_RULES  the kit's OpenRCX rules: parasitics of the detailed routes -> <top>.spef
+#   WR_RCX        "name rules ...": the kit's OpenRCX rules the timing corners use: parasitics of
+#                 the detailed routes -> <top>.<name>.spef
 #   WR_CLOCK      clock port of a registered block ("" for none: no clock tree, a virtual clock)
 #   WR_CTS_BUFS   buffer masters clock-tree synthesis may use   WR_CTS_ROOT  its root buffer
 #   WR_HOLD_MARGIN  ns of hold slack repair_timing -hold aims beyond zero (after the clock tree)
@@ -28,7 +29,7 @@
 
 foreach v {WR_TECH_LEF WR_LEF WR_LIB WR_NETLIST WR_TOP WR_OUT WR_SITE WR_RAIL_W WR_UTIL WR_CDL
            WR_TAP WR_FILL WR_TAP_DIST WR_STRAP_PITCH WR_PERIOD WR_INPUT_TRAN WR_LOAD
-           WR_REPAIR WR_MAX_FANOUT WR_SETUP_MARGIN WR_THREADS WR_PAD WR_DONT_USE WR_RCX_RULES
+           WR_REPAIR WR_MAX_FANOUT WR_SETUP_MARGIN WR_THREADS WR_PAD WR_DONT_USE WR_RCX
            WR_STAGE WR_CLOCK WR_CTS_BUFS WR_CTS_ROOT WR_HOLD_MARGIN} {
   if {![info exists ::env($v)]} { puts "wardrow: error: $v not set"; exit 2 }
   set $v $::env($v)
@@ -233,10 +234,14 @@ write_cdl -include_fillers -masters $WR_CDL $WR_OUT/$WR_TOP.cdl
 # ---- parasitics of the routed wires (OpenRCX, the kit's rules) -------------------------------
 # Last, after every output is written: extract_parasitics rewrites the nets' wires and drops the
 # router's min-area patches, so a DEF written after it fails the kit DRC (M2.d).
+# One extraction per rules file the timing corners use (WR_RCX: name rules ...) -> <top>.<name>.spef;
+# the first is read back for the step below.
 define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $WR_RCX_RULES
-write_spef $WR_OUT/$WR_TOP.spef
-read_spef $WR_OUT/$WR_TOP.spef
+foreach {wr_name wr_rules} $WR_RCX {
+  extract_parasitics -ext_model_file $wr_rules
+  write_spef $WR_OUT/$WR_TOP.$wr_name.spef
+}
+read_spef $WR_OUT/$WR_TOP.[lindex $WR_RCX 0].spef
 step "worst slack from the routed wires: [format %.3f [sta::worst_slack -max]] ns (setup),\
  [format %.3f [sta::worst_slack -min]] ns (hold)"
 step "done"

@@ -1,6 +1,7 @@
 # wardrow timing: run as `sta -no_init -exit flow/sta.tcl` with, in the environment,
 #   WR_CORNERS  "name liberty name liberty ..."   WR_NETLIST  routed Verilog   WR_TOP  top module
-#   WR_SPEF     parasitics (OpenRCX on the detailed routes)   WR_PERIOD  clock period in ns
+#   WR_SPEFS    "name spef ...": each corner's parasitics (OpenRCX on the detailed routes with
+#               that corner's rules)                          WR_PERIOD  clock period in ns
 #   WR_REPORT   output file   WR_INPUT_TRAN  input transition in ns   WR_LOAD  output load in pF
 #   WR_CLOCK    clock port of a registered block ("" for a block between registers elsewhere)
 # Constraints: flow/block.sdc. Writes into WR_REPORT, per corner, a line
@@ -8,7 +9,7 @@
 # path); for a registered block also `reg` (setup, flop to flop: clock-to-output + logic + setup,
 # the clock tree propagated), `min` (hold) and `pulse` (the clock's narrowest pulse at a flop
 # against the flop's minimum pulse width).
-foreach v {WR_CORNERS WR_NETLIST WR_TOP WR_SPEF WR_PERIOD WR_REPORT WR_INPUT_TRAN WR_LOAD WR_CLOCK} {
+foreach v {WR_CORNERS WR_NETLIST WR_TOP WR_SPEFS WR_PERIOD WR_REPORT WR_INPUT_TRAN WR_LOAD WR_CLOCK} {
   if {![info exists ::env($v)]} { puts "wardrow: error: $v not set"; exit 2 }
 }
 set names {}
@@ -17,7 +18,7 @@ define_corners {*}$names
 foreach {name lib} $::env(WR_CORNERS) { read_liberty -corner $name $lib }
 read_verilog $::env(WR_NETLIST)
 link_design $::env(WR_TOP)
-read_spef $::env(WR_SPEF)
+foreach {name spef} $::env(WR_SPEFS) { read_spef -corner $name $spef }
 
 source [file join [file dirname [info script]] block.sdc]
 set registered [expr {$::env(WR_CLOCK) != ""}]

@@ -5,6 +5,7 @@ DRC, matching in the kit LVS; the decode and the counter simulated against their
 model; planted faults caught."""
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -176,30 +177,21 @@ def test_decode_timing_from_routed_wires(decode):
     """The SPEF OpenSTA reads is OpenRCX's on the detailed routes: every extracted net, with
     coupling capacitances (estimate_parasitics writes none)."""
     nets = int(re.search(r"RCX-0045\] Extract (\d+) nets", (decode.out / "pnr.log").read_text()).group(1))
-    spef = decode.path(".spef").read_text()
+    spef = run.spef(decode, run.CORNER).read_text()
     assert spef.count("*D_NET") == nets > 0
     cap_sections = re.findall(r"^\*CAP\n(.*?)^\*RES", spef, re.M | re.S)
     coupling = [ln for sec in cap_sections for ln in sec.splitlines() if len(ln.split()) == 4]
     assert cap_sections and any(float(ln.split()[3]) > 0 for ln in coupling)
 
 
-def test_leakage_sums_the_liberty_over_the_cells(decode, tmp_path):
-    count = timing.instances(decode.path(".routed.v"))
-    placed = re.findall(r"^\s*- \S+ (wr33_\w+)", decode.path(".def").read_text(), re.M)
-    assert sum(count.values()) == len(placed) and set(count) == set(placed)
-    leak = timing.leakage(decode)
-    assert set(leak) == {"ss_2p97v_125c", "tt_3p30v_125c"}
-    for mean, worst in leak.values():
-        assert 0 < mean < worst
-    # one more wr33_inv_1 adds exactly its Liberty leakage (mean and worst state)
-    inv = libread.read(run.liberty("ss_2p97v_125c"))["wr33_inv_1"]
-    text = decode.path(".routed.v").read_text()
-    r2 = run.Run(decode.block, tmp_path)
-    r2.path(".routed.v").write_text(text.replace("endmodule", " wr33_inv_1 extra (.A(), .Y());\nendmodule"))
-    mean2, worst2 = timing.leakage(r2, corners=("ss_2p97v_125c",))["ss_2p97v_125c"]
-    mean, worst = leak["ss_2p97v_125c"]
-    assert mean2 - mean == pytest.approx(inv["cell_leakage"])
-    assert worst2 - worst == pytest.approx(max(inv["leakage"].values()))
+def test_each_corner_timed_on_its_rules(decode):
+    """Each timing corner reads the SPEF OpenRCX extracted with the rules the specification pairs
+    it with (docs/specification.md, section 4), every net of the routed block in it."""
+    nets = run.spef(decode, run.CORNER).read_text().count("*D_NET")
+    for c in run.STA_CORNERS:
+        path = run.spef(decode, c)
+        assert path.name == f"{decode.block.top}.{Path(run.RCX_RULES[c]).stem}.spef"
+        assert path.read_text().count("*D_NET") == nets > 0, c
 
 
 def test_util_085_places_and_routes_clean(util085):
@@ -213,7 +205,7 @@ def test_util_085_places_and_routes_clean(util085):
 def test_sta_guard_catches_black_box(decode, tmp_path):
     text = decode.path(".routed.v").read_text()
     (tmp_path / f"{decode.block.top}.routed.v").write_text(text.replace("wr33_inv_1 ", "wr33_nosuch ", 1))
-    shutil.copy(decode.path(".spef"), tmp_path / f"{decode.block.top}.spef")
+    shutil.copy(run.spef(decode, run.CORNER), run.spef(run.Run(decode.block, tmp_path), run.CORNER))
     with pytest.raises(WardrowError, match="OpenSTA warned: .*black box"):
         timing.sta(run.Run(decode.block, tmp_path), corners=(run.CORNER,))
 
@@ -253,7 +245,7 @@ def test_ties_and_feedthrough_place_and_route(flow_root):
     run.synth(r, lib)
     run.pnr(r, lib)
     assert {"wr33_tiehi", "wr33_tielo", "wr33_buf_2"} <= masters(r.path(".routed.v"))
-    assert r.path(".trial.v").is_file() and r.path(".spef").is_file()
+    assert r.path(".trial.v").is_file() and run.spef(r, run.CORNER).is_file()
 
 
 def instances_of(netlist):

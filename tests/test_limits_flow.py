@@ -9,6 +9,7 @@ from wardrow import orfs, unmet
 from wardrow.flow import blocks, run, timing, utilreport
 
 SS, TT = "ss_2p97v_125c", "tt_3p30v_27c"
+CORNERS = timing.CORNERS                 # every timing corner (ss, tt, ff): one fails, the rest pass
 
 
 def sta_text(slack, required="1.454"):
@@ -24,32 +25,33 @@ def sta_text(slack, required="1.454"):
 
 def test_decode_slack_limit_cases(tmp_path, planted):
     """The decode's ss slack from a parsed report: -0.001 ns fails, 0.000 and +0.001 pass; the
-    report marks the ss row violated exactly then, while tt (+0.582) stays unmarked."""
+    report marks the ss row violated exactly then, while the other corners (+0.582) stay unmarked."""
     verdicts, marked = {}, {}
     for slack in ("-0.001", "0.000", "0.001"):
-        res = {SS: timing.parse(sta_text(slack)), TT: timing.parse(sta_text("0.582"))}
+        res = {c: timing.parse(sta_text(slack if c == SS else "0.582")) for c in CORNERS}
         verdicts[slack] = timing.slack_met(res[SS]["slack"])
         text = timing.report(run.Run(blocks.demo(), tmp_path), res)
-        rows = {c: next(ln for ln in text.splitlines() if ln.startswith(f"| {c} |")) for c in (SS, TT)}
-        marked[slack] = ("(violated)" in rows[SS], "(violated)" in rows[TT])
+        rows = {c: next(ln for ln in text.splitlines() if ln.startswith(f"| {c} |")) for c in CORNERS}
+        marked[slack] = tuple("(violated)" in rows[c] for c in CORNERS)
+    others = (False,) * (len(CORNERS) - 1)
     ok = verdicts == {"-0.001": False, "0.000": True, "0.001": True} and \
-        marked == {"-0.001": (True, False), "0.000": (False, False), "0.001": (False, False)}
+        marked == {"-0.001": (True, *others), "0.000": (False, *others), "0.001": (False, *others)}
     assert planted("decode ss slack -0.001 ns (0.000, +0.001 pass)", "decode meets its clock at ss",
                    ok), (verdicts, marked)
 
 
 def hold_paths(slacks):
     """sta_paths' hold part, corners in their order whichever fails (the gate must read them all)."""
-    return {c: {"min": dict(start="reset_b", end="u_mcq", slack=slacks[c])} for c in (SS, TT)}
+    return {c: {"min": dict(start="reset_b", end="u_mcq", slack=slacks.get(c, 0.079))} for c in CORNERS}
 
 
-@pytest.mark.parametrize("corner", [SS, TT])
+@pytest.mark.parametrize("corner", CORNERS)
 def test_counter_hold_limit_cases(corner, planted):
-    """Hold slack -0.001 ns at one corner while the other passes: that corner alone is named;
-    0.000 and +0.001 at both corners pass."""
-    other = TT if corner == SS else SS
-    found = timing.hold_problems(hold_paths({corner: -0.001, other: 0.079}))
-    inside = [timing.hold_problems(hold_paths({corner: s, other: s})) for s in (0.0, 0.001)]
+    """Hold slack -0.001 ns at one corner while the others pass: that corner alone is named;
+    0.000 and +0.001 at every corner pass."""
+    other = "the other corners"
+    found = timing.hold_problems(hold_paths({corner: -0.001}))
+    inside = [timing.hold_problems(hold_paths({c: s for c in CORNERS})) for s in (0.0, 0.001)]
     ok = len(found) == 1 and found[0].startswith(f"{corner}: ") and inside == [[], []]
     assert planted(f"counter hold slack -0.001 ns at {corner}, {other} met (0.000, +0.001 pass)",
                    "counter hold met at every corner", ok), (found, inside)
@@ -102,7 +104,7 @@ def counter_text(tmp_path, slacks, period=blocks.PERIOD):
                                    "  wr33_buf_2 clkbuf_0_clk (.A(clk));\nendmodule\n")
     pulse = dict(pin="u_a/CLK", level="high", required=0.6, actual=0.7, slack=0.1)
     paths = {c: dict(reg=reg_path(s, period), max=reg_path(s, period), min=dict(start="a", end="b", slack=0.1),
-                     pulse=pulse) for c, s in slacks.items()}
+                     pulse=pulse) for c, s in {**dict.fromkeys(CORNERS, 0.3), **slacks}.items()}
     return timing.counter_report(r, paths)
 
 
@@ -110,11 +112,11 @@ def verdict_cell(text, corner):
     return next(ln for ln in text.splitlines() if ln.startswith(f"| {corner} |")).split(" | ")[3]
 
 
-ROW = "| 12 | counter fastest clock at ss (planted) | <= 1.4545 ns | 2 | `make demo` |\n"
-TABLE = "| issue | figure | target | measured | command |\n|---|---|---|---|---|\n"
+ROW = "| clock period | counter fastest clock at ss (planted) | <= 1.4545 ns | 2 | `make demo` |\n"
+TABLE = "| specification | figure | target | measured | command |\n|---|---|---|---|---|\n"
 
 
-@pytest.mark.parametrize("corner", [SS, TT])
+@pytest.mark.parametrize("corner", CORNERS)
 def test_counter_report_and_unmet_agree(corner, tmp_path, planted):
     """The counter report of a path with slack -0.001 ns (or -1e-6) at one corner while the other
     meets: that row alone says not met, and at ss docs/unmet.md's check on the report's text
@@ -122,7 +124,7 @@ def test_counter_report_and_unmet_agree(corner, tmp_path, planted):
     other = TT if corner == SS else SS
     wrong = []
     for slack in (-0.001, -1e-6, 0.0, 1e-6, 0.001):
-        text = counter_text(tmp_path, {corner: slack, other: 0.3})
+        text = counter_text(tmp_path, {corner: slack})
         missed = slack < 0
         cells = (verdict_cell(text, corner).startswith("not met"), verdict_cell(text, other).startswith("not met"))
         closing = "## What would close it" in text

@@ -32,7 +32,7 @@ def test_rows_are_complete_and_commands_exist():
     ("| 10 | x | <= 1 | 2 | make qor |", "no command in backquotes"),
 ])
 def test_planted_bad_rows_caught(row, why):
-    table = "| issue | figure | target | measured | command |\n|---|---|---|---|---|\n" + row + "\n"
+    table = "| specification | figure | target | measured | command |\n|---|---|---|---|---|\n" + row + "\n"
     found = unmet.problems(table)
     assert len(found) == 1 and why in found[0], found
 
@@ -75,7 +75,7 @@ def test_decode_leakage_listed_when_above_target():
     assert unmet.decode_leakage_problem(DEMO.read_text(), rows()) == ""
 
 
-HEAD = "| issue | figure | target | measured | command |\n|---|---|---|---|---|\n"
+HEAD = "| specification | figure | target | measured | command |\n|---|---|---|---|---|\n"
 
 
 def unmet_rows(*figures):
@@ -145,7 +145,7 @@ def test_checks_catch_a_stale_list():
     """Planted: a NOT MET verdict with no row, and a row for a figure that is met."""
     qor = "After:\n| area | 0.95 | 0.9 | NOT MET (0.95) |\nBefore:\n"
     assert qor_misses(qor) == ["area"]
-    table = "| issue | figure | target | measured | command |\n|---|---|---|---|---|\n"
+    table = "| specification | figure | target | measured | command |\n|---|---|---|---|---|\n"
     assert rows(table) == []
     stale = table + "| 10 | qor: area | <= 0.9 | 0.85 | make qor |\n"
     assert rows(stale)[0]["figure"][5:] not in qor_misses("After:\n| area | 0.85 | 0.9 | met |\nBefore:\n")
@@ -168,3 +168,20 @@ def test_a_skip_fails_the_run(tmp_path):
                            cwd=tmp_path, capture_output=True, text=True,
                            env=dict(os.environ, PYTHONPATH=str(root)))
         assert p.returncode == 1 and "that fails the run" in p.stdout, (kind, p.stdout[-400:])
+
+
+@pytest.mark.parametrize("target,spec_row,ok", [("<= 1.91 nW (half the peer's)", "decode leakage", True),
+                                                ("<= 1.92 nW", "decode leakage", False),
+                                                ("<= 1.9 nW", "decode leakage", False),
+                                                ("<= 19.1 nW", "decode leakage", False),
+                                                ("<= 1.91 nW", "decode leakage at ss", False),
+                                                ("<= 20 min", "CI time", True), ("<= 21 min", "CI time", False),
+                                                ("<= 1.4545 ns", "clock period", True),
+                                                ("<= 1.455 ns", "clock period", False)])
+def test_row_target_is_the_specifications(target, spec_row, ok):
+    """A row's target is the value of the specification row it names, to the digit: one just past
+    it (or a row naming no specification row) is a problem."""
+    from wardrow.unmet import problems
+    row = f"| {spec_row} | a figure | {target} | 3 | `make demo` |\n"
+    found = problems("| specification | figure | target | measured | command |\n|---|---|---|---|---|\n" + row)
+    assert (found == []) == ok, found

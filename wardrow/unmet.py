@@ -17,7 +17,8 @@ from .flow import timing
 UNMET = ROOT / "docs" / "unmet.md"
 DEMO = ROOT / "docs" / "reports" / "demo_timing.md"
 DECODE_LEAKAGE_MAX_NW = 1.91    # half the 3.81 nW of the decode on the peer's cells (ss 125 C, Liberty mean)
-FIELDS = ("issue", "figure", "target", "measured", "command")
+# each row names the row of docs/specification.md whose value is its target
+FIELDS = ("specification", "figure", "target", "measured", "command")
 VIEWS = ("lib/wr33.lef", "lib/wr33.v", "lib/wr33_*.lib")
 
 
@@ -27,7 +28,7 @@ def rows(text=None):
     out = []
     for line in text.splitlines():
         cells = [c.strip() for c in line.strip().strip("|").split("|")]
-        if line.startswith("|") and len(cells) == len(FIELDS) and cells[0] not in ("issue", "---"):
+        if line.startswith("|") and len(cells) == len(FIELDS) and cells[0] not in (FIELDS[0], "---"):
             out.append(dict(zip(FIELDS, cells)))
     return out
 
@@ -57,8 +58,11 @@ def command_exists(command):
     return "" if shutil.which(words[0]) else f"program {words[0]!r} not on PATH"
 
 
-def problems(text=None):
-    """['row N: what is wrong'] for incomplete rows and commands that do not exist."""
+def problems(text=None, spec=None):
+    """['row N: what is wrong'] for incomplete rows, commands that do not exist and targets other
+    than the specification's (`spec`: wardrow.spec.read())."""
+    from .spec import read
+    spec = read() if spec is None else spec
     out = []
     for n, r in enumerate(rows(text), start=1):
         missing = [f for f in FIELDS if not r[f]]
@@ -67,10 +71,22 @@ def problems(text=None):
         elif not re.search(r"\d", r["measured"]):
             out.append(f"row {n}: no measured figure")
         else:
-            why = command_exists(r["command"])
+            why = command_exists(r["command"]) or target_problem(r, spec)
             if why:
                 out.append(f"row {n}: {why}")
     return out
+
+
+def target_problem(row, spec):
+    """'' when the row names a row of the specification and states its value as the target
+    (`<= value unit` or `>= value unit`), else why not."""
+    name = row["specification"]
+    if name not in spec:
+        return f"specification row {name!r} not in docs/specification.md"
+    want = spec[name]
+    if not re.match(rf"[<>]= {re.escape(want['value'])} {re.escape(want['unit'])}(\W|$)", row["target"]):
+        return f"target {row['target']!r} is not the specification's {name}: {want['value']} {want['unit']}"
+    return ""
 
 
 def decode_slack(text):

@@ -26,8 +26,15 @@ FILLERS = "wr33_fill_4 wr33_fill_2 wr33_fill_1"
 # block of tens of sinks with a slew well inside the flops' tables, a larger one only leaks more.
 CTS_BUFFERS = "wr33_buf_2 wr33_buf_4 wr33_buf_8 wr33_buf_16"
 CTS_ROOT = "wr33_buf_4"
-RCX_RULES = ("libs.tech", "librelane", "openrcx", "IHP_rcx_patterns.rules")   # the kit's OpenRCX rules
-OUTPUTS = (".trial.v", ".def", ".odb", ".routed.v", ".cdl", ".spef", ".lvs.cdl", ".gds")
+# Timing corners of a routed block and the kit's OpenRCX rules each is timed with
+# (docs/specification.md, section 4: every corner on the kit's reference rules; its min/max set
+# disagrees with them by 2x in capacitance, so it bounds nothing).
+STA_CORNERS = ("ss_2p97v_125c", "tt_3p30v_27c", "ff_3p63v_m40c")
+RCX_DIR = ("libs.tech", "librelane", "openrcx")
+RCX_RULES = {c: "IHP_rcx_patterns.rules" for c in
+             ("ss_2p97v_125c", "tt_3p30v_27c", "tt_3p30v_125c", "ff_3p63v_m40c", "ff_3p63v_125c")}
+OUTPUTS = (".trial.v", ".def", ".odb", ".routed.v", ".cdl", ".lvs.cdl", ".gds") + \
+    tuple(sorted({f".{Path(RCX_RULES[c]).stem}.spef" for c in STA_CORNERS}))
 FORBIDDEN = re.compile(r"creating black box|no table models|table template .*not found|"
                        r"module .* not found|^Error", re.I | re.M)
 
@@ -37,6 +44,17 @@ def liberty(corner, lib_dir=LIB_DIR):
     if not path.is_file():
         raise WardrowError(f"Liberty {path} missing (make char CORNER={corner})")
     return path
+
+
+def rcx_rules(corner):
+    """The kit's OpenRCX rules file a corner's wires are extracted with (RCX_RULES)."""
+    return kit_path(*RCX_DIR, RCX_RULES[corner])
+
+
+def spef(run, corner):
+    """The routed block's parasitics for `corner`: OpenRCX with rcx_rules(corner), one file per
+    rules file (corners on the same rules share it)."""
+    return run.path(f".{Path(RCX_RULES[corner]).stem}.spef")
 
 
 def dont_use(cells=CELLS):
@@ -120,8 +138,8 @@ def master_cdls():
 def pnr(run, lib, rail_w=None, say=print):
     """OpenROAD: with repair a trial placement and repair first (its own process, pnr_trial.log)
     whose netlist the core is sized for; floorplan, tracks, taps, PDN, placement, repair, clock
-    tree and hold repair (a registered block), routing, fillers -> DEF, ODB, Verilog, CDL, SPEF
-    (OpenRCX on the detailed routes)."""
+    tree and hold repair (a registered block), routing, fillers -> DEF, ODB, Verilog, CDL, one SPEF
+    per timing corner (OpenRCX on the detailed routes with that corner's rules)."""
     say(f"{run.block.name}: place and route (openroad)")
     b = run.block
     cdl = " ".join(str(p) for p in master_cdls())
@@ -130,7 +148,8 @@ def pnr(run, lib, rail_w=None, say=print):
                WR_RAIL_W=rail_w if rail_w is not None else rail_width(), WR_UTIL=b.util, WR_CDL=cdl,
                WR_TAP="wr33_tap", WR_FILL=FILLERS, WR_TAP_DIST=b.tap_dist, WR_STRAP_PITCH=b.strap_pitch,
                WR_REPAIR=int(b.repair), WR_MAX_FANOUT=b.max_fanout, WR_SETUP_MARGIN=b.setup_margin, WR_PAD=b.pad,
-               WR_THREADS=tool_threads(), WR_RCX_RULES=kit_path(*RCX_RULES), WR_CTS_BUFS=CTS_BUFFERS,
+               WR_THREADS=tool_threads(), WR_CTS_BUFS=CTS_BUFFERS,
+               WR_RCX=" ".join(sorted({f"{Path(RCX_RULES[c]).stem} {rcx_rules(c)}" for c in STA_CORNERS})),
                WR_CTS_ROOT=CTS_ROOT, WR_HOLD_MARGIN=b.hold_margin)
     for suffix in OUTPUTS:                          # never read a result left by an older run
         run.path(suffix).unlink(missing_ok=True)

@@ -10,9 +10,9 @@ from .. import WardrowError
 from ..char import libread
 from ..env import tool
 from . import run as flowrun
-from .run import CORNER, FLOW, FORBIDDEN, LIB_DIR, liberty, run_tool
+from .run import CORNER, FLOW, FORBIDDEN, LIB_DIR, STA_CORNERS, liberty, run_tool, spef
 
-CORNERS = ("ss_2p97v_125c", "tt_3p30v_27c")
+CORNERS = STA_CORNERS
 LEAK_CORNERS = ("ss_2p97v_125c", "tt_3p30v_125c")
 
 
@@ -55,7 +55,7 @@ def sta_paths(run, corners=CORNERS, lib_dir=LIB_DIR, say=print):
     env = dict(os.environ)
     b = run.block
     env.update(WR_CORNERS=" ".join(f"{c} {p}" for c, p in zip(corners, libs)), WR_TOP=b.top,
-               WR_NETLIST=str(run.path(".routed.v")), WR_SPEF=str(run.path(".spef")),
+               WR_NETLIST=str(run.path(".routed.v")), WR_SPEFS=" ".join(f"{c} {spef(run, c)}" for c in corners),
                WR_PERIOD=str(b.period), WR_INPUT_TRAN=str(b.input_tran), WR_LOAD=str(b.load),
                WR_REPORT=str(rpt), WR_CLOCK=b.clock)
     text, _ = run_tool([tool("sta"), "-no_init", "-no_splash", "-exit", FLOW / "sta.tcl"], run.out / "sta.log",
