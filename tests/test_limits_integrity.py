@@ -46,9 +46,15 @@ def sizes():
 
 
 def edited(libs, corner, cell, change):
-    """`libs` with a deep copy of one cell's entry at one corner, changed in place by `change`."""
+    """`libs` with a deep copy of one cell's entry at one corner, changed in place by `change`. A
+    flop's reset arc has a group per clock level whose pointwise worst is its unconditional
+    group: each level's tables follow a changed unconditional group, so a case tests only the
+    term it is for (the groups per level have their own cases in tests/test_seq.py)."""
     entry = copy.deepcopy(libs[corner][cell])
     change(entry)
+    for key, levels in entry.get("check_states", {}).items():
+        for group in levels.values():
+            group["tables"] = copy.deepcopy(entry["checks"][key]["tables"])
     return {**libs, corner: {**libs[corner], cell: entry}}
 
 

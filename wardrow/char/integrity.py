@@ -168,16 +168,24 @@ def monotonic_problems(cell, corner, entry):
     for (pin, out), groups in sorted(entry["arcs"].items()):
         for w, tabs in sorted(groups.items()):
             state = f' when "{w}"' if w else ""
-            for n, (_, i2, v) in tabs.items():
-                here = f"{cell.name} {corner}: {pin}->{out}{state} {n}"
-                if "transition" in n and not (v > 0).all():
-                    i, j = np.argwhere(~(v > 0))[0]
-                    bad.append(f"{here}: transition {v[i, j]:g} ns at point [{i}][{j}]")
-                down = np.argwhere(~(v[:, 1:] > v[:, :-1]))
-                if len(down):
-                    i, j = down[0]
-                    bad.append(f"{here}: {v[i, j + 1]:g} ns at load {i2[j + 1]:g} pF is not above "
-                               f"{v[i, j]:g} ns at {i2[j]:g} pF (row {i}): a larger load is never faster")
+            for n, table in tabs.items():
+                bad += table_problems(f"{cell.name} {corner}: {pin}->{out}{state} {n}", n, table)
+    return bad
+
+
+def table_problems(here, name, table):
+    """A delay or transition table of an output arc: transitions positive, every row growing
+    with load."""
+    _, i2, v = table
+    bad = []
+    if "transition" in name and not (v > 0).all():
+        i, j = np.argwhere(~(v > 0))[0]
+        bad.append(f"{here}: transition {v[i, j]:g} ns at point [{i}][{j}]")
+    down = np.argwhere(~(v[:, 1:] > v[:, :-1]))
+    if len(down):
+        i, j = down[0]
+        bad.append(f"{here}: {v[i, j + 1]:g} ns at load {i2[j + 1]:g} pF is not above {v[i, j]:g} ns at "
+                   f"{i2[j]:g} pF (row {i}): a larger load is never faster")
     return bad
 
 

@@ -22,6 +22,7 @@ import itertools
 import numpy as np
 
 from .delay import evaluate
+from .integrity import table_problems
 from .liberty import when
 from .seq import roles, state_pins, states
 from .seqlib import input_checks, output_arcs, reset_states
@@ -98,7 +99,7 @@ def physics_problems(cell, corner, entry):
     at, got, bad = f"{cell.name} {corner}", entry["checks"], []
     for rel, o, t, _, names in output_arcs(cell):
         for n in names:
-            bad += _table_problems(f"{at}: {rel}->{o} {t} {n}", n, got[(rel, o, t)]["tables"][n])
+            bad += table_problems(f"{at}: {rel}->{o} {t} {n}", n, got[(rel, o, t)]["tables"][n])
     r = roles(cell)
     pairs = [((r.d, r.clk, "setup_rising"), (r.d, r.clk, "hold_rising"), n) for n in ("rise_constraint", "fall_constraint")]
     pairs.append(((r.rst, r.clk, "recovery_rising"), (r.rst, r.clk, "removal_rising"), "rise_constraint"))
@@ -113,22 +114,6 @@ def physics_problems(cell, corner, entry):
                 v = _values(got[(rel, p, t)]["tables"][n])
                 if not (v > 0).all():
                     bad.append(f"{at}: {p} min_pulse_width {n} not positive: {v.tolist()}")
-    return bad
-
-
-def _table_problems(here, name, table):
-    """A delay or transition table of an output arc: transitions positive, every row growing
-    with load."""
-    _, i2, v = table
-    bad = []
-    if "transition" in name and not (v > 0).all():
-        i, j = np.argwhere(~(v > 0))[0]
-        bad.append(f"{here}: transition {v[i, j]:g} ns at point [{i}][{j}]")
-    down = np.argwhere(~(v[:, 1:] > v[:, :-1]))
-    if len(down):
-        i, j = down[0]
-        bad.append(f"{here}: {v[i, j + 1]:g} ns at load {i2[j + 1]:g} pF is not above {v[i, j]:g} ns at "
-                   f"{i2[j]:g} pF (row {i}): a larger load is never faster")
     return bad
 
 
@@ -151,7 +136,7 @@ def reset_state_problems(cell, corner, entry):
                            f"{sorted(g['tables'])}; implied \"{want[w]}\", {base['sense']}, {sorted(base['tables'])}")
                 continue
             for n, tab in g["tables"].items():
-                bad += _table_problems(f"{here} when \"{w}\" {n}", n, tab)
+                bad += table_problems(f"{here} when \"{w}\" {n}", n, tab)
         for n, (_, _, v) in base["tables"].items():
             worst = np.maximum.reduce([g["tables"][n][2] for g in got[key].values() if n in g["tables"]])
             off = np.argwhere(v != worst)
