@@ -93,7 +93,7 @@ render: preflight $(VENV)/.stamp
 lsweep: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.char.lsweep build/lsweep docs/reports/l_sweep.md
 
-# Datasheets (issue 11): pages, pictures, docs/comparison.md and docs/library.md from the committed
+# Datasheets: pages, pictures, docs/comparison.md and docs/library.md from the committed
 # Liberty, LEF and CDL and the GDS just built; one-page PDFs into build/datasheets/. FF125=<Liberty>
 # adds the fast-hot corner and writes everything under build/datasheets/ instead (docs/library.md).
 datasheets: ff125-given lib
@@ -114,7 +114,7 @@ schmittsweep: preflight $(VENV)/.stamp
 leakage: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.char.leakreport docs/reports/leakage.md --jobs $(JOBS)
 
-# QoR bench beside the peer (issue 10): the peer's figures are copied, never retyped.
+# QoR bench beside the peer: the peer's figures are copied, never retyped.
 PEER_QOR ?= ../shared/peer_qor.csv
 peer-fixture:
 	@test -f $(PEER_QOR) || { echo "wardrow: error: $(PEER_QOR) missing"; exit 2; }
@@ -127,7 +127,7 @@ demo: lib
 flowutil: lib
 	$(PY) -m wardrow.flow.utilreport docs/reports/flow_util.md
 
-# OpenROAD-flow-scripts (issue 14): ORFS's own DESIGN of the kit's platform run on platform/ with
+# OpenROAD-flow-scripts: ORFS's own DESIGN of the kit's platform run on platform/ with
 # its PLATFORM line changed, and beside it on ihp-sg13g2; kit DRC, kit LVS, slow-corner timing.
 # The report of gcd is docs/reports/orfs.md; of any other design build/orfs/<design>.md.
 # ORFS_WORK: the work folder (default build/orfs); ORFS_REPORT: the report (plain '=', as OUT above).

@@ -1,4 +1,4 @@
-"""Bad input (issue 13, item 4): each case exits non-zero with one line naming the problem, and
+"""Bad input: each case exits non-zero with one line naming the problem, and
 killing `make` at any moment leaves no process behind and nothing written.
 
 Broken hand CDLs are planted in a copy of the work tree (the committed cells/ is never touched);
@@ -87,13 +87,12 @@ def test_good_cdl_passes_the_check(tree):
     assert p.returncode == 0 and not p.stderr, p.stderr
 
 
-@pytest.mark.parametrize("consumer", ["datasheet", "verilog"])
+@pytest.mark.parametrize("consumer", ["datasheet"])
 def test_every_consumer_gives_the_same_line(tree, tmp_path, consumer):
-    """Datasheets and the Verilog view (delays simulated on the hand CDL) read it through the same
-    check as LVS. (Liberty and the logic check simulate the extracted layout, not the CDL.)"""
+    """Datasheets read it through the same check as LVS. (Liberty and the logic check simulate the
+    extracted layout, not the CDL; the Verilog view reads the typical Liberty.)"""
     cell, case, message = "wr33_inv_1", "cdl_empty.cdl", "empty CDL (no .subckt wr33_inv_1)"
     args = {"datasheet": ["wardrow.datasheet", cell, "--out", str(tmp_path / "docs"), "--pdf", str(tmp_path / "pdf")],
-            "verilog": ["wardrow.views.verilog", str(tmp_path / "lib" / "wr33.v"), "--work", str(tmp_path / "build")]
             }[consumer]
     restore = plant(tree, cell, case)
     try:
@@ -103,6 +102,15 @@ def test_every_consumer_gives_the_same_line(tree, tmp_path, consumer):
     assert assert_one_error(p, message) == f"wardrow: error: cells/{cell}/{cell}.cdl: {message}"
     written = [f for f in tmp_path.rglob("*") if f.is_file() and "build" not in f.relative_to(tmp_path).parts]
     assert not written, f"written despite the broken CDL: {written}"
+
+
+def test_verilog_view_without_its_liberty_is_one_line(tree, tmp_path):
+    """The Verilog view's figures come from the typical Liberty: a missing one stops with one line
+    naming it, and no view is written."""
+    missing = tmp_path / "wr33_tt_3p30v_27c.lib"
+    p = wardrow(tree, "wardrow.views.verilog", str(tmp_path / "wr33.v"), "--liberty", str(missing))
+    assert assert_one_error(p, "not found") == f"wardrow: error: Liberty {missing} not found"
+    assert not (tmp_path / "wr33.v").exists()
 
 
 def make(*args, env=None, timeout=300):

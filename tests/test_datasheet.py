@@ -1,4 +1,4 @@
-"""Datasheets (issue 11), from committed files only, no characterization:
+"""Datasheets, from committed files only, no characterization:
 - every page, plot, docs/comparison.md and docs/library.md regenerated from the committed
   Liberty, LEF and CDL equals the committed file (a planted stale Liberty value and a hand-edited
   page are caught; a page of no cell is caught);

@@ -1,4 +1,4 @@
-"""Block flow (issues 6 and 12): the M/A counter decode, the whole counter with its registers
+"""Block flow: the M/A counter decode, the whole counter with its registers
 and a block of every cell, synthesised onto our Liberty, placed and routed by OpenROAD (the
 counter with a clock tree of our buffers and hold repair), merged with our GDS, clean in the kit
 DRC, matching in the kit LVS; the decode and the counter simulated against their reference
@@ -297,7 +297,7 @@ def test_planted_foreign_cell_refused(tmp_path):
         synth_case("flow_foreign", tmp_path)
 
 
-# ---- the whole counter (issue 12): registers, clock tree, routed, simulated, timed -------------------
+# ---- the whole counter: registers, clock tree, routed, simulated, timed -------------------
 
 
 def rtl_table(text, name):

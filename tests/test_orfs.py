@@ -1,4 +1,4 @@
-"""OpenROAD-flow-scripts platform (issue 14): the small design tests/cases/orfs_small through the
+"""OpenROAD-flow-scripts platform: the small design tests/cases/orfs_small through the
 installed ORFS on platform/ to the final GDS, clean in the kit DRC and matching in the kit's deep
 LVS (a planted swap of two nets in ORFS's CDL is caught); the platform's cell choices agree with
 the library; a kit design is staged with exactly its PLATFORM line changed; bad input."""

@@ -1,4 +1,4 @@
-"""QoR bench beside the peer (wardrow.char.qor, `make qor`, issue 10):
+"""QoR bench beside the peer (wardrow.char.qor, `make qor`):
 - the peer fixture is the shared file, byte for byte (when ../shared/peer_qor.csv exists), and
   covers the 11 cells at the three corners;
 - the bench on inv_1 and nand2_1 reproduces the committed docs/reports/qor.csv: every figure

@@ -1,4 +1,4 @@
-"""The Schmitt-trigger buffers (issue 12, cells.SCHMITTS). The library-wide checks hold them like
+"""The Schmitt-trigger buffers (cells.SCHMITTS). The library-wide checks hold them like
 every other cell (kit DRC alone and in the abutment array, kit LVS, taps, XOR, the logic check,
 the Liberty and its integrity); here: what is particular to them (sticks and the sizing rule of
 the feedback devices, extraction, LEF, the feedback width as a real parameter of the layout) and

@@ -1,4 +1,4 @@
-"""Sequential cells (issue 12): characterization (wardrow.char.seq), Liberty groups, integrity and
+"""Sequential cells: characterization (wardrow.char.seq), Liberty groups, integrity and
 re-simulation, the Verilog model and the logic check of a flop.
 
 The flip-flops (cells.FLOPS) are library cells: characterized on their extracted netlist

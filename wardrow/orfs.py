@@ -1,4 +1,4 @@
-"""OpenROAD-flow-scripts on the wardrow platform (platform/, issue 14).
+"""OpenROAD-flow-scripts on the wardrow platform (platform/).
 
 python -m wardrow.orfs DESIGN [--report docs/reports/orfs.md] [--work build/orfs]
                               [--platforms wardrow ihp-sg13g2]

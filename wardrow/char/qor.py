@@ -1,4 +1,4 @@
-"""QoR bench: our 11 extracted cells beside the peer's figures (issue 10, `make qor`).
+"""QoR bench: our 11 extracted cells beside the peer's figures (`make qor`).
 
 The peer's bench (tests/fixtures/peer_qor.csv, copied from ../shared/peer_qor.csv by
 `make peer-fixture`) is reproduced exactly on our Magic-extracted cells of build/gds/wardrow33.gds:

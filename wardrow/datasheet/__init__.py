@@ -1,2 +1,2 @@
-"""Datasheets, the comparison with the kit's stdcells and the library page (issue 11);
+"""Datasheets, the comparison with the kit's stdcells and the library page;
 `python -m wardrow.datasheet`, `make datasheets`."""

@@ -1,4 +1,4 @@
-"""Datasheets (issue 11): python -m wardrow.datasheet [CELL ...] [--gds GDS] [--ff125 LIB] [--out DIR] [--pdf DIR]
+"""Datasheets: python -m wardrow.datasheet [CELL ...] [--gds GDS] [--ff125 LIB] [--out DIR] [--pdf DIR]
 Writes DIR/datasheets/<cell>.md with img/<cell>.png (KLayout, from --gds) and img/<cell>_delay.svg,
 and for the whole library DIR/comparison.md and DIR/library.md (DIR: docs/); one one-page PDF per
 cell into --pdf (build/datasheets/). Everything is built and checked before anything is written.
