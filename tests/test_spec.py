@@ -17,6 +17,8 @@ from wardrow.rules import Rules
 from wardrow.xcheck import verdict
 
 SPEC = spec_file.SPEC
+# the reference documents' file names, where they are (a row cites a document by its title)
+REFERENCE_FILES = sorted(p.name for p in (ROOT.parent / "shared" / "seeds").glob("*.md"))
 # rows a test cannot compare with what the code uses, and why
 NOT_COMPARED = {"clock frequency": "the source of the clock period, which is compared",
                 "CI time": "a measured time: docs/unmet.md holds its row while it is missed, and wardrow.unmet "
@@ -150,7 +152,7 @@ def test_spec_rows_cite_their_source(spec):
     for name, row in spec.items():
         src = row["source"]
         assert src and ("section" in src or src.startswith("choice:") or src in spec or src.startswith("as ")), name
-        assert not re.search(r"pll-[a-z-]+\.md|seeds/", src), name
+        assert not any(f in src for f in REFERENCE_FILES), name
 
 
 def test_library_uses_the_specified_values(spec, values):

@@ -255,7 +255,7 @@ SEQUENTIAL = {
 # Schmitt-trigger input buffer (hysteresis): the classic six-transistor inverting stage, whose
 # N and P stacks of two on A each have a feedback device, gated by the stage output Y, from the
 # middle of the stack to the opposite rail (its width: wardrow.sizing, feedback_ratio), then
-# an output inverter. Not in CELLS until the lead regenerates the views (docs/template.md).
+# an output inverter (docs/template.md).
 HYSTERETIC = {"schmitt": ("VSS A nx A Y|nx Y VDD", "VDD A px A Y|px Y VSS")}
 SCHMITT = {
     "schmitt": ((("schmitt", {"A": "A", "Y": "s"}), ("inv", {"A": "s", "Y": "X"})), "A", "X"),

@@ -258,8 +258,8 @@ NEW.gds`). The flip-flops do not: their densest column boundary is crossed by 4 
 gap offers three poly-contact tracks (plus the two lanes by the rails, reached only between
 stripes), and every output that joins its NMOS and PMOS stripes in Metal1 cuts all three gap
 tracks at its x. None of the 18 least dense orders, each oriented for the fewest breaks, routed in
-Metal1 even with 4000 rounds and a patience of 200 (10x and 12x the template's); the lead's 120
-orders before them failed too.
+Metal1 even with 4000 rounds and a patience of 200 (10x and 12x the template's); the 120
+orders tried before them failed too.
 
 So the router (`wardrow/route.py`) takes a second layer, used only for a cell that no variant
 routes in Metal1:
