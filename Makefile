@@ -1,7 +1,7 @@
 # wardrow: 3.3 V thick-oxide standard cells for IHP SG13G2.
 #   make        build the library (GDS under build/)
 #   make test   all checks (pytest: rule table, generator, kit DRC, kit LVS, tap check, planted faults)
-#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. [OUT=dir CELLS=".." BUILD=dir] | libs | charcheck | xcheck | bench | qor | peer-fixture | sizing | schmitt | schmittsweep | release VERSION=.. | check | render CELL=wr33_inv_1 | lsweep | leakage | datasheets [FF125=lib/wr33_ff_3p63v_125c.lib] | demo | flowutil | orfs DESIGN=gcd | clean
+#   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. [OUT=dir CELLS=".." BUILD=dir] | libs | charcheck | xcheck [CELLS=".." BUILD=dir] | bench | qor | peer-fixture | sizing | schmitt | schmittsweep | release VERSION=.. | check | render CELL=wr33_inv_1 | lsweep | leakage | datasheets [FF125=lib/wr33_ff_3p63v_125c.lib] | demo | flowutil | orfs DESIGN=gcd | clean
 SHELL := /bin/bash
 PYTHON3 ?= python3
 VENV := .venv
@@ -80,9 +80,10 @@ libs: preflight $(VENV)/.stamp
 charcheck: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.char.recheck $(foreach c,$(LIB_CORNERS),lib/wr33_$(c).lib) --jobs $(JOBS) --build build/recheck
 	$(PY) -m wardrow.char.integrity $(foreach c,$(LIB_CORNERS),lib/wr33_$(c).lib) --netlists build/recheck/extract
-# xcheck: the committed Liberty against an independent simulation (wardrow/xcheck); one line per problem
+# xcheck: the committed Liberty against an independent simulation (wardrow/xcheck); one line per
+# problem; CELLS="a b" and BUILD=<folder> as for char
 xcheck: preflight $(VENV)/.stamp
-	$(PY) -m wardrow.xcheck $(foreach c,$(LIB_CORNERS),lib/wr33_$(c).lib) --jobs $(JOBS) --build build/xcheck
+	$(PY) -m wardrow.xcheck $(foreach c,$(LIB_CORNERS),lib/wr33_$(c).lib) --jobs $(JOBS) --build $(BUILD)/xcheck $(if $(CELLS),--cells $(CELLS))
 bench: preflight $(VENV)/.stamp
 	$(PY) -m wardrow.char.bench $(or $(CORNER),tt_3p30v_27c) --jobs 2 4
 check: preflight $(VENV)/.stamp

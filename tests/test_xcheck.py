@@ -490,10 +490,11 @@ def _mini_liberty(path, cell, edit=lambda block: block):
 
 def test_command_line(extracted, tmp_path, capsys):
     """python -m wardrow.xcheck: exit 0 and no line on the committed inv_1; one line and exit 1
-    with its capacitance doubled."""
-    nets = str(extracted["wr33_inv_1"].parent.parent)
+    with its capacitance doubled. The netlists and build folders are given relative to the
+    working folder (ngspice runs in each run's own)."""
+    nets = os.path.relpath(extracted["wr33_inv_1"].parent.parent)
     good = _mini_liberty(tmp_path / "good" / f"wr33_{TT}.lib", "wr33_inv_1")
-    args = ["--cells", "wr33_inv_1", "--netlists", nets, "--build", str(tmp_path / "b"), "--jobs", str(JOBS)]
+    args = ["--cells", "wr33_inv_1", "--netlists", nets, "--build", os.path.relpath(tmp_path / "b"), "--jobs", str(JOBS)]
     assert xcheck_main([str(good), *args]) == 0
     assert capsys.readouterr().out == ""
 
@@ -504,3 +505,46 @@ def test_command_line(extracted, tmp_path, capsys):
     assert xcheck_main([str(bad), *args]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 1 and "pin A capacitance" in lines[0], lines
+
+
+# ---- the README's command, and the solver's ways to a DC point ------------------------------
+
+@pytest.mark.cost(60)
+def test_make_xcheck_from_the_root(tmp_path):
+    """`make xcheck` as a user runs it: from the repository root, a build folder relative to it,
+    every committed corner the Makefile lists. wr33_o211ai_2 at ff -40 C is a cell whose B1 arc
+    reaches its operating point only by ngspice's transient op (gmin and source stepping fail
+    first): the check must judge it, exit 0 on the committed files, one line per problem else."""
+    import subprocess
+    build = os.path.relpath(tmp_path / "b", ROOT)
+    assert not os.path.isabs(build)
+    p = subprocess.run(["make", "-s", "xcheck", "CELLS=wr33_o211ai_2", f"BUILD={build}", f"JOBS={JOBS}"], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert p.returncode == 0 and p.stdout == "", p.stdout + p.stderr
+    assert "1 cells in 4 Liberty files" in p.stderr and ": 0 problems" in p.stderr, p.stderr
+    logs = [f.read_text() for f in (tmp_path / "b" / "xcheck" / "runs" / "ff_3p63v_m40c").rglob("ngspice.log")]
+    rescued = [l for l in logs if "source stepping failed" in l and "Transient op finished successfully" in l]
+    assert rescued, "no run needed the transient op: this case no longer tests the verdict on it"
+
+
+DC_LOGS = {             # ngspice's notes in order -> the verdict ("" = an operating point found)
+    (): "",
+    ("Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"): "",
+    ("Warning: Dynamic gmin stepping failed", "Note: Starting source stepping", "Note: source stepping completed"): "",
+    ("Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed", "Warning: source stepping failed",
+     "Note: Transient op started", "Note: Transient op finished successfully"): "",
+    ("Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
+     "Warning: source stepping failed"): "source stepping failed",
+    ("Warning: Dynamic gmin stepping failed", "Warning: source stepping failed", "Note: Transient op started",
+     "Error: Transient op failed, timestep too small"): "Transient op failed",
+    ("Note: Dynamic gmin stepping completed", "Warning: source stepping failed"): "source stepping failed",
+}
+
+
+def test_limit_dc_point():
+    """A DC point is found when the last of ngspice's ways it tried succeeded, whichever one
+    (gmin stepping, source stepping, the transient op); a failure after every try is a problem."""
+    from wardrow.xcheck.deck import dc_point_problems
+    for notes, want in DC_LOGS.items():
+        got = dc_point_problems("Circuit: * t\n" + "\n".join(notes) + "\nv1 = 1.0\n")
+        assert (want in got[0] if want else got == []), (notes, got)

@@ -23,7 +23,7 @@ states)."""
 import itertools
 
 from . import logic, verdict
-from .deck import Wave, dc_form, instance, run, subckt_ports
+from .deck import Wave, dc_form, include, instance, run, subckt_ports
 
 T0 = 1e-9                     # first input edge
 HOLD = 8e-9                   # steady input after a ramp, at no load
@@ -59,7 +59,7 @@ def arc_deck(corner, netlist, inputs, pin, out, side, tr_ns, load_pf, drive):
     for p in subckt_ports(netlist)[1]:
         nets.setdefault(p, f"open_{p.lower()}")
     lines = [f"* xcheck {pin}->{out} {logic.when_of(side) or '-'} {tr_ns} ns {load_pf} pF", corner.models(),
-             f".temp {corner.temp:g}", OPTIONS, f".include {netlist}", f"Vdd vdd 0 {vdd:g}",
+             f".temp {corner.temp:g}", OPTIONS, include(netlist), f"Vdd vdd 0 {vdd:g}",
              f"Vhi hi 0 {vdd:g}", f"Vin a 0 {w.pwl()}", instance("1", netlist, nets), f"Cload y 0 {load_pf:g}p",
              f".tran {tr / 20:.4g} {t3:.9g} 0 {TMAX:g}"]
     for n, (ta, tb) in enumerate(((t1, t2), (t2, t3)), 1):
@@ -98,7 +98,7 @@ def readings(meas, marks, corner, load_pf):
 
 def leak_deck(corner, netlist, inputs, states):
     """One DC operating point of one instance per input state; prints l<i> = VSS current (A)."""
-    lines = [f"* xcheck leakage", corner.models(), f".temp {corner.temp:g}", LEAK_OPTIONS, f".include {netlist}",
+    lines = [f"* xcheck leakage", corner.models(), f".temp {corner.temp:g}", LEAK_OPTIONS, include(netlist),
              f"Vdd vdd 0 {corner.vdd:g}", f"Vhi hi 0 {corner.vdd:g}"]
     for i, s in enumerate(states):
         nets = {"VDD": "vdd", "VSS": f"vss{i}", **{p: ("hi" if s[p] else "0") for p in inputs}}

@@ -49,6 +49,12 @@ def corner_of(text):
     return Corner(name, vdd, temp, f"mos_{p}")
 
 
+def include(netlist):
+    """The `.include` line of a netlist by its absolute path: ngspice runs in the deck's own
+    folder, so a path relative to the caller's folder would name nothing there."""
+    return f".include {Path(netlist).resolve()}"
+
+
 def subckt_ports(netlist):
     """(name, [ports]) of the first .subckt of an extracted netlist, continuation lines joined:
     the instance is wired by port name, whatever order the extractor chose."""
@@ -109,6 +115,23 @@ def meas_lines(text):
     return out
 
 
+# ngspice's notes on its ways to a DC operating point, in the order it tries them: gmin stepping
+# (dynamic, true, spice3), source stepping, then the transient op (a pseudo-transient run to a
+# steady state); each ends "failed" or "completed" / "finished successfully"
+DC_NOTE = re.compile(r"((?:\w+ )?gmin stepping|source stepping|transient op)\b.*?"
+                     r"(failed|completed|finished successfully)", re.I)
+
+
+def dc_point_problems(log):
+    """[] when ngspice reached a DC operating point, else one line: the last of its notes on
+    the ways it tried decides (a stepping that failed before a later way succeeded is no fault;
+    a run that needed no stepping has no note)."""
+    notes = [m.groups() for m in map(DC_NOTE.search, log.splitlines()) if m]
+    if notes and notes[-1][1].lower() == "failed":
+        return [f"no DC operating point: {', '.join(w for w, r in notes if r.lower() == 'failed')} failed"]
+    return []
+
+
 def run(deck, folder, timeout=600):
     """Write `deck` into `folder` (its own, one per run) beside the kit's .spiceinit, run ngspice
     in batch, return ({measurement: value}, log). ngspice errors raise WardrowError."""
@@ -127,8 +150,7 @@ def run(deck, folder, timeout=600):
     log = p.stdout + p.stderr
     (folder / "ngspice.log").write_text(log)
     bad = [l.strip() for l in log.splitlines() if re.search(r"\berror\b", l, re.I) and "measure" not in l.lower()]
-    if "source stepping failed" in log:        # the last of the solver's own ways to a DC point
-        bad.append("no DC operating point by gmin or source stepping")
+    bad += dc_point_problems(log)
     if p.returncode != 0 or bad:
         raise WardrowError(f"ngspice failed in {folder}: {bad[0] if bad else f'exit {p.returncode}'}")
     return meas_lines(p.stdout), log

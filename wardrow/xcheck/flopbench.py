@@ -20,7 +20,7 @@ flop still captures D rising 0.03 ns before the clock, where the table's setup i
 from dataclasses import dataclass, field
 
 from .. import WardrowError
-from .deck import Wave, dc_form, instance, run, subckt_ports
+from .deck import Wave, dc_form, include, instance, run, subckt_ports
 
 OPTIONS = ".options reltol=1e-4 trtol=1"     # transitions within 1 % of reltol 1e-5, half its cost
 LEAK_OPTIONS = ".options abstol=1e-12"       # as comb.LEAK_OPTIONS
@@ -77,7 +77,7 @@ class Seq:
 def bench_deck(corner, netlist, seq, meas, title, loads):
     """Deck text: the instance, its three sources, loads (Q, Q_N) in pF, the .meas lines."""
     _known_ports(netlist)
-    lines = [f"* xcheck flop {title}", corner.models(), f".temp {corner.temp:g}", OPTIONS, f".include {netlist}",
+    lines = [f"* xcheck flop {title}", corner.models(), f".temp {corner.temp:g}", OPTIONS, include(netlist),
              f"Vdd vdd 0 {corner.vdd:g}", *(f"V{NETS[p]} {NETS[p]} 0 {seq.waves[p].pwl()}" for p in PINS),
              instance("1", netlist, NETS), f"Cq q 0 {loads[0]:g}p", f"Cqn qn 0 {loads[1]:g}p",
              f".tran 10p {seq.t:.9g} 0 {TMAX:g}", *meas, ".end"]
@@ -306,7 +306,7 @@ def leak_set_deck(corner, netlist, states):
 def leak_op_deck(corner, netlist, states, nodes, volts):
     """DC operating point of one instance per state, every node .nodeset where the transient
     left it; prints l<i> (VSS current, A) and vq<i> (Q)."""
-    lines = [f"* xcheck flop leakage", corner.models(), f".temp {corner.temp:g}", LEAK_OPTIONS, f".include {netlist}",
+    lines = [f"* xcheck flop leakage", corner.models(), f".temp {corner.temp:g}", LEAK_OPTIONS, include(netlist),
              f"Vdd vdd 0 {corner.vdd:g}", f"Vhi hi 0 {corner.vdd:g}"]
     for i, (q, d, clk, rb) in enumerate(states):
         lv = {"D": d, "CLK": clk, "RESET_B": rb}

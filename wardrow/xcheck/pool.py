@@ -12,7 +12,8 @@ class Runner:
     modified Liberty simulates only the points it adds."""
 
     def __init__(self, root, jobs=2):
-        self.root, self.jobs = Path(root), max(1, int(jobs))
+        # absolute: each run's deck names files in other runs' folders (the DC form, the netlists)
+        self.root, self.jobs = Path(root).resolve(), max(1, int(jobs))
         self.cache, self._lock = {}, threading.Lock()
 
     def folder(self, key):
