@@ -13,7 +13,7 @@ from wardrow import ROOT, WardrowError
 from wardrow.cells import CELLS
 from wardrow.char import libread
 from wardrow.flow import __main__ as flow_cli
-from wardrow.flow import blocks, run, sim, timing, utilreport
+from wardrow.flow import applied, blocks, run, sim, timing, utilreport
 from wardrow.gds import write_library
 
 CASES = ROOT / "tests" / "cases"
@@ -192,6 +192,83 @@ def test_each_corner_timed_on_its_rules(decode):
         path = run.spef(decode, c)
         assert path.name == f"{decode.block.top}.{Path(run.RCX_RULES[c]).stem}.spef"
         assert path.read_text().count("*D_NET") == nets > 0, c
+
+
+def test_decode_timed_as_specified(decode, tmp_path):
+    """What OpenSTA applied, read back from OpenSTA (flow/sta.tcl: write_sdc and every net's wire
+    capacitance per corner), is what docs/specification.md asks: nothing wrong, and every net of
+    the SPEF of each corner's rules compared at every corner (wardrow.flow.applied)."""
+    timing.sta_paths(decode, out=tmp_path)
+    nets = applied.spef_totals(run.spef(decode, run.CORNER))
+    assert applied.problems(decode, timing.CORNERS, tmp_path / "applied", lambda r: run.spef(decode, run.CORNER)) == []
+    for c in timing.CORNERS:
+        sdc_file, wire_file = applied.files(tmp_path / "applied", c)
+        wires = applied.read_wires(wire_file.read_text())
+        assert set(nets) <= set(wires) and sum(v > 0 for v, _ in wires.values()) == len(nets) > 40, c
+        sdc = applied.read_sdc(sdc_file.read_text())
+        directions = applied.ports(decode.path(".routed.v")).values()
+        assert len(sdc["values"]) == sum(2 if d == "inout" else 1 for d in directions) > 20, c
+
+
+def test_allcells_timed_as_specified(allcells, tmp_path):
+    """As for the decode: the block of every cell timed with the specified constraints and its
+    own routed wires at every corner (sta_paths refuses anything else)."""
+    paths = timing.sta_paths(allcells, out=tmp_path)
+    assert set(paths) == set(timing.CORNERS)
+
+
+STA_PLANTS = [      # (what, file, text, replacement, words of the problem, corners it must name)
+    ("the SPEF loop reads nothing", "sta.tcl", "foreach {name spef} $::env(WR_SPEFS) { read_spef -corner $name $spef }",
+     "foreach {name spef} $::env(WR_SPEFS) { }", "wire capacitance 0/0 pF", timing.CORNERS),
+    ("the output load / 10", "block.sdc", "set_load $::env(WR_LOAD) [all_outputs]",
+     "set_load [expr {$::env(WR_LOAD) / 10.0}] [all_outputs]", "load of port", timing.CORNERS),
+    ("no SPEF at ff only", "sta.tcl", "foreach {name spef} $::env(WR_SPEFS) { read_spef -corner $name $spef }",
+     'foreach {name spef} $::env(WR_SPEFS) { if {$name != "ff_3p63v_m40c"} { read_spef -corner $name $spef } }',
+     "wire capacitance 0/0 pF", ("ff_3p63v_m40c",)),
+    ("the period 2e-6 long", "block.sdc", "create_clock -name vclk -period $::env(WR_PERIOD)",
+     "create_clock -name vclk -period [expr {$::env(WR_PERIOD) * 1.000002}]",
+     "period", timing.CORNERS),
+    ("one port's max load 2e-6 high", "block.sdc", "set_load $::env(WR_LOAD) [all_outputs]",
+     "set_load $::env(WR_LOAD) [all_outputs]\nset_load -max [expr {$::env(WR_LOAD) * 1.000002}] [get_ports tc]",
+     "load of port tc: max rise", timing.CORNERS),
+    ("one port's min input transition 2e-6 low", "block.sdc", "set_input_transition $::env(WR_INPUT_TRAN) [all_inputs]",
+     "set_input_transition $::env(WR_INPUT_TRAN) [all_inputs]\n"
+     "set_input_transition -min [expr {$::env(WR_INPUT_TRAN) * 0.999998}] [get_ports {mcnt[0]}]",
+     "input transition of port mcnt[0]: min rise", timing.CORNERS),
+    ("one port's input delay 2 fs", "block.sdc", "set_input_delay 0 -clock [all_clocks] {*}$wr_ref $wr_data_inputs",
+     "set_input_delay 0 -clock [all_clocks] {*}$wr_ref $wr_data_inputs\n"
+     "set_input_delay 0.000002 -clock [all_clocks] [get_ports {aprog[1]}]", "input delay of port aprog[1]",
+     timing.CORNERS),
+    ("an output delay of 2 fs", "block.sdc", "set_output_delay 0 -clock [all_clocks] {*}$wr_ref [all_outputs]",
+     "set_output_delay 0.000002 -clock [all_clocks] {*}$wr_ref [all_outputs]", "output delay of port", timing.CORNERS),
+    ("a clock uncertainty of 2 fs", "block.sdc", "set_load $::env(WR_LOAD) [all_outputs]",
+     "set_load $::env(WR_LOAD) [all_outputs]\nset_clock_uncertainty 0.000002 [all_clocks]", "clock uncertainty",
+     timing.CORNERS),
+    ("a late derate of 1.00001", "block.sdc", "set_load $::env(WR_LOAD) [all_outputs]",
+     "set_load $::env(WR_LOAD) [all_outputs]\nset_timing_derate -late 1.00001", "timing derate", timing.CORNERS),
+    ("a false path", "block.sdc", "set_load $::env(WR_LOAD) [all_outputs]",
+     "set_load $::env(WR_LOAD) [all_outputs]\nset_false_path -to [get_ports tc]", "set_false_path", timing.CORNERS),
+]
+
+
+@pytest.mark.parametrize("what, name, old, new, words, corners", STA_PLANTS, ids=[p[0] for p in STA_PLANTS])
+def test_planted_sta_input_caught(decode, tmp_path, planted, what, name, old, new, words, corners):
+    """The block's timing with one thing changed in a copy of flow/ (the SPEF not read, a
+    constraint just past its specified value): refused, naming the thing at the corners it is
+    wrong at and no other."""
+    flow = tmp_path / "flow"
+    shutil.copytree(run.FLOW, flow)
+    text = (flow / name).read_text()
+    assert text.count(old) == 1
+    (flow / name).write_text(text.replace(old, new))
+    out = tmp_path / "out"
+    out.mkdir()
+    with pytest.raises(WardrowError, match="otherwise than specified"):
+        timing.sta_paths(decode, flow=flow, out=out)
+    found = applied.problems(decode, timing.CORNERS, out / "applied", lambda r: run.spef(decode, run.CORNER))
+    named = {c for c in timing.CORNERS if any(f" at {c}:" in p for p in found)}
+    caught = named == set(corners) and all(words in p for p in found)
+    assert planted(f"OpenSTA on the decode: {what}", "what OpenSTA applied against the specification", caught), found
 
 
 def test_util_085_places_and_routes_clean(util085):

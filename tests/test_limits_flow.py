@@ -6,7 +6,7 @@ each limit fails, one just inside passes."""
 import pytest
 
 from wardrow import orfs, unmet
-from wardrow.flow import blocks, run, timing, utilreport
+from wardrow.flow import applied, blocks, run, timing, utilreport
 
 SS, TT = "ss_2p97v_125c", "tt_3p30v_27c"
 CORNERS = timing.CORNERS                 # every timing corner (ss, tt, ff): one fails, the rest pass
@@ -185,3 +185,165 @@ def test_util_limit_cases(term, tmp_path, planted):
     passes = [f"{p} %" for p, d, f in UTIL_CASES[term] if not f]
     assert planted(f"core-sizing block {term}: {' / '.join(fails)} (passing: {' / '.join(passes)})",
                    "utilisation 0.80..0.85 at 0.85 asked, no DRT violation", not wrong), wrong
+
+
+# ---- what OpenSTA applied against the specification (wardrow.flow.applied) -------------------
+
+PORTS = {"a": "input", "b[0]": "input", "clk": "input", "y": "output", "VDD": "inout"}
+
+
+def sdc_text(registered=False, edits=()):
+    """A write_sdc text as OpenSTA writes the specified constraints for PORTS (a virtual clock, or
+    `clk` on its port, propagated, the ports at a flop's clock pin), then `edits` lines added or
+    (old, new) replaced."""
+    ref = " -reference_pin [get_pins {r.u/CLK}]" if registered else ""
+    clk = "clk" if registered else "vclk"
+    lines = ["current_design t", f"create_clock -name {clk} -period 1.454499960" + (" [get_ports {clk}]" if registered else "")]
+    lines += ["set_propagated_clock [get_clocks {clk}]"] if registered else []
+    data_in = [p for p, d in PORTS.items() if d != "output" and not (registered and p == "clk")]
+    lines += [f"set_input_delay 0.000000000 -clock [get_clocks {{{clk}}}] -add_delay{ref} [get_ports {{{p}}}]" for p in data_in]
+    lines += [f"set_output_delay 0.000000000 -clock [get_clocks {{{clk}}}] -add_delay{ref} [get_ports {{{p}}}]"
+              for p, d in PORTS.items() if d != "input"]
+    lines += [f"set_load -pin_load 0.010000000 [get_ports {{{p}}}]" for p, d in PORTS.items() if d != "input"]
+    lines += [f"set_input_transition 0.200000000 [get_ports {{{p}}}]" for p, d in PORTS.items() if d != "output"]
+    text = "\n".join(lines) + "\n"
+    for e in edits:
+        text = text.replace(*e, 1) if isinstance(e, tuple) else text + e + "\n"
+    return text
+
+
+def sdc_found(registered=False, edits=()):
+    block = blocks.counter() if registered else blocks.demo()
+    if registered:
+        block.clock = "clk"
+    want = applied.wanted(block)
+    return applied.sdc_problems("t at ss", applied.read_sdc(sdc_text(registered, edits)), PORTS, want)
+
+
+JUST = {"past": 1 + 2 * applied.REL_SDC, "inside": 1 + applied.REL_SDC / 2}
+SDC_CASES = [        # (what, edits for a factor f, words of the one problem)
+    ("period", lambda f: [("-period 1.454499960", f"-period {1.4545 * f:.9f}")], "period"),
+    ("one port's max rise load", lambda f: [f"set_load -pin_load -max -rise {0.01 * f:.9f} [get_ports {{y}}]"],
+     "load of port y: max rise"),
+    ("one port's min fall input transition", lambda f: [f"set_input_transition -min -fall {0.2 * f:.9f} [get_ports {{b[0]}}]"],
+     "input transition of port b[0]: min fall"),
+    ("one port's input delay", lambda f: [("add_delay [get_ports {a}]", "add_delay [get_ports {a}]\nset_input_delay "
+                                           f"{f - 1:.9f} -clock [get_clocks {{vclk}}] -max [get_ports {{a}}]")],
+     "input delay of port a: max rise"),
+    ("one port's output delay", lambda f: [f"set_output_delay {1 - f:.9f} -clock [get_clocks {{vclk}}] -min [get_ports {{y}}]"],
+     "output delay of port y: min rise"),
+    ("clock uncertainty", lambda f: [f"set_clock_uncertainty {f - 1:.9f} vclk"], "clock uncertainty"),
+    ("timing derate", lambda f: [f"set_timing_derate -early {2 - f:.9f}"], "timing derate"),
+]
+
+
+@pytest.mark.parametrize("what, edits, words", SDC_CASES, ids=[c[0] for c in SDC_CASES])
+def test_applied_constraint_limit(what, edits, words, planted):
+    """Each constraint OpenSTA holds, moved just past the specified value (2 x the precision), on
+    each side, is the one problem; moved half the precision it passes."""
+    ok = sdc_found() == []
+    for side in (1, -1):
+        past = sdc_found(edits=edits(1 + side * (JUST["past"] - 1)))
+        ok &= len(past) == 1 and words in past[0]
+        ok &= sdc_found(edits=edits(1 + side * (JUST["inside"] - 1))) == []
+    assert planted(f"applied {what} just past the specification, each side", "what OpenSTA applied", ok), what
+
+
+def test_applied_clock_and_ports():
+    """A registered block's clock on its port, propagated, its data ports at a flop's clock pin;
+    a virtual clock on no port and ideal; a port without its load; a constraint the specification
+    does not name: each the one problem."""
+    assert sdc_found(True) == []
+    cases = {
+        "on ['a']": (True, [("[get_ports {clk}]", "[get_ports {a}]")]),
+        "ideal": (True, [("set_propagated_clock [get_clocks {clk}]", "")]),
+        "not at a flop's clock pin": (True, [("-reference_pin [get_pins {r.u/CLK}] [get_ports {a}]", "[get_ports {a}]")]),
+        "the specification's is a virtual clock": (False, [("-period 1.454499960", "-period 1.454499960 [get_ports {clk}]")]),
+        "load of port y: min rise none": (False, [("set_load -pin_load 0.010000000 [get_ports {y}]", "")]),
+        "set_max_delay": (False, ["set_max_delay 1.0 -to [get_ports {y}]"]),
+        "2 clocks": (False, ["create_clock -name c2 -period 1.454499960"]),
+    }
+    for words, (registered, edits) in cases.items():
+        found = sdc_found(registered, edits)
+        assert len(found) == 1 and words in found[0], (words, found)
+
+
+def test_applied_sdc_reading():
+    """write_sdc's forms: a command continued on the next line, names in braces with brackets,
+    -min/-max and -rise/-fall apart, pin and wire load summed."""
+    sdc = applied.read_sdc("set_false_path\\\n    -to [get_ports {y}]\nset_load -pin_load 0.004 [get_ports {q[1]}]\n"
+                           "set_load -wire_load -max 0.006 [get_ports {q[1]}]\n")
+    assert sdc["unknown"] == ["set_false_path"]
+    assert sdc["values"][("load", "q[1]")] == {("min", "rise"): 0.004, ("min", "fall"): 0.004,
+                                               ("max", "rise"): 0.01, ("max", "fall"): 0.01}
+
+
+def test_applied_ports(tmp_path):
+    """Every bit of a bus is a port of its own; an inout is an input and an output to OpenSTA."""
+    v = tmp_path / "t.v"
+    v.write_text("module t (a, q, VDD);\n input [2:1] a;\n output q;\n inout VDD;\nendmodule\n")
+    assert applied.ports(v) == {"a[1]": "input", "a[2]": "input", "q": "output", "VDD": "inout"}
+
+
+SPEF = """*SPEF "ieee 1481-1999"
+*C_UNIT 1 FF
+*NAME_MAP
+*1 n1
+*2 q\\[1\\]
+*PORTS
+q\\[1\\] O
+*D_NET *1 2.5
+*CONN
+*END
+*D_NET *2 1.25
+*END
+"""
+
+
+def test_applied_wire_limit(tmp_path, planted):
+    """Every net's wire capacitance in OpenSTA against its SPEF total: one net, max or min, 2 x
+    the precision off at one corner is the one problem, at that corner; half the precision off
+    passes; a net of the SPEF missing, or one outside it with wire capacitance, is a problem; the
+    supplies (no wires, in no SPEF) are not."""
+    totals = applied.spef_totals(tmp_path.joinpath("t.spef").write_text(SPEF) and tmp_path / "t.spef")
+    assert totals == {"n1": pytest.approx(0.0025), "q[1]": pytest.approx(0.00125)}
+    good = {"n1": (2.5e-3, 2.5e-3), "q[1]": (1.25e-3, 1.25e-3), "VDD": (0.0, 0.0)}
+    rel = applied.REL_WIRE
+    assert applied.wire_problems("t", good, totals, rel) == []
+    ok = True
+    for k in (0, 1):
+        for side in (1, -1):
+            for f, n in ((1 + side * 2 * rel, 1), (1 + side * rel / 2, 0)):
+                v = list(good["n1"])
+                v[k] *= f
+                found = applied.wire_problems("t", dict(good, n1=tuple(v)), totals, rel)
+                ok &= len(found) == n and all("net n1" in p for p in found)
+    ok &= len(applied.wire_problems("t", {k: v for k, v in good.items() if k != "n1"}, totals, rel)) == 1
+    ok &= len(applied.wire_problems("t", dict(good, VDD=(1e-6, 0.0)), totals, rel)) == 1
+    assert planted("a net's wire capacitance in OpenSTA 2 x the precision off", "what OpenSTA applied", ok)
+
+
+def test_applied_one_corner_of_three(tmp_path, planted):
+    """applied.problems over every timing corner: one corner's constraint or one net's wires
+    wrong while the others are right gives problems at that corner alone."""
+    b = blocks.demo()
+    r = run.Run(b, tmp_path)
+    r.path(".routed.v").write_text("module t (a, y);\n input a;\n output y;\nendmodule\n")
+    spef = tmp_path / "t.spef"
+    spef.write_text(SPEF)
+    prefix = tmp_path / "applied"
+    base = "\n".join(l for l in sdc_text().splitlines() if not any(f"{{{p}}}" in l for p in ("b[0]", "clk", "VDD")))
+
+    def write(bad_sdc=None, bad_wire=None):
+        for c in CORNERS:
+            sdc_file, wire_file = applied.files(prefix, c)
+            sdc_file.write_text(base + ("\nset_load -max 0.0101 [get_ports {y}]\n" if c == bad_sdc else "\n"))
+            n1 = 2.5e-15 * (1.001 if c == bad_wire else 1.0)
+            wire_file.write_text(f"n1 {n1!r} {n1!r}\nq\\[1\\] 1.25e-15 1.25e-15\nVDD 0.0 0.0\n")
+        return applied.problems(r, CORNERS, prefix, lambda rules: spef)
+    ok = write() == []
+    for c in CORNERS:
+        for kind in ("sdc", "wire"):
+            found = write(**{f"bad_{kind}": c})
+            ok &= len(found) == 1 and f" at {c}:" in found[0]
+    assert planted("one corner's load or one net's wires wrong, the others right", "what OpenSTA applied", ok)

@@ -12,7 +12,7 @@ import pytest
 from wardrow import ROOT, unmet
 from wardrow import spec as spec_file
 from wardrow.char import integrity, liberty, logic, nldm, qor, recheck, schmitt, seqbench, seqcheck, sizing
-from wardrow.flow import blocks, run
+from wardrow.flow import applied, blocks, run
 from wardrow.rules import Rules
 from wardrow.xcheck import verdict
 
@@ -104,6 +104,7 @@ def limits():
     return {"recheck tolerance": recheck.TOL, "xcheck tolerance": verdict.TOL,
             "xcheck default bound low": verdict.BOUND[0], "xcheck default bound high": verdict.BOUND[1],
             "integrity tolerance": _one({integrity.REL, seqcheck.REL}, "integrity tolerance"),
+            "applied constraint precision": applied.REL_SDC, "applied wire capacitance precision": applied.REL_WIRE,
             "settling": nldm.SETTLE, "flop pushout": seqbench.PUSHOUT, "flop glitch": seqbench.GLITCH,
             "flop resolution": seqbench.RESOLUTION, "Schmitt VT+ max": schmitt.VT_HIGH_MAX,
             "Schmitt VT- min": schmitt.VT_LOW_MIN, "Schmitt hysteresis min": schmitt.HYST_MIN,

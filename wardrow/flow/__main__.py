@@ -49,7 +49,8 @@ def flow(a):
             raise WardrowError(f"Verilog source {missing[0]} not found")
         todo.append(blocks.Block(a.top, a.top, [Path(f).resolve() for f in a.verilog]))
     for b in todo:
-        b.period = period if period is not None else b.period
+        if period is not None:
+            b.period, b.period_given = period, True
         b.util = util if util is not None else b.util
     failed, sections = [], []
     for b in todo:

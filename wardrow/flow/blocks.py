@@ -22,6 +22,7 @@ class Block:
     tap_dist: float = 20.0                        # um between wr33_tap cells (tapcell)
     strap_pitch: float = 20.0                     # um between Metal4 power straps
     period: float = PERIOD
+    period_given: bool = False                    # period from the command line, not the specification's
     input_tran: float = 0.2                       # ns
     load: float = 0.01                            # pF on every output
     repair: bool = True                           # OpenROAD repair_design / repair_timing

@@ -5,10 +5,12 @@ block's leakage from the Liberty, as a short markdown report."""
 import collections
 import os
 import re
+from pathlib import Path
 
 from .. import WardrowError
 from ..char import libread
 from ..env import tool
+from . import applied
 from . import run as flowrun
 from .run import CORNER, FLOW, FORBIDDEN, LIB_DIR, STA_CORNERS, liberty, run_tool, spef
 
@@ -45,24 +47,35 @@ def sta(run, corners=CORNERS, lib_dir=LIB_DIR, say=print):
     return {c: kinds["max"] for c, kinds in sta_paths(run, corners, lib_dir, say).items()}
 
 
-def sta_paths(run, corners=CORNERS, lib_dir=LIB_DIR, say=print):
+def sta_paths(run, corners=CORNERS, lib_dir=LIB_DIR, say=print, flow=FLOW, out=None):
     """{corner: {kind: path}} (see `parse`): `max` the worst setup path of the block; for a
     registered block also `reg` the worst flop-to-flop setup path, `min` the worst hold path and
-    `pulse` the narrowest clock pulse at a flop (see `parse_pulse`)."""
+    `pulse` the narrowest clock pulse at a flop (see `parse_pulse`). What OpenSTA applied at each
+    corner (constraints, every net's parasitics) must be what the specification asks
+    (wardrow.flow.applied), or nothing is reported. flow: the folder of sta.tcl and block.sdc;
+    out: the folder of the report and logs (default the block's)."""
     say(f"{run.block.name}: timing (OpenSTA) at {', '.join(corners)}")
     libs = [liberty(c, lib_dir) for c in corners]
-    rpt = run.out / "sta.rpt"
+    out = run.out if out is None else Path(out)
+    rpt = out / "sta.rpt"
     env = dict(os.environ)
     b = run.block
     env.update(WR_CORNERS=" ".join(f"{c} {p}" for c, p in zip(corners, libs)), WR_TOP=b.top,
                WR_NETLIST=str(run.path(".routed.v")), WR_SPEFS=" ".join(f"{c} {spef(run, c)}" for c in corners),
                WR_PERIOD=str(b.period), WR_INPUT_TRAN=str(b.input_tran), WR_LOAD=str(b.load),
-               WR_REPORT=str(rpt), WR_CLOCK=b.clock)
-    text, _ = run_tool([tool("sta"), "-no_init", "-no_splash", "-exit", FLOW / "sta.tcl"], run.out / "sta.log",
+               WR_REPORT=str(rpt), WR_CLOCK=b.clock, WR_APPLIED=str(out / "applied"))
+    for c in corners:                                  # never read what an older run applied
+        for f in applied.files(out / "applied", c):
+            f.unlink(missing_ok=True)
+    text, _ = run_tool([tool("sta"), "-no_init", "-no_splash", "-exit", Path(flow) / "sta.tcl"], out / "sta.log",
                        "sta", env)
     bad = [ln for ln in text.splitlines() if FORBIDDEN.search(ln) or "Warning" in ln]
     if bad:
-        raise WardrowError(f"OpenSTA warned: {bad[0]}; see {run.out / 'sta.log'}")
+        raise WardrowError(f"OpenSTA warned: {bad[0]}; see {out / 'sta.log'}")
+    wrong = applied.problems(run, corners, out / "applied", lambda rules: run.path(f".{Path(rules).stem}.spef"))
+    if wrong:
+        raise WardrowError(f"OpenSTA timed {b.name} otherwise than specified ({len(wrong)} problems): {wrong[0]}; "
+                           f"see {out}/applied.*")
     parts = SECTION.split(rpt.read_text())
     found = {}
     for corner, kind, body in zip(parts[1::3], parts[2::3], parts[3::3]):

@@ -15,8 +15,14 @@ in the generator's code, the cell descriptions included: `tests/test_literals.py
 with the kit's own KLayout DRC and LVS decks. Every limit and target (the clock, the supply and
 temperature range, the SDC, the Liberty conventions, each corner and the wire RC it is timed with,
 the limit of every check) is one row of `docs/specification.md` with its source;
-`tests/test_spec.py` holds the code, the flow and the committed views to it. Figures not yet met
-are listed in `docs/unmet.md`.
+`tests/test_spec.py` holds the code, the flow's files and the committed views to it. What OpenSTA
+applies when it times a routed block is read back from OpenSTA itself at every corner (its
+`write_sdc` and each net's wire capacitance) and held to the specification before any path is
+reported (`wardrow/flow/applied.py`): the clock, the I/O delays, each input's transition and each
+output's load (min and max, rise and fall), no uncertainty, derate or other constraint, and every
+net of the SPEF of the rules the specification pairs with the corner; `tests/test_flow.py` plants a
+SPEF not read, at all corners and at one, and each constraint just past its value. Figures not yet
+met are listed in `docs/unmet.md`.
 
 ## Two commands on a fresh machine
 
@@ -64,7 +70,7 @@ in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the g
 | `make xcheck` | the committed Liberty against an independent simulation of the Magic R+C extraction (`wardrow/xcheck`: its own decks, PWL stimuli, `.meas` measurements and port reading; nothing of the characterizer but the Liberty reader): every arc and side state at two grid points (the default group against the worst state, `timing_sense` from the simulation), input capacitance, internal energy, leakage per state; the flop's clock-to-output, clear and preset at both clock levels (the unconditional group within 0.90-1.10 of the worse), each constraint and pulse width (clock pulses with D = 1 and D = 0) moved 15 % (at least 20 ps) to the unsafe side must fail its own criterion and to the safe side pass; within 10 % of the simulation; one line per problem, exit 1 on any (the four committed corners, all 58 cells: 2264 simulations, 1 min 53 s on 6 jobs, 9.6 CPU-minutes; `CELLS=".."` and `BUILD=<folder>` as for `make char`). An operating point that ngspice reaches by any of its own ways (gmin stepping, source stepping, its transient op) is judged; one it reaches by none is an error. `make test` runs `make xcheck` from the repository root on wr33_o211ai_2 at every corner (a relative build folder; at ff -40 C its B1 arc reaches its operating point only by the transient op), and a sample of every entry type at tt and ss (`tests/test_xcheck.py`), with planted faults (a table x 2 and x 0.5, rise and fall swapped, a state's table in the default group, a flipped `timing_sense`) |
 | `make bench` | characterization benchmark of one corner at 2 and 4 jobs, writes `docs/reports/char_bench.md` |
 | `make qor` | our 11 extracted cells under the peer's own bench (`tests/fixtures/peer_qor.csv`, copied by `make peer-fixture`, never retyped) at tt 27 C, tt 125 C, ss 125 C: per cell before (`docs/reports/qor_before.csv`, `python -m wardrow.char.qor --before`), after and peer, geo-mean targets; writes `docs/reports/qor.md` and `qor.csv` |
-| `make demo` | block flow (`flow/`, `wardrow/flow/`): the M/A counter decode (`demo/ma_decode.v`), the whole counter with its registers (`demo/ma_counter.v`) and a block of every cell, synthesised by Yosys onto the slow corner `lib/wr33_ss_2p97v_125c.lib` (`abc -D` at the period; registers by `dfflibmap`), placed, repaired at ss (slew, capacitance, fanout, setup; any of our drives), for the counter a clock tree of our buffers (`clock_tree_synthesis -buf_list` wr33_buf_2..16) and hold repair, routed by OpenROAD, merged with our GDS (KLayout), kit DRC and deep LVS, Icarus simulation of the synthesised and routed netlists against `demo/ma_reference.py` (the counter: every valid M, A from reset, cycle by cycle and N = 8 M + A, in one run of `demo/tb_counter.v`); writes `docs/reports/demo_timing.md` (OpenSTA at ss, tt and ff -40 C on OpenRCX parasitics of the routed wires, each corner on the rules `docs/specification.md` section 4 pairs it with (the kit's reference rules: its min/max set does not bound them): the decode's worst path, the counter's fastest clock from its worst flop-to-flop path and its hold at every corner; leakage at ss and tt 125 C). Output in `build/flow/<block>/` |
+| `make demo` | block flow (`flow/`, `wardrow/flow/`): the M/A counter decode (`demo/ma_decode.v`), the whole counter with its registers (`demo/ma_counter.v`) and a block of every cell, synthesised by Yosys onto the slow corner `lib/wr33_ss_2p97v_125c.lib` (`abc -D` at the period; registers by `dfflibmap`), placed, repaired at ss (slew, capacitance, fanout, setup; any of our drives), for the counter a clock tree of our buffers (`clock_tree_synthesis -buf_list` wr33_buf_2..16) and hold repair, routed by OpenROAD, merged with our GDS (KLayout), kit DRC and deep LVS, Icarus simulation of the synthesised and routed netlists against `demo/ma_reference.py` (the counter: every valid M, A from reset, cycle by cycle and N = 8 M + A, in one run of `demo/tb_counter.v`); writes `docs/reports/demo_timing.md` (OpenSTA at ss, tt and ff -40 C on OpenRCX parasitics of the routed wires, each corner on the rules `docs/specification.md` section 4 pairs it with (the kit's reference rules: its min/max set does not bound them), refused unless what OpenSTA applied is what the specification asks (`wardrow/flow/applied.py`): the decode's worst path, the counter's fastest clock from its worst flop-to-flop path and its hold at every corner; leakage at ss and tt 125 C). Output in `build/flow/<block>/` |
 | `make flowutil` | core sizing proof: the ~4000 um2 `tests/cases/flow_util.v` block at utilisation 0.78 and 0.85 through the flow, DRC and LVS; writes `docs/reports/flow_util.md` (about 6 min) |
 | `make orfs DESIGN=gcd` | OpenROAD-flow-scripts (`$FLOW_HOME`) on its own kit design `gcd` with only the design's `PLATFORM` line changed to `wardrow` (`platform/`), to the final GDS, and the same design on the kit's `ihp-sg13g2` platform beside it; on each `6_final.gds` the kit's DRC (`--no_density`) and deep LVS (verdict from the log), OpenSTA at each platform's slow corner on OpenRCX's parasitics; writes `docs/reports/orfs.md` (`wardrow/orfs.py`; any other design of ORFS's `ihp-sg13g2` writes `build/orfs/<design>.md`). Output in `build/orfs/` |
 | `make check` | all of the above checks |

@@ -96,6 +96,8 @@ corner, hold at every timing corner, the fast one included.
 | xcheck default bound low | 0.90 | of the worst state | a default group or a reset arc against its worst state | as xcheck tolerance |
 | xcheck default bound high | 1.10 | of the worst state | as above | as xcheck tolerance |
 | integrity tolerance | 1e-5 | relative | area, cell leakage, max_capacitance in the Liberty (`integrity.REL`, `seqcheck.REL`) | choice: half the last of the Liberty's 6 significant digits (wardrow README, section Liberty) |
+| applied constraint precision | 1e-6 | relative | a constraint OpenSTA holds (its `write_sdc` at 9 decimals) against the value section 2 gives (`flow/applied.py`); absolute, in the constraint's unit, where that value is 0 | choice: OpenSTA keeps a constraint in single precision (1.4545 ns reads back 1.454499960, 3e-8 off); wardrow/flow/applied.py |
+| applied wire capacitance precision | 1e-5 | relative | a net's wire capacitance in OpenSTA at a corner against its `*D_NET` total in the SPEF of the rules section 4 pairs with the corner (`flow/applied.py`) | as integrity tolerance (a SPEF total prints 6 significant digits) |
 | settling | 0.02 | of VDD | an output at the end of a bench window (`nldm.SETTLE`) | choice: wardrow/char/nldm.py docstring |
 | flop pushout | 0.10 | of the relaxed delay | the constraint criterion (`seqbench.PUSHOUT`) | choice: wardrow README, section Sequential cells |
 | flop glitch | 0.10 | of VDD | removal: a quiet output's excursion (`seqbench.GLITCH`) | as flop pushout |
