@@ -15,6 +15,7 @@ from wardrow.char import libread
 from wardrow.flow import __main__ as flow_cli
 from wardrow.flow import applied, blocks, run, sim, timing, utilreport
 from wardrow.gds import write_library
+from test_limits_flow import liberty_leakage
 
 CASES = ROOT / "tests" / "cases"
 DIVIDE = {(12, 4): 100, (11, 2): 90, (13, 6): 110}
@@ -208,6 +209,20 @@ def test_decode_timed_as_specified(decode, tmp_path):
         sdc = applied.read_sdc(sdc_file.read_text())
         directions = applied.ports(decode.path(".routed.v")).values()
         assert len(sdc["values"]) == sum(2 if d == "inout" else 1 for d in directions) > 20, c
+
+
+def test_decode_leakage_is_the_liberty_sum(decode):
+    """The decode's leakage figures (the timing report's) at ss and tt 125 C: the sum over its
+    routed cells, counted here by pattern, of cell_leakage_power and of each cell's largest
+    leakage_power, read from the committed Liberty by pattern."""
+    cells = re.findall(r"^\s*(wr33_\w+)\s+\\?\S+\s*\(", decode.path(".routed.v").read_text(), re.M)
+    got = timing.leakage(decode)
+    for c in timing.LEAK_CORNERS:
+        text = (ROOT / "lib" / f"wr33_{c}.lib").read_text()
+        per = {m: liberty_leakage(text, m) for m in set(cells)}
+        assert got[c][0] == pytest.approx(sum(per[m][0] for m in cells), rel=1e-6), c
+        assert got[c][1] == pytest.approx(sum(max(per[m][1]) for m in cells), rel=1e-6), c
+        assert got[c][1] > sum(min(per[m][1]) for m in cells if per[m][1]) * 1.5, c
 
 
 def test_allcells_timed_as_specified(allcells, tmp_path):

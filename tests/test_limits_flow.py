@@ -1,11 +1,14 @@
 """The flow's gates on synthetic figures and small report texts (no place and route, no STA run):
 the decode's setup slack, the counter's hold per corner, the counter's fastest clock against its
 period (the report's verdict and docs/unmet.md's check on one rule), the ORFS block's worst
-slack, the core-sizing block's global placement utilisation and DRT count. A case just past
-each limit fails, one just inside passes."""
+slack, the core-sizing block's global placement utilisation and DRT count, what OpenSTA applied
+against the specification, the block's worst-state leakage. A case just past each limit fails,
+one just inside passes; a worst value taken from unequal inputs, in both orders."""
+import re
+
 import pytest
 
-from wardrow import orfs, unmet
+from wardrow import ROOT, orfs, unmet
 from wardrow.flow import applied, blocks, run, timing, utilreport
 
 SS, TT = "ss_2p97v_125c", "tt_3p30v_27c"
@@ -347,3 +350,43 @@ def test_applied_one_corner_of_three(tmp_path, planted):
             found = write(**{f"bad_{kind}": c})
             ok &= len(found) == 1 and f" at {c}:" in found[0]
     assert planted("one corner's load or one net's wires wrong, the others right", "what OpenSTA applied", ok)
+
+
+# ---- the block's leakage: mean and worst state ------------------------------------------------
+
+def liberty_leakage(text, cell):
+    """(cell_leakage_power, [each leakage_power value]) of one cell, read from the Liberty text
+    by pattern (no Liberty reader of the library's)."""
+    start = text.index(f"cell ({cell})")
+    body = text[start:text.index("\n  cell (", start + 1)]
+    mean = float(re.search(r"cell_leakage_power : ([\d.eE+-]+) ;", body).group(1))
+    return mean, [float(v) for v in re.findall(r"leakage_power \(\) \{\s*when : \"[^\"]*\" ;\s*value : ([\d.eE+-]+) ;", body)]
+
+
+def test_block_leakage_worst_state_is_the_largest(planted):
+    """Each cell's worst state is its largest leakage_power, whichever order the states come in
+    and whichever cell holds the larger: the sum takes that, not the least (nor the mean)."""
+    a = {"cell_leakage": 2.0, "leakage": {"!A": 1.0, "A": 3.0}}           # largest state last
+    b = {"cell_leakage": 3.5, "leakage": {"!A": 5.0, "A": 2.0}}           # largest state first
+    ok = True
+    for lib in ({"a": a, "b": b}, {"a": dict(a, leakage=dict(reversed(a["leakage"].items()))), "b": b}):
+        for count in ({"a": 2, "b": 1}, {"b": 1, "a": 2}):
+            mean, worst = timing.leakage_sums(count, lib)
+            ok &= mean == pytest.approx(2 * 2.0 + 3.5) and worst == pytest.approx(2 * 3.0 + 5.0)
+    assert planted("block leakage: a cell's least state in place of its worst", "worst-state leakage sum", ok)
+
+
+def test_block_leakage_against_the_liberty(tmp_path):
+    """A routed block of one wr33_nand2_1 and one wr33_nor2_1 at ss 125 C: the worst-state sum is
+    the larger state of each read from the committed Liberty by pattern, unlike the least-state
+    sum; the mean sum is their cell_leakage_power."""
+    r = run.Run(blocks.Block("two", "two", []), tmp_path)
+    r.path(".routed.v").write_text("module two (a, b, y, z);\n input a;\n input b;\n output y;\n output z;\n"
+                                   " wr33_nand2_1 u1 (.A(a), .B(b), .Y(y));\n wr33_nor2_1 u2 (.A(a), .B(b), .Y(z));\n"
+                                   "endmodule\n")
+    text = (ROOT / "lib" / f"wr33_{SS}.lib").read_text()
+    (m1, s1), (m2, s2) = liberty_leakage(text, "wr33_nand2_1"), liberty_leakage(text, "wr33_nor2_1")
+    assert len(s1) == len(s2) == 4 and min(s1) + min(s2) < 0.5 * (max(s1) + max(s2))
+    mean, worst = timing.leakage(r, corners=(SS,))[SS]
+    assert worst == pytest.approx(max(s1) + max(s2), rel=1e-6)
+    assert mean == pytest.approx(m1 + m2, rel=1e-6)

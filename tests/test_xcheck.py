@@ -29,7 +29,7 @@ import pytest
 
 from wardrow import ROOT, WardrowError
 from wardrow.char import libread
-from wardrow.xcheck import Runner, check, corner_of, flop, read, verdict
+from wardrow.xcheck import Runner, check, corner_of, flop, logic, read, verdict
 from wardrow.xcheck import flopbench as fb
 from wardrow.xcheck.__main__ import main as xcheck_main
 
@@ -548,3 +548,29 @@ def test_limit_dc_point():
     for notes, want in DC_LOGS.items():
         got = dc_point_problems("Circuit: * t\n" + "\n".join(notes) + "\nv1 = 1.0\n")
         assert (want in got[0] if want else got == []), (notes, got)
+
+
+def test_limit_pin_capacitance_is_the_largest(planted):
+    """A pin's capacitance is the largest over its arcs and side states: readings of a21oi_1's B1
+    (three side states) with one state's charge larger, first or last, judge the Liberty value
+    equal to that largest as right and one equal to the least as wrong, one line."""
+    from wardrow.xcheck import comb
+    corner, data = read(LIB / f"wr33_{TT}.lib", ["wr33_a21oi_1"])
+    entry = data["wr33_a21oi_1"]
+    arcs = [a for a in sorted(entry["arcs"]) if a[0] == "B1"]
+    states = [(arc, logic.when_of(s)) for arc in arcs for s in comb.arc_states(entry, *arc)]
+    assert len(states) == 3
+    tr, load = (float(x) for x in (comb._first_table(entry, arcs[0])[0][comb.POINTS[0][0]],
+                                   comb._first_table(entry, arcs[0])[1][comb.POINTS[0][1]]))
+    ok = True
+    for big in (0, len(states) - 1):                         # the largest state first, then last
+        charge = [2e-3 if i == big else 1e-3 for i in range(len(states))]          # pC
+        results = {("arc", *arc, w, tr, load): dict(bad="", charge=dict(rise=q, fall=q))
+                   for (arc, w), q in zip(states, charge)}
+        largest, least = max(charge) / corner.vdd, min(charge) / corner.vdd
+        for lib, want in ((largest, 0), (least, 1)):
+            e = dict(entry, caps=dict(entry["caps"], B1=lib))
+            found = comb._cap_problems("wr33_a21oi_1", corner, e, arcs, results)
+            ok &= len(found) == want and all("pin B1 capacitance" in f for f in found)
+        ok &= comb.pin_caps([("B1", r) for r in results.values()], corner.vdd) == {"B1": pytest.approx(largest)}
+    assert planted("xcheck: a pin's least state in place of its largest", "xcheck pin capacitance", ok)

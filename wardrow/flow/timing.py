@@ -25,8 +25,7 @@ def instances(netlist):
 
 
 def leakage(run, corners=LEAK_CORNERS, lib_dir=LIB_DIR):
-    """{corner: (mean, worst) nW}: the sum over the routed block's cells of the Liberty's
-    cell_leakage_power (mean over input states) and of each cell's worst leakage_power state."""
+    """{corner: (mean, worst) nW} of the routed block's cells (leakage_sums)."""
     count = instances(run.path(".routed.v"))
     res = {}
     for c in corners:
@@ -34,9 +33,16 @@ def leakage(run, corners=LEAK_CORNERS, lib_dir=LIB_DIR):
         unknown = sorted(set(count) - set(lib))
         if unknown:
             raise WardrowError(f"{run.path('.routed.v')}: cell {unknown[0]} not in the {c} Liberty")
-        res[c] = (sum(n * lib[m]["cell_leakage"] for m, n in count.items()),
-                  sum(n * max(lib[m]["leakage"].values()) for m, n in count.items()))
+        res[c] = leakage_sums(count, lib)
     return res
+
+
+def leakage_sums(count, lib):
+    """(mean, worst) nW of `count` ({cell: instances}) from Liberty entries `lib` (libread): the
+    sum of each cell's cell_leakage_power (the mean over its input states) and of its largest
+    leakage_power state, the worst state every cell could sit in at once."""
+    return (sum(n * lib[m]["cell_leakage"] for m, n in count.items()),
+            sum(n * max(lib[m]["leakage"].values()) for m, n in count.items()))
 
 
 SECTION = re.compile(r"^wardrow-section: (\S+) (\S+)\n", re.M)

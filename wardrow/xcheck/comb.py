@@ -232,16 +232,23 @@ def _energy_problems(cell, corner, entry, arc, sims, point, where):
     return out
 
 
+def pin_caps(readings, vdd):
+    """{pin: the largest (rise + fall charge) / 2 / VDD over its readings} of [(pin, readings)]
+    (the header's pin capacitance: the worst over the pin's arcs and side states)."""
+    caps = {}
+    for pin, r in readings:
+        if not r["bad"]:
+            c = (r["charge"]["rise"] + r["charge"]["fall"]) / 2 / vdd
+            caps[pin] = max(caps.get(pin, c), c)
+    return caps
+
+
 def _cap_problems(cell, corner, entry, arcs, results):
-    """capacitance of every input with simulated arcs: the largest over its arcs and states of
-    (rise + fall charge) / 2 / VDD at the first point (the capacitance point)."""
-    out, caps = [], {}
-    for arc in arcs:
-        sims, _ = _sims(entry, arc, POINTS[0], results)
-        for r in sims.values():
-            if not r["bad"]:
-                c = (r["charge"]["rise"] + r["charge"]["fall"]) / 2 / corner.vdd
-                caps[arc[0]] = max(caps.get(arc[0], 0.0), c)
+    """capacitance of every input with simulated arcs (pin_caps at the first point, the
+    capacitance point)."""
+    out = []
+    caps = pin_caps([(arc[0], r) for arc in arcs for r in _sims(entry, arc, POINTS[0], results)[0].values()],
+                    corner.vdd)
     for pin, sim in caps.items():
         if verdict.off(entry["caps"][pin], sim):
             out.append(verdict.problem(corner.name, cell, f"pin {pin} capacitance", entry["caps"][pin], sim, "pF"))
