@@ -356,11 +356,13 @@ def test_applied_one_corner_of_three(tmp_path, planted):
 
 def liberty_leakage(text, cell):
     """(cell_leakage_power, [each leakage_power value]) of one cell, read from the Liberty text
-    by pattern (no Liberty reader of the library's)."""
+    by pattern (no Liberty reader of the library's); a cell without states (tap, filler) has one
+    group with no `when`."""
     start = text.index(f"cell ({cell})")
     body = text[start:text.index("\n  cell (", start + 1)]
     mean = float(re.search(r"cell_leakage_power : ([\d.eE+-]+) ;", body).group(1))
-    return mean, [float(v) for v in re.findall(r"leakage_power \(\) \{\s*when : \"[^\"]*\" ;\s*value : ([\d.eE+-]+) ;", body)]
+    groups = re.findall(r"leakage_power \(\) \{(.*?)\}", body, re.S)
+    return mean, [float(re.search(r"value : ([\d.eE+-]+) ;", g).group(1)) for g in groups]
 
 
 def test_block_leakage_worst_state_is_the_largest(planted):
