@@ -4,6 +4,11 @@
 #   make drc | lvs | taps | xor | logic | verilog | lef | char CORNER=.. [OUT=dir CELLS=".." BUILD=dir] | libs | charcheck | xcheck [CELLS=".." BUILD=dir] | bench | qor | peer-fixture | sizing | schmitt | schmittsweep | release VERSION=.. | check | render CELL=wr33_inv_1 | lsweep | leakage | datasheets [FF125=lib/wr33_ff_3p63v_125c.lib] | demo | flowutil | orfs DESIGN=gcd | clean
 SHELL := /bin/bash
 PYTHON3 ?= python3
+# The Python .venv is made with: the versions whose code text, over which every Liberty's
+# provenance digest is taken (wardrow/char/codetext.py), is tested the same
+# (tests/test_provenance_python.py); another is refused in one line
+PYTHON_LOWEST := 3.11
+PYTHON_HIGHEST := 3.13
 VENV := .venv
 PY := $(VENV)/bin/python
 # WARDROW_PARENT names this make ($(shell)'s parent): wardrow.proc makes every wardrow process that
@@ -26,6 +31,11 @@ ifeq ($(origin PDK),command line)
 endif
 override PDK := ihp-sg13g2
 export PDK
+
+PYTHON_VERSION := $(shell $(PYTHON3) -c 'import sys; print("%d.%d" % sys.version_info[:2])' 2>/dev/null)
+ifneq ($(shell printf '%s\n' $(PYTHON_LOWEST) $(PYTHON_VERSION) $(PYTHON_HIGHEST) | sort -V | sed -n 2p),$(PYTHON_VERSION))
+  $(error wardrow: error: PYTHON3=$(PYTHON3) is Python $(or $(PYTHON_VERSION),(none found)); wardrow needs Python $(PYTHON_LOWEST) to $(PYTHON_HIGHEST), e.g. make PYTHON3=python$(PYTHON_LOWEST))
+endif
 export JOBS
 
 .PHONY: orfs orfs-given ff125-given all lib test release drc lvs taps xor logic verilog lef char check render lsweep leakage preflight clean demo flowutil libs charcheck xcheck bench qor peer-fixture sizing datasheets schmitt schmittsweep

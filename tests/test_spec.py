@@ -114,7 +114,12 @@ def limits():
             "QoR delay 50 fF": targets["ss delay 50 fF"], "QoR delay 10 fF": targets["ss delay 10 fF"],
             "QoR leakage": targets["worst-state leakage ss 125 C"], "QoR area": targets["area"],
             "drive-1 transition": qor.TRANS_LIMIT_PS[2],
-            "decode leakage": unmet.DECODE_LEAKAGE_MAX_NW}
+            "decode leakage": unmet.DECODE_LEAKAGE_MAX_NW,
+            "Python lowest": _make_var("PYTHON_LOWEST"), "Python highest": _make_var("PYTHON_HIGHEST")}
+
+
+def _make_var(name):
+    return re.search(rf"^{name} := (\S+)$", (ROOT / "Makefile").read_text(), re.M).group(1)
 
 
 def problems(spec, values):

@@ -12,13 +12,13 @@ Trailer (one comment per line, after the library group):
   /* wardrow provenance characterizer <16 hex> models <16 hex> ngspice <version> */
   /* wardrow netlist <cell> <16 hex> */          one per cell
   /* wardrow content sha256 <64 hex> */"""
-import ast
 import functools
 import hashlib
 import re
 
 from .. import ROOT, WardrowError, proc
 from ..env import kit_path, tool
+from . import codetext
 
 # The modules whose code decides a Liberty's content.
 SOURCES = ("wardrow/char/nldm.py", "wardrow/char/delay.py", "wardrow/char/spice.py", "wardrow/char/liberty.py",
@@ -33,26 +33,12 @@ def _short(data):
     return hashlib.sha256(data).hexdigest()[:16]
 
 
-def _code(path):
-    """A Python module's code without comments, docstrings or layout; a template as it is."""
-    text = (ROOT / path).read_text()
-    if not path.endswith(".py"):
-        return text.encode()
-    tree = ast.parse(text)
-    for node in ast.walk(tree):
-        body = getattr(node, "body", None)
-        if isinstance(body, list) and body and isinstance(body[0], ast.Expr) \
-                and isinstance(body[0].value, ast.Constant) and isinstance(body[0].value.value, str):
-            node.body = body[1:] or [ast.Pass()]
-    return ast.dump(tree).encode()
-
-
 @functools.lru_cache(maxsize=None)
 def characterizer():
-    """Digest of the characterizer's code, taken once per process: liberty.characterize takes it
-    when a run starts, so a file written hours later names the code that ran, not the code on
-    disk by then."""
-    return _short(b"\0".join(_code(p) for p in SOURCES))
+    """Digest of the characterizer's code (codetext: the same text under any Python the Makefile
+    accepts), taken once per process: liberty.characterize takes it when a run starts, so a file
+    written hours later names the code that ran, not the code on disk by then."""
+    return codetext.digest([ROOT / p for p in SOURCES])
 
 
 @functools.lru_cache(maxsize=None)

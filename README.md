@@ -50,7 +50,10 @@ at `$PDK_ROOT/ihp-sg13g2`; `$PYTHON_EXE` must be the Python that runs the kit's 
 `run_lvs.py`. A missing `PDK_ROOT`, kit file, tool or `PYTHON_EXE` stops with one line naming it.
 The machine sets `PDK=sky130A`; the Makefile sets `PDK=ihp-sg13g2` for every kit script (and
 refuses `make PDK=<other>`). Python packages (gdstk, numpy, jinja2, liberty-parser, pytest; pinned
-in `requirements.txt`) go into `.venv` by the Makefile. All output goes to the git-ignored `build/`.
+in `requirements.txt`) go into `.venv`, which the Makefile makes with `python3` (or `PYTHON3=...`):
+Python 3.11, 3.12 or 3.13, the versions under which the code digest of the Liberty provenance is
+tested the same (`tests/test_provenance_python.py`); another is refused in one line naming them.
+All output goes to the git-ignored `build/`.
 
 ## Other targets
 
@@ -164,7 +167,8 @@ ff 3.63 V -40 C (`ff_3p63v_125c` on demand), by our own characterizer (`wardrow/
   and 0.02 ns steps). A point that does not converge, never crosses 50 % or does not
   settle stops the run naming cell, arc (and state), corner and grid point; nothing is written.
 - Every Liberty ends with a provenance trailer (`wardrow/char/provenance.py`): digests of the
-  characterizer's code (comments and docstrings left out), the kit's ngspice models and OSDI
+  characterizer's code (`wardrow/char/codetext.py`: its syntax tree as one text, comments,
+  docstrings and layout left out, the same under Python 3.11 to 3.13, which `ast.dump`'s is not), the kit's ngspice models and OSDI
   devices, the ngspice version, every cell's extracted netlist, and of every byte above the last
   line. Characterization is deterministic (`docs/reports/char_bench.md`: identical bytes at 2 and
   4 jobs), so matching digests prove what regenerating all four corners (45 min on 2 cores) proved.

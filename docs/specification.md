@@ -118,5 +118,7 @@ corner, hold at every timing corner, the fast one included.
 | QoR area | 0.9 | x peer | geo-mean area | as QoR delay 50 fF |
 | drive-1 transition | 1500 | ps | the worst drive-1 output transition, ss 50 fF (`qor.TRANS_LIMIT_PS`) | as QoR delay 50 fF |
 | decode leakage | 1.91 | nW | the routed decode's mean leakage at ss 125 C (`unmet.DECODE_LEAKAGE_MAX_NW`): half the decode on the peer's cells | choice: docs/unmet.md |
+| Python lowest | 3.11 | version | the Python the Makefile makes `.venv` with (`PYTHON_LOWEST`): one under which the Liberty provenance's code digest is tested the same | choice: wardrow/char/codetext.py (the versions on this machine it is tested under) |
+| Python highest | 3.13 | version | as above (`PYTHON_HIGHEST`) | as Python lowest |
 | CI time | 20 | min | `.ci/run` on a clean clone, 2 cores | choice: docs/unmet.md |
 | characterization time | 60 | s | one corner of the whole library at 2 jobs (`make bench`) | choice: docs/unmet.md |
