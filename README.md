@@ -40,7 +40,13 @@ limit has cases just past the limit on each side and for each term of its verdic
 fail, one item at a time among items that pass, and cases just inside it, which must pass (the
 re-simulation, Liberty integrity, Schmitt thresholds, QoR targets, the logic check's levels, the
 flop criteria, slack, utilisation and the list of figures not yet met: `tests/test_limits_*.py`
-and the test of each); the limit is written in the case, so a loosened constant fails. Generated layouts are kept in
+and the test of each); the limit is written in the case, so a loosened constant fails. Every
+worst, least or greatest value that a report, a view or a check takes (the blocks' worst-state
+leakage, a pin's capacitance over its states, the flop's worst state, max_capacitance's earliest
+crossing, the largest difference between two Liberty files, a removal trial's Q excursion, the
+PDF's column widths, ...) is tested on unequal inputs with the extreme first and last, so min for
+max fails (`tests/test_extremes_char.py`, `tests/test_extremes_views.py` and the test of each).
+Generated layouts are kept in
 `build/cache/layouts` under a digest of the generator's code, the tables and the cell's
 description (`wardrow/layoutcache.py`): a changed input is generated afresh, and processes that
 need the same library at once share the work cell by cell.
