@@ -201,7 +201,8 @@ def test_decode_timed_as_specified(decode, tmp_path):
     the SPEF of each corner's rules compared at every corner (wardrow.flow.applied)."""
     timing.sta_paths(decode, out=tmp_path)
     nets = applied.spef_totals(run.spef(decode, run.CORNER))
-    assert applied.problems(decode, timing.CORNERS, tmp_path / "applied", lambda r: run.spef(decode, run.CORNER)) == []
+    spef_of = lambda rules: run.rules_spef(decode, rules)                  # noqa: E731
+    assert applied.problems(decode, timing.CORNERS, tmp_path / "applied", spef_of) == []
     for c in timing.CORNERS:
         sdc_file, wire_file = applied.files(tmp_path / "applied", c)
         wires = applied.read_wires(wire_file.read_text())
@@ -280,7 +281,7 @@ def test_planted_sta_input_caught(decode, tmp_path, planted, what, name, old, ne
     out.mkdir()
     with pytest.raises(WardrowError, match="otherwise than specified"):
         timing.sta_paths(decode, flow=flow, out=out)
-    found = applied.problems(decode, timing.CORNERS, out / "applied", lambda r: run.spef(decode, run.CORNER))
+    found = applied.problems(decode, timing.CORNERS, out / "applied", lambda rules: run.rules_spef(decode, rules))
     named = {c for c in timing.CORNERS if any(f" at {c}:" in p for p in found)}
     caught = named == set(corners) and all(words in p for p in found)
     assert planted(f"OpenSTA on the decode: {what}", "what OpenSTA applied against the specification", caught), found

@@ -54,7 +54,12 @@ def rcx_rules(corner):
 def spef(run, corner):
     """The routed block's parasitics for `corner`: OpenRCX with rcx_rules(corner), one file per
     rules file (corners on the same rules share it)."""
-    return run.path(f".{Path(RCX_RULES[corner]).stem}.spef")
+    return rules_spef(run, RCX_RULES[corner])
+
+
+def rules_spef(run, rules):
+    """The routed block's SPEF from the OpenRCX rules file named `rules`."""
+    return run.path(f".{Path(rules).stem}.spef")
 
 
 def dont_use(cells=CELLS):

@@ -78,7 +78,7 @@ def sta_paths(run, corners=CORNERS, lib_dir=LIB_DIR, say=print, flow=FLOW, out=N
     bad = [ln for ln in text.splitlines() if FORBIDDEN.search(ln) or "Warning" in ln]
     if bad:
         raise WardrowError(f"OpenSTA warned: {bad[0]}; see {out / 'sta.log'}")
-    wrong = applied.problems(run, corners, out / "applied", lambda rules: run.path(f".{Path(rules).stem}.spef"))
+    wrong = applied.problems(run, corners, out / "applied", lambda rules: flowrun.rules_spef(run, rules))
     if wrong:
         raise WardrowError(f"OpenSTA timed {b.name} otherwise than specified ({len(wrong)} problems): {wrong[0]}; "
                            f"see {out}/applied.*")
